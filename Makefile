@@ -7,9 +7,31 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test lane clean
+.PHONY: all netlist test pytest signoff lane clean
 
 all: netlist
+
+# unit tests, then the whole sign-off
+test: netlist pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@echo "open items (signoff/pending):"; grep -v -E "^\s*(#|$$)" signoff/pending
+	signoff run signoff/notch_relay.toml
+
+# transistor lane through pads and channel; CORNER=ss runs both slow corners
+ifeq ($(CORNER),ss)
+LANE_CORNERS = ss_hot ss_cold
+else
+LANE_CORNERS = $(CORNER)
+endif
+
+lane: netlist
+	@for corner in $(LANE_CORNERS); do \
+		$(PYTHON) -m model.lane --corner $$corner || exit 1; \
+	done
 
 netlist: $(NETLISTS)
 

@@ -1,0 +1,83 @@
+"""sst_slice leg codes at every corner"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import spice_env
+
+DECK = spice_env.ROOT / "bench" / "slice_dc_tb.sp"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+TARGET_OHM = 1500.0
+SLICES = 30
+CODE_WINDOW_S = 1e-9
+
+
+def run_corner(corner, base):
+    folder = base / f"slice_dc_tb_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_env.write_spiceinit(folder)
+    title, _, body = DECK.read_text().partition("\n")
+    deck = folder / DECK.name
+    deck.write_text("\n".join([title, spice_env.header(corner), spice_env.leaf_netlist(), body]))
+    env = dict(spice_env.os.environ, SPICE_USERINIT_DIR=str(folder))
+    print(f"running {corner} in {folder}", flush=True)
+    spice_env.run_ngspice(deck, env)
+    table = np.loadtxt(folder / "slice_dc.txt")
+
+    # sample every code just before the next one starts
+    times = (np.arange(128) + 0.99) * CODE_WINDOW_S
+    pull_up = np.interp(times, table[:, 0], table[:, 1])
+    pull_down = np.interp(times, table[:, 0], table[:, 3])
+    print(f"done {corner}", flush=True)
+    return corner, pull_up, pull_down
+
+
+def largest_step_pct(resistance):
+    return float(np.max(np.diff(1.0 / resistance)) * TARGET_OHM * 100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sweep one slice's legs over all codes at every corner.")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--dir", type=Path, default=spice_env.ROOT / "build" / "runs")
+    args = parser.parse_args()
+
+    # run two corners at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict((corner, (up, down)) for corner, up, down in
+                       pool.map(lambda corner: run_corner(corner, args.dir), args.corners))
+
+    # pick the tt codes
+    up_tt, down_tt = results.get("tt", next(iter(results.values())))
+    pu_code = int(np.argmin(np.abs(up_tt - TARGET_OHM)))
+    pd_code = int(np.argmin(np.abs(down_tt - TARGET_OHM)))
+    print(f"pu_code_tt = {pu_code}")
+    print(f"pd_code_tt = {pd_code}")
+
+    # report each corner
+    weak_margin, strong_margin = [], []
+    for corner, (up, down) in results.items():
+        for leg, values, code in (("pu", up, pu_code), ("pd", down, pd_code)):
+            print(f"{leg}_weak_ohm_{corner} = {values[0]:.1f}")
+            print(f"{leg}_strong_ohm_{corner} = {values[127]:.1f}")
+            print(f"{leg}_largest_step_pct_{corner} = {largest_step_pct(values):.3f}")
+            print(f"{leg}_zout_tt_code_ohm_{corner} = {values[code] / SLICES:.2f}")
+            weak_margin.append((values[0] / TARGET_OHM - 1) * 100)
+            strong_margin.append((1 - values[127] / TARGET_OHM) * 100)
+
+    # worst margins over corners and legs
+    print(f"weak_end_margin_pct = {min(weak_margin):.1f}")
+    print(f"strong_end_margin_pct = {min(strong_margin):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a failure met while building notch-relay, with its cause and its fix.
+
+Device symbols lost their junction areas
+----------------------------------------
+
+The first ASAP7 device symbols wrote ``asej='@nfin*7.29e-16'``, and xschem netlisted ``asej='`` with the rest dropped. xschem reads an attribute name up to the next separator, and a quote or an operator right after ``@nfin`` ended the substitution badly. The symbols now write ``asej={7.29e-16*@nfin }``, with the attribute last and followed by a space, and the netlist carries the full expression. The same form is used for ``{res_scale*@value }`` and ``{cap_scale*@value }``.
+
+Serializer would not start from an operating point
+--------------------------------------------------
+
+With 60 latches the DC solution did not converge at tt. The serializer testbench now ramps the supply, reset and word sources from 0 V over 40 ps, and the lane runs its transient with ``uic``, which the receiver's preset coupling capacitors need anyway. The kit flip-flops that launch the words failed their operating point the same way, and ``uic`` serves them too.
+
+Divider gave q equal to qb
+--------------------------
+
+The first ``div2`` took ``qb`` from its slave node through three inverters, so ``qb`` came out equal to ``q``. It now takes ``qb`` through two stages.
+
+Divider was slow and lopsided
+-----------------------------
+
+The first ``div2`` (rvt devices, a 10/8-fin driver and a single-inverter clock split) took 60 and 93 ps from clock to ``q`` with 41 ps edges, and ``q`` fell 7 ps later than it rose, which spread the rank 2 lane edges over 20 ps. lvt devices, 20/16-fin drivers, a pass-gate clock splitter and a stronger slave pull-up brought the skew to about 2 ps.
+
+Rank 2 setup was short
+----------------------
+
+Clocked straight from ``ck3g125``, rank 2 had 91 ps of setup at tt and about 65 ps expected at ss, because the rank 1 lanes move one divider and one mux delay after the rising edge. Two ``clock_buffer`` instances now delay the rank 2 clocks by an amount that tracks the corner, and ``mux2`` was made faster. The worst setup is 87 ps at ss_hot.
+
+Clock buffer edges were too slow at ss
+--------------------------------------
+
+A 16/14-fin output stage gave 21 ps edges at ss into the 15 fF load of one phase. The buffer is now a 9/7-fin stage into a 36/28-fin stage, with edges of 13 ps at ss_hot.
+
+4:1 mux edges were slow and uneven
+----------------------------------
+
+The first ``mux4`` (NAND3, NAND4 and two rvt inverters, a 6/5-fin output) gave 35 to 38 ps edges into 12 fF, because an rvt fin delivers only about 32 uA here. The NAND4 also made the rising delay differ by 9 ps between branches, because its bottom input had to charge the stack's inner nodes, and with 1-fin NAND3 pull-ups it gave about 20 ps of duty distortion. Two NAND2s and a NOR2 replace the NAND4, the NAND3s have 2-fin pull-ups over 3-fin stacks, and the output is a 16/14-fin lvt inverter. Duty distortion is now under 1 ps and the branch spread about 3 ps.
+
+Retiming latches changed inside their windows
+---------------------------------------------
+
+With one phase for all four pre latches, the four forbidden windows cover the whole 160 ps, so no common phase works. Every lane is now sampled on ``cb0`` first, then retimed one phase a stage with lane-dependent phases. In the first plan lane 0 ran its pre, main and post latches on ``cb180``, ``cb270`` and ``cb0``, and its main and post latches changed only 40 ps less one clock-to-q before their windows opened, so at ss_hot the eye margin of the mux was negative at every lane timing. Lane 0 now runs one phase earlier. Lane 3 needs one more latch, because its pre window would otherwise cover the arrival of the sampled data.
+
+Lanes changed on the sampler's closing edge
+-------------------------------------------
+
+With the fast divider on ``cb0``, the rank 2 lanes changed 55 to 95 ps after ``cb0`` across the corners, which straddles the closing edge of the retiming sampler (``cb0`` falling) where the sampler misses its setup. The fast divider now runs on ``cb90``, which moves the lane change 40 ps later, into the sampler's working range of about 70 to 150 ps.
+
+Channel transient was slow
+--------------------------
+
+The first channel ladder had four dielectric branches a section, and the transient saved every vector, so 16 ns took 85 s and about 800 MB. Three dielectric branches fitted over 0.5 to 25 GHz, where the loss matters, and saving only the nodes that the measures use brought it to about 65 s and 25 MB. T lines at the default ``rel=1`` also stacked breakpoints on every transistor edge and stalled the lane, so every T line has ``rel=10``.
+
+Lane ran past an hour
+---------------------
+
+The first transistor lane (16 ns at a 1 ps step) did not finish in an hour at tt. The transmitter costs about 340 CPU s a ns at a 1 ps step, almost all of it in the 30 slices of the driver. The lane now runs 12.9 ns, which is 300 UI of PRBS7 after the first launch, at a 2.5 ps maximum step, where a 2 ns probe of the transmitter took 460 s against 680 s at 1 ps.
+
+Sampling phase found on an edge
+-------------------------------
+
+Choosing the receiver's sampling phase by the tallest eye alone put a closed eye on an edge, where its height is least negative, and three flipped bits were counted as 63 errors. The phase is now the one with the fewest decision errors, then the tallest eye, in the middle of its flat top. This is the same phase whenever the eye is open.
+
+Tap lines were too heavy for the mux4
+-------------------------------------
+
+Each of the pre, main and post lines carries the tap inputs of all 30 slices and the row wire, about 60 fF (1.57 fF a selected slice, 0.54 fF an unselected one, and about 10 fF of wire), where the 4:1 muxes had been sized for 12 fF. A mux4 alone into 56 fF gave 55 and 120 ps edges and 14 errors in 84 UI at tt, and 19 errors at ss_hot. A ``tap_buffer`` (20/16 then 96/76 fins, lvt) now follows each mux4. Into 60 fF it gives 12 ps edges and a 206 mV eye margin at tt, and 18 ps edges and 83 mV at ss_hot, with no errors over 84 UI.
+
+Slices run the lane slowly
+--------------------------
+
+Each slice gates every sub-leg with its own NAND or NOR, so a slice holds 214 devices and the driver about 6,400 of the transmitter's 7,500. One driver testbench of 40 bits takes about 20 minutes on one thread, and a 300 UI lane about 45 minutes. A slice whose sub-legs put a static code switch in series with the data switch would hold about 120 devices, and is the first step to bring the lane nearer its run-time budget.

@@ -1,0 +1,269 @@
+"""Transmit lane run"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from model import kit_cells, measure, prbs, spice_env
+
+TRANSMITTER = spice_env.ROOT / "spice" / "transmitter.sp"
+CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
+RECEIVER = spice_env.ROOT / "bench" / "receiver.sp"
+PARTS = (TRANSMITTER, CHANNEL, RECEIVER)
+
+# FFE slice counts that open the far-end eye through the 14 dB channel
+SLICES = 30
+PRE_SLICES = 2
+POST_SLICES = 8
+
+# Calibration is not built yet, so the lane runs at every corner on the codes that the tt DC sweep of
+# one slice leg found for 1.5 kOhm with VDD/4 across the leg (bench/slice_dc_sweep.py).
+PU_CODE = 47
+PD_CODE = 47
+CODE_BITS = 7
+
+UI = measure.UI
+WORD_BITS = prbs.WORD_BITS
+PHASE_PERIOD = 4 * UI
+WORD_PERIOD = WORD_BITS * UI
+CLOCK_START = 160e-12
+EDGE = 10e-12
+SOURCE_OHMS = 50
+DRIVE_OHMS = 200
+
+# The first divider runs on the ck90 phase. Release reset midway between two ck90 rises so that the
+# dividers see equal recovery and removal time.
+DIVIDER_PHASE = 1
+RESET_RELEASE = 0.60e-9
+
+# Estimated delays from the first divider phase rise after reset to the first ck1g5625 rise (clock
+# buffer and two div2), and on through four BUFx2 to the 16 flip-flop clock pins. They were 96 and
+# 90 ps at tt.
+# The data changes half a word clock from the estimate, so the estimate may be off by LAUNCH_MARGIN.
+DIVIDER_DELAY = 95e-12
+TREE_DELAY = 90e-12
+LAUNCH_MARGIN = 200e-12
+TREE_STAGES = 4
+
+# Run 300 UI of PRBS7 after the first launch (about 0.83 ns). The transistor transmitter costs about
+# 230 CPU s a ns at a 2.5 ps step and 340 at 1 ps, so the step is held at 2.5 ps. Edges take 10 ps or
+# more, and the truncation error control still shortens the step on them.
+STOP_TIME = 12.9e-9
+MAX_STEP = 2.5e-12
+
+# The transistor lane ran past an hour at tt on one thread, so allow more than the runner's default.
+RUN_TIMEOUT = 4 * 3600
+
+KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
+KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+
+WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiver_n": "v(rxn)",
+         "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
+FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
+           "lane_eye_height_mv", "pad_eye_height_mv", "simulated_ui")
+
+
+def tap_selects(pre=PRE_SLICES, post=POST_SLICES):
+    """selK_1 selK_0 of each slice K: pre slices first, then post, then main."""
+    if not 0 <= pre <= 4 or not 0 <= post <= 8:
+        raise ValueError(f"FFE setting pre {pre} post {post} is out of range")
+    return [(0, 1) if slice_index < pre else (1, 0) if slice_index < pre + post else (0, 0)
+            for slice_index in range(SLICES)]
+
+
+def code_bits(code):
+    """Bits of a 7-bit code, MSB first."""
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise ValueError(f"code {code} does not fit in {CODE_BITS} bits")
+    return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
+
+
+def launch_estimates():
+    """Estimated rising edges at the flip-flop clock pins, one for each word, to the end of the run."""
+    phase_start = CLOCK_START + DIVIDER_PHASE * UI
+    first_rise = phase_start + math.ceil((RESET_RELEASE - phase_start) / PHASE_PERIOD) * PHASE_PERIOD
+    first_launch = first_rise + EDGE / 2 + DIVIDER_DELAY + TREE_DELAY
+    count = int((STOP_TIME - first_launch) // WORD_PERIOD) + 2
+    return first_launch + WORD_PERIOD * np.arange(count)
+
+
+def data_pwl(bits, estimates):
+    """PWL points of one D input: the inverted bit of each word, changing half a word clock after its edge."""
+    values = ["0" if bit else "{vdd}" for bit in bits]
+    points = [f"0 {values[0]}"]
+    for word in range(1, len(bits)):
+        if values[word] != values[word - 1]:
+            change = estimates[word - 1] + WORD_PERIOD / 2
+            points += [f"{(change - EDGE / 2) * 1e12:.1f}p {values[word - 1]}",
+                       f"{(change + EDGE / 2) * 1e12:.1f}p {values[word]}"]
+    return " ".join(points)
+
+
+def deck_text(corner, header, netlist, cells, parts=PARTS, pre=PRE_SLICES, post=POST_SLICES):
+    transmitter, channel, receiver = parts
+    estimates = launch_estimates()
+    words = prbs.words(estimates.size)
+    lines = [f"notch-relay transmit lane at {corner}",
+             f".include {header}", f".include {netlist}", f".include {cells}",
+             f".include {transmitter}", f".include {channel}", f".include {receiver}", ""]
+
+    # Supplies
+    lines += ["* the IP has its own supply so that its current gives its energy",
+              "Vtx vdd_tx 0 {vdd}", "Vlogic vdd_logic 0 {vdd}", "Vss vss 0 0", ""]
+
+    # Clock phases
+    lines.append("* four 6.25 GHz phases")
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = CLOCK_START + index * UI
+        high = PHASE_PERIOD / 2 - EDGE
+        lines += [f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p "
+                  f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {PHASE_PERIOD * 1e12:.0f}p)",
+                  f"R{name} {name}_source {name} {SOURCE_OHMS}"]
+    lines.append("")
+
+    # Reset
+    lines += ["* reset, active high",
+              f"Vreset reset_source 0 pwl(0 {{vdd}} {(RESET_RELEASE - EDGE / 2) * 1e12:.1f}p {{vdd}} "
+              f"{(RESET_RELEASE + EDGE / 2) * 1e12:.1f}p 0)",
+              f"Rreset reset_source reset {DRIVE_OHMS}", ""]
+
+    # Launch clock tree
+    lines.append("* launch clock tree")
+    nodes = ["ck1g5625"] + [f"tree{stage}" for stage in range(1, TREE_STAGES)] + ["ffclk"]
+    for stage in range(TREE_STAGES):
+        lines.append(f"Xtree{stage} vss vdd_logic {nodes[stage]} {nodes[stage + 1]} {KIT_BUFFER}")
+    lines.append("")
+
+    # Word flip-flops
+    lines.append("* word flip-flops; D takes the inverted bit so that QN carries the word bit")
+    for bit in range(WORD_BITS):
+        lines += [f"Vd{bit} d{bit}_source 0 pwl({data_pwl(words[:, bit], estimates)})",
+                  f"Rd{bit} d{bit}_source d{bit} {DRIVE_OHMS}",
+                  f"Xflop{bit} vss vdd_logic ffclk d{bit} word{bit} {KIT_FLOP}"]
+    lines.append("")
+
+    # Transmitter
+    ties = {0: "vss", 1: "vdd_tx"}
+    selects = [ties[bit] for pair in tap_selects(pre, post) for bit in pair]
+    codes = [ties[bit] for bit in code_bits(PU_CODE) + code_bits(PD_CODE)]
+    ports = ([f"word{bit}" for bit in range(WORD_BITS)]
+             + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + selects + codes
+             + ["padp", "padn", "vdd_tx", "vss"])
+    lines += [f"* transmitter at pre {pre} post {post}, pu_code {PU_CODE}, pd_code {PD_CODE}",
+              "Xtx " + " ".join(ports) + " transmitter", ""]
+
+    # Channel and receiver
+    lines += ["* channel and receiver; the coupling capacitors start at the pad common mode",
+              "Xchannel padp padn chp chn channel",
+              "Xreceiver chp chn rxp rxn vcm receiver vbias={vdd/2}",
+              "Vcm vcm 0 0", ""]
+
+    # Analysis
+    lines += ["* KLU halves the time spent on the kit cells' parasitic networks",
+              ".options klu", ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              "save padp padn rxp rxn ffclk ck1g5625 vdd_tx vtx#branch",
+              f"tran 1p {STOP_TIME * 1e9:g}n 0 {MAX_STEP * 1e12:g}p uic",
+              "wrdata lane.dat " + " ".join(WAVES.values()),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", estimates, words
+
+
+def read_waves(path):
+    waves = measure.read_wrdata(path, list(WAVES.values()))
+    time = waves["time"]
+    if time[-1] < STOP_TIME * (1 - 1e-6):
+        raise measure.MeasureError(f"the run stopped at {time[-1] * 1e9:.3f} ns of {STOP_TIME * 1e9:g} ns")
+    if time.size < 0.9 * STOP_TIME / MAX_STEP:
+        raise measure.MeasureError(f"{time.size} time points are too few for a {MAX_STEP * 1e12:g} ps step")
+    return {key: waves[name] for key, name in WAVES.items()} | {"time": time}
+
+
+def measure_run(path, estimates, words):
+    waves = read_waves(path)
+    supply = waves["supply"]
+    return measure.measure_lane(
+        waves["time"], waves["pad_p"] - waves["pad_n"], waves["receiver_p"] - waves["receiver_n"],
+        waves["clock"], supply * -waves["current"], np.median(supply) / 2, estimates, LAUNCH_MARGIN, words)
+
+
+def run_corner(folder, corner, header, netlist, env, parts=PARTS):
+    """Write, run and measure the lane in folder. Return its figures."""
+    folder = Path(folder)
+    for part in parts:
+        if not Path(part).is_file():
+            raise FileNotFoundError(f"{part} not found")
+
+    # Write the deck
+    cells = kit_cells.write_cells(folder, [KIT_FLOP, KIT_BUFFER])
+    text, estimates, words = deck_text(corner, header, netlist, cells, parts)
+    deck = folder / "lane.sp"
+    deck.write_text(text)
+    waveform = folder / "lane.dat"
+    if waveform.exists():
+        waveform.unlink()
+    print(f"lane {corner}: deck {deck}, {STOP_TIME * 1e9:g} ns at {MAX_STEP * 1e12:g} ps step, "
+          f"pre {PRE_SLICES} post {POST_SLICES}", flush=True)
+
+    # Run ngspice
+    start = clock.monotonic()
+    spice_env.run_ngspice(deck, env, timeout_s=RUN_TIMEOUT)
+    print(f"lane {corner}: ngspice finished in {clock.monotonic() - start:.0f} s", flush=True)
+
+    # Measure
+    figures = measure_run(waveform, estimates, words)
+    print(f"lane {corner}: {figures['launch_edges']} words launched, the first at "
+          f"{figures['first_launch_ns']:.3f} ns against {estimates[0] * 1e9:.3f} ns estimated", flush=True)
+    print(f"lane {corner}: bits sampled {figures['pad_delay_ui']:.2f} UI after launch at the pad and "
+          f"{figures['receiver_delay_ui']:.2f} UI at the receiver", flush=True)
+    return figures
+
+
+def corner_list(name):
+    known = spice_env.corners()
+    if name in known:
+        return [name]
+    group = [corner for corner in known if corner.startswith(name + "_")]
+    if not group:
+        raise SystemExit(f"unknown corner {name}; choose from {', '.join(known)}, ss or ff")
+    return group
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the transmit lane through the channel and measure it.")
+    parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
+    args = parser.parse_args(argv)
+
+    # Under signoff the corner, header, netlist and folder come from the environment.
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        runs = [(os.environ["SIGNOFF_CORNER"], folder)]
+    else:
+        runs = [(corner, spice_env.ROOT / "build" / "runs" / f"lane_{corner}")
+                for corner in corner_list(args.corner)]
+
+    for corner, folder in runs:
+        try:
+            if not os.environ.get("SIGNOFF_HEADER"):
+                os.environ["SIGNOFF_CORNER"] = corner
+            header, netlist, _, env = spice_env.environment(folder)
+            figures = run_corner(folder, corner, header, netlist, env)
+        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+            print(f"lane {corner} failed: {failure}", file=sys.stderr, flush=True)
+            return 1
+        if len(runs) > 1:
+            print(f"lane {corner}: figures", flush=True)
+        for name in FIGURES:
+            value = figures[name]
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,363 @@
+"""Lane measurement tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import lane, measure, prbs, spice_env
+
+UI = measure.UI
+STEP = 0.5e-12
+END = 14e-9
+FIRST_LAUNCH = 1.25e-9
+LATENCY = 30 * UI + 3e-12
+FLIGHT = 28.5 * UI
+PAD_LEVEL = 0.25
+MAIN_GAIN = 0.3
+POST_GAIN = 0.05
+VDD = 0.7
+
+
+def piecewise(time, starts, values, before, edge):
+    """Levels that change at each start time with a linear edge centred on it."""
+    starts = np.asarray(starts)
+    previous = np.concatenate(([before], values[:-1]))
+    knots = np.column_stack((starts - edge / 2, starts + edge / 2)).ravel()
+    levels = np.column_stack((previous, values)).ravel()
+    return np.interp(time, knots, levels)
+
+
+def synthetic_lane(jitter=None, flipped=(), receiver_sign=1.0, clock_stop=None, extra_edge=None):
+    """Launch clock, pad, receiver and supply power of a lane with known figures."""
+    time = np.arange(0, END + STEP / 2, STEP)
+    words = prbs.words(30)
+
+    # Launch clock, 640 ps period
+    edges = FIRST_LAUNCH + 16 * UI * np.arange(30)
+    for word, shift in (jitter or {}).items():
+        edges[word] += shift
+    if clock_stop is not None:
+        edges = edges[edges < clock_stop]
+    starts = np.sort(np.concatenate((edges, edges + 8 * UI) if extra_edge is None
+                                    else (edges, edges + 8 * UI, [extra_edge, extra_edge + 50e-12])))
+    clock = piecewise(time, starts, np.tile([VDD, 0.0], starts.size // 2), 0.0, 10e-12)
+
+    # Pad: seeded filler before word 0, then the sent words on the ideal grid
+    filler = np.random.default_rng(7).integers(0, 2, 40)
+    bits = np.concatenate((filler, words.ravel()))
+    bit_times = FIRST_LAUNCH + LATENCY + UI * np.arange(-40, words.size)
+    pad = piecewise(time, bit_times, PAD_LEVEL * (2 * bits - 1.0), -PAD_LEVEL, 8e-12)
+
+    # Receiver: delayed copy with one post-cursor, some bits flipped
+    received = bits.copy()
+    for bit in flipped:
+        received[40 + bit] ^= 1
+    copy = piecewise(time, bit_times, PAD_LEVEL * (2 * received - 1.0), -PAD_LEVEL, 8e-12)
+    receiver = receiver_sign * (MAIN_GAIN * np.interp(time - FLIGHT, time, copy)
+                                + POST_GAIN * np.interp(time - FLIGHT - UI, time, copy))
+
+    power = 5e-3 + 0.5e6 * time
+    estimates = FIRST_LAUNCH + 5e-12 + 16 * UI * np.arange(30)
+    return time, pad, receiver, clock, power, estimates, words
+
+
+def run(**options):
+    time, pad, receiver, clock, power, estimates, words = synthetic_lane(**options)
+    return measure.measure_lane(time, pad, receiver, clock, power, VDD / 2, estimates, 200e-12, words)
+
+
+def test_clean_lane():
+    print("measuring a synthetic lane with known figures")
+    figures = run()
+
+    # Bits whose receiver sample at the eye centre lies half a UI and a UI of margin before the end
+    last_bit = int((END - FIRST_LAUNCH - LATENCY - FLIGHT - UI / 2 - 1.5 * UI) // UI)
+    assert figures["bits_compared"] == last_bit - 16 + 1 == 243
+    assert figures["bit_errors"] == 0
+    assert figures["latency_ui"] == pytest.approx(30.075, abs=0.002)
+    assert figures["latency_last_ui"] == pytest.approx(45.075, abs=0.002)
+    assert figures["pad_eye_height_mv"] == pytest.approx(2 * PAD_LEVEL * 1e3, rel=1e-3)
+    lane_eye = 2 * PAD_LEVEL * (MAIN_GAIN - POST_GAIN) * 1e3
+    assert figures["lane_eye_height_mv"] == pytest.approx(lane_eye, rel=1e-3)
+    assert figures["simulated_ui"] == pytest.approx(350)
+    assert figures["launch_edges"] == 20
+
+    # Flat eyes sampled at their centres
+    assert figures["pad_delay_ui"] == pytest.approx((LATENCY + UI / 2) / UI, abs=0.05)
+    assert figures["receiver_delay_ui"] == pytest.approx((LATENCY + FLIGHT + UI / 2) / UI, abs=0.05)
+
+    # Energy of the ramped power over the compared bits at the pad
+    start = FIRST_LAUNCH + LATENCY + 16 * UI
+    stop = start + figures["bits_compared"] * UI
+    energy = 5e-3 * (stop - start) + 0.25e6 * (stop ** 2 - start ** 2)
+    assert figures["energy_pj_per_bit"] == pytest.approx(energy / figures["bits_compared"] * 1e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("jitter", [{4: -6e-12, 12: -2e-12}, {4: -2e-12, 12: -6e-12}])
+def test_latency_is_the_latest_word(jitter):
+    print(f"checking that the latest word sets the latency, launch jitter {jitter}")
+    figures = run(jitter=jitter)
+    assert figures["latency_ui"] == pytest.approx(30.075 + 0.15, abs=0.002)
+    assert figures["latency_last_ui"] == pytest.approx(45.075 + 0.15, abs=0.002)
+
+
+def test_bit_errors_counted():
+    print("flipping three received bits")
+    figures = run(flipped=(40, 101, 200))
+    assert figures["bit_errors"] == 3
+    assert figures["lane_eye_height_mv"] < 0
+    assert figures["pad_eye_height_mv"] == pytest.approx(500, rel=1e-3)
+
+
+def test_swapped_receiver_pins():
+    print("swapping the receiver pins")
+    figures = run(receiver_sign=-1.0)
+    assert figures["bit_errors"] > 80
+    assert figures["lane_eye_height_mv"] < 0
+
+
+def test_missing_launch_edges_fail():
+    print("stopping the launch clock early")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        run(clock_stop=8e-9)
+
+
+def test_extra_launch_edge_fails():
+    print("adding a stray launch clock edge")
+    with pytest.raises(measure.MeasureError):
+        run(extra_edge=FIRST_LAUNCH + 5 * 16 * UI + 4 * UI)
+
+
+def test_launch_edge_beyond_margin_fails():
+    print("moving a launch edge 250 ps from its estimate")
+    with pytest.raises(measure.MeasureError, match="margin"):
+        run(jitter={6: 250e-12})
+
+
+def test_flat_pad_fails():
+    print("measuring a lane whose pad never moves")
+    time, pad, receiver, clock, power, estimates, words = synthetic_lane()
+    with pytest.raises(measure.MeasureError):
+        measure.measure_lane(time, np.zeros_like(pad), receiver, clock, power, VDD / 2, estimates, 200e-12,
+                             words)
+
+
+@pytest.mark.parametrize("peak", [12e-12, 31e-12])
+def test_best_phase_finds_the_peak(peak):
+    print(f"finding the sampling phase of triangular pulses peaking {peak * 1e12:.0f} ps into the UI")
+    time = np.arange(0, 12e-9, STEP)
+    bits = prbs.prbs7(250)
+    centers = 1e-9 + UI * np.arange(bits.size) + peak
+    signal = np.zeros_like(time)
+    for bit, center in zip(bits, centers):
+        signal += (2 * bit - 1.0) * np.clip(1 - np.abs(time - center) / UI, 0, None)
+    compared = np.arange(10, 200)
+    delay, height = measure.best_phase(time, signal, bits, 1e-9, compared, UI / 2)
+    assert delay == pytest.approx(peak, abs=measure.PHASE_STEP)
+    assert height == pytest.approx(2.0, abs=0.05)
+
+
+def test_arrival_finds_the_offset():
+    print("aligning a stream sent 57 UI late")
+    time = np.arange(0, 20e-9, STEP)
+    bits = prbs.prbs7(300)
+    starts = 1e-9 + (57 * UI + 10e-12) + UI * np.arange(bits.size)
+    signal = piecewise(time, starts, 2 * bits - 1.0, -1.0, 8e-12)
+    delay = measure.arrival(time, signal, bits, 1e-9, 16)
+    assert 57 * UI + 10e-12 < delay < 58 * UI + 10e-12
+
+
+def test_eye_height_in_both_orders():
+    print("checking the eye height with the worst samples first and last")
+    bits = np.array([1, 0, 1, 0, 1, 0])
+    samples = np.array([0.30, -0.20, 0.25, -0.35, 0.40, -0.30])
+    assert measure.eye_height(samples, bits) == pytest.approx(0.45)
+    assert measure.eye_height(samples[::-1], bits[::-1]) == pytest.approx(0.45)
+    assert measure.eye_height(-samples, bits) == pytest.approx(-0.75)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(samples, np.ones(6))
+
+
+def test_crossings_by_direction():
+    print("checking rising and falling crossings of a sine")
+    time = np.linspace(0, 1e-9, 10001)
+    values = np.sin(2 * np.pi * 5e9 * time)
+    rising = measure.crossings(time, values, 0.5, +1)
+    falling = measure.crossings(time, values, 0.5, -1)
+    assert rising[0] == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 5e9), abs=1e-15)
+    assert falling[0] == pytest.approx((np.pi - np.arcsin(0.5)) / (2 * np.pi * 5e9), abs=1e-15)
+    assert rising.size == falling.size == 5
+    assert measure.crossings(time, values, 0.5).size == 10
+
+
+def test_grid_phase():
+    print("placing UI grids, one across the wrap of the phase")
+    jitter = np.tile([-2e-12, 2e-12], 10)
+    assert measure.grid_phase(7e-12 + UI * np.arange(20) + jitter) == pytest.approx(7e-12, abs=1e-15)
+    phase = measure.grid_phase(39e-12 + UI * np.arange(20) + jitter * 0.5)
+    assert phase == pytest.approx(39e-12, abs=1e-15)
+    wrapped = measure.grid_phase(UI * np.arange(20) + jitter)
+    assert min(wrapped, UI - wrapped) < 1e-15
+    with pytest.raises(measure.MeasureError):
+        measure.grid_phase(UI * np.arange(20) + np.tile([0, 13e-12, 26e-12], 7)[:20])
+    with pytest.raises(measure.MeasureError):
+        measure.grid_phase(UI * np.arange(4))
+
+
+def test_integrate():
+    print("integrating a ramp between interpolated end points")
+    time = np.linspace(0, 1e-9, 101)
+    values = 2e6 * time
+    expected = 1e6 * (0.805e-9 ** 2 - 0.105e-9 ** 2)
+    assert measure.integrate(time, values, 0.105e-9, 0.805e-9) == pytest.approx(expected)
+    with pytest.raises(measure.MeasureError):
+        measure.integrate(time, values, 0.5e-9, 1.5e-9)
+
+
+HEADER = " time              v(padp)           i(vtx)\n"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata(tmp_path):
+    print("reading a small wrdata file")
+    rows = " 0 0.1 -1e-3\n 1e-12 0.2 -2e-3\n 1e-12 0.25 -2e-3\n 2e-12 0.3 -3e-3\n"
+    path = write(tmp_path / "good.dat", HEADER + rows)
+    waves = measure.read_wrdata(path, ["v(padp)", "i(vtx)"])
+    assert np.array_equal(waves["time"], [0, 1e-12, 2e-12])
+    assert np.array_equal(waves["v(padp)"], [0.1, 0.25, 0.3])
+    assert np.array_equal(waves["i(vtx)"], [-1e-3, -2e-3, -3e-3])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEADER,
+    HEADER + " 0 0.1 -1e-3\n",
+    HEADER + " 0 0.1 -1e-3\n 1e-12 0.2 oops\n 2e-12 0.3 0\n",
+    HEADER + " 0 0.1 -1e-3\n 1e-12 0.2\n 2e-12 0.3 0\n",
+    HEADER + " 0 0.1 -1e-3\n 1e-12 0.2 0 5\n 2e-12 0.3 0 5\n",
+    HEADER + " 0 0.1 -1e-3\n 1e-12 nan 0\n 2e-12 0.3 0\n",
+    HEADER + " 0 0.1 -1e-3\n 2e-12 0.2 0\n 1e-12 0.3 0\n",
+    " v(padp) time i(vtx)\n 0 0.1 0\n 1 0.2 0\n 2 0.3 0\n",
+    " time v(padn) i(vtx)\n 0 0.1 0\n 1 0.2 0\n 2 0.3 0\n",
+])
+def test_bad_wrdata_fails(tmp_path, text):
+    print("reading an empty, short or garbled wrdata file")
+    path = write(tmp_path / "bad.dat", text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(padp)", "i(vtx)"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.read_wrdata(tmp_path / "none.dat", ["v(padp)"])
+
+
+def test_lane_deck():
+    print("writing a lane deck and checking its ties, ports and data")
+    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice")
+    instance = next(line for line in text.splitlines() if line.startswith("Xtx "))
+    ports = instance.split()[1:-1]
+    assert len(ports) == 16 + 6 + 2 * lane.SLICES + 2 * lane.CODE_BITS + 4
+    assert ports[21] == "ck1g5625" and ports[-4:] == ["padp", "padn", "vdd_tx", "vss"]
+
+    # Slices 0 and 1 on pre (01), 2 to 9 on post (10), the rest on main
+    selects = ports[22:22 + 2 * lane.SLICES]
+    assert selects[0:4] == ["vss", "vdd_tx"] * 2
+    assert selects[4:20] == ["vdd_tx", "vss"] * 8
+    assert selects[20:] == ["vss"] * 40
+
+    # Codes, MSB first: 47 is 0101111
+    codes = ports[22 + 2 * lane.SLICES:-4]
+    ties = {0: "vss", 1: "vdd_tx"}
+    assert codes == [ties[bit] for bit in lane.code_bits(lane.PU_CODE) + lane.code_bits(lane.PD_CODE)]
+    assert lane.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
+    assert lane.code_bits(47) == [0, 1, 0, 1, 1, 1, 1]
+    assert lane.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
+
+    # Parts included by their absolute paths
+    for part in lane.PARTS:
+        assert f".include {part}" in text
+    assert lane.TRANSMITTER == spice_env.ROOT / "spice" / "transmitter.sp"
+    assert lane.TRANSMITTER.is_absolute()
+
+
+def test_launch_estimates_and_data():
+    print("checking launch estimates and the D input of one flip-flop")
+    estimates = lane.launch_estimates()
+    # first ck90 rise after the 600 ps release is at 680 ps
+    assert estimates[0] == pytest.approx(680e-12 + 5e-12 + lane.DIVIDER_DELAY + lane.TREE_DELAY)
+    assert np.allclose(np.diff(estimates), 16 * UI)
+    assert estimates[-1] > lane.STOP_TIME
+
+    # D carries the inverted bit and changes half a word clock after each estimate
+    points = lane.data_pwl([1, 0, 0, 1], estimates).split()
+    assert points[:2] == ["0", "0"]
+    change = (estimates[0] + 8 * UI) * 1e12
+    assert points[2:6] == [f"{change - 5:.1f}p", "0", f"{change + 5:.1f}p", "{vdd}"]
+    assert float(points[6][:-1]) == pytest.approx((estimates[2] + 8 * UI) * 1e12 - 5)
+    assert len(points) == 10
+
+
+def test_short_run_fails(tmp_path):
+    print("reading a run that stopped early")
+    names = " ".join(lane.WAVES.values())
+    rows = "\n".join(f" {t:.6e} " + " ".join(["0.1"] * 8) for t in np.arange(0, 8e-9, 1e-12))
+    path = write(tmp_path / "lane.dat", f" time {names}\n{rows}\n")
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        lane.read_waves(path)
+    rows = "\n".join(f" {t:.6e} " + " ".join(["0.1"] * 8) for t in np.linspace(0, lane.STOP_TIME, 200))
+    path = write(tmp_path / "lane.dat", f" time {names}\n{rows}\n")
+    with pytest.raises(measure.MeasureError, match="too few"):
+        lane.read_waves(path)
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    for name, text in (("header.spice", "* tt\n"), ("cells.spice", "* cells\n")):
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
+    print("checking the figure lines that signoff reads")
+    figures = run()
+    calls = []
+
+    def fake_run(folder, corner, header, netlist, env):
+        calls.append((Path(folder), corner, Path(header)))
+        return figures
+
+    monkeypatch.setattr(lane, "run_corner", fake_run)
+    assert lane.main([]) == 0
+    assert calls == [(signoff_environment, "tt", signoff_environment / "header.spice")]
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(lines) == set(lane.FIGURES)
+    assert lines["bit_errors"] == "0" and lines["bits_compared"] == "243"
+    assert float(lines["latency_ui"]) == pytest.approx(30.075, abs=0.001)
+
+
+def test_lane_fails_on_a_failed_run(signoff_environment, monkeypatch, capsys):
+    print("checking that a failed run or measurement exits non-zero")
+    for failure in (RuntimeError("ngspice failed"), measure.MeasureError("no crossings"),
+                    FileNotFoundError("spice/transmitter.sp not found")):
+        def fake_run(*arguments, failure=failure):
+            raise failure
+        monkeypatch.setattr(lane, "run_corner", fake_run)
+        assert lane.main([]) == 1
+        assert " = " not in capsys.readouterr().out
+
+
+def test_missing_part_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lane.run_corner(tmp_path, "tt", tmp_path / "h", tmp_path / "n", {},
+                        parts=(tmp_path / "none.sp",) * 3)

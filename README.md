@@ -1,0 +1,75 @@
+# notch-relay
+
+notch-relay is the transmit half of a board-level retimer: a 25 GBd NRZ source-series-terminated (SST) transmitter in ASAP7 FinFETs, from a parallel word to the pad. It runs from 0.7 V ±5 % over 0 to 105 °C, and it is a pre-layout design on the kit's predictive models. Because a retimer sits in the middle of a link, the data path aims for a short, fixed latency from word to pad.
+
+The logic takes 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce them to 8 and then 4 lanes, and three quarter-rate 4:1 muxes make the pre-cursor, main and post-cursor bit streams at 25 Gb/s. These drive 30 SST slices in parallel on the two pads. Each slice is switched to one tap, so the FFE weights are slice counts (pre 0 to 4, post 0 to 8, main the rest), and the output impedance stays at one slice over 30 whatever the taps. Four 6.25 GHz clock phases come from outside, and a divide-by-two chain makes the 3.125 and 1.5625 GHz clocks and returns the slowest to the logic.
+
+```
+ 16 b @ 1.5625 GHz      8 lanes @ 3.125 Gb/s      4 lanes @ 6.25 Gb/s        pre, main, post @ 25 Gb/s
+ word ──> [rank 1: 8 x mux2_latch] ──> [rank 2: 4 x mux2_latch] ──> [retiming latches] ──> [3 x mux4] ──> [30 x sst_slice] ──> padp, padn
+               ^ ck1g5625                   ^ ck3g125                  ^ cb0..cb270          ^ cb0..cb270
+               |                            |                          |
+ ck1g5625 <────┴──── [div2] <───────────── [div2] <── cb90 ── [4 x clock_buffer] <── ck0, ck90, ck180, ck270
+```
+
+## Results
+
+FIGURES_TABLE
+
+## Blocks
+
+| Cell | Level | Source | Function |
+|---|---|---|---|
+| clock_buffer | leaf | `xschem/clock_buffer.sch` | non-inverting buffer for one 6.25 GHz phase |
+| div2 | leaf | `xschem/div2.sch` | static divide-by-two with asynchronous reset |
+| dlatch | leaf | `xschem/dlatch.sch` | clocked CMOS D latch, transparent while `ck` is high |
+| mux2 | leaf | `xschem/mux2.sch` | clocked 2:1 selector |
+| mux4 | leaf | `xschem/mux4.sch` | quarter-rate 4:1 selector, 1-UI windows from two adjacent phases |
+| tap_buffer | leaf | `xschem/tap_buffer.sch` | two-inverter buffer from a mux4 onto the 30 slice tap inputs |
+| sst_slice | leaf | `xschem/sst_slice.sch` | tap select, predriver, trimmed pull-up and pull-down legs on both pins |
+| mux2_latch | SPICE | `spice/mux2_latch.sp` | flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2 |
+| serializer | SPICE | `spice/serializer.sp` | clock buffers, dividers, ranks 1 and 2 |
+| ffe_mux | SPICE | `spice/ffe_mux.sp` | lane sampling and retiming latches, three mux4 and their tap buffers |
+| driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pads |
+| transmitter | SPICE | `spice/transmitter.sp` | the IP top |
+
+Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
+
+### Transmitter ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `word0` .. `word15` | in | 16-bit word, `word0` leaves first, launched on the rising edge of `ck1g5625` |
+| `ck0`, `ck90`, `ck180`, `ck270` | in | four 6.25 GHz phases, 40 ps apart |
+| `reset` | in | asynchronous reset of the dividers, active high |
+| `ck1g5625` | out | 1.5625 GHz word clock returned to the logic |
+| `selK_1`, `selK_0` (K = 0 .. 29) | in | tap of slice K: 00 main, 01 pre, 10 post |
+| `pu_code6` .. `pu_code0` | in | pull-up trim code, shared by all slices |
+| `pd_code6` .. `pd_code0` | in | pull-down trim code, shared by all slices |
+| `padp`, `padn` | out | the two pads |
+| `vdd`, `vss` | supply | 0.7 V supply and ground |
+
+## Running it
+
+You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists every leaf cell into `build/netlist/` |
+| `make lane CORNER=tt` | runs the transistor lane at one corner; `CORNER=ss` runs both slow corners |
+| `make test` | builds everything, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `python3 -m model.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
+| `python3 -m model.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Sign-off
+
+The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
+
+The lane bench (`model/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. Calibration is not built yet, so the slices run at every corner on the pull-up and pull-down codes that a DC sweep of one slice leg found at tt (47 and 47, `bench/slice_dc_sweep.py`), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review, with the fix and the run that covers each.
+- `doc/design_notes.rst`: each design failure met while building, with its cause and fix.
