@@ -45,7 +45,7 @@ Serious findings
    * - R8
      - The lane was too short to compare 127 bits, and the CPU time was counted for the lane alone.
      - The lane runs at least 300 UI, and every bench is budgeted.
-     - The ``lane`` bench runs 400 UI and prints ``bits_compared`` (rows ``prbs_bits_typical`` and ``prbs_bits``).
+     - The ``lane`` bench runs 300 UI of PRBS7 after the first launch (12.9 ns in all) and prints ``bits_compared`` (rows ``prbs_bits_typical`` and ``prbs_bits``).
 
 Minor findings
 --------------

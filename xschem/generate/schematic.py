@@ -71,6 +71,16 @@ def inverter(pfins, nfins, a, y, vt="rvt"):
     return [(f"pmos_{vt}", pfins, "vdd", a, y), (f"nmos_{vt}", nfins, y, a, "vss")]
 
 
+def buffer_chain(sizes, input_reason, driver_reason):
+    """Two lvt inverters from in through mid to out, each group with its fins and reason."""
+    return [
+        (f"input inverter, {sizes['input_p']}/{sizes['input_n']} fins{input_reason}",
+         inverter(sizes["input_p"], sizes["input_n"], "in", "mid", "lvt")),
+        (f"output driver, {sizes['driver_p']}/{sizes['driver_n']} fins{driver_reason}",
+         inverter(sizes["driver_p"], sizes["driver_n"], "mid", "out", "lvt")),
+    ]
+
+
 def clocked_inverter(pfins, nfins, a, y, enable, enable_b, tag):
     """Inverter that drives y while enable is high and enable_b is low."""
     return [("pmos_rvt", pfins, "vdd", a, f"{tag}p"), ("pmos_rvt", pfins, f"{tag}p", enable_b, y),

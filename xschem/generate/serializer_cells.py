@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from schematic import clocked_inverter, inverter, low_vt, nor2, write_cell
+from schematic import buffer_chain, clocked_inverter, inverter, low_vt, nor2, write_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 XSCHEM = ROOT / "xschem"
@@ -19,14 +19,8 @@ SLAVE_INPUT_P, SLAVE_INPUT_N = 5, 3
 
 
 def clock_buffer(sizes):
-    return [
-        (f"input inverter, {sizes['input_p']}/{sizes['input_n']} fins: small load on the phase source, "
-         "fanout about four into the driver",
-         inverter(sizes["input_p"], sizes["input_n"], "in", "mid", "lvt")),
-        (f"output driver, {sizes['driver_p']}/{sizes['driver_n']} fins: 15 fF phase load plus the divider "
-         "with 20-80 % edges under 15 ps at ss",
-         inverter(sizes["driver_p"], sizes["driver_n"], "mid", "out", "lvt")),
-    ]
+    return buffer_chain(sizes, ": small load on the phase source, fanout about four into the driver",
+                        ": 15 fF phase load plus the divider with 20-80 % edges under 15 ps at ss")
 
 
 def div2():

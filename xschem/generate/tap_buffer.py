@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from schematic import inverter, write_cell
+from schematic import buffer_chain, write_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = Path(__file__).resolve().relative_to(ROOT).as_posix()
@@ -14,14 +14,8 @@ SIZES = {"input_p": 20, "input_n": 16, "driver_p": 96, "driver_n": 76}
 
 
 def tap_buffer(sizes):
-    return [
-        (f"input inverter, {sizes['input_p']}/{sizes['input_n']} fins lvt: a light load on the mux4 output, "
-         "fanout about five into the driver",
-         inverter(sizes["input_p"], sizes["input_n"], "in", "mid", "lvt")),
-        (f"output driver, {sizes['driver_p']}/{sizes['driver_n']} fins lvt: 30 slice tap inputs and the row "
-         "wire, up to 60 fF, with edges near 15 ps at ss",
-         inverter(sizes["driver_p"], sizes["driver_n"], "mid", "out", "lvt")),
-    ]
+    return buffer_chain(sizes, " lvt: a light load on the mux4 output, fanout about five into the driver",
+                        " lvt: 30 slice tap inputs and the row wire, up to 60 fF, with edges near 15 ps at ss")
 
 
 def main():

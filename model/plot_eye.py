@@ -1,0 +1,66 @@
+"""Lane eye plot"""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from model import lane, measure, prbs
+
+
+def folded(time, signal, center, first_bit, last_bit):
+    """Time within two UI around each sampling instant, and the signal, over the compared bits."""
+    start = center + (first_bit - 0.5) * measure.UI
+    stop = center + (last_bit + 0.5) * measure.UI
+    inside = (time >= start) & (time <= stop)
+    offset = (time[inside] - center + measure.UI) % (2 * measure.UI) - measure.UI
+    return offset, signal[inside]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the pad and far-end eyes of one lane run.")
+    parser.add_argument("run", type=Path, help="lane run folder holding lane.dat")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--output", type=Path, default=lane.spice_env.ROOT / "doc" / "img" / "lane_eye_tt.png")
+    args = parser.parse_args()
+
+    # measure the run again
+    waveform = args.run / "lane.dat"
+    estimates = lane.launch_estimates()
+    words = prbs.words(estimates.size)
+    figures = lane.measure_run(waveform, estimates, words)
+    waves = lane.read_waves(waveform)
+    time = waves["time"]
+    origin = figures["first_launch_ns"] * 1e-9
+    first_bit = prbs.WORD_BITS
+    last_bit = first_bit + figures["bits_compared"] - 1
+    print(f"eye plot: {figures['bits_compared']} bits from {waveform}", flush=True)
+
+    # draw both ends
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    ends = (("pad", waves["pad_p"] - waves["pad_n"], figures["pad_delay_ui"], figures["pad_eye_height_mv"]),
+            ("far end", waves["receiver_p"] - waves["receiver_n"], figures["receiver_delay_ui"],
+             figures["lane_eye_height_mv"]))
+    for axis, (name, signal, delay_ui, height) in zip(axes, ends):
+        offset, values = folded(time, signal, origin + delay_ui * measure.UI, first_bit, last_bit)
+        order = np.argsort(offset)
+        axis.plot(offset[order] * 1e12, values[order] * 1e3, ",", color="tab:blue", alpha=0.5)
+        axis.axvline(0, color="gray", linewidth=0.6)
+        axis.set_title(f"{name}, eye height {height:.0f} mV", fontsize=9)
+        axis.set_xlabel("time from sampling instant (ps)", fontsize=8)
+        axis.set_ylabel("differential voltage (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"transistor lane at {args.corner}, pre 2 post 8, {figures['bits_compared']} PRBS7 bits",
+                    fontsize=9)
+    figure.tight_layout()
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.output)
+    print(f"wrote {args.output}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -14,7 +14,37 @@ The logic takes 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce 
 
 ## Results
 
-FIGURES_TABLE
+The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) on the commit that added the tap buffers, in a clean clone. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8 and on the tt codes 47 and 47. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| bit errors at the receiver | 0 | 9 (see below) | 0 | 0 | 0 | 0 |
+| bits compared | 218 | 217 | 217 | 218 | 218 | at least 127 |
+| latency, first bit of the word (UI) | 37.0 | not printed | 36.3 | 37.4 | 37.5 | at most 48 at ss |
+| latency, last bit of the word (UI) | 52.0 | not printed | 51.3 | 52.4 | 52.5 | |
+| energy (pJ/bit) | 0.334 | not printed | 0.268 | 0.429 | 0.419 | at most 0.8 at tt |
+| far-end eye height, noiseless (mVppd) | 96 | -45 | 48 | 128 | 136 | |
+| pad eye height (mVppd) | 233 | 130 | 202 | 268 | 271 | |
+
+At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table come from the same run's waveform, measured again by hand with the lane's own functions, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by about 1 UI.
+
+![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
+
+`doc/img/lane_eye_tt.png` and `doc/img/lane_eye_ss_cold.png` are drawn by `python3 -m model.plot_eye RUN_FOLDER` from the lane runs above.
+
+Block figures come from the block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
+
+| Figure | Value | Testbench |
+|---|---|---|
+| channel differential insertion loss at 12.5 GHz | 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz) | `bench/channel_ac_tb.sp` |
+| pull-up and pull-down codes for 1.5 kOhm legs at tt | 47 and 47 | `bench/slice_dc_sweep.py`, tt |
+| slice leg trim range at tt | 2501 to 890 Ohm (2.81:1) | `bench/slice_dc_sweep.py`, tt |
+| largest trim step | 1.30 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
+| driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
+| tap buffer into 60 fF, 84 UI of PRBS7 | 0 errors, 12 ps edges at tt, 18 ps at ss_hot | mux4 testbench with a tap buffer, tt and ss_hot |
+| serializer, lane change after ck0 | 123 ps at tt, 153 ps at ss_hot | `bench/serializer_tb.sp` |
+
+![Channel insertion loss](doc/img/channel_loss.png)
 
 ## Blocks
 
