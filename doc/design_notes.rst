@@ -72,3 +72,8 @@ Slices run the lane slowly
 --------------------------
 
 Each slice gates every sub-leg with its own NAND or NOR, so a slice holds 214 devices and the driver about 6,400 of the transmitter's 7,500. One driver testbench of 40 bits takes about 20 minutes on one thread, and a 300 UI lane about 45 minutes. A slice whose sub-legs put a static code switch in series with the data switch would hold about 120 devices, and is the first step to bring the lane nearer its run-time budget.
+
+Far-end eye closed at ss_hot
+----------------------------
+
+In the first five-corner lane run the lane passed at tt, ss_cold, ff_hot and ff_cold with no errors, but at ss_hot nine of 217 bits were wrong at the receiver (far-end eye -45 mVppd) while the pad eye stayed open (130 mVppd). Nine pad crossings landed 13 to 20 ps off the UI grid, and every wrong bit belongs to lane 1 or 2. The latches of lanes 1 and 2 open on the edge that closes their mux4 window, so their hold margin is one dlatch clock-to-q, and at ss_hot the late edges eat into the UI. The lane measure refuses a pad crossing more than a quarter UI off the grid, so the bench stopped with an error at ss_hot. This is the first recorded attempt at the ss_hot lane; the fix is still open, and the retiming phases of lanes 1 and 2 are where it will start.

@@ -26,7 +26,7 @@ The lane figures come from one run of `signoff run signoff/notch_relay.toml` (be
 | far-end eye height, noiseless (mVppd) | 96 | -45 | 48 | 128 | 136 | |
 | pad eye height (mVppd) | 233 | 130 | 202 | 268 | 271 | |
 
-At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table come from the same run's waveform, measured again by hand with the lane's own functions, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by about 1 UI.
+At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table were measured again from the same run's waveform with the lane's measure functions, leaving out the UI grid check that stopped the bench, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by about 1 UI.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
 
@@ -42,7 +42,7 @@ Block figures come from the block testbenches, each a transistor-level schematic
 | largest trim step | 1.30 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
 | tap buffer into 60 fF, 84 UI of PRBS7 | 0 errors, 12 ps edges at tt, 18 ps at ss_hot | mux4 testbench with a tap buffer, tt and ss_hot |
-| serializer, lane change after ck0 | 123 ps at tt, 153 ps at ss_hot | `bench/serializer_tb.sp` |
+| serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py` |
 
 ![Channel insertion loss](doc/img/channel_loss.png)
 
@@ -91,7 +91,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASA
 | `python3 -m model.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m model.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. A whole `make test` takes about 50 minutes on 8 cores, almost all of it in the five lane runs (2,600 to 2,850 CPU s each).
 
 ## Sign-off
 
