@@ -76,4 +76,4 @@ Each slice gates every sub-leg with its own NAND or NOR, so a slice holds 214 de
 Far-end eye closed at ss_hot
 ----------------------------
 
-In the first five-corner lane run the lane passed at tt, ss_cold, ff_hot and ff_cold with no errors, but at ss_hot nine of 217 bits were wrong at the receiver (far-end eye -45 mVppd) while the pad eye stayed open (130 mVppd). Nine pad crossings landed 13 to 20 ps off the UI grid, and every wrong bit belongs to lane 1 or 2. The latches of lanes 1 and 2 open on the edge that closes their mux4 window, so their hold margin is one dlatch clock-to-q, and at ss_hot the late edges eat into the UI. The lane measure refuses a pad crossing more than a quarter UI off the grid, so the bench stopped with an error at ss_hot. This is the first recorded attempt at the ss_hot lane; the fix is still open, and the retiming phases of lanes 1 and 2 are where it will start.
+In the first five-corner lane run the lane passed at tt, ss_cold, ff_hot and ff_cold with no errors, but at ss_hot nine of 217 bits were wrong at the receiver (far-end eye -45 mVppd) while the pad eye stayed open (130 mVppd). Nine pad crossings landed 13 to 20 ps off the UI grid, and every wrong bit belongs to lane 1 or 2. The lane measure refuses a pad crossing more than a quarter UI off the grid, so the bench stopped with an error at ss_hot. The cause is not found yet. The first suspects are the retiming of lanes 1 and 2 (the latches of lane 2 open on the edge that closes their mux4 window, so their hold margin is one dlatch clock-to-q) and the mux4 windows at ss_hot, where the ``ffe_mux`` testbench already showed the smallest margin. This is the first recorded attempt at the ss_hot lane, and the fix is still open.
