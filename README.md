@@ -14,7 +14,7 @@ The logic takes 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce 
 
 ## Results
 
-The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) on the commit that added the tap buffers, in a clean clone. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8 and on the tt codes 47 and 47. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
+The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) on commit 6d09122 in a clean clone. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8 and on the tt codes 47 and 47. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The lane figures come from one run of `signoff run signoff/notch_relay.toml` (be
 | far-end eye height, noiseless (mVppd) | 96 | -45 | 48 | 128 | 136 | |
 | pad eye height (mVppd) | 233 | 130 | 202 | 268 | 271 | |
 
-At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table were measured again from the same run's waveform with the lane's measure functions, leaving out the UI grid check that stopped the bench, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by about 1 UI.
+At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table were measured again from the same run's waveform with the lane's measure functions, leaving out the UI grid check that stopped the bench, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by up to 1.5 UI.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
 
@@ -41,7 +41,7 @@ Block figures come from the block testbenches, each a transistor-level schematic
 | slice leg trim range at tt | 2501 to 890 Ohm (2.81:1) | `bench/slice_dc_sweep.py`, tt |
 | largest trim step | 1.30 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
-| tap buffer into 60 fF, 84 UI of PRBS7 | 0 errors, 12 ps edges at tt, 18 ps at ss_hot | mux4 testbench with a tap buffer, tt and ss_hot |
+| tap buffer into 60 fF, 84 UI of PRBS7 | 0 errors, 12 ps edges at tt, 18 ps at ss_hot | `bench/tap_buffer_tb.sp`, tt and ss_hot |
 | serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py` |
 
 ![Channel insertion loss](doc/img/channel_loss.png)
