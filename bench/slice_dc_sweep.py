@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice_env
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice_env  # noqa: E402
 
 DECK = spice_env.ROOT / "bench" / "slice_dc_tb.sp"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -51,12 +52,16 @@ def main():
         results = dict((corner, (up, down)) for corner, up, down in
                        pool.map(lambda corner: run_corner(corner, args.dir), args.corners))
 
-    # pick the tt codes
+    # pick the codes nearest the target at each corner, which stand in for the calibration in the
+    # lane bench (model/lane.py, CODES)
+    for corner, (up, down) in results.items():
+        print(f"pu_code_{corner} = {int(np.argmin(np.abs(up - TARGET_OHM)))}")
+        print(f"pd_code_{corner} = {int(np.argmin(np.abs(down - TARGET_OHM)))}")
+
+    # the tt codes, against which every corner's impedance is reported
     up_tt, down_tt = results.get("tt", next(iter(results.values())))
     pu_code = int(np.argmin(np.abs(up_tt - TARGET_OHM)))
     pd_code = int(np.argmin(np.abs(down_tt - TARGET_OHM)))
-    print(f"pu_code_tt = {pu_code}")
-    print(f"pd_code_tt = {pd_code}")
 
     # report each corner
     weak_margin, strong_margin = [], []

@@ -76,4 +76,14 @@ Each slice gates every sub-leg with its own NAND or NOR, so a slice holds 214 de
 Far-end eye closed at ss_hot
 ----------------------------
 
-In the first five-corner lane run the lane passed at tt, ss_cold, ff_hot and ff_cold with no errors, but at ss_hot nine of 217 bits were wrong at the receiver (far-end eye -45 mVppd) while the pad eye stayed open (130 mVppd). Nine pad crossings landed 13 to 20 ps off the UI grid, and every wrong bit belongs to lane 1 or 2. The lane measure refuses a pad crossing more than a quarter UI off the grid, so the bench stopped with an error at ss_hot. The cause is not found yet. The first suspects are the retiming of lanes 1 and 2 (the latches of lane 2 open on the edge that closes their mux4 window, so their hold margin is one dlatch clock-to-q) and the mux4 windows at ss_hot, where the ``ffe_mux`` testbench already showed the smallest margin. This is the first recorded attempt at the ss_hot lane, and the fix is still open.
+In the first five-corner lane run the lane passed at tt, ss_cold, ff_hot and ff_cold with no errors, but at ss_hot nine of 217 bits were wrong at the receiver (far-end eye -45 mVppd) while the pad eye stayed open (130 mVppd). Nine pad crossings landed 13 to 20 ps off the UI grid, and every wrong bit belonged to lane 1 or 2. The lane measure then refused any pad crossing more than a quarter UI off the grid, so the bench stopped with an error at ss_hot and printed no figure there.
+
+Three attempts are recorded, and the row ``prbs`` stays open at ss_hot.
+
+1. The first run, above, found the failure. Its first suspects were the retiming latches of lanes 1 and 2 and the mux4 windows.
+2. The slices had run at every corner on the tt codes (47 and 47), which give 61.6 Ohm at ss_hot where a calibrated part gives 50. The lane now runs each corner on the codes that the DC sweep of one slice leg finds at that corner (74 and 73 at ss_hot), in place of the calibration, which is not built yet. The pad eye at ss_hot rose from 130 to 153 mVppd, but the same nine bits stayed wrong (far-end eye -46 mVppd), so the impedance was not the cause. A 6 ns run with the driver replaced by a 60 fF load on each tap line showed the retiming correct at ss_hot: sampled mid-UI, every pre bit equals the next main bit and every post bit the previous one. A fit of the pad samples to a linear response left residues up to 200 mV at ss_hot against 11 mV at tt, all on isolated bits of lanes 1 and 2, mostly a 0 after a run of 1s.
+3. Saving the slice nodes over the first 4.8 ns showed where those bits are lost. At an isolated 0 after three 1s, ``padp`` fell but ``padn`` barely rose. In a main slice ``padn`` is driven through the stacked tristate that makes ``data_y``, and ``padp`` through the pass gate that makes ``data_x``. With 3-fin stacks and a 2-fin buffer the tristate path is 4 to 10 ps slower, its stacked pull-up the slow edge, so ``drive_n`` lags ``drive_p`` by up to 10 ps at ss_hot and cuts short the one-UI pulses, which the tap lines already carry at only 32 to 35 ps; in the pre and post slices the roles swap. In a one-slice bench, 6-fin pull-ups, 4-fin pull-downs and a 3-fin first buffer brought the two paths within about 2 ps at all five corners and raised the smallest one-slice pad level at ss_hot from 136 to 239 mV. In the lane they made ss_hot worse (10 errors in 217 bits, far-end eye -88 mVppd) and tt and ss_cold a little worse (far-end eyes 92 and 55 mVppd against 96 and 59), because the larger tristates put 120 more fins of gate on each tap line and slowed it. The slice keeps its 3/3 sizes.
+
+The one-UI pulses on the tap lines are the next thing to mend: the mux4 outputs at ss_hot spread their crossings over about 9 ps across the four windows (window 2 rises late and window 3 early), and the tap buffers and slices each shorten a one-UI pulse further. The slice front end can be balanced once the tap lines have the drive for it.
+
+The lane measure now places the pad's UI grid on the crossings within a quarter UI of it and prints the largest crossing offset (``pad_crossing_offset_ps``), so a distorted pad still gives every figure. It fails only when half the crossings lie more than an eighth of a UI off any grid.

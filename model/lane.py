@@ -22,10 +22,12 @@ SLICES = 30
 PRE_SLICES = 2
 POST_SLICES = 8
 
-# Calibration is not built yet, so the lane runs at every corner on the codes that the tt DC sweep of
-# one slice leg found for 1.5 kOhm with VDD/4 across the leg (bench/slice_dc_sweep.py).
-PU_CODE = 47
-PD_CODE = 47
+# The impedance calibration is not built yet. It will set the shared pull-up and pull-down codes at
+# each corner so that a slice leg is 1.5 kOhm (50 Ohm over 30 slices). In its place the lane runs on
+# the codes that the DC sweep of one slice leg with VDD/4 across it (bench/slice_dc_sweep.py) finds
+# nearest 1.5 kOhm at the same corner. On the tt codes 47 and 47 the driver was 61.6 Ohm at ss_hot
+# and 39.7 Ohm at ff_cold, which no calibrated part runs at.
+CODES = {"tt": (47, 47), "ss_hot": (74, 73), "ss_cold": (70, 70), "ff_hot": (25, 26), "ff_cold": (23, 24)}
 CODE_BITS = 7
 
 UI = measure.UI
@@ -66,7 +68,7 @@ KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiver_n": "v(rxn)",
          "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
-           "lane_eye_height_mv", "pad_eye_height_mv", "simulated_ui")
+           "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui")
 
 
 def tap_selects(pre=PRE_SLICES, post=POST_SLICES):
@@ -149,13 +151,16 @@ def deck_text(corner, header, netlist, cells, parts=PARTS, pre=PRE_SLICES, post=
     lines.append("")
 
     # Transmitter
+    if corner not in CODES:
+        raise ValueError(f"no slice codes for corner {corner}")
+    pu_code, pd_code = CODES[corner]
     ties = {0: "vss", 1: "vdd_tx"}
     selects = [ties[bit] for pair in tap_selects(pre, post) for bit in pair]
-    codes = [ties[bit] for bit in code_bits(PU_CODE) + code_bits(PD_CODE)]
+    codes = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
     ports = ([f"word{bit}" for bit in range(WORD_BITS)]
              + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + selects + codes
              + ["padp", "padn", "vdd_tx", "vss"])
-    lines += [f"* transmitter at pre {pre} post {post}, pu_code {PU_CODE}, pd_code {PD_CODE}",
+    lines += [f"* transmitter at pre {pre} post {post}, pu_code {pu_code}, pd_code {pd_code}",
               "Xtx " + " ".join(ports) + " transmitter", ""]
 
     # Channel and receiver
@@ -209,7 +214,7 @@ def run_corner(folder, corner, header, netlist, env, parts=PARTS):
     if waveform.exists():
         waveform.unlink()
     print(f"lane {corner}: deck {deck}, {STOP_TIME * 1e9:g} ns at {MAX_STEP * 1e12:g} ps step, "
-          f"pre {PRE_SLICES} post {POST_SLICES}", flush=True)
+          f"pre {PRE_SLICES} post {POST_SLICES}, codes {CODES[corner][0]} and {CODES[corner][1]}", flush=True)
 
     # Run ngspice
     start = clock.monotonic()

@@ -69,16 +69,33 @@ def crossings(time, values, level, direction=0):
 
 
 def grid_phase(times, ui=UI):
-    """Phase in [0, ui) of the grid phase + k ui that the crossing times lie on."""
+    """Phase in [0, ui) of the grid phase + k ui that the crossing times lie on, and the largest offset
+    of a crossing from that grid.
+
+    The grid is placed on the crossings within a quarter UI of the circular mean, so that a few
+    crossings of a distorted pulse far off the grid don't pull it. It can't be placed when half the
+    crossings lie more than an eighth of a UI off it.
+    """
     times = np.asarray(times)
     if times.size < 8:
         raise MeasureError(f"only {times.size} crossings to place the UI grid")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * times / ui)))
-    phase = (angle / (2 * np.pi) * ui) % ui
-    residue = (times - phase + ui / 2) % ui - ui / 2
-    if np.max(np.abs(residue)) > ui / 4:
-        raise MeasureError(f"a crossing lies {np.max(np.abs(residue)) * 1e12:.1f} ps off the UI grid")
-    return phase
+
+    def place(subset):
+        angle = np.angle(np.mean(np.exp(2j * np.pi * subset / ui)))
+        return (angle / (2 * np.pi) * ui) % ui
+
+    def offsets(phase):
+        return (times - phase + ui / 2) % ui - ui / 2
+
+    phase = place(times)
+    near = np.abs(offsets(phase)) <= ui / 4
+    if np.count_nonzero(near) >= times.size / 2:
+        phase = place(times[near])
+    residue = np.abs(offsets(phase))
+    if np.median(residue) > ui / 8:
+        raise MeasureError(f"the crossings lie on no UI grid: half of them are {np.median(residue) * 1e12:.1f} ps "
+                           "or more off the best one")
+    return phase, float(residue.max())
 
 
 def eye_height(samples, bits):
@@ -208,7 +225,7 @@ def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, 
     span_start = origin + bits[0] * UI + pad_delay - UI
     span_stop = origin + bits[-1] * UI + pad_delay + UI
     pad_crossings = crossings(time, pad, threshold)
-    phase = grid_phase(pad_crossings[(pad_crossings > span_start) & (pad_crossings < span_stop)])
+    phase, pad_offset = grid_phase(pad_crossings[(pad_crossings > span_start) & (pad_crossings < span_stop)])
 
     def bit_start(bit):
         sample = origin + bit * UI + pad_delay
@@ -233,6 +250,7 @@ def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, 
         "energy_pj_per_bit": energy / bits.size * 1e12,
         "lane_eye_height_mv": float(lane_eye) * 1e3,
         "pad_eye_height_mv": float(pad_eye) * 1e3,
+        "pad_crossing_offset_ps": pad_offset * 1e12,
         "simulated_ui": float(time[-1] / UI),
         "launch_edges": launched,
         "first_launch_ns": float(origin * 1e9),

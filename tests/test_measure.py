@@ -194,15 +194,33 @@ def test_crossings_by_direction():
 def test_grid_phase():
     print("placing UI grids, one across the wrap of the phase")
     jitter = np.tile([-2e-12, 2e-12], 10)
-    assert measure.grid_phase(7e-12 + UI * np.arange(20) + jitter) == pytest.approx(7e-12, abs=1e-15)
-    phase = measure.grid_phase(39e-12 + UI * np.arange(20) + jitter * 0.5)
+    phase, worst = measure.grid_phase(7e-12 + UI * np.arange(20) + jitter)
+    assert phase == pytest.approx(7e-12, abs=1e-15)
+    assert worst == pytest.approx(2e-12, abs=1e-15)
+    phase, worst = measure.grid_phase(39e-12 + UI * np.arange(20) + jitter * 0.5)
     assert phase == pytest.approx(39e-12, abs=1e-15)
-    wrapped = measure.grid_phase(UI * np.arange(20) + jitter)
+    assert worst == pytest.approx(1e-12, abs=1e-15)
+    wrapped, _ = measure.grid_phase(UI * np.arange(20) + jitter)
     assert min(wrapped, UI - wrapped) < 1e-15
     with pytest.raises(measure.MeasureError):
         measure.grid_phase(UI * np.arange(20) + np.tile([0, 13e-12, 26e-12], 7)[:20])
     with pytest.raises(measure.MeasureError):
         measure.grid_phase(UI * np.arange(4))
+
+
+def test_grid_phase_keeps_far_crossings_out():
+    print("placing a grid past two crossings 18 ps late, and reporting them")
+    times = 5e-12 + UI * np.arange(20) + np.tile([-1e-12, 1e-12], 10)
+    times[[6, 13]] += 18e-12
+    phase, worst = measure.grid_phase(times)
+    assert phase == pytest.approx(5e-12, abs=1e-15)
+    assert worst == pytest.approx(19e-12, abs=1e-15)
+
+    # the same two crossings early give the same grid and the same worst offset
+    times[[6, 13]] -= 36e-12
+    phase, worst = measure.grid_phase(times)
+    assert phase == pytest.approx(5e-12, abs=1e-15)
+    assert worst == pytest.approx(19e-12, abs=1e-15)
 
 
 def test_integrate():
@@ -274,7 +292,7 @@ def test_lane_deck():
     # Codes, MSB first: 47 is 0101111
     codes = ports[22 + 2 * lane.SLICES:-4]
     ties = {0: "vss", 1: "vdd_tx"}
-    assert codes == [ties[bit] for bit in lane.code_bits(lane.PU_CODE) + lane.code_bits(lane.PD_CODE)]
+    assert codes == [ties[bit] for bit in lane.code_bits(47) + lane.code_bits(47)]
     assert lane.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
     assert lane.code_bits(47) == [0, 1, 0, 1, 1, 1, 1]
     assert lane.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
@@ -284,6 +302,18 @@ def test_lane_deck():
         assert f".include {part}" in text
     assert lane.TRANSMITTER == spice_env.ROOT / "spice" / "transmitter.sp"
     assert lane.TRANSMITTER.is_absolute()
+
+
+def test_lane_deck_codes_follow_the_corner():
+    print("checking that ss_hot runs on its own codes and that an unknown corner fails")
+    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice")
+    ports = next(line for line in text.splitlines() if line.startswith("Xtx ")).split()[1:-1]
+    codes = ports[22 + 2 * lane.SLICES:-4]
+    # 74 is 1001010 and 73 is 1001001
+    assert codes[:7] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vdd_tx", "vss"]
+    assert codes[7:] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vss", "vdd_tx"]
+    with pytest.raises(ValueError, match="no slice codes"):
+        lane.deck_text("nokit_tt", "/h.spice", "/n.spice", "/k.spice")
 
 
 def test_launch_estimates_and_data():

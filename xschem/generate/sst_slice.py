@@ -14,6 +14,17 @@ LEGS = [("base", 20, 16, "2170", "2190"), (6, 20, 16, "2410", "2430"), (5, 10, 8
         (1, 1, 1, "81.1k", "82.7k"), (0, 1, 1, "168.8k", "170.4k")]
 
 
+# Tap mux and first data buffer fins. The stacked tristate that makes data_y is slower than the pass
+# gate that makes data_x, and its stacked pull-up is the slow edge: at ss_hot drive_n lags drive_p by
+# up to 10 ps in a one-slice bench. 6/4-fin stacks and a 3-fin buffer matched the paths within 2 ps
+# there, but loaded each tap line with 120 more fins, and the ss_hot lane lost more of its far-end
+# eye (-88 against -46 mVppd), so these sizes stay until the tap line can carry the larger mux.
+PASS_FINS = 1
+TRISTATE_P_FINS = 3
+TRISTATE_N_FINS = 3
+FIRST_BUFFER_FINS = 2
+
+
 class Schematic:
     def __init__(self):
         self.lines = list(HEADER)
@@ -79,11 +90,11 @@ class Schematic:
         self.fet("n", "nmos_lvt", nfins, z, b, "vss", x, y + 300)
         return y + 400
 
-    def tristate(self, a, enable, enable_b, z, x, y, top, bottom, fins=1):
-        self.fet("p", "pmos_lvt", fins, "vdd", a, top, x, y)
-        self.fet("p", "pmos_lvt", fins, top, enable_b, z, x, y + 100)
-        self.fet("n", "nmos_lvt", fins, z, enable, bottom, x, y + 200)
-        self.fet("n", "nmos_lvt", fins, bottom, a, "vss", x, y + 300)
+    def tristate(self, a, enable, enable_b, z, x, y, top, bottom, pfins=1, nfins=1):
+        self.fet("p", "pmos_lvt", pfins, "vdd", a, top, x, y)
+        self.fet("p", "pmos_lvt", pfins, top, enable_b, z, x, y + 100)
+        self.fet("n", "nmos_lvt", nfins, z, enable, bottom, x, y + 200)
+        self.fet("n", "nmos_lvt", nfins, bottom, a, "vss", x, y + 300)
         return y + 400
 
     def transmission_gate(self, a, enable, enable_b, z, x, y, fins=1):
@@ -173,23 +184,24 @@ def build():
 
     # build the tap mux, data_x is the slice data and data_y its complement
     x = 600
-    sheet.text(x, 400, "tap mux: 1-fin pass gates and 3-fin stacked tristates, so the x and y paths match "
-                       "at ss while the mux4 load stays near 1 fF a slice")
+    sheet.text(x, 400, f"tap mux: {PASS_FINS}-fin pass gates and {TRISTATE_P_FINS}-fin stacked tristates keep the mux4 "
+                       "load near 1 fF a slice; the tristate path lags the pass gate by up to 10 ps at ss_hot")
     y = 500
-    y = sheet.transmission_gate("main", "main_on", "main_on_b", "data_x", x, y)
-    y = sheet.tristate("pre", "pre_on", "pre_on_b", "data_x", x, y, "xpre_top", "xpre_bot", 3)
-    y = sheet.tristate("post", "post_on", "post_on_b", "data_x", x, y, "xpost_top", "xpost_bot", 3)
-    y = sheet.tristate("main", "main_on", "main_on_b", "data_y", x, y, "ymain_top", "ymain_bot", 3)
-    y = sheet.transmission_gate("pre", "pre_on", "pre_on_b", "data_y", x, y)
-    y = sheet.transmission_gate("post", "post_on", "post_on_b", "data_y", x, y)
+    y = sheet.transmission_gate("main", "main_on", "main_on_b", "data_x", x, y, PASS_FINS)
+    y = sheet.tristate("pre", "pre_on", "pre_on_b", "data_x", x, y, "xpre_top", "xpre_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
+    y = sheet.tristate("post", "post_on", "post_on_b", "data_x", x, y, "xpost_top", "xpost_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
+    y = sheet.tristate("main", "main_on", "main_on_b", "data_y", x, y, "ymain_top", "ymain_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
+    y = sheet.transmission_gate("pre", "pre_on", "pre_on_b", "data_y", x, y, PASS_FINS)
+    y = sheet.transmission_gate("post", "post_on", "post_on_b", "data_y", x, y, PASS_FINS)
 
     # buffer the data
     x = 900
-    sheet.text(x, 400, "data buffers 2 and 6 fins: fan-out near 5 into the 16 predriver gates of each pin (68 fins)")
+    sheet.text(x, 400, f"data buffers {FIRST_BUFFER_FINS} and 6 fins: fan-out near 5 into the 16 predriver gates "
+                       "of each pin (68 fins)")
     y = 500
-    y = sheet.inverter("data_x", "data_xb", 2, 2, x, y)
+    y = sheet.inverter("data_x", "data_xb", FIRST_BUFFER_FINS, FIRST_BUFFER_FINS, x, y)
     y = sheet.inverter("data_xb", "drive_p", 6, 6, x, y)
-    y = sheet.inverter("data_y", "data_yb", 2, 2, x, y)
+    y = sheet.inverter("data_y", "data_yb", FIRST_BUFFER_FINS, FIRST_BUFFER_FINS, x, y)
     y = sheet.inverter("data_yb", "drive_n", 6, 6, x, y)
 
     # place both pins

@@ -97,7 +97,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASA
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
-The lane bench (`model/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. Calibration is not built yet, so the slices run at every corner on the pull-up and pull-down codes that a DC sweep of one slice leg found at tt (47 and 47, `bench/slice_dc_sweep.py`), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+The lane bench (`model/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The impedance calibration is not built yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (`python3 bench/slice_dc_sweep.py`: 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
 
 ## Documents
 
