@@ -14,30 +14,34 @@ The logic takes 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce 
 
 ## Results
 
-The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) on commit 6d09122 in a clean clone. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8 and on the tt codes 47 and 47. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
+The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) by `.ci/run` on commit abf2543 in a clean clone, which ended SIGNOFF OPEN. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8, and at each corner on the slice codes that the DC sweep of one slice leg finds there (see Sign-off). ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| bit errors at the receiver | 0 | 9 (see below) | 0 | 0 | 0 | 0 |
+| bit errors at the receiver | 0 | 9 (missed) | 0 | 0 | 0 | 0 |
 | bits compared | 218 | 217 | 217 | 218 | 218 | at least 127 |
-| latency, first bit of the word (UI) | 37.0 | not printed | 36.3 | 37.4 | 37.5 | at most 48 at ss |
-| latency, last bit of the word (UI) | 52.0 | not printed | 51.3 | 52.4 | 52.5 | |
-| energy (pJ/bit) | 0.334 | not printed | 0.268 | 0.429 | 0.419 | at most 0.8 at tt |
-| far-end eye height, noiseless (mVppd) | 96 | -45 | 48 | 128 | 136 | |
-| pad eye height (mVppd) | 233 | 130 | 202 | 268 | 271 | |
+| latency, first bit of the word (UI) | 37.0 | 36.1 | 36.3 | 37.4 | 37.5 | at most 48 at ss |
+| latency, last bit of the word (UI) | 52.0 | 51.1 | 51.3 | 52.4 | 52.5 | |
+| energy (pJ/bit) | 0.334 | 0.290 | 0.288 | 0.366 | 0.353 | at most 0.8 at tt |
+| far-end eye height, noiseless (mVppd) | 96 | -46 | 59 | 109 | 115 | |
+| pad eye height (mVppd) | 233 | 153 | 221 | 244 | 244 | |
+| largest pad crossing offset from the UI grid (ps) | 4.0 | 20.0 | 4.7 | 3.5 | 3.3 | |
+| slice codes, pull-up and pull-down | 47, 47 | 74, 73 | 70, 70 | 25, 26 | 23, 24 | |
 
-At ss_hot the pad edges of the lane 1 and 2 bits land up to 20 ps off the UI grid, so the far-end eye closes and the lane measure stops with an error. The ss_hot figures in the table were measured again from the same run's waveform with the lane's measure functions, leaving out the UI grid check that stopped the bench, and are not printed by the bench. The rows `prbs`, `prbs_bits` and `latency` stay in `signoff/pending` until this is fixed. Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by up to 1.5 UI.
+At ss_hot the lane misses the `prbs` row: nine isolated bits of lanes 1 and 2 are lost at the pad, where the tap lines carry one-UI pulses of only 32 to 35 ps and the slice's complement path lags its true path by up to 10 ps. The row stays in `signoff/pending` after three recorded attempts, which `doc/design_notes.rst` describes under "Far-end eye closed at ss_hot". Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by up to 1.5 UI.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
 
-`doc/img/lane_eye_tt.png` and `doc/img/lane_eye_ss_cold.png` are drawn by `python3 -m model.plot_eye RUN_FOLDER` from the lane runs above.
+![Pad and far-end eyes of the transistor lane at ss_hot, where the far-end eye is closed](doc/img/lane_eye_ss_hot.png)
+
+`doc/img/lane_eye_tt.png`, `doc/img/lane_eye_ss_cold.png` and `doc/img/lane_eye_ss_hot.png` are drawn by `python3 -m model.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of that CI run.
 
 Block figures come from the block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
 
 | Figure | Value | Testbench |
 |---|---|---|
 | channel differential insertion loss at 12.5 GHz | 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz) | `bench/channel_ac_tb.sp` |
-| pull-up and pull-down codes for 1.5 kOhm legs at tt | 47 and 47 | `bench/slice_dc_sweep.py`, tt |
+| pull-up and pull-down codes for 1.5 kOhm legs | 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold | `bench/slice_dc_sweep.py`, every corner |
 | slice leg trim range at tt | 2501 to 890 Ohm (2.81:1) | `bench/slice_dc_sweep.py`, tt |
 | largest trim step | 1.30 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
@@ -91,7 +95,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASA
 | `python3 -m model.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m model.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-`.ci/run` installs the Python packages and calls `make test`. A whole `make test` takes about 50 minutes on 8 cores, almost all of it in the five lane runs (2,600 to 2,850 CPU s each).
+`.ci/run` installs the Python packages and calls `make test`. A whole `make test` takes about 55 minutes on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (2,840 to 3,140 s each in the CI run on commit abf2543).
 
 ## Sign-off
 
