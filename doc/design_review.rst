@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of notch-relay was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults that they could show. The plan was then fixed. The table keeps each finding, its fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
+The findings come from the document "Design review of the architecture", which reports a review of the plan made before any design work, from the specification and the plan alone, and a fix in the plan for each finding. The table keeps each finding, its fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
 
 Serious findings
 ----------------
