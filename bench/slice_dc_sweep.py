@@ -37,6 +37,11 @@ def run_corner(corner, base):
     return corner, pull_up, pull_down
 
 
+def nearest_code(resistance):
+    """Code whose leg resistance lies nearest the target."""
+    return int(np.argmin(np.abs(resistance - TARGET_OHM)))
+
+
 def largest_step_pct(resistance):
     return float(np.max(np.diff(1.0 / resistance)) * TARGET_OHM * 100)
 
@@ -55,13 +60,12 @@ def main():
     # pick the codes nearest the target at each corner, which stand in for the calibration in the
     # lane bench (model/lane.py, CODES)
     for corner, (up, down) in results.items():
-        print(f"pu_code_{corner} = {int(np.argmin(np.abs(up - TARGET_OHM)))}")
-        print(f"pd_code_{corner} = {int(np.argmin(np.abs(down - TARGET_OHM)))}")
+        print(f"pu_code_{corner} = {nearest_code(up)}")
+        print(f"pd_code_{corner} = {nearest_code(down)}")
 
     # the tt codes, against which every corner's impedance is reported
     up_tt, down_tt = results.get("tt", next(iter(results.values())))
-    pu_code = int(np.argmin(np.abs(up_tt - TARGET_OHM)))
-    pd_code = int(np.argmin(np.abs(down_tt - TARGET_OHM)))
+    pu_code, pd_code = nearest_code(up_tt), nearest_code(down_tt)
 
     # report each corner
     weak_margin, strong_margin = [], []

@@ -20,8 +20,7 @@ LEGS = [("base", 20, 16, "2170", "2190"), (6, 20, 16, "2410", "2430"), (5, 10, 8
 # there, but loaded each tap line with 120 more fins, and the ss_hot lane lost more of its far-end
 # eye (-88 against -46 mVppd), so these sizes stay until the tap line can carry the larger mux.
 PASS_FINS = 1
-TRISTATE_P_FINS = 3
-TRISTATE_N_FINS = 3
+TRISTATE_FINS = 3
 FIRST_BUFFER_FINS = 2
 
 
@@ -90,11 +89,11 @@ class Schematic:
         self.fet("n", "nmos_lvt", nfins, z, b, "vss", x, y + 300)
         return y + 400
 
-    def tristate(self, a, enable, enable_b, z, x, y, top, bottom, pfins=1, nfins=1):
-        self.fet("p", "pmos_lvt", pfins, "vdd", a, top, x, y)
-        self.fet("p", "pmos_lvt", pfins, top, enable_b, z, x, y + 100)
-        self.fet("n", "nmos_lvt", nfins, z, enable, bottom, x, y + 200)
-        self.fet("n", "nmos_lvt", nfins, bottom, a, "vss", x, y + 300)
+    def tristate(self, a, enable, enable_b, z, x, y, top, bottom, fins=1):
+        self.fet("p", "pmos_lvt", fins, "vdd", a, top, x, y)
+        self.fet("p", "pmos_lvt", fins, top, enable_b, z, x, y + 100)
+        self.fet("n", "nmos_lvt", fins, z, enable, bottom, x, y + 200)
+        self.fet("n", "nmos_lvt", fins, bottom, a, "vss", x, y + 300)
         return y + 400
 
     def transmission_gate(self, a, enable, enable_b, z, x, y, fins=1):
@@ -184,13 +183,13 @@ def build():
 
     # build the tap mux, data_x is the slice data and data_y its complement
     x = 600
-    sheet.text(x, 400, f"tap mux: {PASS_FINS}-fin pass gates and {TRISTATE_P_FINS}-fin stacked tristates keep the mux4 "
+    sheet.text(x, 400, f"tap mux: {PASS_FINS}-fin pass gates and {TRISTATE_FINS}-fin stacked tristates keep the mux4 "
                        "load near 1 fF a slice; the tristate path lags the pass gate by up to 10 ps at ss_hot")
     y = 500
     y = sheet.transmission_gate("main", "main_on", "main_on_b", "data_x", x, y, PASS_FINS)
-    y = sheet.tristate("pre", "pre_on", "pre_on_b", "data_x", x, y, "xpre_top", "xpre_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
-    y = sheet.tristate("post", "post_on", "post_on_b", "data_x", x, y, "xpost_top", "xpost_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
-    y = sheet.tristate("main", "main_on", "main_on_b", "data_y", x, y, "ymain_top", "ymain_bot", TRISTATE_P_FINS, TRISTATE_N_FINS)
+    y = sheet.tristate("pre", "pre_on", "pre_on_b", "data_x", x, y, "xpre_top", "xpre_bot", TRISTATE_FINS)
+    y = sheet.tristate("post", "post_on", "post_on_b", "data_x", x, y, "xpost_top", "xpost_bot", TRISTATE_FINS)
+    y = sheet.tristate("main", "main_on", "main_on_b", "data_y", x, y, "ymain_top", "ymain_bot", TRISTATE_FINS)
     y = sheet.transmission_gate("pre", "pre_on", "pre_on_b", "data_y", x, y, PASS_FINS)
     y = sheet.transmission_gate("post", "post_on", "post_on_b", "data_y", x, y, PASS_FINS)
 
