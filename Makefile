@@ -5,6 +5,9 @@ CORNER ?= tt
 XSCHEM_FLAGS = -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+
+# subcircuit parameters, which xschem leaves off a top cell's .subckt line
+SUBCKT_PARAMS_sst_slice = mult=1
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist test pytest signoff lane clean
@@ -30,7 +33,7 @@ endif
 
 lane: netlist
 	@for corner in $(LANE_CORNERS); do \
-		$(PYTHON) -m model.lane --corner $$corner || exit 1; \
+		$(PYTHON) -m bench.lane --corner $$corner || exit 1; \
 	done
 
 netlist: $(NETLISTS)
@@ -39,7 +42,8 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o build/netlist $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+	$(if $(SUBCKT_PARAMS_$*),sed -i 's/^\.subckt $* .*/& $(SUBCKT_PARAMS_$*)/' $@)
 
 clean:
 	rm -rf build

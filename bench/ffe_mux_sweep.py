@@ -23,7 +23,7 @@ def start(corner, shift):
     source = folder / "src" / DECK.name
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(re.sub(r"^\.param rshift=.*$", f".param rshift={shift}p", DECK.read_text(), flags=re.M))
-    command = [sys.executable, "-m", "model.run_deck", str(source), "--corner", corner, "--dir", str(folder)]
+    command = [sys.executable, "-m", "bench.run_deck", str(source), "--corner", corner, "--dir", str(folder)]
     return folder, subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -54,7 +54,7 @@ def main():
     args = parser.parse_args()
 
     sys.path.insert(0, str(ROOT))
-    from model import spice_env
+    from bench import spice_env
     vdd = spice_env.corners()[args.corner]["vdd"]
     shifts = [int(r) for r in args.shifts.split(",")]
 

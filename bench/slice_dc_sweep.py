@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice_env  # noqa: E402
+from bench import spice_env  # noqa: E402
 
 DECK = spice_env.ROOT / "bench" / "slice_dc_tb.sp"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -58,7 +58,7 @@ def main():
                        pool.map(lambda corner: run_corner(corner, args.dir), args.corners))
 
     # pick the codes nearest the target at each corner, which stand in for the calibration in the
-    # lane bench (model/lane.py, CODES)
+    # lane bench (bench/lane.py, CODES)
     for corner, (up, down) in results.items():
         print(f"pu_code_{corner} = {nearest_code(up)}")
         print(f"pd_code_{corner} = {nearest_code(down)}")

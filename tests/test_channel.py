@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import channel_check  # noqa: E402
+from bench import channel_check  # noqa: E402
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model import kit_cells
+from bench import kit_cells
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "kit_small.sp"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import lane, measure, prbs, spice_env
+from bench import lane, measure, prbs, spice_env
 
 UI = measure.UI
 STEP = 0.5e-12

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import prbs
+from bench import prbs
 
 # First 28 bits of x^7 + x^6 + 1 from the all-ones state, worked out by hand
 FIRST_BITS = "1111111000000100000110000101"

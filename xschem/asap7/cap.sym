@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=capacitor
-format="@name @pinlist \{cap_scale*@value \}"
-template="name=C1 value=0.15f"}
+format="@name @pinlist \{cap_scale*@value \} m=@m"
+template="name=C1 value=0.15f m=1"}
 V {}
 S {}
 E {}

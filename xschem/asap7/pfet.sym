@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin asej=\{7.29e-16*@nfin \} adej=\{7.29e-16*@nfin \} psej=\{5.4e-08+5.4e-08*@nfin \} pdej=\{5.4e-08+5.4e-08*@nfin \}"
-template="name=N1 model=pmos_rvt l=20n nfin=2"}
+format="@name @pinlist @model l=@l nfin=@nfin m=@m asej=\{7.29e-16*@nfin \} adej=\{7.29e-16*@nfin \} psej=\{5.4e-08+5.4e-08*@nfin \} pdej=\{5.4e-08+5.4e-08*@nfin \}"
+template="name=N1 model=pmos_rvt l=20n nfin=2 m=1"}
 V {}
 S {}
 E {}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=resistor
-format="@name @pinlist \{res_scale*@value \}"
-template="name=R1 value=1k"}
+format="@name @pinlist \{res_scale*@value \} m=@m"
+template="name=R1 value=1k m=1"}
 V {}
 S {}
 E {}

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit_cells, measure, prbs, spice_env
+from bench import kit_cells, measure, prbs, spice_env
 
 TRANSMITTER = spice_env.ROOT / "spice" / "transmitter.sp"
 CHANNEL = spice_env.ROOT / "bench" / "channel.sp"

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from model import spice_env
+from bench import spice_env
 
 
 def main():

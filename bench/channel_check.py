@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice_env
+from bench import spice_env
 
 AC_BENCH = spice_env.ROOT / "bench" / "channel_ac_tb.sp"
 PLOT = spice_env.ROOT / "doc" / "img" / "channel_loss.png"

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import lane, measure, prbs
+from bench import lane, measure, prbs
 
 
 def folded(time, signal, center, first_bit, last_bit):

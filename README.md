@@ -34,7 +34,7 @@ At ss_hot the lane misses the `prbs` row: nine isolated bits of lanes 1 and 2 ar
 
 ![Pad and far-end eyes of the transistor lane at ss_hot, where the far-end eye is closed](doc/img/lane_eye_ss_hot.png)
 
-`doc/img/lane_eye_tt.png`, `doc/img/lane_eye_ss_cold.png` and `doc/img/lane_eye_ss_hot.png` are drawn by `python3 -m model.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of that CI run.
+`doc/img/lane_eye_tt.png`, `doc/img/lane_eye_ss_cold.png` and `doc/img/lane_eye_ss_hot.png` are drawn by `python3 -m bench.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of that CI run.
 
 Block figures come from the block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
 
@@ -92,8 +92,8 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASA
 | `make` | netlists every leaf cell into `build/netlist/` |
 | `make lane CORNER=tt` | runs the transistor lane at one corner; `CORNER=ss` runs both slow corners |
 | `make test` | builds everything, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
-| `python3 -m model.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
-| `python3 -m model.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
+| `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
+| `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
 `.ci/run` installs the Python packages and calls `make test`. A whole `make test` takes about 55 minutes on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (2,840 to 3,140 s each in the CI run on commit abf2543).
 
@@ -101,7 +101,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASA
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
-The lane bench (`model/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The impedance calibration is not built yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (`python3 bench/slice_dc_sweep.py`: 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+The lane bench (`bench/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The impedance calibration is not built yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (`python3 bench/slice_dc_sweep.py`: 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
 
 ## Documents
 
