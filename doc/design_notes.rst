@@ -87,3 +87,8 @@ Three attempts are recorded, and the row ``prbs`` stays open at ss_hot.
 The one-UI pulses on the tap lines are the next thing to mend: the mux4 outputs at ss_hot spread their crossings over about 9 ps across the four windows (window 2 rises late and window 3 early), and the tap buffers and slices each shorten a one-UI pulse further. The slice front end can be balanced once the tap lines have the drive for it.
 
 The lane measure now places the pad's UI grid on the crossings within a quarter UI of it and prints the largest crossing offset (``pad_crossing_offset_ps``), so a distorted pad still gives every figure. It fails only when half the crossings lie more than an eighth of a UI off any grid.
+
+Calibration midpoint missed by up to three steps at a 15 mV offset
+------------------------------------------------------------------
+
+The first impedance search set the code halfway between the lowest code whose votes reach 1 and the lowest whose votes reach 2. In the logic bench (RTL in Icarus around the calibration model, tt legs) a comparator offset of 15 mV, which is 3 sigma of the StrongARM's 5 mV budget, left the pull-up 1.18 steps and the pull-down 3.0 steps above the balance, while 5 mV stayed within one step. The cause is the curvature of the replica dividers: the replica node is not linear in the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes for both replicas, where d is the edge spacing in codes. The search now subtracts that term, rounded (``curvature`` in ``rtl/impedance_cal.sv``), and both 15 mV cases land within 0.2 step of the balance in the same bench.

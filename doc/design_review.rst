@@ -86,3 +86,69 @@ Minor findings
      - The nets between cells had no wire load, so the wire-load rerun would double nothing.
      - Each SPICE level carries one estimated wire capacitor on each net between cells, written with ``cap_scale``.
      - ``spice/transmitter.sp`` and the levels below it carry them. ``make wireload`` comes later (pending).
+
+Review of the first lane
+------------------------
+
+The same document reports a second review, of the first transistor lane as built: its leaf netlists, SPICE levels and lane deck, short runs of the clock buffers, ``ffe_mux`` and three slices at tt and ss_hot, and a timing study of the lane deck at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_hot a one-UI pulse on a main slice's ``drive_n`` shrank to 5.5 ps, because the tap reached the complement node through a stacked tristate with its data input at the rail. Isolated bits of lanes 1 and 2 were lost.
+     - Both pins of a slice use the same selector, with the static select at the rail side and the data next to the output.
+     - The tap-path testbench (``make tap-path``) prints the narrowest one-UI pulse at ``drive_p`` and ``drive_n`` of a main, a pre and a post slice at every corner.
+   * - L2
+     - One pin went through a pass gate and the other through an inverting tristate, so the padp to padn drive skew reached 12 ps in main slices and 15.7 ps, of the other sign, in pre and post slices.
+     - Each tap comes as a true and a complement line from two mux4 fed by the retiming latch's two outputs. Pre and post slices take the complement line.
+     - The tap-path testbench prints the worst drive skew at every corner.
+   * - L3
+     - Every slice loaded all three tap lines, about 60 fF a line, and the tap buffer gave 33 ps one-UI pulses at ss_hot.
+     - Each tap line is split into segments of 15 slices, each driven by its own ``tap_buffer``.
+     - The tap-path testbench, and the lane at every corner.
+   * - L4
+     - The mux4's combining tree was lopsided (41 to 42 ps pulses in window 0 against 35.4 ps in window 2 at ss_hot), and the rvt retiming latches took ``ck`` and ``ckb`` from separately buffered phases.
+     - A symmetric combining tree, and lvt retiming latches (``retime_latch``) that make their complement clock locally.
+     - The tap-path testbench prints the mux4 window spread and the worst retiming setup and hold slack at every corner.
+   * - L5
+     - The block testbenches drove ideal clocks and fixed loads that did not follow ``cap_scale``, so their passes said nothing about the pulse inside the slice.
+     - Block testbenches take their clocks through the clock buffers and load each block with its next stage.
+     - The tap-path testbench uses the real clock buffers, ``ffe_mux`` and slices on every tap-line segment.
+   * - L6
+     - The lane cost about 10 CPU s a bit, 81 % of it in the 30 slices, and an ``m=`` on the X line is not applied to the OSDI devices.
+     - Every data-carrying run uses the driver grouped by segment and tap, with ``m={mult}`` on every element line of ``sst_slice``.
+     - ``make group-check`` compares the grouped and the 30-slice driver at tt, and the lane prints its ngspice CPU time (``cpu_seconds``).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A driver grouped by tap alone would let one tap buffer drive 30 slices and leave its twin on a bare wire.
+     - The driver is grouped by segment and tap from the slice map (FFE off gives two instances of 15, pre 4 and post 8 gives four).
+     - ``make group-check`` at FFE off and at pre 4 and post 8, rerun whenever ``sst_slice``, ``ffe_mux`` or the slice map changes.
+   * - P2
+     - A logic bench that read the calibration model filled by another bench would fail in a clean clone, where signoff runs benches in emptied folders.
+     - The logic bench gives the model its own parameters for each case and reads no other bench's file.
+     - ``logic_bench`` in a clean-clone CI run.
+   * - P3
+     - The separate true and complement chains add about 0.8 ps sigma of skew under mismatch, 2.4 ps at 3 sigma.
+     - The mismatch bench reports the skew over its seeds on one segment of ungrouped slices.
+     - ``mismatch`` (pending with the mismatch bench).
+   * - P4
+     - The run-time budget was low by half, because ``lane`` repeated the word-to-pad runs of ``blocks``.
+     - The ``lane`` bench deconvolves its own run, and the budget counts faults, flow and logic.
+     - CI's run time, recorded in the README at every landing. The deconvolution comes with the model (pending).

@@ -1,0 +1,101 @@
+"""Calibration model tests"""
+
+import math
+
+import pytest
+
+from model import calibration
+from model.calibration import Replicas
+
+VDD = calibration.VDD
+
+
+def test_leg_conductance_ends():
+    print("checking the trim ends, 2501 and 890 Ohm, and the gain and spread")
+    assert calibration.leg_conductance(0) == pytest.approx(1 / 2501)
+    assert calibration.leg_conductance(127) == pytest.approx(1 / 890)
+    assert calibration.leg_conductance(127, gain=2.0) == pytest.approx(2 / 890)
+    assert calibration.leg_conductance(127, spread=2.0) == pytest.approx(0.5 / 890)
+    assert calibration.leg_code(calibration.leg_conductance(40.5)) == pytest.approx(40.5)
+
+
+def test_replica_a_divider():
+    print("checking replica A at balance, open and shorted")
+    assert calibration.replica_a(1 / 1500, 4500, VDD) == pytest.approx(0.75 * VDD)
+    assert calibration.replica_a(1 / 4500, 4500, VDD) == pytest.approx(0.5 * VDD)
+    assert calibration.replica_a(1 / 1500, math.inf, VDD) == pytest.approx(VDD)
+    assert calibration.replica_a(1 / 1500, 0.0, VDD) == 0.0
+
+
+def test_replica_b_divider():
+    print("checking replica B with equal legs and a stronger pull-down")
+    assert calibration.replica_b(1 / 1500, 1 / 1500, VDD) == pytest.approx(VDD / 2)
+    assert calibration.replica_b(1 / 1500, 1 / 750, VDD) == pytest.approx(0.3)
+    assert calibration.replica_b(1 / 750, 1 / 1500, VDD) == pytest.approx(0.4)
+
+
+def test_comparator_and_swap():
+    print("checking the comparator's sign, offset and fault modes")
+    assert calibration.comparator(0.53, 0.52) == 1
+    assert calibration.comparator(0.52, 0.53) == 0
+    assert calibration.comparator(0.520, 0.524, offset=0.005) == 1
+    assert calibration.comparator(0.524, 0.520, offset=-0.005) == 0
+    assert calibration.comparator(0.1, 0.6, mode="stuck1") == 1
+    assert calibration.comparator(0.6, 0.1, mode="stuck0") == 0
+    assert calibration.comparator(0.6, 0.1, offset=-0.001, mode="shorted") == 0
+    assert calibration.comparator(0.1, 0.6, offset=0.001, mode="shorted") == 1
+    assert calibration.input_swap("a", "b", 0) == ("a", "b")
+    assert calibration.input_swap("a", "b", 1) == ("b", "a")
+    with pytest.raises(ValueError):
+        calibration.comparator(0.5, 0.4, mode="nokit")
+
+
+def test_too_strong_sense():
+    print("checking the too-strong vote of each leg in both swap states")
+    # Pull-up: node above 3/4 VDD is too strong
+    assert calibration.too_strong(1, swap=0, pulldown=0) == 1
+    assert calibration.too_strong(1, swap=1, pulldown=0) == 0
+    # Pull-down: midpoint below VDD/2 is too strong
+    assert calibration.too_strong(0, swap=0, pulldown=1) == 1
+    assert calibration.too_strong(0, swap=1, pulldown=1) == 0
+
+
+def test_nominal_balance():
+    print("checking the nominal balanced codes and nodes")
+    replicas = Replicas()
+    pu = replicas.balanced_pu_code()
+    assert pu == pytest.approx(46.82, abs=0.01)
+    assert replicas.nodes(pu, 0, 0)[0] == pytest.approx(0.75 * VDD)
+    pd = replicas.balanced_pd_code(47)
+    assert pd == pytest.approx(47.0)
+    node, reference = replicas.nodes(47, pd, 1)
+    assert node == pytest.approx(reference) and reference == pytest.approx(VDD / 2)
+
+
+def test_votes_rise_with_code():
+    print("checking that votes rise with the code on both legs, with offsets of each sign")
+    for offset in (0.0, 0.01, -0.01):
+        replicas = Replicas(offset=offset)
+        for pulldown in (0, 1):
+            votes = [replicas.votes(code, pulldown, pu_code=47) for code in range(128)]
+            assert votes[0] == 0 and votes[127] == 2
+            assert all(later >= earlier for earlier, later in zip(votes, votes[1:]))
+            if offset:
+                assert votes.count(1) >= 5
+
+
+def test_failure_end_votes():
+    print("checking the end votes of an open and a shorted reference and of a stuck comparator")
+    assert [Replicas(rref=math.inf).votes(code, 0) for code in (0, 127)] == [2, 2]
+    assert [Replicas(rref=0.0).votes(code, 0) for code in (0, 127)] == [0, 0]
+    for mode in ("stuck1", "stuck0", "shorted"):
+        replicas = Replicas(mode=mode)
+        assert [replicas.votes(code, pulldown, 47) for code in (0, 127) for pulldown in (0, 1)] == [1, 1, 1, 1]
+
+
+def test_spread_moves_balance():
+    print("checking that weaker legs balance at a higher code")
+    weak = Replicas(pu_gain=0.75, pd_gain=0.75, spread=1.2).balanced_pu_code()
+    strong = Replicas(pu_gain=1.2, pd_gain=1.2, spread=0.8).balanced_pu_code()
+    assert weak == pytest.approx(117.0, abs=0.1)
+    assert strong == pytest.approx(7.8, abs=0.1)
