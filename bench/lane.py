@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time as clock
@@ -10,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import kit_cells, measure, prbs, spice_env
+from bench import kit_cells, measure, prbs, slice_map, spice_env
+from spice.generate import driver as driver_netlist
 
 TRANSMITTER = spice_env.ROOT / "spice" / "transmitter.sp"
 CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
@@ -18,7 +20,6 @@ RECEIVER = spice_env.ROOT / "bench" / "receiver.sp"
 PARTS = (TRANSMITTER, CHANNEL, RECEIVER)
 
 # FFE slice counts that open the far-end eye through the 14 dB channel
-SLICES = 30
 PRE_SLICES = 2
 POST_SLICES = 8
 
@@ -53,14 +54,24 @@ TREE_DELAY = 90e-12
 LAUNCH_MARGIN = 200e-12
 TREE_STAGES = 4
 
-# Run 300 UI of PRBS7 after the first launch (about 0.83 ns). The transistor transmitter costs about
+# Run 300 UI of PRBS7 after the first launch (about 0.83 ns). The transmitter with 30 slices cost about
 # 230 CPU s a ns at a 2.5 ps step and 340 at 1 ps, so the step is held at 2.5 ps. Edges take 10 ps or
-# more, and the truncation error control still shortens the step on them.
+# more, and the truncation error control still shortens the step on them. Keep the trapezoidal method
+# and this step, because Gear and a 5 ps step each moved the pads by about 400 mV.
 STOP_TIME = 12.9e-9
 MAX_STEP = 2.5e-12
 
 # The transistor lane ran past an hour at tt on one thread, so allow more than the runner's default.
 RUN_TIMEOUT = 4 * 3600
+POLL_SECONDS = 0.5
+
+# This ngspice build counts its "Total analysis time" on the wall clock, so the CPU time is taken from
+# the kernel's accounting of the ngspice process. The report in the log is still required, because
+# ngspice writes it only once the control section has run to its end.
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=(.*)$", re.M)
+
+GROUPED_DRIVER = "driver_grouped"
+FULL_DRIVER = "driver"
 
 KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
@@ -68,15 +79,11 @@ KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiver_n": "v(rxn)",
          "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
-           "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui")
+           "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui",
+           "cpu_seconds")
 
-
-def tap_selects(pre=PRE_SLICES, post=POST_SLICES):
-    """selK_1 selK_0 of each slice K: pre slices first, then post, then main."""
-    if not 0 <= pre <= 4 or not 0 <= post <= 8:
-        raise ValueError(f"FFE setting pre {pre} post {post} is out of range")
-    return [(0, 1) if slice_index < pre else (1, 0) if slice_index < pre + post else (0, 0)
-            for slice_index in range(SLICES)]
+SEGMENT_LINES = [line for segment in range(slice_map.SEGMENTS)
+                 for line in driver_netlist.segment_lines(segment)]
 
 
 def code_bits(code):
@@ -86,12 +93,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
 
 
-def launch_estimates():
+def launch_estimates(stop_time=STOP_TIME):
     """Estimated rising edges at the flip-flop clock pins, one for each word, to the end of the run."""
     phase_start = CLOCK_START + DIVIDER_PHASE * UI
     first_rise = phase_start + math.ceil((RESET_RELEASE - phase_start) / PHASE_PERIOD) * PHASE_PERIOD
     first_launch = first_rise + EDGE / 2 + DIVIDER_DELAY + TREE_DELAY
-    count = int((STOP_TIME - first_launch) // WORD_PERIOD) + 2
+    count = max(int((stop_time - first_launch) // WORD_PERIOD) + 2, 1)
     return first_launch + WORD_PERIOD * np.arange(count)
 
 
@@ -107,13 +114,22 @@ def data_pwl(bits, estimates):
     return " ".join(points)
 
 
-def deck_text(corner, header, netlist, cells, parts=PARTS, pre=PRE_SLICES, post=POST_SLICES):
+def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre=PRE_SLICES, post=POST_SLICES,
+              driver=GROUPED_DRIVER, stop_time=STOP_TIME, options=()):
+    """Lane deck on the transmitter core and a driver, grouped (from driver_file) or the full 30 slices."""
     transmitter, channel, receiver = parts
-    estimates = launch_estimates()
+    if driver not in (GROUPED_DRIVER, FULL_DRIVER):
+        raise ValueError(f"unknown driver {driver}")
+    if driver == GROUPED_DRIVER and driver_file is None:
+        raise ValueError("the grouped driver needs its netlist file")
+    estimates = launch_estimates(stop_time)
     words = prbs.words(estimates.size)
     lines = [f"notch-relay transmit lane at {corner}",
              f".include {header}", f".include {netlist}", f".include {cells}",
-             f".include {transmitter}", f".include {channel}", f".include {receiver}", ""]
+             f".include {transmitter}", f".include {channel}", f".include {receiver}"]
+    if driver_file is not None:
+        lines.append(f".include {driver_file}")
+    lines.append("")
 
     # Supplies
     lines += ["* the IP has its own supply so that its current gives its energy",
@@ -150,18 +166,21 @@ def deck_text(corner, header, netlist, cells, parts=PARTS, pre=PRE_SLICES, post=
                   f"Xflop{bit} vss vdd_logic ffclk d{bit} word{bit} {KIT_FLOP}"]
     lines.append("")
 
-    # Transmitter
+    # Transmitter core
     if corner not in CODES:
         raise ValueError(f"no slice codes for corner {corner}")
+    ports = ([f"word{bit}" for bit in range(WORD_BITS)]
+             + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + SEGMENT_LINES + ["vdd_tx", "vss"])
+    lines += ["* serializer and tap lines", "Xtx " + " ".join(ports) + " transmitter_core", ""]
+
+    # Driver
     pu_code, pd_code = CODES[corner]
     ties = {0: "vss", 1: "vdd_tx"}
-    selects = [ties[bit] for pair in tap_selects(pre, post) for bit in pair]
+    selects = [ties[bit] for pair in slice_map.tap_selects(pre, post) for bit in pair]
     codes = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
-    ports = ([f"word{bit}" for bit in range(WORD_BITS)]
-             + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + selects + codes
-             + ["padp", "padn", "vdd_tx", "vss"])
-    lines += [f"* transmitter at pre {pre} post {post}, pu_code {pu_code}, pd_code {pd_code}",
-              "Xtx " + " ".join(ports) + " transmitter", ""]
+    ports = SEGMENT_LINES + selects + codes + ["padp", "padn", "vdd_tx", "vss"]
+    lines += [f"* {driver} at pre {pre} post {post}, pu_code {pu_code}, pd_code {pd_code}",
+              "Xdriver " + " ".join(ports) + f" {driver}", ""]
 
     # Channel and receiver
     lines += ["* channel and receiver; the coupling capacitors start at the pad common mode",
@@ -171,13 +190,89 @@ def deck_text(corner, header, netlist, cells, parts=PARTS, pre=PRE_SLICES, post=
 
     # Analysis
     lines += ["* KLU halves the time spent on the kit cells' parasitic networks",
-              ".options klu", ".control",
+              " ".join((".options klu",) + tuple(options)), ".control",
               "set wr_singlescale", "set wr_vecnames",
               "save padp padn rxp rxn ffclk ck1g5625 vdd_tx vtx#branch",
-              f"tran 1p {STOP_TIME * 1e9:g}n 0 {MAX_STEP * 1e12:g}p uic",
+              f"tran 1p {stop_time * 1e9:g}n 0 {MAX_STEP * 1e12:g}p uic",
               "wrdata lane.dat " + " ".join(WAVES.values()),
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", estimates, words
+
+
+def write_deck(folder, corner, header, netlist, pre=PRE_SLICES, post=POST_SLICES, grouped=True,
+               stop_time=STOP_TIME, parts=PARTS, options=()):
+    """Write the kit cells, the grouped driver and the lane deck into folder. Return the deck, the
+    launch estimates and the words."""
+    folder = Path(folder)
+    for part in parts:
+        if not Path(part).is_file():
+            raise FileNotFoundError(f"{part} not found")
+    cells = kit_cells.write_cells(folder, [KIT_FLOP, KIT_BUFFER])
+
+    # Group the slices by segment and tap. Slices of one group have the same inputs, codes and pads, so
+    # one instance with mult set to their count is the same circuit at about a third of the run time.
+    driver_file = None
+    if grouped:
+        driver_file = folder / f"{GROUPED_DRIVER}.sp"
+        driver_file.write_text("\n".join(driver_netlist.grouped(pre, post, GROUPED_DRIVER)))
+
+    # Write the deck
+    text, estimates, words = deck_text(corner, header, netlist, cells, driver_file, parts, pre, post,
+                                       GROUPED_DRIVER if grouped else FULL_DRIVER, stop_time, options)
+    deck = folder / "lane.sp"
+    deck.write_text(text)
+    waveform = folder / "lane.dat"
+    if waveform.exists():
+        waveform.unlink()
+    return deck, estimates, words
+
+
+def run_timed(command, folder, env, log_path, timeout_s=RUN_TIMEOUT):
+    """Run command in folder with its output in log_path. Return its exit code and the CPU seconds
+    (user and system) that the kernel counted for it."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+    deadline = clock.monotonic() + timeout_s
+
+    # Reap the process with wait4, which alone returns its own resource usage.
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if clock.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise subprocess.TimeoutExpired(command, timeout_s)
+        clock.sleep(POLL_SECONDS)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def analysis_seconds(log):
+    """ngspice's own report of its analysis time in a run log."""
+    found = ANALYSIS_TIME.findall(log)
+    if not found:
+        raise measure.MeasureError("ngspice reported no analysis time, so the run did not end")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"unreadable analysis time: {found[-1].strip()!r}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise measure.MeasureError(f"unreadable analysis time: {found[-1].strip()!r}")
+    return seconds
+
+
+def run_ngspice(deck, env, timeout_s=RUN_TIMEOUT):
+    """Run one deck in its own folder. Return the log, ngspice's CPU seconds and its analysis time."""
+    deck = Path(deck)
+    log_path = deck.with_suffix(".log")
+    code, cpu_seconds = run_timed(["ngspice", "-b", deck.name], deck.parent, env, log_path, timeout_s)
+    log = log_path.read_text(errors="replace")
+    if code != 0 or spice_env.ERROR_LINE.search(log):
+        raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {log_path}")
+    return log, cpu_seconds, analysis_seconds(log)
 
 
 def read_waves(path):
@@ -201,28 +296,22 @@ def measure_run(path, estimates, words):
 def run_corner(folder, corner, header, netlist, env, parts=PARTS):
     """Write, run and measure the lane in folder. Return its figures."""
     folder = Path(folder)
-    for part in parts:
-        if not Path(part).is_file():
-            raise FileNotFoundError(f"{part} not found")
-
-    # Write the deck
-    cells = kit_cells.write_cells(folder, [KIT_FLOP, KIT_BUFFER])
-    text, estimates, words = deck_text(corner, header, netlist, cells, parts)
-    deck = folder / "lane.sp"
-    deck.write_text(text)
-    waveform = folder / "lane.dat"
-    if waveform.exists():
-        waveform.unlink()
+    deck, estimates, words = write_deck(folder, corner, header, netlist, parts=parts)
+    groups = ", ".join(f"{count} {tap} on segment {segment}"
+                       for segment, tap, _, count in slice_map.groups(PRE_SLICES, POST_SLICES))
     print(f"lane {corner}: deck {deck}, {STOP_TIME * 1e9:g} ns at {MAX_STEP * 1e12:g} ps step, "
           f"pre {PRE_SLICES} post {POST_SLICES}, codes {CODES[corner][0]} and {CODES[corner][1]}", flush=True)
+    print(f"lane {corner}: grouped driver with {groups}", flush=True)
 
     # Run ngspice
     start = clock.monotonic()
-    spice_env.run_ngspice(deck, env, timeout_s=RUN_TIMEOUT)
-    print(f"lane {corner}: ngspice finished in {clock.monotonic() - start:.0f} s", flush=True)
+    _, cpu_seconds, analysis = run_ngspice(deck, env)
+    print(f"lane {corner}: ngspice finished in {clock.monotonic() - start:.0f} s, {cpu_seconds:.0f} CPU s "
+          f"({analysis:.0f} s of analysis by its own clock)", flush=True)
 
     # Measure
-    figures = measure_run(waveform, estimates, words)
+    figures = measure_run(folder / "lane.dat", estimates, words)
+    figures["cpu_seconds"] = round(cpu_seconds, 1)
     print(f"lane {corner}: {figures['launch_edges']} words launched, the first at "
           f"{figures['first_launch_ns']:.3f} ns against {estimates[0] * 1e9:.3f} ns estimated", flush=True)
     print(f"lane {corner}: bits sampled {figures['pad_delay_ui']:.2f} UI after launch at the pad and "

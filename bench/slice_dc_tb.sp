@@ -13,16 +13,16 @@ vcode2 c2 0 pulse(0 {vdd} 3995p 10p 10p 3990p 8000p)
 vcode1 c1 0 pulse(0 {vdd} 1995p 10p 10p 1990p 4000p)
 vcode0 c0 0 pulse(0 {vdd} 995p 10p 10p 990p 2000p)
 
-* pull-up leg: data 1, padp held a quarter supply below vdd
+* pull-up leg: main 1, padp held a quarter supply below vdd
 vhigh high 0 {vdd}
 vpu_pad pu_pad 0 {0.75 * vdd}
 vpu_padn pu_padn 0 {0.25 * vdd}
-xup high high high 0 0 c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 pu_pad pu_padn vdd vss sst_slice
+xup high 0 high 0 high 0 0 0 c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 pu_pad pu_padn vdd vss sst_slice
 
-* pull-down leg: data 0, padp held a quarter supply above vss
+* pull-down leg: main 0, padp held a quarter supply above vss
 vpd_pad pd_pad 0 {0.25 * vdd}
 vpd_padn pd_padn 0 {0.75 * vdd}
-xdown 0 0 0 0 0 c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 pd_pad pd_padn vdd vss sst_slice
+xdown 0 high 0 high 0 high 0 0 c6 c5 c4 c3 c2 c1 c0 c6 c5 c4 c3 c2 c1 c0 pd_pad pd_padn vdd vss sst_slice
 
 * sample each code at the end of its window
 .tran 20p 128n

@@ -37,7 +37,7 @@ Serious findings
    * - R6
      - One retiming latch per lane cannot serve three taps, because the four rank 2 lanes change together.
      - Each lane is retimed by its own chain of latches for the pre, main and post taps.
-     - ``ffe_mux`` holds the chains, and the lane runs with FFE on (pre 2, post 8), so the pre and post paths carry data in ``prbs_typical``. ``bench/ffe_mux_tb.sp`` checks all three taps against the sent bits.
+     - ``ffe_mux`` holds the chains, and the lane runs with FFE on (pre 2, post 8), so the pre and post paths carry data in ``prbs_typical``. The tap-path testbench (``make tap-path``) checks every tap line against the sent bits and prints the retiming setup and hold slack at every corner.
    * - R7
      - The replica ran at VDD/2, while a driver leg runs at VDD/4, so the calibrated driver came out 2 % to 6 % low.
      - Rref is 4.5 kΩ against 3/4 VDD, and replica B uses two 1.5 kΩ resistors against VDD/2, so every replica leg carries VDD/4.

@@ -1,48 +1,73 @@
-* ffe_mux: tap muxes and lane retiming
+* ffe_mux: lane retiming, true and complement tap muxes, segment tap buffers
 
-.subckt ffe_mux lane0 lane1 lane2 lane3 cb0 cb90 cb180 cb270 pre main post vdd vss
+.subckt ffe_mux lane0 lane1 lane2 lane3 cb0 cb90 cb180 cb270
++ pre_s0 pre_b_s0 main_s0 main_b_s0 post_s0 post_b_s0
++ pre_s1 pre_b_s1 main_s1 main_b_s1 post_s1 post_b_s1 vdd vss
 
 * sample every lane on cb0
-* The sampler needs its data one clock-to-q delay before the cb0 fall, so the rank 2
-* lanes must not change from about 50 to 65 ps after the cb0 rise.
-xsample0 lane0 cb0 cb180 sampled0 vdd vss dlatch
-xsample1 lane1 cb0 cb180 sampled1 vdd vss dlatch
-xsample2 lane2 cb0 cb180 sampled2 vdd vss dlatch
-xsample3 lane3 cb0 cb180 sampled3 vdd vss dlatch
+* The rank 2 lanes change while cb0 is low, and the samplers pass them on the next cb0 rise.
+xsample0 lane0 cb0 sampled0 sampled0_b vdd vss retime_latch
+xsample1 lane1 cb0 sampled1 sampled1_b vdd vss retime_latch
+xsample2 lane2 cb0 sampled2 sampled2_b vdd vss retime_latch
+xsample3 lane3 cb0 sampled3 sampled3_b vdd vss retime_latch
 
 * pre latches, lanes 1 and 2 on cb180
 * Lane 0 runs one phase early, so its main and post latches settle well before
 * their windows open at the slow corners. Lane 3 takes one more latch, because
 * its pre window (cb180 to cb270) would otherwise cover the arrival of the sampled data.
-xpre0 sampled0 cb90 cb270 pre_lane0 vdd vss dlatch
-xpre1 sampled1 cb180 cb0 pre_lane1 vdd vss dlatch
-xpre2 sampled2 cb180 cb0 pre_lane2 vdd vss dlatch
-xretime3 sampled3 cb180 cb0 retimed3 vdd vss dlatch
-xpre3 retimed3 cb0 cb180 pre_lane3 vdd vss dlatch
+xpre0 sampled0 cb90 pre_lane0 pre_lane0_b vdd vss retime_latch
+xpre1 sampled1 cb180 pre_lane1 pre_lane1_b vdd vss retime_latch
+xpre2 sampled2 cb180 pre_lane2 pre_lane2_b vdd vss retime_latch
+xretime3 sampled3 cb180 retimed3 retimed3_b vdd vss retime_latch
+xpre3 retimed3 cb0 pre_lane3 pre_lane3_b vdd vss retime_latch
 
 * main latches, one phase after pre
-xmain0 pre_lane0 cb180 cb0 main_lane0 vdd vss dlatch
-xmain1 pre_lane1 cb270 cb90 main_lane1 vdd vss dlatch
-xmain2 pre_lane2 cb270 cb90 main_lane2 vdd vss dlatch
-xmain3 pre_lane3 cb90 cb270 main_lane3 vdd vss dlatch
+xmain0 pre_lane0 cb180 main_lane0 main_lane0_b vdd vss retime_latch
+xmain1 pre_lane1 cb270 main_lane1 main_lane1_b vdd vss retime_latch
+xmain2 pre_lane2 cb270 main_lane2 main_lane2_b vdd vss retime_latch
+xmain3 pre_lane3 cb90 main_lane3 main_lane3_b vdd vss retime_latch
 
 * post latches, one phase after main
-xpost0 main_lane0 cb270 cb90 post_lane0 vdd vss dlatch
-xpost1 main_lane1 cb0 cb180 post_lane1 vdd vss dlatch
-xpost2 main_lane2 cb0 cb180 post_lane2 vdd vss dlatch
-xpost3 main_lane3 cb180 cb0 post_lane3 vdd vss dlatch
+xpost0 main_lane0 cb270 post_lane0 post_lane0_b vdd vss retime_latch
+xpost1 main_lane1 cb0 post_lane1 post_lane1_b vdd vss retime_latch
+xpost2 main_lane2 cb0 post_lane2 post_lane2_b vdd vss retime_latch
+xpost3 main_lane3 cb180 post_lane3 post_lane3_b vdd vss retime_latch
 
-* tap muxes, window k sends lane k+1, k and k-1
+* dummy latch clock pins, seven on every phase with the divider on cb90
+* The phases carry 7, 2, 5 and 3 latches. Uneven, they put the cb0 edge 1.3 ps late
+* against the others at tt, which made the four mux4 windows 3.8 ps apart.
+xdummy_cb90_0 vss cb90 dummy_cb90_q0 dummy_cb90_qb0 vdd vss retime_latch
+xdummy_cb90_1 vss cb90 dummy_cb90_q1 dummy_cb90_qb1 vdd vss retime_latch
+xdummy_cb90_2 vss cb90 dummy_cb90_q2 dummy_cb90_qb2 vdd vss retime_latch
+xdummy_cb90_3 vss cb90 dummy_cb90_q3 dummy_cb90_qb3 vdd vss retime_latch
+xdummy_cb180_0 vss cb180 dummy_cb180_q0 dummy_cb180_qb0 vdd vss retime_latch
+xdummy_cb180_1 vss cb180 dummy_cb180_q1 dummy_cb180_qb1 vdd vss retime_latch
+xdummy_cb270_0 vss cb270 dummy_cb270_q0 dummy_cb270_qb0 vdd vss retime_latch
+xdummy_cb270_1 vss cb270 dummy_cb270_q1 dummy_cb270_qb1 vdd vss retime_latch
+xdummy_cb270_2 vss cb270 dummy_cb270_q2 dummy_cb270_qb2 vdd vss retime_latch
+xdummy_cb270_3 vss cb270 dummy_cb270_q3 dummy_cb270_qb3 vdd vss retime_latch
+
+* tap muxes, window k sends lane k+1, k and k-1; the complement mux takes the latches' qb
 xmux_pre pre_lane1 pre_lane2 pre_lane3 pre_lane0 cb0 cb90 cb180 cb270 pre_mux vdd vss mux4
+xmux_pre_b pre_lane1_b pre_lane2_b pre_lane3_b pre_lane0_b cb0 cb90 cb180 cb270 pre_b_mux vdd vss mux4
 xmux_main main_lane0 main_lane1 main_lane2 main_lane3 cb0 cb90 cb180 cb270 main_mux vdd vss mux4
+xmux_main_b main_lane0_b main_lane1_b main_lane2_b main_lane3_b cb0 cb90 cb180 cb270 main_b_mux vdd vss mux4
 xmux_post post_lane3 post_lane0 post_lane1 post_lane2 cb0 cb90 cb180 cb270 post_mux vdd vss mux4
+xmux_post_b post_lane3_b post_lane0_b post_lane1_b post_lane2_b cb0 cb90 cb180 cb270 post_b_mux vdd vss mux4
 
-* tap buffers
-* Each tap line carries up to 30 slice inputs and the row wire, about 60 fF, which
-* the mux4 output alone drove with 55 to 330 ps edges and bit errors.
-xbuf_pre pre_mux pre vdd vss tap_buffer
-xbuf_main main_mux main vdd vss tap_buffer
-xbuf_post post_mux post vdd vss tap_buffer
+* tap buffers, one for each line and segment
+xbuf_pre_s0 pre_mux pre_s0 vdd vss tap_buffer
+xbuf_pre_s1 pre_mux pre_s1 vdd vss tap_buffer
+xbuf_pre_b_s0 pre_b_mux pre_b_s0 vdd vss tap_buffer
+xbuf_pre_b_s1 pre_b_mux pre_b_s1 vdd vss tap_buffer
+xbuf_main_s0 main_mux main_s0 vdd vss tap_buffer
+xbuf_main_s1 main_mux main_s1 vdd vss tap_buffer
+xbuf_main_b_s0 main_b_mux main_b_s0 vdd vss tap_buffer
+xbuf_main_b_s1 main_b_mux main_b_s1 vdd vss tap_buffer
+xbuf_post_s0 post_mux post_s0 vdd vss tap_buffer
+xbuf_post_s1 post_mux post_s1 vdd vss tap_buffer
+xbuf_post_b_s0 post_b_mux post_b_s0 vdd vss tap_buffer
+xbuf_post_b_s1 post_b_mux post_b_s1 vdd vss tap_buffer
 
 * wire estimates at 0.15 fF/um
 * lane inputs, 4 um from the block edge to the sampler
@@ -51,38 +76,55 @@ Cw_lane1 lane1 vss {0.6f*cap_scale}
 Cw_lane2 lane2 vss {0.6f*cap_scale}
 Cw_lane3 lane3 vss {0.6f*cap_scale}
 
-* latch to latch, 2 um
+* sampler to latch, 2 um
 Cw_sampled0 sampled0 vss {0.3f*cap_scale}
 Cw_sampled1 sampled1 vss {0.3f*cap_scale}
 Cw_sampled2 sampled2 vss {0.3f*cap_scale}
 Cw_sampled3 sampled3 vss {0.3f*cap_scale}
 Cw_retimed3 retimed3 vss {0.3f*cap_scale}
 
-* latch to mux and next latch, 6 um
+* pre and main q to the true mux and the next latch, 6 um; qb to the complement mux beside it, 4 um
 Cw_pre_lane0 pre_lane0 vss {0.9f*cap_scale}
+Cw_pre_lane0_b pre_lane0_b vss {0.6f*cap_scale}
 Cw_pre_lane1 pre_lane1 vss {0.9f*cap_scale}
+Cw_pre_lane1_b pre_lane1_b vss {0.6f*cap_scale}
 Cw_pre_lane2 pre_lane2 vss {0.9f*cap_scale}
+Cw_pre_lane2_b pre_lane2_b vss {0.6f*cap_scale}
 Cw_pre_lane3 pre_lane3 vss {0.9f*cap_scale}
+Cw_pre_lane3_b pre_lane3_b vss {0.6f*cap_scale}
 Cw_main_lane0 main_lane0 vss {0.9f*cap_scale}
+Cw_main_lane0_b main_lane0_b vss {0.6f*cap_scale}
 Cw_main_lane1 main_lane1 vss {0.9f*cap_scale}
+Cw_main_lane1_b main_lane1_b vss {0.6f*cap_scale}
 Cw_main_lane2 main_lane2 vss {0.9f*cap_scale}
+Cw_main_lane2_b main_lane2_b vss {0.6f*cap_scale}
 Cw_main_lane3 main_lane3 vss {0.9f*cap_scale}
+Cw_main_lane3_b main_lane3_b vss {0.6f*cap_scale}
 
-* latch to mux only, 4 um
+* post q and qb to their muxes, 4 um
 Cw_post_lane0 post_lane0 vss {0.6f*cap_scale}
+Cw_post_lane0_b post_lane0_b vss {0.6f*cap_scale}
 Cw_post_lane1 post_lane1 vss {0.6f*cap_scale}
+Cw_post_lane1_b post_lane1_b vss {0.6f*cap_scale}
 Cw_post_lane2 post_lane2 vss {0.6f*cap_scale}
+Cw_post_lane2_b post_lane2_b vss {0.6f*cap_scale}
 Cw_post_lane3 post_lane3 vss {0.6f*cap_scale}
+Cw_post_lane3_b post_lane3_b vss {0.6f*cap_scale}
 
-* mux4 to tap buffer, 2 um
-Cw_pre_mux pre_mux vss {0.3f*cap_scale}
-Cw_main_mux main_mux vss {0.3f*cap_scale}
-Cw_post_mux post_mux vss {0.3f*cap_scale}
+* mux4 to its two tap buffers, 4 um
+* The block sits between the two slice segments, so both buffers are beside their mux4
+* and each drives its own segment from one end.
+Cw_pre_mux pre_mux vss {0.6f*cap_scale}
+Cw_pre_b_mux pre_b_mux vss {0.6f*cap_scale}
+Cw_main_mux main_mux vss {0.6f*cap_scale}
+Cw_main_b_mux main_b_mux vss {0.6f*cap_scale}
+Cw_post_mux post_mux vss {0.6f*cap_scale}
+Cw_post_b_mux post_b_mux vss {0.6f*cap_scale}
 
-* clock phases, 20 um spine past 17 latches and 3 muxes
-Cw_cb0 cb0 vss {3f*cap_scale}
-Cw_cb90 cb90 vss {3f*cap_scale}
-Cw_cb180 cb180 vss {3f*cap_scale}
-Cw_cb270 cb270 vss {3f*cap_scale}
+* clock phases, 30 um spine past 17 latches and 6 muxes
+Cw_cb0 cb0 vss {4.5f*cap_scale}
+Cw_cb90 cb90 vss {4.5f*cap_scale}
+Cw_cb180 cb180 vss {4.5f*cap_scale}
+Cw_cb270 cb270 vss {4.5f*cap_scale}
 
-.ends
+.ends ffe_mux

@@ -1,11 +1,15 @@
 """Lane measurement tests"""
 
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bench import lane, measure, prbs, spice_env
+from bench import lane, measure, prbs, slice_map, spice_env
+from spice.generate import driver as driver_netlist
 
 UI = measure.UI
 STEP = 0.5e-12
@@ -275,45 +279,112 @@ def test_missing_wrdata_fails(tmp_path):
         measure.read_wrdata(tmp_path / "none.dat", ["v(padp)"])
 
 
+def deck_lines(text):
+    """Ports of the core and driver instances and the driver's subcircuit name."""
+    lines = text.splitlines()
+    core = next(line for line in lines if line.startswith("Xtx ")).split()
+    driver = next(line for line in lines if line.startswith("Xdriver ")).split()
+    return core[1:-1], core[-1], driver[1:-1], driver[-1]
+
+
 def test_lane_deck():
-    print("writing a lane deck and checking its ties, ports and data")
-    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice")
-    instance = next(line for line in text.splitlines() if line.startswith("Xtx "))
-    ports = instance.split()[1:-1]
-    assert len(ports) == 16 + 6 + 2 * lane.SLICES + 2 * lane.CODE_BITS + 4
-    assert ports[21] == "ck1g5625" and ports[-4:] == ["padp", "padn", "vdd_tx", "vss"]
+    print("writing a lane deck and checking its core, driver, ties and parts")
+    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/run/driver_grouped.sp")
+    core, core_name, driver, driver_name = deck_lines(text)
+    lines = driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
+
+    # Core: word, clocks, reset, word clock, 12 tap lines, supplies
+    assert core_name == "transmitter_core"
+    assert core[:16] == [f"word{bit}" for bit in range(16)]
+    assert core[16:22] == ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"]
+    assert core[22:34] == lines and core[34:] == ["vdd_tx", "vss"]
+
+    # Driver: the same tap lines, 60 selects, 14 code bits, pads and supplies
+    assert driver_name == "driver_grouped"
+    assert len(driver) == 12 + 2 * slice_map.SLICES + 2 * lane.CODE_BITS + 4
+    assert driver[:12] == lines and driver[-4:] == ["padp", "padn", "vdd_tx", "vss"]
 
     # Slices 0 and 1 on pre (01), 2 to 9 on post (10), the rest on main
-    selects = ports[22:22 + 2 * lane.SLICES]
+    selects = driver[12:12 + 2 * slice_map.SLICES]
     assert selects[0:4] == ["vss", "vdd_tx"] * 2
     assert selects[4:20] == ["vdd_tx", "vss"] * 8
     assert selects[20:] == ["vss"] * 40
 
     # Codes, MSB first: 47 is 0101111
-    codes = ports[22 + 2 * lane.SLICES:-4]
+    codes = driver[12 + 2 * slice_map.SLICES:-4]
     ties = {0: "vss", 1: "vdd_tx"}
     assert codes == [ties[bit] for bit in lane.code_bits(47) + lane.code_bits(47)]
     assert lane.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
     assert lane.code_bits(47) == [0, 1, 0, 1, 1, 1, 1]
     assert lane.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
 
-    # Parts included by their absolute paths
+    # Parts included by their absolute paths, the grouped driver last
     for part in lane.PARTS:
         assert f".include {part}" in text
+    assert ".include /run/driver_grouped.sp" in text
     assert lane.TRANSMITTER == spice_env.ROOT / "spice" / "transmitter.sp"
     assert lane.TRANSMITTER.is_absolute()
+
+    # Method, step and solver
+    assert "\n.options klu\n" in text and "method" not in text
+    assert f"tran 1p {lane.STOP_TIME * 1e9:g}n 0 2.5p uic" in text
+    assert "rusage all" in text
+
+
+@pytest.mark.parametrize("pre, post", [(0, 0), (4, 8), (3, 1), (1, 3)])
+def test_lane_deck_selects_follow_the_slice_map(pre, post):
+    print(f"checking the 60 select ties at pre {pre} post {post}")
+    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", pre=pre, post=post)
+    selects = deck_lines(text)[2][12:12 + 2 * slice_map.SLICES]
+    ties = {"vss": 0, "vdd_tx": 1}
+    pairs = [(ties[selects[2 * index]], ties[selects[2 * index + 1]]) for index in range(slice_map.SLICES)]
+    assert pairs == slice_map.tap_selects(pre, post)
+    assert pairs.count((0, 1)) == pre and pairs.count((1, 0)) == post
+
+
+def test_lane_deck_with_the_full_driver():
+    print("writing the lane deck on the full driver, 2.5 ns long")
+    text, estimates, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", driver="driver",
+                                        stop_time=2.5e-9)
+    assert deck_lines(text)[3] == "driver"
+    assert "driver_grouped" not in text
+    assert "tran 1p 2.5n 0 2.5p uic" in text
+    assert estimates[-1] > 2.5e-9 and estimates.size == 4
+    with pytest.raises(ValueError, match="netlist file"):
+        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice")
+    with pytest.raises(ValueError, match="unknown driver"):
+        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", driver="transmitter")
 
 
 def test_lane_deck_codes_follow_the_corner():
     print("checking that ss_hot runs on its own codes and that an unknown corner fails")
-    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice")
-    ports = next(line for line in text.splitlines() if line.startswith("Xtx ")).split()[1:-1]
-    codes = ports[22 + 2 * lane.SLICES:-4]
+    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+    codes = deck_lines(text)[2][12 + 2 * slice_map.SLICES:-4]
     # 74 is 1001010 and 73 is 1001001
     assert codes[:7] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vdd_tx", "vss"]
     assert codes[7:] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vss", "vdd_tx"]
     with pytest.raises(ValueError, match="no slice codes"):
-        lane.deck_text("nokit_tt", "/h.spice", "/n.spice", "/k.spice")
+        lane.deck_text("nokit_tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+
+
+def test_transmitter_levels():
+    print("checking the transmitter core and top in spice/transmitter.sp")
+    lines = driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
+    text = lane.TRANSMITTER.read_text()
+    logical = re.sub(r"\n\+", " ", text).splitlines()
+    heads = {line.split()[1]: line.split()[2:] for line in logical if line.startswith(".subckt")}
+    assert heads["transmitter_core"][22:] == lines + ["vdd", "vss"]
+    top = heads["transmitter"]
+    assert top[22:82] == [f"sel{index}_{bit}" for index in range(30) for bit in (1, 0)]
+    assert top[-4:] == ["padp", "padn", "vdd", "vss"] and len(top) == 22 + 60 + 14 + 4
+
+    # The core's tap-line wires and the top's full driver
+    for line in lines:
+        assert f"Cw_{line} {line} vss {{1.5f*cap_scale}}" in text
+    driver = next(line for line in logical if line.startswith("xdriver")).split()
+    assert driver[-1] == "driver" and driver[1:-1] == lines + top[22:]
+    core = next(line for line in logical if line.startswith("xcore")).split()
+    assert core[-1] == "transmitter_core" and core[1:-1] == top[:22] + lines + ["vdd", "vss"]
 
 
 def test_launch_estimates_and_data():
@@ -360,7 +431,7 @@ def signoff_environment(tmp_path, monkeypatch):
 
 def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     print("checking the figure lines that signoff reads")
-    figures = run()
+    figures = run() | {"cpu_seconds": 912.4}
     calls = []
 
     def fake_run(folder, corner, header, netlist, env):
@@ -374,6 +445,7 @@ def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     assert set(lines) == set(lane.FIGURES)
     assert lines["bit_errors"] == "0" and lines["bits_compared"] == "243"
     assert float(lines["latency_ui"]) == pytest.approx(30.075, abs=0.001)
+    assert lines["cpu_seconds"] == "912.4"
 
 
 def test_lane_fails_on_a_failed_run(signoff_environment, monkeypatch, capsys):
@@ -391,3 +463,108 @@ def test_missing_part_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         lane.run_corner(tmp_path, "tt", tmp_path / "h", tmp_path / "n", {},
                         parts=(tmp_path / "none.sp",) * 3)
+
+
+def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
+    print("writing a lane run folder at pre 4 post 8")
+    monkeypatch.setattr(lane.kit_cells, "write_cells", lambda folder, names: Path(folder) / "kit.spice")
+    (tmp_path / "lane.dat").write_text("old")
+    deck, _, _ = lane.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8)
+    grouped = (tmp_path / "driver_grouped.sp").read_text()
+    assert grouped == "\n".join(driver_netlist.grouped(4, 8))
+    assert [line.split()[-1] for line in grouped.splitlines() if line.startswith("x")] == \
+        ["mult=4", "mult=8", "mult=3", "mult=15"]
+    assert f".include {tmp_path / 'driver_grouped.sp'}" in deck.read_text()
+    assert not (tmp_path / "lane.dat").exists()
+
+    # The full driver needs no file of its own
+    other = tmp_path / "full"
+    other.mkdir()
+    deck, _, _ = lane.write_deck(other, "tt", tmp_path / "h", tmp_path / "n", grouped=False)
+    assert not (other / "driver_grouped.sp").exists()
+    assert deck_lines(deck.read_text())[3] == "driver"
+
+
+NGSPICE_REPORT = """No. of Data Rows : 5412
+Total analysis time (seconds) = 905.318
+
+Total elapsed time (seconds) = 905.402
+"""
+
+
+def test_analysis_seconds_from_a_known_log():
+    print("reading ngspice's analysis time from a known log")
+    assert lane.analysis_seconds(NGSPICE_REPORT) == pytest.approx(905.318)
+    assert lane.analysis_seconds("Total analysis time (seconds) = 2.5e+01\n") == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "No. of Data Rows : 5412\nTotal elapsed time (seconds) = 905.402\n",
+    "Total analysis time (seconds) = \n",
+    "Total analysis time (seconds) = 9o5.3\n",
+    "Total analysis time (seconds) = nan\n",
+    "Total analysis time (seconds) = -3\n",
+])
+def test_analysis_seconds_fails_on_a_bad_log(log):
+    print(f"reading a log without a readable analysis time: {log[:40]!r}")
+    with pytest.raises(measure.MeasureError):
+        lane.analysis_seconds(log)
+
+
+def test_cpu_seconds_count_work_not_waiting(tmp_path):
+    print("timing a child that computes for 0.4 s and one that sleeps for 0.6 s")
+    busy = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
+    code, busy_seconds = lane.run_timed([sys.executable, "-c", busy], tmp_path, None, tmp_path / "busy.log")
+    assert code == 0 and 0.4 <= busy_seconds < 1.0
+    sleep = "import time\ntime.sleep(0.6)\n"
+    code, sleep_seconds = lane.run_timed([sys.executable, "-c", sleep], tmp_path, None, tmp_path / "sleep.log")
+    assert code == 0 and sleep_seconds < 0.3
+
+
+def test_runner_reports_exit_and_time_out(tmp_path):
+    print("running a child that fails and one that outlives its time-out")
+    code, _ = lane.run_timed([sys.executable, "-c", "print('error: no'); raise SystemExit(3)"], tmp_path, None,
+                             tmp_path / "fail.log")
+    assert code == 3 and "error: no" in (tmp_path / "fail.log").read_text()
+    with pytest.raises(subprocess.TimeoutExpired):
+        lane.run_timed([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, None,
+                       tmp_path / "slow.log", timeout_s=0.5)
+
+
+@pytest.mark.parametrize("log, code, failure", [
+    ("No. of Data Rows : 5412\n", 0, measure.MeasureError),
+    (NGSPICE_REPORT + "Error: no such vector padp\n", 0, RuntimeError),
+    (NGSPICE_REPORT, 1, RuntimeError),
+])
+def test_run_without_a_good_report_fails(tmp_path, monkeypatch, log, code, failure):
+    print(f"running a deck whose log ends {log.splitlines()[-1]!r} with exit {code}")
+
+    def fake_run(command, folder, env, log_path, timeout_s):
+        Path(log_path).write_text(log)
+        return code, 1.5
+
+    monkeypatch.setattr(lane, "run_timed", fake_run)
+    with pytest.raises(failure):
+        lane.run_ngspice(tmp_path / "lane.sp", {})
+
+
+def test_run_with_a_good_report(tmp_path, monkeypatch):
+    print("running a deck whose log holds the analysis time")
+    calls = []
+
+    def fake_run(command, folder, env, log_path, timeout_s):
+        calls.append((command, Path(folder)))
+        Path(log_path).write_text(NGSPICE_REPORT)
+        return 0, 897.5
+
+    monkeypatch.setattr(lane, "run_timed", fake_run)
+    _, cpu_seconds, analysis = lane.run_ngspice(tmp_path / "lane.sp", {})
+    assert cpu_seconds == 897.5 and analysis == pytest.approx(905.318)
+    assert calls == [(["ngspice", "-b", "lane.sp"], tmp_path)]
+
+
+def test_lane_deck_takes_extra_options():
+    print("adding a solver option to the lane deck")
+    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", options=("trtol=1e6",))
+    assert "\n.options klu trtol=1e6\n" in text
