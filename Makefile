@@ -37,12 +37,9 @@ lane: netlist
 	done
 
 # grouped against 30-slice driver, 2.5 ns of the lane at tt
-# The run under the lane's own step control misses 0.01 mV (signoff/pending, check.group_lane_step),
-# so it is printed and its exit status is not taken; the fixed-step run compares the circuits.
 .PHONY: group-check
 group-check: netlist
-	$(PYTHON) -m bench.group_check --fixed-step
-	-$(PYTHON) -m bench.group_check
+	$(PYTHON) -m bench.group_check
 
 # lint and synthesis check of the logic, then its bench
 .PHONY: logic logic-lint

@@ -88,7 +88,44 @@ The one-UI pulses on the tap lines are the next thing to mend: the mux4 outputs 
 
 The lane measure now places the pad's UI grid on the crossings within a quarter UI of it and prints the largest crossing offset (``pad_crossing_offset_ps``), so a distorted pad still gives every figure. It fails only when half the crossings lie more than an eighth of a UI off any grid.
 
+The tap path was then rebuilt as the notes below describe: a true and a complement line for each tap, segments of 15 slices with their own tap buffers, identical selectors on both pins of a slice, a symmetric mux4 and lvt retiming latches. In the next five-corner lane (the clean-clone CI run on commit 717c877, grouped driver, the same codes and pre 2 post 8) ss_hot had no errors in 217 bits, with a far-end eye of 106 mVppd and a pad eye of 221 mVppd, and the row ``prbs`` was met at every corner.
+
 Calibration midpoint missed by up to three steps at a 15 mV offset
 ------------------------------------------------------------------
 
 The first impedance search set the code halfway between the lowest code whose votes reach 1 and the lowest whose votes reach 2. In the logic bench (RTL in Icarus around the calibration model, tt legs) a comparator offset of 15 mV, which is 3 sigma of the StrongARM's 5 mV budget, left the pull-up 1.18 steps and the pull-down 3.0 steps above the balance, while 5 mV stayed within one step. The cause is the curvature of the replica dividers: the replica node is not linear in the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes for both replicas, where d is the edge spacing in codes. The search now subtracts that term, rounded (``curvature`` in ``rtl/impedance_cal.sv``), and both 15 mV cases land within 0.2 step of the balance in the same bench.
+
+Rebuilt tap path: mux4 output node depended on the data history
+---------------------------------------------------------------
+
+The first mux4 of the rebuilt tap path put four tristate branches on one output node, and the first assembly of the tap-path testbench lost three bits on the ``pre_s0`` line at tt. Three-high branches gave 36.6 ps edges on the shared node at tt. Two-high branches with the window devices next to the node gave 14 to 16 ps at tt and 20 to 23 ps at ss_hot, but the one-UI pulses there ranged from 35 to 45 ps with the data history, because the floating inner nodes of the closed branches shared their charge with the output. Each window now has a NAND3 and a NOR3 of the data and its two phases, which drive single pull-up and pull-down devices on the shared node. The pulse spread on that node fell to 0.18 ps at ss_hot.
+
+Rebuilt tap path: slice selector node was slow at ss_hot
+--------------------------------------------------------
+
+Three tristates straight from the tap lines onto one selector node gave a 9.6 ps one-UI pulse at that node at ss_hot, while the tap line carried 28 to 31 ps. Wider enables (8/6, 12/9 and 16/12 fins) gave only 25.5, 25.8 and 25.0 ps, and NAND2 gates into a NAND3 gave 28.8 ps. The selector is now a NAND2 for each tap, tap input next to the output and static enable at the rail, followed by a combining gate with one pull-down stack for each tap.
+
+Rebuilt tap path: stack position set the pulse width of pre and post slices
+---------------------------------------------------------------------------
+
+With the three NAND2 outputs combined in a NAND3, the pre and post taps sat lower in the stack than main. At tt the narrowest one-UI pulse was 33.2 ps on post slices against 37.2 ps on main, and the drive skew was 5.6 ps. Three NAND3 stacks with rotated inputs gave 35.3 ps and 4.6 ps at tt, and 30.1 ps and 8.4 ps at ss_hot. One pull-down stack for each tap, with the enable next to the output, gave at least 37.1 ps and at most 1.6 ps at the five corners. Here the enable is placed next to the output on purpose, because the inner nodes of the unused taps would otherwise load it.
+
+Rebuilt tap path: uneven phase loads spread the mux4 windows
+------------------------------------------------------------
+
+The four buffered phases carried 7, 2, 5 and 3 latch clock pins (the divider counted as one on ``cb90``), which put the ``cb0`` edge 1.3 ps late against the others at tt and spread the one-UI pulses of the four windows over 3.8 ps. Ten dummy latch clock pins in ``ffe_mux`` give every phase the load of seven latches, and the spread fell to 0.20 ps at tt and 1.38 ps at ss_hot.
+
+Rebuilt tap path: rise and fall balance, and a slow first latch
+---------------------------------------------------------------
+
+With the structure settled, the drive skew was 1.14 ps at ss_hot but 1.41 ps at ss_cold after the mux4 NAND3 pull-downs went from 6 to 7 fins, and the slice's last data stage from 18/10 to 17/10 fins brought the worst skew to 1.10 ps. The first ``retime_latch`` (a 3/2-fin input and a 5/4-fin output) took 55 to 62 ps from clock to ``q`` at ss_hot and left only 16.3 ps of setup slack to the mux4 window. A 5/3-fin input and a 9/6-fin output brought the worst window setup slack to 36.9 ps at ss_hot.
+
+Grouped driver and step control
+-------------------------------
+
+While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the final cells both forms agree within 0.00001 mV.
+
+CPU time of the lane
+--------------------
+
+This ngspice build counts its "Total analysis time" on the wall clock and has no CPU-time report: two runs pinned to one core each reported 1.94 s against 0.97 s of user and system time. The lane therefore takes ``cpu_seconds`` from the kernel's user and system time of its ngspice process, and still requires ngspice's own report line, so a run that never reached it fails.

@@ -1,9 +1,6 @@
 """Generate the mux4 schematic"""
 
-import argparse
-from pathlib import Path
-
-from schematic import XSCHEM, Schematic, generator_note
+from schematic import XSCHEM, Schematic, generator_note, sized_cell_main
 
 # fins of the window gates, the output stage on z and its two inverters, all lvt
 SIZES = {"nand_p": 2, "nand_n": 7, "nor_p": 8, "nor_n": 2, "pull_p": 5, "pull_n": 5, "first_p": 3, "first_n": 2,
@@ -70,14 +67,7 @@ def build(sizes, vt):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    for name, fins in SIZES.items():
-        parser.add_argument("--" + name.replace("_", "-"), type=int, default=fins, help=f"fins (default {fins})")
-    parser.add_argument("--vt", default=VT, help=f"threshold flavour of every device (default {VT})")
-    parser.add_argument("--output", type=Path, default=XSCHEM / "mux4.sch", help="schematic to write")
-    args = parser.parse_args()
-    sizes = {name: getattr(args, name) for name in SIZES}
-    build(sizes, args.vt).write(args.output)
+    sized_cell_main(__doc__, SIZES, VT, XSCHEM / "mux4.sch", build)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 """Generate the retime_latch schematic"""
 
-import argparse
-from pathlib import Path
-
-from schematic import XSCHEM, Schematic, clocked_inverter, generator_note, inverter, transmission_gate
+from schematic import XSCHEM, Schematic, clocked_inverter, generator_note, inverter, sized_cell_main, transmission_gate
 
 SIZES = {"clock_p": 2, "clock_n": 2, "data_p": 3, "data_n": 2, "pass_p": 2, "pass_n": 2, "input_p": 5, "input_n": 3,
          "keeper": 1, "output_p": 9, "output_n": 6}
@@ -49,14 +46,7 @@ def build(sizes, vt):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    for name, fins in SIZES.items():
-        parser.add_argument("--" + name.replace("_", "-"), type=int, default=fins, help=f"fins (default {fins})")
-    parser.add_argument("--vt", default=VT, help=f"threshold flavour of every device (default {VT})")
-    parser.add_argument("--output", type=Path, default=XSCHEM / "retime_latch.sch", help="schematic to write")
-    args = parser.parse_args()
-    sizes = {name: getattr(args, name) for name in SIZES}
-    build(sizes, args.vt).write(args.output)
+    sized_cell_main(__doc__, SIZES, VT, XSCHEM / "retime_latch.sch", build)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Leaf-cell schematic writer"""
 
+import argparse
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -169,3 +170,14 @@ def low_vt(devices):
     """The same devices with every rvt model swapped for lvt."""
     return [(model.replace("rvt", "lvt"), fins, drain, gate, source)
             for model, fins, drain, gate, source in devices]
+
+
+def sized_cell_main(description, sizes, vt, output, build):
+    """Command line of a cell generator: one option for each size, the threshold flavour and the output."""
+    parser = argparse.ArgumentParser(description=description)
+    for name, fins in sizes.items():
+        parser.add_argument("--" + name.replace("_", "-"), type=int, default=fins, help=f"fins (default {fins})")
+    parser.add_argument("--vt", default=vt, help=f"threshold flavour of every device (default {vt})")
+    parser.add_argument("--output", type=Path, default=output, help="schematic to write")
+    args = parser.parse_args()
+    build({name: getattr(args, name) for name in sizes}, args.vt).write(args.output)

@@ -1,52 +1,77 @@
 # notch-relay
 
-notch-relay is the transmit half of a board-level retimer: a 25 GBd NRZ source-series-terminated (SST) transmitter in ASAP7 FinFETs, from a parallel word to the pad. It runs from 0.7 V ±5 % over 0 to 105 °C, and it is a pre-layout design on the kit's predictive models. Because a retimer sits in the middle of a link, the data path aims for a short, fixed latency from word to pad.
+notch-relay is the transmit half of a board-level retimer: a 25 GBd NRZ source-series-terminated (SST) transmitter in ASAP7 FinFETs, from a 32-bit word to the pad. It runs from 0.7 V ±5 % over 0 to 105 °C, and it is a pre-layout design on the kit's predictive models. Because a retimer sits in the middle of a link, the data path aims for a short, fixed latency from word to pad.
 
-The logic takes 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce them to 8 and then 4 lanes, and three quarter-rate 4:1 muxes make the pre-cursor, main and post-cursor bit streams at 25 Gb/s. These drive 30 SST slices in parallel on the two pads. Each slice is switched to one tap, so the FFE weights are slice counts (pre 0 to 4, post 0 to 8, main the rest), and the output impedance stays at one slice over 30 whatever the taps. Four 6.25 GHz clock phases come from outside, and a divide-by-two chain makes the 3.125 and 1.5625 GHz clocks and returns the slowest to the logic.
+The logic takes your 32-bit words at 781.25 MHz and hands the transmitter 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce them to 8 and then 4 lanes. Each lane is retimed by a chain of latches for the pre-cursor, main and post-cursor taps, and six quarter-rate 4:1 muxes make a true and a complement line for each tap at 25 Gb/s. Every line is split into two segments of 15 slices, each driven by its own tap buffer. The 30 SST slices drive the two pads in parallel. Each slice is switched to one tap, so the FFE weights are slice counts (pre 0 to 4, post 0 to 8, main the rest), and the output impedance stays at one slice over 30 whatever the taps. A slice drives padp from the true line of main or the complement line of pre or post, and padn from the opposite lines, through identical selectors. Four 6.25 GHz clock phases come from outside, and a divide-by-two chain makes the 3.125 and 1.5625 GHz clocks and returns the slowest to the logic.
 
 ```
- 16 b @ 1.5625 GHz      8 lanes @ 3.125 Gb/s      4 lanes @ 6.25 Gb/s        pre, main, post @ 25 Gb/s
- word ──> [rank 1: 8 x mux2_latch] ──> [rank 2: 4 x mux2_latch] ──> [retiming latches] ──> [3 x mux4] ──> [30 x sst_slice] ──> padp, padn
-               ^ ck1g5625                   ^ ck3g125                  ^ cb0..cb270          ^ cb0..cb270
-               |                            |                          |
- ck1g5625 <────┴──── [div2] <───────────── [div2] <── cb90 ── [4 x clock_buffer] <── ck0, ck90, ck180, ck270
+ 32 b @ 781.25 MHz   16 b @ 1.5625 GHz      8 lanes @ 3.125 Gb/s      4 lanes @ 6.25 Gb/s          12 lines @ 25 Gb/s
+ user ──> [logic] ──> [rank 1: 8 x mux2_latch] ──> [rank 2: 4 x mux2_latch] ──> [retime_latch chains] ──> [6 x mux4] ──> [12 x tap_buffer] ──> [30 x sst_slice] ──> padp, padn
+             ^             ^ ck1g5625                   ^ ck3g125                  ^ cb0..cb270           ^ cb0..cb270
+             |             |                            |                          |
+             +── ck1g5625 ─┴──── [div2] <───────────── [div2] <── cb90 ── [4 x clock_buffer] <── ck0, ck90, ck180, ck270
 ```
 
 ## Results
 
-The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) by `.ci/run` on commit abf2543 in a clean clone, which ended SIGNOFF OPEN. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8, and at each corner on the slice codes that the DC sweep of one slice leg finds there (see Sign-off). ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
+The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) by `.ci/run` on commit 717c877 in a clean clone, which ended SIGNOFF OPEN. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8, with the driver grouped by segment and tap, and at each corner on the slice codes that the DC sweep of one slice leg finds there (see Sign-off). ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| bit errors at the receiver | 0 | 9 (missed) | 0 | 0 | 0 | 0 |
+| bit errors at the receiver | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 218 | 217 | 217 | 218 | 218 | at least 127 |
-| latency, first bit of the word (UI) | 37.0 | 36.1 | 36.3 | 37.4 | 37.5 | at most 48 at ss |
-| latency, last bit of the word (UI) | 52.0 | 51.1 | 51.3 | 52.4 | 52.5 | |
-| energy (pJ/bit) | 0.334 | 0.290 | 0.288 | 0.366 | 0.353 | at most 0.8 at tt |
-| far-end eye height, noiseless (mVppd) | 96 | -46 | 59 | 109 | 115 | |
-| pad eye height (mVppd) | 233 | 153 | 221 | 244 | 244 | |
-| largest pad crossing offset from the UI grid (ps) | 4.0 | 20.0 | 4.7 | 3.5 | 3.3 | |
+| latency, first bit of the word (UI) | 36.9 | 36.0 | 36.1 | 37.3 | 37.4 | at most 48 at ss |
+| latency, last bit of the word (UI) | 51.9 | 51.0 | 51.1 | 52.3 | 52.4 | |
+| energy (pJ/bit) | 0.407 | 0.365 | 0.354 | 0.452 | 0.436 | at most 0.8 at tt |
+| far-end eye height, noiseless (mVppd) | 126 | 106 | 116 | 132 | 134 | |
+| pad eye height (mVppd) | 232 | 221 | 220 | 243 | 244 | |
+| largest pad crossing offset from the UI grid (ps) | 1.8 | 1.5 | 1.7 | 1.8 | 1.8 | |
 | slice codes, pull-up and pull-down | 47, 47 | 74, 73 | 70, 70 | 25, 26 | 23, 24 | |
+| ngspice CPU time of the lane (s) | 590 | 572 | 591 | 606 | 617 | |
 
-At ss_hot the lane misses the `prbs` row: nine isolated bits of lanes 1 and 2 are lost at the pad, where the tap lines carry one-UI pulses of only 32 to 35 ps and the slice's complement path lags its true path by up to 10 ps. The row stays in `signoff/pending` after three recorded attempts, which `doc/design_notes.rst` describes under "Far-end eye closed at ss_hot". Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is missed by up to 1.5 UI.
+Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is met at ss_hot and missed by up to 1.4 UI at the other corners. The first lane, with 30 ungrouped slices, took 2,840 to 3,140 CPU s a corner.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
 
-![Pad and far-end eyes of the transistor lane at ss_hot, where the far-end eye is closed](doc/img/lane_eye_ss_hot.png)
+![Pad and far-end eyes of the transistor lane at ss_hot](doc/img/lane_eye_ss_hot.png)
 
 `doc/img/lane_eye_tt.png`, `doc/img/lane_eye_ss_cold.png` and `doc/img/lane_eye_ss_hot.png` are drawn by `python3 -m bench.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of that CI run.
 
-Block figures come from the block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
+### Tap path
+
+The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives the real clock buffers, `ffe_mux` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes. The figures are transistor-level schematic results from its run on the final cells. A one-UI pulse is measured at the slice's drive node at VDD/2, the drive skew compares each `drive_p` crossing with the opposite `drive_n` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change.
+
+| Figure (ps) | tt | ss_hot | ss_cold | ff_hot | ff_cold | Budget |
+|---|---|---|---|---|---|---|
+| one-UI pulse, main slice, `drive_p` / `drive_n` | 39.20 / 39.19 | 37.81 / 37.77 | 38.22 / 38.18 | 39.52 / 39.50 | 39.58 / 39.55 | |
+| one-UI pulse, pre slice, `drive_p` / `drive_n` | 39.65 / 39.72 | 38.24 / 38.30 | 38.78 / 38.87 | 39.68 / 39.67 | 39.76 / 39.75 | |
+| one-UI pulse, post slice, `drive_p` / `drive_n` | 39.54 / 39.50 | 38.31 / 38.26 | 38.63 / 38.58 | 39.83 / 39.82 | 39.89 / 39.89 | |
+| narrowest one-UI pulse | 39.19 | 37.77 | 38.18 | 39.50 | 39.55 | at least 34 |
+| worst padp to padn drive skew | 0.69 | 0.71 | 1.11 | 0.46 | 0.44 | at most 2 |
+| mux4 window spread | 0.16 | 1.09 | 0.52 | 0.08 | 0.04 | at most 2 |
+| retiming setup slack, latch / window | 93.2 / 52.6 | 77.6 / 36.9 | 83.0 / 42.3 | 97.9 / 57.4 | 100.0 / 59.5 | |
+| retiming hold slack, latch / window | 23.4 / 23.9 | 32.5 / 33.2 | 30.8 / 31.7 | 12.5 / 19.2 | 13.8 / 18.1 | |
+
+### Grouped driver
+
+`make group-check` ran the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver, on the final cells. The largest difference of `padp - padn` was 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 (limit 0.01 mV), and the grouped runs took 0.36 and 0.40 of the CPU time of the full ones (97 against 268 s, and 99 against 251 s).
+
+### Logic
+
+The logic bench (bench `logic` in the same CI run, RTL in Icarus 13 under cocotb around the calibration model) made 177 checks with no failure, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
+
+### Block testbenches
+
+Block figures come from block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
 
 | Figure | Value | Testbench |
 |---|---|---|
 | channel differential insertion loss at 12.5 GHz | 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz) | `bench/channel_ac_tb.sp` |
-| pull-up and pull-down codes for 1.5 kOhm legs | 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold | `bench/slice_dc_sweep.py`, every corner |
+| pull-up and pull-down codes for 1.5 kOhm legs | 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold | `bench/slice_dc_sweep.py`, every corner, on the final slice |
 | slice leg trim range at tt | 2501 to 890 Ohm (2.81:1) | `bench/slice_dc_sweep.py`, tt |
-| largest trim step | 1.30 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
+| largest trim step | 1.29 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
-| tap buffer into 60 fF, 84 UI of PRBS7 | 0 errors, 12 ps edges at tt, 18 ps at ss_hot | `bench/tap_buffer_tb.sp`, tt and ss_hot |
-| serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py` |
+| serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py`, run on the first lane's cells |
 
 ![Channel insertion loss](doc/img/channel_loss.png)
 
@@ -58,16 +83,21 @@ Block figures come from the block testbenches, each a transistor-level schematic
 | div2 | leaf | `xschem/div2.sch` | static divide-by-two with asynchronous reset |
 | dlatch | leaf | `xschem/dlatch.sch` | clocked CMOS D latch, transparent while `ck` is high |
 | mux2 | leaf | `xschem/mux2.sch` | clocked 2:1 selector |
-| mux4 | leaf | `xschem/mux4.sch` | quarter-rate 4:1 selector, 1-UI windows from two adjacent phases |
-| tap_buffer | leaf | `xschem/tap_buffer.sch` | two-inverter buffer from a mux4 onto the 30 slice tap inputs |
-| sst_slice | leaf | `xschem/sst_slice.sch` | tap select, predriver, trimmed pull-up and pull-down legs on both pins |
+| retime_latch | leaf | `xschem/retime_latch.sch` | lvt D latch with `q` and `qb`, its complement clock made inside, transparent while `ck` is high |
+| mux4 | leaf | `xschem/mux4.sch` | quarter-rate 4:1 selector, each 1-UI window a NAND3 and a NOR3 of the data and two adjacent phases onto one shared output stage |
+| tap_buffer | leaf | `xschem/tap_buffer.sch` | two-inverter buffer from a mux4 onto one 15-slice segment of a tap line |
+| sst_slice | leaf | `xschem/sst_slice.sch` | identical tap selectors on both pins, predriver, trimmed pull-up and pull-down legs; `mult` sets the number of parallel slices |
 | mux2_latch | SPICE | `spice/mux2_latch.sp` | flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2 |
 | serializer | SPICE | `spice/serializer.sp` | clock buffers, dividers, ranks 1 and 2 |
-| ffe_mux | SPICE | `spice/ffe_mux.sp` | lane sampling and retiming latches, three mux4 and their tap buffers |
-| driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pads |
-| transmitter | SPICE | `spice/transmitter.sp` | the IP top |
+| ffe_mux | SPICE | `spice/ffe_mux.sp` | retiming latch chains, a true and a complement mux4 for each tap, twelve segment tap buffers |
+| driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pads, 15 on each tap-line segment |
+| transmitter_core | SPICE | `spice/transmitter.sp` | serializer and ffe_mux, out to the twelve segment lines |
+| transmitter | SPICE | `spice/transmitter.sp` | the IP top: transmitter_core and driver |
+| logic | SystemVerilog | `rtl/` | word mux, PRBS7 and PRBS31, impedance calibration, bring-up sequencer, FFE taps, registers (top `tx_logic`, described in `rtl/README.md`) |
 
-Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
+Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count and a multiplier `m`. The leaf schematics are written by `xschem/generate/` through one schematic writer; edit the generators, not the `.sch` files. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
+
+Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an `m=` on the X line to the plain resistors and capacitors but not to the OSDI FinFETs. Slices on the same segment and tap are the same circuit on the same nodes, so a transistor run that carries data uses the driver grouped by segment and tap (`grouped` in `spice/generate/driver.py`, from the slice map in `bench/slice_map.py`): two instances of 15 with FFE off, four at pre 4 and post 8. The IP's driver keeps its 30 slices.
 
 ### Transmitter ports
 
@@ -85,25 +115,32 @@ Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbo
 
 ## Running it
 
-You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt`.
+You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (cocotb among them).
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf cell into `build/netlist/` |
 | `make lane CORNER=tt` | runs the transistor lane at one corner; `CORNER=ss` runs both slow corners |
-| `make test` | builds everything, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `make tap-path CORNER=tt` | runs the tap-path testbench at one corner, or at the five with `CORNER=all` |
+| `make group-check` | runs the grouped and the 30-slice driver over the first 2.5 ns of the lane at tt, at FFE off and at pre 4 and post 8, and prints the largest difference of `padp - padn` and the ratio of CPU times |
+| `make logic` | lints the RTL with Verilator, synthesises it with Yosys, and runs the logic bench |
+| `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `python3 bench/slice_dc_sweep.py` | sweeps one slice leg over its codes at the five corners |
 | `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-`.ci/run` installs the Python packages and calls `make test`. A whole `make test` takes about 55 minutes on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (2,840 to 3,140 s each in the CI run on commit abf2543).
+Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`. In the CI run on commit 717c877 a whole `make test` took 630 s (10.5 minutes) on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (572 to 617 CPU s each).
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
-The lane bench (`bench/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into the transmitter, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The impedance calibration is not built yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (`python3 bench/slice_dc_sweep.py`: 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+The lane bench (`bench/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The lane also prints the CPU seconds of its ngspice run. The impedance calibration is not built in transistors yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+
+The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator (`model/calibration.py`), which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's review, with the fix and the run that covers each.
 - `doc/design_notes.rst`: each design failure met while building, with its cause and fix.
+- `rtl/README.md`: the logic, its ports, registers, bring-up steps and failure codes.
