@@ -120,10 +120,61 @@ Rebuilt tap path: rise and fall balance, and a slow first latch
 
 With the structure settled, the drive skew was 1.14 ps at ss_hot but 1.41 ps at ss_cold after the mux4 NAND3 pull-downs went from 6 to 7 fins, and the slice's last data stage from 18/10 to 17/10 fins brought the worst skew to 1.10 ps. The first ``retime_latch`` (a 3/2-fin input and a 5/4-fin output) took 55 to 62 ps from clock to ``q`` at ss_hot and left only 16.3 ps of setup slack to the mux4 window. A 5/3-fin input and a 9/6-fin output brought the worst window setup slack to 36.9 ps at ss_hot.
 
+Tap-path margins after the rebuild
+----------------------------------
+
+With the cells above, the tap-path testbench (``make tap-path CORNER=all``, transistor-level schematic, grouped driver at pre 4 and post 8, 160 UI of PRBS7) met every tap-line budget at the five corners. The run used the same leaf netlists as the clean-clone CI run on commit 717c877.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Budget
+   * - narrowest one-UI pulse at a drive node
+     - 39.19
+     - 37.77
+     - 38.18
+     - 39.50
+     - 39.55
+     - at least 34
+   * - worst padp to padn drive skew
+     - 0.69
+     - 0.71
+     - 1.11
+     - 0.46
+     - 0.44
+     - at most 2
+   * - mux4 window spread
+     - 0.16
+     - 1.09
+     - 0.52
+     - 0.08
+     - 0.04
+     - at most 2
+   * - retiming window setup slack
+     - 52.6
+     - 36.9
+     - 42.3
+     - 57.4
+     - 59.5
+     -
+   * - retiming hold slack, latch
+     - 23.4
+     - 32.5
+     - 30.8
+     - 12.5
+     - 13.8
+     -
+
 Grouped driver and step control
 -------------------------------
 
-While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the final cells both forms agree within 0.00001 mV.
+While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the final cells ``make group-check`` gave 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 under the lane's own step control, and the grouped runs took 0.36 and 0.40 of the full runs' CPU time (97 against 268 s, and 99 against 251 s). The fixed-step form gave 0.000010 and 0.000005 mV.
 
 CPU time of the lane
 --------------------

@@ -129,7 +129,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`. In the CI run on commit 717c877 a whole `make test` took 630 s (10.5 minutes) on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (572 to 617 CPU s each).
+Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`. In the CI run on commit 717c877 a whole `make test` took 630 s (10.5 minutes) on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (572 to 617 CPU s each). A second clean-clone run on commit 31955fd took 611 s and gave the same lane and logic figures.
 
 ## Sign-off
 
