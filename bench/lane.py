@@ -93,6 +93,18 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
 
 
+def phase_sources(ohms):
+    """The four 6.25 GHz phases, 10 ps edges, each behind its source resistance."""
+    lines = []
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = CLOCK_START + index * UI
+        high = PHASE_PERIOD / 2 - EDGE
+        lines += [f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p "
+                  f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {PHASE_PERIOD * 1e12:.0f}p)",
+                  f"R{name} {name}_source {name} {ohms}"]
+    return lines
+
+
 def launch_estimates(stop_time=STOP_TIME):
     """Estimated rising edges at the flip-flop clock pins, one for each word, to the end of the run."""
     phase_start = CLOCK_START + DIVIDER_PHASE * UI
@@ -137,13 +149,7 @@ def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre
 
     # Clock phases
     lines.append("* four 6.25 GHz phases")
-    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_START + index * UI
-        high = PHASE_PERIOD / 2 - EDGE
-        lines += [f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p "
-                  f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {PHASE_PERIOD * 1e12:.0f}p)",
-                  f"R{name} {name}_source {name} {SOURCE_OHMS}"]
-    lines.append("")
+    lines += phase_sources(SOURCE_OHMS) + [""]
 
     # Reset
     lines += ["* reset, active high",

@@ -1,7 +1,6 @@
 """Tap-path testbench"""
 
 import argparse
-import importlib.util
 import os
 import re
 import sys
@@ -12,17 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure, prbs, slice_map, spice_env
-from bench.lane import CODES, code_bits
+from bench.lane import CLOCK_START, CODES, EDGE, code_bits, phase_sources
+from spice.generate import driver as driver_netlist
 
 ROOT = spice_env.ROOT
 FFE_MUX = ROOT / "spice" / "ffe_mux.sp"
-DRIVER_GENERATOR = ROOT / "spice" / "generate" / "driver.py"
 
 UI = measure.UI
 PHASE_PERIOD = 4 * UI
 PHASES = ("cb0", "cb90", "cb180", "cb270")
-CLOCK_START = 160e-12
-EDGE = 10e-12
 CLOCK_OHMS = 50
 LANE_OHMS = 500
 PAD_OHMS = 50
@@ -100,13 +97,6 @@ def clock_buffer_delay(corner):
 
 # Deck
 
-def grouped_driver(pre, post):
-    spec = importlib.util.spec_from_file_location("driver_generator", DRIVER_GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return "\n".join(module.grouped(pre, post))
-
-
 def lane_pwl(bits, first_change):
     """PWL of one lane that takes bits[m] from first_change + m cycles, with EDGE ramps."""
     values = ["{vdd}" if bit else "0" for bit in bits]
@@ -161,13 +151,9 @@ def deck_text(corner, header, netlist, driver, vectors, arrival=None):
 
     # clock phases through the clock buffers
     lines.append("* four 6.25 GHz phases through the clock buffers")
-    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_START + index * UI
-        high = PHASE_PERIOD / 2 - EDGE
-        lines += [f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p "
-                  f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {PHASE_PERIOD * 1e12:.0f}p)",
-                  f"R{name} {name}_source {name} {CLOCK_OHMS}",
-                  f"Xbuffer_{name} {name} {PHASES[index]} vdd_clock vss clock_buffer"]
+    lines += phase_sources(CLOCK_OHMS)
+    lines += [f"Xbuffer_{name} {name} {phase} vdd_clock vss clock_buffer"
+              for name, phase in zip(("ck0", "ck90", "ck180", "ck270"), PHASES)]
     lines += ["* the fast divider's clock pin on cb90, held in reset",
               "Xdivider cb90 vdd divider_q divider_qb vdd vss div2",
               "Cw_divider_cb90 cb90 vss {0.3f*cap_scale}"]
@@ -533,7 +519,7 @@ def run_corner(corner, folder, arrival=None, netlist_folder=spice_env.NETLIST_DI
     netlist = folder / "cells.spice"
     netlist.write_text(leaf_netlist(netlist_folder))
     driver = folder / "driver_grouped.sp"
-    driver.write_text(grouped_driver(PRE_SLICES, POST_SLICES))
+    driver.write_text("\n".join(driver_netlist.grouped(PRE_SLICES, POST_SLICES)))
     deck = folder / "tap_path.sp"
     deck.write_text(deck_text(corner, header, netlist, driver, vectors, arrival))
     waveform = folder / "tap_path.dat"

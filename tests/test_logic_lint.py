@@ -10,25 +10,25 @@ CASES = Path(__file__).parent / "cases"
 
 def test_clean_logs_pass():
     print("reading clean Verilator and Yosys logs of the logic")
-    assert lint.verilator_findings((CASES / "logic_verilator_clean.log").read_text()) == []
-    assert lint.yosys_findings((CASES / "logic_yosys_clean.log").read_text()) == []
+    assert lint.verilator_findings((CASES / "logic_verilator_clean_log.txt").read_text()) == []
+    assert lint.yosys_findings((CASES / "logic_yosys_clean_log.txt").read_text()) == []
 
 
 def test_verilator_latch_found():
     print("finding an inferred latch in a Verilator log")
-    findings = lint.verilator_findings((CASES / "logic_verilator_latch.log").read_text())
+    findings = lint.verilator_findings((CASES / "logic_verilator_latch_log.txt").read_text())
     assert any(lint.classify(line) == "latch" for line in findings)
 
 
 def test_yosys_latch_found():
     print("finding a latch cell in a Yosys log")
-    findings = lint.yosys_findings((CASES / "logic_yosys_latch.log").read_text())
+    findings = lint.yosys_findings((CASES / "logic_yosys_latch_log.txt").read_text())
     assert findings and all(lint.classify(line) == "latch" for line in findings)
 
 
 def test_yosys_multiple_driver_found():
     print("finding a multiple driver in a Yosys log")
-    findings = lint.yosys_findings((CASES / "logic_yosys_multiple.log").read_text())
+    findings = lint.yosys_findings((CASES / "logic_yosys_multiple_log.txt").read_text())
     assert [lint.classify(line) for line in findings] == ["multiple driver"]
 
 
