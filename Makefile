@@ -24,16 +24,32 @@ signoff: netlist
 	@echo "open items (signoff/pending):"; grep -v -E "^\s*(#|$$)" signoff/pending
 	signoff run signoff/notch_relay.toml
 
-# transistor lane through pads and channel; CORNER=ss runs both slow corners
+# CORNER=ss runs both slow corners, CORNER=ff both fast ones
 ifeq ($(CORNER),ss)
-LANE_CORNERS = ss_hot ss_cold
+RUN_CORNERS = ss_hot ss_cold
+else ifeq ($(CORNER),ff)
+RUN_CORNERS = ff_hot ff_cold
 else
-LANE_CORNERS = $(CORNER)
+RUN_CORNERS = $(CORNER)
 endif
 
+# calibration, driver and word-to-pad runs and the model, then the transistor lane through pads and channel
 lane: netlist
-	@for corner in $(LANE_CORNERS); do \
+	@for corner in $(RUN_CORNERS); do \
 		$(PYTHON) -m bench.lane --corner $$corner || exit 1; \
+	done
+
+# calibration cells, driver impedance, return loss, swing, boost, word-to-pad runs and the model
+.PHONY: blocks model
+blocks: netlist
+	@for corner in $(RUN_CORNERS); do \
+		$(PYTHON) -m bench.blocks --corner $$corner || exit 1; \
+	done
+
+# calibration for the codes, then the word-to-pad runs and the model alone
+model: netlist
+	@for corner in $(RUN_CORNERS); do \
+		$(PYTHON) -m bench.blocks --corner $$corner --model-only || exit 1; \
 	done
 
 # grouped against 30-slice driver, 2.5 ns of the lane at tt

@@ -12,6 +12,7 @@ import numpy as np
 from bench import spice_env
 
 AC_BENCH = spice_env.ROOT / "bench" / "channel_ac_tb.sp"
+TRANSFER_BENCH = spice_env.ROOT / "bench" / "channel_transfer_tb.sp"
 PLOT = spice_env.ROOT / "doc" / "img" / "channel_loss.png"
 REPORT_FREQUENCIES = {"il_db_1g": 1e9, "il_db_6g25": 6.25e9, "il_db_12g5": 12.5e9, "il_db_25g": 25e9}
 
@@ -187,6 +188,17 @@ def pulse_check(frequency, s21, folder, corner):
 def run_ac(folder, corner="tt"):
     run_bench(AC_BENCH.read_text(), folder, corner)
     return read_ac(Path(folder) / "channel_ac.txt")
+
+
+def run_transfer(folder, corner="tt"):
+    """Frequency and complex v(rx)/v(pad) of the channel and receiver, with the pads driven by an
+    ideal differential source."""
+    result = Path(folder) / "channel_transfer.txt"
+    if result.exists():
+        result.unlink()
+    run_bench(TRANSFER_BENCH.read_text(), folder, corner)
+    data = read_table(result, 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 def main():

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import lane, measure, spice_env
+from bench.slice_dc_sweep import NEAREST_CODES
 
 CORNER = "tt"
 STOP_TIME = 2.5e-9
@@ -80,7 +81,7 @@ def prepare(setting, grouped, base=FOLDER, options=()):
     netlist.write_text(spice_env.leaf_netlist())
     spice_env.write_spiceinit(folder)
     deck, _, _ = lane.write_deck(folder, CORNER, header, netlist, pre, post, grouped, STOP_TIME,
-                                 options=options)
+                                 options=options, codes=NEAREST_CODES[CORNER])
     return deck
 
 

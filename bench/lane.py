@@ -19,16 +19,6 @@ CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
 RECEIVER = spice_env.ROOT / "bench" / "receiver.sp"
 PARTS = (TRANSMITTER, CHANNEL, RECEIVER)
 
-# FFE slice counts that open the far-end eye through the 14 dB channel
-PRE_SLICES = 2
-POST_SLICES = 8
-
-# The impedance calibration is not built yet. It will set the shared pull-up and pull-down codes at
-# each corner so that a slice leg is 1.5 kOhm (50 Ohm over 30 slices). In its place the lane runs on
-# the codes that the DC sweep of one slice leg with VDD/4 across it (bench/slice_dc_sweep.py) finds
-# nearest 1.5 kOhm at the same corner. On the tt codes 47 and 47 the driver was 61.6 Ohm at ss_hot
-# and 39.7 Ohm at ff_cold, which no calibrated part runs at.
-CODES = {"tt": (47, 47), "ss_hot": (74, 73), "ss_cold": (70, 70), "ff_hot": (25, 26), "ff_cold": (23, 24)}
 CODE_BITS = 7
 
 UI = measure.UI
@@ -80,7 +70,8 @@ WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiv
          "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
            "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui",
-           "cpu_seconds")
+           "eye_height_error_pct", "model_eye_height_mv", "reconvolution_error_pct", "far_end_rms_mv",
+           "pu_code", "pd_code", "ffe_pre", "ffe_post", "cpu_seconds", "bench_cpu_seconds")
 
 SEGMENT_LINES = [line for segment in range(slice_map.SEGMENTS)
                  for line in driver_netlist.segment_lines(segment)]
@@ -126,9 +117,10 @@ def data_pwl(bits, estimates):
     return " ".join(points)
 
 
-def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre=PRE_SLICES, post=POST_SLICES,
-              driver=GROUPED_DRIVER, stop_time=STOP_TIME, options=()):
-    """Lane deck on the transmitter core and a driver, grouped (from driver_file) or the full 30 slices."""
+def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre=0, post=0,
+              driver=GROUPED_DRIVER, stop_time=STOP_TIME, options=(), codes=None):
+    """Lane deck on the transmitter core and a driver, grouped (from driver_file) or the full 30 slices,
+    at the pull-up and pull-down codes (pu_code, pd_code)."""
     transmitter, channel, receiver = parts
     if driver not in (GROUPED_DRIVER, FULL_DRIVER):
         raise ValueError(f"unknown driver {driver}")
@@ -173,14 +165,14 @@ def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre
     lines.append("")
 
     # Transmitter core
-    if corner not in CODES:
-        raise ValueError(f"no slice codes for corner {corner}")
+    if codes is None:
+        raise ValueError("the lane needs the pull-up and pull-down codes")
     ports = ([f"word{bit}" for bit in range(WORD_BITS)]
              + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + SEGMENT_LINES + ["vdd_tx", "vss"])
     lines += ["* serializer and tap lines", "Xtx " + " ".join(ports) + " transmitter_core", ""]
 
     # Driver
-    pu_code, pd_code = CODES[corner]
+    pu_code, pd_code = codes
     ties = {0: "vss", 1: "vdd_tx"}
     selects = [ties[bit] for pair in slice_map.tap_selects(pre, post) for bit in pair]
     codes = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
@@ -206,8 +198,8 @@ def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre
     return "\n".join(lines) + "\n", estimates, words
 
 
-def write_deck(folder, corner, header, netlist, pre=PRE_SLICES, post=POST_SLICES, grouped=True,
-               stop_time=STOP_TIME, parts=PARTS, options=()):
+def write_deck(folder, corner, header, netlist, pre=0, post=0, grouped=True,
+               stop_time=STOP_TIME, parts=PARTS, options=(), codes=None):
     """Write the kit cells, the grouped driver and the lane deck into folder. Return the deck, the
     launch estimates and the words."""
     folder = Path(folder)
@@ -225,7 +217,7 @@ def write_deck(folder, corner, header, netlist, pre=PRE_SLICES, post=POST_SLICES
 
     # Write the deck
     text, estimates, words = deck_text(corner, header, netlist, cells, driver_file, parts, pre, post,
-                                       GROUPED_DRIVER if grouped else FULL_DRIVER, stop_time, options)
+                                       GROUPED_DRIVER if grouped else FULL_DRIVER, stop_time, options, codes)
     deck = folder / "lane.sp"
     deck.write_text(text)
     waveform = folder / "lane.dat"
@@ -281,12 +273,12 @@ def run_ngspice(deck, env, timeout_s=RUN_TIMEOUT):
     return log, cpu_seconds, analysis_seconds(log)
 
 
-def read_waves(path):
+def read_waves(path, stop_time=STOP_TIME):
     waves = measure.read_wrdata(path, list(WAVES.values()))
     time = waves["time"]
-    if time[-1] < STOP_TIME * (1 - 1e-6):
-        raise measure.MeasureError(f"the run stopped at {time[-1] * 1e9:.3f} ns of {STOP_TIME * 1e9:g} ns")
-    if time.size < 0.9 * STOP_TIME / MAX_STEP:
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise measure.MeasureError(f"the run stopped at {time[-1] * 1e9:.3f} ns of {stop_time * 1e9:g} ns")
+    if time.size < 0.9 * stop_time / MAX_STEP:
         raise measure.MeasureError(f"{time.size} time points are too few for a {MAX_STEP * 1e12:g} ps step")
     return {key: waves[name] for key, name in WAVES.items()} | {"time": time}
 
@@ -299,14 +291,52 @@ def measure_run(path, estimates, words):
         waves["clock"], supply * -waves["current"], np.median(supply) / 2, estimates, LAUNCH_MARGIN, words)
 
 
+def model_agreement(folder, estimates, words, figures, channel, setting, corner):
+    """The model's noiseless far-end eye over the lane's compared bits, from the response that it
+    deconvolves from this same run, against the lane's own eye."""
+    from model import eye
+    from model.link import model_run
+
+    waves = read_waves(Path(folder) / "lane.dat")
+    threshold = float(np.median(waves["supply"])) / 2
+    edges = measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, LAUNCH_MARGIN)
+    report = model_run(waves, edges, words, channel, setting, choose=False, label=f"model {corner} lane")
+    bits = np.asarray(words[:edges.size]).ravel()
+    height, _ = eye.noiseless_eye(report.receiver_pulse, bits, figures["first_bit"], figures["last_bit"])
+    lane_height = figures["lane_eye_height_mv"] * 1e-3
+    if lane_height <= 0:
+        raise measure.MeasureError(f"the lane's far-end eye is closed ({lane_height * 1e3:.1f} mV), so the "
+                                   "model has no eye to agree with")
+    print(f"lane {corner}: noiseless far-end eye over bits {figures['first_bit']} to {figures['last_bit']}, "
+          f"model {height * 1e3:.1f} mV, lane {lane_height * 1e3:.1f} mV", flush=True)
+    return {"model_eye_height_mv": height * 1e3,
+            "eye_height_error_pct": 100 * abs(height / lane_height - 1),
+            "reconvolution_error_pct": report.response.error_pct,
+            "far_end_rms_mv": report.far_end_rms * 1e3}
+
+
 def run_corner(folder, corner, header, netlist, env, parts=PARTS):
-    """Write, run and measure the lane in folder. Return its figures."""
+    """Calibrate and choose the FFE setting as the blocks bench does, then write, run and measure the
+    lane at those codes and taps. Return its figures."""
+    # blocks runs its word-to-pad runs on this module's deck, so it is imported here
+    from bench import blocks
+
     folder = Path(folder)
-    deck, estimates, words = write_deck(folder, corner, header, netlist, parts=parts)
-    groups = ", ".join(f"{count} {tap} on segment {segment}"
-                       for segment, tap, _, count in slice_map.groups(PRE_SLICES, POST_SLICES))
+    for part in parts:
+        if not Path(part).is_file():
+            raise FileNotFoundError(f"{part} not found")
+    started = blocks.cpu_seconds()
+
+    # Run the blocks bench's steps but its second word-to-pad run
+    link = blocks.prepare_link(folder / "blocks", corner, header, netlist, env)
+    blocks.driver_figures(folder / "blocks" / "driver", corner, header, netlist, env, link.codes)
+    pre, post = link.setting
+
+    # Write the lane at the found codes and the chosen taps
+    deck, estimates, words = write_deck(folder, corner, header, netlist, pre, post, parts=parts, codes=link.codes)
+    groups = ", ".join(f"{count} {tap} on segment {segment}" for segment, tap, _, count in slice_map.groups(pre, post))
     print(f"lane {corner}: deck {deck}, {STOP_TIME * 1e9:g} ns at {MAX_STEP * 1e12:g} ps step, "
-          f"pre {PRE_SLICES} post {POST_SLICES}, codes {CODES[corner][0]} and {CODES[corner][1]}", flush=True)
+          f"pre {pre} post {post}, codes {link.codes[0]} and {link.codes[1]}", flush=True)
     print(f"lane {corner}: grouped driver with {groups}", flush=True)
 
     # Run ngspice
@@ -322,7 +352,13 @@ def run_corner(folder, corner, header, netlist, env, parts=PARTS):
           f"{figures['first_launch_ns']:.3f} ns against {estimates[0] * 1e9:.3f} ns estimated", flush=True)
     print(f"lane {corner}: bits sampled {figures['pad_delay_ui']:.2f} UI after launch at the pad and "
           f"{figures['receiver_delay_ui']:.2f} UI at the receiver", flush=True)
-    return figures
+
+    # Compare the model with the lane
+    figures |= model_agreement(folder, estimates, words, figures, link.channel, link.setting, corner)
+    figures |= {"pu_code": link.codes[0], "pd_code": link.codes[1], "ffe_pre": pre, "ffe_post": post}
+    figures["bench_cpu_seconds"] = round(blocks.cpu_seconds() - started, 1)
+    return figures | {f"blocks_{name}": value for name, value in link.figures.items()
+                      if name not in ("pu_code", "pd_code", "ffe_pre", "ffe_post")}
 
 
 def corner_list(name):
@@ -359,7 +395,8 @@ def main(argv=None):
             return 1
         if len(runs) > 1:
             print(f"lane {corner}: figures", flush=True)
-        for name in FIGURES:
+        names = list(FIGURES) + sorted(name for name in figures if name.startswith("blocks_"))
+        for name in names:
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
     return 0

@@ -245,6 +245,8 @@ def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, 
     return {
         "bit_errors": bit_errors,
         "bits_compared": int(bits.size),
+        "first_bit": int(bits[0]),
+        "last_bit": int(bits[-1]),
         "latency_ui": float(latency),
         "latency_last_ui": float(latency_last),
         "energy_pj_per_bit": energy / bits.size * 1e12,

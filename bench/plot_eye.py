@@ -21,6 +21,46 @@ def folded(time, signal, center, first_bit, last_bit):
     return offset, signal[inside]
 
 
+def plot_statistical_eye(statistical, path, title):
+    """Contours of a statistical eye beside its bathtub, both against the time from the best phase."""
+    offset = (statistical.phases - statistical.phase) * 1e12
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+
+    # Draw the open part of each contour, 1s above and their mirror below
+    colors = plt.cm.viridis(np.linspace(0, 0.85, len(statistical.inner)))
+    for color, (ber, inner) in zip(colors, sorted(statistical.inner.items(), reverse=True)):
+        opening = np.where(inner >= 0, inner, np.nan) * 1e3
+        axes[0].plot(offset, opening, color=color, linewidth=1, label=f"{ber:.0e}")
+        axes[0].plot(offset, -opening, color=color, linewidth=1)
+    axes[0].axvline(0, color="gray", linewidth=0.6)
+    axes[0].set_xlim(-0.6 * measure.UI * 1e12, 0.6 * measure.UI * 1e12)
+    axes[0].set_title(f"eye height {statistical.height * 1e3:.1f} mV at {statistical.ber:.0e}", fontsize=9)
+    axes[0].set_xlabel("time from best phase (ps)", fontsize=8)
+    axes[0].set_ylabel("differential voltage (mV)", fontsize=8)
+    axes[0].legend(title="BER", fontsize=7, title_fontsize=7)
+
+    # Draw the bathtub
+    axes[1].semilogy(offset / (measure.UI * 1e12), statistical.bathtub, color="tab:blue")
+    axes[1].axhline(statistical.ber, color="tab:red", linewidth=0.8)
+    axes[1].set_xlim(-0.6, 0.6)
+    axes[1].set_ylim(max(statistical.ber / 100, 1e-15), 1)
+    axes[1].set_title(f"eye width {statistical.width:.3f} UI at {statistical.ber:.0e}", fontsize=9)
+    axes[1].set_xlabel("time from best phase (UI)", fontsize=8)
+    axes[1].set_ylabel("bit error ratio", fontsize=8)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+        axis.grid(True, alpha=0.4)
+
+    # Save
+    figure.suptitle(f"{title}, {statistical.noise * 1e3:g} mV rms noise, {statistical.jitter * 1e12:g} ps rms jitter",
+                    fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the pad and far-end eyes of one lane run.")
     parser.add_argument("run", type=Path, help="lane run folder holding lane.dat")

@@ -16,6 +16,11 @@ TARGET_OHM = 1500.0
 SLICES = 30
 CODE_WINDOW_S = 1e-9
 
+# Codes nearest 1.5 kOhm that this sweep found at each corner. The tap-path testbench and the group
+# check run on them, since their timing hardly depends on the code. The lane and the blocks bench run
+# on the codes that the logic's calibration finds.
+NEAREST_CODES = {"tt": (48, 46), "ss_hot": (79, 74), "ss_cold": (72, 69), "ff_hot": (26, 25), "ff_cold": (24, 22)}
+
 
 def run_corner(corner, base):
     folder = base / f"slice_dc_tb_{corner}"
@@ -57,8 +62,7 @@ def main():
         results = dict((corner, (up, down)) for corner, up, down in
                        pool.map(lambda corner: run_corner(corner, args.dir), args.corners))
 
-    # pick the codes nearest the target at each corner, which stand in for the calibration in the
-    # lane bench (bench/lane.py, CODES)
+    # pick the codes nearest the target at each corner (NEAREST_CODES)
     for corner, (up, down) in results.items():
         print(f"pu_code_{corner} = {nearest_code(up)}")
         print(f"pd_code_{corner} = {nearest_code(down)}")

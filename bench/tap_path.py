@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure, prbs, slice_map, spice_env
-from bench.lane import CLOCK_START, CODES, EDGE, code_bits, phase_sources
+from bench.lane import CLOCK_START, EDGE, code_bits, phase_sources
+from bench.slice_dc_sweep import NEAREST_CODES as CODES
 from spice.generate import driver as driver_netlist
 
 ROOT = spice_env.ROOT

@@ -1,6 +1,7 @@
 """Replica legs and comparator of the impedance calibration"""
 
 from dataclasses import dataclass
+from typing import Optional
 
 import numpy as np
 
@@ -28,6 +29,25 @@ def leg_conductance(code, base=BASE, lsb=LSB, gain=1.0, spread=1.0):
 def leg_code(conductance, base=BASE, lsb=LSB, gain=1.0, spread=1.0):
     """Continuous code at which a leg has the given conductance."""
     return (conductance * spread / gain - base) / lsb
+
+
+def check_table(table):
+    """A leg's measured conductance at every code, which must rise with the code."""
+    values = np.asarray(table, dtype=float)
+    if values.shape != (CODES,):
+        raise ValueError(f"a leg table needs {CODES} conductances, not {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(np.diff(values) <= 0):
+        raise ValueError("a leg table must hold positive conductances that rise with the code")
+    return values
+
+
+def table_conductance(code, table):
+    return np.asarray(table)[np.asarray(code, dtype=int)]
+
+
+def table_code(conductance, table):
+    """Continuous code at which a tabulated leg has the given conductance, linear between codes."""
+    return np.interp(conductance, table, np.arange(CODES), left=-np.inf, right=np.inf)
 
 
 def replica_a(pu_conductance, rref=RREF, vdd=VDD):
@@ -90,12 +110,36 @@ class Replicas:
     fraction_b: float = FRACTION_B
     offset: float = 0.0
     mode: str = "normal"
+    offset_pulldown: Optional[float] = None
+    pu_table: Optional[tuple] = None
+    pd_table: Optional[tuple] = None
+
+    def __post_init__(self):
+        # Measured legs take the place of the linear trim, spread included
+        if self.pu_table is not None:
+            self.pu_table = tuple(check_table(self.pu_table))
+        if self.pd_table is not None:
+            self.pd_table = tuple(check_table(self.pd_table))
 
     def pu_conductance(self, code):
+        if self.pu_table is not None:
+            return table_conductance(code, self.pu_table)
         return leg_conductance(code, self.pu_base, self.pu_lsb, self.pu_gain, self.spread)
 
     def pd_conductance(self, code):
+        if self.pd_table is not None:
+            return table_conductance(code, self.pd_table)
         return leg_conductance(code, self.pd_base, self.pd_lsb, self.pd_gain, self.spread)
+
+    def pu_code(self, conductance):
+        if self.pu_table is not None:
+            return table_code(conductance, self.pu_table)
+        return leg_code(conductance, self.pu_base, self.pu_lsb, self.pu_gain, self.spread)
+
+    def pd_code(self, conductance):
+        if self.pd_table is not None:
+            return table_code(conductance, self.pd_table)
+        return leg_code(conductance, self.pd_base, self.pd_lsb, self.pd_gain, self.spread)
 
     def nodes(self, pu_code, pd_code, pulldown):
         """(replica node, reference) that the comparator sees for the leg under calibration."""
@@ -109,7 +153,8 @@ class Replicas:
         """Comparator output for the codes, leg and swap that the logic drives."""
         node, reference = self.nodes(pu_code, pd_code, pulldown)
         inp, inn = input_swap(node, reference, swap)
-        return comparator(inp, inn, self.offset, self.mode)
+        offset = self.offset if not pulldown or self.offset_pulldown is None else self.offset_pulldown
+        return comparator(inp, inn, offset, self.mode)
 
     def votes(self, code, pulldown, pu_code=None):
         """Votes that the leg is too strong at one code, 0 to 2."""
@@ -122,7 +167,7 @@ class Replicas:
         with np.errstate(divide="ignore"):
             g_ref = 1.0 / np.float64(self.rref)
         conductance = g_ref * reference / (self.vdd - reference)
-        return float(leg_code(conductance, self.pu_base, self.pu_lsb, self.pu_gain, self.spread))
+        return float(self.pu_code(conductance))
 
     def balanced_pd_code(self, pu_code):
         """Continuous pull-down code at which replica B's midpoint equals VDD/2, pull-up held at pu_code."""
@@ -131,4 +176,4 @@ class Replicas:
         r_upper = self.r_upper * self.spread
         r_lower = self.r_lower * self.spread
         r_pd = (reference * (r_pu + r_upper + r_lower) - self.vdd * r_lower) / (self.vdd - reference)
-        return float(leg_code(1.0 / r_pd, self.pd_base, self.pd_lsb, self.pd_gain, self.spread))
+        return float(self.pd_code(1.0 / r_pd))

@@ -2,6 +2,7 @@
 .include spice/serializer.sp
 .include spice/ffe_mux.sp
 .include spice/driver.sp
+.include spice/calibration.sp
 
 .subckt transmitter_core
 + word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14
@@ -65,6 +66,7 @@ Cw_ck1g5625 ck1g5625 vss {6f*cap_scale}
 + sel25_0 sel26_1 sel26_0 sel27_1 sel27_0 sel28_1 sel28_0 sel29_1 sel29_0
 + pu_code6 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code6 pd_code5 pd_code4 pd_code3
 + pd_code2 pd_code1 pd_code0
++ rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out
 + padp padn vdd vss
 
 * serializer and tap lines
@@ -88,4 +90,9 @@ xdriver
 + pu_code6 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code6 pd_code5 pd_code4 pd_code3
 + pd_code2 pd_code1 pd_code0
 + padp padn vdd vss driver
+
+* replicas, references and comparator of the impedance calibration, on the slices' codes
+xcalibration rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out
++ pu_code6 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
++ pd_code6 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 vdd vss calibration
 .ends transmitter

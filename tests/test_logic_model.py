@@ -99,3 +99,46 @@ def test_spread_moves_balance():
     strong = Replicas(pu_gain=1.2, pd_gain=1.2, spread=0.8).balanced_pu_code()
     assert weak == pytest.approx(117.0, abs=0.1)
     assert strong == pytest.approx(7.8, abs=0.1)
+
+
+def test_measured_tables_stand_in_for_the_trim():
+    print("checking that measured leg tables take the place of the linear trim")
+    codes = range(calibration.CODES)
+    linear = Replicas(spread=1.2, pu_gain=0.9)
+    table = Replicas(spread=1.2, pu_table=[float(linear.pu_conductance(code)) for code in codes],
+                     pd_table=[float(linear.pd_conductance(code)) for code in codes])
+    assert table.balanced_pu_code() == pytest.approx(linear.balanced_pu_code(), abs=0.01)
+    assert table.balanced_pd_code(60) == pytest.approx(linear.balanced_pd_code(60), abs=0.01)
+    for code in (0, 40, 80, 127):
+        assert table.votes(code, pulldown=False) == linear.votes(code, pulldown=False)
+        assert table.votes(code, pulldown=True, pu_code=60) == linear.votes(code, pulldown=True, pu_code=60)
+
+    # a table twice as strong balances at a lower code
+    doubled = Replicas(pu_table=[2 * float(linear.pu_conductance(code)) for code in codes])
+    assert doubled.balanced_pu_code() < table.balanced_pu_code() - 20
+
+
+def test_measured_tables_must_be_whole_and_rising():
+    print("checking that a short, falling or negative leg table is refused")
+    rising = [1e-4 * (1 + code / 100) for code in range(calibration.CODES)]
+    with pytest.raises(ValueError):
+        Replicas(pu_table=rising[:-1])
+    with pytest.raises(ValueError):
+        Replicas(pd_table=rising[::-1])
+    with pytest.raises(ValueError):
+        Replicas(pu_table=[-value for value in rising])
+    with pytest.raises(ValueError):
+        Replicas(pu_table=rising[:-1] + [float("nan")])
+
+
+def test_pulldown_level_takes_its_own_offset():
+    print("checking that the VDD/2 comparisons take their own offset when one is given")
+    at_balance = Replicas()
+    pu_code = round(at_balance.balanced_pu_code())
+    pd_code = round(at_balance.balanced_pd_code(pu_code))
+    node, reference = at_balance.nodes(pu_code, pd_code, pulldown=True)
+    margin = node - reference
+    shifted = Replicas(offset=0.0, offset_pulldown=-margin - 0.002)
+    plain = Replicas(offset=-margin - 0.002)
+    assert shifted.decision(pu_code, pd_code, 1, 0) == plain.decision(pu_code, pd_code, 1, 0) == 0
+    assert shifted.decision(pu_code, 0, 0, 0) == Replicas().decision(pu_code, 0, 0, 0)

@@ -289,7 +289,8 @@ def deck_lines(text):
 
 def test_lane_deck():
     print("writing a lane deck and checking its core, driver, ties and parts")
-    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/run/driver_grouped.sp")
+    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/run/driver_grouped.sp",
+                                             pre=2, post=8, codes=(47, 47))
     core, core_name, driver, driver_name = deck_lines(text)
     lines = driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
 
@@ -334,7 +335,8 @@ def test_lane_deck():
 @pytest.mark.parametrize("pre, post", [(0, 0), (4, 8), (3, 1), (1, 3)])
 def test_lane_deck_selects_follow_the_slice_map(pre, post):
     print(f"checking the 60 select ties at pre {pre} post {post}")
-    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", pre=pre, post=post)
+    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", pre=pre, post=post,
+                                codes=(47, 47))
     selects = deck_lines(text)[2][12:12 + 2 * slice_map.SLICES]
     ties = {"vss": 0, "vdd_tx": 1}
     pairs = [(ties[selects[2 * index]], ties[selects[2 * index + 1]]) for index in range(slice_map.SLICES)]
@@ -345,26 +347,28 @@ def test_lane_deck_selects_follow_the_slice_map(pre, post):
 def test_lane_deck_with_the_full_driver():
     print("writing the lane deck on the full driver, 2.5 ns long")
     text, estimates, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", driver="driver",
-                                        stop_time=2.5e-9)
+                                        stop_time=2.5e-9, codes=(47, 47))
     assert deck_lines(text)[3] == "driver"
     assert "driver_grouped" not in text
     assert "tran 1p 2.5n 0 2.5p uic" in text
     assert estimates[-1] > 2.5e-9 and estimates.size == 4
     with pytest.raises(ValueError, match="netlist file"):
-        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice")
+        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", codes=(47, 47))
     with pytest.raises(ValueError, match="unknown driver"):
-        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", driver="transmitter")
+        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", driver="transmitter", codes=(47, 47))
 
 
-def test_lane_deck_codes_follow_the_corner():
-    print("checking that ss_hot runs on its own codes and that an unknown corner fails")
-    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+def test_lane_deck_takes_its_codes():
+    print("checking that the deck ties the codes it is given and fails without them")
+    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(74, 73))
     codes = deck_lines(text)[2][12 + 2 * slice_map.SLICES:-4]
     # 74 is 1001010 and 73 is 1001001
     assert codes[:7] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vdd_tx", "vss"]
     assert codes[7:] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vss", "vdd_tx"]
-    with pytest.raises(ValueError, match="no slice codes"):
-        lane.deck_text("nokit_tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+    with pytest.raises(ValueError, match="codes"):
+        lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+    with pytest.raises(ValueError, match="fit"):
+        lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(128, 73))
 
 
 def test_transmitter_levels():
@@ -376,13 +380,21 @@ def test_transmitter_levels():
     assert heads["transmitter_core"][22:] == lines + ["vdd", "vss"]
     top = heads["transmitter"]
     assert top[22:82] == [f"sel{index}_{bit}" for index in range(30) for bit in (1, 0)]
-    assert top[-4:] == ["padp", "padn", "vdd", "vss"] and len(top) == 22 + 60 + 14 + 4
+    calibration = ["rref", "cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk", "cmp_out"]
+    assert top[-10:] == calibration + ["padp", "padn", "vdd", "vss"] and len(top) == 22 + 60 + 14 + 6 + 4
 
     # The core's tap-line wires and the top's full driver
     for line in lines:
         assert f"Cw_{line} {line} vss {{1.5f*cap_scale}}" in text
     driver = next(line for line in logical if line.startswith("xdriver")).split()
-    assert driver[-1] == "driver" and driver[1:-1] == lines + top[22:]
+    assert driver[-1] == "driver" and driver[1:-1] == lines + top[22:96] + top[-4:]
+
+    # The calibration on the same codes
+    codes = top[82:96]
+    assert codes[0] == "pu_code6" and codes[-1] == "pd_code0"
+    replicas = next(line for line in logical if line.startswith("xcalibration")).split()
+    assert replicas[-1] == "calibration" and replicas[1:-1] == calibration + codes + ["vdd", "vss"]
+    assert ".include spice/calibration.sp" in text
     core = next(line for line in logical if line.startswith("xcore")).split()
     assert core[-1] == "transmitter_core" and core[1:-1] == top[:22] + lines + ["vdd", "vss"]
 
@@ -431,7 +443,9 @@ def signoff_environment(tmp_path, monkeypatch):
 
 def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     print("checking the figure lines that signoff reads")
-    figures = run() | {"cpu_seconds": 912.4}
+    figures = run() | {"cpu_seconds": 912.4, "bench_cpu_seconds": 1490.0, "eye_height_error_pct": 2.5,
+                       "model_eye_height_mv": 122.0, "reconvolution_error_pct": 2.7, "far_end_rms_mv": 3.1,
+                       "pu_code": 47, "pd_code": 48, "ffe_pre": 2, "ffe_post": 8, "blocks_zout_ohm": 49.5}
     calls = []
 
     def fake_run(folder, corner, header, netlist, env):
@@ -442,7 +456,8 @@ def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     assert lane.main([]) == 0
     assert calls == [(signoff_environment, "tt", signoff_environment / "header.spice")]
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert set(lines) == set(lane.FIGURES)
+    assert set(lines) == set(lane.FIGURES) | {"blocks_zout_ohm"}
+    assert lines["pd_code"] == "48" and lines["eye_height_error_pct"] == "2.5"
     assert lines["bit_errors"] == "0" and lines["bits_compared"] == "243"
     assert float(lines["latency_ui"]) == pytest.approx(30.075, abs=0.001)
     assert lines["cpu_seconds"] == "912.4"
@@ -469,7 +484,8 @@ def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
     print("writing a lane run folder at pre 4 post 8")
     monkeypatch.setattr(lane.kit_cells, "write_cells", lambda folder, names: Path(folder) / "kit.spice")
     (tmp_path / "lane.dat").write_text("old")
-    deck, _, _ = lane.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8)
+    deck, _, _ = lane.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8,
+                                 codes=(47, 47))
     grouped = (tmp_path / "driver_grouped.sp").read_text()
     assert grouped == "\n".join(driver_netlist.grouped(4, 8))
     assert [line.split()[-1] for line in grouped.splitlines() if line.startswith("x")] == \
@@ -480,7 +496,7 @@ def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
     # The full driver needs no file of its own
     other = tmp_path / "full"
     other.mkdir()
-    deck, _, _ = lane.write_deck(other, "tt", tmp_path / "h", tmp_path / "n", grouped=False)
+    deck, _, _ = lane.write_deck(other, "tt", tmp_path / "h", tmp_path / "n", grouped=False, codes=(47, 47))
     assert not (other / "driver_grouped.sp").exists()
     assert deck_lines(deck.read_text())[3] == "driver"
 
@@ -566,5 +582,38 @@ def test_run_with_a_good_report(tmp_path, monkeypatch):
 
 def test_lane_deck_takes_extra_options():
     print("adding a solver option to the lane deck")
-    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", options=("trtol=1e6",))
+    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", options=("trtol=1e6",),
+                                codes=(47, 47))
     assert "\n.options klu trtol=1e6\n" in text
+
+
+@pytest.mark.parametrize("model_mv, lane_mv, error", [(110.0, 100.0, 10.0), (90.0, 100.0, 10.0),
+                                                      (100.0, 125.0, 20.0), (125.0, 100.0, 25.0)])
+def test_model_agreement_is_the_size_of_the_error(monkeypatch, tmp_path, model_mv, lane_mv, error):
+    print(f"model eye {model_mv} mV against the lane's {lane_mv} mV")
+    from types import SimpleNamespace
+
+    from model import eye, link
+
+    waves = {"supply": np.full(4, 0.7), "time": np.arange(4.0), "clock": np.zeros(4)}
+    monkeypatch.setattr(lane, "read_waves", lambda path: waves)
+    monkeypatch.setattr(lane.measure, "launch_edges", lambda *arguments: np.array([1e-9, 1.64e-9]))
+    report = SimpleNamespace(receiver_pulse="pulse", response=SimpleNamespace(error_pct=2.5), far_end_rms=3e-3)
+    monkeypatch.setattr(link, "model_run", lambda *arguments, **keywords: report)
+    seen = []
+
+    def fake_eye(pulse, bits, first, last):
+        seen.append((pulse, bits.size, first, last))
+        return model_mv * 1e-3, 0.0
+
+    monkeypatch.setattr(eye, "noiseless_eye", fake_eye)
+    words = np.ones((3, 16), dtype=int)
+    figures = {"first_bit": 16, "last_bit": 30, "lane_eye_height_mv": lane_mv}
+    found = lane.model_agreement(tmp_path, None, words, figures, None, (2, 8), "tt")
+    assert found["eye_height_error_pct"] == pytest.approx(error)
+    assert found["model_eye_height_mv"] == pytest.approx(model_mv)
+    assert seen == [("pulse", 32, 16, 30)]
+
+    # A closed lane eye leaves nothing to agree with
+    with pytest.raises(measure.MeasureError):
+        lane.model_agreement(tmp_path, None, words, figures | {"lane_eye_height_mv": -5.0}, None, (2, 8), "tt")

@@ -258,8 +258,10 @@ def test_deck_ties_selects_and_codes(tmp_path):
     selects = nodes[13:73]
     assert selects[:8] == ["vss", "vdd"] * 4 and selects[8:24] == ["vdd", "vss"] * 8
     assert set(selects[24:]) == {"vss"}
-    assert nodes[73:87] == ["vdd", "vss", "vss", "vdd", "vss", "vdd", "vss",
-                            "vdd", "vss", "vss", "vdd", "vss", "vss", "vdd"]
+    # ss_hot codes 79 (1001111) and 74 (1001010), MSB first
+    assert tap_path.CODES["ss_hot"] == (79, 74)
+    assert nodes[73:87] == ["vdd", "vss", "vss", "vdd", "vdd", "vdd", "vdd",
+                            "vdd", "vss", "vss", "vdd", "vss", "vdd", "vss"]
     assert nodes[-1] == "driver_grouped"
     assert "v(xdrv.xs0_pre.drive_n)" in text and "v(xffe.main_lane2_b)" in text
 

@@ -119,10 +119,10 @@ class Schematic:
         return summary
 
 
-def write_cell(path, title, note, inputs, outputs, groups, extra_capacitor_nets=()):
+def write_cell(path, title, note, inputs, outputs, groups, extra_capacitor_nets=(), inouts=()):
     """One cell of device groups, with a wire load on each net that a device drives."""
     sheet = Schematic(title, note)
-    sheet.ports(inputs, outputs)
+    sheet.ports(inputs, outputs, inouts)
     for text, devices in groups:
         sheet.group(text, devices)
     sheet.wire_loads(sheet.nets + list(extra_capacitor_nets))

@@ -5,10 +5,21 @@ from pathlib import Path
 
 from schematic import XSCHEM, Schematic, generator_note, inverter, nand2, nor2
 
-# leg weight, pull-up switch fins, pull-down switch fins, pull-up and pull-down resistors
-LEGS = [("base", 20, 16, "2170", "2190"), (6, 20, 16, "2410", "2430"), (5, 10, 8, "4820", "4850"),
-        (4, 5, 4, "9640", "9710"), (3, 3, 2, "19.7k", "19.4k"), (2, 1, 1, "37.2k", "38.9k"),
-        (1, 1, 1, "81.1k", "82.7k"), (0, 1, 1, "168.8k", "170.4k")]
+# sub-leg weight, pull-up switch fins, pull-down switch fins, resistor to the pad
+# Both switches of a sub-leg drive one node into one resistor, so only the sub-legs that the active
+# leg's code leaves off float, and each floating node loads the pad through its resistor. Few fins keep
+# that load small. From weight 3 up the fins follow the weight, so each switch takes about 30 % of its
+# sub-leg and the binary weights track over the corners. The pull-down switches are nmos_rvt because
+# their resistance per fin is within 12 % of the pmos_slvt's (6.0 and 6.7 kOhm at tt), so one resistor
+# gives both legs nearly the same weight. The base is always driven, so it keeps 20 fins.
+LEGS = [("base", 20, 20, "2190"), (6, 8, 8, "1940"), (5, 4, 4, "3880"), (4, 2, 2, "7770"), (3, 1, 1, "15.5k"),
+        (2, 1, 1, "37.6k"), (1, 1, 1, "81.5k"), (0, 1, 1, "169k")]
+
+# predriver NAND p, NAND n, NOR p and NOR n fins of each coded sub-leg
+# Up to half the switch that each gate drives. Together with the base inverters they put 68 gate fins
+# on each drive node, the load that the data buffer and the tap timing are sized for.
+PREDRIVER = {6: (4, 6, 6, 4), 5: (2, 3, 3, 2), 4: (1, 2, 2, 1), 3: (1, 1, 1, 1), 2: (1, 1, 1, 1), 1: (1, 1, 1, 1),
+             0: (1, 1, 1, 1)}
 
 # tap selector fins, the same on both pins: a NAND2 for each tap (tap gate next to the output, static
 # enable at the rail), a combining gate with one pull-down stack for each tap, then the data buffer
@@ -18,17 +29,6 @@ BUFFERS = [(4, 3), (17, 10)]
 
 PORTS = (["pre", "pre_b", "main", "main_b", "post", "post_b", "sel1", "sel0"]
          + [f"pu_code{bit}" for bit in range(6, -1, -1)] + [f"pd_code{bit}" for bit in range(6, -1, -1)])
-
-
-def predriver_size(switch_fins):
-    """NAND p, NAND n, NOR p and NOR n fins for a switch of this size."""
-    if switch_fins >= 16:
-        return 4, 6, 6, 4
-    if switch_fins >= 8:
-        return 2, 3, 3, 2
-    if switch_fins >= 4:
-        return 1, 2, 2, 1
-    return 1, 1, 1, 1
 
 
 def selector(pin, taps, sizes):
@@ -72,12 +72,12 @@ def data_buffer(pin, drive, buffers):
 
 def predriver(pin, drive):
     devices = []
-    for weight, pfins, nfins, up_value, down_value in LEGS:
+    for weight, *_ in LEGS:
         up, down = f"{pin}_pu_g{weight}", f"{pin}_pd_g{weight}"
         if weight == "base":
             devices += inverter(4, 4, drive, up, "lvt") + inverter(4, 4, drive, down, "lvt")
         else:
-            nand_p, nand_n, nor_p, nor_n = predriver_size(pfins)
+            nand_p, nand_n, nor_p, nor_n = PREDRIVER[weight]
             devices += nand2(nand_p, nand_n, drive, f"pu_code{weight}", up, f"{pin}_pu_m{weight}", "lvt")
             devices += nor2(nor_p, nor_n, drive, f"pd_code{weight}_b", down, f"{pin}_pd_m{weight}", "lvt")
     return devices
@@ -85,10 +85,10 @@ def predriver(pin, drive):
 
 def legs(pin):
     devices = []
-    for weight, pfins, nfins, up_value, down_value in LEGS:
-        top, bottom = f"{pin}_pu_n{weight}", f"{pin}_pd_n{weight}"
-        devices += [("pmos_slvt", pfins, "vdd", f"{pin}_pu_g{weight}", top), ("resistor", up_value, top, pin),
-                    ("resistor", down_value, pin, bottom), ("nmos_slvt", nfins, bottom, f"{pin}_pd_g{weight}", "vss")]
+    for weight, pfins, nfins, value in LEGS:
+        node = f"{pin}_n{weight}"
+        devices += [("pmos_slvt", pfins, "vdd", f"{pin}_pu_g{weight}", node),
+                    ("nmos_rvt", nfins, node, f"{pin}_pd_g{weight}", "vss"), ("resistor", value, node, pin)]
     return devices
 
 
@@ -129,10 +129,11 @@ def build(sizes, buffers):
 
     # both pins
     for pin, drive in (("padp", "drive_p"), ("padn", "drive_n")):
-        sheet.group(f"{pin} predriver: NAND and NOR gate each sub-leg with its code bit, sized about a quarter "
-                    "of the switch it drives", predriver(pin, drive))
-        sheet.group(f"{pin} legs: base 400 uS and LSB 5.7 uS at tt, slvt switch fins set near 12 % of each "
-                    "sub-leg so the binary weights track over corners, resistor on the pad side", legs(pin))
+        sheet.group(f"{pin} predriver: NAND and NOR gate each sub-leg with its code bit, up to half the size of "
+                    "the switch it drives", predriver(pin, drive))
+        sheet.group(f"{pin} legs: base 400 uS and LSB 5.7 uS at tt, each sub-leg a pmos_slvt and nmos_rvt "
+                    "switch pair into one node and one resistor to the pad, switch fins in proportion to the "
+                    "weight from weight 3 up", legs(pin))
 
     sheet.wire_loads(with_inputs=True)
     return sheet

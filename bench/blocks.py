@@ -1,0 +1,234 @@
+"""Blocks bench"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bench import calibration, channel_check, driver_bench, lane, measure, spice_env
+from bench.logic import calibrate as logic_calibration
+from model import channel as channel_model
+from model.calibration import R_MIDDLE, RREF, Replicas
+from model.link import model_run
+from model.response import ModelError
+
+SLICES = 30
+
+# Word-to-pad runs: the lane deck cut short. The first sent bit reaches the pad about 2.4 ns in, so
+# 7 ns leaves about 110 UI of PRBS7 for the deconvolution.
+WORD_TO_PAD_STOP = 7.0e-9
+
+
+@dataclass
+class Link:
+    """What the calibration and the first word-to-pad run found at one corner."""
+    codes: tuple
+    replicas: Replicas
+    channel: channel_model.ChannelFit
+    setting: tuple
+    figures: dict = field(default_factory=dict)
+
+
+def corner_parameter(corner, name):
+    """A corner parameter, from signoff's environment when it runs us, else from the limits file."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is not None:
+        return float(value)
+    return float(spice_env.corners()[corner]["params"][name])
+
+
+def replicas_from(corner, sweep, check, level):
+    """The calibration model filled from the transistor sweep, comparator and level at this corner."""
+    vdd = sweep["vdd"]
+    fraction_a = calibration.FRACTION_HIGH + level["reference_error_mv"]["high"] * 1e-3 / vdd
+    fraction_b = calibration.FRACTION_MID + level["reference_error_mv"]["mid"] * 1e-3 / vdd
+
+    # Average the offset of the two swap states at each level
+    offsets = {}
+    for item in check["offsets"]:
+        offsets.setdefault(item["fraction"], []).append(item["offset_mv"] * 1e-3)
+    if set(offsets) != {calibration.FRACTION_HIGH, calibration.FRACTION_MID}:
+        raise measure.MeasureError("the comparator check gave no offset at one of its levels")
+    return Replicas(vdd=vdd, rref=RREF * corner_parameter(corner, "rref_scale"),
+                    spread=corner_parameter(corner, "res_scale"),
+                    r_upper=R_MIDDLE, r_lower=R_MIDDLE, fraction_a=fraction_a, fraction_b=fraction_b,
+                    offset=float(np.mean(offsets[calibration.FRACTION_HIGH])),
+                    offset_pulldown=float(np.mean(offsets[calibration.FRACTION_MID])),
+                    pu_table=sweep["pu_conductance"], pd_table=sweep["pd_conductance"])
+
+
+def vote_mismatches(level, replicas):
+    """Comparisons at the found codes whose transistor vote differs from the model's."""
+    differ = 0
+    for item in level["comparisons"]:
+        pu_code, pd_code = level["pu_code"], level["pd_code"]
+        decision = replicas.decision(pu_code, pd_code if item["pulldown"] else 0, item["pulldown"], item["swap"])
+        expected = int(decision) ^ int(item["swap"]) ^ int(item["pulldown"])
+        differ += int(expected != item["vote"])
+    return differ
+
+
+def calibrate(folder, corner, header, netlist, env):
+    """Replica sweep, comparator check and the logic's search on the model they fill. Returns the
+    found codes, the model and the figures."""
+    folder = Path(folder)
+    sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
+    check = calibration.comparator_check(folder / "comparator", header, netlist, env)
+    if check["differ"]:
+        print(f"blocks {corner}: {check['differ']} comparator cases differ from the behavioural comparator",
+              flush=True)
+
+    # Take the references from the level at the sweep's balance codes
+    balance = (sweep["pu_balance_code"], sweep["pd_balance_code"])
+    level = calibration.calibration_at(folder / "level_balance", header, netlist, env, *balance)
+    replicas = replicas_from(corner, sweep, check, level)
+
+    # Run the logic's search on the filled model
+    print(f"blocks {corner}: logic calibration on the transistor replicas in {folder / 'logic'}", flush=True)
+    result = logic_calibration.run(folder / "logic", replicas)
+    codes = (result["pu_code"], result["pd_code"])
+    print(f"blocks {corner}: the logic found pu_code {codes[0]} and pd_code {codes[1]}, failure code "
+          f"{result['failure_code']}, after {result['comparisons']} comparisons", flush=True)
+    if result["failure_code"] != 0 or min(codes) < 0:
+        raise measure.MeasureError(f"the calibration failed with code {result['failure_code']}")
+
+    # Check the transistor level's votes at the found codes against the model's
+    if codes != balance:
+        level = calibration.calibration_at(folder / "level_found", header, netlist, env, *codes)
+    figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
+               "cal_vote_mismatches": vote_mismatches(level, replicas)}
+    figures |= {name: sweep[name] for name in (
+        "pu_weak_margin_pct", "pu_strong_margin_pct", "pd_weak_margin_pct", "pd_strong_margin_pct",
+        "pu_largest_step_pct", "pd_largest_step_pct")}
+    figures["comparator_cases"] = len(check["cases"])
+    figures["comparator_differ"] = check["differ"]
+    figures["comparator_offset_high_mv"] = round(replicas.offset * 1e3, 4)
+    figures["comparator_offset_mid_mv"] = round(replicas.offset_pulldown * 1e3, 4)
+    figures["pu_node_error_mv"] = level["node_error_mv"]["pull_up"]
+    figures["pd_node_error_mv"] = level["node_error_mv"]["pull_down"]
+    figures["cal_disabled_current_ua"] = level["disabled_current_a"] * 1e6
+
+    # Replica impedance at the found codes, one leg of 30
+    figures["replica_pu_ohm"] = 1 / (SLICES * sweep["pu_conductance"][codes[0]])
+    figures["replica_pd_ohm"] = 1 / (SLICES * sweep["pd_conductance"][codes[1]])
+    return codes, replicas, figures
+
+
+def channel_fit(folder):
+    """The model's channel from the channel deck's AC run, with its checks."""
+    frequency, transfer = channel_check.run_transfer(folder)
+    fit, deviation, pulse = channel_model.fit_and_check(frequency, transfer)
+    return fit, {"channel_fit_error_db": deviation, "channel_pulse_error_pct": pulse["peak_error_pct"]}
+
+
+def word_to_pad(folder, corner, header, netlist, env, codes, setting):
+    """One word-to-pad run into the channel deck. Returns the waves, launch edges, words and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pre, post = setting
+    deck, estimates, words = lane.write_deck(folder, corner, header, netlist, pre, post,
+                                             stop_time=WORD_TO_PAD_STOP, codes=codes)
+    print(f"blocks {corner}: word-to-pad run at pre {pre} post {post}, {WORD_TO_PAD_STOP * 1e9:g} ns, in {folder}",
+          flush=True)
+    _, cpu_seconds, _ = lane.run_ngspice(deck, env)
+    waves = lane.read_waves(folder / "lane.dat", WORD_TO_PAD_STOP)
+    threshold = float(np.median(waves["supply"])) / 2
+    edges = measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, lane.LAUNCH_MARGIN)
+    print(f"blocks {corner}: word-to-pad run done, {cpu_seconds:.0f} CPU s, {edges.size} words launched", flush=True)
+    return waves, edges, words
+
+
+def prepare_link(folder, corner, header, netlist, env):
+    """Calibration, the channel fit and the FFE-off word-to-pad run with the model's FFE choice."""
+    folder = Path(folder)
+    codes, replicas, figures = calibrate(folder / "calibration", corner, header, netlist, env)
+    channel, channel_figures = channel_fit(folder / "channel")
+    figures |= channel_figures
+
+    # Let the model choose the FFE setting from the run with FFE off
+    waves, edges, words = word_to_pad(folder / "word_to_pad_ffe_off", corner, header, netlist, env, codes, (0, 0))
+    report = model_run(waves, edges, words, channel, (0, 0), choose=True, label=f"model {corner} ffe off")
+    setting = (report.choice.pre, report.choice.post)
+    figures |= {"ffe_pre": setting[0], "ffe_post": setting[1],
+                "ffe_off_reconvolution_error_pct": report.response.error_pct,
+                "ffe_off_far_end_rms_mv": report.far_end_rms * 1e3,
+                "ffe_predicted_eye_height_mv": report.choice.height * 1e3}
+    return Link(codes, replicas, channel, setting, figures)
+
+
+def driver_figures(folder, corner, header, netlist, env, codes):
+    """Impedance, return loss, swing and boost of the full driver at the found codes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    driver_bench.run_all(folder, corner, header, netlist, env, *codes)
+
+
+def run_corner(folder, corner, header, netlist, env, model_only=False):
+    """Every block measurement and the model at one corner. Returns the figures that are not yet printed."""
+    folder = Path(folder)
+    link = prepare_link(folder, corner, header, netlist, env)
+    if not model_only:
+        driver_figures(folder / "driver", corner, header, netlist, env, link.codes)
+
+    # Take the eye from a run at the chosen setting
+    waves, edges, words = word_to_pad(folder / "word_to_pad_chosen", corner, header, netlist, env, link.codes,
+                                      link.setting)
+    report = model_run(waves, edges, words, link.channel, link.setting, choose=False,
+                       label=f"model {corner} pre {link.setting[0]} post {link.setting[1]}")
+    return link.figures | {
+        "reconvolution_error_pct": report.response.error_pct,
+        "far_end_rms_mv": report.far_end_rms * 1e3,
+        "model_run_eye_error_pct": report.eye_error_pct,
+        "eye_height_mv": report.statistical.height * 1e3,
+        "eye_width_ui": report.statistical.width}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU seconds of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the calibration, the driver and the model at a corner.")
+    parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
+    parser.add_argument("--model-only", action="store_true",
+                        help="calibrate, then only the word-to-pad runs and the model")
+    args = parser.parse_args(argv)
+
+    # Under signoff the corner, header, netlist and folder come from the environment
+    if os.environ.get("SIGNOFF_HEADER"):
+        runs = [(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]))]
+    else:
+        runs = [(corner, spice_env.ROOT / "build" / "runs" / f"blocks_{corner}")
+                for corner in lane.corner_list(args.corner)]
+
+    for corner, folder in runs:
+        try:
+            if not os.environ.get("SIGNOFF_HEADER"):
+                os.environ["SIGNOFF_CORNER"] = corner
+            header, netlist, _, env = spice_env.environment(folder)
+            print(f"blocks {corner}: working in {folder}", flush=True)
+            figures = run_corner(folder, corner, header, netlist, env, args.model_only)
+        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+            print(f"blocks {corner} failed: {failure}", file=sys.stderr, flush=True)
+            return 1
+        print_figures(figures | {"cpu_seconds": cpu_seconds()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

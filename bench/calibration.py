@@ -1,0 +1,645 @@
+"""Impedance calibration testbench"""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import measure, spice_env
+from model import calibration as model
+
+ROOT = spice_env.ROOT
+CALIBRATION = ROOT / "spice" / "calibration.sp"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+WORKERS = 2
+
+CODES = model.CODES
+CODE_BITS = 7
+TARGET_OHM = 1500.0
+RREF_OHM = 4500.0
+FRACTION_HIGH = model.FRACTION_A
+FRACTION_MID = model.FRACTION_B
+INPUT_LEVELS = (FRACTION_HIGH, FRACTION_MID)
+EDGE = 20e-12
+
+# Replica sweep, one code a nanosecond, each sampled at the end of its window
+CODE_HOLD = 1e-9
+SAMPLE_AT = 0.99
+
+# Word clock and the logic's comparison: code and swap held 16 cycles, clock high 4, one cycle to decide
+CYCLE = 640e-12
+SETTLE_CYCLES = 16
+CLOCK_CYCLES = 4
+COMPARISON_CYCLES = 21
+SAMPLE_LEAD = 10e-12
+
+# ngspice loses convergence when the StrongARM decides a small input: its input devices sit near
+# Vds = 0 while the latch hangs, and the step collapses (timestep too small). The clock carries a
+# point every picosecond for 150 ps after each rise, which holds the step there.
+FINE_STEP = 1e-12
+FINE_WINDOW = 150e-12
+
+# Comparator check: steps of a about b, then a ramp up and down for the offset
+SOURCE_OHM = 1500.0
+STEPS_MV = (2.0, -2.0, 5.0, -5.0)
+CLOCKS_PER_STEP = 3
+CHECK_PERIOD = 2 * CYCLE
+CHECK_START = CYCLE
+RAMP_MV = 1.5
+RAMP_CLOCKS = 16
+MAX_OVERLAP_MV = 1.0
+
+# Whole level: the logic compares the end codes first, so the references settle for 64 cycles here.
+# The SR latch can sit balanced at the operating point, which draws 20 uA, so the comparator is
+# clocked once while disabled and the current is read after that.
+DISABLED_CLOCK = 0.5e-9
+DISABLED_WINDOW = (2.5e-9, 3.8e-9)
+ENABLE_TIME = 4e-9
+LEAD_CYCLES = 64
+SEQUENCE = ((0, 0), (0, 1), (1, 0), (1, 1))
+DISABLED_LIMIT_A = 1e-6
+
+# Levels that count as a logic 0 or 1, as fractions of VDD
+LOW_LEVEL = 0.25
+HIGH_LEVEL = 0.75
+
+
+# Pure figures
+
+def leg_table(values, name="leg"):
+    """A leg's 128 values as an array; anything else is a garbled run."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODES,):
+        raise measure.MeasureError(f"{name} holds {values.size} values, not {CODES}")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def range_margins(conductance, target=1.0 / TARGET_OHM):
+    """Weak-end and strong-end margins in % of the target conductance, positive inside the range."""
+    conductance = leg_table(conductance, "conductance")
+    if np.any(conductance <= 0):
+        raise measure.MeasureError("a leg conductance is not positive")
+    weak = (target - conductance[0]) / target * 100
+    strong = (conductance[-1] - target) / target * 100
+    return float(weak), float(strong)
+
+
+def largest_step_pct(conductance, target=1.0 / TARGET_OHM):
+    """Largest conductance step from one code to the next, in % of the target."""
+    conductance = leg_table(conductance, "conductance")
+    return float(np.max(np.diff(conductance)) / target * 100)
+
+
+def monotonic(values):
+    return bool(np.all(np.diff(leg_table(values)) > 0))
+
+
+def nearest_code(values, target):
+    """Code whose value lies nearest the target."""
+    values = leg_table(values)
+    return int(np.argmin(np.abs(values - target)))
+
+
+def balance_codes(pu_conductance, pd_conductance, node_a, vdd):
+    """Pull-up code that puts replica A nearest 3/4 VDD, and the pull-down code nearest that pull-up.
+
+    Replica B balances when its two legs are equal, so the pull-down code is the one whose
+    conductance lies nearest the pull-up's at its code.
+    """
+    pu_code = nearest_code(node_a, FRACTION_HIGH * vdd)
+    pd_code = nearest_code(pd_conductance, leg_table(pu_conductance)[pu_code])
+    return pu_code, pd_code
+
+
+def leg_votes(comparisons):
+    """Votes that each leg is too strong, the swapped decision inverted back as the logic does."""
+    votes = {0: 0, 1: 0}
+    seen = {0: set(), 1: set()}
+    for comparison in comparisons:
+        pulldown, swap, decision = comparison["pulldown"], comparison["swap"], comparison["decision"]
+        if pulldown not in votes or swap not in (0, 1) or decision not in (0, 1):
+            raise measure.MeasureError(f"a comparison holds {pulldown!r}, {swap!r}, {decision!r}")
+        if swap in seen[pulldown]:
+            raise measure.MeasureError(f"two comparisons of leg {pulldown} in swap state {swap}")
+        seen[pulldown].add(swap)
+        votes[pulldown] += model.too_strong(decision, swap, pulldown)
+
+    # each leg needs both swap states
+    for pulldown, states in seen.items():
+        if states != {0, 1}:
+            raise measure.MeasureError(f"leg {pulldown} lacks a swap state")
+    return {"pull_up": votes[0], "pull_down": votes[1]}
+
+
+def ramp_offset_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
+    """Comparator offset from decisions over a ramp of inp - inn, in the model's sense (1 when
+    inp - inn + offset > 0)."""
+    difference_mv = np.asarray(difference_mv, dtype=float)
+    decisions = np.asarray(decisions)
+    if difference_mv.size < 2 or difference_mv.shape != decisions.shape:
+        raise measure.MeasureError("a ramp needs as many decisions as inputs, and two at least")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise measure.MeasureError("a ramp decision is neither 0 nor 1")
+    if np.all(decisions == 0) or np.all(decisions == 1):
+        raise measure.MeasureError("the comparator did not change its decision over the ramp")
+
+    # place the threshold between the highest 0 and the lowest 1
+    highest_zero = difference_mv[decisions == 0].max()
+    lowest_one = difference_mv[decisions == 1].min()
+    if highest_zero - lowest_one > max_overlap_mv:
+        raise measure.MeasureError(f"decisions of both kinds over {highest_zero - lowest_one:.2f} mV of the ramp")
+    return -float(highest_zero + lowest_one) / 2
+
+
+# Waveform sampling
+
+def staircase(time, values, count=CODES, hold=CODE_HOLD, at=SAMPLE_AT):
+    """Value of each step of a staircase, sampled at the fraction at of its window."""
+    time = np.asarray(time)
+    instants = (np.arange(count) + at) * hold
+    if time.size < 2 or time[0] > instants[0] or time[-1] < instants[-1]:
+        raise measure.MeasureError(f"the run does not cover {count} steps of {hold * 1e9:g} ns")
+    return np.interp(instants, time, values)
+
+
+def logic_levels(time, wave, instants, vdd):
+    """Logic level of a wave at each instant; a value between the levels is an error."""
+    time = np.asarray(time)
+    instants = np.asarray(instants)
+    if time.size < 2 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise measure.MeasureError("a sample falls outside the run")
+    values = np.interp(instants, time, wave)
+    undecided = (values > LOW_LEVEL * vdd) & (values < HIGH_LEVEL * vdd)
+    if np.any(undecided):
+        index = int(np.argmax(undecided))
+        raise measure.MeasureError(f"{values[index]:.3f} V at {instants[index] * 1e9:.3f} ns is no logic level")
+    return (values >= HIGH_LEVEL * vdd).astype(int)
+
+
+def resolve_times(time, out_p, out_n, rises, vdd, window=CYCLE):
+    """Time from each clock rise until the latch outputs first stand half the supply apart; NaN when
+    they don't within the window."""
+    time = np.asarray(time)
+    rises = np.asarray(rises)
+    if time.size < 2 or rises.min() < time[0] or rises.max() + window > time[-1]:
+        raise measure.MeasureError("a clock rise falls outside the run")
+    apart = measure.crossings(time, np.abs(np.asarray(out_p) - np.asarray(out_n)), 0.5 * vdd, direction=1)
+    delays = []
+    for rise in rises:
+        inside = apart[(apart > rise) & (apart <= rise + window)]
+        delays.append(inside[0] - rise if inside.size else np.nan)
+    return np.array(delays)
+
+
+def mean_between(time, values, start, stop):
+    time = np.asarray(time)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.mean(np.asarray(values)[window]))
+
+
+def read_run(path, names, stop_time):
+    """Columns of a run that reached its stop time."""
+    columns = measure.read_wrdata(path, names)
+    if columns["time"][-1] < stop_time * (1 - 1e-6):
+        raise measure.MeasureError(f"{path} stops at {columns['time'][-1] * 1e9:.3f} ns of {stop_time * 1e9:g} ns")
+    return columns
+
+
+# Decks
+
+def code_bits(code):
+    """Bits of a 7-bit code, MSB first."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} does not fit in {CODE_BITS} bits")
+    return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
+
+
+def pwl(points, per_line=8):
+    """PWL text of (time, value) pairs, a few pairs a line; a value may be a parameter expression."""
+    pairs = [f"{time * 1e12:.1f}p {value}" for time, value in points]
+    rows = [" ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def steps(changes, first):
+    """PWL points of a signal that starts at first and changes with EDGE ramps at (time, value)."""
+    points, value = [(0.0, first)], first
+    for time, new in changes:
+        points += [(time - EDGE / 2, value), (time + EDGE / 2, new)]
+        value = new
+    return points
+
+
+def clock(rises, high_time):
+    """PWL points of a clock high for high_time from each rise, with the fine step after each rise."""
+    points = []
+    for rise in rises:
+        points += [(rise - EDGE / 2, "0"), (rise + EDGE / 2, "{vdd}")]
+        points += [(time, "{vdd}") for time in np.arange(rise + EDGE / 2 + FINE_STEP, rise + FINE_WINDOW, FINE_STEP)]
+        points += [(rise + high_time - EDGE / 2, "{vdd}"), (rise + high_time + EDGE / 2, "0")]
+    return points
+
+
+def deck_head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", f".include {CALIBRATION}", "",
+            "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+
+def sweep_deck(header, netlist):
+    lines = deck_head("replica legs over all codes", header, netlist)
+
+    # code staircase, one code every 1 ns
+    lines.append("* code staircase, one code a nanosecond")
+    lines.append("* Each code is read at the end of its nanosecond; at tt the legs settle within 0.1 ns of a change.")
+    for bit in reversed(range(CODE_BITS)):
+        half = CODE_HOLD * 2 ** bit * 1e12
+        lines.append(f"Vcode{bit} c{bit} 0 pulse(0 {{vdd}} {half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p)")
+    codes = " ".join(f"c{bit}" for bit in reversed(range(CODE_BITS)))
+    lines += ["Von on 0 {vdd}", ""]
+
+    # legs with VDD/4 across them
+    lines += ["* pull-up leg with its out held a quarter supply below VDD",
+              f"Xup {codes} {codes} on vss up vdd vss replica_leg", "Vup up 0 {0.75*vdd}", "",
+              "* pull-down leg with its out held a quarter supply above VSS",
+              f"Xdown {codes} {codes} vss on down vdd vss replica_leg", "Vdown down 0 {0.25*vdd}", "",
+              "* replica A into the off-chip resistor",
+              f"Xa {codes} {codes} on vss node_a vdd vss replica_leg", f"Rref node_a 0 {{{RREF_OHM:g}*rref_scale}}", ""]
+
+    # analysis
+    stop = CODES * CODE_HOLD
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {stop * 1e9:g}n 0 20p",
+              "let g_up = i(vup) / (0.25 * v(vdd))",
+              "let g_down = -i(vdown) / (0.25 * v(vdd))",
+              "wrdata replica_sweep.dat g_up g_down v(node_a) v(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def check_schedule():
+    """Swap state and a - b in mV at each clock of the comparator check, the clocks of each case as
+    (swap, step, clocks), and the clocks of the ramps up and down, which run unswapped."""
+    schedule, cases = [], []
+    for swap in (0, 1):
+        for step in STEPS_MV:
+            cases.append((swap, step, list(range(len(schedule), len(schedule) + CLOCKS_PER_STEP))))
+            schedule += [(swap, step)] * CLOCKS_PER_STEP
+    ramp = list(np.linspace(-RAMP_MV, RAMP_MV, RAMP_CLOCKS))
+    up = list(range(len(schedule), len(schedule) + RAMP_CLOCKS))
+    down = list(range(up[-1] + 1, up[-1] + 1 + RAMP_CLOCKS))
+    schedule += [(0, value) for value in ramp + ramp[::-1]]
+    return schedule, cases, up, down
+
+
+def check_rises(clocks):
+    return CHECK_START + CHECK_PERIOD / 2 + np.arange(clocks) * CHECK_PERIOD
+
+
+def comparator_deck(header, netlist):
+    schedule, _, _, _ = check_schedule()
+    rises = check_rises(len(schedule))
+    stop = rises[-1] + CHECK_PERIOD
+    lines = deck_head("input_swap and strongarm against the model", header, netlist)
+
+    # clock, rising half a period after each input change
+    lines += ["* comparator clock, high for one word-clock cycle",
+              f"Vclk clk 0 {pwl([(0.0, '0')] + clock(rises, CYCLE))}", ""]
+
+    # swap and a - b, changed half a period ahead of each rise
+    changes = [rise - CHECK_PERIOD / 2 for rise in rises]
+    swaps = [(time, "{vdd}" if swap else "0") for time, (swap, _) in zip(changes, schedule)]
+    differences = [(time, f"{value:.4f}m") for time, (_, value) in zip(changes, schedule)]
+    lines += ["* swap state and a - b, shared by both levels",
+              f"Vswap swap 0 {pwl(steps(swaps[1:], swaps[0][1]))}",
+              f"Vstep step 0 {pwl(steps(differences[1:], differences[0][1]))}", ""]
+
+    # one swap and comparator at each level
+    for index, fraction in enumerate(INPUT_LEVELS):
+        lines += [f"* {fraction:g} VDD: a steps about b, both through {SOURCE_OHM:g} Ohm",
+                  f"Vref{index} ref{index} 0 {{{fraction}*vdd}}",
+                  f"Ea{index} source{index} ref{index} step 0 1",
+                  f"Ra{index} source{index} a{index} {SOURCE_OHM:g}",
+                  f"Rb{index} ref{index} b{index} {SOURCE_OHM:g}",
+                  f"Cwa{index} a{index} vss {{1.5f*cap_scale}}",
+                  f"Cwb{index} b{index} vss {{1.5f*cap_scale}}",
+                  f"Xswap{index} a{index} b{index} swap inp{index} inn{index} vdd vss input_swap",
+                  f"Xcomparator{index} inp{index} inn{index} clk q{index} vdd vss strongarm",
+                  f"Cwq{index} q{index} vss {{1.5f*cap_scale}}", ""]
+
+    # analysis
+    vectors = ["v(vdd)"]
+    for index in range(len(INPUT_LEVELS)):
+        vectors += [f"v(q{index})", f"v(xcomparator{index}.out_p)", f"v(xcomparator{index}.out_n)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop * 1e9:.4f}n 0 10p", "wrdata comparator_check.dat " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, vectors
+
+
+def level_timing():
+    """Start of each comparison of SEQUENCE, the times at which each leg is selected, and the stop time.
+
+    Each leg is selected LEAD_CYCLES before its first comparison, where the logic compares its end codes.
+    """
+    starts, selects, time, leg = [], [], ENABLE_TIME, None
+    for pulldown, _ in SEQUENCE:
+        if pulldown != leg:
+            selects.append((time, pulldown))
+            time += LEAD_CYCLES * CYCLE
+            leg = pulldown
+        starts.append(time)
+        time += COMPARISON_CYCLES * CYCLE
+    return np.array(starts), selects, time
+
+
+def level_deck(header, netlist, pu_code, pd_code):
+    starts, selects, stop = level_timing()
+    lines = deck_head(f"calibration level at pu_code {pu_code} and pd_code {pd_code}", header, netlist)
+
+    # logic outputs
+    high = "{vdd}"
+    swaps = [(start, high if swap else "0") for start, (_, swap) in zip(starts, SEQUENCE)]
+    pulldowns = [(time, high if pulldown else "0") for time, pulldown in selects]
+    bits = ["vcode" if bit else "vss" for bit in code_bits(pu_code) + code_bits(pd_code)]
+    clocks = ([(0.0, "0")] + clock([DISABLED_CLOCK], CYCLE)
+              + clock(starts + SETTLE_CYCLES * CYCLE, CLOCK_CYCLES * CYCLE))
+    lines += [f"* logic outputs: one clock while disabled, enable, each leg selected {LEAD_CYCLES} cycles ahead "
+              "of its comparisons, unswapped and swapped",
+              "* Code ones come from a source apart from VDD, so the supply current holds only the level's.",
+              "Vcode vcode 0 {vdd}",
+              f"Venable cal_enable 0 {pwl(steps([(ENABLE_TIME, high)], '0'))}",
+              f"Vpulldown cal_pulldown 0 {pwl(steps(pulldowns[1:], pulldowns[0][1]))}",
+              f"Vswap cmp_swap 0 {pwl(steps(swaps[1:], swaps[0][1]))}",
+              f"Vclk cmp_clk 0 {pwl(clocks)}", ""]
+
+    # level and off-chip resistor
+    lines += ["* off-chip reference resistor and the logic's synchronizer input",
+              f"Rref rref 0 {{{RREF_OHM:g}*rref_scale}}", "Csync cmp_out 0 {0.5f*cap_scale}", "",
+              "* calibration level",
+              "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(bits) + " vdd vss calibration",
+              ""]
+
+    # analysis
+    vectors = ["v(vdd)", "i(vdd)", "v(cmp_out)", "v(rref)", "v(xcal.node_b)", "v(xcal.ref_high)", "v(xcal.ref_mid)",
+               "v(xcal.a)", "v(xcal.b)", "v(xcal.b_top)", "v(xcal.b_bottom)",
+               "v(xcal.xcomparator.out_p)", "v(xcal.xcomparator.out_n)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop * 1e9:.4f}n 0 10p", "wrdata calibration_at.dat " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, vectors, starts
+
+
+def run_deck(folder, name, text, env):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / name
+    deck.write_text(text)
+    spice_env.run_ngspice(deck, env)
+    return deck
+
+
+# Benches
+
+def replica_sweep(folder, header, netlist, env):
+    """Chord conductance of both replica legs with VDD/4 across them, and replica A's node, at every code."""
+    text, stop = sweep_deck(header, netlist)
+    print(f"replica sweep: running {CODES} codes in {folder}", flush=True)
+    run_deck(folder, "replica_sweep.sp", text, env)
+    columns = read_run(Path(folder) / "replica_sweep.dat", ["g_up", "g_down", "v(node_a)", "v(vdd)"], stop)
+
+    # sample every code
+    time = columns["time"]
+    pu = staircase(time, columns["g_up"])
+    pd = staircase(time, columns["g_down"])
+    node_a = staircase(time, columns["v(node_a)"])
+    vdd = float(np.median(columns["v(vdd)"]))
+
+    # figures
+    pu_weak, pu_strong = range_margins(pu)
+    pd_weak, pd_strong = range_margins(pd)
+    pu_code, pd_code = balance_codes(pu, pd, node_a, vdd)
+    print("replica sweep: done", flush=True)
+    return {"vdd": vdd,
+            "pu_conductance": pu.tolist(), "pd_conductance": pd.tolist(), "node_a": node_a.tolist(),
+            "pu_weak_margin_pct": pu_weak, "pu_strong_margin_pct": pu_strong,
+            "pd_weak_margin_pct": pd_weak, "pd_strong_margin_pct": pd_strong,
+            "pu_largest_step_pct": largest_step_pct(pu), "pd_largest_step_pct": largest_step_pct(pd),
+            "pu_monotonic": monotonic(pu), "pd_monotonic": monotonic(pd),
+            "pu_nearest_code": nearest_code(pu, 1.0 / TARGET_OHM),
+            "pd_nearest_code": nearest_code(pd, 1.0 / TARGET_OHM),
+            "pu_balance_code": pu_code, "pd_balance_code": pd_code}
+
+
+def comparator_check(folder, header, netlist, env):
+    """Transistor input_swap and strongarm against the model's, and the offset from slow ramps."""
+    text, stop, vectors = comparator_deck(header, netlist)
+    schedule, case_clocks, up, down = check_schedule()
+    print(f"comparator check: running {len(INPUT_LEVELS)} comparators for {len(schedule)} clocks in {folder}",
+          flush=True)
+    run_deck(folder, "comparator_check.sp", text, env)
+    columns = read_run(Path(folder) / "comparator_check.dat", vectors, stop)
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"]))
+
+    # decisions one cycle after each rise, and just before the next
+    rises = check_rises(len(schedule))
+    cases, offsets = [], []
+    for index, fraction in enumerate(INPUT_LEVELS):
+        q = columns[f"v(q{index})"]
+        decided = logic_levels(time, q, rises + CYCLE - SAMPLE_LEAD, vdd)
+        held = logic_levels(time, q, rises + CHECK_PERIOD - SAMPLE_LEAD, vdd)
+        delays = resolve_times(time, columns[f"v(xcomparator{index}.out_p)"],
+                               columns[f"v(xcomparator{index}.out_n)"], rises, vdd)
+
+        # cases against the model
+        for swap, step, clocks in case_clocks:
+            a, b = fraction * vdd + step * 1e-3, fraction * vdd
+            expected = model.comparator(*model.input_swap(a, b, swap))
+            settled = bool(np.all(delays[clocks] < CYCLE - SAMPLE_LEAD)
+                           and np.all(decided[clocks] == held[clocks]) and len(set(decided[clocks])) == 1)
+            decision = int(decided[clocks][0]) if settled else None
+            cases.append({"fraction": fraction, "swap": swap, "step_mv": step, "a": a, "b": b,
+                          "decisions": decided[clocks].tolist(), "resolve_ps": float(np.max(delays[clocks]) * 1e12),
+                          "settled": settled, "decision": decision,
+                          "model": expected, "agrees": decision == expected})
+
+        # offset from the ramps up and down, unswapped so that inp - inn is a - b
+        ramp = np.array([value for _, value in schedule])
+        rising = ramp_offset_mv(ramp[up], decided[up])
+        falling = ramp_offset_mv(ramp[down], decided[down])
+        offsets.append({"fraction": fraction, "swap": 0, "offset_mv": (rising + falling) / 2,
+                        "hysteresis_mv": abs(rising - falling)})
+
+    differ = sum(not case["agrees"] for case in cases)
+    print(f"comparator check: {differ} of {len(cases)} cases differ from the model", flush=True)
+    return {"vdd": vdd, "cases": cases, "differ": differ, "offsets": offsets}
+
+
+def calibration_at(folder, header, netlist, env, pu_code, pd_code):
+    """The whole level at the given codes, each leg compared unswapped and swapped as the logic does."""
+    text, stop, vectors, starts = level_deck(header, netlist, pu_code, pd_code)
+    print(f"calibration level: running pu_code {pu_code}, pd_code {pd_code} in {folder}", flush=True)
+    run_deck(folder, "calibration_at.sp", text, env)
+    columns = read_run(Path(folder) / "calibration_at.dat", vectors, stop)
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"]))
+
+    # supply current while disabled
+    disabled = -mean_between(time, columns["i(vdd)"], *DISABLED_WINDOW)
+    if disabled >= DISABLED_LIMIT_A:
+        print(f"calibration level: {disabled * 1e6:.2f} uA with cal_enable low, above the "
+              f"{DISABLED_LIMIT_A * 1e6:g} uA aim; at the hot corners this is the off replica legs' leakage",
+              flush=True)
+
+    # sample each comparison
+    rises = starts + SETTLE_CYCLES * CYCLE
+    settle = rises - SAMPLE_LEAD
+    decided = logic_levels(time, columns["v(cmp_out)"], rises + CYCLE - SAMPLE_LEAD, vdd)
+    held = logic_levels(time, columns["v(cmp_out)"], starts + COMPARISON_CYCLES * CYCLE - SAMPLE_LEAD, vdd)
+    delays = resolve_times(time, columns["v(xcal.xcomparator.out_p)"], columns["v(xcal.xcomparator.out_n)"],
+                           rises, vdd)
+
+    def at(name):
+        return np.interp(settle, time, columns[name])
+
+    node_a, node_b, high, mid = at("v(rref)"), at("v(xcal.node_b)"), at("v(xcal.ref_high)"), at("v(xcal.ref_mid)")
+    a, b, top, bottom = at("v(xcal.a)"), at("v(xcal.b)"), at("v(xcal.b_top)"), at("v(xcal.b_bottom)")
+    comparisons = []
+    for index, (pulldown, swap) in enumerate(SEQUENCE):
+        node, reference = (node_b[index], mid[index]) if pulldown else (node_a[index], high[index])
+        comparisons.append({"pulldown": pulldown, "swap": swap, "node": float(node), "reference": float(reference),
+                            "a": float(a[index]), "b": float(b[index]), "decision": int(decided[index]),
+                            "held": bool(decided[index] == held[index]), "resolve_ps": float(delays[index] * 1e12),
+                            "resolved": bool(delays[index] < CYCLE - SAMPLE_LEAD),
+                            "vote": model.too_strong(int(decided[index]), swap, pulldown)})
+
+    # figures of each leg, averaged over its two comparisons
+    up = [index for index, (pulldown, _) in enumerate(SEQUENCE) if not pulldown]
+    down = [index for index, (pulldown, _) in enumerate(SEQUENCE) if pulldown]
+    return {"pu_code": pu_code, "pd_code": pd_code, "vdd": vdd, "disabled_current_a": disabled,
+            "disabled_within_limit": disabled < DISABLED_LIMIT_A,
+            "comparisons": comparisons, "votes": leg_votes(comparisons),
+            "node_error_mv": {"pull_up": float(np.mean(node_a[up] - high[up]) * 1e3),
+                              "pull_down": float(np.mean(node_b[down] - mid[down]) * 1e3)},
+            "reference_error_mv": {"high": float(np.mean(high[up] - FRACTION_HIGH * vdd) * 1e3),
+                                   "mid": float(np.mean(mid[down] - FRACTION_MID * vdd) * 1e3)},
+            "leg_voltage_fraction": {"replica_a": float(np.mean(vdd - node_a[up]) / vdd),
+                                     "replica_b_up": float(np.mean(vdd - top[down]) / vdd),
+                                     "replica_b_down": float(np.mean(bottom[down]) / vdd)}}
+
+
+def calibration_around(base, corner, header, netlist, env, pu_code, pd_code, workers=WORKERS):
+    """calibration_at the given codes, and with each leg one code below and above while the other leg
+    stays, so that each leg's votes can be seen to rise with its own code. Returns the results by
+    (pu_code, pd_code)."""
+    pairs = [(pu_code, pd_code)]
+    for shift in (-1, 1):
+        pairs += [(pu_code + shift, pd_code)] if 0 <= pu_code + shift < CODES else []
+        pairs += [(pu_code, pd_code + shift)] if 0 <= pd_code + shift < CODES else []
+
+    def run(pair):
+        folder = Path(base) / f"calibration_{corner}_level_{pair[0]}_{pair[1]}"
+        return pair, calibration_at(folder, header, netlist, env, *pair)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(run, pairs))
+
+
+# Command line
+
+def figures(sweep, check, runs):
+    """Printed figures of one corner; runs holds calibration_at results by (pu_code, pd_code)."""
+    values = {name: sweep[name] for name in (
+        "pu_weak_margin_pct", "pu_strong_margin_pct", "pd_weak_margin_pct", "pd_strong_margin_pct",
+        "pu_largest_step_pct", "pd_largest_step_pct", "pu_nearest_code", "pd_nearest_code",
+        "pu_balance_code", "pd_balance_code")}
+    values["comparator_cases"] = len(check["cases"])
+    values["comparator_differ"] = check["differ"]
+    values["comparator_resolve_ps"] = float(np.max([case["resolve_ps"] for case in check["cases"]]))
+    for offset in check["offsets"]:
+        level = "high" if offset["fraction"] == FRACTION_HIGH else "mid"
+        values[f"comparator_offset_{level}_mv"] = offset["offset_mv"]
+        values[f"comparator_hysteresis_{level}_mv"] = offset["hysteresis_mv"]
+
+    # level at the balance codes
+    pu_code, pd_code = sweep["pu_balance_code"], sweep["pd_balance_code"]
+    balance = runs[(pu_code, pd_code)]
+    values["pu_votes"] = balance["votes"]["pull_up"]
+    values["pd_votes"] = balance["votes"]["pull_down"]
+    values["pu_node_error_mv"] = balance["node_error_mv"]["pull_up"]
+    values["pd_node_error_mv"] = balance["node_error_mv"]["pull_down"]
+    values["ref_high_error_mv"] = balance["reference_error_mv"]["high"]
+    values["ref_mid_error_mv"] = balance["reference_error_mv"]["mid"]
+    values["disabled_current_ua"] = balance["disabled_current_a"] * 1e6
+    values["unsettled_comparisons"] = sum(not (item["held"] and item["resolved"]) for item in balance["comparisons"])
+
+    # votes one code either side, each leg moved alone
+    for shift, suffix in ((-1, "minus1"), (1, "plus1")):
+        if (pu_code + shift, pd_code) in runs:
+            values[f"pu_votes_{suffix}"] = runs[(pu_code + shift, pd_code)]["votes"]["pull_up"]
+        if (pu_code, pd_code + shift) in runs:
+            values[f"pd_votes_{suffix}"] = runs[(pu_code, pd_code + shift)]["votes"]["pull_down"]
+    return values
+
+
+def run_corner(base, corner, around=False):
+    """Sweep and comparator check side by side, then the level at the balance codes."""
+    def environment(part):
+        folder = Path(base) / f"calibration_{corner}_{part}"
+        header, netlist, _, env = spice_env.environment(folder)
+        return folder, header, netlist, env
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweep = pool.submit(replica_sweep, *environment("sweep"))
+        check = pool.submit(comparator_check, *environment("comparator"))
+        sweep, check = sweep.result(), check.result()
+
+    # level at the balance codes
+    pu_code, pd_code = sweep["pu_balance_code"], sweep["pd_balance_code"]
+    folder, header, netlist, env = environment("level")
+    if around:
+        runs = calibration_around(base, corner, header, netlist, env, pu_code, pd_code)
+    else:
+        runs = {(pu_code, pd_code): calibration_at(folder, header, netlist, env, pu_code, pd_code)}
+    return figures(sweep, check, runs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sweep the replicas, check the comparator and run the "
+                                                 "calibration level.")
+    parser.add_argument("--corner", default="tt", help="corner name, or all")
+    parser.add_argument("--around", action="store_true",
+                        help="also run the level with each leg one code below and above")
+    args = parser.parse_args(argv)
+
+    # Under signoff the corner, header, netlist and folder come from the environment.
+    if os.environ.get("SIGNOFF_HEADER"):
+        runs = [(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]))]
+    else:
+        corners = CORNERS if args.corner == "all" else (args.corner,)
+        runs = [(corner, ROOT / "build" / "runs") for corner in corners]
+
+    for corner, base in runs:
+        try:
+            if not os.environ.get("SIGNOFF_HEADER"):
+                os.environ["SIGNOFF_CORNER"] = corner
+            values = run_corner(base, corner, args.around)
+        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+            print(f"calibration {corner} failed: {failure}", file=sys.stderr, flush=True)
+            return 1
+        if len(runs) > 1:
+            print(f"calibration {corner}: figures", flush=True)
+        for name, value in values.items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+"""Blocks bench tests"""
+
+import numpy as np
+import pytest
+
+from bench import blocks, calibration, lane, measure
+from model.calibration import CODES, Replicas
+
+VDD = 0.7
+
+
+def sweep(vdd=VDD, scale=1.0):
+    base, lsb = 1 / 2500, (1 / 890 - 1 / 2500) / (CODES - 1)
+    table = [scale * (base + code * lsb) for code in range(CODES)]
+    return {"vdd": vdd, "pu_conductance": table, "pd_conductance": [1.02 * value for value in table]}
+
+
+def check(high=(1.0, 3.0), mid=(-2.0, -4.0)):
+    return {"offsets": [{"fraction": calibration.FRACTION_HIGH, "swap": 0, "offset_mv": high[0]},
+                        {"fraction": calibration.FRACTION_HIGH, "swap": 1, "offset_mv": high[1]},
+                        {"fraction": calibration.FRACTION_MID, "swap": 0, "offset_mv": mid[0]},
+                        {"fraction": calibration.FRACTION_MID, "swap": 1, "offset_mv": mid[1]}]}
+
+
+def level(high_mv=0.7, mid_mv=-0.35):
+    return {"reference_error_mv": {"high": high_mv, "mid": mid_mv}}
+
+
+def test_model_filled_from_the_transistor_runs(monkeypatch):
+    print("filling the calibration model from a sweep, a comparator check and a level run at ss_hot")
+    for name in ("SIGNOFF_RREF_SCALE", "SIGNOFF_RES_SCALE"):
+        monkeypatch.delenv(name, raising=False)
+    replicas = blocks.replicas_from("ss_hot", sweep(0.665), check(), level())
+
+    # Offsets averaged over the swap states of each level, references moved by their errors
+    assert replicas.offset == pytest.approx(2.0e-3)
+    assert replicas.offset_pulldown == pytest.approx(-3.0e-3)
+    assert replicas.fraction_a == pytest.approx(0.75 + 0.7e-3 / 0.665)
+    assert replicas.fraction_b == pytest.approx(0.5 - 0.35e-3 / 0.665)
+
+    # The corner's reference and resistor spread, and the measured legs
+    assert replicas.rref == pytest.approx(4500 * 1.01)
+    assert replicas.spread == pytest.approx(1.2) and replicas.vdd == 0.665
+    assert replicas.pu_conductance(100) == pytest.approx(sweep()["pu_conductance"][100])
+    assert replicas.pd_conductance(100) == pytest.approx(sweep()["pd_conductance"][100])
+
+
+def test_signoff_parameters_take_precedence(monkeypatch):
+    print("reading a corner parameter from signoff's environment before the limits file")
+    monkeypatch.setenv("SIGNOFF_RREF_SCALE", "0.99")
+    assert blocks.corner_parameter("tt", "rref_scale") == pytest.approx(0.99)
+    monkeypatch.delenv("SIGNOFF_RREF_SCALE")
+    assert blocks.corner_parameter("ff_hot", "rref_scale") == pytest.approx(0.99)
+    assert blocks.corner_parameter("tt", "rref_scale") == pytest.approx(1.0)
+    with pytest.raises(KeyError):
+        blocks.corner_parameter("nokit_tt", "rref_scale")
+
+
+def test_missing_offset_level_fails():
+    print("checking that a comparator check without the VDD/2 level is refused")
+    partial = {"offsets": check()["offsets"][:2]}
+    with pytest.raises(measure.MeasureError):
+        blocks.replicas_from("tt", sweep(), partial, level())
+
+
+def comparisons(replicas, pu_code, pd_code, flip=None):
+    found = []
+    for pulldown, swap in calibration.SEQUENCE:
+        decision = replicas.decision(pu_code, pd_code if pulldown else 0, pulldown, swap)
+        vote = decision ^ swap ^ pulldown
+        if (pulldown, swap) == flip:
+            vote ^= 1
+        found.append({"pulldown": pulldown, "swap": swap, "vote": vote})
+    return {"pu_code": pu_code, "pd_code": pd_code, "comparisons": found}
+
+
+@pytest.mark.parametrize("flip", [None, (0, 0), (0, 1), (1, 0), (1, 1)])
+def test_vote_mismatches(flip):
+    print(f"counting transistor votes that differ from the model's, flipped {flip}")
+    replicas = Replicas(offset=0.002)
+    pu_code = round(replicas.balanced_pu_code())
+    pd_code = round(replicas.balanced_pd_code(pu_code))
+    for codes in ((pu_code, pd_code), (pu_code + 5, pd_code - 5), (pu_code - 5, pd_code + 5)):
+        assert blocks.vote_mismatches(comparisons(replicas, *codes, flip), replicas) == (flip is not None)
+
+
+def test_word_to_pad_runs_leave_room_for_the_response():
+    print("checking that a word-to-pad run is shorter than the lane but holds over 100 UI of data")
+    assert blocks.WORD_TO_PAD_STOP < lane.STOP_TIME
+    first_bit_at_pad = lane.launch_estimates()[1] + 37 * measure.UI
+    assert (blocks.WORD_TO_PAD_STOP - first_bit_at_pad) / measure.UI > 100
+
+
+def test_figures_print_as_signoff_reads_them(capsys):
+    print("printing whole numbers, flags and values")
+    blocks.print_figures({"pu_code": 47, "cal_ok": np.bool_(True), "zout_ohm": 49.912345678})
+    assert capsys.readouterr().out.splitlines()[-3:] == ["pu_code = 47", "cal_ok = 1", "zout_ohm = 49.9123"]
+
+
+def test_blocks_exits_non_zero_on_a_failed_step(monkeypatch, tmp_path, capsys):
+    print("checking that a failed calibration or run ends the bench with exit 1 and no figures")
+    for name, text in (("header.spice", "* tt\n"), ("cells.spice", "* cells\n")):
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    for failure in (measure.MeasureError("the calibration failed with code 5"), RuntimeError("ngspice failed"),
+                    ValueError("garbled")):
+        def fake(*arguments, failure=failure, **keywords):
+            raise failure
+        monkeypatch.setattr(blocks, "run_corner", fake)
+        assert blocks.main([]) == 1
+        assert " = " not in capsys.readouterr().out

@@ -1,0 +1,411 @@
+"""Driver bench measurement tests"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from bench import driver_bench, measure, slice_map, spice_env
+
+PAD = 150e-15
+NYQUIST = 12.5e9
+
+
+def pin_admittance(ohms, farads, frequency):
+    return 1 / ohms + 2j * np.pi * frequency * farads
+
+
+def loaded_network(admittance_p, admittance_n, load_ohms=100):
+    """Z matrix of two uncoupled pins with a differential load between them."""
+    admittance = np.zeros(np.shape(admittance_p) + (2, 2), dtype=complex)
+    admittance[..., 0, 0] = admittance_p + 1 / load_ohms
+    admittance[..., 1, 1] = admittance_n + 1 / load_ohms
+    admittance[..., 0, 1] = admittance[..., 1, 0] = -1 / load_ohms
+    return np.linalg.inv(admittance)
+
+
+def network_columns(network):
+    """Pin voltages with 1 A into padp, then into padn."""
+    return (network[..., 0, 0], network[..., 1, 0]), (network[..., 0, 1], network[..., 1, 1])
+
+
+# small-signal and chord impedance
+
+def test_small_signal_impedance_of_a_pin():
+    print("50 Ohm with 150 fF at 10 MHz reads 50 Ohm")
+    current = pin_admittance(50, PAD, 10e6)
+    assert driver_bench.small_signal_impedance(1.0, current) == pytest.approx(50, abs=1e-3)
+
+
+def test_small_signal_impedance_uses_the_voltage():
+    print("0.5 V over 5 mA is 100 Ohm, not 200")
+    assert driver_bench.small_signal_impedance(0.5, 0.005) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("volts, current", [(1.0, -0.02), (1.0, 0.02j), (1.0, 0), (0, 0.02),
+                                            (float("nan"), 0.02), (1.0, complex(float("inf"), 0))])
+def test_small_signal_impedance_rejects_bad_input(volts, current):
+    print(f"{volts} V and {current} A must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.small_signal_impedance(volts, current)
+
+
+def test_chord_of_a_pull_up_and_a_pull_down():
+    print("VDD/4 across each leg at 3.5 mA is 50 Ohm")
+    assert driver_bench.chord_impedance(0.525, 0.7, -0.0035) == pytest.approx(50)
+    assert driver_bench.chord_impedance(0.175, 0.0, 0.0035) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("pad, rail, current", [(0.525, 0.0, -0.0035), (0.175, 0.7, 0.0035),
+                                                (0.525, 0.7, 0.0035), (0.525, 0.7, 0.0),
+                                                (float("nan"), 0.7, -0.0035)])
+def test_chord_rejects_a_wrong_rail_or_sign(pad, rail, current):
+    print(f"pad {pad} V, rail {rail} V and {current} A must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.chord_impedance(pad, rail, current)
+
+
+# worst of four and lowest
+
+@pytest.mark.parametrize("values, expected", [
+    ({"padp_pull_up": 47.0, "padp_pull_down": 54.0, "padn_pull_up": 50.5, "padn_pull_down": 49.0},
+     ("padp_pull_down", 54.0)),
+    ({"padn_pull_down": 49.0, "padn_pull_up": 50.5, "padp_pull_down": 54.0, "padp_pull_up": 47.0},
+     ("padp_pull_down", 54.0)),
+    ({"padp_pull_up": 46.0, "padp_pull_down": 53.0, "padn_pull_up": 50.5, "padn_pull_down": 49.0},
+     ("padp_pull_up", 46.0)),
+    ({"padn_pull_down": 49.0, "padn_pull_up": 50.5, "padp_pull_down": 53.0, "padp_pull_up": 46.0},
+     ("padp_pull_up", 46.0)),
+])
+def test_farthest_from_50_in_both_orders_and_on_both_sides(values, expected):
+    print(f"farthest from 50 Ohm among {values}")
+    assert driver_bench.farthest_from(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, {"padp_pull_up": float("nan"), "padn_pull_up": 50.0}])
+def test_farthest_from_rejects_missing_values(values):
+    print(f"{values} must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.farthest_from(values)
+
+
+@pytest.mark.parametrize("values", [{"data1": 6.5, "data0": 7.2}, {"data0": 7.2, "data1": 6.5}])
+def test_lowest_in_both_orders(values):
+    print(f"lowest of {values}")
+    assert driver_bench.lowest(values) == ("data1", 6.5)
+
+
+# return loss
+
+def test_return_loss_of_50_ohm_and_a_pad_against_its_closed_form():
+    print("50 Ohm and 150 fF on each pin, behind a 100 Ohm load, against -jwCR / (2 + jwCR)")
+    frequency = np.linspace(0.1e9, NYQUIST, 125)
+    admittance = pin_admittance(50, PAD, frequency)
+    network = loaded_network(admittance, admittance)
+    reflection = driver_bench.differential_reflection(
+        driver_bench.driver_admittance(driver_bench.impedance_matrix(*network_columns(network))))
+    product = 2j * np.pi * frequency * PAD * 50
+    np.testing.assert_allclose(reflection, -product / (2 + product), rtol=1e-9, atol=1e-12)
+    loss = driver_bench.return_loss_db(reflection)
+    print(f"return loss at 12.5 GHz = {loss[-1]:.3f} dB")
+    assert loss[-1] == pytest.approx(10.98, abs=0.01)
+    assert driver_bench.worst_in_band(frequency, loss) == (pytest.approx(loss[-1]), pytest.approx(NYQUIST))
+
+
+def test_unequal_pins_average_their_reflections():
+    print("padp 40 Ohm and padn 60 Ohm give Sdd11 = (-1/9 + 1/11) / 2")
+    network = loaded_network(np.full(1, 1 / 40), np.full(1, 1 / 60))
+    admittance = driver_bench.driver_admittance(driver_bench.impedance_matrix(*network_columns(network)))
+    np.testing.assert_allclose(admittance[0], [[1 / 40, 0], [0, 1 / 60]], atol=1e-12)
+    reflection = driver_bench.differential_reflection(admittance)
+    assert reflection[0] == pytest.approx((-1 / 9 + 1 / 11) / 2, abs=1e-12)
+
+
+def test_coupled_pins_reflect_their_odd_mode():
+    print("50 Ohm pins with 200 Ohm between them: the odd-mode half is 50 || 100 Ohm, so Sdd11 = -0.2")
+    coupling = 1 / 200
+    network = loaded_network(np.full(1, 1 / 50 + coupling), np.full(1, 1 / 50 + coupling))
+    network = np.linalg.inv(np.linalg.inv(network) + np.array([[0, -coupling], [-coupling, 0]]))
+    admittance = driver_bench.driver_admittance(driver_bench.impedance_matrix(*network_columns(network)))
+    assert driver_bench.differential_reflection(admittance)[0] == pytest.approx(-0.2, abs=1e-12)
+
+
+def test_impedance_matrix_puts_each_injection_in_its_column():
+    print("1 A into padp fills the first column, into padn the second")
+    network = driver_bench.impedance_matrix(([1.0], [2.0]), ([3.0], [4.0]))
+    np.testing.assert_array_equal(network[0], [[1, 3], [2, 4]])
+
+
+def test_a_matched_driver_reflects_nothing_at_low_frequency():
+    print("50 Ohm pins and no pad: the loss is large, and a factor of 2 in the load would show")
+    admittance = np.full(1, 1 / 50 + 0j)
+    network = loaded_network(admittance, admittance)
+    driver = driver_bench.driver_admittance(driver_bench.impedance_matrix(*network_columns(network)))
+    assert abs(driver_bench.differential_reflection(driver)[0]) < 1e-12
+    wrong = driver_bench.driver_admittance(driver_bench.impedance_matrix(*network_columns(network)), 50)
+    assert abs(driver_bench.differential_reflection(wrong)[0]) > 0.1
+
+
+@pytest.mark.parametrize("into_p, into_n", [
+    (([1.0], [2.0]), ([3.0, 4.0], [4.0, 5.0])),
+    (([1.0], [float("nan")]), ([3.0], [4.0])),
+    (([], []), ([], [])),
+])
+def test_impedance_matrix_rejects_garbled_columns(into_p, into_n):
+    print("mismatched, empty or non-finite pin voltages must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.impedance_matrix(into_p, into_n)
+
+
+def test_singular_network_fails():
+    print("a singular impedance matrix must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.driver_admittance(np.ones((1, 2, 2)))
+
+
+@pytest.mark.parametrize("loss", [[9.0, 8.0, 7.0, 8.5], [8.5, 7.0, 8.0, 9.0]])
+def test_worst_in_band_in_both_orders(loss):
+    frequency = np.array([0.1e9, 4e9, 8e9, 12.5e9])
+    expected_frequency = frequency[int(np.argmin(loss))]
+    print(f"lowest of {loss}, at {expected_frequency / 1e9:g} GHz")
+    assert driver_bench.worst_in_band(frequency, loss) == (7.0, expected_frequency)
+
+
+def test_worst_in_band_ignores_points_outside_the_band():
+    print("a deep point at 20 GHz lies outside the band")
+    assert driver_bench.worst_in_band([0.1e9, 12.5e9, 20e9], [9.0, 8.5, 3.0]) == (8.5, 12.5e9)
+
+
+@pytest.mark.parametrize("frequency, loss", [
+    ([0.1e9, 10e9], [9.0, 8.0]),
+    ([1e9, 12.5e9], [9.0, 8.0]),
+    ([0.1e9, 12.5e9], [9.0, float("nan")]),
+    ([12.5e9, 0.1e9], [9.0, 8.0]),
+    ([0.1e9, 12.5e9], [9.0]),
+])
+def test_worst_in_band_rejects_short_or_garbled_sweeps(frequency, loss):
+    print(f"sweep {frequency} with {loss} must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.worst_in_band(frequency, loss)
+
+
+@pytest.mark.parametrize("reflection", [[0.3, 0.0], [0.3, float("nan")], []])
+def test_return_loss_rejects_zero_or_missing_reflections(reflection):
+    print(f"reflection {reflection} must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.return_loss_db(reflection)
+
+
+# swing and boost
+
+def test_swing_from_known_levels():
+    print("+0.35 V at data 1 and -0.33 V at data 0 give 0.68 Vppd")
+    assert driver_bench.swing_vppd(0.35, -0.33) == pytest.approx(0.68)
+
+
+@pytest.mark.parametrize("data_one, data_zero", [(-0.35, 0.35), (0.35, 0.1), (float("nan"), -0.35)])
+def test_swing_rejects_swapped_pins(data_one, data_zero):
+    print(f"{data_one} V at data 1 and {data_zero} V at data 0 must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.swing_vppd(data_one, data_zero)
+
+
+def test_boost_from_known_levels():
+    print("30 over 6 slices is 13.98 dB, and the inverse ratio is negative")
+    assert driver_bench.boost_db(0.35, 0.07) == pytest.approx(20 * math.log10(5))
+    assert driver_bench.boost_db(0.07, 0.35) == pytest.approx(-20 * math.log10(5))
+    assert driver_bench.ideal_boost_db(4, 8) == pytest.approx(13.979, abs=1e-3)
+    assert driver_bench.ideal_boost_db(2, 8) == pytest.approx(20 * math.log10(3), abs=1e-9)
+
+
+@pytest.mark.parametrize("transition, steady", [(0.35, -0.07), (-0.35, 0.07), (0.35, 0.0), (float("nan"), 0.07)])
+def test_boost_rejects_levels_of_the_wrong_sign(transition, steady):
+    print(f"{transition} V over {steady} V must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.boost_db(transition, steady)
+
+
+# pad capacitance
+
+CHANNEL_TEXT = """* channel
+.subckt channel inp inn outp outn
+Cpad_inp inp 0 {near}
+Cpad_inn inn 0 {near_n}
+Xline inp inn outp outn lines
+Cpad_outp outp 0 99f
+Cpad_outn outn 0 99f
+.ends channel
+"""
+
+
+def test_pad_capacitance_of_the_channel_deck():
+    print("the channel deck's near-end pads are 150 fF")
+    assert driver_bench.pad_capacitance(driver_bench.CHANNEL.read_text()) == pytest.approx(150e-15)
+
+
+@pytest.mark.parametrize("near", ["150f", "0.15p", "1.5e-13", "150fF"])
+def test_pad_capacitance_reads_the_near_end(near):
+    print(f"near-end pads of {near}, far-end pads of 99 fF")
+    text = CHANNEL_TEXT.format(near=near, near_n=near)
+    assert driver_bench.pad_capacitance(text) == pytest.approx(150e-15)
+
+
+@pytest.mark.parametrize("text", [
+    CHANNEL_TEXT.format(near="150f", near_n="150f").replace("Cpad_inn inn 0 150f\n", ""),
+    CHANNEL_TEXT.format(near="150f", near_n="150f").replace("Cpad", "Cesd"),
+    CHANNEL_TEXT.format(near="{150f*cap_scale}", near_n="{150f*cap_scale}"),
+    CHANNEL_TEXT.format(near="15x0f", near_n="15x0f"),
+    CHANNEL_TEXT.format(near="150f", near_n="160f"),
+    CHANNEL_TEXT.format(near="150f", near_n="150f").replace(".subckt channel", ".subckt board"),
+    CHANNEL_TEXT.format(near="150f", near_n="150f") + "Cpad_extra inp 0 10f\n",
+    "",
+])
+def test_pad_capacitance_rejects_missing_or_garbled_lines(text):
+    print("a missing, scaled, garbled or doubled Cpad line must fail")
+    with pytest.raises(ValueError):
+        driver_bench.pad_capacitance(text)
+
+
+@pytest.mark.parametrize("text, value", [("150f", 150e-15), ("2.5meg", 2.5e6), ("1e-13", 1e-13), ("4.7K", 4.7e3),
+                                         ("10", 10.0), ("3m", 3e-3)])
+def test_spice_numbers(text, value):
+    print(f"{text} is {value:g}")
+    assert driver_bench.spice_number(text) == pytest.approx(value)
+
+
+# result files
+
+def test_read_point(tmp_path):
+    print("one operating point by name, whatever the scale column")
+    path = tmp_path / "point.txt"
+    path.write_text(" vdd  v(padp)  i(vhold_p)\n 7.0e-01 5.25e-01 -3.5e-03\n")
+    assert driver_bench.read_point(path, ["v(padp)", "i(vhold_p)"]) == {"v(padp)": 0.525, "i(vhold_p)": -0.0035}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " vdd v(padp)\n",
+    " vdd v(padp)\n 0.7 0.5x\n",
+    " vdd v(padp)\n 0.7 nan\n",
+    " vdd v(padp)\n 0.7\n",
+    " vdd v(padp)\n 0.7 0.5\n 0.7 0.5\n",
+    " vdd v(padn)\n 0.7 0.5\n",
+])
+def test_read_point_rejects_garbled_files(tmp_path, text):
+    print(f"point file {text!r} must fail")
+    path = tmp_path / "point.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        driver_bench.read_point(path, ["v(padp)"])
+
+
+def test_read_point_needs_the_file(tmp_path):
+    print("a missing point file must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.read_point(tmp_path / "none.txt", ["v(padp)"])
+
+
+def test_read_sweep(tmp_path):
+    print("complex vectors of an AC table by name")
+    path = tmp_path / "sweep.txt"
+    path.write_text(" frequency v(padp) v(padp) v(padn) v(padn)\n"
+                    " 1e8 1.0 -0.5 0.25 0.0\n 2e8 2.0 -1.0 0.5 0.125\n")
+    frequency, vectors = driver_bench.read_sweep(path, ["v(padn)", "v(padp)"])
+    np.testing.assert_array_equal(frequency, [1e8, 2e8])
+    np.testing.assert_array_equal(vectors["v(padp)"], [1 - 0.5j, 2 - 1j])
+    np.testing.assert_array_equal(vectors["v(padn)"], [0.25, 0.5 + 0.125j])
+
+
+@pytest.mark.parametrize("text", [
+    " time v(padp) v(padp)\n 1e8 1.0 0.0\n",
+    " frequency v(padp)\n 1e8 1.0\n",
+    " frequency v(padp) v(padp)\n 2e8 1.0 0.0\n 1e8 1.0 0.0\n",
+    " frequency v(padp) v(padp)\n 1e8 1.0\n",
+    " frequency v(padn) v(padn)\n 1e8 1.0 0.0\n",
+    "Error: no such vector v(padp)\n",
+])
+def test_read_sweep_rejects_garbled_files(tmp_path, text):
+    print(f"sweep file {text!r} must fail")
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        driver_bench.read_sweep(path, ["v(padp)"])
+
+
+# decks and seeds
+
+def test_static_inputs_tie_selects_and_codes_to_their_rails():
+    print("slice 0 pre, slice 4 post and slice 12 main at pre 4 post 8; codes 47 and 80, MSB first")
+    lines = driver_bench.static_inputs(driver_bench.tap_state(1, 0, 0), slice_map.tap_selects(4, 8), 47, 80)
+    for line in ("Rsel0_1 sel0_1 low 200", "Rsel0_0 sel0_0 high 200", "Rsel4_1 sel4_1 high 200",
+                 "Rsel4_0 sel4_0 low 200", "Rsel12_1 sel12_1 low 200", "Rsel12_0 sel12_0 low 200",
+                 "Rpu_code6 pu_code6 low 200", "Rpu_code5 pu_code5 high 200", "Rpu_code4 pu_code4 low 200",
+                 "Rpu_code0 pu_code0 high 200", "Rpd_code6 pd_code6 high 200", "Rpd_code4 pd_code4 high 200",
+                 "Rpd_code0 pd_code0 low 200", "Vtap_main tap_main 0 {vdd}", "Vtap_pre tap_pre 0 0",
+                 "Vtap_pre_b tap_pre_b 0 {vdd}", "Vtap_post_b tap_post_b 0 {vdd}", "Vtap_main_b tap_main_b 0 0",
+                 "Rmain_b_s1 tap_main_b main_b_s1 200"):
+        assert line in lines, line
+
+
+def test_deck_instantiates_the_full_driver_once(tmp_path):
+    print("every driver port is a bench net, in the subcircuit's order")
+    setting = (driver_bench.DATA["data1"], 0, 0, 47, 47)
+    text = driver_bench.deck_text("title", tmp_path / "header.spice", tmp_path / "cells.spice", driver_bench.DRIVER,
+                                  "driver", setting, ["Rload padp padn 100"], ["op"], ["padp"])
+    instances = [line for line in text.splitlines() if line.lower().startswith("xdriver")]
+    assert len(instances) == 1
+    ports = driver_bench.driver_ports(driver_bench.DRIVER.read_text(), "driver")
+    assert instances[0].split()[1:] == ports + ["driver"]
+    assert text.splitlines()[0] == "title"
+
+
+def test_nodeset_copies_each_group_to_its_slices():
+    print("a group of slices 4 to 7 gives four nodesets of one node")
+    text = ("* Intermediate Transient Solution\n.ic v(padp) = 0.525\n"
+            ".ic v(xdriver.xs0_post.drive_p) = 0.7\n.ic v(xdriver.xs0_main.drive_p) = 1e-9\n")
+    lines = driver_bench.full_nodeset(text, [(0, "main", 0, 4), (0, "post", 4, 4)])
+    assert lines[0] == ".nodeset v(padp) = 0.525"
+    assert [line for line in lines if "drive_p) = 0.7" in line] == [
+        f".nodeset v(xdriver.xslice{index}.drive_p) = 0.7" for index in range(4, 8)]
+    assert len(lines) == 9
+
+
+@pytest.mark.parametrize("text", [
+    ".ic v(padp) = 0.525\n",
+    ".ic v(xdriver.xs0_main.drive_p) = 0.7\n.ic v(xdriver.xs1_main.drive_p) = 0.7\n",
+    ".ic v(xdriver.xs0_main.drive_p) = 0.7x\n",
+])
+def test_nodeset_rejects_missing_or_garbled_groups(text):
+    print(f"node voltages {text!r} must fail")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.full_nodeset(text, [(0, "main", 0, 15)])
+
+
+# runs
+
+def run_environment(folder):
+    spice_env.write_spiceinit(folder)
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def test_a_run_without_its_result_file_fails(tmp_path):
+    print("a deck that ends without writing its result must fail")
+    text = "quiet run\nV1 a 0 0.7\nR1 a 0 1k\n.control\nop\nrusage all\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError):
+        driver_bench.run_deck(tmp_path, "quiet", text, ["quiet_op.txt"], run_environment(tmp_path))
+
+
+def test_a_run_with_an_error_fails(tmp_path):
+    print("a deck with an unknown subcircuit must fail")
+    text = "broken run\nX1 a 0 nosuch\n.control\nop\nwrdata broken_op.txt v(a)\nrusage all\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        driver_bench.run_deck(tmp_path, "broken", text, ["broken_op.txt"], run_environment(tmp_path))
+
+
+def test_a_run_clears_its_old_result(tmp_path):
+    print("a result left by an earlier run must not pass for a new one")
+    (tmp_path / "quiet_op.txt").write_text(" a v(a)\n 0.7 0.7\n")
+    text = "quiet run\nV1 a 0 0.7\nR1 a 0 1k\n.control\nop\nrusage all\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError):
+        driver_bench.run_deck(tmp_path, "quiet", text, ["quiet_op.txt"], run_environment(tmp_path))
