@@ -19,6 +19,11 @@ from model.response import ModelError
 
 SLICES = 30
 
+# Codes at which the calibration level is run against the model once the logic has found its codes:
+# both ends, each far from balance in replica A and in replica B, then the found codes and one below.
+END_CODES = ((0, 127), (127, 0))
+JUDGE_MARGIN = 0.3e-3
+
 # Word-to-pad runs: the lane deck cut short. The first sent bit reaches the pad about 2.4 ns in, so
 # 7 ns leaves about 110 UI of PRBS7 for the deconvolution.
 WORD_TO_PAD_STOP = 7.0e-9
@@ -62,15 +67,26 @@ def replicas_from(corner, sweep, check, level):
                     pu_table=sweep["pu_conductance"], pd_table=sweep["pd_conductance"])
 
 
-def vote_mismatches(level, replicas):
-    """Comparisons at the found codes whose transistor vote differs from the model's."""
-    differ = 0
+def vote_check(level, replicas, margin=JUDGE_MARGIN):
+    """Comparisons of one level run judged against the model: (judged, differ, unsettled).
+
+    A comparison whose replica node lies within margin of its reference in the model is not judged,
+    because the model and the transistors agree only to about 0.2 mV there.
+    """
+    judged = differ = unsettled = 0
+    pu_code, pd_code = level["pu_code"], level["pd_code"]
     for item in level["comparisons"]:
-        pu_code, pd_code = level["pu_code"], level["pd_code"]
-        decision = replicas.decision(pu_code, pd_code if item["pulldown"] else 0, item["pulldown"], item["swap"])
+        if not (item["held"] and item["resolved"]):
+            unsettled += 1
+            continue
+        node, reference = replicas.nodes(pu_code, pd_code, item["pulldown"])
+        if abs(node - reference) < margin:
+            continue
+        decision = replicas.decision(pu_code, pd_code, item["pulldown"], item["swap"])
         expected = int(decision) ^ int(item["swap"]) ^ int(item["pulldown"])
+        judged += 1
         differ += int(expected != item["vote"])
-    return differ
+    return judged, differ, unsettled
 
 
 def calibrate(folder, corner, header, netlist, env):
@@ -79,9 +95,6 @@ def calibrate(folder, corner, header, netlist, env):
     folder = Path(folder)
     sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
     check = calibration.comparator_check(folder / "comparator", header, netlist, env)
-    if check["differ"]:
-        print(f"blocks {corner}: {check['differ']} comparator cases differ from the behavioural comparator",
-              flush=True)
 
     # Take the references from the level at the sweep's balance codes
     balance = (sweep["pu_balance_code"], sweep["pd_balance_code"])
@@ -97,18 +110,33 @@ def calibrate(folder, corner, header, netlist, env):
     if result["failure_code"] != 0 or min(codes) < 0:
         raise measure.MeasureError(f"the calibration failed with code {result['failure_code']}")
 
-    # Check the transistor level's votes at the found codes against the model's
-    if codes != balance:
-        level = calibration.calibration_at(folder / "level_found", header, netlist, env, *codes)
+    # Check the transistor level against the model at both ends, at the found codes and one below
+    judged = differ = unsettled = 0
+    below = (max(codes[0] - 1, 0), max(codes[1] - 1, 0))
+    for name, pair in (("level_weak_up", END_CODES[0]), ("level_strong_up", END_CODES[1]),
+                       ("level_below", below), ("level_found", codes)):
+        run = level if pair == balance else calibration.calibration_at(folder / name, header, netlist, env, *pair)
+        if pair == codes:
+            level = run
+        counts = vote_check(run, replicas)
+        judged, differ, unsettled = judged + counts[0], differ + counts[1], unsettled + counts[2]
+    print(f"blocks {corner}: calibration level against the model, {judged} comparisons judged, {differ} differ, "
+          f"{unsettled} unsettled", flush=True)
+    if differ or unsettled or check["differ"] or judged < 8:
+        raise measure.MeasureError(f"the transistor calibration disagrees with its model ({differ} votes differ, "
+                                   f"{unsettled} comparisons unsettled, {check['differ']} comparator cases differ, "
+                                   f"{judged} judged)")
     figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
-               "cal_vote_mismatches": vote_mismatches(level, replicas)}
+               "pu_balance_code": result["pu_balance"], "pd_balance_code": result["pd_balance"],
+               "cal_votes_judged": judged, "cal_vote_mismatches": differ}
     figures |= {name: sweep[name] for name in (
         "pu_weak_margin_pct", "pu_strong_margin_pct", "pd_weak_margin_pct", "pd_strong_margin_pct",
         "pu_largest_step_pct", "pd_largest_step_pct")}
     figures["comparator_cases"] = len(check["cases"])
     figures["comparator_differ"] = check["differ"]
-    figures["comparator_offset_high_mv"] = round(replicas.offset * 1e3, 4)
-    figures["comparator_offset_mid_mv"] = round(replicas.offset_pulldown * 1e3, 4)
+    # Adding 0.0 prints an offset that rounds to -0.0 as 0
+    figures["comparator_offset_high_mv"] = round(replicas.offset * 1e3, 4) + 0.0
+    figures["comparator_offset_mid_mv"] = round(replicas.offset_pulldown * 1e3, 4) + 0.0
     figures["pu_node_error_mv"] = level["node_error_mv"]["pull_up"]
     figures["pd_node_error_mv"] = level["node_error_mv"]["pull_down"]
     figures["cal_disabled_current_ua"] = level["disabled_current_a"] * 1e6

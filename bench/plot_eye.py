@@ -1,6 +1,7 @@
 """Lane eye plot"""
 
 import argparse
+import re
 from pathlib import Path
 
 import matplotlib
@@ -61,12 +62,48 @@ def plot_statistical_eye(statistical, path, title):
     print(f"wrote {path}", flush=True)
 
 
+SETTING = re.compile(r"grouped by segment and tap at pre (\d+) post (\d+)")
+
+
+def run_setting(folder):
+    """FFE setting of a run, from the title of the grouped driver that it ran."""
+    path = Path(folder) / f"{lane.GROUPED_DRIVER}.sp"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} not found")
+    found = SETTING.search(path.read_text())
+    if not found:
+        raise measure.MeasureError(f"{path} names no FFE setting")
+    return int(found.group(1)), int(found.group(2))
+
+
+def statistical_plot(run, corner, output):
+    """Statistical eye and bathtub of a word-to-pad run, through the model."""
+    from bench import blocks
+    from model.link import model_run
+
+    stop = blocks.WORD_TO_PAD_STOP
+    setting = run_setting(run)
+    waves = lane.read_waves(run / "lane.dat", stop)
+    estimates = lane.launch_estimates(stop)
+    edges = measure.launch_edges(waves["time"], waves["clock"], float(np.median(waves["supply"])) / 2, estimates,
+                                 lane.LAUNCH_MARGIN)
+    channel, _ = blocks.channel_fit(run / "channel_plot")
+    report = model_run(waves, edges, prbs.words(estimates.size), channel, setting, choose=False)
+    plot_statistical_eye(report.statistical, output,
+                         f"model at {corner}, pre {setting[0]} post {setting[1]}, BER 1e-12")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Draw the pad and far-end eyes of one lane run.")
-    parser.add_argument("run", type=Path, help="lane run folder holding lane.dat")
+    parser = argparse.ArgumentParser(description="Draw the pad and far-end eyes of one lane run, or the "
+                                                 "statistical eye of one word-to-pad run.")
+    parser.add_argument("run", type=Path, help="lane or word-to-pad run folder holding lane.dat")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--statistical", action="store_true", help="the run is a word-to-pad run of the blocks bench")
     parser.add_argument("--output", type=Path, default=lane.spice_env.ROOT / "doc" / "img" / "lane_eye_tt.png")
     args = parser.parse_args()
+    if args.statistical:
+        statistical_plot(args.run, args.corner, args.output)
+        return
 
     # measure the run again
     waveform = args.run / "lane.dat"
@@ -94,7 +131,8 @@ def main():
         axis.set_xlabel("time from sampling instant (ps)", fontsize=8)
         axis.set_ylabel("differential voltage (mV)", fontsize=8)
         axis.tick_params(labelsize=7)
-    figure.suptitle(f"transistor lane at {args.corner}, pre 2 post 8, {figures['bits_compared']} PRBS7 bits",
+    pre, post = run_setting(args.run)
+    figure.suptitle(f"transistor lane at {args.corner}, pre {pre} post {post}, {figures['bits_compared']} PRBS7 bits",
                     fontsize=9)
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)

@@ -180,3 +180,60 @@ CPU time of the lane
 --------------------
 
 This ngspice build counts its "Total analysis time" on the wall clock and has no CPU-time report: two runs pinned to one core each reported 1.94 s against 0.97 s of user and system time. The lane therefore takes ``cpu_seconds`` from the kernel's user and system time of its ngspice process, and still requires ngspice's own report line, so a run that never reached it fails.
+
+Return loss missed with separate pull-up and pull-down sub-legs
+---------------------------------------------------------------
+
+The first driver measurement on the full 30-slice driver (``bench/driver_bench.py``, FFE off, codes from the DC sweep of one slice leg) gave a differential return loss of 6.52 dB at tt and 6.33 to 6.62 dB over the corners, each at 12.5 GHz, against at least 8 dB. The channel deck's 150 fF pad on each pin gives 10.9 dB at 50 Ohm alone, and 8 dB allows about 221 fF a pin, so the driver may add about 70 fF. It added 150 to 174 fF. Every sub-leg had its own resistor and switch for the pull-up and for the pull-down, so while a pin drove high all eight pull-down nodes, and the pull-up's off bits, floated behind their resistors. Runs on copies of the tt netlist split the load into about 62 fF of switch junctions, 50 fF of the 0.15 fF wire loads on those nodes, the 12 fF pad bus and about 26 fF of switch overlap.
+
+Two attempts are recorded, and the second meets the row.
+
+1. Each sub-leg weight got one resistor from the pad to a node that a pull-up and a pull-down switch both drive, as in an inverter into its resistor, with the switch fins unchanged. An enabled sub-leg's node is then always held. Return loss rose to 8.14 dB at tt but stayed at 7.66 dB at ff_cold, where the code is near 23 and weights 6 and 5 are both off. Runs of the grouped driver put about 19 fF a pin on the driver with every sub-leg driven, plus 0.6, 2.0, 4.8, 8.4, 13.3, 22.7 and 40.8 fF for each weight 0 to 6 left off.
+2. The pull-down switches became ``nmos_rvt``, which per fin are within 12 % of the ``pmos_slvt`` pull-ups, so both switches of a sub-leg take equal fins and one resistor gives both legs nearly the same weight. The larger sub-legs got smaller switches (base 20 fins, then 8, 4, 2 and 1), each about 30 % of its sub-leg from weight 3 up, so the binary weights still track over the corners. Each floating node now carries about half the fins. Return loss is 8.66, 8.71, 8.64, 8.51 and 8.50 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold, the steps are 0.41 to 1.23 % of the leg, and the range margins at the weakest and strongest codes stayed at 32.1 and 23.9 %. Two other fin sets reached 8.35 and 8.60 dB but gave steps of 1.75 and 1.73 % at ff_cold, because unequal switches on a shared resistor part the two legs' weights.
+
+The tap path and the grouping did not move: the narrowest one-UI pulse is 39.24 ps at tt and 37.72 ps at ss_hot (39.19 and 37.77 before), the worst skew 0.65 and 0.77 ps, and ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8. The ss_cold, ff_hot and ff_cold tap paths were not rerun. A wire-load rerun that doubles the 12 fF pad bus leaves about 8.2 dB at ff_cold by a grouped-driver run, so the margin on this row is small.
+
+StrongARM repeated its last decision
+------------------------------------
+
+The first ``strongarm`` took its SR latch from NAND gates straight on the latch's output nodes. Their inputs loaded the two nodes unequally once the latch had decided, and the comparator then repeated its last decision with 5 mV of the other sign at its inputs. Inverters now buffer both outputs into a NOR SR latch, and the comparator check gives every decision of the behavioural comparator in both swap states, at 3/4 VDD and VDD/2, for 2 and 5 mV of each sign, at the five corners.
+
+Comparator kickback moved the pull-down decision
+------------------------------------------------
+
+Without filtering, the StrongARM's kickback onto replica B's midpoint and the VDD/2 reference (both about 6 kOhm nodes) made the pull-down decide 0.4 mV off its balance at tt, about a third of a step. A 200 fF capacitor on each of ``rref``, ``node_b``, ``ref_high`` and ``ref_mid`` brings both legs within 0.1 mV of balance. The codes settle for 16 word-clock cycles (10.2 ns), several time constants of these nodes.
+
+Comparator runs that stopped in ngspice
+---------------------------------------
+
+With a near-balanced input the StrongARM's regeneration outran the step control, and ngspice stopped with "timestep too small". The calibration decks put a clock breakpoint every 1 ps for 150 ps after each comparator clock rise, which held on 82 decisions near balance. The comparator's SR latch can also settle balanced at the operating point and draw about 22 uA, so the level deck clocks the comparator once while disabled before it reads the disabled current.
+
+Replica B runs below or above a quarter of the supply
+-----------------------------------------------------
+
+Replica A's pull-up carries 0.249 to 0.250 VDD at every corner, as design review R7 asks. Replica B's legs carry 0.228 VDD at the slow corners and 0.276 VDD at the fast ones, because its two on-chip 1.5 kOhm resistors follow ``res_scale`` while the legs are trimmed to the off-chip reference. Its balance does not depend on them, since the midpoint is at VDD/2 whenever the two legs are equal, but the pull-down leg is trimmed at a slightly different operating point than the driver's. The switch is about 12 % of the base sub-leg's resistance and about 30 % of the others', so the effect is small, and the driver's pull-down impedance at the found code shows it at every corner.
+
+Disabled calibration leaks at the hot corners
+---------------------------------------------
+
+With ``cal_enable`` low the calibration level draws 0.04 to 0.11 uA at the cold corners and at tt, and 1.12 uA at ss_hot and 2.16 uA at ff_hot. Most of it is replica A's pull-up leaking into the off-chip resistor (0.81 and 1.49 uA). Those are the slice's own slvt switches, which the replica must copy, so the leakage stays. It is about 1.5 uW.
+
+Driver operating points from zero took 17 s each
+------------------------------------------------
+
+From zero, one operating point of the full 30-slice driver took about 500 gmin steps (17 s at tt). The driver bench first solves each static state on the grouped driver in a small deck and gives its node voltages to every slice of the full driver as ``.nodeset`` lines. The answer is the full driver's own: the pad voltage agreed with an unseeded run to 1e-10 V, and a direct run with 50 Ohm ports agreed to 1e-7 dB of return loss.
+
+Truncated response loses the settling tail
+------------------------------------------
+
+The word-to-pad response is truncated at 99.9 % of its energy, as the specification asks. At tt with FFE off this cuts a slow settling tail that holds about 3 % of the response's DC level (0.366 against 0.354 V over a long run). The noiseless far-end eye moves by less than 3 %, but the statistical eye at pre 2 and post 8 predicted from the FFE-off run is 98.7 mVppd truncated against 93.6 mVppd untruncated, so the estimated eye height reads about 5 mV high. The rule is kept, and the eye is taken from the second word-to-pad run at the chosen setting.
+
+Threaded linear algebra slowed the model
+----------------------------------------
+
+Beside parallel ngspice runs, NumPy's threaded BLAS was up to 30 times slower than on one thread (a 1464 by 448 SVD took 3.7 s). The benches now hold BLAS and OpenMP to one thread (``bench/__init__.py``), and the model avoids large matrix calls.
+
+Channel fit order
+-----------------
+
+The vector fit of the channel from the pad to the receiver uses one real pole and three complex pairs after the 1097 ps bulk delay is taken out. It is within 0.27 dB of ngspice to 25 GHz, and its UI pulse is within 0.02 % at the peak and 0.14 % rms of the IFFT of ngspice's transfer. Ten or more pairs gained under 0.05 dB, chased the ripple of a 1 % echo at 2.3 ns with lightly damped poles, and hit the fit's 100-iteration limit without converging.

@@ -17,15 +17,15 @@ Serious findings
    * - R1
      - The pull-down leg had no reference. With the one off-chip resistor returned to VSS, a pull-down replica and the resistor both hold the divider at 0 V at every code, so the search fails or ends at a rail.
      - The pull-up is trimmed against Rref, then the pull-down against replica B (a pull-up leg at the found code stacked on the pull-down leg). ``pu_code`` and ``pd_code`` are separate ports of every slice.
-     - The slice and driver carry separate codes now. The ``zout`` row and both transistor searches come with the blocks bench (pending).
+     - The ``blocks`` bench sweeps replica A's pull-up and replica B's pull-down in transistors, the logic searches both on the model filled from them, and ``zout`` prints the pull-up and pull-down of both pins of the full driver at the found codes, at every corner.
    * - R2
      - An open reference resistor was accepted, because every pair voted 2 and the weakest code was set with no failure.
      - Both end codes are checked before the search. Open, short and stuck comparator each report their own failure code.
-     - Logic bench cases for an unconnected, a shorted Rref and a stuck comparator (pending with the logic).
+     - Logic bench cases for an unconnected, a shorted Rref and a stuck comparator, each with its failure code (``logic_bench``).
    * - R3
      - The swapped decision was added without inverting it back. With an 8 mV offset the search set about 57 Ω.
      - The swapped decision is inverted, and the votes count "too strong", so they rise with the code.
-     - Blocks bench comparison of the transistor comparator in both swap states, and logic bench cases with offsets of each sign (pending).
+     - The ``blocks`` bench drives the transistor ``input_swap`` and ``strongarm`` in both swap states, at 3/4 VDD and VDD/2, with 2 and 5 mV of each sign, and counts the decisions that differ from the behavioural comparator (``comparator_differ``); the logic bench holds offsets of each sign.
    * - R4
      - The comparator's offset window (14 mV sigma for one input pair) did not fit in the trim range at ss_hot.
      - Each StrongARM input device is built from parallel unit devices (at most 5 mV sigma), and the trim covers the corners plus the 3-sigma window.
@@ -33,7 +33,7 @@ Serious findings
    * - R5
      - Trimming only the FinFET part of a leg could not cover the resistor's spread, and 5 bits gave steps of 2.3 % to 3.7 %.
      - Whole sub-legs (resistor and FinFET) are switched by a 7-bit code that is linear in conductance, at least 2.6:1 in range, steps of at most 1.5 %.
-     - ``sst_slice`` is built this way. The DC sweep of one slice leg (``bench/slice_dc_tb.sp``) reports the range and the largest step. The ``zout`` row follows with the blocks bench.
+     - ``sst_slice`` and ``replica_leg`` are built this way. The ``blocks`` bench sweeps the replica legs over all 128 codes at every corner and prints the margin at both ends and the largest step; ``zout`` at every corner.
    * - R6
      - One retiming latch per lane cannot serve three taps, because the four rank 2 lanes change together.
      - Each lane is retimed by its own chain of latches for the pre, main and post taps.
@@ -41,7 +41,7 @@ Serious findings
    * - R7
      - The replica ran at VDD/2, while a driver leg runs at VDD/4, so the calibrated driver came out 2 % to 6 % low.
      - Rref is 4.5 kΩ against 3/4 VDD, and replica B uses two 1.5 kΩ resistors against VDD/2, so every replica leg carries VDD/4.
-     - The DC sweep judges the leg at VDD/4. The replica against driver comparison comes with the blocks bench (pending).
+     - The ``blocks`` bench prints the replica's impedance at the found codes (``replica_pu_ohm``, ``replica_pd_ohm``) beside the driver's at every corner. Replica B's legs carry 0.228 VDD at ss and 0.276 VDD at ff, because its on-chip resistors follow ``res_scale`` (design notes).
    * - R8
      - The lane was too short to compare 127 bits, and the CPU time was counted for the lane alone.
      - The lane runs at least 300 UI, and every bench is budgeted.
@@ -69,11 +69,11 @@ Minor findings
    * - M3
      - Return loss would fail if the 150 fF pad capacitance were scaled with ``cap_scale``.
      - The pad capacitance is part of the fixed channel deck.
-     - ``bench/channel.sp`` holds the four 150 fF pad capacitors with fixed values. The ``return_loss`` row comes with the blocks bench.
+     - ``bench/channel.sp`` holds the four 150 fF pad capacitors with fixed values, and the ``blocks`` bench reads the value from it. The driver added 150 to 174 fF a pin against the 30 fF budgeted, and ``return_loss`` missed at 6.3 dB until each sub-leg shared one resistor between its two switches (design notes); it is now 8.5 to 8.7 dB.
    * - M4
      - The model counted the near-end pad twice, and an FFE-off run never exercised the pre and post paths.
      - The word-to-pad run drives the channel deck, and a second run at the chosen FFE setting gives the response.
-     - ``model_agreement`` (pending with the model).
+     - The word-to-pad runs of the ``blocks`` bench drive the channel deck, the model's channel is the pad-to-receiver transfer, and the eye comes from a second run at the chosen setting. ``model_agreement`` at every corner.
    * - M5
      - The user could not tell which ``clk_word`` cycle takes the 32-bit word.
      - ``word_take`` marks the cycles in which the word is taken.
@@ -151,4 +151,38 @@ Review of the changed plan
    * - P4
      - The run-time budget was low by half, because ``lane`` repeated the word-to-pad runs of ``blocks``.
      - The ``lane`` bench deconvolves its own run, and the budget counts faults, flow and logic.
-     - CI's run time, recorded in the README at every landing. The deconvolution comes with the model (pending).
+     - CI's run time, recorded in the README at every landing. The ``lane`` bench deconvolves its own run and prints ``bench_cpu_seconds``.
+
+Review of the calibration and the driver's pad
+----------------------------------------------
+
+The calibration cells and level, the shared-resistor slice, and the ``blocks`` and ``lane`` benches were given to one reviewer with no part in them, with the specification, the plan and the earlier findings. The review was made by reading the sources and the stored outputs of the runs at tt and ss_hot, and by arithmetic on them, with no simulation of its own. It did not cover the tap path at ss_cold, ff_hot and ff_cold after the slice change, return loss and impedance with FFE on, the crossed corners, the mismatch bench or the logic's sequences outside calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Serious. The transistor calibration level decided no row. The codes come from the logic's search on the model, which is filled from ``replica_leg`` alone and from a comparator check without ``calibration_select``, and the level ran only at the balance and found codes, where a leg that looks too strong votes 2 as the model does. With the reference gates of ``calibration_select`` swapped, or replica B's pull-down wired to ``pu_code``, every row still passed at tt, while the logic would have reported an open reference.
+     - The level also runs at both ends (pull-up weakest with pull-down strongest, and the reverse), at the found codes and one code below, and every comparison more than 0.3 mV from balance in the model is judged against the model. A vote that differs, an unsettled comparison or a comparator case that differs ends the bench with an error, so no row is printed from a broken level.
+     - ``cal_votes_judged`` and ``cal_vote_mismatches`` in ``blocks`` and ``lane`` at every corner; a planted circuit fault on the level comes with the faults.
+   * - C2
+     - The pad budget of 30 fF from the driver is stale. The driver adds 53 to 60 fF a pin at 12.5 GHz, which gives 8.50 dB at ff_cold, 8.16 dB at 55 Ohm and about 7.8 to 8.2 dB with the pad bus doubled as the wire-load rerun does.
+     - The budget now carries the measured load. The wire-load rerun prints the return-loss shift.
+     - ``return_loss`` at every corner; ``make wireload`` (pending).
+   * - C3
+     - The impedance budget took half a step of rounding. With an offset under one step both search edges coincide, so the first code above balance is set: at tt the pull-up balance is 48.08 and code 49 is set, 0.92 of a step.
+     - The budget counts a whole step (1.26 % at most), which takes the pull-down total from about 6 % to about 6.5 % of 50 Ohm.
+     - ``pu_balance_code`` and ``pd_balance_code`` beside the found codes, and ``zout``, at every corner.
+   * - C4
+     - The lane repeats the full driver's impedance, return loss, swing and boost, which no lane row reads, and the sweep and comparator check run one after the other; with ten transistor jobs of 14 to 20 minutes on 8 cores CI takes at least 28 minutes before mismatch, faults and flow.
+     - Kept: the lane repeats the whole ``blocks`` bench but its second word-to-pad run, and the driver steps cost about 40 CPU s of about 1,150.
+     - ``bench_cpu_seconds`` of the lane and CI's time in the README.
+   * - C5
+     - The comparator's offset ramp spans only 1.5 mV each side, while the design's offset is about 4 mV sigma, so most mismatch seeds would find no decision change.
+     - The mismatch bench must widen the ramp or search by bisection.
+     - ``mismatch`` (pending with the mismatch bench).

@@ -63,25 +63,45 @@ def test_missing_offset_level_fails():
         blocks.replicas_from("tt", sweep(), partial, level())
 
 
-def comparisons(replicas, pu_code, pd_code, flip=None):
+def comparisons(replicas, pu_code, pd_code, flip=None, unsettled=None):
     found = []
     for pulldown, swap in calibration.SEQUENCE:
-        decision = replicas.decision(pu_code, pd_code if pulldown else 0, pulldown, swap)
+        decision = replicas.decision(pu_code, pd_code, pulldown, swap)
         vote = decision ^ swap ^ pulldown
         if (pulldown, swap) == flip:
             vote ^= 1
-        found.append({"pulldown": pulldown, "swap": swap, "vote": vote})
+        settled = (pulldown, swap) != unsettled
+        found.append({"pulldown": pulldown, "swap": swap, "vote": vote, "held": settled, "resolved": True})
     return {"pu_code": pu_code, "pd_code": pd_code, "comparisons": found}
 
 
 @pytest.mark.parametrize("flip", [None, (0, 0), (0, 1), (1, 0), (1, 1)])
-def test_vote_mismatches(flip):
-    print(f"counting transistor votes that differ from the model's, flipped {flip}")
+def test_vote_check_counts_votes_that_differ(flip):
+    print(f"judging transistor votes against the model's at both ends, flipped {flip}")
     replicas = Replicas(offset=0.002)
+    for codes in blocks.END_CODES:
+        assert blocks.vote_check(comparisons(replicas, *codes, flip), replicas) == (4, int(flip is not None), 0)
+
+
+def test_vote_check_leaves_out_comparisons_at_balance():
+    print("checking that a comparison within the margin of balance is not judged, and unsettled ones count")
+    replicas = Replicas()
     pu_code = round(replicas.balanced_pu_code())
     pd_code = round(replicas.balanced_pd_code(pu_code))
-    for codes in ((pu_code, pd_code), (pu_code + 5, pd_code - 5), (pu_code - 5, pd_code + 5)):
-        assert blocks.vote_mismatches(comparisons(replicas, *codes, flip), replicas) == (flip is not None)
+    near = Replicas(fraction_a=replicas.nodes(pu_code, pd_code, 0)[0] / replicas.vdd - 0.1e-3 / replicas.vdd,
+                    fraction_b=replicas.nodes(pu_code, pd_code, 1)[0] / replicas.vdd + 0.1e-3 / replicas.vdd)
+    assert blocks.vote_check(comparisons(near, pu_code, pd_code, flip=(0, 0)), near) == (0, 0, 0)
+    assert blocks.vote_check(comparisons(near, pu_code, pd_code), near, margin=0.05e-3) == (4, 0, 0)
+    assert blocks.vote_check(comparisons(replicas, 0, 127, unsettled=(1, 0)), replicas) == (3, 0, 1)
+
+
+def test_end_codes_lie_far_from_balance():
+    print("checking that the end runs put both replicas far from their references")
+    replicas = Replicas()
+    for pu_code, pd_code in blocks.END_CODES:
+        for pulldown in (0, 1):
+            node, reference = replicas.nodes(pu_code, pd_code, pulldown)
+            assert abs(node - reference) > 0.05
 
 
 def test_word_to_pad_runs_leave_room_for_the_response():
@@ -97,15 +117,8 @@ def test_figures_print_as_signoff_reads_them(capsys):
     assert capsys.readouterr().out.splitlines()[-3:] == ["pu_code = 47", "cal_ok = 1", "zout_ohm = 49.9123"]
 
 
-def test_blocks_exits_non_zero_on_a_failed_step(monkeypatch, tmp_path, capsys):
+def test_blocks_exits_non_zero_on_a_failed_step(signoff_environment, monkeypatch, capsys):
     print("checking that a failed calibration or run ends the bench with exit 1 and no figures")
-    for name, text in (("header.spice", "* tt\n"), ("cells.spice", "* cells\n")):
-        (tmp_path / name).write_text(text)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     for failure in (measure.MeasureError("the calibration failed with code 5"), RuntimeError("ngspice failed"),
                     ValueError("garbled")):
         def fake(*arguments, failure=failure, **keywords):
@@ -113,3 +126,17 @@ def test_blocks_exits_non_zero_on_a_failed_step(monkeypatch, tmp_path, capsys):
         monkeypatch.setattr(blocks, "run_corner", fake)
         assert blocks.main([]) == 1
         assert " = " not in capsys.readouterr().out
+
+
+def test_run_setting_from_the_grouped_driver(tmp_path):
+    print("reading a run's FFE setting from its grouped driver, and failing without one")
+    from bench import plot_eye
+    from spice.generate import driver as driver_netlist
+
+    (tmp_path / "driver_grouped.sp").write_text("\n".join(driver_netlist.grouped(3, 7)))
+    assert plot_eye.run_setting(tmp_path) == (3, 7)
+    (tmp_path / "driver_grouped.sp").write_text("* SST driver\n.subckt driver_grouped\n")
+    with pytest.raises(measure.MeasureError):
+        plot_eye.run_setting(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        plot_eye.run_setting(tmp_path / "missing")

@@ -429,18 +429,6 @@ def test_short_run_fails(tmp_path):
         lane.read_waves(path)
 
 
-@pytest.fixture
-def signoff_environment(tmp_path, monkeypatch):
-    for name, text in (("header.spice", "* tt\n"), ("cells.spice", "* cells\n")):
-        (tmp_path / name).write_text(text)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    return tmp_path
-
-
 def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     print("checking the figure lines that signoff reads")
     figures = run() | {"cpu_seconds": 912.4, "bench_cpu_seconds": 1490.0, "eye_height_error_pct": 2.5,

@@ -86,13 +86,18 @@ Block figures come from block testbenches, each a transistor-level schematic run
 | retime_latch | leaf | `xschem/retime_latch.sch` | lvt D latch with `q` and `qb`, its complement clock made inside, transparent while `ck` is high |
 | mux4 | leaf | `xschem/mux4.sch` | quarter-rate 4:1 selector, each 1-UI window a NAND3 and a NOR3 of the data and two adjacent phases onto one shared output stage |
 | tap_buffer | leaf | `xschem/tap_buffer.sch` | two-inverter buffer from a mux4 onto one 15-slice segment of a tap line |
-| sst_slice | leaf | `xschem/sst_slice.sch` | identical tap selectors on both pins, predriver, trimmed pull-up and pull-down legs; `mult` sets the number of parallel slices |
+| sst_slice | leaf | `xschem/sst_slice.sch` | identical tap selectors on both pins, predriver, trimmed legs in which each sub-leg is a pull-up and a pull-down switch into one resistor; `mult` sets the number of parallel slices |
+| replica_leg | leaf | `xschem/replica_leg.sch` | one slice's pull-up and pull-down legs, the same sub-legs and predriver gates, each leg enabled on its own |
+| input_swap | leaf | `xschem/input_swap.sch` | transmission-gate swap of the comparator inputs |
+| strongarm | leaf | `xschem/strongarm.sch` | StrongARM latch with an SR latch on its output, each input device 16 parallel 2-fin units |
+| calibration_select | leaf | `xschem/calibration_select.sch` | selects replica A and 3/4 VDD or replica B and VDD/2 onto the comparator, and switches off the reference string |
 | mux2_latch | SPICE | `spice/mux2_latch.sp` | flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2 |
 | serializer | SPICE | `spice/serializer.sp` | clock buffers, dividers, ranks 1 and 2 |
 | ffe_mux | SPICE | `spice/ffe_mux.sp` | retiming latch chains, a true and a complement mux4 for each tap, twelve segment tap buffers |
 | driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pads, 15 on each tap-line segment |
 | transmitter_core | SPICE | `spice/transmitter.sp` | serializer and ffe_mux, out to the twelve segment lines |
-| transmitter | SPICE | `spice/transmitter.sp` | the IP top: transmitter_core and driver |
+| calibration | SPICE | `spice/calibration.sp` | replica A against the off-chip reference, replica B (a pull-up over two 1.5 kOhm resistors over a pull-down), the 3/4 VDD and VDD/2 reference string, the selection, swap and comparator |
+| transmitter | SPICE | `spice/transmitter.sp` | the IP top: transmitter_core, driver and calibration |
 | logic | SystemVerilog | `rtl/` | word mux, PRBS7 and PRBS31, impedance calibration, bring-up sequencer, FFE taps, registers (top `tx_logic`, described in `rtl/README.md`) |
 
 Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count and a multiplier `m`. The leaf schematics are written by `xschem/generate/` through one schematic writer; edit the generators, not the `.sch` files. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
@@ -110,34 +115,57 @@ Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an
 | `selK_1`, `selK_0` (K = 0 .. 29) | in | tap of slice K: 00 main, 01 pre, 10 post |
 | `pu_code6` .. `pu_code0` | in | pull-up trim code, shared by all slices |
 | `pd_code6` .. `pd_code0` | in | pull-down trim code, shared by all slices |
+| `rref` | inout | the off-chip 4.5 kOhm 1 % reference resistor to ground |
+| `cal_enable` | in | replicas, reference string and comparator on, only while calibrating |
+| `cal_pulldown` | in | 0 compares replica A with 3/4 VDD, 1 replica B with VDD/2 |
+| `cmp_swap` | in | swaps the comparator inputs |
+| `cmp_clk` | in | comparator clock; the decision is taken on its rise |
+| `cmp_out` | out | comparator decision, 1 when the replica node lies above the reference with `cmp_swap` low |
 | `padp`, `padn` | out | the two pads |
 | `vdd`, `vss` | supply | 0.7 V supply and ground |
 
 ## Running it
 
-You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (cocotb among them).
+You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (NumPy, SciPy, scikit-rf and cocotb among them).
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf cell into `build/netlist/` |
-| `make lane CORNER=tt` | runs the transistor lane at one corner; `CORNER=ss` runs both slow corners |
+| `make blocks CORNER=tt` | runs the `blocks` bench at one corner; `CORNER=ss` or `ff` runs both corners of that kind |
+| `make model CORNER=ss` | calibrates, then runs the word-to-pad runs and the model alone, here at both slow corners |
+| `make lane CORNER=tt` | runs the `lane` bench at one corner, or at both of a kind |
 | `make tap-path CORNER=tt` | runs the tap-path testbench at one corner, or at the five with `CORNER=all` |
 | `make group-check` | runs the grouped and the 30-slice driver over the first 2.5 ns of the lane at tt, at FFE off and at pre 4 and post 8, and prints the largest difference of `padp - padn` and the ratio of CPU times |
 | `make logic` | lints the RTL with Verilator, synthesises it with Yosys, and runs the logic bench |
 | `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `python3 -m bench.calibration --corner tt` | sweeps the replica legs, checks the comparator and runs the calibration level at the balance codes |
+| `python3 -m bench.driver_bench --corner tt --pu-code 48 --pd-code 46` | measures the full driver's impedance, return loss, swing and boost at the given codes |
 | `python3 bench/slice_dc_sweep.py` | sweeps one slice leg over its codes at the five corners |
 | `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`. In the CI run on commit 717c877 a whole `make test` took 630 s (10.5 minutes) on 8 cores, almost all of it in the five lane runs, which signoff runs side by side (572 to 617 CPU s each). A second clean-clone run on commit 31955fd took 611 s and gave the same lane and logic figures.
+Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
-The lane bench (`bench/lane.py`) builds the lane deck from the sign-off's corner header and leaf netlist and the SPICE levels. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The lane also prints the CPU seconds of its ngspice run. The impedance calibration is not built in transistors yet, so in its place the slices run at each corner on the pull-up and pull-down codes that a DC sweep of one slice leg finds nearest 1.5 kOhm at that corner (47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold), and on a fixed FFE setting of pre 2 and post 8, which opens the far-end eye.
+The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's corner header and leaf netlist and the SPICE levels, in this order:
 
-The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator (`model/calibration.py`), which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
+1. The replica legs are swept over all 128 codes with VDD/4 across each, and replica A's node is read against the off-chip resistor. The bench prints the margin of each leg's range at both ends and its largest step.
+2. The transistor `input_swap` and `strongarm` are clocked in both swap states at 3/4 VDD and VDD/2 with inputs 2 and 5 mV to each side of the reference, and every decision is compared with the behavioural comparator of the logic bench. A slow ramp gives the comparator's offset at each level.
+3. The calibration level runs at the sweep's balance codes, which gives the two references as the comparator sees them.
+4. The calibration model (`model/calibration.py`) is filled with the swept leg conductances, the corner's reference resistor and resistor spread, the references and the offsets, and the RTL runs its bring-up on it in Icarus under cocotb (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, and fails if the calibration fails. The calibration level then runs again at the found codes, and `cal_vote_mismatches` counts its transistor votes that differ from the model's.
+5. The full 30-slice driver at the found codes gives `zout_ohm` (the small-signal impedance farthest from 50 Ohm of the pull-up and pull-down of both pins, each pin held at its operating point into 100 Ohm), `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), `swing_vppd` with FFE off into 100 Ohm, and `boost_db` at pre 4 and post 8. The replica's impedance at the same codes is printed beside it.
+6. A word-to-pad run (the lane deck, 7 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. A second run at that setting gives the response for `eye_height_mv` and `eye_width_ui`.
+
+The `lane` bench (`bench/lane.py`) runs steps 1 to 6 but the second word-to-pad run, then the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
+
+The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
+
+### The link model
+
+The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, truncates it to the shortest span that holds 99.9 % of its energy, and reconvolves the run's bits to check it (the error is the mean absolute error as a percentage of the mean absolute pad voltage). `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter.
 
 ## Documents
 
