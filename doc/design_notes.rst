@@ -191,7 +191,7 @@ Two attempts are recorded, and the second meets the row.
 1. Each sub-leg weight got one resistor from the pad to a node that a pull-up and a pull-down switch both drive, as in an inverter into its resistor, with the switch fins unchanged. An enabled sub-leg's node is then always held. Return loss rose to 8.14 dB at tt but stayed at 7.66 dB at ff_cold, where the code is near 23 and weights 6 and 5 are both off. Runs of the grouped driver put about 19 fF a pin on the driver with every sub-leg driven, plus 0.6, 2.0, 4.8, 8.4, 13.3, 22.7 and 40.8 fF for each weight 0 to 6 left off.
 2. The pull-down switches became ``nmos_rvt``, which per fin are within 12 % of the ``pmos_slvt`` pull-ups, so both switches of a sub-leg take equal fins and one resistor gives both legs nearly the same weight. The larger sub-legs got smaller switches (base 20 fins, then 8, 4, 2 and 1), each about 30 % of its sub-leg from weight 3 up, so the binary weights still track over the corners. Each floating node now carries about half the fins. Return loss is 8.66, 8.71, 8.64, 8.51 and 8.50 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold, the steps are 0.41 to 1.23 % of the leg, and the range margins at the weakest and strongest codes stayed at 32.1 and 23.9 %. Two other fin sets reached 8.35 and 8.60 dB but gave steps of 1.75 and 1.73 % at ff_cold, because unequal switches on a shared resistor part the two legs' weights.
 
-The tap path and the grouping did not move: the narrowest one-UI pulse is 39.24 ps at tt and 37.72 ps at ss_hot (39.19 and 37.77 before), the worst skew 0.65 and 0.77 ps, and ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8. The ss_cold, ff_hot and ff_cold tap paths were not rerun. A wire-load rerun that doubles the 12 fF pad bus leaves about 8.2 dB at ff_cold by a grouped-driver run, so the margin on this row is small.
+The tap path and the grouping did not move: the narrowest one-UI pulse is 39.24, 37.72, 38.23, 39.50 and 39.62 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold (37.77 ps at ss_hot before), the worst skew 1.08 ps at ss_cold (1.11 ps before), and ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8. A wire-load rerun that doubles the 12 fF pad bus leaves about 8.2 dB at ff_cold by a grouped-driver run, so the margin on this row is small.
 
 StrongARM repeated its last decision
 ------------------------------------

@@ -37,7 +37,7 @@ Serious findings
    * - R6
      - One retiming latch per lane cannot serve three taps, because the four rank 2 lanes change together.
      - Each lane is retimed by its own chain of latches for the pre, main and post taps.
-     - ``ffe_mux`` holds the chains, and the lane runs with FFE on (pre 2, post 8), so the pre and post paths carry data in ``prbs_typical``. The tap-path testbench (``make tap-path``) checks every tap line against the sent bits and prints the retiming setup and hold slack at every corner.
+     - ``ffe_mux`` holds the chains, and the lane runs at the FFE setting that the model chooses (pre 2 or 3, post 8), so the pre and post paths carry data in ``prbs_typical`` and ``prbs``. The tap-path testbench (``make tap-path``) checks every tap line against the sent bits and prints the retiming setup and hold slack at every corner.
    * - R7
      - The replica ran at VDD/2, while a driver leg runs at VDD/4, so the calibrated driver came out 2 % to 6 % low.
      - Rref is 4.5 kΩ against 3/4 VDD, and replica B uses two 1.5 kΩ resistors against VDD/2, so every replica leg carries VDD/4.
@@ -77,11 +77,11 @@ Minor findings
    * - M5
      - The user could not tell which ``clk_word`` cycle takes the 32-bit word.
      - ``word_take`` marks the cycles in which the word is taken.
-     - Logic bench case for word alignment (pending with the logic).
+     - Logic bench case ``word_alignment`` (``logic_bench``).
    * - M6
      - A code found at 0 °C drifts as the FinFETs warm, while the replicas are off during data.
      - The register block can start a new calibration, and the datasheet gives the drift.
-     - Blocks run with the code found at one temperature end and measured at the other (pending).
+     - Blocks run with the code found at one temperature end and measured at the other (pending with the datasheet).
    * - M7
      - The nets between cells had no wire load, so the wire-load rerun would double nothing.
      - Each SPICE level carries one estimated wire capacitor on each net between cells, written with ``cap_scale``.
@@ -173,7 +173,7 @@ The calibration cells and level, the shared-resistor slice, and the ``blocks`` a
    * - C2
      - The pad budget of 30 fF from the driver is stale. The driver adds 53 to 60 fF a pin at 12.5 GHz, which gives 8.50 dB at ff_cold, 8.16 dB at 55 Ohm and about 7.8 to 8.2 dB with the pad bus doubled as the wire-load rerun does.
      - The budget now carries the measured load. The wire-load rerun prints the return-loss shift.
-     - ``return_loss`` at every corner; ``make wireload`` (pending).
+     - ``return_loss`` at every corner, and ``make wireload`` (pending).
    * - C3
      - The impedance budget took half a step of rounding. With an offset under one step both search edges coincide, so the first code above balance is set: at tt the pull-up balance is 48.08 and code 49 is set, 0.92 of a step.
      - The budget counts a whole step (1.26 % at most), which takes the pull-down total from about 6 % to about 6.5 % of 50 Ohm.

@@ -4,6 +4,8 @@ notch-relay is the transmit half of a board-level retimer: a 25 GBd NRZ source-s
 
 The logic takes your 32-bit words at 781.25 MHz and hands the transmitter 16-bit words at 1.5625 GHz. Two ranks of 2:1 latch muxes reduce them to 8 and then 4 lanes. Each lane is retimed by a chain of latches for the pre-cursor, main and post-cursor taps, and six quarter-rate 4:1 muxes make a true and a complement line for each tap at 25 Gb/s. Every line is split into two segments of 15 slices, each driven by its own tap buffer. The 30 SST slices drive the two pads in parallel. Each slice is switched to one tap, so the FFE weights are slice counts (pre 0 to 4, post 0 to 8, main the rest), and the output impedance stays at one slice over 30 whatever the taps. A slice drives padp from the true line of main or the complement line of pre or post, and padn from the opposite lines, through identical selectors. Four 6.25 GHz clock phases come from outside, and a divide-by-two chain makes the 3.125 and 1.5625 GHz clocks and returns the slowest to the logic.
 
+The logic trims the slices to 1.5 kOhm a leg, 50 Ohm for the driver, with separate pull-up and pull-down codes. It first compares a replica of the slice's pull-up leg, loaded by an off-chip 4.5 kOhm reference resistor, with 3/4 VDD, and then a replica pull-down under a copy of that pull-up with VDD/2, on a StrongARM comparator whose inputs are swapped between the two comparisons of each code. A Python model, checked against the transistors, deconvolves the word-to-pad response from a transistor run, cascades it with a fit of the channel, chooses the FFE setting and estimates the eye.
+
 ```
  32 b @ 781.25 MHz   16 b @ 1.5625 GHz      8 lanes @ 3.125 Gb/s      4 lanes @ 6.25 Gb/s          12 lines @ 25 Gb/s
  user ──> [logic] ──> [rank 1: 8 x mux2_latch] ──> [rank 2: 4 x mux2_latch] ──> [retime_latch chains] ──> [6 x mux4] ──> [12 x tap_buffer] ──> [30 x sst_slice] ──> padp, padn
@@ -14,47 +16,96 @@ The logic takes your 32-bit words at 781.25 MHz and hands the transmitter 16-bit
 
 ## Results
 
-The lane figures come from one run of `signoff run signoff/notch_relay.toml` (bench `lane`) by `.ci/run` on commit 717c877 in a clean clone, which ended SIGNOFF OPEN. They are transistor-level schematic results (pre-layout, predictive models), with PRBS7 through the pads, the channel and the receiver, at FFE pre 2 and post 8, with the driver grouped by segment and tap, and at each corner on the slice codes that the DC sweep of one slice leg finds there (see Sign-off). ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each figure gives its count of bits.
+Every figure below comes from the clean-clone CI run of `signoff run signoff/notch_relay.toml` on commit 98b58f9 (benches `blocks`, `lane` and `logic`), which ended SIGNOFF OPEN with 14 of 18 specification items passed and only the mismatch and flow rows open, unless the text names another run. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
+
+### Calibration and driver
+
+The calibration is the RTL's own search, run in Icarus on the calibration model filled at each corner from the transistor replica sweep, comparator and level, and then held against the transistor level at both ends of the trim, one code below and at the found codes. The driver figures are measured on the full 30-slice driver at the found codes.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| `pu_code`, `pd_code` found by the logic | 49, 47 | 78, 74 | 71, 69 | 27, 26 | 25, 24 | |
+| balance codes of the model, pull-up and pull-down | 48.08, 46.56 | 77.43, 73.25 | 70.83, 68.09 | 26.83, 25.89 | 24.52, 23.58 | |
+| calibration failure code | 0 | 0 | 0 | 0 | 0 | |
+| level votes judged against the model, differing | 14, 0 | 16, 0 | 14, 0 | 10, 0 | 16, 0 | |
+| comparator cases differing from the behavioural comparator | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 | |
+| comparator offset at 3/4 VDD and VDD/2 (mV, ramp of 0.2 mV steps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| pull-up range margin, weak and strong end (% of 1.5 kOhm) | 40.5, 66.5 | 51.6, 31.5 | 50.5, 38.2 | 26.3, 103.1 | 25.2, 110.4 | |
+| pull-down range margin, weak and strong end (%) | 39.7, 70.7 | 51.1, 36.4 | 49.8, 41.5 | 26.2, 107.7 | 24.3, 114.9 | |
+| largest trim step, pull-up and pull-down (% of the leg) | 0.86, 0.93 | 0.69, 0.73 | 0.72, 0.78 | 1.05, 1.22 | 1.10, 1.26 | at most 1.5 (plan) |
+| `zout_ohm`, farthest from 50 Ohm of the four | 49.76 | 50.87 | 50.86 | 49.38 | 49.21 | 45 to 55 |
+| driver pull-up and pull-down, small signal (Ohm) | 49.94, 49.76 | 50.87, 50.62 | 50.86, 50.66 | 49.71, 49.38 | 49.44, 49.21 | |
+| replica pull-up and pull-down at the same codes, chord (Ohm) | 49.61, 49.43 | 50.27, 50.09 | 50.43, 50.11 | 49.39, 49.39 | 49.25, 49.00 | |
+| `return_loss_db`, worst from 0.1 to 12.5 GHz | 8.69 | 8.70 | 8.58 | 8.57 | 8.55 | at least 8 |
+| `swing_vppd`, FFE off into 100 Ohm | 0.703 | 0.664 | 0.663 | 0.740 | 0.741 | at least 0.38 at ss |
+| `boost_db`, pre 4 and post 8 | 13.92 | 13.88 | 13.90 | 13.94 | 13.94 | at least 12 |
+| calibration current with `cal_enable` low (uA) | 0.11 | 1.12 | 0.04 | 2.16 | 0.04 | |
+
+Both pins give the same impedance, so the four values are the pull-up and pull-down of either pin. Every return-loss minimum lies at 12.5 GHz. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor.
+
+### Model
+
+The model takes each corner's FFE-off word-to-pad run (7 ns, driver grouped, into the channel deck), chooses the FFE setting, and takes the eye from a second run at that setting. The channel fit is within 0.27 dB of ngspice to 25 GHz, and its UI pulse within 0.02 % at the peak of the IFFT of ngspice's transfer.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| FFE setting chosen, pre and post | 2, 8 | 3, 8 | 2, 8 | 2, 8 | 2, 8 | |
+| eye height predicted from the FFE-off run (mVppd, model) | 114.1 | 94.9 | 102.8 | 121.7 | 121.8 | |
+| `eye_height_mv` at 1e-12 (mVppd, model) | 106.6 | 89.8 | 96.0 | 113.3 | 112.8 | at least 30 at ss |
+| `eye_width_ui` at 1e-12 (UI, model) | 0.627 | 0.615 | 0.623 | 0.627 | 0.626 | stretch: at least 0.45 |
+| reconvolution error of the response (% of the mean absolute pad voltage) | 2.51 | 3.15 | 2.60 | 2.40 | 2.31 | |
+| model far end against the run's receiver (mV rms) | 3.09 | 3.38 | 2.92 | 3.45 | 3.58 | |
+| noiseless far-end eye, model against the run (%) | -1.6 | +1.0 | -0.9 | -1.9 | -1.7 | |
+
+The response is truncated at 99.9 % of its energy, which drops a slow settling tail and reads the estimated eye about 5 mV high at tt (design notes).
+
+![Statistical eye and bathtub of the model at ss_hot](doc/img/statistical_eye_ss_hot.png)
+
+### Lane
+
+The lane runs PRBS7 through the pads, the channel and the receiver for 12.9 ns, at the codes that the logic found and the FFE setting that the model chose in the same bench, with the driver grouped by segment and tap.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | bit errors at the receiver | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 218 | 217 | 217 | 218 | 218 | at least 127 |
-| latency, first bit of the word (UI) | 36.9 | 36.0 | 36.1 | 37.3 | 37.4 | at most 48 at ss |
+| FFE setting, pre and post | 2, 8 | 3, 8 | 2, 8 | 2, 8 | 2, 8 | |
+| latency, first bit of the word (UI) | 36.9 | 36.0 | 36.1 | 37.3 | 37.4 | at most 48 at ss, stretch 36 |
 | latency, last bit of the word (UI) | 51.9 | 51.0 | 51.1 | 52.3 | 52.4 | |
-| energy (pJ/bit) | 0.407 | 0.365 | 0.354 | 0.452 | 0.436 | at most 0.8 at tt |
-| far-end eye height, noiseless (mVppd) | 126 | 106 | 116 | 132 | 134 | |
-| pad eye height (mVppd) | 232 | 221 | 220 | 243 | 244 | |
-| largest pad crossing offset from the UI grid (ps) | 1.8 | 1.5 | 1.7 | 1.8 | 1.8 | |
-| slice codes, pull-up and pull-down | 47, 47 | 74, 73 | 70, 70 | 25, 26 | 23, 24 | |
-| ngspice CPU time of the lane (s) | 590 | 572 | 591 | 606 | 617 | |
+| energy (pJ/bit) | 0.398 | 0.360 | 0.348 | 0.462 | 0.438 | at most 0.8 at tt |
+| far-end eye height, noiseless (mVppd) | 143.5 | 116.2 | 132.1 | 151.1 | 150.9 | |
+| model's noiseless far-end eye over the same bits (mVppd, model) | 142.7 | 118.0 | 131.3 | 151.0 | 150.9 | |
+| `eye_height_error_pct`, size of the difference (%) | 0.56 | 1.57 | 0.59 | 0.07 | 0.01 | at most 20 |
+| pad eye height (mVppd) | 233 | 176 | 220 | 244 | 245 | |
+| largest pad crossing offset from the UI grid (ps) | 1.6 | 1.7 | 1.6 | 1.5 | 1.4 | |
+| ngspice CPU time of the lane run, and CPU time of the whole bench (s) | 599, 1277 | 575, 1228 | 603, 1341 | 574, 1221 | 594, 1266 | |
 
-Energy counts the transmitter's own supply only, the clock buffers included. The stretch latency of 36 UI is met at ss_hot and missed by up to 1.4 UI at the other corners. The first lane, with 30 ungrouped slices, took 2,840 to 3,140 CPU s a corner.
+Energy counts the transmitter's own supply only, the clock buffers included, at the lane's FFE setting. The stretch latency of 36 UI is met at ss_hot and missed by up to 1.4 UI at the other corners. The stretch eye width is met at every corner.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
 
 ![Pad and far-end eyes of the transistor lane at ss_hot](doc/img/lane_eye_ss_hot.png)
 
-`doc/img/lane_eye_tt.png`, `doc/img/lane_eye_ss_cold.png` and `doc/img/lane_eye_ss_hot.png` are drawn by `python3 -m bench.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of that CI run.
+The lane eye plots are drawn by `python3 -m bench.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of the CI run, and the statistical eye by the same command with `--statistical` from the `blocks` bench's `word_to_pad_chosen` folder.
 
 ### Tap path
 
-The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives the real clock buffers, `ffe_mux` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes. The figures are transistor-level schematic results from its run on the final cells. A one-UI pulse is measured at the slice's drive node at VDD/2, the drive skew compares each `drive_p` crossing with the opposite `drive_n` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change.
+The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives the real clock buffers, `ffe_mux` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes (the DC sweep's, in `bench/slice_dc_sweep.py`). The figures are transistor-level schematic results from its runs on the final cells, with the shared sub-leg resistors, outside CI. A one-UI pulse is measured at the slice's drive node at VDD/2, the drive skew compares each `drive_p` crossing with the opposite `drive_n` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change.
 
 | Figure (ps) | tt | ss_hot | ss_cold | ff_hot | ff_cold | Budget |
 |---|---|---|---|---|---|---|
-| one-UI pulse, main slice, `drive_p` / `drive_n` | 39.20 / 39.19 | 37.81 / 37.77 | 38.22 / 38.18 | 39.52 / 39.50 | 39.58 / 39.55 | |
-| one-UI pulse, pre slice, `drive_p` / `drive_n` | 39.65 / 39.72 | 38.24 / 38.30 | 38.78 / 38.87 | 39.68 / 39.67 | 39.76 / 39.75 | |
-| one-UI pulse, post slice, `drive_p` / `drive_n` | 39.54 / 39.50 | 38.31 / 38.26 | 38.63 / 38.58 | 39.83 / 39.82 | 39.89 / 39.89 | |
-| narrowest one-UI pulse | 39.19 | 37.77 | 38.18 | 39.50 | 39.55 | at least 34 |
-| worst padp to padn drive skew | 0.69 | 0.71 | 1.11 | 0.46 | 0.44 | at most 2 |
+| one-UI pulse, main slice, `drive_p` / `drive_n` | 39.25 / 39.24 | 37.75 / 37.72 | 38.27 / 38.23 | 39.52 / 39.50 | 39.62 / 39.62 | |
+| one-UI pulse, pre slice, `drive_p` / `drive_n` | 39.71 / 39.76 | 38.30 / 38.35 | 38.83 / 38.92 | 39.69 / 39.67 | 39.67 / 39.66 | |
+| one-UI pulse, post slice, `drive_p` / `drive_n` | 39.59 / 39.56 | 38.26 / 38.21 | 38.68 / 38.63 | 39.84 / 39.83 | 39.86 / 39.83 | |
+| narrowest one-UI pulse | 39.24 | 37.72 | 38.23 | 39.50 | 39.62 | at least 34 |
+| worst padp to padn drive skew | 0.65 | 0.77 | 1.08 | 0.46 | 0.36 | at most 2 |
 | mux4 window spread | 0.16 | 1.09 | 0.52 | 0.08 | 0.04 | at most 2 |
 | retiming setup slack, latch / window | 93.2 / 52.6 | 77.6 / 36.9 | 83.0 / 42.3 | 97.9 / 57.4 | 100.0 / 59.5 | |
 | retiming hold slack, latch / window | 23.4 / 23.9 | 32.5 / 33.2 | 30.8 / 31.7 | 12.5 / 19.2 | 13.8 / 18.1 | |
 
 ### Grouped driver
 
-`make group-check` ran the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver, on the final cells. The largest difference of `padp - padn` was 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 (limit 0.01 mV), and the grouped runs took 0.36 and 0.40 of the CPU time of the full ones (97 against 268 s, and 99 against 251 s).
+`make group-check` ran the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver, on the final slice with shared sub-leg resistors. The largest difference of `padp - padn` was 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8 (limit 0.01 mV). On the slice before that change the grouped runs took 0.36 and 0.40 of the CPU time of the full ones (97 against 268 s, and 99 against 251 s).
 
 ### Logic
 
@@ -67,11 +118,13 @@ Block figures come from block testbenches, each a transistor-level schematic run
 | Figure | Value | Testbench |
 |---|---|---|
 | channel differential insertion loss at 12.5 GHz | 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz) | `bench/channel_ac_tb.sp` |
-| pull-up and pull-down codes for 1.5 kOhm legs | 47 and 47 at tt, 74 and 73 at ss_hot, 70 and 70 at ss_cold, 25 and 26 at ff_hot, 23 and 24 at ff_cold | `bench/slice_dc_sweep.py`, every corner, on the final slice |
-| slice leg trim range at tt | 2501 to 890 Ohm (2.81:1) | `bench/slice_dc_sweep.py`, tt |
-| largest trim step | 1.29 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
-| driver impedance on the tt codes | 49.9 Ohm at tt, 61.6 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
+| slice codes nearest 1.5 kOhm, pull-up and pull-down | 48 and 46 at tt, 79 and 74 at ss_hot, 72 and 69 at ss_cold, 26 and 25 at ff_hot, 24 and 22 at ff_cold | `bench/slice_dc_sweep.py`, every corner, on the final slice |
+| slice leg trim range at tt | pull-up 2519 to 901 Ohm (2.80:1), pull-down 2486 to 879 Ohm (2.83:1) | `bench/slice_dc_sweep.py`, tt |
+| largest trim step | 1.23 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
+| driver impedance on the tt codes | 50.0 Ohm at tt, 62.8 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
 | serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py`, run on the first lane's cells |
+
+The tap-path, grouped-driver and DC-sweep figures come from runs outside CI, each named with its command above.
 
 ![Channel insertion loss](doc/img/channel_loss.png)
 
@@ -145,6 +198,8 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
+
+In the CI run on commit 98b58f9 a whole `make test` took 38.5 minutes (2,311 s) on 8 cores, of which signoff took 2,290 s, past the specification's aim of 30 minutes and inside the 60-minute limit. The `blocks` bench took 982 to 1,059 CPU s a corner and the `lane` bench 1,221 to 1,341, and signoff runs the ten of them side by side, so the lanes set the time. Three tap-path runs outside CI shared the machine during its last 17 minutes. The run on commit 68df366, which lacks only the level runs at the trim ends and one code below, took 34 minutes. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
 
 ## Sign-off
 
