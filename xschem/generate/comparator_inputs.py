@@ -13,11 +13,18 @@ GATE_N, GATE_P = 2, 2
 FOOT_FINS = 48
 
 
+def pair_select(gate_n, gate_p, when_low, when_high, outputs, control):
+    """Transmission gates that pass the pair when_low onto outputs while control is low, and the pair
+    when_high while it is high."""
+    gates = []
+    for sources, n_gate, p_gate in ((when_low, f"{control}_b", control), (when_high, control, f"{control}_b")):
+        for source, output in zip(sources, outputs):
+            gates += transmission_gate(gate_n, gate_p, source, output, n_gate, p_gate)
+    return gates
+
+
 def input_swap(gate_n, gate_p):
-    gates = (transmission_gate(gate_n, gate_p, "a", "inp", "swap_b", "swap")
-             + transmission_gate(gate_n, gate_p, "b", "inn", "swap_b", "swap")
-             + transmission_gate(gate_n, gate_p, "b", "inp", "swap", "swap_b")
-             + transmission_gate(gate_n, gate_p, "a", "inn", "swap", "swap_b"))
+    gates = pair_select(gate_n, gate_p, ("a", "b"), ("b", "a"), ("inp", "inn"), "swap")
     return [
         ("swap inverter, 1 fin: static while a comparison settles", inverter(1, 1, "swap", "swap_b")),
         (f"transmission gates, {gate_n}/{gate_p} fins lvt: carry only the gate charge of the comparator "
@@ -26,10 +33,7 @@ def input_swap(gate_n, gate_p):
 
 
 def calibration_select(gate_n, gate_p, foot_fins):
-    gates = (transmission_gate(gate_n, gate_p, "node_a", "a", "pulldown_b", "pulldown")
-             + transmission_gate(gate_n, gate_p, "ref_high", "b", "pulldown_b", "pulldown")
-             + transmission_gate(gate_n, gate_p, "node_b", "a", "pulldown", "pulldown_b")
-             + transmission_gate(gate_n, gate_p, "ref_mid", "b", "pulldown", "pulldown_b"))
+    gates = pair_select(gate_n, gate_p, ("node_a", "ref_high"), ("node_b", "ref_mid"), ("a", "b"), "pulldown")
     return [
         ("pulldown inverter, 1 fin: static while a leg is calibrated", inverter(1, 1, "pulldown", "pulldown_b")),
         (f"selection gates, {gate_n}/{gate_p} fins lvt: the same gates as input_swap, so a and b see equal "
