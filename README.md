@@ -199,7 +199,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
 
-In the CI run on commit 98b58f9 a whole `make test` took 38.5 minutes (2,311 s) on 8 cores, of which signoff took 2,290 s, past the specification's aim of 30 minutes and inside the 60-minute limit. The `blocks` bench took 982 to 1,059 CPU s a corner and the `lane` bench 1,221 to 1,341, and signoff runs the ten of them side by side, so the lanes set the time. Three tap-path runs outside CI shared the machine during its last 17 minutes. The run on commit 68df366, which lacks only the level runs at the trim ends and one code below, took 34 minutes. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
+In the CI run on commit f1beab5, alone on the machine, a whole `make test` took 36.7 minutes (2,204 s) on 8 cores, of which signoff took 2,187 s, past the specification's aim of 30 minutes and inside the 60-minute limit. It gave every figure of the tables above again. The `blocks` bench took 947 to 1,023 CPU s a corner and the `lane` bench 1,196 to 1,271, and signoff runs the ten of them side by side, so the lanes set the time. The run on commit 98b58f9, from which the tables are taken, took 38.5 minutes while three tap-path runs outside CI shared the machine in its last 17 minutes. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
 
 ## Sign-off
 
