@@ -53,7 +53,7 @@ def replicas_from(corner, sweep, check, level):
     fraction_a = calibration.FRACTION_HIGH + level["reference_error_mv"]["high"] * 1e-3 / vdd
     fraction_b = calibration.FRACTION_MID + level["reference_error_mv"]["mid"] * 1e-3 / vdd
 
-    # Average the offset of the two swap states at each level
+    # Take the offset of each level, averaged over the swap states that the check measured
     offsets = {}
     for item in check["offsets"]:
         offsets.setdefault(item["fraction"], []).append(item["offset_mv"] * 1e-3)
@@ -129,14 +129,7 @@ def calibrate(folder, corner, header, netlist, env):
     figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
                "pu_balance_code": result["pu_balance"], "pd_balance_code": result["pd_balance"],
                "cal_votes_judged": judged, "cal_vote_mismatches": differ}
-    figures |= {name: sweep[name] for name in (
-        "pu_weak_margin_pct", "pu_strong_margin_pct", "pd_weak_margin_pct", "pd_strong_margin_pct",
-        "pu_largest_step_pct", "pd_largest_step_pct")}
-    figures["comparator_cases"] = len(check["cases"])
-    figures["comparator_differ"] = check["differ"]
-    # Adding 0.0 prints an offset that rounds to -0.0 as 0
-    figures["comparator_offset_high_mv"] = round(replicas.offset * 1e3, 4) + 0.0
-    figures["comparator_offset_mid_mv"] = round(replicas.offset_pulldown * 1e3, 4) + 0.0
+    figures |= calibration.sweep_figures(sweep) | calibration.comparator_figures(check)
     figures["pu_node_error_mv"] = level["node_error_mv"]["pull_up"]
     figures["pd_node_error_mv"] = level["node_error_mv"]["pull_down"]
     figures["cal_disabled_current_ua"] = level["disabled_current_a"] * 1e6
@@ -155,7 +148,7 @@ def channel_fit(folder):
 
 
 def word_to_pad(folder, corner, header, netlist, env, codes, setting):
-    """One word-to-pad run into the channel deck. Returns the waves, launch edges, words and CPU seconds."""
+    """One word-to-pad run into the channel deck. Returns the waves, the launch edges and the words."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pre, post = setting
@@ -165,8 +158,7 @@ def word_to_pad(folder, corner, header, netlist, env, codes, setting):
           flush=True)
     _, cpu_seconds, _ = lane.run_ngspice(deck, env)
     waves = lane.read_waves(folder / "lane.dat", WORD_TO_PAD_STOP)
-    threshold = float(np.median(waves["supply"])) / 2
-    edges = measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, lane.LAUNCH_MARGIN)
+    edges = lane.launch_edges(waves, estimates)
     print(f"blocks {corner}: word-to-pad run done, {cpu_seconds:.0f} CPU s, {edges.size} words launched", flush=True)
     return waves, edges, words
 

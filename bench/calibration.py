@@ -154,7 +154,9 @@ def ramp_offset_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
     lowest_one = difference_mv[decisions == 1].min()
     if highest_zero - lowest_one > max_overlap_mv:
         raise measure.MeasureError(f"decisions of both kinds over {highest_zero - lowest_one:.2f} mV of the ramp")
-    return -float(highest_zero + lowest_one) / 2
+    # Round off the float residue of a symmetric ramp, which would print a zero offset as -1e-16.
+    # Adding 0.0 turns a rounded -0.0 into 0.0.
+    return float(np.round(-(highest_zero + lowest_one) / 2, 6)) + 0.0
 
 
 # Waveform sampling
@@ -554,19 +556,29 @@ def calibration_around(base, corner, header, netlist, env, pu_code, pd_code, wor
 
 # Command line
 
-def figures(sweep, check, runs):
-    """Printed figures of one corner; runs holds calibration_at results by (pu_code, pd_code)."""
-    values = {name: sweep[name] for name in (
+def sweep_figures(sweep):
+    """Printed figures of the replica sweep: range margins, largest steps and nearest codes."""
+    return {name: sweep[name] for name in (
         "pu_weak_margin_pct", "pu_strong_margin_pct", "pd_weak_margin_pct", "pd_strong_margin_pct",
-        "pu_largest_step_pct", "pd_largest_step_pct", "pu_nearest_code", "pd_nearest_code",
-        "pu_balance_code", "pd_balance_code")}
-    values["comparator_cases"] = len(check["cases"])
-    values["comparator_differ"] = check["differ"]
-    values["comparator_resolve_ps"] = float(np.max([case["resolve_ps"] for case in check["cases"]]))
+        "pu_largest_step_pct", "pd_largest_step_pct", "pu_nearest_code", "pd_nearest_code")}
+
+
+def comparator_figures(check):
+    """Printed figures of the comparator check."""
+    values = {"comparator_cases": len(check["cases"]), "comparator_differ": check["differ"],
+              "comparator_resolve_ps": float(np.max([case["resolve_ps"] for case in check["cases"]]))}
     for offset in check["offsets"]:
         level = "high" if offset["fraction"] == FRACTION_HIGH else "mid"
         values[f"comparator_offset_{level}_mv"] = offset["offset_mv"]
         values[f"comparator_hysteresis_{level}_mv"] = offset["hysteresis_mv"]
+    return values
+
+
+def figures(sweep, check, runs):
+    """Printed figures of one corner; runs holds calibration_at results by (pu_code, pd_code)."""
+    values = sweep_figures(sweep) | comparator_figures(check)
+    values["pu_balance_code"] = sweep["pu_balance_code"]
+    values["pd_balance_code"] = sweep["pd_balance_code"]
 
     # level at the balance codes
     pu_code, pd_code = sweep["pu_balance_code"], sweep["pd_balance_code"]

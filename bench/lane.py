@@ -283,6 +283,12 @@ def read_waves(path, stop_time=STOP_TIME):
     return {key: waves[name] for key, name in WAVES.items()} | {"time": time}
 
 
+def launch_edges(waves, estimates):
+    """Rising edges of the launch clock in a run's waves, matched one to one with their estimates."""
+    threshold = float(np.median(waves["supply"])) / 2
+    return measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, LAUNCH_MARGIN)
+
+
 def measure_run(path, estimates, words):
     waves = read_waves(path)
     supply = waves["supply"]
@@ -298,8 +304,7 @@ def model_agreement(folder, estimates, words, figures, channel, setting, corner)
     from model.link import model_run
 
     waves = read_waves(Path(folder) / "lane.dat")
-    threshold = float(np.median(waves["supply"])) / 2
-    edges = measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, LAUNCH_MARGIN)
+    edges = launch_edges(waves, estimates)
     report = model_run(waves, edges, words, channel, setting, choose=False, label=f"model {corner} lane")
     bits = np.asarray(words[:edges.size]).ravel()
     height, _ = eye.noiseless_eye(report.receiver_pulse, bits, figures["first_bit"], figures["last_bit"])

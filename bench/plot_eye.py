@@ -85,8 +85,7 @@ def statistical_plot(run, corner, output):
     setting = run_setting(run)
     waves = lane.read_waves(run / "lane.dat", stop)
     estimates = lane.launch_estimates(stop)
-    edges = measure.launch_edges(waves["time"], waves["clock"], float(np.median(waves["supply"])) / 2, estimates,
-                                 lane.LAUNCH_MARGIN)
+    edges = lane.launch_edges(waves, estimates)
     channel, _ = blocks.channel_fit(run / "channel_plot")
     report = model_run(waves, edges, prbs.words(estimates.size), channel, setting, choose=False)
     plot_statistical_eye(report.statistical, output,

@@ -126,6 +126,13 @@ def test_ramp_offset_known_answer_and_sign(offset):
     assert calibration.ramp_offset_mv(ramp[::-1], decisions[::-1]) == pytest.approx(offset, abs=0.051)
 
 
+def test_ramp_offset_of_a_centred_comparator_is_a_plain_zero():
+    print("a comparator with no offset on the bench's own 16-point ramp gives 0, not -0 or -1e-16")
+    ramp = np.linspace(-calibration.RAMP_MV, calibration.RAMP_MV, calibration.RAMP_CLOCKS)
+    offset = calibration.ramp_offset_mv(ramp, (ramp > 0).astype(int))
+    assert offset == 0.0 and str(offset) == "0.0"
+
+
 def test_ramp_offset_takes_the_middle_of_mixed_decisions():
     print("decisions that change three times between -0.2 and 0.2 mV give the middle of -0.2 and 0")
     ramp = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
