@@ -70,6 +70,41 @@ logic-lint:
 tap-path: netlist
 	$(PYTHON) -m bench.tap_path --corner $(CORNER)
 
+# calibration and impedance over fixed mismatch seeds, with the comparator offset and the drive skew
+.PHONY: mismatch
+mismatch: netlist
+	@for corner in $(RUN_CORNERS); do \
+		$(PYTHON) -m bench.mismatch --corner $$corner || exit 1; \
+	done
+
+# the logic through the stock OpenROAD flow, with its slack and violations
+.PHONY: flow
+flow:
+	$(PYTHON) -m bench.flow
+
+# lane and tap path with doubled mux4, tap-line, driver and pad wires, at tt and both slow corners unless CORNER is given
+.PHONY: wireload
+wireload: netlist
+	$(PYTHON) -m bench.wireload --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),all)
+
+# each block's shortest bench at the crossed corners, outside the locked ones
+.PHONY: crossed drift
+crossed: netlist
+	$(PYTHON) -m bench.crossed --corner all
+
+# codes found at one temperature end, impedance at the other
+drift: netlist
+	$(PYTHON) -m bench.drift
+
+# record of a sign-off run, and the datasheet from the records
+.PHONY: record datasheet
+RUN ?= build/signoff/notch_relay
+record:
+	$(PYTHON) -m bench.record $(RUN) $(if $(LABEL),--label "$(LABEL)")
+
+datasheet:
+	$(PYTHON) -m doc.generate.datasheet
+
 netlist: $(NETLISTS)
 
 # netlist one leaf cell

@@ -379,7 +379,8 @@ def run_deck(folder, name, text, outputs, env):
     return cpu_seconds
 
 
-def run_state(folder, name, title, header, netlist, env, setting, load_lines, control_lines, saved, outputs):
+def run_state(folder, name, title, header, netlist, env, setting, load_lines, control_lines, saved, outputs,
+              driver=(DRIVER, "driver")):
     """Run one static state on the full driver, seeded by the grouped driver. Return the CPU seconds.
 
     From zero the full driver's operating point takes about 500 Newton iterations of gmin stepping
@@ -403,19 +404,20 @@ def run_state(folder, name, title, header, netlist, env, setting, load_lines, co
     nodeset.write_text("\n".join(["* operating point of the grouped driver on every slice"] + lines) + "\n")
 
     # run the full driver
-    text = deck_text(title, header, netlist, DRIVER, "driver", setting, load_lines, control_lines, saved, [nodeset])
+    text = deck_text(title, header, netlist, *driver, setting, load_lines, control_lines, saved, [nodeset])
     return cpu_seconds + run_deck(folder, name, text, outputs, env)
 
 
 # Measurements
 
-def output_impedance(folder, header, netlist, env, pu_code, pd_code):
+def output_impedance(folder, header, netlist, env, pu_code, pd_code, driver=(DRIVER, "driver")):
     """Small-signal and chord impedance of the pull-up and pull-down of both pins, FFE off.
 
     Each pin is held by a bench source at its operating point into 100 Ohm differential (3/4 VDD
     high, VDD/4 low). The figure is the small-signal impedance, because a reflection at the pad sees
     the slope of the leg's curve at that point. The chord (VDD/4 over the leg current) is what the
-    replica legs are trimmed to and is reported beside it.
+    replica legs are trimmed to and is reported beside it. driver holds the file and the subcircuit
+    of the 30-slice driver, whose slice instances keep the IP's names.
     """
     folder = Path(folder)
     sources = {"padp": "vhold_p", "padn": "vhold_n"}
@@ -437,7 +439,8 @@ def output_impedance(folder, header, netlist, env, pu_code, pd_code):
         cpu_seconds += run_state(folder, name, f"notch-relay driver impedance at {state}, pu_code {pu_code} "
                                  f"pd_code {pd_code}", header, netlist, env,
                                  (taps, 0, 0, pu_code, pd_code), load, control,
-                                 ["vdd", "vss", "padp", "padn", "vhold_p#branch", "vhold_n#branch"], outputs)
+                                 ["vdd", "vss", "padp", "padn", "vhold_p#branch", "vhold_n#branch"], outputs,
+                                 driver)
 
         # The hold source's branch current flows from the pin into the source, so the current into
         # the pin is its negative.
@@ -458,7 +461,7 @@ def output_impedance(folder, header, netlist, env, pu_code, pd_code):
             "operating_points": points, "cpu_seconds": cpu_seconds}
 
 
-def return_loss(folder, header, netlist, env, pu_code, pd_code):
+def return_loss(folder, header, netlist, env, pu_code, pd_code, driver=(DRIVER, "driver")):
     """Worst differential return loss at the pad from 0.1 to 12.5 GHz against 100 Ohm, FFE off.
 
     The driver is biased at data 1 and then data 0 through the 100 Ohm load, with the channel's pad
@@ -484,7 +487,8 @@ def return_loss(folder, header, netlist, env, pu_code, pd_code):
             outputs.append(f"{name}_{pin}.txt")
         cpu_seconds += run_state(folder, name, f"notch-relay driver return loss at {state}, pu_code {pu_code} "
                                  f"pd_code {pd_code}", header, netlist, env,
-                                 (taps, 0, 0, pu_code, pd_code), load, control, ["padp", "padn"], outputs)
+                                 (taps, 0, 0, pu_code, pd_code), load, control, ["padp", "padn"], outputs,
+                                 driver)
 
         # form Sdd11 from the two sweeps
         columns = []

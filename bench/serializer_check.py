@@ -136,7 +136,11 @@ def check(folder):
             errors += wrong
         return checked, errors
 
-    launch_edge = captured[0][0] - WORD_PERIOD
+    # Take the latency from the second word clock edge, because the first after reset can lie
+    # 20 ps off the steady grid at the slow corners.
+    if len(captured) < 2:
+        raise ValueError("the run holds fewer than two word clock edges")
+    launch_edge = captured[1][0] - WORD_PERIOD
     candidates = [start - launch_edge for start in starts if 0 < start - launch_edge < 4 * WORD_PERIOD]
     def badness(value):
         checked, errors = score(value)

@@ -8,18 +8,47 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "notch_relay.limits.toml"
+CROSSED = ROOT / "bench" / "crossed_corners.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
+def read_corners(path):
+    with open(path, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def corners():
+    """The locked corners, the only ones that sign-off and the corner groups know."""
+    return read_corners(LIMITS)
+
+
+def crossed_corners(path=CROSSED):
+    """Corners that are run outside sign-off. A name may neither repeat a locked one nor start like a
+    locked group (ss_, ff_), which would slip it into that group."""
+    locked = corners()
+    groups = {f"{corner['process']}_" for corner in locked.values()}
+    found = read_corners(path)
+    for name in found:
+        if name in locked or any(name.startswith(group) for group in groups):
+            raise ValueError(f"crossed corner {name} clashes with the locked corners")
+    return found
+
+
+def find_corner(name):
+    """A corner by name, locked or crossed."""
+    known = corners()
+    if name in known:
+        return known[name]
+    crossed = crossed_corners()
+    if name in crossed:
+        return crossed[name]
+    raise KeyError(f"unknown corner {name}")
 
 
 def header(corner_name):
     """The same model, temperature and parameter lines that the sign-off header holds."""
-    corner = corners()[corner_name]
+    corner = find_corner(corner_name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f"* {corner_name}",
              f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",

@@ -1,6 +1,8 @@
 """Tap-path testbench"""
 
 import argparse
+import csv
+import datetime
 import os
 import re
 import sys
@@ -17,6 +19,7 @@ from spice.generate import driver as driver_netlist
 
 ROOT = spice_env.ROOT
 FFE_MUX = ROOT / "spice" / "ffe_mux.sp"
+RECORD = ROOT / "doc" / "runs" / "tap_path.csv"
 
 UI = measure.UI
 PHASE_PERIOD = 4 * UI
@@ -50,6 +53,10 @@ SLICES = {"main": ("xs0_main", "xs1_main"), "pre": ("xs0_pre",), "post": ("xs0_p
 DRIVE_P_LINE = {"main": "main", "pre": "pre_b", "post": "post_b"}
 LINES = ("pre", "pre_b", "main", "main_b", "post", "post_b")
 BIT_SHIFT = {"pre": -1, "main": 0, "post": 1}
+
+# Subcircuits of the deck; a bench may put its own copies in their place
+CELLS = {"ffe_mux": "ffe_mux", "driver": "driver_grouped", "divider": "div2",
+         "ck0": "clock_buffer", "ck90": "clock_buffer", "ck180": "clock_buffer", "ck270": "clock_buffer"}
 
 INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(retime_latch|mux4)\s*$", re.I | re.M)
 FFE_PORTS = ("lane0", "lane1", "lane2", "lane3") + PHASES
@@ -135,15 +142,16 @@ def probes(latches, muxes):
     return [f"v({node})" for node in unique] + ["i(vdd_clock)", "i(vdd_ffe)", "i(vdd_driver)"]
 
 
-def deck_text(corner, header, netlist, driver, vectors, arrival=None):
-    if corner not in CODES:
+def deck_text(corner, header, netlist, driver, vectors, arrival=None, ffe_mux=FFE_MUX, cells=CELLS, codes=None,
+              bits=None, stop_time=STOP_TIME, max_step=MAX_STEP):
+    if codes is None and corner not in CODES:
         raise ValueError(f"no slice codes for corner {corner}")
-    pu_code, pd_code = CODES[corner]
-    bits = sent_bits()
+    pu_code, pd_code = CODES[corner] if codes is None else codes
+    bits = sent_bits() if bits is None else bits
     arrival = lane_arrival(corner) if arrival is None else arrival
     first_change = lane_change_time(corner, arrival)
     lines = [f"notch-relay tap path at {corner}",
-             f".include {header}", f".include {netlist}", f".include {FFE_MUX}", f".include {driver}", ""]
+             f".include {header}", f".include {netlist}", f".include {ffe_mux}", f".include {driver}", ""]
 
     # supplies
     lines += ["* each block has its own supply so that its power can be read alone",
@@ -153,10 +161,10 @@ def deck_text(corner, header, netlist, driver, vectors, arrival=None):
     # clock phases through the clock buffers
     lines.append("* four 6.25 GHz phases through the clock buffers")
     lines += phase_sources(CLOCK_OHMS)
-    lines += [f"Xbuffer_{name} {name} {phase} vdd_clock vss clock_buffer"
+    lines += [f"Xbuffer_{name} {name} {phase} vdd_clock vss {cells[name]}"
               for name, phase in zip(("ck0", "ck90", "ck180", "ck270"), PHASES)]
     lines += ["* the fast divider's clock pin on cb90, held in reset",
-              "Xdivider cb90 vdd divider_q divider_qb vdd vss div2",
+              f"Xdivider cb90 vdd divider_q divider_qb vdd vss {cells['divider']}",
               "Cw_divider_cb90 cb90 vss {0.3f*cap_scale}"]
     lines += ["* phase wires from the clock buffers to the block, 30 um each"]
     lines += [f"Cw_{phase} {phase} vss {{4.5f*cap_scale}}" for phase in PHASES]
@@ -174,16 +182,16 @@ def deck_text(corner, header, netlist, driver, vectors, arrival=None):
     # block under test
     segments = " ".join(f"{line}_s{segment}" for segment in range(slice_map.SEGMENTS) for line in LINES)
     lines += ["* retiming and tap muxes",
-              f"Xffe lane0 lane1 lane2 lane3 {' '.join(PHASES)} {segments} vdd_ffe vss ffe_mux", ""]
+              f"Xffe lane0 lane1 lane2 lane3 {' '.join(PHASES)} {segments} vdd_ffe vss {cells['ffe_mux']}", ""]
 
     # driver
     ties = {0: "vss", 1: "vdd"}
     selects = [ties[bit] for pair in slice_map.tap_selects(PRE_SLICES, POST_SLICES) for bit in pair]
-    codes = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
+    code_ties = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
     lines += [f"* driver grouped by segment and tap at pre {PRE_SLICES} post {POST_SLICES}, "
               f"pu_code {pu_code}, pd_code {pd_code}",
-              f"Xdrv {segments} " + " ".join(selects) + " " + " ".join(codes) + " padp padn vdd_driver vss "
-              "driver_grouped", ""]
+              f"Xdrv {segments} " + " ".join(selects) + " " + " ".join(code_ties) + " padp padn vdd_driver vss "
+              f"{cells['driver']}", ""]
 
     # pads
     lines += ["* pads into 50 Ohm to mid-rail", "Vmid mid 0 {vdd/2}",
@@ -193,7 +201,7 @@ def deck_text(corner, header, netlist, driver, vectors, arrival=None):
     lines += ["* start from zero; the first cycles, which set every latch, are not measured",
               ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(vectors),
-              f"tran 0.5p {STOP_TIME * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p uic",
+              f"tran 0.5p {stop_time * 1e9:.4f}n 0 {max_step * 1e12:g}p uic",
               "wrdata tap_path.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -507,11 +515,13 @@ def leaf_netlist(folder):
     return "\n".join(path.read_text() for path in files)
 
 
-def run_corner(corner, folder, arrival=None, netlist_folder=spice_env.NETLIST_DIR):
+def run_corner(corner, folder, arrival=None, netlist_folder=spice_env.NETLIST_DIR, ffe_mux=FFE_MUX, driver=None):
+    """Write, run and measure the tap path, on copies of ffe_mux and of the grouped driver at pre 4 and
+    post 8 when they are given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice_env.corners()[corner]["vdd"]
-    latches, muxes = ffe_structure(FFE_MUX.read_text())
+    latches, muxes = ffe_structure(Path(ffe_mux).read_text())
     vectors = probes(latches, muxes)
 
     # write the deck
@@ -519,10 +529,11 @@ def run_corner(corner, folder, arrival=None, netlist_folder=spice_env.NETLIST_DI
     header.write_text(spice_env.header(corner))
     netlist = folder / "cells.spice"
     netlist.write_text(leaf_netlist(netlist_folder))
-    driver = folder / "driver_grouped.sp"
-    driver.write_text("\n".join(driver_netlist.grouped(PRE_SLICES, POST_SLICES)))
+    if driver is None:
+        driver = folder / "driver_grouped.sp"
+        driver.write_text("\n".join(driver_netlist.grouped(PRE_SLICES, POST_SLICES)))
     deck = folder / "tap_path.sp"
-    deck.write_text(deck_text(corner, header, netlist, driver, vectors, arrival))
+    deck.write_text(deck_text(corner, header, netlist, driver, vectors, arrival, ffe_mux))
     waveform = folder / "tap_path.dat"
     if waveform.exists():
         waveform.unlink()
@@ -538,6 +549,44 @@ def run_corner(corner, folder, arrival=None, netlist_folder=spice_env.NETLIST_DI
     return measure_run(read_waves(waveform, vectors), corner, latches, muxes, vdd, arrival)
 
 
+def recorded_run(corner, folder, arrival=None):
+    """Figures of a finished run measured again from its folder, with the run's date and the seconds
+    from its deck to its waveform file. ngspice prints no analysis time for a run from .control."""
+    folder = Path(folder)
+    latches, muxes = ffe_structure(FFE_MUX.read_text())
+    waveform, deck = folder / "tap_path.dat", folder / "tap_path.sp"
+    if not waveform.is_file() or not deck.is_file():
+        raise MeasureError(f"no tap-path run of {corner} in {folder}")
+    seconds = waveform.stat().st_mtime - deck.stat().st_mtime
+    figures = measure_run(read_waves(waveform, probes(latches, muxes)), corner, latches, muxes,
+                          spice_env.corners()[corner]["vdd"], arrival)
+    date = datetime.date.fromtimestamp(waveform.stat().st_mtime).isoformat()
+    return figures, date, seconds
+
+
+def record(corners, base, arrival=None, path=RECORD):
+    """Rewrite the record from the run folders without running again."""
+    comments, rows = [], []
+    for corner in corners:
+        folder = Path(base) / f"tap_path_{corner}"
+        print(f"tap path {corner}: measuring the run in {folder}", flush=True)
+        figures, date, seconds = recorded_run(corner, folder, arrival)
+        comments.append(f"# run {corner}: {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}, "
+                        f"{date}, {seconds:.0f} s from deck to waveform")
+        rows += [("tap_path", corner, name, f"{figures[name]:.6g}", "transistors") for name in FIGURES]
+
+    # write the record
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write("# generated by python3 -m bench.tap_path --record from the runs named below; do not edit\n")
+        handle.writelines(f"{line}\n" for line in comments)
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(("bench", "corner", "figure", "value", "source"))
+        writer.writerows(rows)
+    print(f"tap path: wrote {len(rows)} rows to {path}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the tap-path testbench and measure the tap lines.")
     parser.add_argument("--corner", default="tt", help="corner name, or all for the five")
@@ -546,6 +595,8 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=spice_env.NETLIST_DIR, help="folder of the leaf netlists")
     parser.add_argument("--lane-arrival", type=float, default=None,
                         help="lane change after the cb0 rise in ps, in place of the corner's estimate")
+    parser.add_argument("--record", action="store_true",
+                        help="measure the run folders again and rewrite the record, without running")
     args = parser.parse_args(argv)
     arrival = None if args.lane_arrival is None else args.lane_arrival * 1e-12
     known = list(spice_env.corners())
@@ -553,6 +604,9 @@ def main(argv=None):
     for corner in corners:
         if corner not in known:
             raise SystemExit(f"unknown corner {corner}; choose from {', '.join(known)} or all")
+    if args.record:
+        record(corners, args.dir, arrival)
+        return 0
 
     def attempt(corner):
         try:

@@ -237,3 +237,20 @@ Channel fit order
 -----------------
 
 The vector fit of the channel from the pad to the receiver uses one real pole and three complex pairs after the 1097 ps bulk delay is taken out. It is within 0.27 dB of ngspice to 25 GHz, and its UI pulse is within 0.02 % at the peak and 0.14 % rms of the IFFT of ngspice's transfer. Ten or more pairs gained under 0.05 dB, chased the ripple of a 1 % echo at 2.3 ns with lightly damped poles, and hit the fit's 100-iteration limit without converging.
+
+Logic missed setup at 640 ps
+----------------------------
+
+The first run of the logic through the OpenROAD flow missed setup by 1.915 ns at the slow corner and 0.556 ns at the fast corner, with clean hold and routing. The worst path ran in one cycle from the comparator vote through the binary search to the next bound, then through the halfway code and the curvature product into the found codes and the trim pins. The search update alone was 0.45 ns over, the sequencer's 16-bit time-out count and compare up to 0.16 ns, and the data enable into the PRBS generators and the word mux 5 ps. The flow maps adders and comparators onto ripple chains at about 50 ps a bit at the slow corner, so a 7-bit sum takes most of a cycle.
+
+The logic now registers the pair's votes when the swapped decision is read and sets the next code one cycle later. Because the search halves from 0 and 127, each step only sets or clears bits, and no adder is left in it. The found code passes through a six-cycle pipeline while the pins hold, its curvature term comes from a 128-entry table, and each sum is split after the fourth bit with a registered carry. The sequencer counts one cycle ahead in nibbles with registered carries, compares against a registered copy of the step's limit, and decodes its step into flip-flops. The FFE map shifts the post slices past the pre slices instead of adding the counts. A calibration now takes about 1,390 cycles instead of 1,350. The logic bench gives the same 177 checks and found codes, and the routed logic has 12.2 ps of setup slack at the slow corner (run ``build/runs/flow_attempt2``). The register-bus inputs, with their 200 ps input delay, now set the worst slack.
+
+Pull-up trim falls at bit 3 with slow devices hot and low resistors
+-------------------------------------------------------------------
+
+At the crossed corner of slow devices at 105 °C with resistors at -20 % (``cross_ss_hot_rc_low``), the replica pull-up's conductance falls by 0.13 to 0.15 % at every carry into bit 3 (7 to 8, 15 to 16 and so on), about 1.2 steps of differential nonlinearity. The calibration model refuses a sweep that does not rise with the code, so the search is not run there. Weights 0 to 3 all use one-fin switches. The switch is about 30 % of the weight-3 sub-leg's resistance but only 4 to 15 % of the smaller ones, and slow devices when hot raise the switch resistance by about half while the resistors fall by a fifth, so weight 3 drops below weights 0 to 2 together. The smallest step is +0.41 % at the locked ss_hot corner and +0.17 % at ``cross_ss_cold_rc_low``, and every locked corner calibrates. At the sweep's balance codes the driver still meets every row there (50.3 Ohm, 8.50 dB, 0.670 Vppd, 13.83 dB). The mend is a two-fin switch on weight 3 with its resistor raised to keep its weight, so that its switch share matches the smaller sub-legs. It was not made, and the case stays in ``signoff/pending``.
+
+Serializer check lost the first word clock edge
+-----------------------------------------------
+
+At the slow crossed corners the serializer check compared only one word. It took its latency candidates from the first rise of ``ck1g5625`` after reset, which comes 20 ps off the steady 640 ps grid while the divider starts, and it allows 5 ps. It now takes them from the second rise. Rerun on the stored runs of the five crossed corners, the check compares 7 words with no error at each of them. It was not rerun at the locked corners.

@@ -16,7 +16,8 @@ module ffe_taps (
 
   import tx_pkg::*;
 
-  logic [59:0] selects;
+  logic [59:0]       selects;
+  logic [SLICES-1:0] pre_slices, post_run, post_slices;
 
   // Keep the setting when a request is out of range
   always_ff @(posedge clk or posedge reset) begin
@@ -35,12 +36,19 @@ module ffe_taps (
     end
   end
 
-  // Map slices: pre first, then post, then main
+  // Map slices: pre first, then post, then main. The post run is shifted up past the pre
+  // slices rather than compared with pre + post, which keeps an adder out of the path.
   always_comb begin
     for (int k = 0; k < SLICES; k++) begin
-      if (k < int'(pre))
+      pre_slices[k] = (k < int'(pre));
+      post_run[k]   = (k < int'(post));
+    end
+    post_slices = post_run << pre;
+
+    for (int k = 0; k < SLICES; k++) begin
+      if (pre_slices[k])
         selects[2*k +: 2] = 2'b01;
-      else if (k < int'(pre) + int'(post))
+      else if (post_slices[k])
         selects[2*k +: 2] = 2'b10;
       else
         selects[2*k +: 2] = 2'b00;

@@ -30,11 +30,15 @@ module impedance_cal (
   // The decision is read through two flip-flops while the comparator clock is high
   localparam int CLOCK_CYCLES = 4;
 
+  // The found code leaves its pipeline six cycles after the last bound is set
+  localparam int FINISH_CYCLES = 6;
+
   localparam logic [6:0] WEAKEST   = 7'd0;
   localparam logic [6:0] STRONGEST = 7'd127;
   localparam logic [6:0] MIDDLE    = 7'd63;
+  localparam logic [6:0] TOP_BIT   = 7'b100_0000;
 
-  typedef enum logic [1:0] {IDLE, SETTLE, CLOCK, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, CLOCK, DECIDE, UPDATE, FINISH} state_t;
   typedef enum logic [1:0] {WEAK_END, STRONG_END, FIRST_EDGE, SECOND_EDGE} phase_t;
 
   state_t     state, state_next;
@@ -42,20 +46,35 @@ module impedance_cal (
   logic       leg, leg_next;
   logic       swap_next;
   logic [4:0] timer, timer_next;
+  logic       expired, expired_next;
   logic [6:0] trial, trial_next;
+  logic [6:0] position, position_next;
   logic [6:0] low, low_next;
   logic [6:0] high, high_next;
   logic [6:0] first_edge, first_edge_next;
   logic [1:0] weak_votes, weak_votes_next;
   logic       first_vote, first_vote_next;
+  logic [1:0] pair_votes, pair_votes_next;
+  logic       reached, reached_next;
+  logic       last, last_next;
+  logic       end_if_reached, end_if_missed;
+  logic       ends_valid, ends_valid_next;
+  logic [6:0] successor, successor_next;
   logic [6:0] pu_found_next, pd_found_next;
   logic       done_next, failed_next;
   logic [3:0] failure_next;
   logic [1:0] cmp_sync;
 
+  logic [3:0] midpoint_low, midpoint_high;
+  logic [4:0] spacing_low;
+  logic [2:0] spacing_high;
+  logic [4:0] bend;
+  logic [4:0] found_low;
+  logic [2:0] found_high;
+  logic [6:0] midpoint, spacing, found;
+
   logic       vote;
   logic [1:0] votes;
-  logic       reached;
 
   // Vote that the leg is too strong. A stronger pull-up raises replica A's node and a
   // stronger pull-down lowers replica B's midpoint, so the sense flips with the leg,
@@ -63,23 +82,25 @@ module impedance_cal (
   assign vote  = cmp_sync[1] ^ swap ^ leg;
   assign votes = {1'b0, first_vote} + {1'b0, vote};
 
-  // Halfway between two codes, rounded down. Each edge is the first code at or above its
-  // threshold, so the sum of the edges lies up to two steps above twice the balance.
-  function automatic logic [6:0] halfway(input logic [6:0] lower, input logic [6:0] upper);
-    return 7'((8'(lower) + 8'(upper)) >> 1);
-  endfunction
-
   // Curvature of the replica dividers. Both replica nodes bend with the leg's conductance,
   // so the midpoint of the two edges lies above the balance by about k*d*d codes, d being the
   // edge spacing. k is Rref*LSB/16 for replica A, 1/624 at tt, and replica B's is within 1 % of
   // it. Subtract the term, rounded, to keep a 3-sigma comparator offset within one step.
-  function automatic logic [6:0] curvature(input logic [6:0] lower, input logic [6:0] upper);
-    logic [6:0]  spacing;
+  function automatic logic [4:0] curvature(input logic [6:0] distance);
     logic [21:0] scaled;
-    spacing = upper - lower;
-    scaled  = 22'(spacing) * 22'(spacing) * 22'd105 + 22'd32768;
-    return 7'(scaled >> 16);
+    scaled = 22'(distance) * 22'(distance) * 22'd105 + 22'd32768;
+    return 5'(scaled >> 16);
   endfunction
+
+  // Tabulate the term for every spacing, because the product takes far longer than a cycle
+  function automatic logic [128*5-1:0] curvature_table();
+    logic [128*5-1:0] terms;
+    for (int d = 0; d < 128; d++)
+      terms[5*d +: 5] = curvature(7'(d));
+    return terms;
+  endfunction
+
+  localparam logic [128*5-1:0] CURVATURE = curvature_table();
 
   // End votes other than 0 and 2
   function automatic logic [3:0] end_failure(input logic pulldown_leg, input logic [1:0] weak_end, input logic [1:0] strong_end);
@@ -100,18 +121,24 @@ module impedance_cal (
     leg_next        = leg;
     swap_next       = swap;
     timer_next      = timer;
+    expired_next    = 1'b0;
     trial_next      = trial;
+    position_next   = position;
     low_next        = low;
     high_next       = high;
     first_edge_next = first_edge;
     weak_votes_next = weak_votes;
     first_vote_next = first_vote;
+    pair_votes_next = pair_votes;
+    reached_next    = reached;
+    last_next       = last;
+    ends_valid_next = ends_valid;
+    successor_next  = successor;
     pu_found_next   = pu_found;
     pd_found_next   = pd_found;
     done_next       = done;
     failed_next     = failed;
     failure_next    = failure;
-    reached         = 1'b0;
 
     if (start) begin
       state_next   = SETTLE;
@@ -129,85 +156,162 @@ module impedance_cal (
       swap_next  = 1'b0;
     end else begin
       case (state)
+        // Count the timed states, flagging each one's last cycle a cycle ahead
         SETTLE: begin
-          if (int'(timer) == SETTLE_CYCLES - 1) begin
+          if (expired) begin
             state_next = CLOCK;
             timer_next = '0;
           end else begin
-            timer_next = timer + 5'd1;
+            timer_next   = timer + 5'd1;
+            expired_next = (int'(timer) == SETTLE_CYCLES - 2);
           end
         end
 
         CLOCK: begin
-          if (int'(timer) == CLOCK_CYCLES - 1) begin
+          if (expired) begin
             state_next = DECIDE;
             timer_next = '0;
           end else begin
-            timer_next = timer + 5'd1;
+            timer_next   = timer + 5'd1;
+            expired_next = (int'(timer) == CLOCK_CYCLES - 2);
           end
         end
 
+        // Repeat the comparison swapped, then register every outcome of the pair's votes, so
+        // that the next code is set a cycle later from flip-flops alone
         DECIDE: begin
-          state_next = SETTLE;
-          swap_next  = ~swap;
-
-          // Repeat the comparison swapped
           if (!swap) begin
             first_vote_next = vote;
+            swap_next       = 1'b1;
+            state_next      = SETTLE;
           end else begin
-            case (phase)
-              WEAK_END: begin
-                weak_votes_next = votes;
-                trial_next      = STRONGEST;
-                phase_next      = STRONG_END;
-              end
+            pair_votes_next = votes;
+            ends_valid_next = (weak_votes == 2'd0 && votes == 2'd2);
+            reached_next    = (phase == FIRST_EDGE) ? (first_vote || vote) : (first_vote && vote);
+            last_next       = reached_next ? end_if_reached : end_if_missed;
+            successor_next  = (reached_next ? trial : trial | position) & ~(position >> 1);
+            state_next      = UPDATE;
+          end
+        end
 
-              STRONG_END: begin
-                if (weak_votes == 2'd0 && votes == 2'd2) begin
-                  phase_next = FIRST_EDGE;
-                  low_next   = WEAKEST;
-                  high_next  = STRONGEST;
-                  trial_next = MIDDLE;
-                end else begin
-                  state_next   = IDLE;
-                  failed_next  = 1'b1;
-                  failure_next = end_failure(leg, weak_votes, votes);
-                end
-              end
+        UPDATE: begin
+          state_next = SETTLE;
+          swap_next  = 1'b0;
 
-              default: begin
-                // Lowest code whose votes reach 1, then 2
-                reached = (phase == FIRST_EDGE) ? (votes != 2'd0) : (votes == 2'd2);
-                if (reached)
-                  high_next = trial;
-                else
-                  low_next = trial;
+          case (phase)
+            WEAK_END: begin
+              weak_votes_next = pair_votes;
+              trial_next      = STRONGEST;
+              phase_next      = STRONG_END;
+            end
 
-                if (high_next - low_next != 7'd1) begin
-                  trial_next = halfway(low_next, high_next);
-                end else if (phase == FIRST_EDGE) begin
-                  first_edge_next = high_next;
-                  phase_next      = SECOND_EDGE;
-                  low_next        = WEAKEST;
-                  high_next       = STRONGEST;
-                  trial_next      = MIDDLE;
-                end else if (!leg) begin
-                  pu_found_next = halfway(first_edge, high_next) - curvature(first_edge, high_next);
-                  leg_next      = 1'b1;
-                  phase_next    = WEAK_END;
-                  trial_next    = WEAKEST;
-                end else begin
-                  pd_found_next = halfway(first_edge, high_next) - curvature(first_edge, high_next);
-                  state_next    = IDLE;
-                  done_next     = 1'b1;
-                end
+            STRONG_END: begin
+              if (ends_valid) begin
+                phase_next    = FIRST_EDGE;
+                low_next      = WEAKEST;
+                high_next     = STRONGEST;
+                trial_next    = MIDDLE;
+                position_next = TOP_BIT;
+              end else begin
+                state_next   = IDLE;
+                failed_next  = 1'b1;
+                failure_next = end_failure(leg, weak_votes, pair_votes);
               end
-            endcase
+            end
+
+            // Lowest code whose votes reach 1, then 2. Halving the bounds from 0 and 127
+            // leaves the trial code with a 0 at its position bit and 1s below it, so the
+            // successor keeps or sets that bit and clears the next one down, without an adder.
+            default: begin
+              if (reached)
+                high_next = trial;
+              else
+                low_next = trial;
+
+              if (!last) begin
+                trial_next    = successor;
+                position_next = position >> 1;
+              end else if (phase == FIRST_EDGE) begin
+                first_edge_next = high_next;
+                phase_next      = SECOND_EDGE;
+                low_next        = WEAKEST;
+                high_next       = STRONGEST;
+                trial_next      = MIDDLE;
+                position_next   = TOP_BIT;
+              end else begin
+                state_next = FINISH;
+                timer_next = '0;
+              end
+            end
+          endcase
+        end
+
+        // Hold the pins while the found code passes through its pipeline
+        FINISH: begin
+          if (expired) begin
+            timer_next = '0;
+            if (!leg) begin
+              pu_found_next = found;
+              leg_next      = 1'b1;
+              phase_next    = WEAK_END;
+              trial_next    = WEAKEST;
+              state_next    = SETTLE;
+            end else begin
+              pd_found_next = found;
+              state_next    = IDLE;
+              done_next     = 1'b1;
+            end
+          end else begin
+            timer_next   = timer + 5'd1;
+            expired_next = (int'(timer) == FINISH_CYCLES - 2);
           end
         end
 
         default: ;
       endcase
+    end
+  end
+
+  // Flag ahead of the decision whether it ends the search. The search ends after bit 0, or
+  // after bit 1 when that step reaches and the lower bound is still 0.
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      end_if_reached <= 1'b0;
+      end_if_missed  <= 1'b0;
+    end else begin
+      end_if_reached <= (position == 7'd1) || (position == 7'd2 && low == WEAKEST);
+      end_if_missed  <= (position == 7'd1);
+    end
+  end
+
+  // Found code pipeline
+  //
+  // The code is halfway between the edges, rounded down, less the curvature term. Each edge is
+  // the first code at or above its threshold, so the sum of the edges lies up to two steps above
+  // twice the balance. Every sum is split after its fourth bit, and the upper part adds the
+  // carry that the lower part registered a cycle before. The edges stay put through the finish,
+  // so the result is exact once the carries have passed.
+  assign midpoint = {midpoint_high, midpoint_low[2:0]};
+  assign spacing  = {spacing_high, spacing_low[3:0]};
+  assign found    = {found_high, found_low[3:0]};
+
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      midpoint_low  <= '0;
+      midpoint_high <= '0;
+      spacing_low   <= '0;
+      spacing_high  <= '0;
+      bend          <= '0;
+      found_low     <= '0;
+      found_high    <= '0;
+    end else begin
+      midpoint_low  <= {1'b0, first_edge[3:1]} + {1'b0, high[3:1]} + {3'd0, first_edge[0] & high[0]};
+      midpoint_high <= {1'b0, first_edge[6:4]} + {1'b0, high[6:4]} + {3'd0, midpoint_low[3]};
+      spacing_low   <= {1'b0, high[3:0]} + {1'b0, ~first_edge[3:0]} + 5'd1;
+      spacing_high  <= high[6:4] + ~first_edge[6:4] + {2'd0, spacing_low[4]};
+      bend          <= CURVATURE[5*spacing +: 5];
+      found_low     <= {1'b0, midpoint[3:0]} + {1'b0, ~bend[3:0]} + 5'd1;
+      found_high    <= midpoint[6:4] + {2'b11, ~bend[4]} + {2'd0, found_low[4]};
     end
   end
 
@@ -219,12 +323,19 @@ module impedance_cal (
       leg        <= 1'b0;
       swap       <= 1'b0;
       timer      <= '0;
+      expired    <= 1'b0;
       trial      <= '0;
+      position   <= '0;
       low        <= '0;
       high       <= '0;
       first_edge <= '0;
       weak_votes <= '0;
       first_vote <= 1'b0;
+      pair_votes <= '0;
+      reached    <= 1'b0;
+      last       <= 1'b0;
+      ends_valid <= 1'b0;
+      successor  <= '0;
       pu_found   <= '0;
       pd_found   <= '0;
       done       <= 1'b0;
@@ -242,12 +353,19 @@ module impedance_cal (
       leg        <= leg_next;
       swap       <= swap_next;
       timer      <= timer_next;
+      expired    <= expired_next;
       trial      <= trial_next;
+      position   <= position_next;
       low        <= low_next;
       high       <= high_next;
       first_edge <= first_edge_next;
       weak_votes <= weak_votes_next;
       first_vote <= first_vote_next;
+      pair_votes <= pair_votes_next;
+      reached    <= reached_next;
+      last       <= last_next;
+      ends_valid <= ends_valid_next;
+      successor  <= successor_next;
       pu_found   <= pu_found_next;
       pd_found   <= pd_found_next;
       done       <= done_next;

@@ -45,12 +45,6 @@ module registers (
   localparam logic [3:0] ADDR_FFE_LIMIT    = 4'd8;
   localparam logic [3:0] ADDR_DATA_LIMIT   = 4'd9;
 
-  // Time-out defaults in clk_word cycles; calibration takes about 1,350
-  localparam logic [15:0] READY_DEFAULT = 16'd1023;
-  localparam logic [15:0] CAL_DEFAULT   = 16'd4095;
-  localparam logic [15:0] FFE_DEFAULT   = 16'd15;
-  localparam logic [15:0] DATA_DEFAULT  = 16'd15;
-
   logic write_control, write_pattern;
   logic pattern_refused;
 

@@ -27,6 +27,12 @@ package tx_pkg;
   localparam int PRE_MAX  = 4;
   localparam int POST_MAX = 8;
 
+  // Time-out defaults in clk_word cycles; calibration takes about 1,390
+  localparam logic [15:0] READY_DEFAULT = 16'd1023;
+  localparam logic [15:0] CAL_DEFAULT   = 16'd4095;
+  localparam logic [15:0] FFE_DEFAULT   = 16'd15;
+  localparam logic [15:0] DATA_DEFAULT  = 16'd15;
+
   // Sequencer steps, as read in the status register
   localparam logic [2:0] STEP_READY     = 3'd0;
   localparam logic [2:0] STEP_CALIBRATE = 3'd1;

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bench.logic import RESET_BENCH, ROOT, RTL_FILES, TOP, results
+from bench.logic import RESET_BENCH, ROOT, RTL_FILES, TOP, results, trace
 
 CASES_MODULE = "bench.logic.cases"
 SEED = 1
@@ -26,7 +26,8 @@ def run_cases(folder):
     build = folder / "cocotb_build"
     checks_path = folder / "checks.jsonl"
     results_path = folder / "results.xml"
-    for path in (checks_path, results_path):
+    trace_path = folder / trace.FILE
+    for path in (checks_path, results_path, trace_path):
         path.unlink(missing_ok=True)
 
     # Build the top
@@ -42,8 +43,8 @@ def run_cases(folder):
     print(f"logic: running {len(cases.CASES)} cases, log in {folder / 'cases.log'}", flush=True)
     try:
         runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
-                    results_xml=str(results_path), extra_env={"LOGIC_CHECKS": str(checks_path)},
-                    seed=SEED, log_file=folder / "cases.log")
+                    results_xml=str(results_path), seed=SEED, log_file=folder / "cases.log",
+                    extra_env={"LOGIC_CHECKS": str(checks_path), "LOGIC_TRACE": str(trace_path)})
     except (RuntimeError, SystemExit) as error:
         print(f"logic: the simulator stopped with {error!r}", file=sys.stderr, flush=True)
         raise RuntimeError("the cocotb simulation did not finish") from None
@@ -53,6 +54,10 @@ def run_cases(folder):
     for name in cases.CASES:
         own = [passed for case, _, passed in records if case == name]
         print(f"logic: case {name}: {len(own)} checks, {own.count(False)} missed", flush=True)
+    if trace_path.is_file():
+        print(f"logic: calibration trace in {trace_path}", flush=True)
+    else:
+        print(f"logic: the cases left no calibration trace, see {folder / 'cases.log'}", flush=True)
     return results.summarize(records, outcome, cases.CASES)
 
 

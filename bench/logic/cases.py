@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from bench import prbs, slice_map
-from bench.logic import reference
+from bench.logic import reference, trace
 from model.calibration import Replicas
 
 PERIOD_PS = 640
@@ -101,6 +101,7 @@ class Bench:
         self.comparisons = 0
         self.unsettled = 0
         self.clocked_off = 0
+        self.clocked = []
         self.checks_file = os.environ.get("LOGIC_CHECKS", "checks.jsonl")
 
     def check(self, what, passed, detail=""):
@@ -111,6 +112,22 @@ class Bench:
         self.dut._log.info("%s: %s: %s %s", self.name, what, "pass" if passed else "MISS", detail)
         if not passed:
             self.misses.append(what)
+
+    def write_trace(self):
+        """Leave the search of this case in LOGIC_TRACE, when it is set.
+
+        A trace that can't be written is logged and left out, so that the checks and their count stay
+        those of the cases alone.
+        """
+        path = os.environ.get("LOGIC_TRACE")
+        if not path:
+            return
+        try:
+            steps = trace.write(path, self.name, self.clocked)
+        except (OSError, ValueError) as error:
+            self.dut._log.warning("%s: no calibration trace written: %s", self.name, error)
+            return
+        self.dut._log.info("%s: calibration trace of %d steps in %s", self.name, steps, path)
 
     def finish(self):
         assert not self.misses, f"{self.name} missed: {', '.join(self.misses)}"
@@ -171,6 +188,7 @@ class Bench:
             if self.replicas is not None:
                 pu_code, pd_code, swap, pulldown = (int(value, 2) for value in inputs)
                 decision = self.replicas.decision(pu_code, pd_code, pulldown, swap)
+                self.clocked.append((pu_code, pd_code, swap, pulldown, decision))
             await Timer(COMPARATOR_DELAY_PS, unit="ps")
             dut.cmp_out.value = decision
 
@@ -268,7 +286,7 @@ class Bench:
         return words
 
 
-def calibration_case(name, replicas, failure=None):
+def calibration_case(name, replicas, failure=None, traced=False):
     async def run(dut):
         bench = Bench(dut, name, replicas)
         await bench.start()
@@ -278,6 +296,8 @@ def calibration_case(name, replicas, failure=None):
         else:
             await bench.check_failure(status, failure)
             bench.check_comparisons()
+        if traced:
+            bench.write_trace()
         bench.finish()
 
     run.__name__ = run.__qualname__ = name
@@ -285,7 +305,7 @@ def calibration_case(name, replicas, failure=None):
 
 
 # Calibration that succeeds
-cal_nominal = calibration_case("cal_nominal", Replicas())
+cal_nominal = calibration_case("cal_nominal", Replicas(), traced=True)
 cal_weak_spread = calibration_case("cal_weak_spread", Replicas(pu_gain=0.75, pd_gain=0.75, spread=1.2))
 cal_strong_spread = calibration_case("cal_strong_spread", Replicas(pu_gain=1.2, pd_gain=1.2, spread=0.8))
 cal_offset_plus_5mv = calibration_case("cal_offset_plus_5mv", Replicas(offset=0.005))

@@ -1,0 +1,844 @@
+"""Mismatch bench"""
+
+import argparse
+import datetime
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from bench import blocks, calibration, driver_bench, lane, measure, slice_map, spice_env, tap_path
+from bench.logic import calibrate as logic_calibration
+from bench.logic import cases
+from model.calibration import CODES, R_MIDDLE, RREF, Replicas
+from spice.generate import driver as driver_netlist
+
+ROOT = spice_env.ROOT
+CALIBRATION_LEVEL = ROOT / "spice" / "calibration.sp"
+RECORD = ROOT / "doc" / "runs" / "mismatch.csv"
+ROW = "zout_mismatch"
+
+# Threshold offset of every FinFET, one draw a device
+SIGMA_V = 10e-3
+
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+
+# Each corner draws its own offsets from its own stream
+CORNER_STREAMS = {"tt": 7301, "ss_hot": 7302, "ss_cold": 7303, "ff_hot": 7304, "ff_cold": 7305}
+
+# Comparator offset by successive approximation: the first decision is taken at a - b = 0, and each
+# decision moves a - b against itself by half the step before, from OFFSET_SPAN_MV / 2. Eight
+# decisions reach +-31.75 mV, more than 6 sigma of the offset that the input pair is sized for, and
+# leave the threshold between two inputs 0.25 mV apart.
+OFFSET_SPAN_MV = 32.0
+OFFSET_CLOCKS = 8
+OFFSET_PERIOD = calibration.CYCLE
+OFFSET_START = calibration.CYCLE
+UPDATE_WINDOW = (0.6, 0.75)
+SUM_FARADS = 1e-12
+SUM_AMPS_PER_VOLT = 1e-3
+
+# Replica staircase through the level, each code held 0.25 ns and read 10 ps before the next code's
+# edge begins. The run starts from the operating point, so the references hold their DC values
+# throughout, and are read over the last 4 ns.
+CODE_HOLD = 0.25e-9
+CODE_SAMPLE = 0.94
+REFERENCE_WINDOW = 4e-9
+
+# Tap path at the corner's nominal codes and the tap path's FFE setting. Started from zero, the drive nodes
+# carry the pattern 0.56 ns in at tt and 0.60 ns at ss_cold, so they are judged from 0.64 ns over ten
+# UI of a period-7 pattern, which holds isolated one-UI pulses of both polarities and crosses often
+# enough for the UI grid.
+SKEW_PATTERN = (0, 1, 0, 1, 1, 0, 1)
+SKEW_START = 0.64e-9
+SKEW_UI = 10
+SKEW_STOP = SKEW_START + (SKEW_UI + 1) * tap_path.UI
+
+# Each edge direction's skew came within 0.02 ps of that at the tap path's 1 ps step, at 0.55 of the
+# CPU time.
+SKEW_MAX_STEP = 2.5e-12
+LEAST_EDGES = 2
+LEAST_PULSES = 2
+
+# Failure codes after which the logic has found its pull-up code
+PULL_DOWN_REACHED = (0, cases.PD_LOW, cases.PD_HIGH, cases.PD_STUCK, cases.PD_ENDS)
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+DEVICE = re.compile(r"^\s*n", re.I)
+INSTANCE = re.compile(r"^\s*x", re.I)
+DELVTRAND = re.compile(r"\bdelvtrand\s*=", re.I)
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CORNER_LINE = re.compile(r"^mismatch (\S+): working in ")
+
+
+class MismatchError(measure.MeasureError):
+    pass
+
+
+# Subcircuit text
+
+def subcircuits(text):
+    """Physical lines of every subcircuit in text, by name, from .subckt to .ends."""
+    found, current, name = {}, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        start = SUBCKT.match(line)
+        if start:
+            if current is not None:
+                raise MismatchError(f"line {number}: .subckt {start.group(1)} inside .subckt {name}")
+            name, current = start.group(1), [line]
+            if name in found:
+                raise MismatchError(f"line {number}: a second .subckt {name}")
+        elif current is not None:
+            current.append(line)
+            if ENDS.match(line):
+                found[name], current = current, None
+        elif ENDS.match(line):
+            raise MismatchError(f"line {number}: .ends outside a subcircuit")
+    if current is not None:
+        raise MismatchError(f".subckt {name} has no .ends")
+    return found
+
+
+def statements(lines):
+    """Physical lines grouped into statements, each a first line and its + continuations."""
+    grouped = []
+    for line in lines:
+        if line.startswith("+") and grouped:
+            grouped[-1].append(line)
+        else:
+            grouped.append([line])
+    return grouped
+
+
+def device_count(lines):
+    return sum(1 for statement in statements(lines) if DEVICE.match(statement[0]))
+
+
+def renamed(statement, new_name):
+    """A .subckt or .ends statement with its subcircuit renamed."""
+    start = SUBCKT.match(statement[0])
+    if start:
+        return [statement[0][:start.start(1)] + new_name + statement[0][start.end(1):]] + statement[1:]
+    return [f".ends {new_name}"]
+
+
+def check_frame(grouped):
+    body = [statement for statement in grouped if statement[0].strip() and not statement[0].lstrip().startswith("*")]
+    if not body or not SUBCKT.match(body[0][0]) or not ENDS.match(body[-1][0]):
+        raise MismatchError("a subcircuit must run from .subckt to .ends")
+    if sum(1 for statement in body if SUBCKT.match(statement[0])) != 1:
+        raise MismatchError("a subcircuit text must hold exactly one .subckt")
+
+
+def offset_copy(lines, new_name, offsets):
+    """A subcircuit renamed to new_name with delvtrand = offsets[k] volts on its k-th FinFET."""
+    grouped = statements(lines)
+    check_frame(grouped)
+    offsets = [float(value) for value in offsets]
+    count = device_count(lines)
+    if len(offsets) != count:
+        raise MismatchError(f"{count} devices for {len(offsets)} offsets")
+    if not all(np.isfinite(offsets)):
+        raise MismatchError("an offset is not finite")
+
+    # append one offset to each device statement
+    written, index = [], 0
+    for statement in grouped:
+        if SUBCKT.match(statement[0]) or ENDS.match(statement[0]):
+            statement = renamed(statement, new_name)
+        elif DEVICE.match(statement[0]):
+            if any(DELVTRAND.search(line) for line in statement):
+                raise MismatchError(f"{statement[0].split()[0]} already carries delvtrand")
+            statement = statement[:-1] + [f"{statement[-1].rstrip()} delvtrand={offsets[index]:.6g}"]
+            index += 1
+        written += statement
+    return written
+
+
+def instance_cell(statement):
+    """Subcircuit of an X statement: its last word that is no parameter."""
+    words = " ".join(line.lstrip("+") for line in statement).split()
+    names = [word for word in words[1:] if "=" not in word]
+    if not names:
+        raise MismatchError(f"instance {words[0]} names no subcircuit")
+    return names[-1]
+
+
+def level_copy(lines, new_name, rename):
+    """A SPICE level renamed to new_name, the subcircuit of each X statement replaced by
+    rename(instance, cell)."""
+    grouped = statements(lines)
+    check_frame(grouped)
+    written = []
+    for statement in grouped:
+        if SUBCKT.match(statement[0]) or ENDS.match(statement[0]):
+            statement = renamed(statement, new_name)
+        elif INSTANCE.match(statement[0]):
+            instance, cell = statement[0].split()[0], instance_cell(statement)
+            word = re.compile(rf"(?<!\S){re.escape(cell)}(?!\S)")
+            last = max(index for index, line in enumerate(statement) if word.search(line))
+            found = list(word.finditer(statement[last]))[-1]
+            line = statement[last]
+            statement = (statement[:last] + [line[:found.start()] + rename(instance, cell) + line[found.end():]]
+                         + statement[last + 1:])
+        written += statement
+    return written
+
+
+def draw(corner, seed, path, count, sigma=SIGMA_V):
+    """Offsets of one instance's devices, from a stream fixed by corner, seed and instance path."""
+    if corner not in CORNER_STREAMS:
+        raise MismatchError(f"no offset stream for corner {corner}")
+    stream = np.random.default_rng([CORNER_STREAMS[corner], seed, *path.encode()])
+    return sigma * stream.standard_normal(count)
+
+
+class SeedCells:
+    """Copies of leaf cells and SPICE levels, each instance with its own offsets for one seed."""
+
+    def __init__(self, corner, seed, leaf):
+        self.corner, self.seed, self.leaf = corner, seed, leaf
+        self.lines, self.names, self.copies, self.devices = [], set(), {}, 0
+
+    def suffix(self):
+        return f"seed{self.seed}"
+
+    def add(self, lines, name):
+        if name in self.names:
+            raise MismatchError(f"two subcircuits named {name}")
+        self.names.add(name)
+        self.lines += lines + [""]
+
+    def copy(self, cell, path):
+        """Name of the copy of a leaf cell for the instance at path, written once."""
+        if cell not in self.leaf:
+            raise MismatchError(f"no leaf cell {cell} in the netlist")
+        if path in self.copies:
+            return self.copies[path]
+        name = f"{cell}_{self.suffix()}_{path.replace('.', '_')}"
+        count = device_count(self.leaf[cell])
+        self.add(offset_copy(self.leaf[cell], name, draw(self.corner, self.seed, path, count)), name)
+        self.copies[path] = name
+        self.devices += count
+        return name
+
+    def level(self, lines, name, prefix):
+        """Name of a copy of a SPICE level whose every leaf instance gets its own copy."""
+        new_name = f"{name}_{self.suffix()}"
+
+        def rename(instance, cell):
+            if cell not in self.leaf:
+                return cell
+            return self.copy(cell, f"{prefix}.{instance.lower()}")
+
+        self.add(level_copy(lines, new_name, rename), new_name)
+        return new_name
+
+    def write(self, path, title):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join([f"* {title}"] + self.lines) + "\n")
+        return path
+
+
+# Figures
+
+def least_margin(values, low, high):
+    """Name and value of the entry with the least margin to either limit; a value outside has a
+    negative margin."""
+    if not values:
+        raise MismatchError("no values to pick from")
+    if not all(np.isfinite(list(values.values()))):
+        raise MismatchError(f"a value is not finite: {values}")
+    if not low < high:
+        raise MismatchError(f"limits {low} and {high} are not in order")
+    name = min(values, key=lambda key: min(values[key] - low, high - values[key]))
+    return name, values[name]
+
+
+def sigma(values):
+    """Sample standard deviation, from two finite values at least."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < 2:
+        raise MismatchError(f"a sigma needs two values at least, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MismatchError("a value is not finite")
+    return float(np.std(values, ddof=1))
+
+
+def largest(values):
+    """The value of largest size, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MismatchError("no finite values to pick from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def edge_skews(time, true, complement, level, start, stop, least=LEAST_EDGES):
+    """Mean skew of the rising and of the falling crossings of true against the nearest opposite
+    crossing of complement, each within half a UI.
+
+    The two directions are kept apart, because their skews often differ in sign, and the larger of
+    two near-equal values would jump between them from one run to the next.
+    """
+    means = []
+    for direction in (1, -1):
+        edges = measure.crossings(time, np.asarray(true), level, direction)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        others = measure.crossings(time, np.asarray(complement), level, -direction)
+        if edges.size < least:
+            raise MismatchError(f"only {edges.size} {'rising' if direction > 0 else 'falling'} crossings "
+                                f"between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        if others.size == 0:
+            raise MismatchError("the complement never crosses")
+        skews = []
+        for edge in edges:
+            nearest = others[np.argmin(np.abs(others - edge))]
+            if abs(nearest - edge) > tap_path.UI / 2:
+                raise MismatchError(f"a crossing at {edge * 1e9:.4f} ns has no opposite crossing within half a UI")
+            skews.append(edge - nearest)
+        means.append(float(np.mean(skews)))
+    return tuple(means)
+
+
+def narrowest_one_ui(time, values, level, start, stop, least=LEAST_PULSES):
+    """Narrowest one-UI pulse, from least high and least low pulses at least."""
+    found = tap_path.one_ui_pulses(np.asarray(time), np.asarray(values), level, start, stop)
+    for polarity, name in ((1.0, "high"), (0.0, "low")):
+        count = int(np.count_nonzero(found[:, 2] == polarity))
+        if count < least:
+            raise MismatchError(f"only {count} {name} one-UI pulses between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(found[:, 1].min())
+
+
+def rising_table(values):
+    """A leg's conductance at every code, with each code that does not rise above the one below set
+    one part in 1e9 above it. Returns the table and the number of codes set.
+
+    The model takes only rising tables. A leg that ignores its code then reaches the logic as the
+    flat leg it is, and the logic reports its failure.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MismatchError(f"a leg table needs {CODES} positive conductances")
+    table, raised = values.copy(), 0
+    for code in range(1, CODES):
+        if table[code] <= table[code - 1]:
+            table[code] = table[code - 1] * (1 + 1e-9)
+            raised += 1
+    return table, raised
+
+
+def leg_tables(columns, vdd, r_middle):
+    """Chord conductance of replica A's pull-up, replica B's pull-up and replica B's pull-down at
+    every code, each with a quarter supply across it.
+
+    Replica B's current is split between its held node and its 1.5 kOhm resistor, whose current
+    comes from the held node and the midpoint. The pull-down code counts down while the pull-up
+    code counts up, so its table is read backwards.
+    """
+    quarter = 0.25 * vdd
+    upper = (columns["v(xcal.b_top)"] - columns["v(xcal.node_b)"]) / r_middle
+    lower = (columns["v(xcal.node_b)"] - columns["v(xcal.b_bottom)"]) / r_middle
+    tables = {"replica_a": columns["i(vhold_a)"] / quarter,
+              "replica_b_up": (columns["i(vhold_top)"] + upper) / quarter,
+              "replica_b_down": ((lower - columns["i(vhold_bottom)"]) / quarter)[::-1]}
+    for name, table in tables.items():
+        if table.shape != (CODES,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise MismatchError(f"{name} holds a conductance that is not positive")
+    return tables
+
+
+def corner_vdd(corner):
+    value = os.environ.get("SIGNOFF_VDD")
+    return float(value) if value else float(spice_env.corners()[corner]["vdd"])
+
+
+def spec_limits(row=ROW):
+    with open(spice_env.LIMITS, "rb") as handle:
+        specs = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
+    if row not in specs:
+        raise MismatchError(f"no row {row} in {spice_env.LIMITS.name}")
+    return float(specs[row]["min"]), float(specs[row]["max"])
+
+
+# Decks
+
+def staircase_deck(header, netlist, cells_file, level):
+    """The seed's calibration level with every replica's out held a quarter supply from its rail,
+    the pull-up code counting up and the pull-down code counting down, one code each CODE_HOLD."""
+    lines = ["calibration level replicas over all codes", f".include {header}", f".include {netlist}",
+             f".include {cells_file}", "", "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+    # code staircases
+    lines.append("* pull-up code up, pull-down code down")
+    for bit in reversed(range(calibration.CODE_BITS)):
+        half = CODE_HOLD * 2 ** bit * 1e12
+        timing = f"{half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p"
+        lines += [f"Vpu{bit} pu{bit} 0 pulse(0 {{vdd}} {timing})", f"Vpd{bit} pd{bit} 0 pulse({{vdd}} 0 {timing})"]
+    bits = list(reversed(range(calibration.CODE_BITS)))
+    codes = " ".join([f"pu{bit}" for bit in bits] + [f"pd{bit}" for bit in bits])
+    lines.append("")
+
+    # level with its replica nodes held
+    lines += ["* level enabled, comparator clock low",
+              f"Xcal held_a vdd vss vss vss cmp_out {codes} vdd vss {level}",
+              "* Replica B's nodes lie inside the level, so their sources reach them by their flat names.",
+              "Vhold_a held_a 0 {0.75*vdd}", "Vhold_top xcal.b_top 0 {0.75*vdd}",
+              "Vhold_bottom xcal.b_bottom 0 {0.25*vdd}", ""]
+
+    # analysis
+    stop = CODES * CODE_HOLD
+    vectors = ["v(vdd)", "i(vhold_a)", "i(vhold_top)", "i(vhold_bottom)", "v(xcal.b_top)", "v(xcal.node_b)",
+               "v(xcal.b_bottom)", "v(xcal.ref_high)", "v(xcal.ref_mid)"]
+    lines += ["* The held sources' currents ring under the trapezoidal rule after each code edge, by a third",
+              "* of a step 0.25 ns later at ss_cold. Gear damps the ringing, and reads every code within 0.03",
+              "* step of a 1 ns hold.",
+              ".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {stop * 1e9:g}n 0 20p", "wrdata staircase.dat " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, vectors
+
+
+def offset_times():
+    rises = OFFSET_START + np.arange(OFFSET_CLOCKS) * OFFSET_PERIOD
+    return rises, rises[-1] + OFFSET_PERIOD
+
+
+def offset_deck(header, netlist, cells_file, swap_cell, comparator_cell):
+    """The seed's input_swap and strongarm at both input levels, a - b set by successive approximation."""
+    rises, stop = offset_times()
+    lines = [f"comparator offset by successive approximation, {swap_cell} and {comparator_cell}",
+             f".include {header}", f".include {netlist}", f".include {cells_file}", "",
+             "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+    # clock and step rate
+    lines += ["* comparator clock, high for half a period",
+              f"Vclk clk 0 {calibration.pwl([(0.0, '0')] + calibration.clock(rises, OFFSET_PERIOD / 2))}"]
+    points = [(0.0, "0")]
+    for index, rise in enumerate(rises[:-1]):
+        step = OFFSET_SPAN_MV * 1e-3 / 2 ** (index + 1)
+        opening, closing = (rise + fraction * OFFSET_PERIOD for fraction in UPDATE_WINDOW)
+        height = step * SUM_FARADS / (closing - opening) / SUM_AMPS_PER_VOLT
+        points += [(opening - calibration.EDGE / 2, "0"), (opening + calibration.EDGE / 2, f"{height:.6g}"),
+                   (closing - calibration.EDGE / 2, f"{height:.6g}"), (closing + calibration.EDGE / 2, "0")]
+    lines += ["* step rate, one window after each decision, each step half the one before",
+              f"Vrate rate 0 {calibration.pwl(points)}", ""]
+
+    # one comparator at each level
+    for index, fraction in enumerate(calibration.INPUT_LEVELS):
+        lines += [f"* {fraction:g} VDD: a - b held on Csum{index}, moved against each decision",
+                  f"Bsum{index} 0 sum{index} I={SUM_AMPS_PER_VOLT:g}*v(rate)*(1-2*v(q{index})/v(vdd))",
+                  f"Csum{index} sum{index} 0 {SUM_FARADS:g}", f"Rsum{index} sum{index} 0 1e12",
+                  f"Vref{index} ref{index} 0 {{{fraction}*vdd}}",
+                  f"Ea{index} source{index} ref{index} sum{index} 0 1",
+                  f"Ra{index} source{index} a{index} {calibration.SOURCE_OHM:g}",
+                  f"Rb{index} ref{index} b{index} {calibration.SOURCE_OHM:g}",
+                  f"Cwa{index} a{index} vss {{1.5f*cap_scale}}", f"Cwb{index} b{index} vss {{1.5f*cap_scale}}",
+                  f"Xswap{index} a{index} b{index} vss inp{index} inn{index} vdd vss {swap_cell}",
+                  f"Xcomparator{index} inp{index} inn{index} clk q{index} vdd vss {comparator_cell}",
+                  f"Cwq{index} q{index} vss {{1.5f*cap_scale}}", ""]
+
+    # analysis
+    vectors = ["v(vdd)"]
+    for index in range(len(calibration.INPUT_LEVELS)):
+        vectors += [f"v(sum{index})", f"v(q{index})", f"v(xcomparator{index}.out_p)", f"v(xcomparator{index}.out_n)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e9:.4f}n 0 10p",
+              "wrdata offset.dat " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, vectors
+
+
+def tap_vectors(instances):
+    vectors = ["v(cb0)"]
+    for instance in dict.fromkeys(instances):
+        vectors += [f"v(xdrv.{instance}.drive_p)", f"v(xdrv.{instance}.drive_n)"]
+    return vectors
+
+
+def skew_bits():
+    count = 4 * (int(SKEW_STOP / tap_path.PHASE_PERIOD) + 2)
+    return np.resize(np.array(SKEW_PATTERN, dtype=np.int8), count)
+
+
+# Runs
+
+def run_deck(folder, name, text, env):
+    """Write and run one deck in folder. Return ngspice's CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / name
+    deck.write_text(text)
+    code, cpu_seconds = lane.run_timed(["ngspice", "-b", deck.name], folder, env, deck.with_suffix(".log"))
+    log = deck.with_suffix(".log").read_text(errors="replace")
+    if code != 0 or spice_env.ERROR_LINE.search(log):
+        raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {deck.with_suffix('.log')}")
+    return cpu_seconds
+
+
+def replica_staircase(folder, header, netlist, env, cells_file, level):
+    """Every replica leg of the seed's level at every code, and the references at the end."""
+    text, stop, vectors = staircase_deck(header, netlist, cells_file, level)
+    seconds = run_deck(folder, "staircase.sp", text, env)
+    columns = calibration.read_run(Path(folder) / "staircase.dat", vectors, stop)
+    time = columns["time"]
+    sampled = {name: calibration.staircase(time, columns[name], hold=CODE_HOLD, at=CODE_SAMPLE) for name in vectors}
+    vdd = float(np.median(columns["v(vdd)"]))
+    tail = (stop - REFERENCE_WINDOW, stop)
+    references = {name: calibration.mean_between(time, columns[f"v(xcal.{name})"], *tail) / vdd
+                  for name in ("ref_high", "ref_mid")}
+    return sampled, references, vdd, seconds
+
+
+def comparator_offsets(folder, header, netlist, env, cells_file, swap_cell, comparator_cell):
+    """Offset at the high and the mid level in mV, in the model's sense, and the CPU seconds."""
+    text, stop, vectors = offset_deck(header, netlist, cells_file, swap_cell, comparator_cell)
+    seconds = run_deck(folder, "offset.sp", text, env)
+    columns = calibration.read_run(Path(folder) / "offset.dat", vectors, stop)
+    time, vdd = columns["time"], float(np.median(columns["v(vdd)"]))
+    rises, _ = offset_times()
+    offsets = {}
+    for index, fraction in enumerate(calibration.INPUT_LEVELS):
+        difference_mv = np.interp(rises - calibration.SAMPLE_LEAD, time, columns[f"v(sum{index})"]) * 1e3
+        decisions = calibration.logic_levels(time, columns[f"v(q{index})"],
+                                             rises + OFFSET_PERIOD - calibration.SAMPLE_LEAD, vdd)
+        delays = calibration.resolve_times(time, columns[f"v(xcomparator{index}.out_p)"],
+                                           columns[f"v(xcomparator{index}.out_n)"], rises, vdd, OFFSET_PERIOD / 2)
+        # Allow one unresolved decision, whose input lies at the threshold whichever way it is read
+        if np.count_nonzero(np.isnan(delays)) > 1:
+            raise MismatchError(f"the comparator at {fraction:g} VDD left {np.count_nonzero(np.isnan(delays))} "
+                                "decisions unresolved")
+        level_name = "high" if fraction == calibration.FRACTION_HIGH else "mid"
+        offsets[level_name] = calibration.ramp_offset_mv(difference_mv, decisions)
+    return offsets, seconds
+
+
+def fill_model(corner, tables, references, vdd, offsets, pu_code=None):
+    """The calibration model on the seed's replicas and comparator. Replica B's pull-up takes its own
+    resistance at pu_code through the upper resistor, because the model gives both pull-ups one table."""
+    spread = blocks.corner_parameter(corner, "res_scale")
+    pu_table, pu_raised = rising_table(tables["replica_a"])
+    pd_table, pd_raised = rising_table(tables["replica_b_down"])
+    r_upper = R_MIDDLE
+    if pu_code is not None:
+        r_upper += (1 / tables["replica_b_up"][pu_code] - 1 / tables["replica_a"][pu_code]) / spread
+    replicas = Replicas(vdd=vdd, rref=RREF * blocks.corner_parameter(corner, "rref_scale"), spread=spread,
+                        r_upper=r_upper, r_lower=R_MIDDLE, fraction_a=references["ref_high"],
+                        fraction_b=references["ref_mid"], offset=offsets["high"] * 1e-3,
+                        offset_pulldown=offsets["mid"] * 1e-3, pu_table=pu_table, pd_table=pd_table)
+    return replicas, pu_raised, pd_raised
+
+
+def logic_codes(folder, replicas):
+    """The RTL's calibration on the model: the result and the codes on its pins."""
+    result = logic_calibration.run(folder, replicas)
+    pins = tuple(int(code) for code in result["pins"])
+    if min(pins) < 0 or max(pins) >= CODES:
+        raise MismatchError(f"the logic left unknown codes on its pins: {pins}")
+    return result, pins
+
+
+def tap_driver_lines(cells, name):
+    """Segment 0 of the driver with one instance a slice, segment 1 grouped by tap."""
+    lines = [f".subckt {name}"] + driver_netlist.ports() + ["", "* segment 0, one instance a slice"]
+    for index in range(slice_map.SEGMENT_SLICES):
+        lines.append(driver_netlist.slice_line(f"xslice{index}", 0, index))
+    lines += ["* segment 1, one instance a tap"]
+    lines += [driver_netlist.slice_line(f"xs{segment}_{tap}", segment, first, count)
+              for segment, tap, first, count in slice_map.groups(tap_path.PRE_SLICES, tap_path.POST_SLICES)
+              if segment == 1]
+    lines += [""] + driver_netlist.wires() + [f".ends {name}"]
+    grouped = {f"xs1_{tap}" for tap in slice_map.TAPS}
+    return level_copy(lines, name, lambda instance, cell: (cell if instance.lower() in grouped
+                                                           else cells.copy(cell, f"driver.{instance.lower()}")))
+
+
+def tap_cells(cells):
+    """Subcircuits of the tap deck for one seed: the ffe_mux, the clock buffers, the divider and the driver."""
+    names = dict(tap_path.CELLS)
+    names["ffe_mux"] = cells.level(tap_path.FFE_MUX.read_text().splitlines(), "ffe_mux", "ffe_mux")
+    for phase in ("ck0", "ck90", "ck180", "ck270"):
+        names[phase] = cells.copy("clock_buffer", f"clock.xbuffer_{phase}")
+    names["divider"] = cells.copy("div2", "clock.xdivider")
+    driver_name = f"driver_tap_{cells.suffix()}"
+    cells.add(tap_driver_lines(cells, driver_name), driver_name)
+    names["driver"] = driver_name
+    return names
+
+
+def tap_run(folder, corner, header, netlist, env, include, names, instances):
+    """Drive nodes of the slices of segment 0, instances[k] holding slice k: edge skews of each slice,
+    the narrowest one-UI pulse and the CPU seconds."""
+    folder = Path(folder)
+    vectors = tap_vectors(instances)
+    text = tap_path.deck_text(corner, header, netlist, include, vectors, cells=names, bits=skew_bits(),
+                              stop_time=SKEW_STOP, max_step=SKEW_MAX_STEP)
+    seconds = run_deck(folder, "tap_path.sp", text, env)
+    waves = measure.read_wrdata(folder / "tap_path.dat", vectors)
+    time = waves["time"]
+    if time[-1] < SKEW_STOP * (1 - 1e-6):
+        raise MismatchError(f"the tap run stopped at {time[-1] * 1e9:.3f} ns")
+    level, start, stop = corner_vdd(corner) / 2, SKEW_START, SKEW_STOP - tap_path.UI / 2
+
+    # every drive node carries the pattern, and its one-UI pulses
+    bits = skew_bits()
+    bit_times = tap_path.lane_change_time(corner) + np.arange(bits.size) * tap_path.UI
+    taps = slice_map.slice_taps(tap_path.PRE_SLICES, tap_path.POST_SLICES)
+    skews, widths = {}, []
+    for index, instance in enumerate(instances):
+        if instance in skews:
+            continue
+        nodes = {pin: waves[f"v(xdrv.{instance}.drive_{pin})"] for pin in ("p", "n")}
+        for pin, wave in nodes.items():
+            decisions, centers = tap_path.decide(time, wave, level, start, stop)
+            invert = (pin == "n") != tap_path.DRIVE_P_LINE[taps[index]].endswith("_b")
+            errors, _ = tap_path.align(decisions, centers, bits, bit_times, invert)
+            if errors:
+                raise MismatchError(f"drive_{pin} of {instance} carries {errors} wrong bits")
+            widths.append(narrowest_one_ui(time, wave, level, start, stop))
+        skews[instance] = edge_skews(time, nodes["p"], nodes["n"], level, start, stop)
+    return {"skews_ps": np.array([skews[instance] for instance in instances]) * 1e12,
+            "pulse_ps": min(widths) * 1e12, "cpu_seconds": seconds}
+
+
+def nominal_tap_run(folder, corner, header, netlist, env):
+    """The tap path without offsets, on the driver grouped by segment and tap, which is exact when
+    every slice of a group is the same."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    grouped = folder / "driver_grouped.sp"
+    grouped.write_text("\n".join(driver_netlist.grouped(tap_path.PRE_SLICES, tap_path.POST_SLICES)))
+    taps = slice_map.slice_taps(tap_path.PRE_SLICES, tap_path.POST_SLICES)[:slice_map.SEGMENT_SLICES]
+    return tap_run(folder, corner, header, netlist, env, grouped, tap_path.CELLS, [f"xs0_{tap}" for tap in taps])
+
+
+def seed_tap_run(folder, corner, header, netlist, env, cells):
+    """The tap path with the seed's offsets, one instance a slice in segment 0."""
+    folder = Path(folder)
+    names = tap_cells(cells)
+    include = cells.write(folder / "tap_cells.sp", f"tap path subcircuits, {cells.suffix()}")
+    instances = [f"xslice{index}" for index in range(slice_map.SEGMENT_SLICES)]
+    return tap_run(folder, corner, header, netlist, env, include, names, instances)
+
+
+def driver_file(cells, folder):
+    """The IP's 30-slice driver with a copy of sst_slice for each slice."""
+    name = cells.level(driver_netlist.full(), "driver", "driver")
+    path = cells.write(Path(folder) / "driver_cells.sp", f"driver with its slices, {cells.suffix()}")
+
+    # With some seeds at ss_cold, Newton's method from the grouped driver's operating point does not
+    # converge, and gmin and source stepping then fail on singular matrices at internal device nodes,
+    # which left the transient operating point more than ten minutes of work. Skipping both starts it
+    # at once, and it converges in about ten seconds.
+    path.write_text(path.read_text() + ".options gminsteps=0 srcsteps=0\n")
+    return path, name
+
+
+# One seed
+
+def calibration_cells(cells):
+    """The seed's calibration level, and the names of its swap and comparator copies."""
+    level = cells.level(CALIBRATION_LEVEL.read_text().splitlines(), "calibration", "calibration")
+    return level, cells.copy("input_swap", "calibration.xswap"), cells.copy("strongarm", "calibration.xcomparator")
+
+
+def run_seed(folder, corner, header, netlist, env, leaf, seed, report):
+    """Calibration by the RTL on the seed's replicas and comparator, the driver's impedance at its
+    codes and the seed's tap path."""
+    folder = Path(folder)
+    prefix = f"mismatch {corner} seed {seed}"
+    figures, seconds = {}, 0.0
+
+    # seed's calibration level
+    cells = SeedCells(corner, seed, leaf)
+    level, swap_cell, comparator_cell = calibration_cells(cells)
+    cells_file = cells.write(folder / "calibration_cells.sp", f"calibration level, {cells.suffix()}")
+    report(f"{prefix}: {cells.devices} calibration FinFETs drawn at {SIGMA_V * 1e3:g} mV sigma")
+
+    # comparator offset
+    offsets, spent = comparator_offsets(folder / "offset", header, netlist, env, cells_file, swap_cell, comparator_cell)
+    seconds += spent
+    figures |= {f"comparator_offset_seed{seed}_mv": offsets["high"], f"comparator_offset_mid_seed{seed}_mv": offsets["mid"]}
+    report(f"{prefix}: comparator offset {offsets['high']:+.3f} mV at 3/4 VDD, {offsets['mid']:+.3f} mV at VDD/2, "
+           f"{spent:.1f} CPU s")
+
+    # replica legs through the level
+    sampled, references, vdd, spent = replica_staircase(folder / "replicas", header, netlist, env, cells_file, level)
+    seconds += spent
+    tables = leg_tables(sampled, vdd, R_MIDDLE * blocks.corner_parameter(corner, "res_scale"))
+    report(f"{prefix}: replica staircase {spent:.1f} CPU s; references {references['ref_high']:.5f} and "
+           f"{references['ref_mid']:.5f} VDD")
+
+    # pull-up search, then both searches with replica B's pull-up at the found code
+    replicas, raised, _ = fill_model(corner, tables, references, vdd, offsets)
+    result, pins = logic_codes(folder / "logic_pull_up", replicas)
+    if result["failure_code"] in PULL_DOWN_REACHED:
+        pu_code = pins[0]
+        replicas, raised, falls = fill_model(corner, tables, references, vdd, offsets, pu_code)
+        result, pins = logic_codes(folder / "logic", replicas)
+        if pins[0] != pu_code:
+            raise MismatchError(f"the pull-up code moved from {pu_code} to {pins[0]} with replica B's pull-up")
+        if raised or falls:
+            report(f"{prefix}: {raised} pull-up and {falls} pull-down codes did not rise above the code below")
+    report(f"{prefix}: the logic left pu_code {pins[0]} and pd_code {pins[1]}, failure code {result['failure_code']}")
+    figures |= {f"pu_code_seed{seed}": pins[0], f"pd_code_seed{seed}": pins[1],
+                f"cal_failure_code_seed{seed}": int(result["failure_code"])}
+
+    # driver impedance at the codes
+    cells = SeedCells(corner, seed, leaf)
+    path, name = driver_file(cells, folder / "driver")
+    impedance = driver_bench.output_impedance(folder / "driver", header, netlist, env, *pins, driver=(path, name))
+    seconds += impedance["cpu_seconds"]
+    figures[f"zout_seed{seed}_ohm"] = impedance["zout_ohm"]
+    report(f"{prefix}: zout {impedance['zout_ohm']:.3f} Ohm at {impedance['worst']}, "
+           f"{impedance['cpu_seconds']:.1f} CPU s")
+
+    # tap path
+    tap = seed_tap_run(folder / "tap", corner, header, netlist, env, SeedCells(corner, seed, leaf))
+    seconds += tap["cpu_seconds"]
+    figures[f"drive_skew_seed{seed}_ps"] = largest(tap["skews_ps"])
+    figures[f"pulse_seed{seed}_ps"] = tap["pulse_ps"]
+    report(f"{prefix}: tap path {tap['cpu_seconds']:.1f} CPU s, skew {largest(tap['skews_ps']):+.3f} ps, "
+           f"narrowest one-UI pulse {tap['pulse_ps']:.2f} ps")
+    return figures, tap["skews_ps"], seconds
+
+
+# One corner
+
+def corner_figures(seeds, nominal, limits):
+    """Figures of the corner from each seed's figures and skews and the nominal tap run."""
+    figures = {}
+    zout = {seed: values[f"zout_seed{seed}_ohm"] for seed, (values, _) in seeds.items()}
+    worst, value = least_margin(zout, *limits)
+    figures["zout_ohm"] = value
+    figures["zout_worst_seed"] = worst
+
+    # comparator offsets over the seeds
+    for level, name in (("", "comparator_offset_sigma_mv"), ("_mid", "comparator_offset_mid_sigma_mv")):
+        figures[name] = sigma([values[f"comparator_offset{level}_seed{seed}_mv"] for seed, (values, _) in seeds.items()])
+
+    # skew: every slice and edge of every seed against the same slice and edge without offsets
+    deviations = [skews - nominal["skews_ps"] for _, skews in seeds.values()]
+    figures["drive_skew_sigma_ps"] = sigma(deviations)
+    figures["drive_skew_nominal_ps"] = largest(nominal["skews_ps"])
+    figures["pulse_nominal_ps"] = nominal["pulse_ps"]
+    figures["pulse_min_ps"] = min(values[f"pulse_seed{seed}_ps"] for seed, (values, _) in seeds.items())
+    figures["pulse_at_3sigma_ps"] = (nominal["pulse_ps"] - abs(figures["drive_skew_nominal_ps"])
+                                     - 3 * figures["drive_skew_sigma_ps"])
+    return figures
+
+
+def run_corner(folder, corner, header, netlist, env, report=print):
+    """Every seed at one corner, then the corner's figures. Prints each seed's figures as they come."""
+    folder = Path(folder)
+    limits = spec_limits()
+    leaf = subcircuits(Path(netlist).read_text(errors="replace"))
+
+    # nominal tap path
+    nominal = nominal_tap_run(folder / "nominal", corner, header, netlist, env)
+    report(f"mismatch {corner}: nominal tap path {nominal['cpu_seconds']:.1f} CPU s, skew "
+           f"{largest(nominal['skews_ps']):+.3f} ps, narrowest one-UI pulse {nominal['pulse_ps']:.2f} ps")
+
+    # seeds
+    seeds = {}
+    for seed in SEEDS:
+        values, skews, seconds = run_seed(folder / f"seed{seed}", corner, header, netlist, env, leaf, seed, report)
+        seeds[seed] = (values, skews)
+        blocks.print_figures(values)
+        report(f"mismatch {corner} seed {seed}: done, {seconds:.1f} CPU s in ngspice, "
+               f"{blocks.cpu_seconds():.0f} CPU s so far")
+    return corner_figures(seeds, nominal, limits)
+
+
+# Record
+
+def read_figures(path):
+    """Corner and printed figures of one run's output."""
+    corner, figures = None, {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        start = CORNER_LINE.match(line.strip())
+        if start:
+            if corner is not None and start.group(1) != corner:
+                raise MismatchError(f"{path} holds the corners {corner} and {start.group(1)}")
+            corner = start.group(1)
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                raise MismatchError(f"{path}: {line.strip()!r} holds no number") from None
+            if found.group(1) in figures and figures[found.group(1)] != value:
+                raise MismatchError(f"{path} prints {found.group(1)} twice")
+            figures[found.group(1)] = value
+    if corner is None:
+        raise MismatchError(f"{path} names no corner")
+    if "zout_ohm" not in figures or "cpu_seconds" not in figures:
+        raise MismatchError(f"{path} holds no finished run")
+    return corner, figures
+
+
+def record(paths, output=RECORD):
+    """Write the record file from the output of one finished run at each corner."""
+    runs = []
+    for path in paths:
+        corner, figures = read_figures(path)
+        if any(corner == other for other, _, _ in runs):
+            raise MismatchError(f"two runs at {corner}")
+        date = datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
+        runs.append((corner, date, figures))
+    lines = ["# generated by python3 -m bench.mismatch --record, from the runs named below; do not edit"]
+    lines += [f"# run {corner}: signoff sim signoff/notch_relay.toml mismatch --corner {corner}, {date}, "
+              f"{figures['cpu_seconds']:.0f} CPU s" for corner, date, figures in runs]
+    lines.append("bench,corner,figure,value,source")
+    for corner, _, figures in runs:
+        lines += [f"mismatch,{corner},{name},{value:.6g},transistors" for name, value in figures.items()]
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(lines) + "\n")
+    return output
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Calibrate, measure the impedance and the drive skew over fixed "
+                                                 "mismatch seeds.")
+    parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
+    parser.add_argument("--record", nargs="+", type=Path, metavar="LOG",
+                        help="write the record file from the output of finished runs, one a corner")
+    args = parser.parse_args(argv)
+    if args.record:
+        try:
+            path = record(args.record)
+        except (OSError, measure.MeasureError) as failure:
+            print(f"mismatch record failed: {failure}", file=sys.stderr, flush=True)
+            return 1
+        print(f"mismatch: wrote {path}", flush=True)
+        return 0
+
+    # Under signoff the corner, header, netlist and folder come from the environment
+    if os.environ.get("SIGNOFF_HEADER"):
+        runs = [(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]))]
+    else:
+        runs = [(corner, ROOT / "build" / "runs" / f"mismatch_{corner}") for corner in lane.corner_list(args.corner)]
+
+    for corner, folder in runs:
+        try:
+            if not os.environ.get("SIGNOFF_HEADER"):
+                os.environ["SIGNOFF_CORNER"] = corner
+            header, netlist, _, env = spice_env.environment(folder)
+            print(f"mismatch {corner}: working in {folder}, seeds {', '.join(map(str, SEEDS))}", flush=True)
+            figures = run_corner(folder, corner, header, netlist, env,
+                                 report=lambda text: print(text, flush=True))
+        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+            print(f"mismatch {corner} failed: {failure}", file=sys.stderr, flush=True)
+            return 1
+        blocks.print_figures(figures | {"cpu_seconds": blocks.cpu_seconds()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -111,6 +111,89 @@ The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives 
 
 The logic bench (bench `logic` in the same CI run, RTL in Icarus 13 under cocotb around the calibration model) made 177 checks with no failure, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
 
+### Mismatch
+
+The `mismatch` bench (`bench/mismatch.py`, in CI at every corner) draws a threshold offset (`delvtrand`, 10 mV sigma) for every FinFET of the calibration path and of the driver from 8 fixed seeds a corner, named in the bench. For each seed it sweeps that seed's replica legs, measures its comparator's offset, runs the RTL's search in Icarus on the model filled from them, and measures the full 30-slice driver, every slice with its own offsets, at the codes found. It also runs one tap-line segment of 15 ungrouped slices through the real retiming latch, mux4 pair and tap buffers with each seed's offsets, and gives the padp to padn drive skew and the narrowest one-UI pulse. The figures come from `signoff sim signoff/notch_relay.toml mismatch` at each corner, outside CI, on the sources of this landing.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| `zout_ohm`, the seed with the least margin (Ohm) | 50.38 | 51.25 | 51.44 | 48.37 | 49.20 | 45 to 55 |
+| comparator offset sigma at 3/4 VDD over the 8 seeds (mV) | 4.38 | 2.85 | 4.55 | 6.61 | 6.27 | at most 5 (plan) |
+| drive skew sigma over the seeds (ps) | 1.17 | 1.70 | 1.74 | 0.75 | 0.64 | |
+| narrowest one-UI pulse less the nominal skew and 3 sigma (ps) | 36.07 | 32.89 | 32.95 | 37.19 | 37.34 | at least 34 (plan) |
+| narrowest one-UI pulse of any seed (ps) | 35.68 | 31.93 | 31.40 | | | |
+| CPU time of the bench (s) | 819 | 807 | 980 | 805 | 889 | |
+
+Every seed calibrates with failure code 0, and the impedance stays well inside its row. Two of the plan's budgets are missed and stand in `signoff/pending`. At both slow corners the one-UI pulse at nominal skew plus 3 sigma is 32.9 ps against 34 ps, because the true and complement chains of a segment carry about 1.7 ps sigma of skew, twice the plan's estimate of 0.8 ps. At the fast corners the comparator's offset sigma is 6.3 to 6.6 mV against 5 mV, which the trim range still absorbs at these seeds. Eight seeds give a sigma to within about a quarter of its value, so these are estimates.
+
+### Wire-load rerun
+
+Nothing analog is drawn on ASAP7, so `make wireload` (`bench/wireload.py`) stands in for the extracted layout. At tt and both slow corners it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record is `doc/runs/wireload.csv`, from runs outside CI on the sources of this landing. The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
+
+| Margin, plain and doubled (shift) | tt | ss_hot | ss_cold | Limit |
+|---|---|---|---|---|
+| far-end eye height, noiseless (mVppd) | 143.5, 141.7 (-1.9) | 116.2, 116.0 (-0.2) | 132.1, 126.4 (-5.7) | |
+| pad eye height (mVppd) | 233.0, 233.1 (+0.1) | 176.0, 176.2 (+0.2) | 220.4, 220.5 (+0.2) | |
+| bit errors, bits compared | 0, 0 of 218 | 0, 0 of 217 | 0, 0 of 217 | 0 |
+| latency (UI) | 36.87, 36.98 (+0.10) | 35.96, 36.11 (+0.15) | 36.12, 36.28 (+0.15) | at most 48 at ss |
+| energy (pJ/bit) | 0.398, 0.409 (+0.011) | 0.360, 0.371 (+0.011) | 0.348, 0.360 (+0.012) | at most 0.8 at tt |
+| eye height at 1e-12 (mVppd, model) | 106.8, 105.3 (-1.5) | 89.9, 83.7 (-6.2) | 96.5, 90.0 (-6.5) | at least 30 at ss |
+| return loss (dB) | 8.69, 8.26 (-0.42) | 8.70, 8.20 (-0.51) | 8.58, 8.08 (-0.50) | at least 8 |
+| narrowest one-UI pulse (ps) | 39.24, 38.56 (-0.67) | 37.72, 35.93 (-1.79) | 38.23, 36.76 (-1.47) | at least 34 |
+| worst drive skew (ps) | 0.65, 1.22 (+0.57) | 0.77, 1.40 (+0.63) | 1.08, 1.98 (+0.90) | at most 2 |
+| mux4 window spread (ps) | 0.16, 0.22 (+0.06) | 1.09, 1.99 (+0.90) | 0.52, 1.07 (+0.55) | at most 2 |
+
+With the wires doubled every row of the specification still holds, but return loss keeps only 0.08 dB at ss_cold, and the drive skew and window spread reach their 2 ps budgets at ss_cold and ss_hot. A drawn layout must keep the pad bus and the tap lines near the estimates. The ff corners were not rerun.
+
+### Crossed corners
+
+`make crossed` (`bench/crossed.py`) runs each block's shortest testbench once at five corners that cross the locked ones within the specification's ranges, defined in `bench/crossed_corners.toml`: the calibration with the RTL's search, the full driver at the found codes, the clock buffer, divider, latch and serializer testbenches, and the tap path. The record is `doc/runs/crossed.csv`, from runs outside CI on the sources of this landing.
+
+| Corner | Devices, supply, temperature, R and C | Codes | zout (Ohm) | Return loss (dB) | Swing (Vppd) | Boost (dB) | Pulse, skew, spread (ps) |
+|---|---|---|---|---|---|---|---|
+| `cross_ss_cold_rc_low` | ss, 0.665 V, 0 °C, -20 % | 35, 33 | 49.87 | 8.43 | 0.671 | 13.84 | 38.89, 0.70, 0.30 |
+| `cross_ss_hot_rc_low` | ss, 0.665 V, 105 °C, -20 % | 41, 37 (balance) | 50.30 | 8.50 | 0.670 | 13.83 | 38.39, 0.60, 0.67 |
+| `cross_ff_hot_low_supply` | ff, 0.665 V, 105 °C, -20 % | 29, 28 | 49.11 | 8.66 | 0.671 | 13.93 | 39.22, 0.71, 0.10 |
+| `cross_ff_hot_rc_high` | ff, 0.665 V, 105 °C, +20 % | 64, 64 | 50.66 | 8.54 | 0.664 | 13.95 | 38.97, 0.90, 0.18 |
+| `cross_ff_cold_rc_high` | ff, 0.735 V, 0 °C, +20 % | 60, 59 | 50.46 | 8.87 | 0.734 | 13.96 | 39.27, 0.72, 0.10 |
+
+One block stops working. At `cross_ss_hot_rc_low` the pull-up trim falls by 0.15 % at each carry into bit 3, so the calibration model refuses the sweep and the search is not run, and the driver row there is measured at the sweep's balance codes (design notes). The case is listed in `signoff/pending`. Everywhere else the calibration ends with failure code 0 and no vote differing from the model, the range margins are at least 26.9 % and the largest step at most 1.25 %, and the serializer compares 7 words with no error.
+
+### Code drift
+
+`make drift` (`bench/drift.py`) finds the codes at 0 °C and at 105 °C for each process, at its locked supply and passives, and measures the driver's impedance at the other temperature with them. You should recalibrate (write `START`) after a large change of temperature. Record `doc/runs/drift.csv`, transistor runs outside CI on the sources of this landing.
+
+| Process | Codes at 0 °C | Codes at 105 °C | zout at 105 °C on the cold codes (Ohm) | zout at 0 °C on the hot codes (Ohm) |
+|---|---|---|---|---|
+| tt, 0.70 V | 48, 46 | 52, 50 | 51.80 | 48.19 |
+| ss, 0.665 V | 71, 69 | 78, 74 | 53.27 | 48.50 |
+| ff, 0.735 V | 25, 24 | 27, 26 | 50.77 | 48.19 |
+
+### Logic flow
+
+`make flow` (`bench/flow.py`, bench `flow` in CI) runs the kit's stock OpenROAD flow on the logic with `flow/config.mk` and `flow/constraint.sdc`: synthesis at the slow Liberty corner, `clk_word` at 640 ps, timing at the slow and fast corners with a 5 % derate, and the repair after the clock tree that the flow's notes advise. The bench reads the flow's own reports and fails when one of them or a section is missing.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup slack, slow and fast corner (ns) | 0.0122, 0.2199 | at least 0 |
+| hold slack, slow and fast corner (ns) | 0.0290, 0.0145 | at least 0 |
+| routing and antenna violations | 0 | 0 |
+| standard cells, core area | 3,109, 761 um² | |
+| flow run time on one thread | 484 s | |
+
+These come from `signoff sim signoff/notch_relay.toml flow` (record `doc/runs/flow.csv`), a routed layout of the logic. The register-bus inputs, with their 200 ps input delay, set the worst setup slack.
+
+### Planted faults
+
+Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
+
+| Patch | Slip | Row that must fail | Seen when it was written |
+|---|---|---|---|
+| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | -191.1 mVppd at ss_hot |
+| `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `zout_mismatch` | 83.02 Ohm at tt, failure code 9 on every seed |
+| `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | 37 failed checks |
+| `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | 47 violations |
+
 ### Block testbenches
 
 Block figures come from block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
@@ -122,7 +205,7 @@ Block figures come from block testbenches, each a transistor-level schematic run
 | slice leg trim range at tt | pull-up 2519 to 901 Ohm (2.80:1), pull-down 2486 to 879 Ohm (2.83:1) | `bench/slice_dc_sweep.py`, tt |
 | largest trim step | 1.23 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 50.0 Ohm at tt, 62.8 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
-| serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot (the check matched only 1 word there) | `bench/serializer_tb.sp` with `bench/serializer_check.py`, run on the first lane's cells |
+| serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot, where the check then matched only 1 word because it keyed on the first word clock edge after reset (design notes) | `bench/serializer_tb.sp` with `bench/serializer_check.py`, run on the first lane's cells |
 
 The tap-path, grouped-driver and DC-sweep figures come from runs outside CI, each named with its command above.
 
@@ -191,6 +274,13 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `make group-check` | runs the grouped and the 30-slice driver over the first 2.5 ns of the lane at tt, at FFE off and at pre 4 and post 8, and prints the largest difference of `padp - padn` and the ratio of CPU times |
 | `make logic` | lints the RTL with Verilator, synthesises it with Yosys, and runs the logic bench |
 | `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `make mismatch CORNER=tt` | runs the mismatch bench at one corner, or at both of a kind |
+| `make flow` | runs the logic through the stock OpenROAD flow and prints its slack and violations |
+| `make wireload` | reruns the lane, the tap path and the return loss with doubled wires at tt, ss_hot and ss_cold, and writes `doc/runs/wireload.csv` |
+| `make crossed` | runs each block's shortest testbench at the five crossed corners and writes `doc/runs/crossed.csv` |
+| `make drift` | finds the codes at each temperature end and measures the impedance at the other, and writes `doc/runs/drift.csv` |
+| `make record RUN=FOLDER LABEL=TEXT` | writes `doc/runs/signoff.csv` and the eye, bathtub and search-trace plots from a sign-off run folder |
+| `make datasheet` | writes `doc/datasheet.md` and its margin plots from the records in `doc/runs/` |
 | `python3 -m bench.calibration --corner tt` | sweeps the replica legs, checks the comparator and runs the calibration level at the balance codes |
 | `python3 -m bench.driver_bench --corner tt --pu-code 48 --pd-code 46` | measures the full driver's impedance, return loss, swing and boost at the given codes |
 | `python3 bench/slice_dc_sweep.py` | sweeps one slice leg over its codes at the five corners |
@@ -224,6 +314,7 @@ The model (`model/`) works from a word-to-pad run. `response.py` solves the pad'
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, written by `make datasheet` from the records of the last runs.
 - `doc/design_review.rst`: the findings of the plan's review, with the fix and the run that covers each.
 - `doc/design_notes.rst`: each design failure met while building, with its cause and fix.
 - `rtl/README.md`: the logic, its ports, registers, bring-up steps and failure codes.

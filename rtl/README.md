@@ -14,7 +14,7 @@ The logic brings the transmitter up, trims the slice impedance, sets the FFE tap
 
 ## Bring-up
 
-When the reset input falls, the logic leaves reset two `clk_word` edges later and releases `analog_reset`. The sequencer then runs its steps in order. Each step counts its cycles and fails when its condition has not come once the count reaches the step's limit register.
+When the reset input falls, the logic leaves reset two `clk_word` edges later and releases `analog_reset`. The sequencer then runs its steps in order. Each step counts its cycles and fails when its condition has not come once the count reaches the step's limit register. A limit that you write while its step runs takes effect up to two cycles later.
 
 | Step | Number | Waits for | Limit register, default | Failure code |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The replica node is placed on comparator input a and the reference on b. Unswapp
 
 The search checks code 0 (votes must be 0) and code 127 (votes must be 2) first. It then finds by binary search the lowest code whose votes reach 1 and the lowest whose votes reach 2, seven codes for each, and sets the code halfway between them, rounded down, less a curvature term. Both replica nodes bend with the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes, where d is the edge spacing in codes. The search subtracts that term, rounded, which keeps a 15 mV comparator offset (3 sigma) within one step of the balance, where the plain midpoint landed 1.2 steps off on the pull-up and 3 steps off on the pull-down in the logic bench. The pull-up is trimmed first against replica A. The pull-down follows against replica B, with the pull-up held at its new code.
 
-A code and a swap are held at the pins for 16 cycles (10.2 ns) before `cmp_clk` rises. `cmp_clk` stays high for 4 cycles, and the decision is read through two flip-flops at the end of them. A whole calibration takes 64 comparisons of 21 cycles, about 1,350 cycles (0.86 us).
+A code and a swap are held at the pins for 16 cycles (10.2 ns) before `cmp_clk` rises. `cmp_clk` stays high for 4 cycles, and the decision is read through two flip-flops at the end of them. The next code follows one cycle after the swapped comparison of each code, and the found code of each leg is ready 6 cycles after its last comparison. A whole calibration takes 64 comparisons of 21 cycles plus these 44 cycles, about 1,390 cycles (0.89 us).
 
 ## Data
 
