@@ -13,6 +13,8 @@ import sys
 import time
 from pathlib import Path
 
+from bench.measure import finite_number
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run_flow.sh"
 RECORD = ROOT / "doc" / "runs" / "flow.csv"
@@ -52,13 +54,7 @@ class FlowError(RuntimeError):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FlowError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FlowError(f"{where}: {text} is not a finite number")
-    return value
+    return finite_number(text, where, FlowError)
 
 
 def count(text, where):

@@ -1,5 +1,6 @@
 """Lane waveform measurements"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,17 @@ FLAT_TOP = 1e-6
 
 class MeasureError(RuntimeError):
     pass
+
+
+def finite_number(text, where, error=MeasureError):
+    """text as a finite float, or error naming where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text} is not a finite number")
+    return value
 
 
 def read_wrdata(path, names):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bench import measure  # noqa: E402
 from bench.logic import trace  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "notch_relay.limits.toml"
@@ -80,13 +81,7 @@ def figure_source(bench, figure):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {text} is not a finite number")
-    return value
+    return measure.finite_number(text, where, RecordError)
 
 
 def read_figures(path):

@@ -254,3 +254,18 @@ Serializer check lost the first word clock edge
 -----------------------------------------------
 
 At the slow crossed corners the serializer check compared only one word. It took its latency candidates from the first rise of ``ck1g5625`` after reset, which comes 20 ps off the steady 640 ps grid while the divider starts, and it allows 5 ps. It now takes them from the second rise. Rerun on the stored runs of the five crossed corners, the check compares 7 words with no error at each of them. It was not rerun at the locked corners.
+
+Drive skew under mismatch is twice the plan's estimate
+------------------------------------------------------
+
+With a 10 mV sigma threshold offset on every FinFET, one tap-line segment of 15 ungrouped slices gives 1.17 ps sigma of padp to padn drive skew at tt and 1.70 and 1.74 ps at ss_hot and ss_cold, against about 0.8 ps in the plan. At tt the rising edges move by -0.72 ps and the falling edges by +0.47 ps on average, so the offsets do not cancel between the two edges of a pulse. The narrowest one-UI pulse less the nominal skew and 3 sigma is 32.9 ps at both slow corners, short of the 34 ps budget, and single seeds give one-UI pulses down to 31.4 ps. The kit's mismatch is one offset a device whatever its fin count, so wider devices would not reduce it; only parallel devices would, as in the comparator's input pair. No mend was tried, and the budget stands in ``signoff/pending``. The transistor lane, which has no mismatch, makes no error at any corner.
+
+Comparator offset above 5 mV sigma at the fast corners
+------------------------------------------------------
+
+The StrongARM's offset over the 8 seeds is 2.85 to 4.55 mV sigma at tt and the slow corners, but 6.61 and 6.27 mV at 3/4 VDD at ff_hot and ff_cold, and one seed reaches 12.9 mV. The input pair's 16 parallel units average their offsets, but the latch and the clocked tail are single devices. The likely cause, which no run has isolated, is that the pair's gain falls with its higher overdrive at the fast corners, so the latch's share of the offset grows. Every seed still calibrates within a code, because the search cancels the offset and the trim range covers it. The plan's 5 mV stands in ``signoff/pending``.
+
+Mismatch runs needed their own solver settings
+----------------------------------------------
+
+At ss_cold two seeds' full-driver operating points did not converge through the usual gmin and source stepping, and one sat for over 9 minutes. The mismatch bench's own driver decks skip both stepping methods and start from the grouped driver's node voltages, which converge in about 10 s. The replica tables come from a short transient staircase instead of a DC sweep, which needed gmin stepping at every code (52 s a sweep). Under the trapezoidal rule the staircase's currents rang by a third of a code step at ss_cold, so that run alone uses Gear integration.

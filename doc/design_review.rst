@@ -29,7 +29,7 @@ Serious findings
    * - R4
      - The comparator's offset window (14 mV sigma for one input pair) did not fit in the trim range at ss_hot.
      - Each StrongARM input device is built from parallel unit devices (at most 5 mV sigma), and the trim covers the corners plus the 3-sigma window.
-     - ``zout_mismatch`` over fixed ``delvtrand`` seeds (pending with the mismatch bench).
+     - ``zout_mismatch`` over 8 fixed ``delvtrand`` seeds a corner, 48.37 to 51.44 Ω, and ``comparator_offset_sigma_mv`` in ``mismatch``. The sigma is 2.85 to 4.55 mV at tt and ss but 6.27 and 6.61 mV at the fast corners, which stands in ``signoff/pending``.
    * - R5
      - Trimming only the FinFET part of a leg could not cover the resistor's spread, and 5 bits gave steps of 2.3 % to 3.7 %.
      - Whole sub-legs (resistor and FinFET) are switched by a 7-bit code that is linear in conductance, at least 2.6:1 in range, steps of at most 1.5 %.
@@ -81,11 +81,11 @@ Minor findings
    * - M6
      - A code found at 0 °C drifts as the FinFETs warm, while the replicas are off during data.
      - The register block can start a new calibration, and the datasheet gives the drift.
-     - Blocks run with the code found at one temperature end and measured at the other (pending with the datasheet).
+     - ``make drift``: the codes found at each temperature end, measured at the other, move ``zout`` by at most 2.41 Ω (ss, 53.27 Ω).
    * - M7
      - The nets between cells had no wire load, so the wire-load rerun would double nothing.
      - Each SPICE level carries one estimated wire capacitor on each net between cells, written with ``cap_scale``.
-     - ``spice/transmitter.sp`` and the levels below it carry them. ``make wireload`` comes later (pending).
+     - ``spice/transmitter.sp`` and the levels below it carry them. ``make wireload`` doubles those of the mux4 outputs, tap lines, driver and pads and prints each margin's shift at tt, ss_hot and ss_cold.
 
 Review of the first lane
 ------------------------
@@ -147,7 +147,7 @@ Review of the changed plan
    * - P3
      - The separate true and complement chains add about 0.8 ps sigma of skew under mismatch, 2.4 ps at 3 sigma.
      - The mismatch bench reports the skew over its seeds on one segment of ungrouped slices.
-     - ``mismatch`` (pending with the mismatch bench).
+     - ``mismatch`` prints ``drive_skew_sigma_ps`` and ``pulse_at_3sigma_ps`` at every corner. The sigma is 1.70 and 1.74 ps at the slow corners, and the pulse at nominal skew plus 3 sigma 32.9 ps against 34 ps, which stands in ``signoff/pending``.
    * - P4
      - The run-time budget was low by half, because ``lane`` repeated the word-to-pad runs of ``blocks``.
      - The ``lane`` bench deconvolves its own run, and the budget counts faults, flow and logic.
@@ -169,11 +169,11 @@ The calibration cells and level, the shared-resistor slice, and the ``blocks`` a
    * - C1
      - Serious. The transistor calibration level decided no row. The codes come from the logic's search on the model, which is filled from ``replica_leg`` alone and from a comparator check without ``calibration_select``, and the level ran only at the balance and found codes, where a leg that looks too strong votes 2 as the model does. With the reference gates of ``calibration_select`` swapped, or replica B's pull-down wired to ``pu_code``, every row still passed at tt, while the logic would have reported an open reference.
      - The level also runs at both ends (pull-up weakest with pull-down strongest, and the reverse), at the found codes and one code below, and every comparison more than 0.3 mV from balance in the model is judged against the model. A vote that differs, an unsettled comparison or a comparator case that differs ends the bench with an error, so no row is printed from a broken level.
-     - ``cal_votes_judged`` and ``cal_vote_mismatches`` in ``blocks`` and ``lane`` at every corner; a planted circuit fault on the level comes with the faults.
+     - ``cal_votes_judged`` and ``cal_vote_mismatches`` in ``blocks`` and ``lane`` at every corner. The planted fault ``replica_b_pulldown_code`` wires replica B's pull-down to ``pu_code`` and must fail ``zout_mismatch``, whose bench takes each seed's replica tables from the calibration level itself.
    * - C2
      - The pad budget of 30 fF from the driver is stale. The driver adds 53 to 60 fF a pin at 12.5 GHz, which gives 8.50 dB at ff_cold, 8.16 dB at 55 Ohm and about 7.8 to 8.2 dB with the pad bus doubled as the wire-load rerun does.
      - The budget now carries the measured load. The wire-load rerun prints the return-loss shift.
-     - ``return_loss`` at every corner, and ``make wireload`` (pending).
+     - ``return_loss`` at every corner, and ``make wireload``, which gives 8.26, 8.20 and 8.08 dB at tt, ss_hot and ss_cold with the wires doubled.
    * - C3
      - The impedance budget took half a step of rounding. With an offset under one step both search edges coincide, so the first code above balance is set: at tt the pull-up balance is 48.08 and code 49 is set, 0.92 of a step.
      - The budget counts a whole step (1.26 % at most), which takes the pull-down total from about 6 % to about 6.5 % of 50 Ohm.
@@ -185,4 +185,4 @@ The calibration cells and level, the shared-resistor slice, and the ``blocks`` a
    * - C5
      - The comparator's offset ramp spans only 1.5 mV each side, while the design's offset is about 4 mV sigma, so most mismatch seeds would find no decision change.
      - The mismatch bench must widen the ramp or search by bisection.
-     - ``mismatch`` (pending with the mismatch bench).
+     - The mismatch bench finds each seed's offset by an 8-step successive approximation over ±31.75 mV, to 0.25 mV.

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bench import measure  # noqa: E402
+
 RUNS = ROOT / "doc" / "runs"
 IMAGES = ROOT / "doc" / "img"
 OUTPUT = ROOT / "doc" / "datasheet.md"
@@ -105,13 +107,7 @@ class Record:
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text} is not a finite number")
-    return value
+    return measure.finite_number(text, where, DatasheetError)
 
 
 def check_row(fields, where):

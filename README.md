@@ -187,6 +187,8 @@ These come from `signoff sim signoff/notch_relay.toml flow` (record `doc/runs/fl
 
 Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
 
+The replica B fault reruns the `mismatch` bench at all five corners, about 4,300 CPU s, and signoff runs that fault's corners two at a time, so it would take CI past an hour. It is planted only by `signoff run signoff/notch_relay.toml --release`, and CI plants the other three.
+
 | Patch | Slip | Row that must fail | Seen when it was written |
 |---|---|---|---|
 | `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | -191.1 mVppd at ss_hot |
@@ -262,7 +264,7 @@ Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an
 
 ## Running it
 
-You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (NumPy, SciPy, scikit-rf and cocotb among them).
+You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (NumPy, SciPy, scikit-rf and cocotb among them).
 
 | Command | What it does |
 |---|---|
@@ -305,6 +307,8 @@ The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's c
 6. A word-to-pad run (the lane deck, 7 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. A second run at that setting gives the response for `eye_height_mv` and `eye_width_ui`.
 
 The `lane` bench (`bench/lane.py`) runs steps 1 to 6 but the second word-to-pad run, then the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
+
+The `mismatch` bench (`bench/mismatch.py`) runs at every corner over 8 fixed seeds, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
 The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
