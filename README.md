@@ -16,7 +16,7 @@ The logic trims the slices to 1.5 kOhm a leg, 50 Ohm for the driver, with separa
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run signoff/notch_relay.toml` on commit 98b58f9 (benches `blocks`, `lane` and `logic`), which ended SIGNOFF OPEN with 14 of 18 specification items passed and only the mismatch and flow rows open, unless the text names another run. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
+Every figure below comes from the run of `signoff run signoff/notch_relay.toml --release` on commit 02280e8, in a clean clone outside CI (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`), in which all 18 specification items passed, unless the text names another run. The calibration, driver, model and lane figures are the same as those of the CI runs on commits 98b58f9 and f1beab5, since no circuit has changed since then. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
 
 ### Calibration and driver
 
@@ -59,7 +59,7 @@ The model takes each corner's FFE-off word-to-pad run (7 ns, driver grouped, int
 
 The response is truncated at 99.9 % of its energy, which drops a slow settling tail and reads the estimated eye about 5 mV high at tt (design notes).
 
-![Statistical eye and bathtub of the model at ss_hot](doc/img/statistical_eye_ss_hot.png)
+![Statistical eye and bathtub of the model at ss_hot](doc/img/signoff_statistical_eye_ss_hot.png)
 
 ### Lane
 
@@ -82,11 +82,11 @@ The lane runs PRBS7 through the pads, the channel and the receiver for 12.9 ns, 
 
 Energy counts the transmitter's own supply only, the clock buffers included, at the lane's FFE setting. The stretch latency of 36 UI is met at ss_hot and missed by up to 1.4 UI at the other corners. The stretch eye width is met at every corner.
 
-![Pad and far-end eyes of the transistor lane at tt](doc/img/lane_eye_tt.png)
+![Pad and far-end eyes of the transistor lane at tt](doc/img/signoff_lane_eye_tt.png)
 
-![Pad and far-end eyes of the transistor lane at ss_hot](doc/img/lane_eye_ss_hot.png)
+![Pad and far-end eyes of the transistor lane at ss_hot](doc/img/signoff_lane_eye_ss_hot.png)
 
-The lane eye plots are drawn by `python3 -m bench.plot_eye RUN_FOLDER --corner CORNER --output FILE` from the lane folders of the CI run, and the statistical eye by the same command with `--statistical` from the `blocks` bench's `word_to_pad_chosen` folder.
+The eye plots are drawn by `make record` from the release run's folders, the lane eyes from the lane waveforms and the statistical eyes by the model from the `blocks` bench's `word_to_pad_chosen` run.
 
 ### Tap path
 
@@ -109,7 +109,7 @@ The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives 
 
 ### Logic
 
-The logic bench (bench `logic` in the same CI run, RTL in Icarus 13 under cocotb around the calibration model) made 177 checks with no failure, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
+The logic bench (bench `logic` in the same run, RTL in Icarus 13 under cocotb around the calibration model) made 177 checks with no failure, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
 
 ### Mismatch
 
@@ -187,14 +187,14 @@ These come from `signoff sim signoff/notch_relay.toml flow` (record `doc/runs/fl
 
 Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
 
-The replica B fault reruns the `mismatch` bench at all five corners, about 4,300 CPU s, and signoff runs that fault's corners two at a time, so it would take CI past an hour. It is planted only by `signoff run signoff/notch_relay.toml --release`, and CI plants the other three.
-
-| Patch | Slip | Row that must fail | Seen when it was written |
+| Patch | Slip | Row that must fail | In the release run on 02280e8 |
 |---|---|---|---|
-| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | -191.1 mVppd at ss_hot |
-| `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `zout_mismatch` | 83.02 Ohm at tt, failure code 9 on every seed |
-| `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | 37 failed checks |
-| `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | 47 violations |
+| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | caught: -191.1 and -183.1 mVppd at ss_hot and ss_cold |
+| `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `zout_mismatch` | not counted: 83.0 and 101.9 Ohm at tt and ss_hot, the bench stopped at ss_cold |
+| `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 37 failed checks |
+| `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 53 violations |
+
+The replica B fault reruns the `mismatch` bench at all five corners, about 4,300 CPU s, which would take CI past an hour. It is planted only by `signoff run signoff/notch_relay.toml --release`, and CI plants the other three. In the release run it was not counted as caught, because the bench stopped at ss_cold (Sign-off below).
 
 ### Block testbenches
 
@@ -309,6 +309,8 @@ The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's c
 The `lane` bench (`bench/lane.py`) runs steps 1 to 6 but the second word-to-pad run, then the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
 
 The `mismatch` bench (`bench/mismatch.py`) runs at every corner over 8 fixed seeds, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
+
+`signoff run signoff/notch_relay.toml --release` was run once, on commit 02280e8 in a clean clone outside CI, and took 80.8 minutes on 8 cores. All 18 specification items passed and three of the four faults were caught, and it ended SIGNOFF FAIL, because the replica B fault was not counted as caught. Under that fault the mismatch bench read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold one seed's replica staircase stopped on a time step and the bench exited with an error, which is no catch (design notes). The bench now repeats such a staircase at a finer step, but no release run has been made since, so the fault stands in `signoff/pending`. In that run signoff ran the fault's five corners two at a time, after the benches, which took 43 minutes, so from commit 0d39617 it is planted in release runs only.
 
 The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
