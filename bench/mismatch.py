@@ -49,6 +49,11 @@ CODE_HOLD = 0.25e-9
 CODE_SAMPLE = 0.94
 REFERENCE_WINDOW = 4e-9
 
+# Maximum steps of the staircase. A run that stops on a time step is repeated once at the finer step,
+# which carried a broken level (replica B's pull-down on the pull-up code) through at ss_cold.
+STAIRCASE_STEPS = (20e-12, 5e-12)
+TIME_STEP_FAILURE = re.compile(r"timestep too small", re.I)
+
 # Tap path at the corner's nominal codes and the tap path's FFE setting. Started from zero, the drive nodes
 # carry the pattern 0.56 ns in at tt and 0.60 ns at ss_cold, so they are judged from 0.64 ns over ten
 # UI of a period-7 pattern, which holds isolated one-UI pulses of both polarities and crosses often
@@ -369,7 +374,7 @@ def spec_limits(row=ROW):
 
 # Decks
 
-def staircase_deck(header, netlist, cells_file, level):
+def staircase_deck(header, netlist, cells_file, level, max_step=STAIRCASE_STEPS[0]):
     """The seed's calibration level with every replica's out held a quarter supply from its rail,
     the pull-up code counting up and the pull-down code counting down, one code each CODE_HOLD."""
     lines = ["calibration level replicas over all codes", f".include {header}", f".include {netlist}",
@@ -400,7 +405,7 @@ def staircase_deck(header, netlist, cells_file, level):
               "* of a step 0.25 ns later at ss_cold. Gear damps the ringing, and reads every code within 0.03",
               "* step of a 1 ns hold.",
               ".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10p {stop * 1e9:g}n 0 20p", "wrdata staircase.dat " + " ".join(vectors), ".endc", ".end"]
+              f"tran 10p {stop * 1e9:g}n 0 {max_step * 1e12:g}p", "wrdata staircase.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, vectors
 
 
@@ -481,8 +486,18 @@ def run_deck(folder, name, text, env):
 
 def replica_staircase(folder, header, netlist, env, cells_file, level):
     """Every replica leg of the seed's level at every code, and the references at the end."""
-    text, stop, vectors = staircase_deck(header, netlist, cells_file, level)
-    seconds = run_deck(folder, "staircase.sp", text, env)
+    seconds = 0.0
+    for max_step in STAIRCASE_STEPS:
+        text, stop, vectors = staircase_deck(header, netlist, cells_file, level, max_step)
+        try:
+            seconds += run_deck(folder, "staircase.sp", text, env)
+            break
+        except RuntimeError:
+            log = (Path(folder) / "staircase.log").read_text(errors="replace")
+            if max_step == STAIRCASE_STEPS[-1] or not TIME_STEP_FAILURE.search(log):
+                raise
+            print(f"mismatch: the replica staircase in {folder} stopped on a time step at a "
+                  f"{max_step * 1e12:g} ps step, retrying at {STAIRCASE_STEPS[-1] * 1e12:g} ps", flush=True)
     columns = calibration.read_run(Path(folder) / "staircase.dat", vectors, stop)
     time = columns["time"]
     sampled = {name: calibration.staircase(time, columns[name], hold=CODE_HOLD, at=CODE_SAMPLE) for name in vectors}

@@ -1,6 +1,7 @@
 """Mismatch bench tests"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -433,3 +434,54 @@ def test_record_refuses_two_runs_at_one_corner(tmp_path):
         (tmp_path / name).write_text(RUN)
     with pytest.raises(measure.MeasureError):
         mismatch.record([tmp_path / "first.log", tmp_path / "second.log"], tmp_path / "mismatch.csv")
+
+
+# Staircase retry
+
+def failing_then_passing(folder, failures):
+    """A run_deck stand-in that stops on a time step the first `failures` times, and the steps it saw."""
+    seen = []
+
+    def run(run_folder, name, text, env):
+        seen.append(re.search(r"^tran \S+ \S+ 0 (\S+)$", text, re.M).group(1))
+        if len(seen) <= failures:
+            (Path(run_folder) / "staircase.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.8e-10\n")
+            raise RuntimeError("ngspice failed")
+        return 10.0
+    return run, seen
+
+
+def test_staircase_that_stops_on_a_time_step_is_rerun_at_the_finer_step(tmp_path, monkeypatch):
+    print("a staircase that stops on a time step runs again at 5 ps")
+    run, seen = failing_then_passing(tmp_path, 1)
+    monkeypatch.setattr(mismatch, "run_deck", run)
+
+    def reached_read(*args):
+        raise LookupError("read")
+    monkeypatch.setattr(mismatch.calibration, "read_run", reached_read)
+    with pytest.raises(LookupError, match="read"):
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+    assert seen == ["20p", "5p"]
+
+
+def test_staircase_that_fails_at_both_steps_raises(tmp_path, monkeypatch):
+    print("a staircase that stops at both steps must fail")
+    run, seen = failing_then_passing(tmp_path, 2)
+    monkeypatch.setattr(mismatch, "run_deck", run)
+    with pytest.raises(RuntimeError):
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+    assert seen == ["20p", "5p"]
+
+
+def test_staircase_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
+    print("a staircase that fails for another reason is not rerun")
+    seen = []
+
+    def run(run_folder, name, text, env):
+        seen.append(name)
+        (Path(run_folder) / "staircase.log").write_text("Error: unknown subckt\n")
+        raise RuntimeError("ngspice failed")
+    monkeypatch.setattr(mismatch, "run_deck", run)
+    with pytest.raises(RuntimeError):
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+    assert seen == ["staircase.sp"]
