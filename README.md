@@ -291,7 +291,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
 
-In the CI run on commit f1beab5, alone on the machine, a whole `make test` took 36.7 minutes (2,204 s) on 8 cores, of which signoff took 2,187 s, past the specification's aim of 30 minutes and inside the 60-minute limit. It gave every figure of the tables above again. The `blocks` bench took 947 to 1,023 CPU s a corner and the `lane` bench 1,196 to 1,271, and signoff runs the ten of them side by side, so the lanes set the time. The run on commit 98b58f9, from which the tables are taken, took 38.5 minutes while three tap-path runs outside CI shared the machine in its last 17 minutes. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
+In the clean-clone CI run on commit 0d39617, a whole `make test` took 64.8 minutes on 8 cores and ended SIGNOFF PASS: all 18 specification items passed in 2,880 s, and the three faults that CI plants were caught in 986 s. For its first 30 minutes the machine also ran the fault phase of the release run (two `mismatch` jobs), and later one `mismatch` run of 1,083 CPU s outside CI, so the time alone would be somewhat shorter, but it stays past the specification's aim of 30 minutes and near the 60-minute limit. The lanes set the time of the benches, and the `eye_height` fault, which reruns `blocks` at both slow corners, that of the faults. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
 
 ## Sign-off
 
@@ -310,7 +310,7 @@ The `lane` bench (`bench/lane.py`) runs steps 1 to 6 but the second word-to-pad 
 
 The `mismatch` bench (`bench/mismatch.py`) runs at every corner over 8 fixed seeds, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
-`signoff run signoff/notch_relay.toml --release` was run once, on commit 02280e8 in a clean clone outside CI, and took 80.8 minutes on 8 cores. All 18 specification items passed and three of the four faults were caught, and it ended SIGNOFF FAIL, because the replica B fault was not counted as caught. Under that fault the mismatch bench read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold one seed's replica staircase stopped on a time step and the bench exited with an error, which is no catch (design notes). The bench now repeats such a staircase at a finer step, but no release run has been made since, so the fault stands in `signoff/pending`. In that run signoff ran the fault's five corners two at a time, after the benches, which took 43 minutes, so from commit 0d39617 it is planted in release runs only.
+`signoff run signoff/notch_relay.toml --release` was run once, on commit 02280e8 in a clean clone outside CI, and took 80.8 minutes on 8 cores. All 18 specification items passed and three of the four faults were caught, and it ended SIGNOFF FAIL, because the replica B fault was not counted as caught. Under that fault the mismatch bench read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold one seed's replica staircase stopped on a time step and the bench exited with an error, which is no catch (design notes). The bench now repeats such a staircase at a finer step, and the faulted bench then missed the row at ss_cold too (99.94 Ohm, `signoff sim` on a patched copy of commit b0bb145), but no whole release run has been made since, so the fault stands in `signoff/pending`. In that run signoff ran the fault's five corners two at a time, after the benches, which took 43 minutes, so from commit 0d39617 it is planted in release runs only.
 
 The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
