@@ -1,7 +1,6 @@
 """Crossed-corner runs"""
 
 import argparse
-import contextlib
 import csv
 import datetime
 import json
@@ -298,28 +297,6 @@ def serializer_step(folder, corner):
     return {"figures": plain(results)}
 
 
-@contextlib.contextmanager
-def tap_path_keys(corner, codes, buffer_delay):
-    """Enter a crossed corner in the tap-path bench for one run.
-
-    The bench looks up its slice codes by corner name, and its clock-buffer delay by the name's
-    first word, which names the process only for a locked corner. Both are entered here and taken
-    out again, so one process must run one crossed tap path at a time.
-    """
-    key = corner.split("_")[0]
-    entries = ((tap_path.CODES, corner, tuple(codes)), (tap_path.CLOCK_BUFFER_DELAY, key, buffer_delay))
-    for table, name, _ in entries:
-        if name in table:
-            raise ValueError(f"the tap-path bench already knows {name}")
-    try:
-        for table, name, value in entries:
-            table[name] = value
-        yield
-    finally:
-        for table, name, _ in entries:
-            table.pop(name, None)
-
-
 def tap_path_step(folder, corner, codes, arrival, buffer_delay):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -333,15 +310,16 @@ def tap_path_step(folder, corner, codes, arrival, buffer_delay):
     driver.write_text("\n".join(driver_netlist.grouped(tap_path.PRE_SLICES, tap_path.POST_SLICES)))
     waveform = folder / "tap_path.dat"
     waveform.unlink(missing_ok=True)
-    with tap_path_keys(corner, codes, buffer_delay):
-        deck = folder / "tap_path.sp"
-        deck.write_text(tap_path.deck_text(corner, header, netlist, driver, vectors, arrival))
-        print(f"crossed {corner}: tap path with codes {codes[0]} and {codes[1]}, lanes {arrival * 1e12:.1f} ps "
-              f"after cb0, in {folder}", flush=True)
+    deck = folder / "tap_path.sp"
+    deck.write_text(tap_path.deck_text(corner, header, netlist, driver, vectors, arrival, codes=tuple(codes),
+                                       buffer_delay=buffer_delay))
+    print(f"crossed {corner}: tap path with codes {codes[0]} and {codes[1]}, lanes {arrival * 1e12:.1f} ps "
+          f"after cb0, in {folder}", flush=True)
 
-        # run and measure
-        spice_env.run_ngspice(deck, env, timeout_s=tap_path.RUN_TIMEOUT)
-        figures = tap_path.measure_run(tap_path.read_waves(waveform, vectors), corner, latches, muxes, vdd, arrival)
+    # run and measure
+    spice_env.run_ngspice(deck, env, timeout_s=tap_path.RUN_TIMEOUT)
+    figures = tap_path.measure_run(tap_path.read_waves(waveform, vectors), corner, latches, muxes, vdd, arrival,
+                                   buffer_delay)
     figures["lane_arrival_set_ps"] = arrival * 1e12
     figures["clock_buffer_delay_set_ps"] = buffer_delay * 1e12
     return {"figures": plain(figures), "codes": list(codes)}

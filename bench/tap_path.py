@@ -96,11 +96,11 @@ def net(name):
 
 
 def lane_arrival(corner):
-    return LANE_ARRIVAL[corner.split("_")[0]]
+    return LANE_ARRIVAL[spice_env.find_corner(corner)["process"]]
 
 
 def clock_buffer_delay(corner):
-    return CLOCK_BUFFER_DELAY[corner.split("_")[0]]
+    return CLOCK_BUFFER_DELAY[spice_env.find_corner(corner)["process"]]
 
 
 # Deck
@@ -121,10 +121,11 @@ def sent_bits():
     return prbs.prbs7(4 * CYCLES)
 
 
-def lane_change_time(corner, arrival=None):
+def lane_change_time(corner, arrival=None, buffer_delay=None):
     """First lane change: the arrival after the cb0 rise of cycle 0, which carries bits 0 to 3."""
     arrival = lane_arrival(corner) if arrival is None else arrival
-    return CLOCK_START + EDGE / 2 + clock_buffer_delay(corner) + arrival
+    buffer_delay = clock_buffer_delay(corner) if buffer_delay is None else buffer_delay
+    return CLOCK_START + EDGE / 2 + buffer_delay + arrival
 
 
 def probes(latches, muxes):
@@ -143,13 +144,13 @@ def probes(latches, muxes):
 
 
 def deck_text(corner, header, netlist, driver, vectors, arrival=None, ffe_mux=FFE_MUX, cells=CELLS, codes=None,
-              bits=None, stop_time=STOP_TIME, max_step=MAX_STEP):
+              bits=None, stop_time=STOP_TIME, max_step=MAX_STEP, buffer_delay=None):
     if codes is None and corner not in CODES:
         raise ValueError(f"no slice codes for corner {corner}")
     pu_code, pd_code = CODES[corner] if codes is None else codes
     bits = sent_bits() if bits is None else bits
     arrival = lane_arrival(corner) if arrival is None else arrival
-    first_change = lane_change_time(corner, arrival)
+    first_change = lane_change_time(corner, arrival, buffer_delay)
     lines = [f"notch-relay tap path at {corner}",
              f".include {header}", f".include {netlist}", f".include {ffe_mux}", f".include {driver}", ""]
 
@@ -372,7 +373,7 @@ def read_waves(path, vectors):
     return waves
 
 
-def measure_run(waves, corner, latches, muxes, vdd, arrival=None):
+def measure_run(waves, corner, latches, muxes, vdd, arrival=None, buffer_delay=None):
     time = waves["time"]
     level = vdd / 2
     start = CLOCK_START + FIRST_CYCLE * PHASE_PERIOD
@@ -384,7 +385,7 @@ def measure_run(waves, corner, latches, muxes, vdd, arrival=None):
 
     # sent bits and their nominal times on the tap lines, a UI apart
     bits = sent_bits()
-    bit_times = lane_change_time(corner, arrival) + np.arange(bits.size) * UI
+    bit_times = lane_change_time(corner, arrival, buffer_delay) + np.arange(bits.size) * UI
 
     # tap lines: bits, window spread
     spreads, line_delay = [], {}

@@ -176,15 +176,18 @@ def test_a_crossed_name_like_a_locked_one_fails(tmp_path, name):
         spice_env.crossed_corners(path)
 
 
-def test_tap_path_keys_are_entered_and_taken_out():
-    print("a crossed corner entered in the tap-path bench for one run")
-    with crossed.tap_path_keys("cross_test", (40, 41), 17 * PS):
-        assert tap_path.CODES["cross_test"] == (40, 41)
-        assert tap_path.clock_buffer_delay("cross_test") == 17 * PS
-        with pytest.raises(ValueError):
-            with crossed.tap_path_keys("cross_test", (1, 2), 1 * PS):
-                pass
-    assert "cross_test" not in tap_path.CODES and "cross" not in tap_path.CLOCK_BUFFER_DELAY
+def test_tap_path_takes_a_crossed_corner_by_its_process():
+    print("the tap path's estimates of a crossed corner are its process's")
+    assert tap_path.clock_buffer_delay("cross_ff_hot_low_supply") == tap_path.CLOCK_BUFFER_DELAY["ff"]
+    assert tap_path.lane_arrival("cross_ss_cold_rc_low") == tap_path.LANE_ARRIVAL["ss"]
+
+
+@pytest.mark.parametrize("delay_ps", [17.0, 29.0])
+def test_tap_path_takes_a_measured_buffer_delay(delay_ps):
+    print(f"a measured clock buffer delay of {delay_ps} ps moves the lane change by its difference")
+    estimate = tap_path.lane_change_time("cross_ss_cold_rc_low", 130 * PS)
+    given = tap_path.lane_change_time("cross_ss_cold_rc_low", 130 * PS, delay_ps * PS)
+    assert given - estimate == pytest.approx(delay_ps * PS - tap_path.CLOCK_BUFFER_DELAY["ss"])
 
 
 # records
