@@ -32,12 +32,12 @@ FAILURES = (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessEr
 # no figure. They are doubled anyway, so that every wire of the driver is.
 MUX_OUTPUTS = [f"{line}_mux" for line in driver_netlist.LINES]
 SEGMENT_LINES = lane.SEGMENT_LINES
-PADS = ["padp", "padn"]
+PAD_BUSES = ["padp_bus", "padn_bus"]
 DRIVER_STATIC = driver_netlist.codes().split() + [f"sel{index}_{bit}" for index in range(slice_map.SLICES)
                                                   for bit in (1, 0)]
 DOUBLED = {"ffe_mux": MUX_OUTPUTS,
            "transmitter": SEGMENT_LINES,
-           "driver": SEGMENT_LINES + PADS + DRIVER_STATIC}
+           "driver": SEGMENT_LINES + PAD_BUSES + DRIVER_STATIC}
 
 WIRE = re.compile(r"^(Cw_(\S+))\s+(\S+)\s+(\S+)\s+\{(.+)\}\s*$", re.I)
 INCLUDE = re.compile(r"^\.include[ \t]+(\S+)[ \t]*$", re.I | re.M)

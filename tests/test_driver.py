@@ -55,7 +55,7 @@ def test_full_driver_has_30_slices():
         assert name == f"xslice{index}" and mult == 1
         assert segment_of(ports) == index // 15
         assert ports[6:8] == [f"sel{index}_1", f"sel{index}_0"]
-        assert ports[-4:] == ["padp", "padn", "vdd", "vss"]
+        assert ports[-4:] == ["padp_bus", "padn_bus", "vdd", "vss"]
     assert lines[-2] == ".ends driver"
 
 
@@ -277,3 +277,31 @@ def test_fixed_step_runs_in_its_own_folder(monkeypatch):
     calls = fake_runs(monkeypatch, {"ffe_off": 0.0, "pre4_post8": 0.0})
     assert group_check.main(["--fixed-step"]) == 0
     assert {(base, options) for _, _, base, options in calls} == {("group_check_fixed_step", ("trtol=1e6",))}
+
+
+def test_pin_inductors_sit_between_the_pad_buses_and_the_pads():
+    print("checking the pin inductor, its resistance and substrate capacitors on both pins")
+    lines = [line.split() for line in driver.full() if line[:1] in ("L", "R", "C") and "pin_" in line]
+    for pad in ("padp", "padn"):
+        inductor = [words for words in lines if words[0] == f"Lpin_{pad}"]
+        resistor = [words for words in lines if words[0] == f"Rpin_{pad}"]
+        assert inductor and inductor[0][1] == f"{pad}_bus" and float(inductor[0][3]) == 200e-12
+        assert resistor and resistor[0][1] == inductor[0][2] and resistor[0][2] == pad
+        assert "res_scale" in resistor[0][3]
+        assert sorted(words[1] for words in lines if words[0].startswith(f"Cpin_{pad}")) == [pad, f"{pad}_bus"]
+
+
+def test_bus_pads_takes_the_pin_inductors_out():
+    print("taking the pin inductors out of the grouped driver puts the slices and pad buses on the pads")
+    text = driver.bus_pads("\n".join(driver.grouped(4, 8)))
+    assert "Lpin_" not in text and "Rpin_" not in text and "Cpin_" not in text
+    slices = [line for line in text.splitlines() if line.startswith("xs")]
+    assert len(slices) == 4 and all(" padp padn vdd vss sst_slice " in line for line in slices)
+    assert "Cw_padp_bus padp vss" in text
+
+
+def test_bus_pads_refuses_a_driver_without_pin_inductors():
+    print("a driver text with no pin inductors must fail")
+    text = "\n".join(line for line in driver.grouped(0, 0) if "pin_" not in line)
+    with pytest.raises(ValueError):
+        driver.bus_pads(text)

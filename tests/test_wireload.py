@@ -47,7 +47,7 @@ def test_named_nets_are_the_mux4_tap_line_driver_and_pad_nets():
     assert wireload.DOUBLED["transmitter"] == driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
     driver_wires = [line.split()[1] for line in driver_netlist.wires() if line.startswith("Cw_")]
     assert sorted(wireload.DOUBLED["driver"]) == sorted(driver_wires)
-    assert {"padp", "padn"} <= set(wireload.DOUBLED["driver"])
+    assert {"padp_bus", "padn_bus"} <= set(wireload.DOUBLED["driver"])
 
 
 def test_leaves_the_clock_lane_and_latch_wires_alone():

@@ -12,6 +12,14 @@ GENERATOR = Path(__file__).resolve().relative_to(ROOT).as_posix()
 
 CODE_BITS = range(6, -1, -1)
 LINES = ("pre", "pre_b", "main", "main_b", "post", "post_b")
+PADS = ("padp", "padn")
+
+# Pin inductor between the pad bus and the pad: 200 pH with a Q of 10 at 12.5 GHz (1.57 Ohm) and 4 fF
+# to the substrate at each end. It parts the driver's capacitance from the pad's for return loss. Its
+# resistance follows res_scale, and every replica leg carries 30 times it, so calibration trims it out.
+PIN_INDUCTANCE = 200e-12
+PIN_RESISTANCE = 1.57
+PIN_SUBSTRATE = 4e-15
 
 
 def segment_lines(segment):
@@ -40,8 +48,8 @@ def wires():
         lines += [f"Cw_{net} {net} vss {{4.5f*cap_scale}}" for net in segment_lines(segment)]
 
     # pads
-    lines += ["", "* pad buses, 60 um along the column and 20 um to the pad",
-              "Cw_padp padp vss {12f*cap_scale}", "Cw_padn padn vss {12f*cap_scale}"]
+    lines += ["", "* pad buses, 60 um along the column and 20 um to the pin inductor",
+              "Cw_padp_bus padp_bus vss {12f*cap_scale}", "Cw_padn_bus padn_bus vss {12f*cap_scale}"]
 
     # static codes and selects
     lines += ["", "* code trunks, 60 um, static"]
@@ -53,9 +61,34 @@ def wires():
     return lines
 
 
+def pin_inductors():
+    lines = ["* pin inductors, pad bus to pad, with their series resistance and substrate capacitance"]
+    for pad in PADS:
+        lines += [f"Lpin_{pad} {pad}_bus {pad}_coil {PIN_INDUCTANCE:g}",
+                  f"Rpin_{pad} {pad}_coil {pad} {{{PIN_RESISTANCE:g}*res_scale}}",
+                  f"Cpin_{pad}_bus {pad}_bus vss {{{PIN_SUBSTRATE:g}*cap_scale}}",
+                  f"Cpin_{pad} {pad} vss {{{PIN_SUBSTRATE:g}*cap_scale}}"]
+    return lines
+
+
+def bus_pads(text):
+    """A driver without its pin inductors, its pad buses on the pads, for a measure on the driver's side."""
+    buses = {f"{pad}_bus": pad for pad in PADS}
+    lines, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(("lpin_", "rpin_", "cpin_")):
+            dropped += 1
+            continue
+        lines.append(line if line.startswith("*") else " ".join(buses.get(word, word) for word in words))
+    if dropped != 4 * len(PADS):
+        raise ValueError(f"the driver text holds {dropped} pin inductor lines, not {4 * len(PADS)}")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def slice_line(name, segment, select_index, mult=None):
     line = (f"{name} " + " ".join(segment_lines(segment)) + f" sel{select_index}_1 sel{select_index}_0 "
-            + codes() + " padp padn vdd vss sst_slice")
+            + codes() + " padp_bus padn_bus vdd vss sst_slice")
     return line if mult is None else f"{line} mult={mult}"
 
 
@@ -65,7 +98,7 @@ def full():
              ".subckt driver"] + ports() + ["", "* slices"]
     for index in range(slice_map.SLICES):
         lines.append(slice_line(f"xslice{index}", index // slice_map.SEGMENT_SLICES, index))
-    return lines + [""] + wires() + [".ends driver", ""]
+    return lines + [""] + wires() + [""] + pin_inductors() + [".ends driver", ""]
 
 
 def grouped(pre, post, name="driver_grouped"):
@@ -78,7 +111,7 @@ def grouped(pre, post, name="driver_grouped"):
              f"* written by {GENERATOR} for a bench run", "", f".subckt {name}"] + ports() + ["", "* slice groups"]
     for segment, tap, first, count in slice_map.groups(pre, post):
         lines.append(slice_line(f"xs{segment}_{tap}", segment, first, count))
-    return lines + [""] + wires() + [f".ends {name}", ""]
+    return lines + [""] + wires() + [""] + pin_inductors() + [f".ends {name}", ""]
 
 
 def main():

@@ -9,6 +9,10 @@ from sst_slice import LEGS, legs, predriver
 PORTS = ([f"pu_code{bit}" for bit in range(6, -1, -1)] + [f"pd_code{bit}" for bit in range(6, -1, -1)]
          + ["pu_on", "pd_on"])
 PIN = "out"
+LEGS_NODE = "legs"
+
+# 30 times the driver's pin inductor resistance, which lies outside the slices (spice/generate/driver.py)
+PIN_RESISTANCE = "47.1"
 
 # pd_on inverter fins, the one gate that the slice lacks
 ENABLE_P, ENABLE_N = 4, 4
@@ -52,8 +56,10 @@ def build():
     sheet.group("pull-down predriver: the slice's NOR gates on pd_on_b, same fins", pull_down)
 
     # legs
-    sheet.group("legs: the slice's sub-legs, switch fins and resistors, pull-up and pull-down on out",
-                legs(PIN))
+    sheet.group("legs: the slice's sub-legs, switch fins and resistors, pull-up and pull-down on out "
+                f"through {PIN_RESISTANCE} Ohm, 30 times the pin inductor's resistance, so that calibration "
+                "trims the inductor out with the legs",
+                legs(PIN, LEGS_NODE) + [("resistor", PIN_RESISTANCE, LEGS_NODE, PIN)])
 
     sheet.wire_loads()
     return sheet

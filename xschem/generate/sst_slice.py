@@ -5,15 +5,17 @@ from pathlib import Path
 
 from schematic import XSCHEM, Schematic, generator_note, inverter, nand2, nor2
 
-# sub-leg weight, pull-up switch fins, pull-down switch fins, resistor to the pad
+# sub-leg weight, switches in series, pull-up switch fins, pull-down switch fins, resistor to the pad
 # Both switches of a sub-leg drive one node into one resistor, so only the sub-legs that the active
 # leg's code leaves off float, and each floating node loads the pad through its resistor. Few fins keep
-# that load small. From weight 3 up the fins follow the weight, so each switch takes about 30 % of its
-# sub-leg and the binary weights track over the corners. The pull-down switches are nmos_rvt because
-# their resistance per fin is within 12 % of the pmos_slvt's (6.0 and 6.7 kOhm at tt), so one resistor
-# gives both legs nearly the same weight. The base is always driven, so it keeps 20 fins.
-LEGS = [("base", 20, 20, "2190"), (6, 8, 8, "1940"), (5, 4, 4, "3880"), (4, 2, 2, "7770"), (3, 1, 1, "15.5k"),
-        (2, 1, 1, "37.6k"), (1, 1, 1, "81.5k"), (0, 1, 1, "169k")]
+# that load small. Every coded sub-leg gives its switch the same 30 % share, so the binary weights hold
+# when switches and resistors move apart over the corners. Below one fin the low weights stack one-fin
+# devices in series (2, 4 and 8 on weights 2, 1 and 0) rather than use one oversized fin. The pull-down
+# switches are nmos_rvt because their resistance per fin is within 12 % of the pmos_slvt's (6.0 and
+# 6.7 kOhm at tt), so one resistor gives both legs nearly the same weight. The base is always driven, so
+# it keeps 20 fins.
+LEGS = [("base", 1, 20, 20, "2190"), (6, 1, 8, 8, "1940"), (5, 1, 4, 4, "3880"), (4, 1, 2, 2, "7770"),
+        (3, 1, 1, 1, "15.5k"), (2, 2, 1, 1, "31.2k"), (1, 4, 1, 1, "62.5k"), (0, 8, 1, 1, "124.5k")]
 
 # predriver NAND p, NAND n, NOR p and NOR n fins of each coded sub-leg
 # Up to half the switch that each gate drives. Together with the base inverters they put 68 gate fins
@@ -83,12 +85,28 @@ def predriver(pin, drive):
     return devices
 
 
-def legs(pin):
+def switch_stack(model, fins, count, rail, gate, node, tag):
+    """count devices in series from the rail to node, the one at node switched and the others held on.
+
+    Off stacks whose every device switched left inner nodes tied only by leakage, and at the cold
+    corners ngspice found no operating point for them. Held on, the inner nodes sit at the rail, and
+    the stack has the same resistance when it conducts.
+    """
+    held_on = "vss" if model.startswith("pmos") else "vdd"
+    nets = [rail] + [f"{tag}{index}" for index in range(1, count)] + [node]
+    gates = [held_on] * (count - 1) + [gate]
+    return [(model, fins, nets[index + 1], gates[index], nets[index]) for index in range(count)]
+
+
+def legs(pin, pad=None):
+    """Sub-legs of one pin, each through its resistor to pad (the pin itself unless given)."""
+    pad = pad or pin
     devices = []
-    for weight, pfins, nfins, value in LEGS:
+    for weight, count, pfins, nfins, value in LEGS:
         node = f"{pin}_n{weight}"
-        devices += [("pmos_slvt", pfins, "vdd", f"{pin}_pu_g{weight}", node),
-                    ("nmos_rvt", nfins, node, f"{pin}_pd_g{weight}", "vss"), ("resistor", value, node, pin)]
+        devices += switch_stack("pmos_slvt", pfins, count, "vdd", f"{pin}_pu_g{weight}", node, f"{pin}_pu_s{weight}_")
+        devices += switch_stack("nmos_rvt", nfins, count, "vss", f"{pin}_pd_g{weight}", node, f"{pin}_pd_s{weight}_")
+        devices.append(("resistor", value, node, pad))
     return devices
 
 
@@ -132,8 +150,8 @@ def build(sizes, buffers):
         sheet.group(f"{pin} predriver: NAND and NOR gate each sub-leg with its code bit, up to half the size of "
                     "the switch it drives", predriver(pin, drive))
         sheet.group(f"{pin} legs: base 400 uS and LSB 5.7 uS at tt, each sub-leg a pmos_slvt and nmos_rvt "
-                    "switch pair into one node and one resistor to the pad, switch fins in proportion to the "
-                    "weight from weight 3 up", legs(pin))
+                    "switch pair into one node and one resistor to the pad, each switch 30 % of its sub-leg, "
+                    "one-fin devices stacked below weight 3, only the one at the node switched", legs(pin))
 
     sheet.wire_loads(with_inputs=True)
     return sheet
