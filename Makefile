@@ -10,18 +10,32 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 SUBCKT_PARAMS_sst_slice = mult=1
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test pytest signoff lane clean
+# Python packages, installed once for each change of requirements.txt
+PACKAGES := build/packages.stamp
+
+.PHONY: all netlist packages test pytest pending signoff lane clean
 
 all: netlist
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 # unit tests, logic lint, then the whole sign-off
 test: netlist pytest logic-lint signoff
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	@echo "open items (signoff/pending):"; grep -v -E "^\s*(#|$$)" signoff/pending
+# grep exits 1 when it prints nothing, which is a list of comments only, and 2 when it can't read the list
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v -E "^\s*(#|$$)" signoff/pending || { [ $$? -eq 1 ] && echo "  none"; }
+
+signoff: netlist $(PACKAGES) pending
 	signoff run signoff/notch_relay.toml
 
 # CORNER=ss runs both slow corners, CORNER=ff both fast ones
@@ -34,75 +48,82 @@ RUN_CORNERS = $(CORNER)
 endif
 
 # calibration, driver and word-to-pad runs and the model, then the transistor lane through pads and channel
-lane: netlist
+lane: netlist $(PACKAGES)
 	@for corner in $(RUN_CORNERS); do \
 		$(PYTHON) -m bench.lane --corner $$corner || exit 1; \
 	done
 
 # calibration cells, driver impedance, return loss, swing, boost, word-to-pad runs and the model
 .PHONY: blocks model
-blocks: netlist
+blocks: netlist $(PACKAGES)
 	@for corner in $(RUN_CORNERS); do \
 		$(PYTHON) -m bench.blocks --corner $$corner || exit 1; \
 	done
 
+# replica sweep, comparator check and the logic's search, with the level held to the model
+.PHONY: calibration
+calibration: netlist $(PACKAGES)
+	@for corner in $(RUN_CORNERS); do \
+		$(PYTHON) -m bench.blocks --corner $$corner --calibration-only || exit 1; \
+	done
+
 # calibration for the codes, then the word-to-pad runs and the model alone
-model: netlist
+model: netlist $(PACKAGES)
 	@for corner in $(RUN_CORNERS); do \
 		$(PYTHON) -m bench.blocks --corner $$corner --model-only || exit 1; \
 	done
 
 # grouped against 30-slice driver, 2.5 ns of the lane at tt
 .PHONY: group-check
-group-check: netlist
+group-check: netlist $(PACKAGES)
 	$(PYTHON) -m bench.group_check
 
 # lint and synthesis check of the logic, then its bench
 .PHONY: logic logic-lint
-logic: logic-lint
+logic: logic-lint $(PACKAGES)
 	$(PYTHON) -m bench.logic
 
-logic-lint:
+logic-lint: $(PACKAGES)
 	$(PYTHON) -m bench.logic.lint
 
 # tap lines through the real clock buffers, ffe_mux and slices; CORNER=all runs the five
 .PHONY: tap-path
-tap-path: netlist
+tap-path: netlist $(PACKAGES)
 	$(PYTHON) -m bench.tap_path --corner $(CORNER)
 
 # calibration and impedance over fixed mismatch seeds, with the comparator offset and the drive skew
 .PHONY: mismatch
-mismatch: netlist
+mismatch: netlist $(PACKAGES)
 	@for corner in $(RUN_CORNERS); do \
 		$(PYTHON) -m bench.mismatch --corner $$corner || exit 1; \
 	done
 
 # the logic through the stock OpenROAD flow, with its slack and violations
 .PHONY: flow
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m bench.flow
 
 # lane and tap path with doubled mux4, tap-line, driver and pad wires, at tt and both slow corners unless CORNER is given
 .PHONY: wireload
-wireload: netlist
+wireload: netlist $(PACKAGES)
 	$(PYTHON) -m bench.wireload --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),all)
 
 # each block's shortest bench at the crossed corners, outside the locked ones
 .PHONY: crossed drift
-crossed: netlist
+crossed: netlist $(PACKAGES)
 	$(PYTHON) -m bench.crossed --corner all
 
 # codes found at one temperature end, impedance at the other
-drift: netlist
+drift: netlist $(PACKAGES)
 	$(PYTHON) -m bench.drift
 
 # record of a sign-off run, and the datasheet from the records
 .PHONY: record datasheet
 RUN ?= build/signoff/notch_relay
-record:
+record: $(PACKAGES)
 	$(PYTHON) -m bench.record $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) -m doc.generate.datasheet
 
 netlist: $(NETLISTS)

@@ -188,9 +188,11 @@ def driver_figures(folder, corner, header, netlist, env, codes):
     driver_bench.run_all(folder, corner, header, netlist, env, *codes)
 
 
-def run_corner(folder, corner, header, netlist, env, model_only=False):
+def run_corner(folder, corner, header, netlist, env, model_only=False, calibration_only=False):
     """Every block measurement and the model at one corner. Returns the figures that are not yet printed."""
     folder = Path(folder)
+    if calibration_only:
+        return calibrate(folder / "calibration", corner, header, netlist, env)[2]
     link = prepare_link(folder, corner, header, netlist, env)
     if not model_only:
         driver_figures(folder / "driver", corner, header, netlist, env, link.codes)
@@ -227,6 +229,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
     parser.add_argument("--model-only", action="store_true",
                         help="calibrate, then only the word-to-pad runs and the model")
+    parser.add_argument("--calibration-only", action="store_true",
+                        help="only the replica sweep, the comparator check, the logic's search and the level "
+                             "held to the model")
     args = parser.parse_args(argv)
 
     # Under signoff the corner, header, netlist and folder come from the environment
@@ -242,7 +247,7 @@ def main(argv=None):
                 os.environ["SIGNOFF_CORNER"] = corner
             header, netlist, _, env = spice_env.environment(folder)
             print(f"blocks {corner}: working in {folder}", flush=True)
-            figures = run_corner(folder, corner, header, netlist, env, args.model_only)
+            figures = run_corner(folder, corner, header, netlist, env, args.model_only, args.calibration_only)
         except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
             print(f"blocks {corner} failed: {failure}", file=sys.stderr, flush=True)
             return 1

@@ -1,10 +1,11 @@
 """ASAP7 kit cells for benches"""
 
-import os
 import re
 from pathlib import Path
 
-KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+from bench.spice_env import pdk_root
+
+KIT_NETLIST = Path("asap7") / "netlist" / "asap7sc7p5t_28_R.sp"
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
@@ -106,9 +107,14 @@ def extract(text, names):
     return "\n\n".join(blocks) + "\n"
 
 
-def write_cells(folder, names, source=KIT_NETLIST):
+def kit_netlist():
+    """The kit's standard-cell netlist under PDK_ROOT."""
+    return pdk_root() / KIT_NETLIST
+
+
+def write_cells(folder, names, source=None):
     """Copy the named kit cells into folder/kit_cells.spice and return its path."""
-    source = Path(source)
+    source = kit_netlist() if source is None else Path(source)
     if not source.is_file():
         raise FileNotFoundError(f"kit netlist {source} not found")
     path = Path(folder) / "kit_cells.spice"

@@ -13,6 +13,10 @@ NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
 
 
+class KitError(RuntimeError):
+    pass
+
+
 def read_corners(path):
     with open(path, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
@@ -46,10 +50,18 @@ def find_corner(name):
     raise KeyError(f"unknown corner {name}")
 
 
+def pdk_root():
+    """The kit's folder from PDK_ROOT, which has no default."""
+    path = os.environ.get("PDK_ROOT", "").strip()
+    if not path:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds the asap7 kit")
+    return Path(path)
+
+
 def header(corner_name):
     """The same model, temperature and parameter lines that the sign-off header holds."""
     corner = find_corner(corner_name)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     lines = [f"* {corner_name}",
              f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".temp {corner['temp']}",
@@ -59,7 +71,7 @@ def header(corner_name):
 
 
 def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi",
                       f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"

@@ -174,7 +174,7 @@ With the cells above, the tap-path testbench (``make tap-path CORNER=all``, tran
 Grouped driver and step control
 -------------------------------
 
-While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the final cells ``make group-check`` gave 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 under the lane's own step control, and the grouped runs took 0.36 and 0.40 of the full runs' CPU time (97 against 268 s, and 99 against 251 s). The fixed-step form gave 0.000010 and 0.000005 mV.
+While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the slice of the rebuilt tap path, which still had a separate resistor for each sub-leg's pull-up and pull-down (recorded on commit 31955fd), ``make group-check`` gave 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 under the lane's own step control, and the grouped runs took 0.36 and 0.40 of the full runs' CPU time (97 against 268 s, and 99 against 251 s). The fixed-step form gave 0.000010 and 0.000005 mV on that slice. On the final slice, in which each sub-leg's pull-up and pull-down share one resistor, ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8 (see the return-loss note below). The CPU times and the fixed-step form were not recorded on the final slice.
 
 CPU time of the lane
 --------------------

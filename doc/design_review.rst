@@ -1,7 +1,9 @@
 Design review
 =============
 
-The findings come from the document "Design review of the architecture", which reports a review of the plan made before any design work, from the specification and the plan alone, and a fix in the plan for each finding. The table keeps each finding, its fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the part is named and the item stands in ``signoff/pending``.
+The findings come from the document "Design review of the architecture", which reports a review of the plan made before any design work, from the specification and the plan alone, and later reviews of the design as it was built, with a fix in the plan for each finding. The tables keep each finding, its fix, and the test or run that covers it. Where that test is not built yet, the table says so.
+
+Every finding has a severity. A Serious finding breaks a function, a row of the specification or a run that sign-off needs. A Minor finding costs margin, a budget of the plan, run time or the reach of a check. The first review sorts its findings under the two headings, and the later tables give the severity in a column.
 
 Serious findings
 ----------------
@@ -94,33 +96,40 @@ The same document reports a second review, of the first transistor lane as built
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 8 32 27 27
 
    * - Id
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - L1
+     - Serious
      - At ss_hot a one-UI pulse on a main slice's ``drive_n`` shrank to 5.5 ps, because the tap reached the complement node through a stacked tristate with its data input at the rail. Isolated bits of lanes 1 and 2 were lost.
      - Both pins of a slice use the same selector, with the static select at the rail side and the data next to the output.
      - The tap-path testbench (``make tap-path``) prints the narrowest one-UI pulse at ``drive_p`` and ``drive_n`` of a main, a pre and a post slice at every corner.
    * - L2
+     - Minor
      - One pin went through a pass gate and the other through an inverting tristate, so the padp to padn drive skew reached 12 ps in main slices and 15.7 ps, of the other sign, in pre and post slices.
      - Each tap comes as a true and a complement line from two mux4 fed by the retiming latch's two outputs. Pre and post slices take the complement line.
      - The tap-path testbench prints the worst drive skew at every corner.
    * - L3
+     - Serious
      - Every slice loaded all three tap lines, about 60 fF a line, and the tap buffer gave 33 ps one-UI pulses at ss_hot.
      - Each tap line is split into segments of 15 slices, each driven by its own ``tap_buffer``.
      - The tap-path testbench, and the lane at every corner.
    * - L4
+     - Minor
      - The mux4's combining tree was lopsided (41 to 42 ps pulses in window 0 against 35.4 ps in window 2 at ss_hot), and the rvt retiming latches took ``ck`` and ``ckb`` from separately buffered phases.
      - A symmetric combining tree, and lvt retiming latches (``retime_latch``) that make their complement clock locally.
      - The tap-path testbench prints the mux4 window spread and the worst retiming setup and hold slack at every corner.
    * - L5
+     - Minor
      - The block testbenches drove ideal clocks and fixed loads that did not follow ``cap_scale``, so their passes said nothing about the pulse inside the slice.
      - Block testbenches take their clocks through the clock buffers and load each block with its next stage.
      - The tap-path testbench uses the real clock buffers, ``ffe_mux`` and slices on every tap-line segment.
    * - L6
+     - Serious
      - The lane cost about 10 CPU s a bit, 81 % of it in the 30 slices, and an ``m=`` on the X line is not applied to the OSDI devices.
      - Every data-carrying run uses the driver grouped by segment and tap, with ``m={mult}`` on every element line of ``sst_slice``.
      - ``make group-check`` compares the grouped and the 30-slice driver at tt, and the lane prints its ngspice CPU time (``cpu_seconds``).
@@ -130,25 +139,30 @@ Review of the changed plan
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 8 32 27 27
 
    * - Id
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - P1
+     - Serious
      - A driver grouped by tap alone would let one tap buffer drive 30 slices and leave its twin on a bare wire.
      - The driver is grouped by segment and tap from the slice map (FFE off gives two instances of 15, pre 4 and post 8 gives four).
      - ``make group-check`` at FFE off and at pre 4 and post 8, rerun whenever ``sst_slice``, ``ffe_mux`` or the slice map changes.
    * - P2
+     - Serious
      - A logic bench that read the calibration model filled by another bench would fail in a clean clone, where signoff runs benches in emptied folders.
      - The logic bench gives the model its own parameters for each case and reads no other bench's file.
      - ``logic_bench`` in a clean-clone CI run.
    * - P3
+     - Minor
      - The separate true and complement chains add about 0.8 ps sigma of skew under mismatch, 2.4 ps at 3 sigma.
      - The mismatch bench reports the skew over its seeds on one segment of ungrouped slices.
      - ``mismatch`` prints ``drive_skew_sigma_ps`` and ``pulse_at_3sigma_ps`` at every corner. The sigma is 1.70 and 1.74 ps at the slow corners, and the pulse at nominal skew plus 3 sigma 32.9 ps against 34 ps, which stands in ``signoff/pending``.
    * - P4
+     - Minor
      - The run-time budget was low by half, because ``lane`` repeated the word-to-pad runs of ``blocks``.
      - The ``lane`` bench deconvolves its own run, and the budget counts faults, flow and logic.
      - CI's run time, recorded in the README at every landing. The ``lane`` bench deconvolves its own run and prints ``bench_cpu_seconds``.
@@ -160,29 +174,120 @@ The calibration cells and level, the shared-resistor slice, and the ``blocks`` a
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 8 32 27 27
 
    * - Id
+     - Severity
      - Failing case
      - Fix
      - Covered by
    * - C1
-     - Serious. The transistor calibration level decided no row. The codes come from the logic's search on the model, which is filled from ``replica_leg`` alone and from a comparator check without ``calibration_select``, and the level ran only at the balance and found codes, where a leg that looks too strong votes 2 as the model does. With the reference gates of ``calibration_select`` swapped, or replica B's pull-down wired to ``pu_code``, every row still passed at tt, while the logic would have reported an open reference.
+     - Serious
+     - The transistor calibration level decided no row. The codes come from the logic's search on the model, which is filled from ``replica_leg`` alone and from a comparator check without ``calibration_select``, and the level ran only at the balance and found codes, where a leg that looks too strong votes 2 as the model does. With the reference gates of ``calibration_select`` swapped, or replica B's pull-down wired to ``pu_code``, every row still passed at tt, while the logic would have reported an open reference.
      - The level also runs at both ends (pull-up weakest with pull-down strongest, and the reverse), at the found codes and one code below, and every comparison more than 0.3 mV from balance in the model is judged against the model. A vote that differs, an unsettled comparison or a comparator case that differs ends the bench with an error, so no row is printed from a broken level.
      - ``cal_votes_judged`` and ``cal_vote_mismatches`` in ``blocks`` and ``lane`` at every corner. The planted fault ``replica_b_pulldown_code`` wires replica B's pull-down to ``pu_code`` and must fail ``zout_mismatch``, whose bench takes each seed's replica tables from the calibration level itself.
    * - C2
+     - Serious
      - The pad budget of 30 fF from the driver is stale. The driver adds 53 to 60 fF a pin at 12.5 GHz, which gives 8.50 dB at ff_cold, 8.16 dB at 55 Ohm and about 7.8 to 8.2 dB with the pad bus doubled as the wire-load rerun does.
      - The budget now carries the measured load. The wire-load rerun prints the return-loss shift.
      - ``return_loss`` at every corner, and ``make wireload``, which gives 8.26, 8.20 and 8.08 dB at tt, ss_hot and ss_cold with the wires doubled.
    * - C3
+     - Minor
      - The impedance budget took half a step of rounding. With an offset under one step both search edges coincide, so the first code above balance is set: at tt the pull-up balance is 48.08 and code 49 is set, 0.92 of a step.
      - The budget counts a whole step (1.26 % at most), which takes the pull-down total from about 6 % to about 6.5 % of 50 Ohm.
      - ``pu_balance_code`` and ``pd_balance_code`` beside the found codes, and ``zout``, at every corner.
    * - C4
+     - Minor
      - The lane repeats the full driver's impedance, return loss, swing and boost, which no lane row reads, and the sweep and comparator check run one after the other; with ten transistor jobs of 14 to 20 minutes on 8 cores CI takes at least 28 minutes before mismatch, faults and flow.
      - Kept: the lane repeats the whole ``blocks`` bench but its second word-to-pad run, and the driver steps cost about 40 CPU s of about 1,150.
      - ``bench_cpu_seconds`` of the lane and CI's time in the README.
    * - C5
+     - Serious
      - The comparator's offset ramp spans only 1.5 mV each side, while the design's offset is about 4 mV sigma, so most mismatch seeds would find no decision change.
      - The mismatch bench must widen the ramp or search by bisection.
      - The mismatch bench finds each seed's offset by an 8-step successive approximation over ±31.75 mV, to 0.25 mV.
+
+Review of the built design
+--------------------------
+
+The same document reports a review of the landed design by three reviewers, one for the transistor circuits and their measurements, one for the model and the logic, and one for the sign-off and the written claims. They read the sources and made short runs in copies of the project: replica sweeps at the crossed corner, the full driver at the lane's FFE settings, an independent statistical eye, a noisy comparator around the RTL and a deconvolution of known responses. The statistical eye agreed with the independent one within 1.2 mV, the deconvolution recovered the known responses within 0.13 % of the peak, and the flow's slacks were reproduced exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - Serious
+     - At ``cross_ss_hot_rc_low`` the pull-up fell by 0.15 % at every carry into bits 3 to 6, whose weights come to 0.81 of binary there, so the calibration model refused the sweep. The two-fin switch on weight 3 that the design notes proposed moved the fall to the carries into bits 4 to 6, at about 1 %, and made the pull-down fall by 0.7 % as well.
+     - Every coded sub-leg keeps the same share of switch in its resistance, and the low weights stack unit switches in series (2, 4 and 8 on weights 2, 1 and 0, which gave rises of 0.78 to 0.89 % at every carry there).
+     - ``make crossed`` holds ``pu_smallest_step_pct`` and ``pd_smallest_step_pct`` above 0 at every crossed corner, and still fails at ``cross_ss_hot_rc_low`` (``signoff/pending``). Not built yet: the mend, and the smallest step of the replica sweep at the locked corners.
+   * - V2
+     - Serious
+     - The driver adds 51 to 57 fF at each pad against the 30 fF budget of M3. Return loss is 8.55 dB at worst with FFE off, 8.42 to 8.50 dB at the lane's FFE settings at ss, and 8.08 dB at ss_cold with doubled wires and FFE off, so the FFE settings and doubled wires together fall under 8 dB. Impedance and return loss were measured with FFE off alone.
+     - Return loss and impedance at every driver state that the lane uses, also with doubled wires in ``make wireload``, and the driver's pad capacitance printed and held to 30 fF.
+     - ``return_loss`` and ``zout`` with FFE off at every corner, and ``make wireload`` with FFE off at tt, ss_hot and ss_cold. Not built yet: both rows at the lane's FFE settings, the rerun at ff_cold, and the driver's printed pad capacitance with its bound.
+   * - V3
+     - Serious
+     - With 0.5 to 1 mV rms of comparator noise, 3 or 4 of 40 calibrations ended 26 steps weak (64 Ω a pin) with failure code 0. When the two search edges cross by one code, their spacing is computed without its borrow and wraps to 127.
+     - The spacing keeps its borrow, the midpoint alone is taken when the edges cross, and the calibration model carries seeded comparator noise.
+     - Not built yet: a logic bench case with comparator noise, restarted at fixed seeds, that prints each restart's distance from balance. ``logic_bench`` holds offsets of each sign without noise.
+   * - V4
+     - Minor
+     - The reconvolution check compares the run with the truncated response, so it reads about 3 % on an exact extraction and 3.6 % with a 5 % echo aliased into the window, and nothing acts on the figure.
+     - The untruncated window is checked against a stated limit and fails above it, and the truncation's loss is printed apart.
+     - Not built yet: a model test with an echo outside the window that must fail the check. The model prints ``reconvolution_error_pct`` at every corner with no limit.
+   * - V5
+     - Serious
+     - The replica B fault was never caught in a whole run, because the mismatch bench stopped at ss_cold in the release run, and CI did not plant it.
+     - The fault is caught by an own command that runs the calibration at tt, so that CI plants all four faults.
+     - The fault's command, ``python3 -m bench.blocks --corner tt --calibration-only``, sweeps the replicas, checks the comparator, runs the logic's search on the model and holds the transistor level to it. On a patched copy it stops with "the transistor calibration disagrees with its model" (2 of 14 judged votes differ), and it passes on a clean copy. Not yet seen in a whole CI run.
+   * - V6
+     - Minor
+     - The comparator's nominal offset reads 0 by construction, because the ramp's two middle points lie at ±0.1 mV. The comparator and calibration decks take their clocks from ideal sources. The replica's chord is compared with the driver held at the same voltage, so the two agree by construction. ``signoff/pending`` left out the stretch latency and three budgets of the plan that are missed.
+     - The systematic offset is printed with its resolution, every bench source has a source resistance, the replica and the driver are compared at their own operating points, and the pending list holds every unmet figure.
+     - ``signoff/pending`` holds the stretch latency, the plan's latency budget, CI's run time and the mismatch bench's run time. Not built yet: the offset's resolution, source resistance on the clocks of the comparator and calibration decks, and the comparison at the operating points.
+
+Review of the plan for margins and the export
+---------------------------------------------
+
+The same document reports a review, by reading and hand calculation, of the plan's fixes for V1 to V4, the IBIS-AMI export and the run time. It found equal switch shares, the 30 fF budget, the midpoint rule for crossed edges and the calibration fault's own command sound. The export is not built yet, so no part of its cover exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Serious
+     - The AMI model was to hold the symbol response, which already contains the one-UI hold, so a simulator would apply the hold twice. That is 3.9 dB more loss at 12.5 GHz, and the eye of a rough 14 dB case fell to 45 %.
+     - The model stores the impulse response, the first difference of the step response.
+     - Not built yet: a known-answer test in which a one-UI pulse through ``AMI_Init`` and ``AMI_GetWave`` must give the symbol response back within 1 % of its peak.
+   * - W2
+     - Serious
+     - A check of the export over the channel fit cannot see the IBIS half. The ``[Ramp]`` edge would be counted twice (1.4 dB at 12.5 GHz for a 12 ps edge), the reference load lacks the pad, and a free corner list lets tt's response run on ss_hot's IBIS column, 13 % high.
+     - The reference-load response is deconvolved by the IBIS half alone, the export is checked as a simulator runs it over a Touchstone file of the channel deck, and the corner follows the format's own corner names.
+     - Not built yet: the export's eye against a transistor word-to-pad run at each corner that was not used to build the export.
+   * - W3
+     - Serious
+     - A series inductor of 100 to 200 pH makes the pad admittance read 13 to -28 fF, so it meets any capacitance budget, and its 1.6 to 2.4 Ω lie outside the calibration loop, which takes ``zout`` to 55.4 Ω.
+     - The driver's capacitance is measured on its side of the inductor, L and R are written as pin parasitics, and the replica legs carry 30 times that resistance.
+     - ``zout`` at every corner. Not built yet: the driver's capacitance measured on its side of the inductor.
+   * - W4
+     - Serious
+     - At ss_hot a pull-down step is 0.55 mV at the comparator, so 1 mV rms of noise is about two steps (a quarter of noisy calibrations end more than a step off, and 3.3 to 3.7 steps at 3 sigma). The FFE settings move the legs' operating point by about 4 %. With the 6 % budget the total is 12 to 13 % against the 10 % of ``zout``.
+     - The comparator's noise is estimated and stated, comparisons are averaged or the comparator quietened until the noise term is under 1 %, and a replica operating point between the FFE-off and FFE-on voltages is considered.
+     - ``zout`` with FFE off at every corner. Not built yet: ``zout`` at every FFE setting, the noise estimate, and the noisy logic case held to its 3-sigma band.
+   * - W5
+     - Minor
+     - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.
+     - Shorter word-to-pad runs, a lane bench that runs only what it needs, and the export's transistor runs kept out of CI.
+     - CI's time, recorded in the README (64.8 minutes on commit 0d39617) and in ``signoff/pending``. Not built yet: the shorter word-to-pad runs and lane bench.

@@ -65,8 +65,9 @@ def test_write_cells(tmp_path):
 
 def test_kit_flip_flop():
     print("extracting the lane's flip-flop from the kit netlist")
-    if not kit_cells.KIT_NETLIST.is_file():
-        pytest.fail(f"kit netlist {kit_cells.KIT_NETLIST} is missing")
-    text = kit_cells.extract(kit_cells.KIT_NETLIST.read_text(), ["DFFHQNx1_ASAP7_75t_R"])
+    netlist = kit_cells.kit_netlist()
+    if not netlist.is_file():
+        pytest.fail(f"kit netlist {netlist} is missing")
+    text = kit_cells.extract(netlist.read_text(), ["DFFHQNx1_ASAP7_75t_R"])
     assert ".subckt DFFHQNx1_ASAP7_75t_R VSS VDD CLK D QN" in text
     assert text.count("nmos_rvt") == 12 and text.count("pmos_rvt") == 12

@@ -14,6 +14,15 @@ The logic trims the slices to 1.5 kOhm a leg, 50 Ohm for the driver, with separa
              +── ck1g5625 ─┴──── [div2] <───────────── [div2] <── cb90 ── [4 x clock_buffer] <── ck0, ck90, ck180, ck270
 ```
 
+## Setting up
+
+On a fresh machine with the tools listed under Running it, two commands do all the set-up. Each first installs the Python packages of `requirements.txt` with pip, once and again only when that file changes, and netlists the leaf cells into `build/netlist/`.
+
+```
+make lane CORNER=tt    # the main job: calibration, driver, model and the transistor lane at tt
+make test              # unit tests, logic lint and the whole sign-off
+```
+
 ## Results
 
 Every figure below comes from the run of `signoff run signoff/notch_relay.toml --release` on commit 02280e8, in a clean clone outside CI (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`), in which all 18 specification items passed, unless the text names another run. The calibration, driver, model and lane figures are the same as those of the CI runs on commits 98b58f9 and f1beab5, since no circuit has changed since then. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
@@ -238,7 +247,7 @@ The tap-path, grouped-driver and DC-sweep figures come from runs outside CI, eac
 | transmitter | SPICE | `spice/transmitter.sp` | the IP top: transmitter_core, driver and calibration |
 | logic | SystemVerilog | `rtl/` | word mux, PRBS7 and PRBS31, impedance calibration, bring-up sequencer, FFE taps, registers (top `tx_logic`, described in `rtl/README.md`) |
 
-Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count and a multiplier `m`. The leaf schematics are written by `xschem/generate/` through one schematic writer; edit the generators, not the `.sch` files. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
+Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count and a multiplier `m`. Every leaf schematic but `xschem/dlatch.sch` is written by a script in `xschem/generate/` through one schematic writer, so you edit the script, not the `.sch` file. The D latch is drawn by hand. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
 
 Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an `m=` on the X line to the plain resistors and capacitors but not to the OSDI FinFETs. Slices on the same segment and tap are the same circuit on the same nodes, so a transistor run that carries data uses the driver grouped by segment and tap (`grouped` in `spice/generate/driver.py`, from the slice map in `bench/slice_map.py`): two instances of 15 with FFE off, four at pre 4 and post 8. The IP's driver keeps its 30 slices.
 
