@@ -82,7 +82,8 @@ mismatch: netlist
 flow:
 	$(PYTHON) -m bench.flow
 
-# lane and tap path with doubled mux4, tap-line, driver and pad wires, at tt and both slow corners unless CORNER is given
+# lane, tap path and return loss with doubled mux4, tap-line, driver and pad wires, at tt, both slow corners
+# and ff_cold unless CORNER is given
 .PHONY: wireload
 wireload: netlist
 	$(PYTHON) -m bench.wireload --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),all)

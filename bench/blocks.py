@@ -13,9 +13,10 @@ import numpy as np
 from bench import calibration, channel_check, driver_bench, lane, measure, spice_env
 from bench.logic import calibrate as logic_calibration
 from model import channel as channel_model
+from model import ffe
 from model.calibration import R_MIDDLE, RREF, Replicas
 from model.link import model_run
-from model.response import ModelError
+from model.response import ModelError, Pulse
 
 SLICES = 30
 
@@ -36,6 +37,7 @@ class Link:
     replicas: Replicas
     channel: channel_model.ChannelFit
     setting: tuple
+    pulse: Pulse
     figures: dict = field(default_factory=dict)
 
 
@@ -134,9 +136,15 @@ def calibrate(folder, corner, header, netlist, env):
     figures["pd_node_error_mv"] = level["node_error_mv"]["pull_down"]
     figures["cal_disabled_current_ua"] = level["disabled_current_a"] * 1e6
 
-    # Replica impedance at the found codes, one leg of 30
+    # Replica impedance at the found codes, one leg of 30: from the sweep with VDD/4 across each leg,
+    # and from the level with replica A into the reference resistor and replica B at its own midpoint
     figures["replica_pu_ohm"] = 1 / (SLICES * sweep["pu_conductance"][codes[0]])
     figures["replica_pd_ohm"] = 1 / (SLICES * sweep["pd_conductance"][codes[1]])
+    chords = calibration.replica_chords(level, RREF * corner_parameter(corner, "rref_scale"),
+                                        R_MIDDLE * corner_parameter(corner, "res_scale"))
+    for leg, name in (("replica_a_pull_up", "replica_a_pu"), ("replica_b_pull_down", "replica_b_pd")):
+        figures[f"{name}_ohm"] = chords[leg][0] / SLICES
+        figures[f"{name}_leg_v"] = chords[leg][1]
     return codes, replicas, figures
 
 
@@ -178,14 +186,40 @@ def prepare_link(folder, corner, header, netlist, env):
                 "ffe_off_reconvolution_error_pct": report.response.error_pct,
                 "ffe_off_far_end_rms_mv": report.far_end_rms * 1e3,
                 "ffe_predicted_eye_height_mv": report.choice.height * 1e3}
-    return Link(codes, replicas, channel, setting, figures)
+    return Link(codes, replicas, channel, setting, report.response.pulse, figures)
 
 
-def driver_figures(folder, corner, header, netlist, env, codes):
-    """Impedance, return loss, swing and boost of the full driver at the found codes."""
+def replica_differences(chords, replica_ohm, leg):
+    """The driver's chord of one leg over the replica's, in %, on the pin farthest from it."""
+    differences = {name: 100 * (ohms / replica_ohm - 1) for name, (ohms, _) in chords.items()
+                   if name.endswith(leg)}
+    if len(differences) != len(driver_bench.PINS):
+        raise measure.MeasureError(f"the driver gave {len(differences)} {leg} chords, not one a pin")
+    return driver_bench.farthest_from(differences, 0.0)
+
+
+def driver_figures(folder, corner, header, netlist, env, link):
+    """Impedance, return loss, capacitance, swing and boost of the full driver at the found codes and
+    at every setting the lane uses, then the replicas against the driver."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    driver_bench.run_all(folder, corner, header, netlist, env, *codes)
+    gains = {"model_boost_nyquist_db": ffe.nyquist_gain_db(link.pulse, driver_bench.BOOST_PRE,
+                                                           driver_bench.BOOST_POST),
+             "model_ffe_off_nyquist_db": ffe.nyquist_gain_db(link.pulse)}
+    result = driver_bench.run_all(folder, corner, header, netlist, env, *link.codes, chosen=link.setting,
+                                  model_gains=gains)
+
+    # Compare each replica at its level operating point with the driver under its load
+    for leg, name, label in (("pull_up", "replica_a_pu", "replica A into the reference resistor"),
+                             ("pull_down", "replica_b_pd", "replica B at its own midpoint")):
+        replica_ohm = link.figures[f"{name}_ohm"]
+        pin, difference = replica_differences(result["chords"], replica_ohm, leg)
+        ohms, volts = result["chords"][pin]
+        print(f"blocks {corner}: {leg.replace('_', '-')} chord, driver {pin.split('_')[0]} {ohms:.3f} Ohm with "
+              f"{volts * 1e3:.1f} mV across the leg into {driver_bench.LOAD_OHMS} Ohm, {label} "
+              f"{replica_ohm:.3f} Ohm (a leg over {SLICES}) with {link.figures[f'{name}_leg_v'] * 1e3:.1f} mV across",
+              flush=True)
+        driver_bench.report(f"{name}_driver_difference_pct", difference)
 
 
 def run_corner(folder, corner, header, netlist, env, model_only=False):
@@ -193,7 +227,7 @@ def run_corner(folder, corner, header, netlist, env, model_only=False):
     folder = Path(folder)
     link = prepare_link(folder, corner, header, netlist, env)
     if not model_only:
-        driver_figures(folder / "driver", corner, header, netlist, env, link.codes)
+        driver_figures(folder / "driver", corner, header, netlist, env, link)
 
     # Take the eye from a run at the chosen setting
     waves, edges, words = word_to_pad(folder / "word_to_pad_chosen", corner, header, netlist, env, link.codes,

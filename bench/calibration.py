@@ -159,6 +159,30 @@ def ramp_offset_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
     return float(np.round(-(highest_zero + lowest_one) / 2, 6)) + 0.0
 
 
+def replica_chords(level, rref_ohm, middle_ohm):
+    """Chord resistance of replica A's pull-up and replica B's pull-down, one leg each, with the voltage
+    across each, from a level run's node voltages.
+
+    Replica A's current is the reference resistor's. Replica B's is that of its two middle resistors,
+    each middle_ohm, between b_top and b_bottom.
+    """
+    try:
+        vdd = level["vdd"]
+        rref, top, bottom = (level["replica_volts"][name] for name in ("rref", "b_top", "b_bottom"))
+    except (KeyError, TypeError) as missing:
+        raise measure.MeasureError(f"the level run gave no replica voltage {missing}") from None
+    values = (vdd, rref, top, bottom, rref_ohm, middle_ohm)
+    if not all(np.isfinite(values)) or rref_ohm <= 0 or middle_ohm <= 0:
+        raise measure.MeasureError(f"replica voltages {values[:4]} or resistors {values[4:]} are not usable")
+    if not (0 < rref < vdd and 0 < bottom < top < vdd):
+        raise measure.MeasureError(f"replica nodes rref {rref:.4g} V, b_top {top:.4g} V and b_bottom {bottom:.4g} V "
+                                   f"are out of order within {vdd:.4g} V")
+    current_a = rref / rref_ohm
+    current_b = (top - bottom) / (2 * middle_ohm)
+    return {"replica_a_pull_up": ((vdd - rref) / current_a, vdd - rref),
+            "replica_b_pull_down": (bottom / current_b, bottom)}
+
+
 # Waveform sampling
 
 def staircase(time, values, count=CODES, hold=CODE_HOLD, at=SAMPLE_AT):
@@ -534,7 +558,9 @@ def calibration_at(folder, header, netlist, env, pu_code, pd_code):
                                    "mid": float(np.mean(mid[down] - FRACTION_MID * vdd) * 1e3)},
             "leg_voltage_fraction": {"replica_a": float(np.mean(vdd - node_a[up]) / vdd),
                                      "replica_b_up": float(np.mean(vdd - top[down]) / vdd),
-                                     "replica_b_down": float(np.mean(bottom[down]) / vdd)}}
+                                     "replica_b_down": float(np.mean(bottom[down]) / vdd)},
+            "replica_volts": {"rref": float(np.mean(node_a[up])), "b_top": float(np.mean(top[down])),
+                              "b_bottom": float(np.mean(bottom[down]))}}
 
 
 def calibration_around(base, corner, header, netlist, env, pu_code, pd_code, workers=WORKERS):

@@ -1,4 +1,4 @@
-"""Driver impedance, return loss, swing and boost"""
+"""Driver impedance, return loss, capacitance, swing and boost"""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ DRIVER = spice_env.ROOT / "spice" / "driver.sp"
 CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
 
 LINES = ("pre", "pre_b", "main", "main_b", "post", "post_b")
+PINS = ("padp", "padn")
 SOURCE_OHMS = 200  # bench source of every static input, as the lane drives its data
 LOAD_OHMS = 100  # differential load of the specification's swing and return loss
 PIN_REFERENCE_OHMS = 50  # each pin's half of the 100 Ohm differential reference
@@ -32,6 +33,10 @@ MAX_PHASE_DEGREES = 5.0
 BAND_LOW = 0.1e9
 BAND_HIGH = 12.5e9
 BAND_POINTS = 125
+
+# One sweep a state gives the 10 MHz impedance and the band, in steps of 99.92 MHz, so that both
+# ends fall on a point
+SWEEP_POINTS = 126
 
 BOOST_PRE = 4
 BOOST_POST = 8
@@ -137,6 +142,16 @@ def lowest(values):
     return name, values[name]
 
 
+def highest(values):
+    """Name and value of the highest entry."""
+    if not values:
+        raise measure.MeasureError("no values to pick from")
+    if not all(np.isfinite(list(values.values()))):
+        raise measure.MeasureError(f"a value is not finite: {values}")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
 def impedance_matrix(into_p, into_n):
     """Z matrix at each frequency from the pin voltages (padp, padn) with 1 A into padp, then into padn."""
     columns = [np.asarray(voltage, dtype=complex) for pair in (into_p, into_n) for voltage in pair]
@@ -188,6 +203,60 @@ def worst_in_band(frequency, loss, low=BAND_LOW, high=BAND_HIGH):
     band = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
     index = np.nonzero(band)[0][np.argmin(loss[band])]
     return float(loss[index]), float(frequency[index])
+
+
+def sweep_point(frequency, wanted):
+    """Index of the sweep point at the wanted frequency, which the sweep must hold."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size == 0 or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError("a sweep needs a row of finite frequencies")
+    index = int(np.argmin(np.abs(frequency - wanted)))
+    if abs(frequency[index] / wanted - 1) > 1e-6:
+        raise measure.MeasureError(f"the sweep holds no point at {wanted / 1e9:g} GHz")
+    return index
+
+
+def pin_impedances(frequency, admittance, at=IMPEDANCE_FREQUENCY):
+    """Small-signal impedance of each pin at the frequency at, from the pins' admittance with the load
+    taken out."""
+    point = np.asarray(admittance, dtype=complex)[sweep_point(frequency, at)]
+    return {pin: small_signal_impedance(1.0, point[index, index]) for index, pin in enumerate(PINS)}
+
+
+def driver_capacitance(frequency, admittance, pad, at=BAND_HIGH):
+    """The driver's own capacitance at each pin: the imaginary part of the pin's admittance over
+    omega at the frequency at, less the pad capacitor that the deck puts on the pin.
+
+    A value below zero means that the admittance was taken beyond a series element, where an
+    inductor cancels part of the capacitance, so it fails rather than meet a budget.
+    """
+    if not 0 < pad < 1e-9:
+        raise measure.MeasureError(f"pad capacitance {pad!r} F is out of range")
+    index = sweep_point(frequency, at)
+    point = np.asarray(admittance, dtype=complex)[index]
+    if not np.all(np.isfinite(point)):
+        raise measure.MeasureError("an admittance is not finite")
+    omega = 2 * math.pi * float(np.asarray(frequency)[index])
+    found = {}
+    for position, pin in enumerate(PINS):
+        farads = point[position, position].imag / omega - pad
+        if farads < 0:
+            raise measure.MeasureError(f"{pin} reads {farads * 1e15:.1f} fF less than its {pad * 1e15:g} fF pad, "
+                                       "so the admittance was not taken on the driver's side")
+        found[pin] = float(farads)
+    return found
+
+
+def loaded_chords(point, high_pin, load_ohms=LOAD_OHMS):
+    """Chord impedance and voltage of the pull-up on the high pin and of the pull-down on the low pin,
+    with FFE off and the driver biased into the differential load alone."""
+    if high_pin not in PINS:
+        raise measure.MeasureError(f"no pin {high_pin!r}")
+    low_pin = PINS[1 - PINS.index(high_pin)]
+    high, low = point[f"v({high_pin})"], point[f"v({low_pin})"]
+    current = (high - low) / load_ohms
+    return {f"{high_pin}_pull_up": (chord_impedance(high, point["v(vdd)"], -current), point["v(vdd)"] - high),
+            f"{low_pin}_pull_down": (chord_impedance(low, point["v(vss)"], current), low - point["v(vss)"])}
 
 
 def swing_vppd(data_one, data_zero):
@@ -532,19 +601,123 @@ def swing(folder, header, netlist, env, pu_code, pd_code):
             "differential_v": differential, "pads_v": levels, "cpu_seconds": cpu_seconds}
 
 
-def boost(folder, header, netlist, env, pu_code, pd_code, pre=BOOST_PRE, post=BOOST_POST):
+def boost(folder, header, netlist, env, pu_code, pd_code, pre=BOOST_PRE, post=BOOST_POST, steady_v=None):
     """Pre and post boost into 100 Ohm: the transition level over the steady level at data 1.
 
     At the transition the pre and post lines are 0 against main 1, so every slice drives padp high.
-    In the steady state all three lines are 1, and the pre and post slices pull against main.
+    In the steady state all three lines are 1, and the pre and post slices pull against main. A
+    steady level already measured at the same setting and codes can be given as steady_v.
     """
-    states = {"transition": tap_state(1, 0, 0), "steady": tap_state(1, 1, 1)}
+    states = {"transition": tap_state(1, 0, 0)}
+    if steady_v is None:
+        states["steady"] = tap_state(1, 1, 1)
     levels, cpu_seconds = loaded_levels(folder, "boost", f"notch-relay driver boost at pre {pre} post {post}, "
                                         f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env, states,
                                         pre, post, pu_code, pd_code)
-    transition, steady = (levels[state]["v(padp)"] - levels[state]["v(padn)"] for state in states)
+    differential = {state: level["v(padp)"] - level["v(padn)"] for state, level in levels.items()}
+    transition = differential["transition"]
+    steady = differential["steady"] if steady_v is None else steady_v
     return {"boost_db": boost_db(transition, steady), "transition_v": transition, "steady_v": steady,
             "ideal_db": ideal_boost_db(pre, post), "pads_v": levels, "cpu_seconds": cpu_seconds}
+
+
+# Driver states
+
+def state_settings(chosen=None):
+    """FFE settings that the lane uses, by name: off, the model's choice when given, and the largest."""
+    settings = {"ffe_off": (0, 0)}
+    if chosen is not None:
+        chosen = tuple(int(value) for value in chosen)
+        slice_map.check_setting(*chosen)
+        settings["ffe_chosen"] = chosen
+    settings[f"ffe_pre{BOOST_PRE}_post{BOOST_POST}"] = (BOOST_PRE, BOOST_POST)
+    return settings
+
+
+def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
+    """Operating point and pin admittance of every setting with the data held at 1 and at 0.
+
+    Each state is biased into the 100 Ohm differential load with the channel's pad capacitor on each
+    pin. One AC current into each pin in turn gives the pins' impedance matrix from 10 MHz to
+    12.5 GHz, and the load's admittance is taken out of its inverse, which is exact for the
+    linearised circuit. The operating point is kept from the first sweep, so that a state costs two
+    operating points. driver holds the file and subcircuit whose pins are measured, and for the
+    driver's own capacitance that must be the level on the driver's side of any series element.
+    Settings that repeat one another are run once.
+    """
+    folder = Path(folder)
+    capacitance = pad_capacitance(CHANNEL.read_text())
+    injections = {"padp": "iinj_p", "padn": "iinj_n"}
+    load = [f"* {LOAD_OHMS} Ohm differential load and the channel's near-end pads, which never scale",
+            f"Rload padp padn {LOAD_OHMS}", f"Cpad_p padp 0 {capacitance:g}", f"Cpad_n padn 0 {capacitance:g}",
+            "* AC current probes", "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0",
+            "* keep each sweep's operating point", ".options keepopinfo"]
+    runs, states, cpu_seconds = {}, {}, 0.0
+    for setting_name, (pre, post) in settings.items():
+        for data, taps in DATA.items():
+            state = f"{setting_name}_{data}"
+            if (pre, post, data) in runs:
+                states[state] = runs[(pre, post, data)]
+                continue
+            name = f"state_pre{pre}_post{post}_{data}"
+
+            # drive 1 A into each pin in turn, and write the first sweep's operating point
+            control, outputs = [], [f"{name}_op.txt"]
+            for index, (pin, source) in enumerate(injections.items()):
+                control += [f"alter @{source}[acmag] = 1",
+                            f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}",
+                            f"wrdata {name}_{pin}.txt v(padp) v(padn)"]
+                if index == 0:
+                    control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
+                control.append(f"alter @{source}[acmag] = 0")
+                outputs.append(f"{name}_{pin}.txt")
+            cpu_seconds += run_state(folder, name, f"notch-relay driver at pre {pre} post {post}, {data}, "
+                                     f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env,
+                                     (taps, pre, post, pu_code, pd_code), load, control,
+                                     ["vdd", "vss", "padp", "padn"], outputs, driver)
+
+            # form the pins' admittance from the two sweeps
+            columns, frequency = [], None
+            for pin in injections:
+                sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", ["v(padp)", "v(padn)"])
+                if frequency is None:
+                    frequency = sweep_frequency
+                elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
+                    raise measure.MeasureError(f"the {state} {pin} sweep has other frequencies than the first")
+                columns.append((vectors["v(padp)"], vectors["v(padn)"]))
+            point = read_point(folder / f"{name}_op.txt", ["v(vdd)", "v(vss)", "v(padp)", "v(padn)"])
+            runs[(pre, post, data)] = {"setting": (pre, post), "data": data, "point": point, "frequency": frequency,
+                                       "admittance": driver_admittance(impedance_matrix(*columns))}
+            states[state] = runs[(pre, post, data)]
+    return {"states": states, "pad_capacitance_f": capacitance, "cpu_seconds": cpu_seconds}
+
+
+def state_figures(states, pad):
+    """Impedance, return loss and the driver's own capacitance of every state, and the worst of each.
+
+    zout is the small-signal impedance of each pin at 10 MHz, the worst the farthest from 50 Ohm.
+    The return loss is the lowest from 0.1 to 12.5 GHz, and the capacitance the highest.
+    """
+    if not states:
+        raise measure.MeasureError("no driver state to measure")
+    zout, loss, capacitance = {}, {}, {}
+    for state, item in states.items():
+        zout[state] = pin_impedances(item["frequency"], item["admittance"])
+        curve = return_loss_db(differential_reflection(item["admittance"]))
+        loss[state] = worst_in_band(item["frequency"], curve)
+        capacitance[state] = driver_capacitance(item["frequency"], item["admittance"], pad)
+
+    # worst of every state and pin
+    zout_at, zout_value = farthest_from({(state, pin): value for state, pins in zout.items()
+                                         for pin, value in pins.items()})
+    loss_state, _ = lowest({state: value for state, (value, _) in loss.items()})
+    capacitance_at, capacitance_value = highest({(state, pin): value for state, pins in capacitance.items()
+                                                 for pin, value in pins.items()})
+    return {"zout_ohm": zout_value, "zout_at": zout_at, "zout_by_state": zout,
+            "return_loss_db": loss[loss_state][0], "return_loss_frequency_hz": loss[loss_state][1],
+            "return_loss_state": loss_state, "return_loss_by_state": loss,
+            "pad_capacitance_f": capacitance_value, "pad_capacitance_at": capacitance_at,
+            "pad_capacitance_by_state": capacitance}
 
 
 # Command line
@@ -553,57 +726,111 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_all(folder, corner, header, netlist, env, pu_code, pd_code):
-    """Run the four measurements in turn, printing progress and figures. Return the total CPU seconds."""
+def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None, model_gains=None):
+    """Every driver state the lane uses, then the boost, printing progress and figures.
+
+    chosen is the model's FFE setting (pre, post), and model_gains holds the model's figures to print
+    beside the boost. Returns the figures, the FFE-off chords and the total CPU seconds.
+    """
     prefix = f"driver {corner}"
+    settings = state_settings(chosen)
+    named = ", ".join(f"{name} (pre {pre} post {post})" for name, (pre, post) in settings.items())
     print(f"{prefix}: full 30-slice driver, pu_code {pu_code}, pd_code {pd_code}, in {folder}", flush=True)
+    print(f"{prefix}: states {named}, each at data 1 and data 0 into {LOAD_OHMS} Ohm", flush=True)
+    if chosen is None:
+        print(f"{prefix}: no chosen FFE setting was given, so it is not measured", flush=True)
+
+    # every state into the load
+    measured = driver_states(folder, header, netlist, env, pu_code, pd_code, settings)
+    states, pad = measured["states"], measured["pad_capacitance_f"]
+    figures = state_figures(states, pad)
+    print(f"{prefix}: {len(states)} states done in {measured['cpu_seconds']:.1f} CPU s", flush=True)
 
     # impedance
-    impedance = output_impedance(folder, header, netlist, env, pu_code, pd_code)
-    print(f"{prefix}: impedance done in {impedance['cpu_seconds']:.1f} CPU s; worst leg {impedance['worst']}",
-          flush=True)
-    report("zout_ohm", impedance["zout_ohm"])
-    for leg in impedance["small_signal_ohm"]:
-        report(f"zout_{leg}_ohm", impedance["small_signal_ohm"][leg])
-        report(f"zout_chord_{leg}_ohm", impedance["chord_ohm"][leg])
+    state, pin = figures["zout_at"]
+    print(f"{prefix}: small-signal zout at {IMPEDANCE_FREQUENCY / 1e6:g} MHz, farthest from {TARGET_OHMS} Ohm at "
+          f"{state} on {pin}", flush=True)
+    report("zout_ohm", figures["zout_ohm"])
+    for state, pins in figures["zout_by_state"].items():
+        report(f"zout_{state}_ohm", farthest_from(pins)[1])
+        for pin, value in pins.items():
+            report(f"zout_{state}_{pin}_ohm", value)
+
+    # chords of the legs at FFE off
+    chords = {}
+    for data, high_pin in (("data1", "padp"), ("data0", "padn")):
+        chords |= loaded_chords(states[f"ffe_off_{data}"]["point"], high_pin)
+    print(f"{prefix}: chord of each leg at FFE off into {LOAD_OHMS} Ohm, with the voltage across the leg", flush=True)
+    for leg, (ohms, volts) in chords.items():
+        report(f"zout_chord_{leg}_ohm", ohms)
+        report(f"zout_chord_{leg}_v", volts)
 
     # return loss
-    loss = return_loss(folder, header, netlist, env, pu_code, pd_code)
-    print(f"{prefix}: return loss done in {loss['cpu_seconds']:.1f} CPU s; worst at {loss['state']}, "
-          f"pads {loss['pad_capacitance_f'] * 1e15:g} fF", flush=True)
-    report("return_loss_db", loss["return_loss_db"])
-    report("return_loss_frequency_ghz", loss["frequency_hz"] / 1e9)
-    for state, (value, _) in loss["worst_by_state"].items():
+    print(f"{prefix}: return loss lowest at {figures['return_loss_state']}, "
+          f"{figures['return_loss_frequency_hz'] / 1e9:g} GHz, with {pad * 1e15:g} fF pads", flush=True)
+    report("return_loss_db", figures["return_loss_db"])
+    report("return_loss_frequency_ghz", figures["return_loss_frequency_hz"] / 1e9)
+    for state, (value, _) in figures["return_loss_by_state"].items():
         report(f"return_loss_{state}_db", value)
 
-    # swing
-    levels = swing(folder, header, netlist, env, pu_code, pd_code)
-    print(f"{prefix}: swing done in {levels['cpu_seconds']:.1f} CPU s", flush=True)
-    report("swing_vppd", levels["swing_vppd"])
-    for state, pads in levels["pads_v"].items():
-        report(f"swing_{state}_padp_v", pads["v(padp)"])
-        report(f"swing_{state}_padn_v", pads["v(padn)"])
+    # the driver's own capacitance
+    state, pin = figures["pad_capacitance_at"]
+    print(f"{prefix}: driver capacitance at {BAND_HIGH / 1e9:g} GHz beside the {pad * 1e15:g} fF pad, highest "
+          f"at {state} on {pin}", flush=True)
+    report("pad_capacitance_ff", figures["pad_capacitance_f"] * 1e15)
+    for state, pins in figures["pad_capacitance_by_state"].items():
+        for pin, value in pins.items():
+            report(f"pad_capacitance_{state}_{pin}_ff", value * 1e15)
 
-    # boost
-    result = boost(folder, header, netlist, env, pu_code, pd_code)
+    # swing from the FFE-off states
+    levels = {data: states[f"ffe_off_{data}"]["point"] for data in DATA}
+    differential = {data: level["v(padp)"] - level["v(padn)"] for data, level in levels.items()}
+    swing = swing_vppd(differential["data1"], differential["data0"])
+    report("swing_vppd", swing)
+    for data, level in levels.items():
+        report(f"swing_{data}_padp_v", level["v(padp)"])
+        report(f"swing_{data}_padn_v", level["v(padn)"])
+
+    # boost, its steady level from the pre 4 post 8 state at data 1
+    steady = states[f"ffe_pre{BOOST_PRE}_post{BOOST_POST}_data1"]["point"]
+    result = boost(folder, header, netlist, env, pu_code, pd_code, steady_v=steady["v(padp)"] - steady["v(padn)"])
     print(f"{prefix}: boost at pre {BOOST_PRE} post {BOOST_POST} done in {result['cpu_seconds']:.1f} CPU s; "
-          f"ideal {result['ideal_db']:.2f} dB", flush=True)
+          f"boost_db is the transition level (pre and post lines 0, main 1) over the steady level (all lines 1), "
+          f"both static into {LOAD_OHMS} Ohm, {result['ideal_db']:.2f} dB for ideal slices", flush=True)
     report("boost_db", result["boost_db"])
     report("boost_transition_v", result["transition_v"])
     report("boost_steady_v", result["steady_v"])
+    if model_gains:
+        print(f"{prefix}: the model's Nyquist-over-DC gain of the pad response, built from the FFE-off "
+              "word-to-pad run", flush=True)
+        for name, value in model_gains.items():
+            report(name, value)
 
-    return sum(item["cpu_seconds"] for item in (impedance, loss, levels, result))
+    cpu_seconds = measured["cpu_seconds"] + result["cpu_seconds"]
+    return figures | {"chords": chords, "swing_vppd": swing, "boost_db": result["boost_db"],
+                      "cpu_seconds": cpu_seconds}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure the full driver's impedance, return loss, swing and boost.")
+    parser = argparse.ArgumentParser(description="Measure the full driver's impedance, return loss, capacitance, "
+                                                 "swing and boost.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice_env.corners()))
     parser.add_argument("--pu-code", type=int, required=True, help="pull-up code, 0 to 127")
     parser.add_argument("--pd-code", type=int, required=True, help="pull-down code, 0 to 127")
+    parser.add_argument("--pre", type=int, help="pre slices of the chosen FFE setting, with --post")
+    parser.add_argument("--post", type=int, help="post slices of the chosen FFE setting, with --pre")
     args = parser.parse_args(argv)
     for code in (args.pu_code, args.pd_code):
         if not 0 <= code < 2 ** lane.CODE_BITS:
             parser.error(f"code {code} does not fit in {lane.CODE_BITS} bits")
+    if (args.pre is None) != (args.post is None):
+        parser.error("give --pre and --post together")
+    chosen = None if args.pre is None else (args.pre, args.post)
+    if chosen is not None:
+        try:
+            slice_map.check_setting(*chosen)
+        except ValueError as failure:
+            parser.error(str(failure))
 
     # Under signoff the corner and folder come from the environment
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -616,14 +843,14 @@ def main(argv=None):
         # spice_env.environment writes its header for the corner in SIGNOFF_CORNER
         os.environ["SIGNOFF_CORNER"] = corner
 
-    # run the four measurements
+    # run every state and the boost
     try:
         header, netlist, _, env = spice_env.environment(folder)
-        cpu_seconds = run_all(folder, corner, header, netlist, env, args.pu_code, args.pd_code)
+        result = run_all(folder, corner, header, netlist, env, args.pu_code, args.pd_code, chosen)
     except (RuntimeError, OSError, ValueError, subprocess.SubprocessError) as failure:
         print(f"driver {corner} failed: {failure}", file=sys.stderr, flush=True)
         return 1
-    report("cpu_seconds", cpu_seconds)
+    report("cpu_seconds", result["cpu_seconds"])
     return 0
 
 

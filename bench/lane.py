@@ -334,7 +334,7 @@ def run_corner(folder, corner, header, netlist, env, parts=PARTS):
 
     # Run the blocks bench's steps but its second word-to-pad run
     link = blocks.prepare_link(folder / "blocks", corner, header, netlist, env)
-    blocks.driver_figures(folder / "blocks" / "driver", corner, header, netlist, env, link.codes)
+    blocks.driver_figures(folder / "blocks" / "driver", corner, header, netlist, env, link)
     pre, post = link.setting
 
     # Write the lane at the found codes and the chosen taps

@@ -6,7 +6,7 @@ import numpy as np
 
 from bench import slice_map
 from model import eye
-from model.response import UI, Pulse, oversampling
+from model.response import UI, ModelError, Pulse, oversampling
 
 # Heights within this of the tallest count as a tie, about the statistical eye's voltage resolution
 HEIGHT_TIE = 0.05e-3
@@ -38,6 +38,29 @@ def ffe_pulse(pulse, pre, post, ui=UI):
     main = slice_map.SLICES - pre - post
     values = (main * unshifted - pre * early - post * late) / slice_map.SLICES
     return Pulse(pulse.start - ui, pulse.step, values)
+
+
+def nyquist_gain_db(pulse, pre=0, post=0, ui=UI):
+    """Nyquist-over-DC gain of a setting's response, built from the FFE-off pulse.
+
+    The setting's pulse is sampled one UI apart through the peak of the FFE-off pulse. The alternating
+    sum of those samples is the level of a 1010 pattern at that instant, and their plain sum the level
+    of a long run, so for a pulse without ISI the gain is that of the taps, 30 over 30 less twice the
+    pre and post slices (13.98 dB at pre 4 and post 8).
+    """
+    shaped = ffe_pulse(pulse, pre, post, ui)
+    count = oversampling(pulse.step, ui)
+    peak = pulse.start + pulse.step * int(np.argmax(np.abs(pulse.values)))
+    cursor = int(round((peak - shaped.start) / shaped.step))
+    first = cursor % count
+    samples = shaped.values[first::count]
+    signs = (-1.0) ** (np.arange(samples.size) - (cursor - first) // count)
+    direct, alternating = abs(float(np.sum(samples))), abs(float(np.sum(signs * samples)))
+    if not direct > 1e-6 * float(np.max(np.abs(samples))):
+        raise ModelError(f"the pulse at pre {pre} post {post} has no DC level to take a gain against")
+    if alternating == 0:
+        raise ModelError(f"the pulse at pre {pre} post {post} has no level at Nyquist")
+    return 20 * np.log10(alternating / direct)
 
 
 def setting_size(row):

@@ -140,3 +140,19 @@ def test_run_setting_from_the_grouped_driver(tmp_path):
         plot_eye.run_setting(tmp_path)
     with pytest.raises(measure.MeasureError):
         plot_eye.run_setting(tmp_path / "missing")
+
+
+@pytest.mark.parametrize("order", [("padp_pull_up", "padn_pull_up"), ("padn_pull_up", "padp_pull_up")])
+def test_replica_difference_takes_the_pin_farthest_from_the_replica(order):
+    print(f"driver pull-ups 50.5 and 49.0 Ohm in order {order} against a 50 Ohm replica")
+    values = dict(zip(order, (50.5, 49.0)))
+    chords = {name: (ohms, 0.175) for name, ohms in values.items()}
+    chords["padp_pull_down"] = (60.0, 0.175)
+    pin, difference = blocks.replica_differences(chords, 50.0, "pull_up")
+    assert pin == order[1] and difference == pytest.approx(-2.0)
+
+
+def test_replica_difference_needs_both_pins():
+    print("a chord missing on one pin must fail")
+    with pytest.raises(measure.MeasureError):
+        blocks.replica_differences({"padp_pull_up": (50.0, 0.175)}, 50.0, "pull_up")

@@ -311,3 +311,39 @@ def test_figures_take_each_legs_votes_from_its_own_runs():
     assert values["comparator_resolve_ps"] == pytest.approx(55.0)
     assert values["comparator_offset_mid_mv"] == pytest.approx(-0.1)
     assert values["disabled_current_ua"] == pytest.approx(0.2)
+
+
+# replica chords at the level's own operating points
+
+def level_volts(vdd=0.7, rref=0.525, top=0.5425, bottom=0.1575):
+    return {"vdd": vdd, "replica_volts": {"rref": rref, "b_top": top, "b_bottom": bottom}}
+
+
+def test_replica_chords_known_answer():
+    print("rref at 0.525 V into 4.5 kOhm is 1.5 kOhm; replica B at 0.1575 V under 3 kOhm of middle is 1.227 kOhm")
+    chords = calibration.replica_chords(level_volts(), 4500.0, 1500.0)
+    assert chords["replica_a_pull_up"] == (pytest.approx(1500.0), pytest.approx(0.175))
+    current = (0.5425 - 0.1575) / 3000.0
+    assert chords["replica_b_pull_down"] == (pytest.approx(0.1575 / current), pytest.approx(0.1575))
+
+
+def test_replica_chords_follow_the_resistors():
+    print("a reference 1 % high and middle resistors 20 % high scale the chords by the same factors")
+    base = calibration.replica_chords(level_volts(), 4500.0, 1500.0)
+    scaled = calibration.replica_chords(level_volts(), 4545.0, 1800.0)
+    assert scaled["replica_a_pull_up"][0] == pytest.approx(1.01 * base["replica_a_pull_up"][0])
+    assert scaled["replica_b_pull_down"][0] == pytest.approx(1.2 * base["replica_b_pull_down"][0])
+
+
+@pytest.mark.parametrize("level, rref_ohm, middle_ohm", [
+    (level_volts(top=0.1), 4500.0, 1500.0),
+    (level_volts(rref=0.8), 4500.0, 1500.0),
+    (level_volts(bottom=float("nan")), 4500.0, 1500.0),
+    (level_volts(), 0.0, 1500.0),
+    ({"vdd": 0.7}, 4500.0, 1500.0),
+    ({"vdd": 0.7, "replica_volts": {"rref": 0.525}}, 4500.0, 1500.0),
+])
+def test_replica_chords_refuse_garbled_levels(level, rref_ohm, middle_ohm):
+    print(f"level {level} with {rref_ohm} and {middle_ohm} Ohm must fail")
+    with pytest.raises(measure.MeasureError):
+        calibration.replica_chords(level, rref_ohm, middle_ohm)

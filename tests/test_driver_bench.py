@@ -2,6 +2,7 @@
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -409,3 +410,199 @@ def test_a_run_clears_its_old_result(tmp_path):
     text = "quiet run\nV1 a 0 0.7\nR1 a 0 1k\n.control\nop\nrusage all\n.endc\n.end\n"
     with pytest.raises(measure.MeasureError):
         driver_bench.run_deck(tmp_path, "quiet", text, ["quiet_op.txt"], run_environment(tmp_path))
+
+
+# driver states
+
+def sweep_frequencies():
+    return np.linspace(driver_bench.IMPEDANCE_FREQUENCY, driver_bench.BAND_HIGH, driver_bench.SWEEP_POINTS)
+
+
+def pin_state(ohms_p=50.0, ohms_n=50.0, driver_p=60e-15, driver_n=60e-15):
+    """Pin admittance of a driver with the deck's pad on each pin, as driver_states forms it."""
+    frequency = sweep_frequencies()
+    admittance = np.zeros((frequency.size, 2, 2), dtype=complex)
+    admittance[:, 0, 0] = pin_admittance(ohms_p, PAD + driver_p, frequency)
+    admittance[:, 1, 1] = pin_admittance(ohms_n, PAD + driver_n, frequency)
+    return {"frequency": frequency, "admittance": admittance}
+
+
+def test_sweep_holds_both_ends():
+    print("126 points from 10 MHz hit 10 MHz and 12.5 GHz, and step by less than 100 MHz")
+    frequency = sweep_frequencies()
+    assert driver_bench.sweep_point(frequency, 10e6) == 0
+    assert driver_bench.sweep_point(frequency, NYQUIST) == frequency.size - 1
+    assert np.diff(frequency).max() < 100e6
+    loss = np.linspace(12.0, 8.0, frequency.size)
+    assert driver_bench.worst_in_band(frequency, loss) == (pytest.approx(8.0), pytest.approx(NYQUIST))
+
+
+@pytest.mark.parametrize("frequency", [[0.1e9, 12.4e9], [], [10e6, float("nan")]])
+def test_sweep_without_the_point_fails(frequency):
+    print(f"sweep {frequency} has no usable 12.5 GHz point")
+    with pytest.raises(measure.MeasureError):
+        driver_bench.sweep_point(frequency, NYQUIST)
+
+
+def test_pin_impedances_at_10_mhz():
+    print("40 Ohm on padp and 60 Ohm on padn, each with its pad and 60 fF")
+    state = pin_state(40.0, 60.0)
+    found = driver_bench.pin_impedances(state["frequency"], state["admittance"])
+    assert found == {"padp": pytest.approx(40.0, abs=1e-3), "padn": pytest.approx(60.0, abs=1e-3)}
+
+
+def test_pin_impedances_need_the_10_mhz_point():
+    print("a sweep that starts at 100 MHz gives no 10 MHz impedance")
+    state = pin_state()
+    with pytest.raises(measure.MeasureError):
+        driver_bench.pin_impedances(state["frequency"] + 90e6, state["admittance"])
+
+
+def test_driver_capacitance_less_the_pad():
+    print("210 fF on padp and 195 fF on padn with a 150 fF pad leave 60 and 45 fF")
+    state = pin_state(driver_p=60e-15, driver_n=45e-15)
+    found = driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
+    assert found["padp"] == pytest.approx(60e-15, rel=1e-9)
+    assert found["padn"] == pytest.approx(45e-15, rel=1e-9)
+
+
+def test_driver_capacitance_beyond_a_series_inductor_fails():
+    print("a pin that reads less than its pad was measured beyond an inductor and must fail")
+    state = pin_state(driver_p=-20e-15)
+    with pytest.raises(measure.MeasureError, match="driver's side"):
+        driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
+
+
+@pytest.mark.parametrize("pad", [0.0, -150e-15, float("nan"), 1.0])
+def test_driver_capacitance_rejects_a_bad_pad(pad):
+    print(f"pad {pad} F must fail")
+    state = pin_state()
+    with pytest.raises(measure.MeasureError):
+        driver_bench.driver_capacitance(state["frequency"], state["admittance"], pad)
+
+
+def test_driver_capacitance_rejects_a_garbled_admittance():
+    print("a non-finite admittance at 12.5 GHz must fail")
+    state = pin_state()
+    state["admittance"][-1, 0, 0] = complex(float("nan"), 0)
+    with pytest.raises(measure.MeasureError):
+        driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
+
+
+def test_loaded_chords_of_both_legs():
+    print("padp 0.53 V and padn 0.18 V into 100 Ohm: 3.5 mA, pull-up 0.17 V and pull-down 0.18 V across")
+    point = {"v(vdd)": 0.7, "v(vss)": 0.0, "v(padp)": 0.53, "v(padn)": 0.18}
+    chords = driver_bench.loaded_chords(point, "padp")
+    assert chords["padp_pull_up"] == (pytest.approx(0.17 / 0.0035), pytest.approx(0.17))
+    assert chords["padn_pull_down"] == (pytest.approx(0.18 / 0.0035), pytest.approx(0.18))
+    mirrored = {"v(vdd)": 0.7, "v(vss)": 0.0, "v(padp)": 0.18, "v(padn)": 0.53}
+    assert driver_bench.loaded_chords(mirrored, "padn")["padn_pull_up"][0] == pytest.approx(0.17 / 0.0035)
+
+
+@pytest.mark.parametrize("high_pin", ["padn", "pad"])
+def test_loaded_chords_reject_the_wrong_pin(high_pin):
+    print(f"{high_pin} as the high pin when padp is high must fail")
+    point = {"v(vdd)": 0.7, "v(vss)": 0.0, "v(padp)": 0.53, "v(padn)": 0.18}
+    with pytest.raises(measure.MeasureError):
+        driver_bench.loaded_chords(point, high_pin)
+
+
+@pytest.mark.parametrize("values", [{"a": 61.0, "b": 45.0}, {"b": 45.0, "a": 61.0}])
+def test_highest_in_both_orders(values):
+    print(f"highest of {values}")
+    assert driver_bench.highest(values) == ("a", 61.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan"), "b": 45.0}])
+def test_highest_rejects_missing_values(values):
+    with pytest.raises(measure.MeasureError):
+        driver_bench.highest(values)
+
+
+def test_state_settings_name_every_setting():
+    print("FFE off, the chosen setting and pre 4 post 8")
+    assert driver_bench.state_settings((2, 8)) == {"ffe_off": (0, 0), "ffe_chosen": (2, 8), "ffe_pre4_post8": (4, 8)}
+    assert driver_bench.state_settings() == {"ffe_off": (0, 0), "ffe_pre4_post8": (4, 8)}
+    with pytest.raises(ValueError):
+        driver_bench.state_settings((5, 8))
+
+
+@pytest.mark.parametrize("worse", ["ffe_off_data1", "ffe_chosen_data0"])
+def test_state_figures_take_the_worst_state(worse):
+    print(f"{worse} has 56 Ohm and 80 fF on padn, the others 50 Ohm and 60 fF")
+    states = {name: pin_state() for name in ("ffe_off_data1", "ffe_chosen_data0")}
+    states[worse] = pin_state(ohms_n=56.0, driver_n=80e-15)
+    found = driver_bench.state_figures(states, PAD)
+    assert found["zout_at"] == (worse, "padn")
+    assert found["zout_ohm"] == pytest.approx(56.0, abs=1e-3)
+    assert found["return_loss_state"] == worse
+    assert found["return_loss_frequency_hz"] == pytest.approx(NYQUIST)
+    assert found["pad_capacitance_at"] == (worse, "padn")
+    assert found["pad_capacitance_f"] == pytest.approx(80e-15, rel=1e-9)
+
+    # the matched state against its closed form, 50 Ohm and 210 fF on each pin
+    other = next(name for name in states if name != worse)
+    product = 2j * np.pi * NYQUIST * (PAD + 60e-15) * 50
+    expected = -20 * np.log10(abs(product / (2 + product)))
+    assert found["return_loss_by_state"][other][0] == pytest.approx(expected, abs=1e-9)
+    assert found["return_loss_by_state"][worse][0] < expected
+
+
+def test_state_figures_need_a_state():
+    with pytest.raises(measure.MeasureError):
+        driver_bench.state_figures({}, PAD)
+
+
+def write_state(folder, name, network_state, point):
+    """The files of one state as its deck writes them, from a driver's pin admittance."""
+    frequency = network_state["frequency"]
+    network = loaded_network(network_state["admittance"][:, 0, 0], network_state["admittance"][:, 1, 1])
+    for pin, column in zip(("padp", "padn"), network_columns(network)):
+        rows = [" frequency v(padp) v(padp) v(padn) v(padn)"]
+        rows += [f" {f:.10e} {p.real:.12e} {p.imag:.12e} {n.real:.12e} {n.imag:.12e}"
+                 for f, p, n in zip(frequency, *column)]
+        (folder / f"{name}_{pin}.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"{name}_op.txt").write_text(" padp v(vdd) v(vss) v(padp) v(padn)\n"
+                                          f" {point[0]} 0.7 0.0 {point[0]} {point[1]}\n")
+
+
+def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
+    print("a chosen setting of pre 4 post 8 shares its runs, and each state reads back its own files")
+    ran = []
+
+    def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
+        taps, pre, post, _, _ = setting
+        ran.append((pre, post, taps["main"]))
+        assert ".options keepopinfo" in load and "Rload padp padn 100" in load
+        assert control.count(f"ac lin {driver_bench.SWEEP_POINTS} 1e+07 1.25e+10") == 2
+        assert control.index("setplot op1") < control.index("alter @iinj_n[acmag] = 1")
+        high = 0.53 if taps["main"] else 0.18
+        write_state(Path(folder), name, pin_state(ohms_p=50.0 + pre), (high, 0.71 - high))
+        return 1.0
+
+    monkeypatch.setattr(driver_bench, "run_state", fake_run)
+    settings = driver_bench.state_settings((4, 8))
+    measured = driver_bench.driver_states(tmp_path, "header", "netlist", {}, 49, 47, settings)
+    assert sorted(ran) == [(0, 0, 0), (0, 0, 1), (4, 8, 0), (4, 8, 1)]
+    assert measured["cpu_seconds"] == 4.0
+    assert set(measured["states"]) == {f"{name}_{data}" for name in settings for data in ("data1", "data0")}
+    assert measured["states"]["ffe_chosen_data1"] is measured["states"]["ffe_pre4_post8_data1"]
+    assert measured["states"]["ffe_off_data0"]["point"]["v(padp)"] == pytest.approx(0.18)
+    found = driver_bench.state_figures(measured["states"], measured["pad_capacitance_f"])
+    assert found["zout_ohm"] == pytest.approx(54.0, abs=1e-3)
+    assert found["pad_capacitance_f"] == pytest.approx(60e-15, rel=1e-6)
+
+
+def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
+    print("a state whose second sweep has other frequencies must fail")
+
+    def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
+        write_state(Path(folder), name, pin_state(), (0.53, 0.18))
+        path = Path(folder) / f"{name}_padn.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:-1]) + "\n")
+        return 1.0
+
+    monkeypatch.setattr(driver_bench, "run_state", fake_run)
+    with pytest.raises(measure.MeasureError, match="other frequencies"):
+        driver_bench.driver_states(tmp_path, "header", "netlist", {}, 49, 47, driver_bench.state_settings())

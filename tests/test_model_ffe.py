@@ -72,3 +72,31 @@ def test_ties_go_to_width_then_the_smaller_setting(monkeypatch, order):
     monkeypatch.setattr(eye, "statistical_eye", statistical_eye)
     choice = ffe.choose(Pulse(-UI / 2, STEP, np.ones(16)))
     assert (choice.pre, choice.post) == (1, 2)
+
+
+@pytest.mark.parametrize("pre, post, expected", [(0, 0, 0.0), (4, 8, 20 * np.log10(5)), (2, 8, 20 * np.log10(3)),
+                                                 (4, 0, 20 * np.log10(30 / 22))])
+def test_nyquist_gain_of_a_pulse_without_isi(pre, post, expected):
+    print(f"pre {pre} post {post}: the taps alone, {expected:.3f} dB")
+    assert ffe.nyquist_gain_db(one_ui(), pre, post) == pytest.approx(expected, abs=1e-9)
+
+
+def test_nyquist_gain_counts_the_pad_response():
+    print("a post-cursor of 0.2 gives 0.8 over 1.2 with FFE off, and the taps add their 13.98 dB")
+    values = np.concatenate((np.zeros(8), np.ones(16), np.full(16, 0.2)))
+    pulse = Pulse(0.0, STEP, values)
+    assert ffe.nyquist_gain_db(pulse) == pytest.approx(20 * np.log10(0.8 / 1.2), abs=1e-9)
+    assert ffe.nyquist_gain_db(pulse, 4, 8) == pytest.approx(20 * np.log10(0.8 / 1.2) + 20 * np.log10(5), abs=1e-9)
+
+
+def test_nyquist_gain_of_an_inverted_pulse_is_the_same():
+    print("a pulse of the other sign gives the same gain")
+    assert ffe.nyquist_gain_db(Pulse(0.0, STEP, -np.ones(16)), 4, 8) == pytest.approx(20 * np.log10(5), abs=1e-9)
+
+
+def test_nyquist_gain_without_a_dc_level_fails():
+    print("a doublet has no DC level to take the gain against")
+    with pytest.raises(response.ModelError):
+        ffe.nyquist_gain_db(Pulse(0.0, STEP, np.concatenate((np.ones(16), -np.ones(16)))))
+    with pytest.raises(response.ModelError):
+        ffe.nyquist_gain_db(Pulse(0.0, UI / 7.5, np.ones(8)))

@@ -114,7 +114,8 @@ def figures(eye=100.0, errors=0, latency=37.0, pulse=39.0, skew=1.0, return_loss
                     "statistical_eye_height_mv": 80.0, "statistical_eye_width_ui": 0.5}
     tap_figures = {"pulse_min_ps": pulse, "drive_skew_ps": skew, "window_spread_ps": 0.5,
                    "retime_setup_slack_ps": 20.0, "retime_hold_slack_ps": 15.0}
-    driver_figures = {"return_loss_db": return_loss}
+    driver_figures = {"return_loss_db": return_loss, "return_loss_ffe_off_data1_db": return_loss + 0.1,
+                      "return_loss_ffe_chosen_data1_db": return_loss}
     return lane_figures, tap_figures, driver_figures
 
 
@@ -181,15 +182,18 @@ def test_margins_within_every_row_miss_nothing():
 
 # Record
 
-def save_corner(corner, plain_eye=100.0, doubled_eye=95.0):
+def save_corner(corner, plain_eye=100.0, doubled_eye=95.0, benches=("lane", "tap", "driver")):
     wireload.save(wireload.run_folder(corner, "link"), corner, "link", 700.0, {}, codes=(48, 46), setting=(4, 8))
-    for variant, eye in (("plain", plain_eye), ("doubled", doubled_eye)):
-        lane_figures, tap_figures, driver_figures = figures(eye=eye)
-        wireload.save(wireload.run_folder(corner, f"lane_{variant}"), corner, f"lane_{variant}", 1250.0,
-                      lane_figures, codes=(48, 46), setting=(4, 8))
-        wireload.save(wireload.run_folder(corner, f"tap_{variant}"), corner, f"tap_{variant}", 280.0, tap_figures)
+    for variant, eye, loss in (("plain", plain_eye, 8.5), ("doubled", doubled_eye, 8.1)):
+        lane_figures, tap_figures, driver_figures = figures(eye=eye, return_loss=loss)
+        if "lane" in benches:
+            wireload.save(wireload.run_folder(corner, f"lane_{variant}"), corner, f"lane_{variant}", 1250.0,
+                          lane_figures, codes=(48, 46), setting=(4, 8))
+        if "tap" in benches:
+            wireload.save(wireload.run_folder(corner, f"tap_{variant}"), corner, f"tap_{variant}", 280.0,
+                          tap_figures)
         wireload.save(wireload.run_folder(corner, f"driver_{variant}"), corner, f"driver_{variant}", 15.0,
-                      driver_figures, codes=(48, 46))
+                      driver_figures, codes=(48, 46), setting=(4, 8), worst_state="ffe_chosen_data1")
 
 
 @pytest.fixture
@@ -216,7 +220,22 @@ def test_record_from_the_run_folders(runs, capsys):
     assert "bench,corner,figure,value,source" in lines
     assert "wireload,tt,receiver_eye_height_mv_shift,-5,transistors" in lines
     assert "wireload,tt,estimated_eye_height_mv_plain,80,model" in lines
-    assert "receiver_eye_height_mv_shift = -5" in capsys.readouterr().out
+    assert any(line.startswith("# run tt driver_doubled: ") and line.endswith(", return loss lowest at ffe_chosen_data1")
+               for line in lines)
+    printed = capsys.readouterr().out
+    assert "receiver_eye_height_mv_shift = -5" in printed
+    assert "return loss doubled lowest at ffe_chosen_data1, 8.10 dB" in printed
+
+
+def test_record_stays_readable_by_the_datasheet(runs):
+    print("the record with its driver comment lines reads back through the datasheet's reader")
+    from doc.generate import datasheet
+
+    save_corner("tt")
+    assert wireload.main(["--record", "--corner", "tt"]) == 0
+    record = datasheet.read_record(runs / "doc" / "runs" / "wireload.csv")
+    assert ("wireload", "tt", "return_loss_db_shift", pytest.approx(-0.4), "transistors") in record.rows
+    assert any("return loss lowest at ffe_chosen_data1" in run for run in record.runs)
 
 
 def test_record_fails_on_a_missing_run(runs, capsys):
@@ -240,9 +259,62 @@ def test_lanes_at_other_codes_than_their_link_fail(runs):
         wireload.corner_results("ss_hot")
 
 
+def test_driver_at_other_taps_than_its_link_fails(runs):
+    print("a driver run at another FFE setting than its link's must fail")
+    save_corner("tt")
+    path = wireload.run_folder("tt", "driver_plain") / wireload.RESULT
+    result = json.loads(path.read_text())
+    result["setting"] = [2, 8]
+    path.write_text(json.dumps(result))
+    with pytest.raises(measure.MeasureError, match="other codes or taps"):
+        wireload.corner_results("tt")
+
+
+def test_driver_without_its_worst_state_fails(runs):
+    print("a driver run that names no worst state must fail")
+    save_corner("tt")
+    path = wireload.run_folder("tt", "driver_doubled") / wireload.RESULT
+    result = json.loads(path.read_text())
+    del result["worst_state"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(measure.MeasureError, match="worst state"):
+        wireload.corner_results("tt")
+
+
+def test_return_loss_table_of_every_state(runs):
+    print("return loss by state, plain and doubled, the worst first")
+    save_corner("ff_cold", benches=("driver",))
+    rows = wireload.return_loss_table(wireload.load_runs("ff_cold", ("driver",)))
+    assert [row[0] for row in rows] == ["worst", "ffe_off_data1", "ffe_chosen_data1"]
+    assert rows[0][1:] == (8.5, 8.1, pytest.approx(-0.4))
+    assert rows[1][1:] == (pytest.approx(8.6), pytest.approx(8.2), pytest.approx(-0.4))
+
+
+def test_return_loss_table_needs_the_states_of_both_runs(runs):
+    print("a doubled run short of a state must fail")
+    save_corner("ff_cold", benches=("driver",))
+    path = wireload.run_folder("ff_cold", "driver_doubled") / wireload.RESULT
+    result = json.loads(path.read_text())
+    del result["figures"]["return_loss_ffe_off_data1_db"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(measure.MeasureError, match="return_loss_ffe_off_data1_db"):
+        wireload.return_loss_table(wireload.load_runs("ff_cold", ("driver",)))
+
+
+def test_return_loss_report_prints_each_state(runs, capsys):
+    print("the return-loss report prints every state and the worst of each variant")
+    save_corner("ff_cold", benches=("driver",))
+    wireload.print_return_loss("ff_cold", wireload.load_runs("ff_cold", ("driver",)), "")
+    printed = capsys.readouterr().out
+    assert "return_loss_ffe_chosen_data1_db_doubled = 8.1" in printed
+    assert "return_loss_db_shift = -0.4" in printed
+    assert "return loss plain lowest at ffe_chosen_data1, 8.50 dB" in printed
+
+
 def test_corner_names():
     print("corner names and groups")
-    assert wireload.corner_list("all") == ["tt", "ss_hot", "ss_cold"]
+    assert wireload.corner_list("all") == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert wireload.corner_list("ff_cold") == ["ff_cold"]
     assert wireload.corner_list("ss") == ["ss_hot", "ss_cold"]
     with pytest.raises(SystemExit):
         wireload.corner_list("ff_hot")
