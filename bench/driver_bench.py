@@ -802,7 +802,8 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
     report("boost_steady_v", result["steady_v"])
     if model_gains:
         print(f"{prefix}: the model's Nyquist-over-DC gain of the pad response, built from the FFE-off "
-              "word-to-pad run", flush=True)
+              "word-to-pad run and taken against a flat one-UI pulse, so an ideal driver reads the taps' gain",
+              flush=True)
         for name, value in model_gains.items():
             report(name, value)
 

@@ -43,24 +43,28 @@ def ffe_pulse(pulse, pre, post, ui=UI):
 def nyquist_gain_db(pulse, pre=0, post=0, ui=UI):
     """Nyquist-over-DC gain of a setting's response, built from the FFE-off pulse.
 
-    The setting's pulse is sampled one UI apart through the peak of the FFE-off pulse. The alternating
-    sum of those samples is the level of a 1010 pattern at that instant, and their plain sum the level
-    of a long run, so for a pulse without ISI the gain is that of the taps, 30 over 30 less twice the
-    pre and post slices (13.98 dB at pre 4 and post 8).
+    The gain is the magnitude of the setting's pulse spectrum at half the symbol rate over its DC
+    value, less the same ratio of a flat one-UI pulse on the same grid, so that an ideal driver reads
+    0 dB with FFE off and the taps' 30 over 30 less twice the pre and post slices with FFE (13.98 dB
+    at pre 4 and post 8). What remains below that is the pad response's own loss at Nyquist.
     """
     shaped = ffe_pulse(pulse, pre, post, ui)
     count = oversampling(pulse.step, ui)
-    peak = pulse.start + pulse.step * int(np.argmax(np.abs(pulse.values)))
-    cursor = int(round((peak - shaped.start) / shaped.step))
-    first = cursor % count
-    samples = shaped.values[first::count]
-    signs = (-1.0) ** (np.arange(samples.size) - (cursor - first) // count)
-    direct, alternating = abs(float(np.sum(samples))), abs(float(np.sum(signs * samples)))
-    if not direct > 1e-6 * float(np.max(np.abs(samples))):
+    nyquist = 1 / (2 * ui)
+
+    def magnitude(values, frequency):
+        phases = np.exp(-2j * np.pi * frequency * pulse.step * np.arange(values.size))
+        return abs(complex(np.sum(values * phases)))
+
+    flat = np.ones(count)
+    direct = magnitude(shaped.values, 0.0)
+    if not direct > 1e-6 * float(np.sum(np.abs(shaped.values))):
         raise ModelError(f"the pulse at pre {pre} post {post} has no DC level to take a gain against")
-    if alternating == 0:
+    alternating = magnitude(shaped.values, nyquist)
+    if not alternating > 1e-9 * float(np.sum(np.abs(shaped.values))):
         raise ModelError(f"the pulse at pre {pre} post {post} has no level at Nyquist")
-    return 20 * np.log10(alternating / direct)
+    ideal = magnitude(flat, nyquist) / magnitude(flat, 0.0)
+    return float(20 * np.log10(alternating / direct / ideal))
 
 
 def setting_size(row):

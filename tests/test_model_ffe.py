@@ -94,6 +94,16 @@ def test_nyquist_gain_of_an_inverted_pulse_is_the_same():
     assert ffe.nyquist_gain_db(Pulse(0.0, STEP, -np.ones(16)), 4, 8) == pytest.approx(20 * np.log10(5), abs=1e-9)
 
 
+def test_nyquist_gain_of_a_two_ui_pulse_is_a_notch():
+    print("a flat two-UI pulse has no level at Nyquist and must fail, and one of 1.5 UI loses 6.5 dB")
+    with pytest.raises(response.ModelError):
+        ffe.nyquist_gain_db(Pulse(0.0, STEP, np.ones(32)))
+    expected = 20 * np.log10(abs(np.sin(np.pi * 24 / 32) / np.sin(np.pi / 32)) / 24
+                             / (abs(np.sin(np.pi / 2) / np.sin(np.pi / 32)) / 16))
+    assert ffe.nyquist_gain_db(Pulse(0.0, STEP, np.ones(24))) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(-6.53, abs=0.01)
+
+
 def test_nyquist_gain_without_a_dc_level_fails():
     print("a doublet has no DC level to take the gain against")
     with pytest.raises(response.ModelError):
