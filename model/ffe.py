@@ -6,7 +6,7 @@ import numpy as np
 
 from bench import slice_map
 from model import eye
-from model.response import UI, Pulse, oversampling
+from model.response import UI, ModelError, Pulse, oversampling
 
 # Heights within this of the tallest count as a tie, about the statistical eye's voltage resolution
 HEIGHT_TIE = 0.05e-3
@@ -38,6 +38,33 @@ def ffe_pulse(pulse, pre, post, ui=UI):
     main = slice_map.SLICES - pre - post
     values = (main * unshifted - pre * early - post * late) / slice_map.SLICES
     return Pulse(pulse.start - ui, pulse.step, values)
+
+
+def nyquist_gain_db(pulse, pre=0, post=0, ui=UI):
+    """Nyquist-over-DC gain of a setting's response, built from the FFE-off pulse.
+
+    The gain is the magnitude of the setting's pulse spectrum at half the symbol rate over its DC
+    value, less the same ratio of a flat one-UI pulse on the same grid, so that an ideal driver reads
+    0 dB with FFE off and the taps' 30 over 30 less twice the pre and post slices with FFE (13.98 dB
+    at pre 4 and post 8). What remains below that is the pad response's own loss at Nyquist.
+    """
+    shaped = ffe_pulse(pulse, pre, post, ui)
+    count = oversampling(pulse.step, ui)
+    nyquist = 1 / (2 * ui)
+
+    def magnitude(values, frequency):
+        phases = np.exp(-2j * np.pi * frequency * pulse.step * np.arange(values.size))
+        return abs(complex(np.sum(values * phases)))
+
+    flat = np.ones(count)
+    direct = magnitude(shaped.values, 0.0)
+    if not direct > 1e-6 * float(np.sum(np.abs(shaped.values))):
+        raise ModelError(f"the pulse at pre {pre} post {post} has no DC level to take a gain against")
+    alternating = magnitude(shaped.values, nyquist)
+    if not alternating > 1e-9 * float(np.sum(np.abs(shaped.values))):
+        raise ModelError(f"the pulse at pre {pre} post {post} has no level at Nyquist")
+    ideal = magnitude(flat, nyquist) / magnitude(flat, 0.0)
+    return float(20 * np.log10(alternating / direct / ideal))
 
 
 def setting_size(row):
