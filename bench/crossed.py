@@ -31,6 +31,9 @@ BENCHES = ("calibration", "replica_sweep", "driver", "serializer", "clock_buffer
 # The plan trims each leg in steps of at most 1.5 % of its conductance
 MAX_STEP_PCT = 1.5
 
+# The pin inductor's spread, run at every crossed corner
+INDUCTOR_SPREAD = {"low": 0.9, "high": 1.1}
+
 # Serializer words that must be checked before its bit count means anything
 LEAST_WORDS = 4
 
@@ -103,6 +106,8 @@ def rules():
                   Rule("replica_sweep", f"{leg}_smallest_step_pct", 0, strict=True, unit="%",
                        origin="votes rise with the code")]
     found += [spec_rule("driver", name) for name in ("zout", "return_loss", "swing", "boost")]
+    found += [Rule("driver", f"return_loss_inductor_{label}_db", spec_rule("driver", "return_loss").low, unit="dB",
+                   origin="row return_loss, pin inductor spread") for label in INDUCTOR_SPREAD]
     found += [Rule("tap_path", "pulse_min_ps", tap_path.MIN_PULSE_PS, unit="ps", origin="tap-line budget"),
               Rule("tap_path", "drive_skew_ps", high=tap_path.MAX_SKEW_PS, unit="ps", origin="tap-line budget"),
               Rule("tap_path", "window_spread_ps", high=tap_path.MAX_SPREAD_PS, unit="ps", origin="tap-line budget"),
@@ -227,30 +232,27 @@ def sweep_step(folder, corner):
 
 
 def driver_step(folder, corner, codes):
+    """The driver at every state of the lane but the model's choice, with the pin inductor spread."""
     header, netlist, env = deck_environment(folder, corner)
-    figures = {}
+    result = driver_bench.run_all(folder, corner, header, netlist, env, *codes)
+    figures = {"zout_ohm": result["zout_ohm"], "return_loss_db": result["return_loss_db"],
+               "return_loss_frequency_ghz": result["return_loss_frequency_hz"] / 1e9,
+               "pad_capacitance_ff": result["pad_capacitance_f"] * 1e15,
+               "swing_vppd": result["swing_vppd"], "boost_db": result["boost_db"]}
+    figures |= {f"return_loss_{state}_db": value for state, (value, _) in result["return_loss_by_state"].items()}
+    print(f"crossed {corner}: zout {figures['zout_ohm']:.2f} Ohm, return loss {figures['return_loss_db']:.2f} dB, "
+          f"swing {figures['swing_vppd']:.3f} Vppd, boost {figures['boost_db']:.2f} dB", flush=True)
 
-    # impedance
-    impedance = driver_bench.output_impedance(folder, header, netlist, env, *codes)
-    figures["zout_ohm"] = impedance["zout_ohm"]
-    for leg, value in impedance["small_signal_ohm"].items():
-        figures[f"zout_{leg}_ohm"] = value
-        figures[f"zout_chord_{leg}_ohm"] = impedance["chord_ohm"][leg]
-    print(f"crossed {corner}: zout {figures['zout_ohm']:.2f} Ohm", flush=True)
-
-    # return loss
-    loss = driver_bench.return_loss(folder, header, netlist, env, *codes)
-    figures["return_loss_db"] = loss["return_loss_db"]
-    figures["return_loss_frequency_ghz"] = loss["frequency_hz"] / 1e9
-    print(f"crossed {corner}: return loss {figures['return_loss_db']:.2f} dB", flush=True)
-
-    # swing and boost
-    levels = driver_bench.swing(folder, header, netlist, env, *codes)
-    figures["swing_vppd"] = levels["swing_vppd"]
-    result = driver_bench.boost(folder, header, netlist, env, *codes)
-    figures["boost_db"] = result["boost_db"]
-    figures["boost_ideal_db"] = result["ideal_db"]
-    print(f"crossed {corner}: swing {figures['swing_vppd']:.3f} Vppd, boost {figures['boost_db']:.2f} dB", flush=True)
+    # return loss with the pin inductance 10 % low and high
+    for label, scale in INDUCTOR_SPREAD.items():
+        driver = Path(folder) / f"driver_inductor_{label}.sp"
+        driver.write_text("\n".join(driver_netlist.full(driver_netlist.PIN_INDUCTANCE * scale)))
+        measured = driver_bench.driver_states(Path(folder) / f"inductor_{label}", header, netlist, env, *codes,
+                                              driver_bench.state_settings(), (driver, "driver"))
+        spread = driver_bench.state_figures(measured["states"])
+        figures[f"return_loss_inductor_{label}_db"] = spread["return_loss_db"]
+        print(f"crossed {corner}: return loss {spread['return_loss_db']:.2f} dB with the pin inductance "
+              f"{scale:.2f} times, lowest at {spread['return_loss_state']}", flush=True)
     return {"figures": plain(figures), "codes": list(codes)}
 
 

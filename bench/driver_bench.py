@@ -692,32 +692,53 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
     return {"states": states, "pad_capacitance_f": capacitance, "cpu_seconds": cpu_seconds}
 
 
-def state_figures(states, pad):
-    """Impedance, return loss and the driver's own capacitance of every state, and the worst of each.
+def state_figures(states):
+    """Impedance and return loss of every state, and the worst of each.
 
     zout is the small-signal impedance of each pin at 10 MHz, the worst the farthest from 50 Ohm.
-    The return loss is the lowest from 0.1 to 12.5 GHz, and the capacitance the highest.
+    The return loss is the lowest from 0.1 to 12.5 GHz.
     """
     if not states:
         raise measure.MeasureError("no driver state to measure")
-    zout, loss, capacitance = {}, {}, {}
+    zout, loss = {}, {}
     for state, item in states.items():
         zout[state] = pin_impedances(item["frequency"], item["admittance"])
         curve = return_loss_db(differential_reflection(item["admittance"]))
         loss[state] = worst_in_band(item["frequency"], curve)
-        capacitance[state] = driver_capacitance(item["frequency"], item["admittance"], pad)
 
     # worst of every state and pin
     zout_at, zout_value = farthest_from({(state, pin): value for state, pins in zout.items()
                                          for pin, value in pins.items()})
     loss_state, _ = lowest({state: value for state, (value, _) in loss.items()})
-    capacitance_at, capacitance_value = highest({(state, pin): value for state, pins in capacitance.items()
-                                                 for pin, value in pins.items()})
     return {"zout_ohm": zout_value, "zout_at": zout_at, "zout_by_state": zout,
             "return_loss_db": loss[loss_state][0], "return_loss_frequency_hz": loss[loss_state][1],
-            "return_loss_state": loss_state, "return_loss_by_state": loss,
-            "pad_capacitance_f": capacitance_value, "pad_capacitance_at": capacitance_at,
+            "return_loss_state": loss_state, "return_loss_by_state": loss}
+
+
+def capacitance_figures(states, pad):
+    """The driver's own capacitance at each pin of every state, and the highest."""
+    if not states:
+        raise measure.MeasureError("no driver state to measure")
+    capacitance = {state: driver_capacitance(item["frequency"], item["admittance"], pad)
+                   for state, item in states.items()}
+    capacitance_at, capacitance_value = highest({(state, pin): value for state, pins in capacitance.items()
+                                                 for pin, value in pins.items()})
+    return {"pad_capacitance_f": capacitance_value, "pad_capacitance_at": capacitance_at,
             "pad_capacitance_by_state": capacitance}
+
+
+def core_states(folder, header, netlist, env, pu_code, pd_code):
+    """The FFE-off states of the driver without its pin inductors, its pad buses on the pins.
+
+    The pin inductor parts the driver's capacitance from the pad's, so the pad-side admittance reads
+    less than the pad alone. The driver's own capacitance is taken on the driver's side, where the
+    plan's budget applies, in a folder of its own.
+    """
+    folder = Path(folder) / "driver_side"
+    folder.mkdir(parents=True, exist_ok=True)
+    core = folder / "driver_side.sp"
+    core.write_text(driver_netlist.bus_pads(DRIVER.read_text()))
+    return driver_states(folder, header, netlist, env, pu_code, pd_code, {"ffe_off": (0, 0)}, (core, "driver"))
 
 
 # Command line
@@ -743,8 +764,13 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
     # every state into the load
     measured = driver_states(folder, header, netlist, env, pu_code, pd_code, settings)
     states, pad = measured["states"], measured["pad_capacitance_f"]
-    figures = state_figures(states, pad)
+    figures = state_figures(states)
     print(f"{prefix}: {len(states)} states done in {measured['cpu_seconds']:.1f} CPU s", flush=True)
+
+    # the driver's side of the pin inductors
+    driver_side = core_states(folder, header, netlist, env, pu_code, pd_code)
+    figures |= capacitance_figures(driver_side["states"], pad)
+    print(f"{prefix}: driver side of the pin inductors done in {driver_side['cpu_seconds']:.1f} CPU s", flush=True)
 
     # impedance
     state, pin = figures["zout_at"]
@@ -775,8 +801,8 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
 
     # the driver's own capacitance
     state, pin = figures["pad_capacitance_at"]
-    print(f"{prefix}: driver capacitance at {BAND_HIGH / 1e9:g} GHz beside the {pad * 1e15:g} fF pad, highest "
-          f"at {state} on {pin}", flush=True)
+    print(f"{prefix}: driver capacitance at {BAND_HIGH / 1e9:g} GHz on the driver's side of the pin inductor, "
+          f"beside the {pad * 1e15:g} fF pad, highest at {state} on {pin}", flush=True)
     report("pad_capacitance_ff", figures["pad_capacitance_f"] * 1e15)
     for state, pins in figures["pad_capacitance_by_state"].items():
         for pin, value in pins.items():
@@ -807,7 +833,7 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
         for name, value in model_gains.items():
             report(name, value)
 
-    cpu_seconds = measured["cpu_seconds"] + result["cpu_seconds"]
+    cpu_seconds = measured["cpu_seconds"] + driver_side["cpu_seconds"] + result["cpu_seconds"]
     return figures | {"chords": chords, "swing_vppd": swing, "boost_db": result["boost_db"],
                       "cpu_seconds": cpu_seconds}
 

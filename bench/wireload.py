@@ -255,7 +255,7 @@ def driver_task(corner, variant, codes, setting):
     settings = driver_bench.state_settings(setting)
     print(f"wireload {corner}: return loss {variant} at {len(settings)} settings in {folder}", flush=True)
     measured = driver_bench.driver_states(folder, header, netlist, env, *codes, settings, driver=(driver, "driver"))
-    result = driver_bench.state_figures(measured["states"], measured["pad_capacitance_f"])
+    result = driver_bench.state_figures(measured["states"])
     figures = {"return_loss_db": result["return_loss_db"],
                "return_loss_frequency_ghz": result["return_loss_frequency_hz"] / 1e9}
     figures |= {f"return_loss_{state}_db": value for state, (value, _) in result["return_loss_by_state"].items()}

@@ -532,13 +532,14 @@ def test_state_figures_take_the_worst_state(worse):
     print(f"{worse} has 56 Ohm and 80 fF on padn, the others 50 Ohm and 60 fF")
     states = {name: pin_state() for name in ("ffe_off_data1", "ffe_chosen_data0")}
     states[worse] = pin_state(ohms_n=56.0, driver_n=80e-15)
-    found = driver_bench.state_figures(states, PAD)
+    found = driver_bench.state_figures(states)
     assert found["zout_at"] == (worse, "padn")
     assert found["zout_ohm"] == pytest.approx(56.0, abs=1e-3)
     assert found["return_loss_state"] == worse
     assert found["return_loss_frequency_hz"] == pytest.approx(NYQUIST)
-    assert found["pad_capacitance_at"] == (worse, "padn")
-    assert found["pad_capacitance_f"] == pytest.approx(80e-15, rel=1e-9)
+    capacitance = driver_bench.capacitance_figures(states, PAD)
+    assert capacitance["pad_capacitance_at"] == (worse, "padn")
+    assert capacitance["pad_capacitance_f"] == pytest.approx(80e-15, rel=1e-9)
 
     # the matched state against its closed form, 50 Ohm and 210 fF on each pin
     other = next(name for name in states if name != worse)
@@ -550,7 +551,9 @@ def test_state_figures_take_the_worst_state(worse):
 
 def test_state_figures_need_a_state():
     with pytest.raises(measure.MeasureError):
-        driver_bench.state_figures({}, PAD)
+        driver_bench.state_figures({})
+    with pytest.raises(measure.MeasureError):
+        driver_bench.capacitance_figures({}, PAD)
 
 
 def write_state(folder, name, network_state, point):
@@ -588,9 +591,10 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
     assert set(measured["states"]) == {f"{name}_{data}" for name in settings for data in ("data1", "data0")}
     assert measured["states"]["ffe_chosen_data1"] is measured["states"]["ffe_pre4_post8_data1"]
     assert measured["states"]["ffe_off_data0"]["point"]["v(padp)"] == pytest.approx(0.18)
-    found = driver_bench.state_figures(measured["states"], measured["pad_capacitance_f"])
+    found = driver_bench.state_figures(measured["states"])
     assert found["zout_ohm"] == pytest.approx(54.0, abs=1e-3)
-    assert found["pad_capacitance_f"] == pytest.approx(60e-15, rel=1e-6)
+    capacitance = driver_bench.capacitance_figures(measured["states"], measured["pad_capacitance_f"])
+    assert capacitance["pad_capacitance_f"] == pytest.approx(60e-15, rel=1e-6)
 
 
 def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
@@ -606,3 +610,17 @@ def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
     with pytest.raises(measure.MeasureError, match="other frequencies"):
         driver_bench.driver_states(tmp_path, "header", "netlist", {}, 49, 47, driver_bench.state_settings())
+
+
+def test_core_states_measure_the_driver_without_its_pin_inductors(tmp_path, monkeypatch):
+    print("the driver's own capacitance is taken at FFE off on the driver with its pad buses on the pins")
+    seen = {}
+
+    def fake_states(folder, header, netlist, env, pu_code, pd_code, settings, driver):
+        seen.update(folder=Path(folder), settings=settings, text=Path(driver[0]).read_text(), name=driver[1])
+        return {"states": {}, "pad_capacitance_f": PAD, "cpu_seconds": 0.0}
+
+    monkeypatch.setattr(driver_bench, "driver_states", fake_states)
+    driver_bench.core_states(tmp_path, "header", "netlist", {}, 49, 47)
+    assert seen["folder"] == tmp_path / "driver_side" and seen["settings"] == {"ffe_off": (0, 0)}
+    assert seen["name"] == "driver" and "Lpin_" not in seen["text"] and "padp_bus" not in seen["text"].split()
