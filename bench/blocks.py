@@ -91,9 +91,10 @@ def vote_check(level, replicas, margin=JUDGE_MARGIN):
     return judged, differ, unsettled
 
 
-def calibrate(folder, corner, header, netlist, env):
+def calibrate(folder, corner, header, netlist, env, hold_to_model=True):
     """Replica sweep, comparator check and the logic's search on the model they fill. Returns the
-    found codes, the model and the figures."""
+    found codes, the model and the figures. With hold_to_model the transistor level is then run at
+    both end codes, one code below and at the found codes and held against the model."""
     folder = Path(folder)
     sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
     check = calibration.comparator_check(folder / "comparator", header, netlist, env)
@@ -115,8 +116,13 @@ def calibrate(folder, corner, header, netlist, env):
     # Check the transistor level against the model at both ends, at the found codes and one below
     judged = differ = unsettled = 0
     below = (max(codes[0] - 1, 0), max(codes[1] - 1, 0))
-    for name, pair in (("level_weak_up", END_CODES[0]), ("level_strong_up", END_CODES[1]),
-                       ("level_below", below), ("level_found", codes)):
+    checks = (("level_weak_up", END_CODES[0]), ("level_strong_up", END_CODES[1]), ("level_below", below),
+              ("level_found", codes))
+    if not hold_to_model:
+        figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
+                   "pu_balance_code": result["pu_balance"], "pd_balance_code": result["pd_balance"]}
+        return codes, replicas, figures | calibration.sweep_figures(sweep) | calibration.comparator_figures(check)
+    for name, pair in checks:
         run = level if pair == balance else calibration.calibration_at(folder / name, header, netlist, env, *pair)
         if pair == codes:
             level = run
@@ -171,10 +177,10 @@ def word_to_pad(folder, corner, header, netlist, env, codes, setting):
     return waves, edges, words
 
 
-def prepare_link(folder, corner, header, netlist, env):
+def prepare_link(folder, corner, header, netlist, env, hold_to_model=True):
     """Calibration, the channel fit and the FFE-off word-to-pad run with the model's FFE choice."""
     folder = Path(folder)
-    codes, replicas, figures = calibrate(folder / "calibration", corner, header, netlist, env)
+    codes, replicas, figures = calibrate(folder / "calibration", corner, header, netlist, env, hold_to_model)
     channel, channel_figures = channel_fit(folder / "channel")
     figures |= channel_figures
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ DRIVER = spice_env.ROOT / "spice" / "driver.sp"
 CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
 
 LINES = ("pre", "pre_b", "main", "main_b", "post", "post_b")
+STATE_WORKERS = 2  # full-driver states run side by side, each ngspice on one thread
 PINS = ("padp", "padn")
 SOURCE_OHMS = 200  # bench source of every static input, as the lane drives its data
 LOAD_OHMS = 100  # differential load of the specification's swing and return loss
@@ -652,43 +654,48 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
             f"Rload padp padn {LOAD_OHMS}", f"Cpad_p padp 0 {capacitance:g}", f"Cpad_n padn 0 {capacitance:g}",
             "* AC current probes", "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0",
             "* keep each sweep's operating point", ".options keepopinfo"]
-    runs, states, cpu_seconds = {}, {}, 0.0
+    # each distinct state once, STATE_WORKERS at a time
+    names = {}
     for setting_name, (pre, post) in settings.items():
-        for data, taps in DATA.items():
-            state = f"{setting_name}_{data}"
-            if (pre, post, data) in runs:
-                states[state] = runs[(pre, post, data)]
-                continue
-            name = f"state_pre{pre}_post{post}_{data}"
+        for data in DATA:
+            names.setdefault((pre, post, data), []).append(f"{setting_name}_{data}")
 
-            # drive 1 A into each pin in turn, and write the first sweep's operating point
-            control, outputs = [], [f"{name}_op.txt"]
-            for index, (pin, source) in enumerate(injections.items()):
-                control += [f"alter @{source}[acmag] = 1",
-                            f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}",
-                            f"wrdata {name}_{pin}.txt v(padp) v(padn)"]
-                if index == 0:
-                    control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
-                control.append(f"alter @{source}[acmag] = 0")
-                outputs.append(f"{name}_{pin}.txt")
-            cpu_seconds += run_state(folder, name, f"notch-relay driver at pre {pre} post {post}, {data}, "
-                                     f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env,
-                                     (taps, pre, post, pu_code, pd_code), load, control,
-                                     ["vdd", "vss", "padp", "padn"], outputs, driver)
+    def run(key):
+        pre, post, data = key
+        name = f"state_pre{pre}_post{post}_{data}"
 
-            # form the pins' admittance from the two sweeps
-            columns, frequency = [], None
-            for pin in injections:
-                sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", ["v(padp)", "v(padn)"])
-                if frequency is None:
-                    frequency = sweep_frequency
-                elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
-                    raise measure.MeasureError(f"the {state} {pin} sweep has other frequencies than the first")
-                columns.append((vectors["v(padp)"], vectors["v(padn)"]))
-            point = read_point(folder / f"{name}_op.txt", ["v(vdd)", "v(vss)", "v(padp)", "v(padn)"])
-            runs[(pre, post, data)] = {"setting": (pre, post), "data": data, "point": point, "frequency": frequency,
-                                       "admittance": driver_admittance(impedance_matrix(*columns))}
-            states[state] = runs[(pre, post, data)]
+        # drive 1 A into each pin in turn, and write the first sweep's operating point
+        control, outputs = [], [f"{name}_op.txt"]
+        for index, (pin, source) in enumerate(injections.items()):
+            control += [f"alter @{source}[acmag] = 1",
+                        f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}",
+                        f"wrdata {name}_{pin}.txt v(padp) v(padn)"]
+            if index == 0:
+                control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
+            control.append(f"alter @{source}[acmag] = 0")
+            outputs.append(f"{name}_{pin}.txt")
+        seconds = run_state(folder, name, f"notch-relay driver at pre {pre} post {post}, {data}, "
+                            f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env,
+                            (DATA[data], pre, post, pu_code, pd_code), load, control,
+                            ["vdd", "vss", "padp", "padn"], outputs, driver)
+
+        # form the pins' admittance from the two sweeps
+        columns, frequency = [], None
+        for pin in injections:
+            sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", ["v(padp)", "v(padn)"])
+            if frequency is None:
+                frequency = sweep_frequency
+            elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
+                raise measure.MeasureError(f"the {name} {pin} sweep has other frequencies than the first")
+            columns.append((vectors["v(padp)"], vectors["v(padn)"]))
+        point = read_point(folder / f"{name}_op.txt", ["v(vdd)", "v(vss)", "v(padp)", "v(padn)"])
+        return seconds, {"setting": (pre, post), "data": data, "point": point, "frequency": frequency,
+                         "admittance": driver_admittance(impedance_matrix(*columns))}
+
+    with ThreadPoolExecutor(max_workers=STATE_WORKERS) as pool:
+        results = dict(zip(names, pool.map(run, names)))
+    states = {state: results[key][1] for key, labels in names.items() for state in labels}
+    cpu_seconds = sum(seconds for seconds, _ in results.values())
     return {"states": states, "pad_capacitance_f": capacitance, "cpu_seconds": cpu_seconds}
 
 

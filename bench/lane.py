@@ -332,9 +332,9 @@ def run_corner(folder, corner, header, netlist, env, parts=PARTS):
             raise FileNotFoundError(f"{part} not found")
     started = blocks.cpu_seconds()
 
-    # Run the blocks bench's steps but its second word-to-pad run
-    link = blocks.prepare_link(folder / "blocks", corner, header, netlist, env)
-    blocks.driver_figures(folder / "blocks" / "driver", corner, header, netlist, env, link)
+    # Calibrate and choose the taps as blocks does. The level checks and the driver figures are blocks'
+    # own and are left out here.
+    link = blocks.prepare_link(folder / "blocks", corner, header, netlist, env, hold_to_model=False)
     pre, post = link.setting
 
     # Write the lane at the found codes and the chosen taps
