@@ -30,11 +30,14 @@ EDGE = 20e-12
 CODE_HOLD = 1e-9
 SAMPLE_AT = 0.99
 
-# Word clock and the logic's comparison: code and swap held 16 cycles, clock high 4, one cycle to decide
+# Word clock and the logic's comparison: code and swap held 16 cycles, clock high 4, one cycle to decide.
+# The logic repeats each comparison of a code in one swap state and takes the majority in one more
+# cycle before it swaps, so the level's comparisons, one in each swap state, lie 22 cycles apart.
 CYCLE = 640e-12
 SETTLE_CYCLES = 16
 CLOCK_CYCLES = 4
 COMPARISON_CYCLES = 21
+VOTE_CYCLES = 1
 SAMPLE_LEAD = 10e-12
 
 # ngspice loses convergence when the StrongARM decides a small input: its input devices sit near
@@ -357,7 +360,7 @@ def level_timing():
             time += LEAD_CYCLES * CYCLE
             leg = pulldown
         starts.append(time)
-        time += COMPARISON_CYCLES * CYCLE
+        time += (COMPARISON_CYCLES + VOTE_CYCLES) * CYCLE
     return np.array(starts), selects, time
 
 
@@ -504,7 +507,8 @@ def calibration_at(folder, header, netlist, env, pu_code, pd_code):
     rises = starts + SETTLE_CYCLES * CYCLE
     settle = rises - SAMPLE_LEAD
     decided = logic_levels(time, columns["v(cmp_out)"], rises + CYCLE - SAMPLE_LEAD, vdd)
-    held = logic_levels(time, columns["v(cmp_out)"], starts + COMPARISON_CYCLES * CYCLE - SAMPLE_LEAD, vdd)
+    held = logic_levels(time, columns["v(cmp_out)"], starts + (COMPARISON_CYCLES + VOTE_CYCLES) * CYCLE - SAMPLE_LEAD,
+                        vdd)
     delays = resolve_times(time, columns["v(xcal.xcomparator.out_p)"], columns["v(xcal.xcomparator.out_n)"],
                            rises, vdd)
 

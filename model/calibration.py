@@ -113,6 +113,8 @@ class Replicas:
     offset_pulldown: Optional[float] = None
     pu_table: Optional[tuple] = None
     pd_table: Optional[tuple] = None
+    noise: float = 0.0
+    seed: Optional[int] = None
 
     def __post_init__(self):
         # Measured legs take the place of the linear trim, spread included
@@ -120,6 +122,13 @@ class Replicas:
             self.pu_table = tuple(check_table(self.pu_table))
         if self.pd_table is not None:
             self.pd_table = tuple(check_table(self.pd_table))
+
+        # Comparator noise draws from its own generator, which only a fixed seed may start
+        if not np.isfinite(self.noise) or self.noise < 0:
+            raise ValueError(f"comparator noise must be a finite rms of 0 V or more, not {self.noise!r}")
+        if self.noise > 0 and self.seed is None:
+            raise ValueError("comparator noise needs a fixed seed")
+        self.generator = np.random.default_rng(self.seed) if self.noise > 0 else None
 
     def pu_conductance(self, code):
         if self.pu_table is not None:
@@ -150,10 +159,15 @@ class Replicas:
         return float(replica_a(self.pu_conductance(pu_code), self.rref, self.vdd)), self.fraction_a * self.vdd
 
     def decision(self, pu_code, pd_code, pulldown, swap):
-        """Comparator output for the codes, leg and swap that the logic drives."""
+        """Comparator output for the codes, leg and swap that the logic drives.
+
+        With noise, each decision adds a fresh Gaussian draw of that rms to the comparator's input.
+        """
         node, reference = self.nodes(pu_code, pd_code, pulldown)
         inp, inn = input_swap(node, reference, swap)
         offset = self.offset if not pulldown or self.offset_pulldown is None else self.offset_pulldown
+        if self.generator is not None:
+            offset += self.noise * self.generator.standard_normal()
         return comparator(inp, inn, offset, self.mode)
 
     def votes(self, code, pulldown, pu_code=None):

@@ -30,6 +30,12 @@ module impedance_cal (
   // The decision is read through two flip-flops while the comparator clock is high
   localparam int CLOCK_CYCLES = 4;
 
+  // Comparisons of one code in one swap state, an odd count whose majority makes the vote. Each
+  // one waits out the full settle, because clocking the comparator every 2 or 4 cycles let the
+  // kickback build up on the references and moved them by about 1 mV.
+  localparam int REPEATS = 31;
+  localparam int TALLY_BITS = $clog2(REPEATS + 1);
+
   // The found code leaves its pipeline six cycles after the last bound is set
   localparam int FINISH_CYCLES = 6;
 
@@ -38,7 +44,7 @@ module impedance_cal (
   localparam logic [6:0] MIDDLE    = 7'd63;
   localparam logic [6:0] TOP_BIT   = 7'b100_0000;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, CLOCK, DECIDE, UPDATE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, CLOCK, DECIDE, TALLY, UPDATE, FINISH} state_t;
   typedef enum logic [1:0] {WEAK_END, STRONG_END, FIRST_EDGE, SECOND_EDGE} phase_t;
 
   state_t     state, state_next;
@@ -54,6 +60,8 @@ module impedance_cal (
   logic [6:0] first_edge, first_edge_next;
   logic [1:0] weak_votes, weak_votes_next;
   logic       first_vote, first_vote_next;
+  logic [TALLY_BITS-1:0] tally, tally_next;
+  logic [TALLY_BITS-1:0] compared, compared_next;
   logic [1:0] pair_votes, pair_votes_next;
   logic       reached, reached_next;
   logic       last, last_next;
@@ -67,20 +75,25 @@ module impedance_cal (
 
   logic [3:0] midpoint_low, midpoint_high;
   logic [4:0] spacing_low;
-  logic [2:0] spacing_high;
+  logic [3:0] spacing_high;
+  logic       crossed;
   logic [4:0] bend;
   logic [4:0] found_low;
   logic [2:0] found_high;
   logic [6:0] midpoint, spacing, found;
 
   logic       vote;
+  logic       majority;
   logic [1:0] votes;
 
   // Vote that the leg is too strong. A stronger pull-up raises replica A's node and a
   // stronger pull-down lowers replica B's midpoint, so the sense flips with the leg,
   // and the swapped decision is inverted back.
   assign vote  = cmp_sync[1] ^ swap ^ leg;
-  assign votes = {1'b0, first_vote} + {1'b0, vote};
+
+  // Vote of a swap state, the majority of its comparisons
+  assign majority = (tally > TALLY_BITS'(REPEATS / 2));
+  assign votes    = {1'b0, first_vote} + {1'b0, majority};
 
   // Curvature of the replica dividers. Both replica nodes bend with the leg's conductance,
   // so the midpoint of the two edges lies above the balance by about k*d*d codes, d being the
@@ -129,6 +142,8 @@ module impedance_cal (
     first_edge_next = first_edge;
     weak_votes_next = weak_votes;
     first_vote_next = first_vote;
+    tally_next      = tally;
+    compared_next   = compared;
     pair_votes_next = pair_votes;
     reached_next    = reached;
     last_next       = last;
@@ -141,19 +156,23 @@ module impedance_cal (
     failure_next    = failure;
 
     if (start) begin
-      state_next   = SETTLE;
-      phase_next   = WEAK_END;
-      leg_next     = 1'b0;
-      swap_next    = 1'b0;
-      timer_next   = '0;
-      trial_next   = WEAKEST;
-      done_next    = 1'b0;
-      failed_next  = 1'b0;
-      failure_next = FAIL_NONE;
+      state_next    = SETTLE;
+      phase_next    = WEAK_END;
+      leg_next      = 1'b0;
+      swap_next     = 1'b0;
+      timer_next    = '0;
+      tally_next    = '0;
+      compared_next = '0;
+      trial_next    = WEAKEST;
+      done_next     = 1'b0;
+      failed_next   = 1'b0;
+      failure_next  = FAIL_NONE;
     end else if (!run) begin
       // Stop when the sequencer leaves its calibration step, on a time-out or a restart
-      state_next = IDLE;
-      swap_next  = 1'b0;
+      state_next    = IDLE;
+      swap_next     = 1'b0;
+      tally_next    = '0;
+      compared_next = '0;
     end else begin
       case (state)
         // Count the timed states, flagging each one's last cycle a cycle ahead
@@ -177,17 +196,26 @@ module impedance_cal (
           end
         end
 
-        // Repeat the comparison swapped, then register every outcome of the pair's votes, so
-        // that the next code is set a cycle later from flip-flops alone
+        // Count the votes of the swap state's comparisons
         DECIDE: begin
+          tally_next    = tally + TALLY_BITS'(vote);
+          compared_next = compared + TALLY_BITS'(1);
+          state_next    = (int'(compared) == REPEATS - 1) ? TALLY : SETTLE;
+        end
+
+        // Repeat the code swapped, then register every outcome of the pair's votes, so that the
+        // next code is set a cycle later from flip-flops alone
+        TALLY: begin
+          tally_next    = '0;
+          compared_next = '0;
           if (!swap) begin
-            first_vote_next = vote;
+            first_vote_next = majority;
             swap_next       = 1'b1;
             state_next      = SETTLE;
           end else begin
             pair_votes_next = votes;
             ends_valid_next = (weak_votes == 2'd0 && votes == 2'd2);
-            reached_next    = (phase == FIRST_EDGE) ? (first_vote || vote) : (first_vote && vote);
+            reached_next    = (phase == FIRST_EDGE) ? (first_vote || majority) : (first_vote && majority);
             last_next       = reached_next ? end_if_reached : end_if_missed;
             successor_next  = (reached_next ? trial : trial | position) & ~(position >> 1);
             state_next      = UPDATE;
@@ -291,8 +319,13 @@ module impedance_cal (
   // twice the balance. Every sum is split after its fourth bit, and the upper part adds the
   // carry that the lower part registered a cycle before. The edges stay put through the finish,
   // so the result is exact once the carries have passed.
+  //
+  // Comparator noise can put the second edge below the first. The spacing keeps its borrow for
+  // that case, and the plain midpoint is taken, because a spacing that wrapped to 127 took 26
+  // steps of curvature off the code.
   assign midpoint = {midpoint_high, midpoint_low[2:0]};
-  assign spacing  = {spacing_high, spacing_low[3:0]};
+  assign spacing  = {spacing_high[2:0], spacing_low[3:0]};
+  assign crossed  = !spacing_high[3];
   assign found    = {found_high, found_low[3:0]};
 
   always_ff @(posedge clk or posedge reset) begin
@@ -308,8 +341,8 @@ module impedance_cal (
       midpoint_low  <= {1'b0, first_edge[3:1]} + {1'b0, high[3:1]} + {3'd0, first_edge[0] & high[0]};
       midpoint_high <= {1'b0, first_edge[6:4]} + {1'b0, high[6:4]} + {3'd0, midpoint_low[3]};
       spacing_low   <= {1'b0, high[3:0]} + {1'b0, ~first_edge[3:0]} + 5'd1;
-      spacing_high  <= high[6:4] + ~first_edge[6:4] + {2'd0, spacing_low[4]};
-      bend          <= CURVATURE[5*spacing +: 5];
+      spacing_high  <= {1'b0, high[6:4]} + {1'b0, ~first_edge[6:4]} + {3'd0, spacing_low[4]};
+      bend          <= crossed ? 5'd0 : CURVATURE[5*spacing +: 5];
       found_low     <= {1'b0, midpoint[3:0]} + {1'b0, ~bend[3:0]} + 5'd1;
       found_high    <= midpoint[6:4] + {2'b11, ~bend[4]} + {2'd0, found_low[4]};
     end
@@ -331,6 +364,8 @@ module impedance_cal (
       first_edge <= '0;
       weak_votes <= '0;
       first_vote <= 1'b0;
+      tally      <= '0;
+      compared   <= '0;
       pair_votes <= '0;
       reached    <= 1'b0;
       last       <= 1'b0;
@@ -361,6 +396,8 @@ module impedance_cal (
       first_edge <= first_edge_next;
       weak_votes <= weak_votes_next;
       first_vote <= first_vote_next;
+      tally      <= tally_next;
+      compared   <= compared_next;
       pair_votes <= pair_votes_next;
       reached    <= reached_next;
       last       <= last_next;

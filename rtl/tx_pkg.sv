@@ -27,9 +27,9 @@ package tx_pkg;
   localparam int PRE_MAX  = 4;
   localparam int POST_MAX = 8;
 
-  // Time-out defaults in clk_word cycles; calibration takes about 1,390
+  // Time-out defaults in clk_word cycles; calibration takes about 41,800
   localparam logic [15:0] READY_DEFAULT = 16'd1023;
-  localparam logic [15:0] CAL_DEFAULT   = 16'd4095;
+  localparam logic [15:0] CAL_DEFAULT   = 16'd65535;
   localparam logic [15:0] FFE_DEFAULT   = 16'd15;
   localparam logic [15:0] DATA_DEFAULT  = 16'd15;
 

@@ -264,7 +264,8 @@ def test_level_timing_leads_each_leg():
     print("each leg is selected 64 cycles ahead of its first comparison")
     starts, selects, stop = calibration.level_timing()
     lead = calibration.LEAD_CYCLES * calibration.CYCLE
-    comparison = calibration.COMPARISON_CYCLES * calibration.CYCLE
+    comparison = (calibration.COMPARISON_CYCLES + calibration.VOTE_CYCLES) * calibration.CYCLE
+    assert comparison == pytest.approx(22 * 640e-12)
     assert [pulldown for _, pulldown in selects] == [0, 1]
     assert starts[0] == pytest.approx(selects[0][0] + lead)
     assert starts[1] - starts[0] == pytest.approx(comparison)

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from model import calibration
@@ -142,3 +143,57 @@ def test_pulldown_level_takes_its_own_offset():
     plain = Replicas(offset=-margin - 0.002)
     assert shifted.decision(pu_code, pd_code, 1, 0) == plain.decision(pu_code, pd_code, 1, 0) == 0
     assert shifted.decision(pu_code, 0, 0, 0) == Replicas().decision(pu_code, 0, 0, 0)
+
+
+def test_noise_defaults_to_none():
+    print("checking that replicas without noise draw nothing and decide as before")
+    replicas = Replicas()
+    assert replicas.noise == 0.0 and replicas.generator is None
+    node, reference = replicas.nodes(47, 0, 0)
+    assert [replicas.decision(47, 0, 0, swap) for swap in (0, 1)] == [int(node > reference), int(reference > node)]
+
+
+@pytest.mark.parametrize("step_mv, share", [(1.0, 0.841), (-1.0, 0.159), (0.5, 0.691), (2.0, 0.977)])
+def test_noise_rms_known_answer(step_mv, share):
+    print(f"checking the share of ones {step_mv:+g} mV from the threshold with 1 mV rms of noise")
+    replicas = Replicas(noise=1e-3, seed=3)
+    node, reference = replicas.nodes(47, 0, 0)
+
+    # An offset puts the input step_mv above the threshold, unswapped
+    replicas.offset = step_mv * 1e-3 - (node - reference)
+    ones = np.mean([replicas.decision(47, 0, 0, 0) for _ in range(20000)])
+    assert ones == pytest.approx(share, abs=0.012)
+
+
+def test_noise_is_input_referred_in_both_swap_states():
+    print("checking that the node 0.5 mV above its reference gives 69 % ones unswapped and 31 % swapped")
+    node, _ = Replicas().nodes(47, 0, 0)
+    replicas = Replicas(fraction_a=(node - 0.5e-3) / VDD, noise=1e-3, seed=4)
+    unswapped = np.mean([replicas.decision(47, 0, 0, 0) for _ in range(20000)])
+    swapped = np.mean([replicas.decision(47, 0, 0, 1) for _ in range(20000)])
+    assert unswapped == pytest.approx(0.691, abs=0.012)
+    assert swapped == pytest.approx(0.309, abs=0.012)
+
+
+def test_noise_repeats_with_its_seed():
+    print("checking that one seed repeats its decisions and another differs")
+    def draws(seed):
+        replicas = Replicas(noise=2e-3, seed=seed)
+        return [replicas.decision(47, 0, 0, swap) for swap in (0, 1) * 100]
+    assert draws(7) == draws(7)
+    assert draws(7) != draws(8)
+
+
+def test_noise_needs_a_seed_and_a_valid_rms():
+    print("checking that noise without a seed, or with a negative or garbled rms, is refused")
+    with pytest.raises(ValueError):
+        Replicas(noise=1e-3)
+    for noise in (-1e-3, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            Replicas(noise=noise, seed=1)
+
+
+def test_stuck_comparator_ignores_noise():
+    print("checking that a stuck comparator stays stuck with noise")
+    replicas = Replicas(mode="stuck1", noise=5e-3, seed=1)
+    assert {replicas.decision(0, 0, 0, swap) for swap in (0, 1) * 50} == {1}

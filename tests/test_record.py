@@ -202,8 +202,23 @@ def test_votes_of_each_pair():
         (127, 0, 0, 0, 1), (127, 0, 1, 0, 0),    # pull-up strongest
         (47, 60, 0, 1, 1), (47, 60, 1, 1, 1),    # pull-down within the offset
     ]
-    assert trace.search_steps(comparisons) == [("pull_up", 1, 0, 0), ("pull_up", 2, 127, 2),
-                                               ("pull_down", 1, 60, 1)]
+    assert trace.search_steps(comparisons, repeats=1) == [("pull_up", 1, 0, 0), ("pull_up", 2, 127, 2),
+                                                          ("pull_down", 1, 60, 1)]
+
+
+def test_votes_take_the_majority_of_each_swap_state():
+    print("checking that three comparisons in each swap state give one vote by majority")
+    up = [(40, 0, 0, 0, 1), (40, 0, 0, 0, 0), (40, 0, 0, 0, 1),    # unswapped: too strong twice
+          (40, 0, 1, 0, 1), (40, 0, 1, 0, 0), (40, 0, 1, 0, 1)]    # swapped: inverted, too strong once
+    down = [(40, 52, 0, 1, 0), (40, 52, 0, 1, 0), (40, 52, 0, 1, 1),
+            (40, 52, 1, 1, 1), (40, 52, 1, 1, 1), (40, 52, 1, 1, 0)]
+    assert trace.search_steps(up + down, repeats=3) == [("pull_up", 1, 40, 1), ("pull_down", 1, 52, 2)]
+    with pytest.raises(ValueError):
+        trace.search_steps(up[3:] + up[:3], repeats=3)
+    with pytest.raises(ValueError):
+        trace.search_steps(up[:2] + up[3:4] + up[2:3] + up[4:], repeats=3)
+    with pytest.raises(ValueError):
+        trace.search_steps(up + down[:5], repeats=3)
 
 
 @pytest.mark.parametrize("comparisons", [
@@ -214,12 +229,13 @@ def test_votes_of_each_pair():
 ])
 def test_trace_out_of_order_raises(comparisons):
     with pytest.raises(ValueError):
-        trace.search_steps(comparisons)
+        trace.search_steps(comparisons, repeats=1)
 
 
 def test_trace_reads_back(tmp_path):
     path = tmp_path / trace.FILE
-    steps = trace.write(path, "cal_nominal", [(0, 0, 0, 0, 0), (0, 0, 1, 0, 1), (47, 60, 0, 1, 0), (47, 60, 1, 1, 1)])
+    steps = trace.write(path, "cal_nominal", [(0, 0, 0, 0, 0), (0, 0, 1, 0, 1), (47, 60, 0, 1, 0), (47, 60, 1, 1, 1)],
+                        repeats=1)
     assert steps == 2
     assert record.read_trace(path) == {"pull_up": [(1, 0, 0)], "pull_down": [(1, 60, 2)]}
 

@@ -1,5 +1,6 @@
 """Logic bench: cocotb cases around the calibration model, and the reset test"""
 
+import json
 import os
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from bench.logic import RESET_BENCH, ROOT, RTL_FILES, TOP, results, trace
 
 CASES_MODULE = "bench.logic.cases"
 SEED = 1
+NOISE_FILE = "noise_restarts.json"
 
 
 def run_folder():
@@ -27,7 +29,8 @@ def run_cases(folder):
     checks_path = folder / "checks.jsonl"
     results_path = folder / "results.xml"
     trace_path = folder / trace.FILE
-    for path in (checks_path, results_path, trace_path):
+    noise_path = folder / NOISE_FILE
+    for path in (checks_path, results_path, trace_path, noise_path):
         path.unlink(missing_ok=True)
 
     # Build the top
@@ -44,7 +47,8 @@ def run_cases(folder):
     try:
         runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                     results_xml=str(results_path), seed=SEED, log_file=folder / "cases.log",
-                    extra_env={"LOGIC_CHECKS": str(checks_path), "LOGIC_TRACE": str(trace_path)})
+                    extra_env={"LOGIC_CHECKS": str(checks_path), "LOGIC_TRACE": str(trace_path),
+                               "LOGIC_NOISE": str(noise_path)})
     except (RuntimeError, SystemExit) as error:
         print(f"logic: the simulator stopped with {error!r}", file=sys.stderr, flush=True)
         raise RuntimeError("the cocotb simulation did not finish") from None
@@ -58,7 +62,29 @@ def run_cases(folder):
         print(f"logic: calibration trace in {trace_path}", flush=True)
     else:
         print(f"logic: the cases left no calibration trace, see {folder / 'cases.log'}", flush=True)
+    print_noise(noise_path, folder)
     return results.summarize(records, outcome, cases.CASES)
+
+
+def print_noise(path, folder):
+    """Print each noisy restart's distances from balance and the spread of each leg. A missing or
+    garbled file is reported here, and the noise case's own checks count it as missed."""
+    try:
+        noise = json.loads(path.read_text())
+        restarts, summary = noise["restarts"], noise["summary"]
+        print(f"logic: {len(restarts)} restarts with {summary['noise_mv']:g} mV rms of comparator noise, "
+              f"{summary['repeats']} comparisons a vote, codes {summary['quiet_codes']} without noise", flush=True)
+        for row in restarts:
+            print(f"logic: seed {row['seed']:2d}: codes {row['pu_code']} {row['pd_code']}, pull-up "
+                  f"{row['pu_steps']:+.2f} and pull-down {row['pd_steps']:+.2f} steps from balance"
+                  + (f", {row['crossed']} search with crossed edges" if row["crossed"] else ""), flush=True)
+        for leg in ("pull_up", "pull_down"):
+            figures = summary[leg]
+            print(f"logic: {leg.replace('_', '-')} over the restarts: rms {figures['rms_steps']:.2f} steps, "
+                  f"sigma {figures['sigma_steps']:.2f} steps, 3 sigma {figures['three_sigma_pct']:.2f} % of the leg",
+                  flush=True)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"logic: no noise restarts to print ({error}), see {folder / 'cases.log'}", flush=True)
 
 
 def run_reset_test(folder):

@@ -3,22 +3,29 @@
 import json
 import os
 import random
+from dataclasses import replace
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from bench import prbs, slice_map
-from bench.logic import reference, trace
-from model.calibration import Replicas
+from bench.logic import REPEATS, reference, trace
+from model.calibration import CODES, RREF, Replicas
 
 PERIOD_PS = 640
 SETTLE_CYCLES = 16
 COMPARATOR_DELAY_PS = 50
 RESET_SYNC_CYCLES = 2
-BRING_UP_CYCLES = 8000
+STATUS_POLL_CYCLES = 64
 CASE_TIMEOUT_US = 100
 STREAM_BITS = 2048
+
+# A bring-up waits past the calibration's default time-out of 65,535 cycles, so that a search that
+# never ends shows as the logic's own time-out
+BRING_UP_CYCLES = 70000
 
 # Register addresses
 CONTROL = 0
@@ -62,8 +69,8 @@ PD_STUCK = 11
 PD_ENDS = 12
 
 # Comparator clocks of a whole calibration: two legs, two end codes and two searches
-# of seven steps each, every code compared unswapped and swapped
-CAL_COMPARISONS = 2 * (2 + 7 + 7) * 2
+# of seven steps each, every code compared REPEATS times unswapped and swapped
+CAL_COMPARISONS = 2 * (2 + 7 + 7) * 2 * REPEATS
 
 MANUAL_PU_CODE = 47
 MANUAL_PD_CODE = 47
@@ -71,9 +78,9 @@ MANUAL_PD_CODE = 47
 CASES = []
 
 
-def case(function):
+def case(function, timeout_us=CASE_TIMEOUT_US):
     CASES.append(function.__name__)
-    return cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")(function)
+    return cocotb.test(timeout_time=timeout_us, timeout_unit="us")(function)
 
 
 def failure_code(status):
@@ -96,7 +103,6 @@ class Bench:
         self.name = name
         self.replicas = replicas
         self.misses = []
-        self.cycle = 0
         self.last_change = 0
         self.comparisons = 0
         self.unsettled = 0
@@ -132,6 +138,10 @@ class Bench:
     def finish(self):
         assert not self.misses, f"{self.name} missed: {', '.join(self.misses)}"
 
+    @property
+    def cycle(self):
+        return int(get_sim_time("ps")) // PERIOD_PS
+
     def number(self, handle):
         value = handle.value
         if not value.is_resolvable:
@@ -148,7 +158,10 @@ class Bench:
         dut.reg_addr.value = 0
         dut.reg_write.value = 0
         dut.reg_wdata.value = 0
-        Clock(dut.clk_word, PERIOD_PS, unit="ps").start()
+        # The clock runs in the simulator's callbacks, because a Python clock made the long calibrations
+        # take half as long again
+        Clock(dut.clk_word, PERIOD_PS, unit="ps", impl="gpi").start()
+        cocotb.start_soon(self.watch_inputs())
         cocotb.start_soon(self.monitor())
 
         # Release the reset between clock edges. The logic leaves reset two edges later,
@@ -159,28 +172,25 @@ class Bench:
         dut.analog_ready.value = int(ready)
         await ClockCycles(dut.clk_word, RESET_SYNC_CYCLES)
 
-    async def monitor(self):
-        """Count cycles, note when the comparator inputs last moved, and answer each comparator clock."""
+    async def watch_inputs(self):
+        """Note the time in ps at which the comparator's inputs last moved."""
         dut = self.dut
-        previous = None
-        clock_before = "0"
+        changes = [signal.value_change for signal in (dut.pu_code, dut.pd_code, dut.cmp_swap, dut.cal_pulldown)]
         while True:
-            await RisingEdge(dut.clk_word)
+            await First(*changes)
+            self.last_change = int(get_sim_time("ps"))
+
+    async def monitor(self):
+        """Answer each comparator clock from the model, counting clocks on unsettled inputs."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmp_clk)
             await ReadOnly()
-            self.cycle += 1
             inputs = tuple(str(signal.value) for signal in (dut.pu_code, dut.pd_code, dut.cmp_swap, dut.cal_pulldown))
-            if inputs != previous:
-                self.last_change = self.cycle
-                previous = inputs
-            clock = str(dut.cmp_clk.value)
-            rising = clock == "1" and clock_before == "0"
-            clock_before = clock
-            if not rising:
-                continue
 
             # Answer from the model at the codes that the logic drives
             self.comparisons += 1
-            if self.cycle - self.last_change < SETTLE_CYCLES:
+            if int(get_sim_time("ps")) - self.last_change < SETTLE_CYCLES * PERIOD_PS:
                 self.unsettled += 1
             if str(dut.cal_enable.value) != "1":
                 self.clocked_off += 1
@@ -208,6 +218,13 @@ class Bench:
         await FallingEdge(dut.clk_word)
         return self.number(dut.reg_rdata)
 
+    async def restart(self):
+        """Start a new calibration from the start bit and return the status once it has run."""
+        self.comparisons = 0
+        await self.write(CONTROL, START)
+        await ClockCycles(self.dut.clk_word, 4)
+        return await self.wait_status()
+
     async def wait_status(self, cycles=BRING_UP_CYCLES):
         """Status once the sequencer runs or has failed, or None after `cycles`."""
         start = self.cycle
@@ -215,7 +232,7 @@ class Bench:
             status = await self.read(STATUS)
             if status >= 0 and status & (RUNNING | FAILED):
                 return status
-            await ClockCycles(self.dut.clk_word, 14)
+            await Timer(STATUS_POLL_CYCLES * PERIOD_PS, unit="ps")
         return None
 
     async def manual_bring_up(self):
@@ -230,10 +247,15 @@ class Bench:
         self.check("pins carry the manual codes", pins == (MANUAL_PU_CODE, MANUAL_PD_CODE), f"codes {pins}")
 
     async def check_calibrated(self, status):
+        """Check a calibration on replicas without noise and return its codes."""
         dut = self.dut
         self.check("calibration ends running", status is not None and status & RUNNING and status & CAL_DONE
                    and failure_code(status) == 0, f"status {status}")
         pu_code, pd_code = code_pair(await self.read(FOUND_CODES))
+        expected = reference.calibration(self.replicas, REPEATS)
+        self.check("codes equal the reference search", (pu_code, pd_code) == (expected["pu_code"], expected["pd_code"]),
+                   f"codes {pu_code} {pd_code}, reference {expected['pu_code']} {expected['pd_code']}, "
+                   f"edges {expected['edges']}")
 
         balance = self.replicas.balanced_pu_code()
         self.check("pull-up within one step of balance", abs(pu_code - balance) <= 1,
@@ -246,6 +268,7 @@ class Bench:
         self.check("pins carry the found codes", pins == (pu_code, pd_code), f"pins {pins}, found {pu_code} {pd_code}")
         self.check_comparisons(CAL_COMPARISONS)
         self.check("calibration off once done", str(dut.cal_enable.value) == "0", f"cal_enable {dut.cal_enable.value}")
+        return pu_code, pd_code
 
     def check_comparisons(self, expected=None):
         count_ok = self.comparisons > 0 if expected is None else self.comparisons == expected
@@ -312,6 +335,8 @@ cal_offset_plus_5mv = calibration_case("cal_offset_plus_5mv", Replicas(offset=0.
 cal_offset_minus_5mv = calibration_case("cal_offset_minus_5mv", Replicas(offset=-0.005))
 cal_offset_plus_15mv = calibration_case("cal_offset_plus_15mv", Replicas(offset=0.015))
 cal_offset_minus_15mv = calibration_case("cal_offset_minus_15mv", Replicas(offset=-0.015))
+cal_offset_plus_20mv = calibration_case("cal_offset_plus_20mv", Replicas(offset=0.020))
+cal_offset_minus_20mv = calibration_case("cal_offset_minus_20mv", Replicas(offset=-0.020))
 
 # Calibration that must fail with its code
 cal_open_reference = calibration_case("cal_open_reference", Replicas(rref=float("inf")), PU_OPEN)
@@ -333,12 +358,107 @@ async def cal_restart(dut):
 
     # Weaker legs, as after warming up, then a new calibration from the start bit
     bench.replicas = Replicas(pu_gain=0.85, pd_gain=0.9)
-    bench.comparisons = 0
-    await bench.write(CONTROL, START)
-    await ClockCycles(dut.clk_word, 4)
-    status = await bench.wait_status()
+    status = await bench.restart()
     await bench.check_calibrated(status)
     bench.finish()
+
+
+# Slow hot legs, from the replica sweep at ss_hot in the release run on commit 02280e8: weak and
+# strong range margins of each leg in % of 1.5 kOhm, with the corner's supply, resistor spread
+# and reference resistor. One pull-down step moves replica B's midpoint by 0.52 mV there.
+LEG_OHM = 1500.0
+SS_HOT_PU_MARGINS = (51.6493, 31.4886)
+SS_HOT_PD_MARGINS = (51.1279, 36.3535)
+SS_HOT_VDD = 0.665
+SS_HOT_RES_SCALE = 1.2
+SS_HOT_RREF_SCALE = 1.01
+
+
+def linear_leg(margins, spread):
+    """(base, lsb) of a linear trim that spans the weak and strong range margins of a 1.5 kOhm leg."""
+    weak, strong = margins
+    weakest = (1 - weak / 100) / LEG_OHM * spread
+    strongest = (1 + strong / 100) / LEG_OHM * spread
+    return weakest, (strongest - weakest) / (CODES - 1)
+
+
+SS_HOT_PU_LEG = linear_leg(SS_HOT_PU_MARGINS, SS_HOT_RES_SCALE)
+SS_HOT_PD_LEG = linear_leg(SS_HOT_PD_MARGINS, SS_HOT_RES_SCALE)
+SS_HOT = Replicas(vdd=SS_HOT_VDD, rref=RREF * SS_HOT_RREF_SCALE, spread=SS_HOT_RES_SCALE,
+                  pu_base=SS_HOT_PU_LEG[0], pu_lsb=SS_HOT_PU_LEG[1], pd_base=SS_HOT_PD_LEG[0], pd_lsb=SS_HOT_PD_LEG[1])
+
+# Comparator noise, input-referred, and the restarts that draw it. The 1 mV is a floor for the
+# StrongARM, whose own figure may be higher.
+NOISE_RMS = 1.0e-3
+NOISE_SEEDS = tuple(range(1, 21))
+NOISE_BAND_PCT = 1.0
+NOISE_TIMEOUT_US = 1000
+
+
+def step_pct(replicas, pulldown):
+    """One code step of a linear leg in % of the 1.5 kOhm leg."""
+    lsb, gain = (replicas.pd_lsb, replicas.pd_gain) if pulldown else (replicas.pu_lsb, replicas.pu_gain)
+    return gain * lsb / replicas.spread * LEG_OHM * 100
+
+
+def noise_figures(distances, steps):
+    """rms distance from balance, standard deviation and 3 sigma in % of the leg, for one leg's restarts."""
+    distances = np.asarray(distances, dtype=float)
+    if distances.size < 2 or not np.all(np.isfinite(distances)):
+        raise ValueError("the noise figures need two finite distances at least")
+    sigma = float(np.std(distances, ddof=1))
+    return {"rms_steps": float(np.sqrt(np.mean(distances ** 2))), "sigma_steps": sigma,
+            "three_sigma_pct": 3 * sigma * steps}
+
+
+def write_noise(rows, summary):
+    """Leave the restarts and their figures in LOGIC_NOISE, when it is set."""
+    path = os.environ.get("LOGIC_NOISE")
+    if path:
+        with open(path, "w") as handle:
+            json.dump({"restarts": rows, "summary": summary}, handle)
+
+
+async def cal_noise_ss_hot(dut):
+    bench = Bench(dut, "cal_noise_ss_hot", SS_HOT)
+    await bench.start()
+    status = await bench.wait_status()
+    quiet = await bench.check_calibrated(status)
+    bands = [NOISE_BAND_PCT / step_pct(SS_HOT, pulldown) for pulldown in (0, 1)]
+    rows, differ = [], []
+
+    # Restart with the noise at each seed, against the band and the reference search
+    for seed in NOISE_SEEDS:
+        bench.replicas = replace(SS_HOT, noise=NOISE_RMS, seed=seed)
+        status = await bench.restart()
+        pu_code, pd_code = code_pair(await bench.read(FOUND_CODES))
+        distances = (pu_code - SS_HOT.balanced_pu_code(), pd_code - SS_HOT.balanced_pd_code(pu_code))
+        expected = reference.calibration(replace(SS_HOT, noise=NOISE_RMS, seed=seed), REPEATS)
+        if (pu_code, pd_code) != (expected["pu_code"], expected["pd_code"]):
+            differ.append(seed)
+        crossed = sum(edges is not None and edges[1] < edges[0] for edges in expected["edges"])
+        rows.append({"seed": seed, "pu_code": pu_code, "pd_code": pd_code, "pu_steps": distances[0],
+                     "pd_steps": distances[1], "crossed": crossed})
+        ran = status is not None and status & RUNNING and failure_code(status) == 0
+        inside = all(abs(distance) <= band for distance, band in zip(distances, bands))
+        bench.check(f"seed {seed} within {NOISE_BAND_PCT:g} % of the leg", ran and inside,
+                    f"status {status}, codes {pu_code} {pd_code}, {distances[0]:+.2f} and {distances[1]:+.2f} steps "
+                    f"from balance, band {bands[0]:.2f} and {bands[1]:.2f} steps, {crossed} crossed")
+    bench.check("every restart equals the reference search", not differ, f"seeds {differ} differ")
+
+    # Spread of each leg over the restarts
+    summary = {"noise_mv": NOISE_RMS * 1e3, "repeats": REPEATS, "quiet_codes": list(quiet)}
+    for leg, column, pulldown in (("pull_up", "pu_steps", 0), ("pull_down", "pd_steps", 1)):
+        figures = noise_figures([row[column] for row in rows], step_pct(SS_HOT, pulldown))
+        summary[leg] = figures
+        bench.check(f"{leg} 3 sigma under {NOISE_BAND_PCT:g} % of the leg", figures["three_sigma_pct"] < NOISE_BAND_PCT,
+                    f"rms {figures['rms_steps']:.2f} steps, sigma {figures['sigma_steps']:.2f} steps, "
+                    f"3 sigma {figures['three_sigma_pct']:.2f} %")
+    write_noise(rows, summary)
+    bench.finish()
+
+
+cal_noise_ss_hot = case(cal_noise_ss_hot, NOISE_TIMEOUT_US)
 
 
 def time_out_case(name, limit_register, limit, failure, ready=True):
@@ -479,7 +599,7 @@ async def registers_readback(dut):
 
     # Values after reset
     defaults = {CONTROL: 0, TAPS: 0, PATTERN: USER_DATA, MANUAL_CODES: 0, FOUND_CODES: 0,
-                READY_LIMIT: 1023, CAL_LIMIT: 4095, FFE_LIMIT: 15, DATA_LIMIT: 15, UNUSED_ADDRESS: 0}
+                READY_LIMIT: 1023, CAL_LIMIT: 65535, FFE_LIMIT: 15, DATA_LIMIT: 15, UNUSED_ADDRESS: 0}
     found = {address: await bench.read(address) for address in defaults}
     bench.check("values after reset", found == defaults, f"read {found}")
 

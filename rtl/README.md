@@ -19,7 +19,7 @@ When the reset input falls, the logic leaves reset two `clk_word` edges later an
 | Step | Number | Waits for | Limit register, default | Failure code |
 |---|---|---|---|---|
 | ready | 0 | `analog_ready`, through two flip-flops | `READY_LIMIT`, 1023 | 1 |
-| calibrate | 1 | the end of both searches | `CAL_LIMIT`, 4095 | 2, or 5 to 12 from the search |
+| calibrate | 1 | the end of both searches | `CAL_LIMIT`, 65535 | 2, or 5 to 12 from the search |
 | FFE load | 2 | the slice selects loaded from the tap setting | `FFE_LIMIT`, 15 | 3 |
 | data enable | 3 | the first word at `word` | `DATA_LIMIT`, 15 | 4 |
 | run | 4 | nothing, data runs | | |
@@ -86,11 +86,15 @@ A tap request with pre above 4 or post above 8 is refused. The setting and the s
 
 ## Calibration
 
-The replica node is placed on comparator input a and the reference on b. Unswapped, a goes to `inp`, and the comparator output is high when `inp` is above `inn`. A stronger pull-up raises replica A's node, while a stronger pull-down lowers replica B's midpoint, so the leg is too strong when `cmp_out ^ cmp_swap ^ cal_pulldown` is 1. Each code is compared unswapped and then swapped, and the two votes are added.
+The replica node is placed on comparator input a and the reference on b. Unswapped, a goes to `inp`, and the comparator output is high when `inp` is above `inn`. A stronger pull-up raises replica A's node, while a stronger pull-down lowers replica B's midpoint, so the leg is too strong when `cmp_out ^ cmp_swap ^ cal_pulldown` is 1. Each code is compared 31 times unswapped and then 31 times swapped. The majority of each swap state is one vote, and the two votes are added.
 
-The search checks code 0 (votes must be 0) and code 127 (votes must be 2) first. It then finds by binary search the lowest code whose votes reach 1 and the lowest whose votes reach 2, seven codes for each, and sets the code halfway between them, rounded down, less a curvature term. Both replica nodes bend with the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes, where d is the edge spacing in codes. The search subtracts that term, rounded, which keeps a 15 mV comparator offset (3 sigma) within one step of the balance, where the plain midpoint landed 1.2 steps off on the pull-up and 3 steps off on the pull-down in the logic bench. The pull-up is trimmed first against replica A. The pull-down follows against replica B, with the pull-up held at its new code.
+The search checks code 0 (votes must be 0) and code 127 (votes must be 2) first. It then finds by binary search the lowest code whose votes reach 1 and the lowest whose votes reach 2, seven codes for each, and sets the code halfway between them, rounded down, less a curvature term. Both replica nodes bend with the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes, where d is the edge spacing in codes. The search subtracts that term, rounded. This keeps a comparator offset of ±20 mV, which is 3 sigma of the 6.6 mV measured at ff_hot, within 0.2 step of the balance in the logic bench, while the plain midpoint landed 1.2 steps off on the pull-up and 3 steps off on the pull-down at 15 mV. The pull-up is trimmed first against replica A. The pull-down follows against replica B, with the pull-up held at its new code.
 
-A code and a swap are held at the pins for 16 cycles (10.2 ns) before `cmp_clk` rises. `cmp_clk` stays high for 4 cycles, and the decision is read through two flip-flops at the end of them. The next code follows one cycle after the swapped comparison of each code, and the found code of each leg is ready 6 cycles after its last comparison. A whole calibration takes 64 comparisons of 21 cycles plus these 44 cycles, about 1,390 cycles (0.89 us).
+Comparator noise can put the second edge a code or more below the first. The search then takes the plain midpoint of the two edges, with no curvature term. The first logic subtracted the term of a spacing that had wrapped to 127, which set the code 26 steps weak (64 Ohm a pin) and reported no failure.
+
+The majority is there for the comparator's noise. At ss_hot one pull-down step moves replica B's midpoint by only 0.52 mV, so 1 mV rms of input noise is about two steps, and a single comparison in each swap state left the pull-down 1.8 % of the leg off at 3 sigma in the logic bench. With 31 comparisons a vote the logic bench's 20 restarts at ss_hot with 1 mV rms stay within 0.63 step of the balance, and their spread is 0.44 % of the leg on the pull-up and 0.97 % on the pull-down at 3 sigma. The bench's Python reference of the search gives 0.73 % and 0.97 % over 1,000 restarts at other seeds, with 3 of them 1.6 steps off, so the pull-down meets 1 % with no margin. Most of that spread is the code moving between the two codes next to the balance, which averaging removes only slowly when the balance lies near the middle between two codes. The count needed grows with the square of the noise, so a noisier comparator needs more comparisons and a longer time-out than the 16-bit `CAL_LIMIT` allows.
+
+A code and a swap are held at the pins for 16 cycles (10.2 ns) before `cmp_clk` rises. `cmp_clk` stays high for 4 cycles, and the decision is read through two flip-flops at the end of them. Every repeated comparison waits the same 16 cycles, because the comparator's kickback settles slowly on the references (9 to 12 kOhm behind 200 fF). Clocked every 2 or 4 cycles instead, the transistor calibration level at tt raised the references by 0.9 to 1.6 mV within about ten clocks and turned the pull-up's decision at its found code. The majority is taken one cycle after the last comparison of a swap state, the next code follows one cycle after the swapped majority, and the found code of each leg is ready 6 cycles after its last comparison. A whole calibration takes 1,984 comparisons of 21 cycles plus 108 cycles, about 41,800 cycles (26.7 us). The default `CAL_LIMIT` of 65535 cycles leaves a margin of 1.57.
 
 ## Data
 
@@ -98,4 +102,4 @@ While data runs, `word_take` is high in every other cycle. A word that you prese
 
 ## Checks
 
-`make logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with Yosys (`read_slang`, `synth`) and fails on any warning, inferred latch, multiple driver or undriven output. It then runs the logic bench, `python3 -m bench.logic`, which is also the sign-off bench `logic`. The bench runs the cases in Icarus under cocotb, closing the calibration loop around the Python model of the replicas and comparator, and prints `checks`, `failures` and `unknown_outputs`. The last comes from a plain Icarus run that lists every output bit 16 cycles after reset.
+`make logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with Yosys (`read_slang`, `synth`) and fails on any warning, inferred latch, multiple driver or undriven output. It then runs the logic bench, `python3 -m bench.logic`, which is also the sign-off bench `logic`. The bench runs the cases in Icarus under cocotb, closing the calibration loop around the Python model of the replicas and comparator, and holds every calibration's codes against a Python reference of the search on the same model, noise draws included. It prints each noisy restart's distances from the balance, and then `checks`, `failures` and `unknown_outputs`. The last comes from a plain Icarus run that lists every output bit 16 cycles after reset.
