@@ -52,6 +52,13 @@ model: netlist
 		$(PYTHON) -m bench.blocks --corner $$corner --model-only || exit 1; \
 	done
 
+# comparator input-referred noise from its input stage's .noise and a seeded count of decisions
+.PHONY: comparator-noise
+comparator-noise: netlist
+	@for corner in $(RUN_CORNERS); do \
+		$(PYTHON) -m bench.comparator_noise --corner $$corner || exit 1; \
+	done
+
 # grouped against 30-slice driver, 2.5 ns of the lane at tt
 .PHONY: group-check
 group-check: netlist

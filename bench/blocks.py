@@ -96,6 +96,14 @@ def calibrate(folder, corner, header, netlist, env):
     sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
     check = calibration.comparator_check(folder / "comparator", header, netlist, env)
 
+    # Plant an offset in the comparator, which the swapped pair must cancel
+    planted = calibration.planted_figures(calibration.planted_check(folder / "planted", header, netlist, env))
+    if planted["planted_pairs_not_cancelled"]:
+        print_figures(planted)
+        raise measure.MeasureError(f"the swapped pair leaves a {planted['planted_offset_mv']:g} mV planted offset "
+                                   f"at {planted['planted_pairs_not_cancelled']} of "
+                                   f"{len(calibration.INPUT_LEVELS)} levels")
+
     # Take the references from the level at the sweep's balance codes
     balance = (sweep["pu_balance_code"], sweep["pd_balance_code"])
     level = calibration.calibration_at(folder / "level_balance", header, netlist, env, *balance)
@@ -129,7 +137,7 @@ def calibrate(folder, corner, header, netlist, env):
     figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
                "pu_balance_code": result["pu_balance"], "pd_balance_code": result["pd_balance"],
                "cal_votes_judged": judged, "cal_vote_mismatches": differ}
-    figures |= calibration.sweep_figures(sweep) | calibration.comparator_figures(check)
+    figures |= calibration.sweep_figures(sweep) | calibration.comparator_figures(check) | planted
     figures["pu_node_error_mv"] = level["node_error_mv"]["pull_up"]
     figures["pd_node_error_mv"] = level["node_error_mv"]["pull_down"]
     figures["cal_disabled_current_ua"] = level["disabled_current_a"] * 1e6

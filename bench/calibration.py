@@ -43,15 +43,28 @@ SAMPLE_LEAD = 10e-12
 FINE_STEP = 1e-12
 FINE_WINDOW = 150e-12
 
+# Clocks, codes and controls drive through the output resistance of a small logic gate, as in the
+# driver bench
+DRIVE_OHM = 200.0
+
 # Comparator check: steps of a about b, then a ramp up and down for the offset
 SOURCE_OHM = 1500.0
 STEPS_MV = (2.0, -2.0, 5.0, -5.0)
 CLOCKS_PER_STEP = 3
 CHECK_PERIOD = 2 * CYCLE
 CHECK_START = CYCLE
-RAMP_MV = 1.5
-RAMP_CLOCKS = 16
 MAX_OVERLAP_MV = 1.0
+
+# Positive half of the offset ramp, mirrored below zero. Steps of 0.04 mV within 0.14 mV of zero
+# resolve the nominal offset, and the coarse points reach an offset of a few tenths of a mV.
+RAMP_HALF_MV = (0.02, 0.06, 0.10, 0.14, 0.3, 0.6, 1.0, 1.5)
+
+# Planted offset: a source in series with the comparator's inp, behind input_swap, so that the swap
+# must cancel it. Each swap state ramps a - b in 0.1 mV steps about both signs of the offset, half a
+# step off the expected edges, because an input at the edge itself leaves the latch undecided.
+PLANTED_MV = 3.0
+PLANTED_STEP_MV = 0.1
+PLANTED_POINTS = 8
 
 # Whole level: the logic compares the end codes first, so the references settle for 64 cycles here.
 # The SR latch can sit balanced at the operating point, which draws 20 uA, so the comparator is
@@ -137,26 +150,59 @@ def leg_votes(comparisons):
     return {"pull_up": votes[0], "pull_down": votes[1]}
 
 
-def ramp_offset_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
-    """Comparator offset from decisions over a ramp of inp - inn, in the model's sense (1 when
-    inp - inn + offset > 0)."""
+def ramp_edge_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
+    """Input at which decisions over a ramp change from 0 to 1, and the width of the interval that
+    holds it (the ramp step there, or the band of mixed decisions), both in mV."""
     difference_mv = np.asarray(difference_mv, dtype=float)
     decisions = np.asarray(decisions)
     if difference_mv.size < 2 or difference_mv.shape != decisions.shape:
         raise measure.MeasureError("a ramp needs as many decisions as inputs, and two at least")
+    if not np.all(np.isfinite(difference_mv)):
+        raise measure.MeasureError("a ramp input is not finite")
     if not np.all(np.isin(decisions, (0, 1))):
         raise measure.MeasureError("a ramp decision is neither 0 nor 1")
     if np.all(decisions == 0) or np.all(decisions == 1):
         raise measure.MeasureError("the comparator did not change its decision over the ramp")
 
-    # place the threshold between the highest 0 and the lowest 1
+    # place the edge between the highest 0 and the lowest 1
     highest_zero = difference_mv[decisions == 0].max()
     lowest_one = difference_mv[decisions == 1].min()
     if highest_zero - lowest_one > max_overlap_mv:
         raise measure.MeasureError(f"decisions of both kinds over {highest_zero - lowest_one:.2f} mV of the ramp")
-    # Round off the float residue of a symmetric ramp, which would print a zero offset as -1e-16.
+    # Round off the float residue of a symmetric ramp, which would print a zero edge as -1e-16.
     # Adding 0.0 turns a rounded -0.0 into 0.0.
-    return float(np.round(-(highest_zero + lowest_one) / 2, 6)) + 0.0
+    edge = float(np.round((highest_zero + lowest_one) / 2, 6)) + 0.0
+    return edge, float(np.round(abs(lowest_one - highest_zero), 6))
+
+
+def ramp_offset_mv(difference_mv, decisions, max_overlap_mv=MAX_OVERLAP_MV):
+    """Comparator offset from decisions over a ramp of inp - inn, in the model's sense (1 when
+    inp - inn + offset > 0)."""
+    edge, _ = ramp_edge_mv(difference_mv, decisions, max_overlap_mv)
+    return 0.0 - edge
+
+
+def planted_verdict(unswapped_edge_mv, swapped_edge_mv, resolution_mv, planted_mv=PLANTED_MV):
+    """Faults of a planted offset's pair, empty when the pair cancels it.
+
+    The edges are the a - b at which each swap state's vote turns, the swapped decision inverted
+    back. An offset in the comparator moves the unswapped edge by -planted_mv and the swapped edge by
+    +planted_mv, so each must move at least half that way, and their midpoint must stay within the
+    resolution of zero.
+    """
+    values = (unswapped_edge_mv, swapped_edge_mv, resolution_mv, planted_mv)
+    if not all(np.isfinite(value) for value in values) or resolution_mv <= 0 or planted_mv == 0:
+        raise measure.MeasureError(f"a planted offset case holds {values}")
+    faults = []
+    sign = np.sign(planted_mv)
+    if sign * unswapped_edge_mv > -abs(planted_mv) / 2:
+        faults.append(f"the unswapped edge sits at {unswapped_edge_mv:+.3f} mV, not near {-planted_mv:+.3g} mV")
+    if sign * swapped_edge_mv < abs(planted_mv) / 2:
+        faults.append(f"the swapped edge sits at {swapped_edge_mv:+.3f} mV, not near {planted_mv:+.3g} mV")
+    balance = (unswapped_edge_mv + swapped_edge_mv) / 2
+    if abs(balance) > resolution_mv:
+        faults.append(f"the pair balances at {balance:+.3f} mV, outside the {resolution_mv:g} mV resolution")
+    return faults
 
 
 # Waveform sampling
@@ -250,6 +296,11 @@ def clock(rises, high_time):
     return points
 
 
+def driven(name, net, value, ohms=DRIVE_OHM):
+    """A bench source onto net through its source resistance."""
+    return [f"V{name} {net}_source 0 {value}", f"R{name} {net}_source {net} {ohms:g}"]
+
+
 def deck_head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}", f".include {CALIBRATION}", "",
             "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
@@ -263,9 +314,9 @@ def sweep_deck(header, netlist):
     lines.append("* Each code is read at the end of its nanosecond; at tt the legs settle within 0.1 ns of a change.")
     for bit in reversed(range(CODE_BITS)):
         half = CODE_HOLD * 2 ** bit * 1e12
-        lines.append(f"Vcode{bit} c{bit} 0 pulse(0 {{vdd}} {half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p)")
+        lines += driven(f"code{bit}", f"c{bit}", f"pulse(0 {{vdd}} {half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p)")
     codes = " ".join(f"c{bit}" for bit in reversed(range(CODE_BITS)))
-    lines += ["Von on 0 {vdd}", ""]
+    lines += driven("on", "on", "{vdd}") + [""]
 
     # legs with VDD/4 across them
     lines += ["* pull-up leg with its out held a quarter supply below VDD",
@@ -285,6 +336,11 @@ def sweep_deck(header, netlist):
     return "\n".join(lines) + "\n", stop
 
 
+def ramp_points():
+    """a - b of the offset ramp in mV, rising."""
+    return [-value for value in reversed(RAMP_HALF_MV)] + list(RAMP_HALF_MV)
+
+
 def check_schedule():
     """Swap state and a - b in mV at each clock of the comparator check, the clocks of each case as
     (swap, step, clocks), and the clocks of the ramps up and down, which run unswapped."""
@@ -293,34 +349,57 @@ def check_schedule():
         for step in STEPS_MV:
             cases.append((swap, step, list(range(len(schedule), len(schedule) + CLOCKS_PER_STEP))))
             schedule += [(swap, step)] * CLOCKS_PER_STEP
-    ramp = list(np.linspace(-RAMP_MV, RAMP_MV, RAMP_CLOCKS))
-    up = list(range(len(schedule), len(schedule) + RAMP_CLOCKS))
-    down = list(range(up[-1] + 1, up[-1] + 1 + RAMP_CLOCKS))
+    ramp = ramp_points()
+    up = list(range(len(schedule), len(schedule) + len(ramp)))
+    down = list(range(up[-1] + 1, up[-1] + 1 + len(ramp)))
     schedule += [(0, value) for value in ramp + ramp[::-1]]
     return schedule, cases, up, down
 
 
-def check_rises(clocks):
-    return CHECK_START + CHECK_PERIOD / 2 + np.arange(clocks) * CHECK_PERIOD
+def planted_points(planted_mv=PLANTED_MV):
+    """a - b of each swap state's ramp in the planted case, rising, about both signs of the offset."""
+    offsets = (np.arange(PLANTED_POINTS) - (PLANTED_POINTS - 1) / 2) * PLANTED_STEP_MV
+    points = np.concatenate([-abs(planted_mv) + offsets, abs(planted_mv) + offsets])
+    return [float(value) for value in np.round(points, 6)]
 
 
-def comparator_deck(header, netlist):
-    schedule, _, _, _ = check_schedule()
-    rises = check_rises(len(schedule))
-    stop = rises[-1] + CHECK_PERIOD
-    lines = deck_head("input_swap and strongarm against the model", header, netlist)
+def planted_schedule(planted_mv=PLANTED_MV):
+    """Swap state and a - b in mV at each clock of the planted case, and the clocks of each swap
+    state's ramp."""
+    ramp = planted_points(planted_mv)
+    schedule = [(swap, value) for swap in (0, 1) for value in ramp]
+    return schedule, {swap: [index + swap * len(ramp) for index in range(len(ramp))] for swap in (0, 1)}
+
+
+def check_rises(clocks, period=CHECK_PERIOD):
+    return CHECK_START + period / 2 + np.arange(clocks) * period
+
+
+def comparator_deck(header, netlist, schedule, planted_mv=0.0, name="comparator_check", period=CHECK_PERIOD,
+                    noise=None):
+    """input_swap and strongarm at both levels, clocked through the schedule of (swap, a - b in mV), the
+    clock high for half of each period. A planted offset is a source in series with the strongarm's
+    inp, and noise holds a pair of source values for each level, put in series with its inp and inn."""
+    rises = check_rises(len(schedule), period)
+    stop = rises[-1] + period
+    title = "input_swap and strongarm against the model"
+    if planted_mv:
+        title = f"input_swap and strongarm with {planted_mv:g} mV planted in series with inp"
+    if noise:
+        title = "input_swap and strongarm with a Gaussian source on each input"
+    lines = deck_head(title, header, netlist)
 
     # clock, rising half a period after each input change
-    lines += ["* comparator clock, high for one word-clock cycle",
-              f"Vclk clk 0 {pwl([(0.0, '0')] + clock(rises, CYCLE))}", ""]
+    lines += ["* comparator clock, high for half a period"]
+    lines += driven("clk", "clk", pwl([(0.0, "0")] + clock(rises, period / 2))) + [""]
 
     # swap and a - b, changed half a period ahead of each rise
-    changes = [rise - CHECK_PERIOD / 2 for rise in rises]
+    changes = [rise - period / 2 for rise in rises]
     swaps = [(time, "{vdd}" if swap else "0") for time, (swap, _) in zip(changes, schedule)]
     differences = [(time, f"{value:.4f}m") for time, (_, value) in zip(changes, schedule)]
-    lines += ["* swap state and a - b, shared by both levels",
-              f"Vswap swap 0 {pwl(steps(swaps[1:], swaps[0][1]))}",
-              f"Vstep step 0 {pwl(steps(differences[1:], differences[0][1]))}", ""]
+    lines += ["* swap state and a - b, shared by both levels"]
+    lines += driven("swap", "swap", pwl(steps(swaps[1:], swaps[0][1])))
+    lines += [f"Vstep step 0 {pwl(steps(differences[1:], differences[0][1]))}", ""]
 
     # one swap and comparator at each level
     for index, fraction in enumerate(INPUT_LEVELS):
@@ -330,18 +409,28 @@ def comparator_deck(header, netlist):
                   f"Ra{index} source{index} a{index} {SOURCE_OHM:g}",
                   f"Rb{index} ref{index} b{index} {SOURCE_OHM:g}",
                   f"Cwa{index} a{index} vss {{1.5f*cap_scale}}",
-                  f"Cwb{index} b{index} vss {{1.5f*cap_scale}}",
-                  f"Xswap{index} a{index} b{index} swap inp{index} inn{index} vdd vss input_swap",
-                  f"Xcomparator{index} inp{index} inn{index} clk q{index} vdd vss strongarm",
+                  f"Cwb{index} b{index} vss {{1.5f*cap_scale}}"]
+
+        # series sources between the swap and the comparator
+        positive, negative = f"inp{index}", f"inn{index}"
+        series = []
+        if planted_mv:
+            series.append(f"Vplanted{index} {positive} swapped_p{index} {planted_mv:g}m")
+            positive = f"swapped_p{index}"
+        if noise:
+            series += [f"Vnoise_p{index} {positive} noisy_p{index} {noise[index][0]}",
+                       f"Vnoise_n{index} {negative} noisy_n{index} {noise[index][1]}"]
+            positive, negative = f"noisy_p{index}", f"noisy_n{index}"
+        lines += [f"Xswap{index} a{index} b{index} swap {positive} {negative} vdd vss input_swap"] + series
+        lines += [f"Xcomparator{index} inp{index} inn{index} clk q{index} vdd vss strongarm",
                   f"Cwq{index} q{index} vss {{1.5f*cap_scale}}", ""]
 
     # analysis
     vectors = ["v(vdd)"]
     for index in range(len(INPUT_LEVELS)):
         vectors += [f"v(q{index})", f"v(xcomparator{index}.out_p)", f"v(xcomparator{index}.out_n)"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop * 1e9:.4f}n 0 10p", "wrdata comparator_check.dat " + " ".join(vectors),
-              ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e9:.4f}n 0 10p",
+              f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, vectors
 
 
@@ -369,17 +458,23 @@ def level_deck(header, netlist, pu_code, pd_code):
     high = "{vdd}"
     swaps = [(start, high if swap else "0") for start, (_, swap) in zip(starts, SEQUENCE)]
     pulldowns = [(time, high if pulldown else "0") for time, pulldown in selects]
-    bits = ["vcode" if bit else "vss" for bit in code_bits(pu_code) + code_bits(pd_code)]
     clocks = ([(0.0, "0")] + clock([DISABLED_CLOCK], CYCLE)
               + clock(starts + SETTLE_CYCLES * CYCLE, CLOCK_CYCLES * CYCLE))
     lines += [f"* logic outputs: one clock while disabled, enable, each leg selected {LEAD_CYCLES} cycles ahead "
-              "of its comparisons, unswapped and swapped",
+              "of its comparisons, unswapped and swapped"]
+    lines += driven("enable", "cal_enable", pwl(steps([(ENABLE_TIME, high)], "0")))
+    lines += driven("pulldown", "cal_pulldown", pwl(steps(pulldowns[1:], pulldowns[0][1])))
+    lines += driven("swap", "cmp_swap", pwl(steps(swaps[1:], swaps[0][1])))
+    lines += driven("clk", "cmp_clk", pwl(clocks)) + [""]
+
+    # codes, each bit through its own source resistance
+    lines += ["* codes, MSB first",
               "* Code ones come from a source apart from VDD, so the supply current holds only the level's.",
-              "Vcode vcode 0 {vdd}",
-              f"Venable cal_enable 0 {pwl(steps([(ENABLE_TIME, high)], '0'))}",
-              f"Vpulldown cal_pulldown 0 {pwl(steps(pulldowns[1:], pulldowns[0][1]))}",
-              f"Vswap cmp_swap 0 {pwl(steps(swaps[1:], swaps[0][1]))}",
-              f"Vclk cmp_clk 0 {pwl(clocks)}", ""]
+              "Vcode vcode 0 {vdd}"]
+    bits = [f"{leg}_code{CODE_BITS - 1 - index}" for leg in ("pu", "pd") for index in range(CODE_BITS)]
+    levels = code_bits(pu_code) + code_bits(pd_code)
+    lines += [f"R{bit} {bit} {'vcode' if level else 'vss'} {DRIVE_OHM:g}" for bit, level in zip(bits, levels)]
+    lines.append("")
 
     # level and off-chip resistor
     lines += ["* off-chip reference resistor and the logic's synchronizer input",
@@ -441,8 +536,8 @@ def replica_sweep(folder, header, netlist, env):
 
 def comparator_check(folder, header, netlist, env):
     """Transistor input_swap and strongarm against the model's, and the offset from slow ramps."""
-    text, stop, vectors = comparator_deck(header, netlist)
     schedule, case_clocks, up, down = check_schedule()
+    text, stop, vectors = comparator_deck(header, netlist, schedule)
     print(f"comparator check: running {len(INPUT_LEVELS)} comparators for {len(schedule)} clocks in {folder}",
           flush=True)
     run_deck(folder, "comparator_check.sp", text, env)
@@ -474,14 +569,58 @@ def comparator_check(folder, header, netlist, env):
 
         # offset from the ramps up and down, unswapped so that inp - inn is a - b
         ramp = np.array([value for _, value in schedule])
-        rising = ramp_offset_mv(ramp[up], decided[up])
-        falling = ramp_offset_mv(ramp[down], decided[down])
-        offsets.append({"fraction": fraction, "swap": 0, "offset_mv": (rising + falling) / 2,
-                        "hysteresis_mv": abs(rising - falling)})
+        rising, rising_width = ramp_edge_mv(ramp[up], decided[up])
+        falling, falling_width = ramp_edge_mv(ramp[down], decided[down])
+        offsets.append({"fraction": fraction, "swap": 0, "offset_mv": 0.0 - (rising + falling) / 2,
+                        "hysteresis_mv": abs(rising - falling),
+                        "resolution_mv": max(rising_width, falling_width)})
 
     differ = sum(not case["agrees"] for case in cases)
     print(f"comparator check: {differ} of {len(cases)} cases differ from the model", flush=True)
     return {"vdd": vdd, "cases": cases, "differ": differ, "offsets": offsets}
+
+
+def planted_check(folder, header, netlist, env, planted_mv=PLANTED_MV):
+    """Each swap state's edge with an offset planted in the comparator, and the pair's balance, at
+    both levels."""
+    schedule, ramps = planted_schedule(planted_mv)
+    text, stop, vectors = comparator_deck(header, netlist, schedule, planted_mv, name="planted")
+    print(f"planted offset: running {len(INPUT_LEVELS)} comparators with {planted_mv:g} mV on inp for "
+          f"{len(schedule)} clocks in {folder}", flush=True)
+    run_deck(folder, "planted.sp", text, env)
+    columns = read_run(Path(folder) / "planted.dat", vectors, stop)
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"]))
+
+    # votes one cycle after each rise, the swapped decision inverted back
+    rises = check_rises(len(schedule))
+    ramp = np.array([value for _, value in schedule])
+    levels = []
+    for index, fraction in enumerate(INPUT_LEVELS):
+        decided = logic_levels(time, columns[f"v(q{index})"], rises + CYCLE - SAMPLE_LEAD, vdd)
+        unswapped, unswapped_width = ramp_edge_mv(ramp[ramps[0]], decided[ramps[0]])
+        swapped, swapped_width = ramp_edge_mv(ramp[ramps[1]], 1 - decided[ramps[1]])
+        resolution = max(unswapped_width, swapped_width)
+        faults = planted_verdict(unswapped, swapped, resolution, planted_mv)
+        levels.append({"fraction": fraction, "unswapped_edge_mv": unswapped, "swapped_edge_mv": swapped,
+                       "balance_mv": (unswapped + swapped) / 2, "resolution_mv": resolution, "faults": faults})
+        print(f"planted offset at {fraction:g} VDD: edges {unswapped:+.3f} mV unswapped and {swapped:+.3f} mV "
+              f"swapped, pair balanced at {(unswapped + swapped) / 2:+.3f} mV, resolution {resolution:g} mV"
+              + ("" if not faults else "; " + "; ".join(faults)), flush=True)
+    return {"planted_mv": planted_mv, "levels": levels}
+
+
+def planted_figures(planted):
+    """Printed figures of the planted offset case."""
+    values = {"planted_offset_mv": planted["planted_mv"]}
+    for item in planted["levels"]:
+        level = "high" if item["fraction"] == FRACTION_HIGH else "mid"
+        values[f"planted_unswapped_edge_{level}_mv"] = item["unswapped_edge_mv"]
+        values[f"planted_swapped_edge_{level}_mv"] = item["swapped_edge_mv"]
+        values[f"planted_balance_{level}_mv"] = item["balance_mv"]
+    values["planted_resolution_mv"] = max(item["resolution_mv"] for item in planted["levels"])
+    values["planted_pairs_not_cancelled"] = sum(bool(item["faults"]) for item in planted["levels"])
+    return values
 
 
 def calibration_at(folder, header, netlist, env, pu_code, pd_code):
@@ -571,6 +710,7 @@ def comparator_figures(check):
         level = "high" if offset["fraction"] == FRACTION_HIGH else "mid"
         values[f"comparator_offset_{level}_mv"] = offset["offset_mv"]
         values[f"comparator_hysteresis_{level}_mv"] = offset["hysteresis_mv"]
+    values["comparator_offset_resolution_mv"] = max(offset["resolution_mv"] for offset in check["offsets"])
     return values
 
 

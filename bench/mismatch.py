@@ -385,14 +385,17 @@ def staircase_deck(header, netlist, cells_file, level, max_step=STAIRCASE_STEPS[
     for bit in reversed(range(calibration.CODE_BITS)):
         half = CODE_HOLD * 2 ** bit * 1e12
         timing = f"{half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p"
-        lines += [f"Vpu{bit} pu{bit} 0 pulse(0 {{vdd}} {timing})", f"Vpd{bit} pd{bit} 0 pulse({{vdd}} 0 {timing})"]
+        lines += calibration.driven(f"pu{bit}", f"pu{bit}", f"pulse(0 {{vdd}} {timing})")
+        lines += calibration.driven(f"pd{bit}", f"pd{bit}", f"pulse({{vdd}} 0 {timing})")
     bits = list(reversed(range(calibration.CODE_BITS)))
     codes = " ".join([f"pu{bit}" for bit in bits] + [f"pd{bit}" for bit in bits])
     lines.append("")
 
     # level with its replica nodes held
-    lines += ["* level enabled, comparator clock low",
-              f"Xcal held_a vdd vss vss vss cmp_out {codes} vdd vss {level}",
+    lines += ["* level enabled, pull-up selected, unswapped, comparator clock low"]
+    lines += calibration.driven("enable", "cal_enable", "{vdd}") + calibration.driven("pulldown", "cal_pulldown", "0")
+    lines += calibration.driven("swap", "cmp_swap", "0") + calibration.driven("clk", "cmp_clk", "0")
+    lines += [f"Xcal held_a cal_enable cal_pulldown cmp_swap cmp_clk cmp_out {codes} vdd vss {level}",
               "* Replica B's nodes lie inside the level, so their sources reach them by their flat names.",
               "Vhold_a held_a 0 {0.75*vdd}", "Vhold_top xcal.b_top 0 {0.75*vdd}",
               "Vhold_bottom xcal.b_bottom 0 {0.25*vdd}", ""]
@@ -422,8 +425,10 @@ def offset_deck(header, netlist, cells_file, swap_cell, comparator_cell):
              "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
     # clock and step rate
-    lines += ["* comparator clock, high for half a period",
-              f"Vclk clk 0 {calibration.pwl([(0.0, '0')] + calibration.clock(rises, OFFSET_PERIOD / 2))}"]
+    lines += ["* comparator clock, high for half a period, and the swap held low"]
+    clock = calibration.pwl([(0.0, "0")] + calibration.clock(rises, OFFSET_PERIOD / 2))
+    lines += calibration.driven("clk", "clk", clock)
+    lines += calibration.driven("swap", "swap", "0")
     points = [(0.0, "0")]
     for index, rise in enumerate(rises[:-1]):
         step = OFFSET_SPAN_MV * 1e-3 / 2 ** (index + 1)
@@ -444,7 +449,7 @@ def offset_deck(header, netlist, cells_file, swap_cell, comparator_cell):
                   f"Ra{index} source{index} a{index} {calibration.SOURCE_OHM:g}",
                   f"Rb{index} ref{index} b{index} {calibration.SOURCE_OHM:g}",
                   f"Cwa{index} a{index} vss {{1.5f*cap_scale}}", f"Cwb{index} b{index} vss {{1.5f*cap_scale}}",
-                  f"Xswap{index} a{index} b{index} vss inp{index} inn{index} vdd vss {swap_cell}",
+                  f"Xswap{index} a{index} b{index} swap inp{index} inn{index} vdd vss {swap_cell}",
                   f"Xcomparator{index} inp{index} inn{index} clk q{index} vdd vss {comparator_cell}",
                   f"Cwq{index} q{index} vss {{1.5f*cap_scale}}", ""]
 

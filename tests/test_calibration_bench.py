@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bench import calibration, measure
+from deck_text import undriven
 from model import calibration as model
 
 TARGET = 1.0 / calibration.TARGET_OHM
@@ -127,10 +128,34 @@ def test_ramp_offset_known_answer_and_sign(offset):
 
 
 def test_ramp_offset_of_a_centred_comparator_is_a_plain_zero():
-    print("a comparator with no offset on the bench's own 16-point ramp gives 0, not -0 or -1e-16")
-    ramp = np.linspace(-calibration.RAMP_MV, calibration.RAMP_MV, calibration.RAMP_CLOCKS)
+    print("a comparator with no offset on the bench's own ramp gives 0, not -0 or -1e-16")
+    ramp = np.array(calibration.ramp_points())
     offset = calibration.ramp_offset_mv(ramp, (ramp > 0).astype(int))
     assert offset == 0.0 and str(offset) == "0.0"
+
+
+@pytest.mark.parametrize("offset, edge, width", [(0.03, -0.04, 0.04), (-0.03, 0.04, 0.04), (0.2, -0.22, 0.16),
+                                                 (-1.2, 1.25, 0.5)])
+def test_ramp_edge_and_its_resolution_on_the_bench_ramp(offset, edge, width):
+    print(f"{offset} mV of offset: the edge lies at {edge} mV, between two points {width} mV apart")
+    ramp = np.array(calibration.ramp_points())
+    decisions = [model.comparator(x * 1e-3, 0.0, offset * 1e-3) for x in ramp]
+    assert calibration.ramp_edge_mv(ramp, decisions) == pytest.approx((edge, width))
+    assert calibration.ramp_edge_mv(ramp[::-1], decisions[::-1]) == pytest.approx((edge, width))
+
+
+def test_ramp_resolution_of_mixed_decisions_is_their_band():
+    print("decisions that change three times between -0.2 and 0.2 mV leave a 0.2 mV band")
+    assert calibration.ramp_edge_mv([-0.4, -0.2, 0.0, 0.2, 0.4], [0, 1, 0, 1, 1]) == pytest.approx((-0.1, 0.2))
+
+
+def test_bench_ramp_is_fine_near_zero_and_symmetric():
+    print("the offset ramp rises, mirrors about zero, steps 0.04 mV near zero and reaches 1.5 mV")
+    ramp = np.array(calibration.ramp_points())
+    assert np.all(np.diff(ramp) > 0)
+    assert ramp == pytest.approx(-ramp[::-1])
+    assert np.min(np.diff(ramp)) == pytest.approx(0.04)
+    assert ramp[-1] == pytest.approx(1.5) and 0.0 not in ramp
 
 
 def test_ramp_offset_takes_the_middle_of_mixed_decisions():
@@ -150,6 +175,110 @@ def test_ramp_offset_refuses_a_ramp_that_misses_the_threshold():
         calibration.ramp_offset_mv(ramp, [0, 1, 1])
     with pytest.raises(measure.MeasureError):
         calibration.ramp_offset_mv(ramp, [0, 0, 2, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        calibration.ramp_edge_mv([-1.0, np.nan, 0.0, 0.5, 1.0], [0, 0, 1, 1, 1])
+
+
+# planted offset
+
+@pytest.mark.parametrize("planted", [3.0, -3.0])
+def test_planted_pair_that_cancels_has_no_fault(planted):
+    print(f"{planted} mV planted: edges at {-planted} and {planted} mV balance at zero")
+    assert calibration.planted_verdict(-planted + 0.05, planted + 0.05, 0.1, planted) == []
+
+
+def test_planted_pair_without_the_swap_inverted_is_a_fault():
+    print("both edges on the same side, as when the swapped decision is not inverted back")
+    faults = calibration.planted_verdict(-3.0, -3.0, 0.1, 3.0)
+    assert any("swapped edge" in fault for fault in faults)
+    assert any("balances" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("unswapped, swapped", [(-2.75, 3.0), (-3.0, 2.75)])
+def test_planted_pair_off_zero_by_more_than_the_resolution_is_a_fault(unswapped, swapped):
+    print(f"edges {unswapped} and {swapped} mV balance 0.125 mV off zero, over a 0.1 mV resolution")
+    faults = calibration.planted_verdict(unswapped, swapped, 0.1, 3.0)
+    assert len(faults) == 1 and "balances" in faults[0]
+    print("the same edges within a 0.15 mV resolution")
+    assert calibration.planted_verdict(unswapped, swapped, 0.15, 3.0) == []
+
+
+def test_planted_pair_whose_edges_moved_too_little_is_a_fault():
+    print("edges that moved 1 mV for a 3 mV plant, as when the plant sits in front of the swap")
+    faults = calibration.planted_verdict(-1.0, 1.0, 0.1, 3.0)
+    assert len(faults) == 2
+
+
+@pytest.mark.parametrize("values", [(np.nan, 3.0, 0.1, 3.0), (-3.0, 3.0, 0.0, 3.0), (-3.0, 3.0, 0.1, 0.0)])
+def test_planted_verdict_refuses_a_garbled_case(values):
+    print(f"a planted case of {values} must fail")
+    with pytest.raises(measure.MeasureError):
+        calibration.planted_verdict(*values)
+
+
+def test_planted_ramps_straddle_both_edges_half_a_step_off():
+    print("each swap state ramps 8 points about -3 and 8 about +3 mV, none on an edge")
+    points = np.array(calibration.planted_points(3.0))
+    assert np.all(np.diff(points) > 0) and points.size == 2 * calibration.PLANTED_POINTS
+    for edge in (-3.0, 3.0):
+        near = points[np.abs(points - edge) < 0.5]
+        assert near.size == calibration.PLANTED_POINTS
+        assert np.min(np.abs(near - edge)) == pytest.approx(calibration.PLANTED_STEP_MV / 2)
+    schedule, ramps = calibration.planted_schedule(3.0)
+    assert [schedule[index] for index in ramps[0]] == [(0, value) for value in points]
+    assert [schedule[index] for index in ramps[1]] == [(1, value) for value in points]
+
+
+def decide(difference_mv, swap, offset_mv):
+    """The model's decision with the inputs a - b swapped or not."""
+    return model.comparator(*model.input_swap(difference_mv * 1e-3, 0.0, swap), offset_mv * 1e-3)
+
+
+def planted_level(fraction, schedule, ramps, decided):
+    ramp = np.array([value for _, value in schedule])
+    unswapped, first = calibration.ramp_edge_mv(ramp[ramps[0]], decided[ramps[0]])
+    swapped, second = calibration.ramp_edge_mv(ramp[ramps[1]], 1 - decided[ramps[1]])
+    return {"fraction": fraction, "unswapped_edge_mv": unswapped, "swapped_edge_mv": swapped,
+            "balance_mv": (unswapped + swapped) / 2, "resolution_mv": max(first, second),
+            "faults": calibration.planted_verdict(unswapped, swapped, max(first, second))}
+
+
+def test_planted_figures_from_model_decisions():
+    print("the model comparator with 3 mV at 3/4 VDD and 2.95 mV at VDD/2: both pairs cancel")
+    schedule, ramps = calibration.planted_schedule(3.0)
+    levels = []
+    for fraction, offset in zip(calibration.INPUT_LEVELS, (3.0, 2.95)):
+        decided = np.array([decide(value, swap, offset) for swap, value in schedule])
+        levels.append(planted_level(fraction, schedule, ramps, decided))
+    values = calibration.planted_figures({"planted_mv": 3.0, "levels": levels})
+    assert values["planted_unswapped_edge_high_mv"] == pytest.approx(-3.0)
+    assert values["planted_swapped_edge_high_mv"] == pytest.approx(3.0)
+    assert values["planted_unswapped_edge_mid_mv"] == pytest.approx(-2.9)
+    assert values["planted_swapped_edge_mid_mv"] == pytest.approx(2.9)
+    assert values["planted_balance_mid_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["planted_resolution_mv"] == pytest.approx(0.1)
+    assert values["planted_pairs_not_cancelled"] == 0
+
+
+def test_planted_pair_that_ignores_the_swap_fails():
+    print("a comparator whose decision ignores the swap state gives swapped votes that fall with a - b")
+    schedule, ramps = calibration.planted_schedule(3.0)
+    decided = np.array([decide(value, 0, 3.0) for _, value in schedule])
+    with pytest.raises(measure.MeasureError):
+        planted_level(calibration.FRACTION_HIGH, schedule, ramps, decided)
+
+
+def test_planted_figures_count_each_level_that_does_not_cancel():
+    print("one level whose swapped edge stays put is counted, in either order")
+    levels = [{"fraction": calibration.FRACTION_HIGH, "unswapped_edge_mv": -3.0, "swapped_edge_mv": 3.0,
+               "balance_mv": 0.0, "resolution_mv": 0.1, "faults": []},
+              {"fraction": calibration.FRACTION_MID, "unswapped_edge_mv": -3.0, "swapped_edge_mv": -0.5,
+               "balance_mv": -1.75, "resolution_mv": 0.3, "faults": ["the swapped edge"]}]
+    for order in (levels, levels[::-1]):
+        values = calibration.planted_figures({"planted_mv": 3.0, "levels": order})
+        assert values["planted_pairs_not_cancelled"] == 1
+        assert values["planted_resolution_mv"] == pytest.approx(0.3)
+        assert values["planted_balance_mid_mv"] == pytest.approx(-1.75)
 
 
 # waveform sampling
@@ -255,7 +384,7 @@ def test_check_schedule_covers_every_case_and_both_ramps():
         assert len(clocks) == calibration.CLOCKS_PER_STEP
         assert all(schedule[clock] == (swap, step) for clock in clocks)
     ramp = [schedule[clock][1] for clock in up]
-    assert ramp == sorted(ramp) and ramp[0] == pytest.approx(-calibration.RAMP_MV)
+    assert ramp == calibration.ramp_points()
     assert [schedule[clock][1] for clock in down] == ramp[::-1]
     assert all(schedule[clock][0] == 0 for clock in up + down)
 
@@ -285,6 +414,49 @@ def test_clock_holds_the_fine_step_after_each_rise():
     assert high[-1] == pytest.approx(1e-9 + calibration.CYCLE - calibration.EDGE / 2)
 
 
+def test_undriven_finds_a_bare_source():
+    print("a clock straight from its source is found, one through 200 Ohm is not")
+    assert undriven("Vclk clk 0 pwl(0 0 1n 0.7)\nXc clk q c", ["clk"]) == ["clk is a source node",
+                                                                          "clk has no source resistance"]
+    assert undriven("Vclk clk_source 0 pwl(0 0 1n 0.7)\nRclk clk_source clk 200", ["clk"]) == []
+
+
+def test_comparator_decks_drive_clock_and_swap_through_a_resistance():
+    print("the comparator check, the planted case and the noise deck drive clk and swap through 200 Ohm")
+    schedule, _, _, _ = calibration.check_schedule()
+    for options in ({}, {"planted_mv": 3.0}, {"noise": [("0", "0"), ("0", "0")]}):
+        text, _, _ = calibration.comparator_deck("header.spice", "cells.spice", schedule, **options)
+        assert undriven(text, ["clk", "swap"]) == []
+        assert f"Rclk clk_source clk {calibration.DRIVE_OHM:g}" in text
+
+
+def test_level_and_sweep_decks_drive_every_control_and_code_through_a_resistance():
+    print("the level's enable, select, swap, clock and 14 code bits, and the sweep's codes and enable")
+    text, _, _, _ = calibration.level_deck("header.spice", "cells.spice", 47, 46)
+    codes = [f"{leg}_code{bit}" for leg in ("pu", "pd") for bit in range(calibration.CODE_BITS)]
+    assert undriven(text, ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"] + codes) == []
+    for bit, level in zip(range(6, -1, -1), calibration.code_bits(47)):
+        assert f"Rpu_code{bit} pu_code{bit} {'vcode' if level else 'vss'}" in text
+    text, _ = calibration.sweep_deck("header.spice", "cells.spice")
+    assert undriven(text, [f"c{bit}" for bit in range(calibration.CODE_BITS)] + ["on"]) == []
+
+
+def test_dlatch_testbench_drives_data_and_clocks_through_a_resistance():
+    print("the dlatch testbench's d, ck and ckb come through their source resistances")
+    text = (calibration.ROOT / "bench" / "dlatch_tb.sp").read_text()
+    assert undriven(text, ["d", "ck", "ckb"]) == []
+
+
+def test_noise_sources_sit_between_the_swap_and_the_comparator():
+    print("each level's noise pair lies in series with its strongarm's inp and inn, behind the swap")
+    schedule, _, _, _ = calibration.check_schedule()
+    noise = [("pwl(0 0 1n 1m)", "pwl(0 0 1n 2m)"), ("pwl(0 0 1n 3m)", "pwl(0 0 1n 4m)")]
+    text, _, _ = calibration.comparator_deck("header.spice", "cells.spice", schedule, noise=noise)
+    assert "Xswap1 a1 b1 swap noisy_p1 noisy_n1 vdd vss input_swap" in text
+    assert "Vnoise_p1 inp1 noisy_p1 pwl(0 0 1n 3m)" in text and "Vnoise_n1 inn1 noisy_n1 pwl(0 0 1n 4m)" in text
+    assert "Xcomparator1 inp1 inn1 clk q1 vdd vss strongarm" in text
+
+
 # printed figures
 
 def level_result(pull_up, pull_down, node_mv=0.0):
@@ -300,8 +472,10 @@ def test_figures_take_each_legs_votes_from_its_own_runs():
                                     "pd_strong_margin_pct", "pu_largest_step_pct", "pd_largest_step_pct")}
     sweep |= {"pu_nearest_code": 47, "pd_nearest_code": 46, "pu_balance_code": 47, "pd_balance_code": 46}
     check = {"cases": [{"resolve_ps": 40.0}, {"resolve_ps": 55.0}], "differ": 0,
-             "offsets": [{"fraction": calibration.FRACTION_HIGH, "offset_mv": 0.1, "hysteresis_mv": 0.0},
-                         {"fraction": calibration.FRACTION_MID, "offset_mv": -0.1, "hysteresis_mv": 0.2}]}
+             "offsets": [{"fraction": calibration.FRACTION_HIGH, "offset_mv": 0.1, "hysteresis_mv": 0.0,
+                          "resolution_mv": 0.04},
+                         {"fraction": calibration.FRACTION_MID, "offset_mv": -0.1, "hysteresis_mv": 0.2,
+                          "resolution_mv": 0.16}]}
     runs = {(47, 46): level_result(1, 1, 0.3), (46, 46): level_result(0, 2), (48, 46): level_result(2, 0),
             (47, 45): level_result(2, 0), (47, 47): level_result(0, 2)}
     values = calibration.figures(sweep, check, runs)
@@ -310,4 +484,7 @@ def test_figures_take_each_legs_votes_from_its_own_runs():
     assert values["pu_node_error_mv"] == pytest.approx(0.3)
     assert values["comparator_resolve_ps"] == pytest.approx(55.0)
     assert values["comparator_offset_mid_mv"] == pytest.approx(-0.1)
+    assert values["comparator_offset_resolution_mv"] == pytest.approx(0.16)
+    check["offsets"].reverse()
+    assert calibration.figures(sweep, check, runs)["comparator_offset_resolution_mv"] == pytest.approx(0.16)
     assert values["disabled_current_ua"] == pytest.approx(0.2)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bench import measure, mismatch, tap_path
+from deck_text import undriven
 from model.calibration import CODES
 
 UI = tap_path.UI
@@ -362,11 +363,23 @@ def test_staircase_counts_the_pull_up_up_and_the_pull_down_down():
     print("each pull-up bit rises first, each pull-down bit falls first, with the same timing")
     text, stop, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1")
     for bit in range(7):
-        pull_up = re.search(rf"^Vpu{bit} pu{bit} 0 pulse\(0 \{{vdd\}} (.*)\)$", text, re.M)
-        pull_down = re.search(rf"^Vpd{bit} pd{bit} 0 pulse\(\{{vdd\}} 0 (.*)\)$", text, re.M)
+        pull_up = re.search(rf"^Vpu{bit} pu{bit}_source 0 pulse\(0 \{{vdd\}} (.*)\)$", text, re.M)
+        pull_down = re.search(rf"^Vpd{bit} pd{bit}_source 0 pulse\(\{{vdd\}} 0 (.*)\)$", text, re.M)
+        assert f"Rpu{bit} pu{bit}_source pu{bit} " in text and f"Rpd{bit} pd{bit}_source pd{bit} " in text
         assert pull_up and pull_down and pull_up.group(1) == pull_down.group(1)
         assert pull_up.group(1).split()[-1] == f"{2 * mismatch.CODE_HOLD * 2 ** bit * 1e12:g}p"
     assert stop == pytest.approx(CODES * mismatch.CODE_HOLD)
+
+
+def test_seed_decks_drive_codes_controls_and_clock_through_a_resistance():
+    print("no code, control or clock of the staircase or offset deck comes straight from its source")
+    text, _, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1")
+    nets = [f"{leg}{bit}" for leg in ("pu", "pd") for bit in range(7)]
+    assert undriven(text, nets + ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"]) == []
+    assert re.search(r"^Xcal held_a cal_enable cal_pulldown cmp_swap cmp_clk cmp_out ", text, re.M)
+    text, _, _ = mismatch.offset_deck("header.spice", "cells.spice", "seed.sp", "swap_copy", "comparator_copy")
+    assert undriven(text, ["clk", "swap"]) == []
+    assert "Xswap0 a0 b0 swap inp0 inn0 vdd vss swap_copy" in text
 
 
 def test_offset_steps_halve():
