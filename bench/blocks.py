@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -242,12 +243,16 @@ def run_corner(folder, corner, header, netlist, env, model_only=False, calibrati
     if calibration_only:
         return calibrate(folder / "calibration", corner, header, netlist, env)[2]
     link = prepare_link(folder, corner, header, netlist, env)
-    if not model_only:
-        driver_figures(folder / "driver", corner, header, netlist, env, link)
 
-    # Take the eye from a run at the chosen setting
-    waves, edges, words = word_to_pad(folder / "word_to_pad_chosen", corner, header, netlist, env, link.codes,
-                                      link.setting)
+    # Measure the driver while the run at the chosen setting, which gives the eye, goes on beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        driver = None if model_only else pool.submit(driver_figures, folder / "driver", corner, header, netlist,
+                                                     env, link)
+        chosen = pool.submit(word_to_pad, folder / "word_to_pad_chosen", corner, header, netlist, env,
+                             link.codes, link.setting)
+        waves, edges, words = chosen.result()
+        if driver is not None:
+            driver.result()
     report = model_run(waves, edges, words, link.channel, link.setting, choose=False,
                        label=f"model {corner} pre {link.setting[0]} post {link.setting[1]}")
     return link.figures | {

@@ -193,6 +193,17 @@ Two attempts are recorded, and the second meets the row.
 
 The tap path and the grouping did not move: the narrowest one-UI pulse is 39.24, 37.72, 38.23, 39.50 and 39.62 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold (37.77 ps at ss_hot before), the worst skew 1.08 ps at ss_cold (1.11 ps before), and ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8. A wire-load rerun that doubles the 12 fF pad bus leaves about 8.2 dB at ff_cold by a grouped-driver run, so the margin on this row is small.
 
+Driver capacitance above its 30 fF budget
+-----------------------------------------
+
+The driver's own capacitance at each pad, taken as the imaginary part of the pin's admittance over omega at 12.5 GHz less the channel deck's 150 fF pad, was 52.6 to 61.2 fF on the slice with shared sub-leg resistors, against the plan's 30 fF (driver bench at tt with codes 49 and 47 and at ff_cold with 25 and 24, every state). Return loss then fell to 8.49 dB at ff_cold at pre 4 and post 8, and to 8.16 dB there with the wires doubled. Runs with every wire load of the slice and driver scaled to nothing gave 38 to 39 fF at ff_cold, so about a third is wire: the 12 fF pad bus, 0.15 fF of every slice's pad net, and 0.15 fF on each floating sub-leg node. Nearly all of the rest is the sub-legs that the code leaves off, whose nodes float behind their resistors. With every sub-leg driven (codes 127) the driver holds 19.9 fF at ff_cold. Three attempts are recorded.
+
+1. Equal switch shares with stacked low weights (the trim mend above) left the capacitance where it was: 60.2 and 55.0 fF at tt (codes 48 and 46) and 62.2 and 63.1 fF at ff_cold (25 and 24), FFE off, with return loss 8.61 and 8.49 dB (scratch runs of the return-loss deck).
+2. Halving every coded switch (4, 2 and 1 fins on weights 6 to 4 and stacks of 2 to 16 below, a 58 % share) brought ff_cold only to 55.3 to 57.4 fF and tt to 55.4 to 57.9 fF, because most of the floating nodes' load is not in the fins. It made the pull-down steps uneven (0.18 to 1.64 % of the leg at ff_cold) and cut the pull-up's strong-end margin at ss_hot to 22 %, so it was not kept.
+3. A pin inductor of 200 pH between the pad bus and each pad, with a Q of 10 at 12.5 GHz (1.57 Ohm, following ``res_scale``) and 4 fF to the substrate at each end, parts the driver's capacitance from the pad's. Every replica leg carries 47.1 Ohm in series, 30 times the inductor's resistance, so calibration trims it out with the legs. On the driver's side of the inductor the capacitance is unchanged (55.5 to 61.8 fF), but return loss rose to 13.0 dB at tt and 12.9 dB at ff_cold with FFE off, and to 12.72 dB at ff_cold in the worst state, pre 4 and post 8 at data 0 (driver bench, ff_cold, codes 27 and 25, chosen setting pre 2 and post 8). The pad's own admittance now reads below the pad, so the driver bench takes the capacitance from a second run of the driver with its inductors taken out and its pad buses on the pins.
+
+The capacitance is set by the trim: the leg covers 2.6:1 in conductance, so at the fast corners as much conductance lies switched off as the leg needs, and its nodes float on the pad. The 30 fF budget stays in ``signoff/pending`` with the best figure.
+
 StrongARM repeated its last decision
 ------------------------------------
 
@@ -248,7 +259,13 @@ The logic now registers the pair's votes when the swapped decision is read and s
 Pull-up trim falls at bit 3 with slow devices hot and low resistors
 -------------------------------------------------------------------
 
-At the crossed corner of slow devices at 105 °C with resistors at -20 % (``cross_ss_hot_rc_low``), the replica pull-up's conductance falls by 0.13 to 0.15 % at every carry into bit 3 (7 to 8, 15 to 16 and so on), about 1.2 steps of differential nonlinearity. The calibration model refuses a sweep that does not rise with the code, so the search is not run there. Weights 0 to 3 all use one-fin switches. The switch is about 30 % of the weight-3 sub-leg's resistance but only 4 to 15 % of the smaller ones, and slow devices when hot raise the switch resistance by about half while the resistors fall by a fifth, so weight 3 drops below weights 0 to 2 together. The smallest step is +0.41 % at the locked ss_hot corner and +0.17 % at ``cross_ss_cold_rc_low``, and every locked corner calibrates. At the sweep's balance codes the driver still meets every row there (50.3 Ohm, 8.50 dB, 0.670 Vppd, 13.83 dB). The mend is a two-fin switch on weight 3 with its resistor raised to keep its weight, so that its switch share matches the smaller sub-legs. It was not made, and the case stays in ``signoff/pending``.
+At the crossed corner of slow devices at 105 °C with resistors at -20 % (``cross_ss_hot_rc_low``), the replica pull-up's conductance fell at the carries into the higher bits, about 1.2 steps of differential nonlinearity, and the calibration model refused the sweep, so the search did not run there. Weights 0 to 3 all used one-fin switches. The switch was about 30 % of the sub-leg's resistance from weight 3 up but only 4 to 15 % of the smaller ones, and slow devices when hot raise the switch resistance by about half while the resistors fall by a fifth, so the high weights came out at about 0.81 of binary against the low ones.
+
+The mend first written here, a two-fin switch on weight 3 with its resistor raised to keep its weight, does not work. Replica sweeps at ``cross_ss_hot_rc_low`` on netlists of the old legs (runs in a scratch folder, transistors, without the pin inductor's replica resistor) gave a smallest pull-up step of -0.14 % with one-fin switches and -0.99 % with the two-fin switch on weight 3, and the pull-down, +0.03 % before, fell by -0.71 %. The two-fin switch only raises weight 3 to the share of the higher weights, so the fall moves to the carry into bit 4, where weights 0 to 3 together now outweigh weight 4, and it deepens.
+
+Every coded sub-leg now gives its switch the same 30 % share. Below weight 3, where that would need less than a fin, one-fin devices are stacked in series: 2, 4 and 8 on weights 2, 1 and 0, with the resistors lowered to keep the weights. Only the device at the sub-leg's node switches; the others have their gates at the on rail. A first version switched every device of a stack, and ngspice found no operating point at the cold corners for a replica with stacks of three or more: the inner nodes of an off stack are tied only by leakage there. Bare stacks of eight failed alone, and two sub-legs with stacks of four failed together where one passed, through gmin and source stepping and the transient operating point. A 10 GOhm shunt on every node made them converge, but it would have drawn as much as the disabled calibration's leakage. With the inner devices held on, the inner nodes sit at the rail and every operating point converges, and a conducting stack has the same resistance as one whose devices all switch.
+
+The replica sweep now rises at every code. Its smallest and largest steps are +0.82 and +0.85 % of the leg on the pull-up and +0.82 and +0.89 % on the pull-down at ``cross_ss_hot_rc_low``, and +0.64 % at the smallest at ss_hot and +0.93 % at ff_cold, before the pin inductor's resistor was added to the replica (scratch runs). The locked corners' balance codes did not move. The slice grew from 214 to 282 devices, which costs the lane about a seventh more time.
 
 Serializer check lost the first word clock edge
 -----------------------------------------------
