@@ -176,6 +176,7 @@ def prepare_link(folder, corner, header, netlist, env):
     setting = (report.choice.pre, report.choice.post)
     figures |= {"ffe_pre": setting[0], "ffe_post": setting[1],
                 "ffe_off_reconvolution_error_pct": report.response.error_pct,
+                "ffe_off_truncation_loss_pct": report.response.truncation_loss_pct,
                 "ffe_off_far_end_rms_mv": report.far_end_rms * 1e3,
                 "ffe_predicted_eye_height_mv": report.choice.height * 1e3}
     return Link(codes, replicas, channel, setting, figures)
@@ -202,6 +203,7 @@ def run_corner(folder, corner, header, netlist, env, model_only=False):
                        label=f"model {corner} pre {link.setting[0]} post {link.setting[1]}")
     return link.figures | {
         "reconvolution_error_pct": report.response.error_pct,
+        "truncation_loss_pct": report.response.truncation_loss_pct,
         "far_end_rms_mv": report.far_end_rms * 1e3,
         "model_run_eye_error_pct": report.eye_error_pct,
         "eye_height_mv": report.statistical.height * 1e3,

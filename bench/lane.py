@@ -70,8 +70,8 @@ WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiv
          "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
            "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui",
-           "eye_height_error_pct", "model_eye_height_mv", "reconvolution_error_pct", "far_end_rms_mv",
-           "pu_code", "pd_code", "ffe_pre", "ffe_post", "cpu_seconds", "bench_cpu_seconds")
+           "eye_height_error_pct", "model_eye_height_mv", "reconvolution_error_pct", "truncation_loss_pct",
+           "far_end_rms_mv", "pu_code", "pd_code", "ffe_pre", "ffe_post", "cpu_seconds", "bench_cpu_seconds")
 
 SEGMENT_LINES = [line for segment in range(slice_map.SEGMENTS)
                  for line in driver_netlist.segment_lines(segment)]
@@ -317,6 +317,7 @@ def model_agreement(folder, estimates, words, figures, channel, setting, corner)
     return {"model_eye_height_mv": height * 1e3,
             "eye_height_error_pct": 100 * abs(height / lane_height - 1),
             "reconvolution_error_pct": report.response.error_pct,
+            "truncation_loss_pct": report.response.truncation_loss_pct,
             "far_end_rms_mv": report.far_end_rms * 1e3}
 
 

@@ -54,7 +54,8 @@ FIGURE_SOURCES = {
     "retime_": "transistors",
 
     # model
-    "eye_": "model", "model_": "model", "ffe_": "model", "reconvolution_": "model", "far_end_": "model",
+    "eye_": "model", "model_": "model", "ffe_": "model", "reconvolution_": "model", "truncation_": "model",
+    "far_end_": "model",
     "channel_": "model",
 }
 

@@ -39,7 +39,8 @@ class LinkReport:
         found = {"pad_latency_ui": self.response.latency / UI,
                  "response_lambda": self.response.lam,
                  "response_span_ui": (pulse.stop - pulse.start) / UI,
-                 "reconvolution_error_pct": self.response.error_pct}
+                 "reconvolution_error_pct": self.response.error_pct,
+                 "truncation_loss_pct": self.response.truncation_loss_pct}
         if self.statistical is not None:
             found |= {"far_end_rms_mv": self.far_end_rms * 1e3,
                       "far_end_peak_mv": self.far_end_peak * 1e3,

@@ -13,6 +13,13 @@ WINDOW_AFTER_UI = 24
 MAX_LATENCY_UI = 120
 ENERGY_FRACTION = 0.999
 
+# Reconvolution limit of the untruncated window, in percent of the mean absolute pad voltage. The blocks
+# bench's word-to-pad runs read 0.97 to 2.52 % at tt, ss_hot and ss_cold, the most at ss_hot with FFE off,
+# where a slow tail runs past the window. With the post tap's polarity fault planted, the run at the chosen
+# setting reads 3.12 % at ss_hot, and it must still reach its eye figure to fail that row. A 5 % echo 30 to
+# 60 UI after the pulse, outside the window, reads 4.4 to 5 % over 254 bits.
+RECONVOLUTION_LIMIT_PCT = 4.0
+
 # Search range of lambda, relative to the largest eigenvalue of X^T X
 LAMBDA_RANGE = (1e-12, 1e2)
 LAMBDA_POINTS = 241
@@ -64,8 +71,9 @@ class Response:
     """Symbol response at the pad from one run.
 
     pulse is the truncated h and full the deconvolved window, offset is c. error_pct is the
-    reconvolution error over the compared span, from its first to its last sample time, which
-    holds rows samples.
+    reconvolution error of the full window over the compared span, from its first to its last
+    sample time, which holds rows samples. truncation_loss_pct is how far the truncated pulse's
+    reconvolution moves from the full window's over the same span.
     """
     pulse: Pulse
     full: Pulse
@@ -73,6 +81,7 @@ class Response:
     lam: float
     latency: float
     error_pct: float
+    truncation_loss_pct: float
     compared: tuple
     rows: int
 
@@ -306,29 +315,58 @@ def reconvolve(pulse, bits, offset=0.0, ui=UI):
     return pulse.start + pulse.step * np.arange(waveform.size), waveform
 
 
+def reconvolved_rows(pulse, bits, offset, rows):
+    """The reconvolved waveform at the compared rows, which count samples from the launch of bit 0."""
+    _, model = reconvolve(pulse, bits, offset)
+    index = np.asarray(rows) - int(round(pulse.start / pulse.step))
+    if index.size == 0 or index.min() < 0 or index.max() >= model.size:
+        raise ModelError("the compared rows fall outside the reconvolved span")
+    return model[index]
+
+
+def percent_of(difference, observed):
+    """Mean absolute difference in percent of the mean absolute observed waveform."""
+    scale = np.mean(np.abs(observed))
+    if not scale > 0:
+        raise ModelError("the observed waveform is flat zero")
+    return float(100 * np.mean(np.abs(difference)) / scale)
+
+
 def reconvolution_error(pulse, bits, offset, rows, observed):
     """Mean absolute error of the reconvolved waveform over the compared rows, in percent of the
     mean absolute value of the observed waveform there."""
-    times, model = reconvolve(pulse, bits, offset)
-    index = rows - int(round(pulse.start / pulse.step))
-    if index.min() < 0 or index.max() >= model.size:
-        raise ModelError("the compared rows fall outside the reconvolved span")
-    scale = np.mean(np.abs(observed))
-    if scale <= 0:
-        raise ModelError("the observed waveform is flat zero")
-    return float(100 * np.mean(np.abs(model[index] - observed)) / scale)
+    return percent_of(reconvolved_rows(pulse, bits, offset, rows) - observed, observed)
 
 
-def extract(time, signal, bits, origin, step=STEP, fraction=ENERGY_FRACTION, lam=None, label="response"):
-    """Deconvolve, truncate and check the symbol response of signal against the bits."""
+def truncation_loss(full, pulse, bits, offset, rows, observed):
+    """Mean absolute change of the reconvolved waveform when the full window is cut to pulse, over
+    the compared rows, in percent of the mean absolute value of the observed waveform there."""
+    change = reconvolved_rows(pulse, bits, offset, rows) - reconvolved_rows(full, bits, offset, rows)
+    return percent_of(change, observed)
+
+
+def check_reconvolution(error, limit=RECONVOLUTION_LIMIT_PCT, label="response"):
+    """Raise unless the untruncated window reconvolves within limit percent."""
+    if not np.isfinite(error) or not error <= limit:
+        raise ModelError(f"{label}: the untruncated window reconvolves the run with {error:.2f} % error, above "
+                         f"the {limit:g} % limit, so the run holds what a {WINDOW_BEFORE_UI + WINDOW_AFTER_UI} UI "
+                         "linear response can't explain")
+
+
+def extract(time, signal, bits, origin, step=STEP, fraction=ENERGY_FRACTION, lam=None,
+            limit=RECONVOLUTION_LIMIT_PCT, label="response"):
+    """Deconvolve, check and truncate the symbol response of signal against the bits."""
     full, offset, lam, latency, rows, observed = deconvolve(time, signal, bits, origin, step=step, lam=lam)
     print(f"{label}: latency {latency / UI:.2f} UI, window {full.start / UI:.2f} to {full.stop / UI:.2f} UI, "
           f"{rows.size} samples, lambda {lam:.3g}", flush=True)
 
-    # Truncate and reconvolve
+    # Reconvolve the whole window, then truncate
+    error = reconvolution_error(full, bits, offset, rows, observed)
     pulse = truncate(full, fraction)
-    error = reconvolution_error(pulse, bits, offset, rows, observed)
+    loss = truncation_loss(full, pulse, bits, offset, rows, observed)
     compared = (origin + rows[0] * step, origin + rows[-1] * step)
-    print(f"{label}: {100 * fraction:g} % of the energy in {pulse.start / UI:.2f} to {pulse.stop / UI:.2f} UI, "
-          f"offset {offset * 1e3:.2f} mV, reconvolution error {error:.2f} %", flush=True)
-    return Response(pulse, full, offset, lam, latency, error, compared, int(rows.size))
+    print(f"{label}: reconvolution error {error:.2f} % untruncated (limit {limit:g} %), "
+          f"{100 * fraction:g} % of the energy in {pulse.start / UI:.2f} to {pulse.stop / UI:.2f} UI, "
+          f"truncation loss {loss:.2f} %, offset {offset * 1e3:.2f} mV", flush=True)
+    check_reconvolution(error, limit, label)
+    return Response(pulse, full, offset, lam, latency, error, loss, compared, int(rows.size))

@@ -432,8 +432,9 @@ def test_short_run_fails(tmp_path):
 def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
     print("checking the figure lines that signoff reads")
     figures = run() | {"cpu_seconds": 912.4, "bench_cpu_seconds": 1490.0, "eye_height_error_pct": 2.5,
-                       "model_eye_height_mv": 122.0, "reconvolution_error_pct": 2.7, "far_end_rms_mv": 3.1,
-                       "pu_code": 47, "pd_code": 48, "ffe_pre": 2, "ffe_post": 8, "blocks_zout_ohm": 49.5}
+                       "model_eye_height_mv": 122.0, "reconvolution_error_pct": 0.9, "truncation_loss_pct": 2.8,
+                       "far_end_rms_mv": 3.1, "pu_code": 47, "pd_code": 48, "ffe_pre": 2, "ffe_post": 8,
+                       "blocks_zout_ohm": 49.5}
     calls = []
 
     def fake_run(folder, corner, header, netlist, env):
@@ -586,7 +587,8 @@ def test_model_agreement_is_the_size_of_the_error(monkeypatch, tmp_path, model_m
     waves = {"supply": np.full(4, 0.7), "time": np.arange(4.0), "clock": np.zeros(4)}
     monkeypatch.setattr(lane, "read_waves", lambda path: waves)
     monkeypatch.setattr(lane.measure, "launch_edges", lambda *arguments: np.array([1e-9, 1.64e-9]))
-    report = SimpleNamespace(receiver_pulse="pulse", response=SimpleNamespace(error_pct=2.5), far_end_rms=3e-3)
+    report = SimpleNamespace(receiver_pulse="pulse", response=SimpleNamespace(error_pct=0.9, truncation_loss_pct=2.8),
+                             far_end_rms=3e-3)
     monkeypatch.setattr(link, "model_run", lambda *arguments, **keywords: report)
     seen = []
 
@@ -600,6 +602,7 @@ def test_model_agreement_is_the_size_of_the_error(monkeypatch, tmp_path, model_m
     found = lane.model_agreement(tmp_path, None, words, figures, None, (2, 8), "tt")
     assert found["eye_height_error_pct"] == pytest.approx(error)
     assert found["model_eye_height_mv"] == pytest.approx(model_mv)
+    assert (found["reconvolution_error_pct"], found["truncation_loss_pct"]) == (0.9, 2.8)
     assert seen == [("pulse", 32, 16, 30)]
 
     # A closed lane eye leaves nothing to agree with

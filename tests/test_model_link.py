@@ -6,7 +6,7 @@ import pytest
 from bench import prbs
 from model import link
 from model.channel import ChannelFit
-from model.response import UI, ModelError
+from model.response import RECONVOLUTION_LIMIT_PCT, UI, ModelError
 
 ORIGIN = 0.4e-9
 STEP = 1e-12
@@ -26,18 +26,24 @@ def pad_pulse(time):
     return AMPLITUDE * ((1 - np.cos(np.pi * rise)) - (1 - np.cos(np.pi * fall))) / 2
 
 
-@pytest.fixture(scope="module")
-def waves():
-    """A run whose pad carries the sent bits through pad_pulse and whose receiver is CHANNEL's output."""
+def run_waves(echo=0.0, echo_ui=30):
+    """A run whose pad carries the sent bits through pad_pulse, with an echo of the given size echo_ui UI
+    later, and whose receiver is CHANNEL's output."""
     time = np.arange(0.0, END, STEP)
     bits = WORDS[:EDGES.size].ravel()
     pad = np.full(time.size, 2e-3)
     for k, bit in enumerate(bits):
-        pad += (2.0 * bit - 1) * pad_pulse(time - ORIGIN - k * UI)
+        since = time - ORIGIN - k * UI
+        pad += (2.0 * bit - 1) * (pad_pulse(since) + echo * pad_pulse(since - echo_ui * UI))
     grid = np.arange(0.0, END, UI / 16)
     receiver = np.interp(time - CHANNEL.delay, grid, CHANNEL.filter(np.interp(grid, time, pad), UI / 16), left=0.0)
     return {"time": time, "pad_p": 0.35 + pad / 2, "pad_n": 0.35 - pad / 2, "receiver_p": receiver / 2,
             "receiver_n": -receiver / 2}
+
+
+@pytest.fixture(scope="module")
+def waves():
+    return run_waves()
 
 
 def test_model_of_a_known_run(waves):
@@ -52,6 +58,27 @@ def test_model_of_a_known_run(waves):
     assert report.choice is None
     figures = report.figures()
     assert figures["model_eye_height_mv"] == pytest.approx(report.model_eye * 1e3)
+    assert figures["reconvolution_error_pct"] == report.response.error_pct
+    assert figures["truncation_loss_pct"] == report.response.truncation_loss_pct > 0
+
+
+def test_echo_outside_the_window_fails_the_run():
+    print("an 8 % echo 30 UI after the pulse lies outside the response window and must fail the run")
+    with pytest.raises(ModelError, match="limit"):
+        link.model_run(run_waves(echo=0.08), EDGES, WORDS, CHANNEL, choose=False, label="echo")
+
+
+def test_blocks_bench_exits_non_zero_on_the_echo(signoff_environment, monkeypatch, capsys):
+    print("the blocks bench, its transistor runs stood in for by the echo run, must exit 1 and print no figure")
+    from bench import blocks
+
+    setting = blocks.Link((49, 47), None, CHANNEL, (0, 0))
+    monkeypatch.setattr(blocks, "prepare_link", lambda *arguments: setting)
+    monkeypatch.setattr(blocks, "word_to_pad", lambda *arguments: (run_waves(echo=0.08), EDGES, WORDS))
+    assert blocks.main(["--model-only"]) == 1
+    output = capsys.readouterr()
+    assert " = " not in output.out
+    assert f"above the {RECONVOLUTION_LIMIT_PCT:g} % limit" in output.err
 
 
 def test_run_without_a_channel_models_the_pad_alone(waves):

@@ -26,13 +26,15 @@ def true_pulse(time):
     return AMPLITUDE * (two_pole_step(time - DELAY) - two_pole_step(time - DELAY - UI))
 
 
-def synthetic_pad(bits=BITS, scale=1.0, shift_ui=0, step=0.7e-12):
-    """c + sum_k s_k h(t - t_k) on a grid that is not aligned to the UI."""
+def synthetic_pad(bits=BITS, scale=1.0, shift_ui=0, step=0.7e-12, echo=0.0, echo_ui=40):
+    """c + sum_k s_k h(t - t_k) on a grid that is not aligned to the UI, h with an echo of the given
+    size echo_ui UI after the pulse."""
     time = np.arange(0.0, ORIGIN + (bits.size + 40) * UI, step)
     values = 2.0 * bits - 1
     pad = np.full(time.size, OFFSET)
     for k, value in enumerate(values):
-        pad += value * true_pulse(time - ORIGIN - (k + shift_ui) * UI)
+        since = time - ORIGIN - (k + shift_ui) * UI
+        pad += value * (true_pulse(since) + echo * true_pulse(since - echo_ui * UI))
     return time, scale * pad
 
 
@@ -77,20 +79,69 @@ def test_shifted_data_is_caught():
     assert full.peak_time == pytest.approx(DELAY + 2 * UI, abs=UI / 2)
 
 
-def test_extract_truncates_and_reconvolves(clean):
-    print("extracting, truncating and reconvolving the clean pulse")
+def test_known_response_passes_the_check(clean):
+    print("extracting, checking and truncating the clean pulse")
     time, pad = clean
     found = response.extract(time, pad, BITS, ORIGIN)
     full, offset, _, _, rows, observed = response.deconvolve(time, pad, BITS, ORIGIN)
-    untruncated = response.reconvolution_error(full, BITS, offset, rows, observed)
-    print(f"reconvolution error {untruncated:.4f} % untruncated, {found.error_pct:.2f} % truncated")
+    print(f"reconvolution error {found.error_pct:.4f} %, truncation loss {found.truncation_loss_pct:.2f} %")
 
-    # The truncation drops the slow pole's tail, which the reconvolution shows
-    assert untruncated < 0.05
-    assert 0.5 < found.error_pct < 5
+    # The check reads the whole window, and the truncation's loss stands apart
+    assert found.error_pct == pytest.approx(response.reconvolution_error(full, BITS, offset, rows, observed))
+    assert found.error_pct < 0.05
+    truncated = response.reconvolution_error(found.pulse, BITS, offset, rows, observed)
+    assert found.truncation_loss_pct == pytest.approx(truncated, rel=0.05)
+    assert 2 < found.truncation_loss_pct < 4
     assert found.pulse.values.size < found.full.values.size
     kept = np.sum(found.pulse.values ** 2) / np.sum(found.full.values ** 2)
     assert 0.999 <= kept < 0.9995
+
+
+@pytest.mark.parametrize("echo, echo_ui", [(0.05, 30), (0.05, 40), (-0.05, 40), (0.05, 60), (0.08, 100)])
+def test_echo_outside_the_window_fails_the_check(echo, echo_ui):
+    print(f"a {100 * echo:+g} % echo {echo_ui} UI after the pulse, outside the window, must fail")
+    time, pad = synthetic_pad(echo=echo, echo_ui=echo_ui)
+    full, offset, _, latency, rows, observed = response.deconvolve(time, pad, BITS, ORIGIN)
+    error = response.reconvolution_error(full, BITS, offset, rows, observed)
+    print(f"window ends {(full.stop - latency) / UI:.1f} UI after the latency, reconvolution error {error:.2f} %")
+    assert full.stop < DELAY + echo_ui * UI
+    with pytest.raises(ModelError, match="limit"):
+        response.extract(time, pad, BITS, ORIGIN)
+
+
+def test_echo_inside_the_window_passes_the_check():
+    print("the same 5 % echo 10 UI after the pulse lies inside the window and is part of the response")
+    time, pad = synthetic_pad(echo=0.05, echo_ui=10)
+    found = response.extract(time, pad, BITS, ORIGIN)
+    assert found.error_pct < 0.05
+    assert found.full.at(DELAY + 10.5 * UI) == pytest.approx(0.05 * true_pulse(DELAY + 0.5 * UI), rel=0.05)
+
+
+@pytest.mark.parametrize("error", [response.RECONVOLUTION_LIMIT_PCT * 1.01, np.nan, np.inf])
+def test_check_refuses_an_error_above_the_limit_or_not_finite(error):
+    print(f"a reconvolution error of {error} % must fail")
+    with pytest.raises(ModelError):
+        response.check_reconvolution(error)
+    response.check_reconvolution(response.RECONVOLUTION_LIMIT_PCT * 0.99)
+
+
+@pytest.mark.parametrize("tail, expected", [(0.02, 100 * 0.02 / 0.98), (-0.02, 100 * 0.02 / 1.02)])
+def test_truncation_loss_known_answer(tail, expected):
+    print(f"a one-sample pulse with a {tail:+g} tail one UI later, which the truncation drops")
+    step = UI / 16
+    full = Pulse(0.0, step, np.concatenate(([1.0], np.zeros(15), [tail])))
+    pulse = response.truncate(full)
+    assert pulse.values.size == 1
+
+    # Alternating bits, compared at each symbol's own sample, see 1 - tail there
+    bits = np.arange(40) % 2
+    rows = 16 * np.arange(1, 40)
+    observed = response.reconvolved_rows(full, bits, 0.0, rows)
+    assert np.allclose(np.abs(observed), 1 - tail)
+    loss = response.truncation_loss(full, pulse, bits, 0.0, rows, observed)
+    print(f"loss {loss:.4f} % against {expected:.4f} %")
+    assert loss == pytest.approx(expected, rel=1e-9)
+    assert response.reconvolution_error(full, bits, 0.0, rows, observed) == 0.0
 
 
 def test_gcv_against_dense_algebra():
