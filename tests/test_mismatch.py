@@ -101,6 +101,83 @@ def test_largest_refuses_nothing():
         mismatch.largest([])
 
 
+# corner figures over seeds
+
+SLICE_EDGES = (15, 2)
+LIMITS = (45.0, 55.0)
+
+# Skew deviations of +-x on two of 3 x 30 values give a sample sigma of x sqrt(2 / 89)
+SKEW_SIGMA_PS = 0.5
+DEVIATION_PS = SKEW_SIGMA_PS * np.sqrt(89 / 2)
+
+
+def nominal_run(sign):
+    """Nominal skews whose largest by size is 0.6 ps of the given sign, beside -0.4 ps of the other."""
+    skews = np.zeros(SLICE_EDGES)
+    skews[2, 0] = sign * 0.6
+    skews[7, 1] = -sign * 0.4
+    return {"skews_ps": skews, "pulse_ps": 38.0}
+
+
+def seed_runs(nominal, order, zout, pulses):
+    """Three seeds, added to the dict in the given order, with their zout, offsets, pulses and skews."""
+    high = {1: 1.0, 2: -2.0, 3: 4.0}
+    mid = {1: -1.0, 2: 1.0, 3: 3.0}
+    deviations = {seed: np.zeros(SLICE_EDGES) for seed in (1, 2, 3)}
+    deviations[1][0, 0] = DEVIATION_PS
+    deviations[2][3, 1] = -DEVIATION_PS
+    seeds = {}
+    for seed in order:
+        values = {f"zout_seed{seed}_ohm": zout[seed], f"comparator_offset_seed{seed}_mv": high[seed],
+                  f"comparator_offset_mid_seed{seed}_mv": mid[seed], f"pulse_seed{seed}_ps": pulses[seed]}
+        seeds[seed] = (values, nominal["skews_ps"] + deviations[seed])
+    return seeds
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_corner_figures_known_answer(sign, order):
+    print(f"three seeds in the order {order}, nominal skew {sign * 0.6:+.1f} ps")
+    nominal = nominal_run(sign)
+    seeds = seed_runs(nominal, order, {1: 50.2, 2: 53.0, 3: 46.0}, {1: 36.5, 2: 35.25, 3: 37.0})
+    figures = mismatch.corner_figures(seeds, nominal, LIMITS)
+    print(figures)
+    assert figures["zout_worst_seed"] == 3 and figures["zout_ohm"] == 46.0
+    assert figures["comparator_offset_sigma_mv"] == pytest.approx(3.0)
+    assert figures["comparator_offset_mid_sigma_mv"] == pytest.approx(2.0)
+    assert figures["drive_skew_sigma_ps"] == pytest.approx(SKEW_SIGMA_PS)
+    assert figures["drive_skew_nominal_ps"] == pytest.approx(sign * 0.6)
+    assert figures["pulse_nominal_ps"] == 38.0
+    assert figures["pulse_min_ps"] == 35.25
+    assert figures["pulse_at_3sigma_ps"] == pytest.approx(38.0 - 0.6 - 3 * SKEW_SIGMA_PS)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+@pytest.mark.parametrize("zout, worst", [({1: 46.0, 2: 53.0, 3: 50.2}, 1), ({1: 50.2, 2: 46.0, 3: 53.0}, 2),
+                                         ({1: 50.2, 2: 54.5, 3: 46.0}, 2)])
+def test_corner_figures_take_the_worst_seed_in_either_order(order, zout, worst):
+    print(f"zout {zout} in the order {order}: seed {worst} has the least margin")
+    nominal = nominal_run(1)
+    pulses = {seed: 36.0 + seed for seed in (1, 2, 3)}
+    pulses[worst] = 34.5
+    figures = mismatch.corner_figures(seed_runs(nominal, order, zout, pulses), nominal, LIMITS)
+    assert figures["zout_worst_seed"] == worst and figures["zout_ohm"] == zout[worst]
+    assert figures["pulse_min_ps"] == 34.5
+
+
+def test_corner_figures_refuse_a_seed_without_its_figures():
+    print("a seed that lost its zout must fail")
+    nominal = nominal_run(1)
+    seeds = seed_runs(nominal, (1, 2, 3), {1: 50.2, 2: 53.0, 3: 46.0}, {1: 36.5, 2: 35.25, 3: 37.0})
+    del seeds[2][0]["zout_seed2_ohm"]
+    with pytest.raises(KeyError):
+        mismatch.corner_figures(seeds, nominal, LIMITS)
+    print("a single seed gives no sigma")
+    seeds = seed_runs(nominal, (1,), {1: 50.2, 2: 53.0, 3: 46.0}, {1: 36.5, 2: 35.25, 3: 37.0})
+    with pytest.raises(measure.MeasureError):
+        mismatch.corner_figures(seeds, nominal, LIMITS)
+
+
 # drive skew and pulses
 
 def nrz(bits, starts, end, edge=EDGE):
