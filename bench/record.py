@@ -64,6 +64,16 @@ REPRINT = "blocks_"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
+# What signoff's faults check says of each planted fault
+FAULT_STATUSES = {"pass": "caught", "fail": "missed", "error": "error"}
+CAUGHT = re.compile(r"^caught by (?P<check>[\w-]+):(?P<item>\S+): (?P<result>.*)$")
+COMMAND = re.compile(r"^the command exited with -?\d+ and (printed|did not print) ")
+NOT_CAUGHT = re.compile(r"^(?:no item of (?P<aim>\S+) went from pass to fail"
+                        r"|(?P<standing>\S+) fails without the fault too)")
+SPEC_RESULT = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]*?))? \((?P<limits>[^)]*)\) at (?P<where>.+?)"
+                         r"(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+?)"
+                         r"(?:, (?P<outside>\d+) outside)?)?$")
+
 
 class RecordError(RuntimeError):
     pass
@@ -188,6 +198,77 @@ def read_report(path):
     return verdict, statuses
 
 
+def read_faults(path):
+    """[{name, status, text, pending}] of the faults check of the run's report."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} not found")
+    try:
+        check = json.loads(path.read_text())["checks"]["faults"]
+        items = check["items"]
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not JSON: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise RecordError(f"{path} has no faults check with items ({error})") from None
+    if not items and check.get("status") != "n/a":
+        raise RecordError(f"{path}: the faults check is {check.get('status')!r} but lists no fault")
+    faults = []
+    for item in items:
+        name, status, said = item.get("name"), item.get("status"), item.get("text")
+        if not name or status not in FAULT_STATUSES or not isinstance(said, str):
+            raise RecordError(f"{path}: fault {name!r} has status {status!r} and text {said!r}")
+        faults.append({"name": name, "status": status, "text": " ".join(said.split()),
+                       "pending": item.get("pending", "")})
+    return faults
+
+
+def fault_rows(fault, row_source):
+    """Rows of one planted fault: its result, the item it failed and the figure that item read.
+
+    row_source gives (bench, figure, source) of a spec row.
+    """
+    name, said = fault["name"], fault["text"]
+    result = "open" if fault["status"] == "fail" and fault["pending"] else FAULT_STATUSES[fault["status"]]
+    rows = [("fault", "", f"{name}.result", result, VERDICT_SOURCE)]
+    if fault["pending"]:
+        rows.append(("fault", "", f"{name}.pending", fault["pending"], VERDICT_SOURCE))
+    caught = CAUGHT.match(said)
+    missed = NOT_CAUGHT.match(said)
+
+    # A fault caught by its own command reads no figure
+    if fault["status"] == "pass" and COMMAND.match(said):
+        return rows + [("fault", "", f"{name}.item", "command", VERDICT_SOURCE),
+                       ("fault", "", f"{name}.text", said, VERDICT_SOURCE)]
+    if fault["status"] == "pass" and not caught:
+        raise RecordError(f"fault {name} is caught, but its text names no item: {said!r}")
+    if fault["status"] != "pass":
+        aim = (missed.group("aim") or missed.group("standing")) if missed else ""
+        if aim:
+            rows.append(("fault", "", f"{name}.item", aim, VERDICT_SOURCE))
+        return rows + [("fault", "", f"{name}.text", said, VERDICT_SOURCE)]
+
+    # Take the figure that the failed spec item read
+    check, item = caught.group("check"), caught.group("item")
+    rows.append(("fault", "", f"{name}.item", f"{check}:{item}", VERDICT_SOURCE))
+    if check != "spec":
+        raise RecordError(f"fault {name} was caught by {check}, whose items have no figure source")
+    source = row_source(item.split("/")[0])[2]
+    found = SPEC_RESULT.match(caught.group("result"))
+    if not found:
+        raise RecordError(f"fault {name}: no figure in {caught.group('result')!r}")
+    where = found.group("where")
+    rows.append(("fault", where, f"{name}.value", f"{number(found.group('value'), name):g}", source))
+    if found.group("unit"):
+        rows.append(("fault", "", f"{name}.unit", found.group("unit").strip(), source))
+    rows.append(("fault", "", f"{name}.limit", found.group("limits"), source))
+    if found.group("count"):
+        rows += [("fault", "", f"{name}.values", found.group("count"), source),
+                 ("fault", "", f"{name}.low", f"{number(found.group('low'), name):g}", source),
+                 ("fault", "", f"{name}.high", f"{number(found.group('high'), name):g}", source),
+                 ("fault", "", f"{name}.outside", found.group("outside") or "0", source)]
+    return rows
+
+
 def collect(run, limits=LIMITS):
     """Every row of the record of one sign-off run folder."""
     run = Path(run)
@@ -247,6 +328,13 @@ def collect(run, limits=LIMITS):
         rows.append(("status", "", name, status, source))
         if pending:
             rows.append(("pending", "", name, pending, source))
+
+    # Planted faults
+    faults = read_faults(run / "report.json")
+    for fault in faults:
+        rows += fault_rows(fault, row_source)
+    print(f"record: {len(faults)} planted faults, {sum(fault['status'] == 'pass' for fault in faults)} caught",
+          flush=True)
     rows.append(("signoff", "", "verdict", verdict, VERDICT_SOURCE))
     return rows
 

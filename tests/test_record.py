@@ -1,6 +1,8 @@
 """Sign-off run record and calibration trace"""
 
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +11,7 @@ from bench.logic import trace
 from doc.generate import datasheet
 
 CORNERS = ("tt", "ss_hot")
+REPORT = Path(__file__).resolve().parent / "cases" / "record" / "report.json"
 
 LIMITS = """
 [[corner]]
@@ -83,12 +86,7 @@ def make_run(tmp_path, zout=(49.76, 50.87), values_zout=None):
     lines += ["logic_bench,tt,0.0,,configured"]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
-    items = [{"name": "zout", "status": "pass", "text": "ok"},
-             {"name": "logic_bench", "status": "pass", "text": "ok"},
-             {"name": "flow_violations", "status": "fail", "text": "no bench",
-              "pending": "the flow is not built yet"}]
-    report = {"name": "notch_relay", "verdict": "OPEN", "checks": {"spec": {"items": items}}}
-    (run / "report.json").write_text(json.dumps(report))
+    shutil.copy(REPORT, run / "report.json")
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     return run, limits
@@ -151,7 +149,7 @@ def test_rows_of_a_run(tmp_path):
     assert ("status", "", "flow_violations", "open", "layout") in rows
     assert ("pending", "", "flow_violations", "the flow is not built yet", "layout") in rows
     assert ("corner", "ss_hot", "vdd", "0.665", "transistors") in rows
-    assert ("signoff", "", "verdict", "OPEN", "signoff") in rows
+    assert ("signoff", "", "verdict", "FAIL", "signoff") in rows
 
 
 def test_written_record_reads_back(tmp_path):
@@ -165,6 +163,13 @@ def test_written_record_reads_back(tmp_path):
     back = datasheet.read_record(path)
     assert back.label == "signoff run, commit 0000000"
     assert len(back.rows) == len(rows)
+
+    # The datasheet reads every fault back
+    faults = datasheet.fault_entries(back)
+    assert list(faults) == ["replica_b_pulldown_code", "swap_vote_not_inverted", "calibration_code_check",
+                            "short_detailed_route", "post_tap_polarity", "unlabelled_patch"]
+    assert datasheet.fault_figure(faults["replica_b_pulldown_code"]) == (
+        "83.02 Ohm at ss_hot (at least 45, at most 55), 2 values from 83.02 to 101.9, 2 outside")
 
 
 def test_value_that_its_bench_did_not_print_raises(tmp_path):
@@ -193,6 +198,96 @@ def test_report_without_spec_items_raises(tmp_path):
     (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
     with pytest.raises(record.RecordError, match="spec check"):
         record.collect(run, limits)
+
+
+# Planted faults
+def fault_rows(rows, name):
+    return {figure.removeprefix(f"{name}."): (corner, value, source)
+            for bench, corner, figure, value, source in rows if bench == "fault" and figure.startswith(f"{name}.")}
+
+
+def test_caught_faults_give_their_item_and_figure(tmp_path):
+    print("a caught fault records the item it failed and the figure that item read")
+    run, limits = make_run(tmp_path)
+    rows = record.collect(run, limits)
+    found = fault_rows(rows, "replica_b_pulldown_code")
+    assert found["result"] == ("", "caught", "signoff")
+    assert found["item"] == ("", "spec:zout", "signoff")
+    assert found["value"] == ("ss_hot", "83.02", "transistors")
+    assert found["unit"] == ("", "Ohm", "transistors")
+    assert found["limit"] == ("", "at least 45, at most 55", "transistors")
+    assert (found["values"][1], found["low"][1], found["high"][1], found["outside"][1]) == ("2", "83.02", "101.9", "2")
+
+    print("a row with no unit and one value, read by the RTL")
+    found = fault_rows(rows, "swap_vote_not_inverted")
+    assert found["value"] == ("tt", "37", "RTL")
+    assert found["item"][1] == "spec:logic_bench"
+    assert "unit" not in found and "values" not in found
+
+
+def test_faults_that_read_no_figure_keep_what_signoff_said(tmp_path):
+    run, limits = make_run(tmp_path)
+    rows = record.collect(run, limits)
+    print("a fault caught by its own command")
+    found = fault_rows(rows, "calibration_code_check")
+    assert found["result"][1] == "caught" and found["item"][1] == "command" and "value" not in found
+    print("a fault whose row is open, one that was not caught and one that could not run")
+    found = fault_rows(rows, "short_detailed_route")
+    assert (found["result"][1], found["item"][1], found["pending"][1]) == ("open", "flow_violations",
+                                                                           "the flow is not built yet")
+    found = fault_rows(rows, "post_tap_polarity")
+    assert (found["result"][1], found["item"][1]) == ("missed", "spec:zout")
+    assert found["text"][1].startswith("no item of spec:zout went from pass to fail")
+    found = fault_rows(rows, "unlabelled_patch")
+    assert found["result"][1] == "error" and "item" not in found and "deliberate" in found["text"][1]
+
+
+def rewrite_faults(run, change):
+    report = json.loads((run / "report.json").read_text())
+    change(report["checks"]["faults"])
+    (run / "report.json").write_text(json.dumps(report))
+
+
+@pytest.mark.parametrize("item, match", [
+    ({"name": "odd", "status": "pass", "text": "caught somehow"}, "names no item"),
+    ({"name": "odd", "status": "pass", "text": "caught by spec:zout: many Ohm (at most 55) at tt"}, "not a number"),
+    ({"name": "odd", "status": "pass", "text": "caught by spec:zout: the bench stopped"}, "no figure"),
+    ({"name": "odd", "status": "pass", "text": "caught by spec:widget: 3 (at most 1) at tt"}, "widget"),
+    ({"name": "odd", "status": "pass", "text": "caught by timing:setup: -3 ps (at least 0) at tt"}, "figure source"),
+    ({"name": "odd", "status": "unknown", "text": "?"}, "status"),
+    ({"name": "odd", "status": "pass"}, "text"),
+])
+def test_garbled_fault_raises(tmp_path, item, match):
+    print(f"{item} must fail")
+    run, limits = make_run(tmp_path)
+    rewrite_faults(run, lambda check: check["items"].append(item))
+    with pytest.raises(record.RecordError, match=match):
+        record.collect(run, limits)
+
+
+def test_report_without_faults_raises(tmp_path):
+    print("a report without the faults check, or one that failed with no fault, must fail")
+    run, limits = make_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    del report["checks"]["faults"]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(record.RecordError, match="faults check"):
+        record.collect(run, limits)
+    run, limits = make_run(tmp_path / "again")
+    rewrite_faults(run, lambda check: check["items"].clear())
+    with pytest.raises(record.RecordError, match="lists no fault"):
+        record.collect(run, limits)
+
+
+def test_run_without_faults_records_none(tmp_path):
+    print("a run that planted no fault writes no fault rows")
+    run, limits = make_run(tmp_path)
+
+    def not_applicable(check):
+        check["items"].clear()
+        check["status"] = "n/a"
+    rewrite_faults(run, not_applicable)
+    assert not [row for row in record.collect(run, limits) if row[0] == "fault"]
 
 
 # Calibration trace

@@ -25,9 +25,13 @@ SOURCES = ("transistors", "model", "RTL", "layout")
 DPI = 90
 
 # Rows whose value is text, and the source that the verdict carries
-TEXT_BENCHES = ("limit", "status", "pending", "corner", "signoff")
+TEXT_BENCHES = ("limit", "status", "pending", "corner", "signoff", "fault")
 VERDICT_SOURCE = "signoff"
 NUMERIC_LIMITS = ("min", "max")
+
+# Planted faults: what signoff said of each, and the figure that a caught one read
+FAULT_NUMBERS = ("value", "low", "high", "values", "outside")
+FAULT_RESULTS = ("caught", "missed", "error", "open")
 
 # A run that gave no figures leaves this figure with its reason as the value
 FAILURE = "failure"
@@ -83,7 +87,9 @@ CHARACTERIZATION = (
     ("lane", "latency_last_ui", "latency of the last bit of the word (UI)"),
     ("lane", "lane_eye_height_mv", "far-end eye height of the lane, noiseless (mVppd)"),
     ("lane", "pad_eye_height_mv", "pad eye height of the lane (mVppd)"),
-    ("lane", "pad_crossing_offset_ps", "largest pad crossing offset from the UI grid (ps)"))
+    ("lane", "pad_crossing_offset_ps", "largest pad crossing offset from the UI grid (ps)"),
+    ("lane", "cpu_seconds", "ngspice CPU time of the lane run (s)"),
+    ("lane", "bench_cpu_seconds", "CPU time of the whole lane bench (s)"))
 
 
 class DatasheetError(RuntimeError):
@@ -120,6 +126,12 @@ def check_row(fields, where):
     if bench == "signoff":
         if source != VERDICT_SOURCE:
             raise DatasheetError(f"{where}: the verdict's source must be {VERDICT_SOURCE}, not {source!r}")
+        return bench, corner, figure, value, source
+    if bench == "fault":
+        if source not in SOURCES + (VERDICT_SOURCE,) or "." not in figure:
+            raise DatasheetError(f"{where}: fault row {figure!r} from {source!r} is garbled")
+        if figure.rsplit(".", 1)[1] in FAULT_NUMBERS:
+            value = number(value, where)
         return bench, corner, figure, value, source
     if source not in SOURCES:
         raise DatasheetError(f"{where}: source {source!r} is none of {', '.join(SOURCES)}")
@@ -369,6 +381,57 @@ def specification(record):
         text += ["### Stretch rows", "",
                  "Stretch rows are printed by the sign-off and gate nothing.", "",
                  spec_table(stretch, corners), ""]
+    return text + planted_faults(record)
+
+
+def fault_entries(record):
+    """{fault: {field: value}} of the record's planted faults, with the corner and source of the figure."""
+    faults = {}
+    for bench, corner, figure, value, source in record.rows:
+        if bench != "fault":
+            continue
+        name, field = figure.rsplit(".", 1)
+        entry = faults.setdefault(name, {})
+        if field in entry:
+            raise DatasheetError(f"{record.path}: fault {name} has two {field} rows")
+        entry[field] = value
+        if field == "value":
+            entry["where"], entry["source"] = corner, source
+    for name, entry in faults.items():
+        if entry.get("result") not in FAULT_RESULTS:
+            raise DatasheetError(f"{record.path}: fault {name} has result {entry.get('result')!r}")
+        if entry["result"] == "caught" and entry.get("item") != "command" and "value" not in entry:
+            raise DatasheetError(f"{record.path}: fault {name} is caught by {entry.get('item')} but reads no figure")
+    return faults
+
+
+def fault_figure(entry):
+    """The figure that a fault's item read, or what signoff said when there is none."""
+    if "value" not in entry:
+        return entry.get("text", "")
+    unit = f" {entry['unit']}" if entry.get("unit") else ""
+    text = f"{show(entry['value'])}{unit} at {entry['where']} ({entry.get('limit', 'no limit')})"
+    if entry.get("values", 1) > 1:
+        text += (f", {show(entry['values'])} values from {show(entry['low'])} to {show(entry['high'])}, "
+                 f"{show(entry.get('outside', 0))} outside")
+    return text
+
+
+def planted_faults(record):
+    faults = fault_entries(record)
+    text = ["### Planted faults", ""]
+    if not faults:
+        return text + ["The record holds no planted faults. `make record` writes them from the run's report.", ""]
+    caught = sum(entry["result"] == "caught" for entry in faults.values())
+    text += [f"The run planted {len(faults)} faults, each in its own copy of the project, and caught {caught}. "
+             "A fault is caught when an item that passes without it fails with it. Each caught fault gives the "
+             "item that it failed and the figure that the item read at its worst corner.", ""]
+    rows = [[f"`{name}`", entry.get("item", ""), entry["result"], entry.get("source", VERDICT_SOURCE),
+             fault_figure(entry)] for name, entry in faults.items()]
+    text += [table(["Fault", "Item", "Result", "Source", "Figure or reason"], rows), ""]
+    pending = [f"`{name}` ({entry['pending']})" for name, entry in faults.items() if entry.get("pending")]
+    if pending:
+        text += [f"Open on the pending list: {', '.join(pending)}.", ""]
     return text
 
 
@@ -409,8 +472,8 @@ def characterization(record):
         sources.append(source)
         lines.append([about, source] + [show(values[corner]) if corner in values else "" for corner in corners])
     return ["### Calibration and lane", "",
-            "These figures give the codes that the logic found, the range of the trim and the eyes of the "
-            "lane.", "", *source_lines(record, sources),
+            "These figures give the codes that the logic found, the range of the trim, and the eyes and CPU "
+            "time of the lane.", "", *source_lines(record, sources),
             table(["Figure", "Source", *corners], lines), ""]
 
 
