@@ -648,6 +648,7 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
     Settings that repeat one another are run once.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     capacitance = pad_capacitance(CHANNEL.read_text())
     injections = {"padp": "iinj_p", "padn": "iinj_n"}
     load = [f"* {LOAD_OHMS} Ohm differential load and the channel's near-end pads, which never scale",
