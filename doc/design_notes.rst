@@ -234,10 +234,38 @@ Driver operating points from zero took 17 s each
 
 From zero, one operating point of the full 30-slice driver took about 500 gmin steps (17 s at tt). The driver bench first solves each static state on the grouped driver in a small deck and gives its node voltages to every slice of the full driver as ``.nodeset`` lines. The answer is the full driver's own: the pad voltage agreed with an unseeded run to 1e-10 V, and a direct run with 50 Ohm ports agreed to 1e-7 dB of return loss.
 
-Truncated response loses the settling tail
-------------------------------------------
+Truncated response and the reconvolution check
+----------------------------------------------
 
-The word-to-pad response is truncated at 99.9 % of its energy, as the specification asks. At tt with FFE off this cuts a slow settling tail that holds about 3 % of the response's DC level (0.366 against 0.354 V over a long run). The noiseless far-end eye moves by less than 3 %, but the statistical eye at pre 2 and post 8 predicted from the FFE-off run is 98.7 mVppd truncated against 93.6 mVppd untruncated, so the estimated eye height reads about 5 mV high. The rule is kept, and the eye is taken from the second word-to-pad run at the chosen setting.
+The word-to-pad response is truncated at 99.9 % of its energy, as the specification asks. At tt with FFE off
+this cuts a slow settling tail that holds about 3 % of the response's DC level (0.366 against 0.354 V over a
+long run). The noiseless far-end eye moves by less than 3 %, but the statistical eye at pre 2 and post 8
+predicted from the FFE-off run is 98.7 mVppd truncated against 93.6 mVppd untruncated, so the estimated eye
+height reads about 5 mV high. The rule is kept, and the eye is taken from the second word-to-pad run at the
+chosen setting.
+
+The reconvolution check was first made with the truncated response, so it mostly measured the truncation. It
+read about 3 % on an exact extraction of a synthetic pulse and 3.6 % with a 5 % echo aliased into the
+window, and nothing acted on it. The check is now made on the whole deconvolved window before the
+truncation, and a run above 4 % of the mean absolute pad voltage fails its bench. The truncation's loss is
+printed apart as ``truncation_loss_pct``, the mean change of the reconvolved waveform when the window is cut.
+
+The limit rests on the model's figures from the transistor word-to-pad runs of ``python3 -m bench.blocks
+--model-only``. Untruncated, the window reconvolves the runs within 1.17 % at tt, 2.52 % at ss_hot and
+1.61 % at ss_cold with FFE off, and 0.97, 1.88 and 1.11 % at the chosen setting, where the truncated
+response read 2.5 to 3.6 %. With the post tap's polarity fault planted, the run at the chosen setting reads
+3.12 % at ss_hot and 2.16 % at ss_cold. A 3 % limit stopped the faulted bench at ss_hot before it gave its
+eye figure, so the fault would not have been caught, and the limit was set to 4 %. On the synthetic pulse
+over 254 PRBS7 bits an exact extraction reads 0.005 %, and a 5 % echo 30 to 60 UI after the pulse, outside
+the window, reads 4.4 to 5.0 %. A 5 % echo 80 UI or more later aliases partly into the window over the
+127-bit pattern and reads 3.6 to 4.0 %, which passes.
+
+At tt the residual stays at 1.16 % for a window that ends anywhere from 16 to 36 UI after the latency and for
+any lambda from a hundredth to ten times the GCV choice, and neither products of adjacent bits nor terms
+that repeat every four bits explain it, so it is not a tail that the window misses. Its source was not
+found. At ss_hot it falls from 2.64 to 2.33 % as the window grows from 16 to 32 UI, so part of it is the
+settling tail, and the 7 ns run is too short for a longer window. The fast corners and the lane were not
+run with the check. The lane at ss_hot, whose truncated figure was 3.48 %, is expected near 2.5 %.
 
 Threaded linear algebra slowed the model
 ----------------------------------------
@@ -291,3 +319,152 @@ Planted replica B fault stopped the mismatch bench
 --------------------------------------------------
 
 In the release run on commit 02280e8 the planted fault that wires replica B's pull-down to the pull-up code was not counted as caught. Under it, the logic reported a pull-down failure on every seed and left ``pd_code`` at 0, and ``zout_ohm`` read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold the replica staircase of seed 4 stopped on a time step at 0.28 ns (at replica A's pull-up gate node), the bench exited with an error, and signoff counts a crash as no catch. The bench now repeats a staircase that stops on a time step once at a 5 ps maximum step instead of 20 ps, which carried that seed's faulted level through (28 CPU s). With the change, ``signoff sim`` of the mismatch bench at ss_cold on a copy of commit b0bb145 with the fault planted missed ``zout_mismatch`` at 99.94 Ohm, after rerunning seed 4's staircase at 5 ps. No whole release run has been made since, so the fault stands in ``signoff/pending`` until one shows it caught.
+
+Comparator noise
+----------------
+
+The StrongARM's input-referred noise is estimated in two steps by ``make comparator-noise``
+(``bench/comparator_noise.py``). A ``.noise`` run takes the comparator's input pair and tail out of the netlisted
+cell and holds them in the integration phase: the clock high, the inputs at 3/4 VDD or VDD/2, and both drains at
+0.8 VDD, midway through their fall from VDD to where the latch's n devices turn on. Its output is the difference
+of the two drain currents, and it runs on the sparse solver, because KLU breaks ``.noise``. The input-referred
+density is flat within 2 % from 100 MHz to 100 GHz, and drains held at VDD instead lower it by up to 4 % at tt.
+Its mean over 1 to 30 GHz sizes a Gaussian source in series with each comparator input, behind ``input_swap``,
+written as seeded PWL points every 2 ps from 20 ps before each clock rise to 100 ps after it. A transient then
+clocks both comparators 288 times at inputs of 0.5, 1 and 2 times a first guess of sigma on each side of zero, 48
+decisions at each, and a probit fit by maximum likelihood of the decisions against the inputs gives the
+input-referred sigma and the offset. The transistors themselves are silent in the transient, so the figure holds
+the noise of the input pair and tail only, shaped by the comparator's own integration and regeneration.
+
+The calibration path in front of the comparator adds more. A second ``.noise`` run drives the same input stage
+through ``calibration_select`` and ``input_swap`` from the replica node and its reference, each modelled as its
+Thevenin resistance at balance with its 200 fF kickback filter, and its output noise is averaged over the window
+that the counted sigma implies (the window over which the stage's white density gives that sigma). The selection
+and swap gates dominate it: at tt, 3/4 VDD, the path's noise fell from 1.526 to 1.514 mV rms with the Thevenin
+resistors made noiseless, so the two 200 fF nodes give about 0.19 mV, the stage 0.50 mV, and the gates about
+1.43 mV.
+
+| Figure (``make comparator-noise``) | tt | ss_hot |
+|---|---|---|
+| input-referred density of the input stage, 3/4 VDD and VDD/2 (nV/sqrt(Hz)) | 3.29, 3.28 | 4.35, 4.42 |
+| StrongARM noise from the counted decisions, 3/4 VDD and VDD/2 (mV rms) | 0.50, 0.48 | 0.56, 0.65 |
+| offset from the same fit, 3/4 VDD and VDD/2 (mV) | -0.03, -0.03 | -0.03, -0.07 |
+| window that the count implies (ps) | 21.5, 23.2 | 30.6, 23.2 |
+| noise with the calibration path in front, 3/4 VDD and VDD/2 (mV rms) | 1.53, 1.54 | 1.71, 1.83 |
+| decisions a level, and decisions resolved after their noise window | 288, 0 | 288, 0 |
+| CPU time of the bench (s) | 724 | 945 |
+
+288 decisions give the counted sigma to within about 10 % (one standard error, statistics), and the fitted offsets
+are within about one standard error (0.04 mV) of zero. At ss_hot one pull-down step moves replica B's midpoint by
+0.55 mV, so the StrongARM alone puts 1.2 steps rms of noise on each pull-down comparison, and with the selection
+and swap gates about 3.3 steps. The path figure is an estimate: it treats the comparator's time-varying
+integration as a plain window and the replica legs as resistors, and it leaves out the latch devices' noise.
+
+The first transient used ``trrandom`` sources, which hold a new value every 2 ps through the whole run, and each of
+their steps restarts ngspice's time step. A run of 288 decisions at tt had not finished after 19 CPU minutes and
+was stopped. PWL points only inside each decision's window, on the clock's 1 ps grid, took 724 to 929 CPU seconds
+for the same count at tt.
+
+Comparator offset read as zero by its ramp
+------------------------------------------
+
+The comparator check took the StrongARM's offset from a ramp of 16 points 0.2 mV apart, whose two middle points lie
+at -0.1 and +0.1 mV, so a comparator within 0.1 mV of balance printed an offset of exactly 0 at every corner
+(design review V6). The ramp now has 0.04 mV steps within 0.14 mV of zero and coarser steps out to 1.5 mV, in the
+same 16 clocks, and the bench prints the offset with its resolution, the ramp step at the edge that was found
+(``comparator_offset_resolution_mv``). At tt and ss_hot both levels turn between -0.02 and +0.02 mV on the ramp up
+and on the ramp down, so the systematic offset is 0 to within 0.04 mV, with no hysteresis at that resolution. The
+offset's spread comes from the ``mismatch`` bench.
+
+Planted comparator offset
+-------------------------
+
+The swap of the comparator's inputs must cancel any offset that lies behind it. The ``blocks`` bench plants 3 mV in
+series with the strongarm's inp, between ``input_swap`` and the comparator, in a deck of its own (the product holds
+no such source), and ramps a - b in 0.1 mV steps about -3 and +3 mV in each swap state at 3/4 VDD and VDD/2, half a
+step off each expected edge. The unswapped vote must turn at least 1.5 mV below zero, the swapped vote (the
+decision inverted back) at least 1.5 mV above, and the midpoint of the two edges, where the pair's votes sum to
+one, must lie within the ramp's resolution of zero. Otherwise ``blocks`` prints the planted figures and fails.
+
+| Figure | tt (``python3 -m bench.blocks --corner tt``) | ss_hot (``planted_check`` alone) |
+|---|---|---|
+| unswapped and swapped edge at 3/4 VDD (mV) | -3.0, +3.1 | -3.1, +3.1 |
+| unswapped and swapped edge at VDD/2 (mV) | -3.1, +3.1 | -3.2, +3.2 |
+| pair's balance at 3/4 VDD and VDD/2 (mV) | +0.05, 0 | 0, 0 |
+| resolution (mV) | 0.1 | 0.1 |
+
+Each edge is found to within 0.05 mV, and the edges lie 0 to 0.25 mV beyond the planted 3 mV, by the same amount on
+both sides except at tt at 3/4 VDD. The DC difference at the gates matched a - b to 0.3 uV in a run that held the inputs at the edge, so the extra offset
+arises while the comparator decides, with the two gate paths biased 3 mV apart. The cause was not isolated
+further, and the pair cancels to within the resolution at both corners and both levels. The case costs about
+100 CPU seconds a corner (103 s at ss_hot).
+
+Bench sources drive through a source resistance
+-----------------------------------------------
+
+The replica sweep, the comparator check, the calibration level, the mismatch bench's staircase and offset decks
+and the dlatch testbench drove their clocks, enables, selects, swaps and codes straight from ideal sources. Each
+now drives through 200 Ohm, as the driver bench drives its static inputs, and the dlatch testbench drives its data
+through 200 Ohm and its clocks through 50 Ohm, as the lane does. The source edges are unchanged (20 ps PWL ramps in
+the calibration decks, 10 ps in the sweep, 8 ps in the dlatch testbench). The codes and votes did not move (next
+section).
+
+Comparator noise set the code 26 steps weak
+-------------------------------------------
+
+The calibration model had no comparator noise, so the logic bench never showed what a real StrongARM
+does near the balance. At ss_hot one pull-down step moves replica B's midpoint by only 0.52 mV, so 1 mV
+rms of input noise is about two steps, and near the balance the two edges of the search can land a
+code or more apart in either order. The model now adds a seeded Gaussian draw to each decision, and
+the logic bench restarts the calibration 20 times at fixed seeds on a model of the ss_hot legs (range
+margins, resistor spread, reference and supply of the ss_hot replica sweep in the release run on
+02280e8), with 1 mV rms.
+
+With one comparison in each swap state (logic bench on a copy of 0c0bc7e with ``REPEATS`` set to 1 and
+the old found-code arithmetic, model), 4 of the 20 restarts ended 24 to 26 steps weak with failure
+code 0: the pull-up 24.4 steps weak at seed 4 and 26.4 at seeds 12 and 14, the pull-down 26.4 steps
+weak at seed 13. In each of them the second edge lay below the first. The spacing of the edges was
+computed in 7 bits without its borrow, so a crossing by one code wrapped it to 127, and up to 26
+codes of curvature term were taken off the midpoint. The spacing now keeps its borrow, and crossed edges take the plain
+midpoint. With that alone (same copy, arithmetic fixed) every restart ended within 2.7 steps, but 3 of
+20 lay outside 1 % of the leg (pull-down +2.63 steps at seed 7, pull-up +1.61 at seed 8, pull-down
++1.58 at seed 18), and 3 sigma of the spread was 1.19 % of the leg on the pull-up and 1.78 % on the
+pull-down.
+
+Averaging came next. Clocking the comparator again at the same code every 2 or 4 cycles does not
+work: in a transistor level run at tt (the calibration level at pu_code 49, pd_code 47, 12 clocks in
+each swap state, 462 CPU s, schematic) the kickback built up on the references, which sit behind 9 to
+12 kOhm and 200 fF, and raised them by 0.9 to 1.6 mV within about ten clocks; the pull-up's decision
+at its found code turned after 4 to 5 clocks. Each repeated comparison therefore keeps the full
+21-cycle schedule of settle, clock and decide. A level run at ss_hot with 6 comparisons 21 cycles apart
+in each swap state at pu_code 78, pd_code 74 (540 CPU s, schematic) moved the references by only 0.05
+mV (pull-up) and 0.07 mV (pull-down) from the first comparison to the steady state after two or three,
+with no decision changed.
+
+The logic now compares each code 31 times in each swap state and takes the majority as the vote. A
+calibration takes 1,984 comparisons of 21 cycles plus 108 cycles, about 41,800 cycles (26.7 us)
+instead of 1,390, and the default calibration time-out went from 4095 to 65535 cycles, a margin of
+1.57. In the logic bench (commit 0c0bc7e, model) the 20 restarts end within 0.63 step of the
+balance, one of them through crossed edges (seed 16), and every restart's codes equal the Python
+reference of the search with the same draws. Over the restarts the rms distance from the balance is
+0.60 steps on the pull-up and 0.56 on the pull-down, the sigma 0.22 and 0.47 steps, and 3 sigma 0.44 %
+and 0.97 % of the leg. The Python reference (``bench/logic/reference.py``, a scratch run on 0c0bc7e) over 1,000 restarts at
+seeds 1001 to 2000 gives 3 sigma of
+0.73 % and 0.97 % (0.96 % on average over 50 sets of 20, 1.18 % in the worst set), and 3 restarts
+end 1.6 steps off on the pull-down. Most of the pull-down's spread is the code moving between 73 and
+74 around its balance of 73.37, which averaging removes only slowly. The pull-down therefore meets
+the 1 % noise term of the impedance budget with no margin at 1 mV rms. The count needed grows with
+the square of the noise, and 63 comparisons would take about 84,000 cycles, past the 16-bit
+time-out.
+
+With the bug restored and 31 comparisons (same copy), seed 16 ended with the pull-down 26.4 steps
+weak, and the bench counted three failed checks there (band, reference search, 3 sigma).
+
+The routed logic (make flow on 0c0bc7e, layout) has 17.3 ps of setup slack at the slow corner and
+232.9 ps at the fast one, 34.2 and 14.1 ps of hold slack, and no routing or antenna violation, with
+3,200 cells in 782 um². The flow took 1,603 s on one thread against 484 s before, 1,338 s of it in
+routing, of which the detailed router's first two passes took 6.6 and 6.3 minutes with 813 and 57
+violations left. Whether the larger design or the load of other jobs on the machine made the route
+slower was not checked; the blocks bench at tt took 2,354 CPU s in the same hours against 930 s in the
+release run, which points at the load.
+
