@@ -344,15 +344,33 @@ and swap gates dominate it: at tt, 3/4 VDD, the path's noise fell from 1.526 to 
 resistors made noiseless, so the two 200 fF nodes give about 0.19 mV, the stage 0.50 mV, and the gates about
 1.43 mV.
 
-| Figure (``make comparator-noise``) | tt | ss_hot |
-|---|---|---|
-| input-referred density of the input stage, 3/4 VDD and VDD/2 (nV/sqrt(Hz)) | 3.29, 3.28 | 4.35, 4.42 |
-| StrongARM noise from the counted decisions, 3/4 VDD and VDD/2 (mV rms) | 0.50, 0.48 | 0.56, 0.65 |
-| offset from the same fit, 3/4 VDD and VDD/2 (mV) | -0.03, -0.03 | -0.03, -0.07 |
-| window that the count implies (ps) | 21.5, 23.2 | 30.6, 23.2 |
-| noise with the calibration path in front, 3/4 VDD and VDD/2 (mV rms) | 1.53, 1.54 | 1.71, 1.83 |
-| decisions a level, and decisions resolved after their noise window | 288, 0 | 288, 0 |
-| CPU time of the bench (s) | 724 | 945 |
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make comparator-noise``)
+     - tt
+     - ss_hot
+   * - input-referred density of the input stage, 3/4 VDD and VDD/2 (nV/sqrt(Hz))
+     - 3.29, 3.28
+     - 4.35, 4.42
+   * - StrongARM noise from the counted decisions, 3/4 VDD and VDD/2 (mV rms)
+     - 0.50, 0.48
+     - 0.56, 0.65
+   * - offset from the same fit, 3/4 VDD and VDD/2 (mV)
+     - -0.03, -0.03
+     - -0.03, -0.07
+   * - window that the count implies (ps)
+     - 21.5, 23.2
+     - 30.6, 23.2
+   * - noise with the calibration path in front, 3/4 VDD and VDD/2 (mV rms)
+     - 1.53, 1.54
+     - 1.71, 1.83
+   * - decisions a level, and decisions resolved after their noise window
+     - 288, 0
+     - 288, 0
+   * - CPU time of the bench (s)
+     - 724
+     - 945
 
 288 decisions give the counted sigma to within about 10 % (one standard error, statistics), and the fitted offsets
 are within about one standard error (0.04 mV) of zero. At ss_hot one pull-down step moves replica B's midpoint by
@@ -386,12 +404,24 @@ step off each expected edge. The unswapped vote must turn at least 1.5 mV below 
 decision inverted back) at least 1.5 mV above, and the midpoint of the two edges, where the pair's votes sum to
 one, must lie within the ramp's resolution of zero. Otherwise ``blocks`` prints the planted figures and fails.
 
-| Figure | tt (``python3 -m bench.blocks --corner tt``) | ss_hot (``planted_check`` alone) |
-|---|---|---|
-| unswapped and swapped edge at 3/4 VDD (mV) | -3.0, +3.1 | -3.1, +3.1 |
-| unswapped and swapped edge at VDD/2 (mV) | -3.1, +3.1 | -3.2, +3.2 |
-| pair's balance at 3/4 VDD and VDD/2 (mV) | +0.05, 0 | 0, 0 |
-| resolution (mV) | 0.1 | 0.1 |
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (``python3 -m bench.blocks --corner tt``)
+     - ss_hot (``planted_check`` alone)
+   * - unswapped and swapped edge at 3/4 VDD (mV)
+     - -3.0, +3.1
+     - -3.1, +3.1
+   * - unswapped and swapped edge at VDD/2 (mV)
+     - -3.1, +3.1
+     - -3.2, +3.2
+   * - pair's balance at 3/4 VDD and VDD/2 (mV)
+     - +0.05, 0
+     - 0, 0
+   * - resolution (mV)
+     - 0.1
+     - 0.1
 
 Each edge is found to within 0.05 mV, and the edges lie 0 to 0.25 mV beyond the planted 3 mV, by the same amount on
 both sides except at tt at 3/4 VDD. The DC difference at the gates matched a - b to 0.3 uV in a run that held the inputs at the edge, so the extra offset
