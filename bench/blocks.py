@@ -131,8 +131,13 @@ def calibrate(folder, corner, header, netlist, env, hold_to_model=True):
         figures = {"pu_code": codes[0], "pd_code": codes[1], "cal_failure_code": result["failure_code"],
                    "pu_balance_code": result["pu_balance"], "pd_balance_code": result["pd_balance"]}
         return codes, replicas, figures | calibration.sweep_figures(sweep) | calibration.comparator_figures(check)
-    for name, pair in checks:
-        run = level if pair == balance else calibration.calibration_at(folder / name, header, netlist, env, *pair)
+    def level_at(item):
+        name, pair = item
+        return level if pair == balance else calibration.calibration_at(folder / name, header, netlist, env, *pair)
+
+    with ThreadPoolExecutor(max_workers=calibration.WORKERS) as pool:
+        runs = list(pool.map(level_at, checks))
+    for (_, pair), run in zip(checks, runs):
         if pair == codes:
             level = run
         counts = vote_check(run, replicas)
