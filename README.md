@@ -233,15 +233,15 @@ The tap-path, grouped-driver and DC-sweep figures come from runs outside CI, eac
 | retime_latch | leaf | `xschem/retime_latch.sch` | lvt D latch with `q` and `qb`, its complement clock made inside, transparent while `ck` is high |
 | mux4 | leaf | `xschem/mux4.sch` | quarter-rate 4:1 selector, each 1-UI window a NAND3 and a NOR3 of the data and two adjacent phases onto one shared output stage |
 | tap_buffer | leaf | `xschem/tap_buffer.sch` | two-inverter buffer from a mux4 onto one 15-slice segment of a tap line |
-| sst_slice | leaf | `xschem/sst_slice.sch` | identical tap selectors on both pins, predriver, trimmed legs in which each sub-leg is a pull-up and a pull-down switch into one resistor; `mult` sets the number of parallel slices |
-| replica_leg | leaf | `xschem/replica_leg.sch` | one slice's pull-up and pull-down legs, the same sub-legs and predriver gates, each leg enabled on its own |
+| sst_slice | leaf | `xschem/sst_slice.sch` | identical tap selectors on both pins, predriver, trimmed legs in which each sub-leg is a pull-up and a pull-down switch into one resistor, every switch 30 % of its coded sub-leg, with one-fin devices stacked below weight 3; `mult` sets the number of parallel slices |
+| replica_leg | leaf | `xschem/replica_leg.sch` | one slice's pull-up and pull-down legs, the same sub-legs and predriver gates, each leg enabled on its own, in series with 30 times the pin inductor's resistance |
 | input_swap | leaf | `xschem/input_swap.sch` | transmission-gate swap of the comparator inputs |
 | strongarm | leaf | `xschem/strongarm.sch` | StrongARM latch with an SR latch on its output, each input device 16 parallel 2-fin units |
 | calibration_select | leaf | `xschem/calibration_select.sch` | selects replica A and 3/4 VDD or replica B and VDD/2 onto the comparator, and switches off the reference string |
 | mux2_latch | SPICE | `spice/mux2_latch.sp` | flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2 |
 | serializer | SPICE | `spice/serializer.sp` | clock buffers, dividers, ranks 1 and 2 |
 | ffe_mux | SPICE | `spice/ffe_mux.sp` | retiming latch chains, a true and a complement mux4 for each tap, twelve segment tap buffers |
-| driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pads, 15 on each tap-line segment |
+| driver | SPICE | `spice/driver.sp` | 30 sst_slice on the two pad buses, 15 on each tap-line segment, and a 200 pH pin inductor from each bus to its pad |
 | transmitter_core | SPICE | `spice/transmitter.sp` | serializer and ffe_mux, out to the twelve segment lines |
 | calibration | SPICE | `spice/calibration.sp` | replica A against the off-chip reference, replica B (a pull-up over two 1.5 kOhm resistors over a pull-down), the 3/4 VDD and VDD/2 reference string, the selection, swap and comparator |
 | transmitter | SPICE | `spice/transmitter.sp` | the IP top: transmitter_core, driver and calibration |
@@ -282,18 +282,20 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `make model CORNER=ss` | calibrates, then runs the word-to-pad runs and the model alone, here at both slow corners |
 | `make lane CORNER=tt` | runs the `lane` bench at one corner, or at both of a kind |
 | `make tap-path CORNER=tt` | runs the tap-path testbench at one corner, or at the five with `CORNER=all` |
-| `make group-check` | runs the grouped and the 30-slice driver over the first 2.5 ns of the lane at tt, at FFE off and at pre 4 and post 8, and prints the largest difference of `padp - padn` and the ratio of CPU times |
+| `make group-check` | runs the grouped and the 30-slice driver over the first 2.5 ns of the lane at tt, at FFE off and at pre 4 and post 8, and prints the largest difference of `padp - padn` and the ratio of CPU times; `python3 -m bench.group_check --fixed-step` does the same with both runs on one time grid |
+| `make calibration CORNER=tt` | runs the replica sweep, the comparator check, the logic's search and the level held to the model, the first steps of `blocks` |
+| `make comparator-noise CORNER=tt` | estimates the comparator's input-referred noise from a `.noise` run of its input stage and a seeded count of decisions, alone and with the calibration path in front |
 | `make logic` | lints the RTL with Verilator, synthesises it with Yosys, and runs the logic bench |
 | `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
 | `make mismatch CORNER=tt` | runs the mismatch bench at one corner, or at both of a kind |
 | `make flow` | runs the logic through the stock OpenROAD flow and prints its slack and violations |
-| `make wireload` | reruns the lane, the tap path and the return loss with doubled wires at tt, ss_hot and ss_cold, and writes `doc/runs/wireload.csv` |
+| `make wireload` | reruns the lane, the tap path and the return loss at every driver state with doubled wires at tt, ss_hot, ss_cold and ff_cold, and writes `doc/runs/wireload.csv` |
 | `make crossed` | runs each block's shortest testbench at the five crossed corners and writes `doc/runs/crossed.csv` |
 | `make drift` | finds the codes at each temperature end and measures the impedance at the other, and writes `doc/runs/drift.csv` |
 | `make record RUN=FOLDER LABEL=TEXT` | writes `doc/runs/signoff.csv` and the eye, bathtub and search-trace plots from a sign-off run folder |
 | `make datasheet` | writes `doc/datasheet.md` and its margin plots from the records in `doc/runs/` |
 | `python3 -m bench.calibration --corner tt` | sweeps the replica legs, checks the comparator and runs the calibration level at the balance codes |
-| `python3 -m bench.driver_bench --corner tt --pu-code 48 --pd-code 46` | measures the full driver's impedance, return loss, swing and boost at the given codes |
+| `python3 -m bench.driver_bench --corner tt --pu-code 52 --pd-code 49 --pre 2 --post 8` | measures the full driver's impedance and return loss at FFE off, at the given setting and at pre 4 with post 8, its own pad capacitance, swing and boost, at the given codes |
 | `python3 bench/slice_dc_sweep.py` | sweeps one slice leg over its codes at the five corners |
 | `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
@@ -308,14 +310,15 @@ The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested comma
 
 The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's corner header and leaf netlist and the SPICE levels, in this order:
 
-1. The replica legs are swept over all 128 codes with VDD/4 across each, and replica A's node is read against the off-chip resistor. The bench prints the margin of each leg's range at both ends and its largest step.
-2. The transistor `input_swap` and `strongarm` are clocked in both swap states at 3/4 VDD and VDD/2 with inputs 2 and 5 mV to each side of the reference, and every decision is compared with the behavioural comparator of the logic bench. A slow ramp gives the comparator's offset at each level.
+1. The replica legs are swept over all 128 codes with VDD/4 across each, and replica A's node is read against the off-chip resistor. The bench prints the margin of each leg's range at both ends, its largest step and its smallest, which must be positive.
+2. The transistor `input_swap` and `strongarm` are clocked in both swap states at 3/4 VDD and VDD/2 with inputs 2 and 5 mV to each side of the reference, and every decision is compared with the behavioural comparator of the logic bench. A slow ramp gives the comparator's systematic offset at each level, with its resolution. A second deck plants 3 mV in series with one comparator input, and the swapped pair must cancel it to within the ramp's resolution.
 3. The calibration level runs at the sweep's balance codes, which gives the two references as the comparator sees them.
-4. The calibration model (`model/calibration.py`) is filled with the swept leg conductances, the corner's reference resistor and resistor spread, the references and the offsets, and the RTL runs its bring-up on it in Icarus under cocotb (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, and fails if the calibration fails. The calibration level then runs again at the found codes, and `cal_vote_mismatches` counts its transistor votes that differ from the model's.
-5. The full 30-slice driver at the found codes gives `zout_ohm` (the small-signal impedance farthest from 50 Ohm of the pull-up and pull-down of both pins, each pin held at its operating point into 100 Ohm), `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), `swing_vppd` with FFE off into 100 Ohm, and `boost_db` at pre 4 and post 8. The replica's impedance at the same codes is printed beside it.
-6. A word-to-pad run (the lane deck, 7 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. A second run at that setting gives the response for `eye_height_mv` and `eye_width_ui`.
+4. The calibration model (`model/calibration.py`) is filled with the swept leg conductances, the corner's reference resistor and resistor spread, the references and the offsets, and the RTL runs its bring-up on it in Icarus under cocotb (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, and fails if the calibration fails. The calibration level then runs at both end codes, one code below the found codes and at the found codes, and the bench fails if a transistor vote differs from the model's (`cal_vote_mismatches`).
+5. A word-to-pad run (the lane deck, 7 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. The run fails if the untruncated response reconvolves the run's bits with more than 4 % error.
+6. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the chosen setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
+7. A second word-to-pad run at the chosen setting, made beside step 6, gives the response for `eye_height_mv` and `eye_width_ui`.
 
-The `lane` bench (`bench/lane.py`) runs steps 1 to 6 but the second word-to-pad run, then the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
+The `lane` bench (`bench/lane.py`) runs steps 1 to 5 without the level checks of step 4, because the lane needs only the codes and the FFE setting, then the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error and truncation loss beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
 
 The `mismatch` bench (`bench/mismatch.py`) runs at every corner over 8 fixed seeds, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
@@ -325,7 +328,7 @@ The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the R
 
 ### The link model
 
-The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, truncates it to the shortest span that holds 99.9 % of its energy, and reconvolves the run's bits to check it (the error is the mean absolute error as a percentage of the mean absolute pad voltage). `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter.
+The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, reconvolves the run's bits with the whole deconvolved window to check it, failing the run above 4 % (the mean absolute error as a percentage of the mean absolute pad voltage), and then truncates it to the shortest span that holds 99.9 % of its energy, printing that cut's own loss as `truncation_loss_pct`. `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter.
 
 ## Documents
 
