@@ -463,7 +463,7 @@ def run_state(folder, name, title, header, netlist, env, setting, load_lines, co
     _, pre, post, _, _ = setting
 
     # solve the grouped driver
-    grouped = folder / f"driver_grouped_pre{pre}_post{post}.sp"
+    grouped = folder / f"{name}_grouped.sp"
     grouped.write_text("\n".join(driver_netlist.grouped(pre, post)))
     seed = deck_text(f"{title}, grouped seed", header, netlist, grouped, "driver_grouped", setting, load_lines,
                      ["op", f"wrnodev {name}_seed.ic"], ["padp", "padn"])
