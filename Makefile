@@ -98,7 +98,8 @@ logic-lint: $(PACKAGES)
 tap-path: netlist $(PACKAGES)
 	$(PYTHON) -m bench.tap_path --corner $(CORNER)
 
-# calibration and impedance over fixed mismatch seeds, with the comparator offset and the drive skew
+# calibration and impedance over fixed mismatch seeds, with the comparator offset and the drive skew;
+# the sign-off runs the same bench without the drive skew
 .PHONY: mismatch
 mismatch: netlist $(PACKAGES)
 	@for corner in $(RUN_CORNERS); do \

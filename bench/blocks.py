@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import calibration, channel_check, driver_bench, lane, measure, spice_env
+from bench import calibration, channel_check, driver_bench, lane, measure, shared_runs, spice_env
 from bench.logic import calibrate as logic_calibration
 from model import channel as channel_model
 from model import ffe
@@ -25,6 +25,11 @@ SLICES = 30
 # both ends, each far from balance in replica A and in replica B, then the found codes and one below.
 END_CODES = ((0, 127), (127, 0))
 JUDGE_MARGIN = 0.3e-3
+
+# The setting that the model chose at each corner on the final slice (the wire-load rerun's plain lanes
+# at tt, ss_hot, ss_cold and ff_cold; ff_hot taken as tt). The run at that setting starts beside the
+# FFE-off run and is kept only if the model chooses the same, so the figures never depend on this table.
+EXPECTED_SETTINGS = {"tt": (1, 8), "ss_hot": (2, 8), "ss_cold": (2, 8), "ff_hot": (1, 8), "ff_cold": (1, 8)}
 
 # Word-to-pad runs: the lane deck cut short. The first sent bit reaches the pad about 2.4 ns in, so
 # 7 ns leaves about 110 UI of PRBS7 for the deconvolution.
@@ -92,10 +97,9 @@ def vote_check(level, replicas, margin=JUDGE_MARGIN):
     return judged, differ, unsettled
 
 
-def calibrate(folder, corner, header, netlist, env, hold_to_model=True):
-    """Replica sweep, comparator check and the logic's search on the model they fill. Returns the
-    found codes, the model and the figures. With hold_to_model the transistor level is then run at
-    both end codes, one code below and at the found codes and held against the model."""
+def search(folder, corner, header, netlist, env):
+    """Replica sweep, comparator check, planted offset, the level at the sweep's balance codes and the
+    logic's search on the model they fill. Returns what the level checks and the figures need."""
     folder = Path(folder)
     sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
     check = calibration.comparator_check(folder / "comparator", header, netlist, env)
@@ -121,6 +125,18 @@ def calibrate(folder, corner, header, netlist, env, hold_to_model=True):
           f"{result['failure_code']}, after {result['comparisons']} comparisons", flush=True)
     if result["failure_code"] != 0 or min(codes) < 0:
         raise measure.MeasureError(f"the calibration failed with code {result['failure_code']}")
+    return {"sweep": sweep, "check": check, "planted": planted, "balance": balance, "level": level,
+            "replicas": replicas, "result": result, "codes": codes}
+
+
+def calibrate(folder, corner, header, netlist, env, hold_to_model=True, found=None):
+    """The search (or found, its outcome from another bench), then with hold_to_model the transistor
+    level at both end codes, one code below and at the found codes, held against the model. Returns
+    the found codes, the model and the figures."""
+    folder = Path(folder)
+    found = found or search(folder, corner, header, netlist, env)
+    sweep, check, planted, balance, level, replicas, result, codes = (
+        found[name] for name in ("sweep", "check", "planted", "balance", "level", "replicas", "result", "codes"))
 
     # Check the transistor level against the model at both ends, at the found codes and one below
     judged = differ = unsettled = 0
@@ -191,23 +207,74 @@ def word_to_pad(folder, corner, header, netlist, env, codes, setting):
     return waves, edges, words
 
 
-def prepare_link(folder, corner, header, netlist, env, hold_to_model=True):
-    """Calibration, the channel fit and the FFE-off word-to-pad run with the model's FFE choice."""
+# What the search reads besides the header and the cells: the benches, the model, the logic and the
+# calibration part. The driver, mux and serializer parts are left out, so that a change there keeps it.
+SEARCH_SOURCES = ("bench", "model", "rtl", "spice/calibration.sp")
+
+
+def shared_search(folder, corner, header, netlist, env):
+    """The search, run once for the blocks and lane benches at one corner (bench.shared_runs)."""
+    texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
+    return shared_runs.once(f"search_{corner}", texts, folder, lambda: search(folder, corner, header, netlist, env),
+                            report=lambda line: print(f"blocks {corner}: {line}", flush=True),
+                            sources=SEARCH_SOURCES)
+
+
+def held_calibration(folder, corner, header, netlist, env, found):
+    """calibrate() with the level held to the model, run once a corner like the search it starts from."""
+    texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
+    return shared_runs.once(f"held_{corner}", texts, folder,
+                            lambda: calibrate(folder, corner, header, netlist, env, True, found),
+                            report=lambda line: print(f"blocks {corner}: {line}", flush=True),
+                            sources=SEARCH_SOURCES)
+
+
+def first_run(folder, corner, header, netlist, env):
+    """The search, the channel fit and the FFE-off word-to-pad run with the model's FFE choice."""
     folder = Path(folder)
-    codes, replicas, figures = calibrate(folder / "calibration", corner, header, netlist, env, hold_to_model)
+    found = shared_search(folder / "calibration", corner, header, netlist, env)
     channel, channel_figures = channel_fit(folder / "channel")
-    figures |= channel_figures
 
     # Let the model choose the FFE setting from the run with FFE off
-    waves, edges, words = word_to_pad(folder / "word_to_pad_ffe_off", corner, header, netlist, env, codes, (0, 0))
+    waves, edges, words = word_to_pad(folder / "word_to_pad_ffe_off", corner, header, netlist, env,
+                                      found["codes"], (0, 0))
     report = model_run(waves, edges, words, channel, (0, 0), choose=True, label=f"model {corner} ffe off")
     setting = (report.choice.pre, report.choice.post)
-    figures |= {"ffe_pre": setting[0], "ffe_post": setting[1],
-                "ffe_off_reconvolution_error_pct": report.response.error_pct,
-                "ffe_off_truncation_loss_pct": report.response.truncation_loss_pct,
-                "ffe_off_far_end_rms_mv": report.far_end_rms * 1e3,
-                "ffe_predicted_eye_height_mv": report.choice.height * 1e3}
-    return Link(codes, replicas, channel, setting, report.response.pulse, figures)
+    figures = channel_figures | {
+        "ffe_pre": setting[0], "ffe_post": setting[1],
+        "ffe_off_reconvolution_error_pct": report.response.error_pct,
+        "ffe_off_truncation_loss_pct": report.response.truncation_loss_pct,
+        "ffe_off_far_end_rms_mv": report.far_end_rms * 1e3,
+        "ffe_predicted_eye_height_mv": report.choice.height * 1e3}
+    return {"found": found, "channel": channel, "setting": setting, "pulse": report.response.pulse,
+            "figures": figures}
+
+
+def prepare_link(folder, corner, header, netlist, env, hold_to_model=True):
+    """Calibration, the channel fit and the FFE-off word-to-pad run with the model's FFE choice. The
+    blocks and lane benches at one corner share the search and the first run (bench.shared_runs);
+    with hold_to_model the level checks are then run here."""
+    folder = Path(folder)
+    texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
+
+    def first():
+        return shared_runs.once(f"first_run_{corner}", texts, folder,
+                                lambda: first_run(folder, corner, header, netlist, env),
+                                report=lambda line: print(f"blocks {corner}: {line}", flush=True))
+
+    if not hold_to_model:
+        run = first()
+        codes, replicas, figures = calibrate(folder / "calibration", corner, header, netlist, env, False,
+                                             run["found"])
+    else:
+        # the level checks go on beside the FFE-off run, both from the search's outcome
+        found = shared_search(folder / "calibration", corner, header, netlist, env)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            started = pool.submit(first)
+            held = pool.submit(held_calibration, folder / "calibration", corner, header, netlist, env, found)
+            run = started.result()
+            codes, replicas, figures = held.result()
+    return Link(codes, replicas, run["channel"], run["setting"], run["pulse"], figures | run["figures"])
 
 
 def replica_differences(chords, replica_ohm, leg):
@@ -247,16 +314,34 @@ def run_corner(folder, corner, header, netlist, env, model_only=False, calibrati
     """Every block measurement and the model at one corner. Returns the figures that are not yet printed."""
     folder = Path(folder)
     if calibration_only:
-        return calibrate(folder / "calibration", corner, header, netlist, env)[2]
-    link = prepare_link(folder, corner, header, netlist, env)
+        found = shared_search(folder / "calibration", corner, header, netlist, env)
+        return held_calibration(folder / "calibration", corner, header, netlist, env, found)[2]
+    # The run at the chosen setting starts beside the FFE-off run, at the setting that the model is
+    # expected to choose; if it chooses another, that run is set aside and the chosen one made after.
+    found = shared_search(folder / "calibration", corner, header, netlist, env)
+    expected = EXPECTED_SETTINGS.get(corner)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        linked = pool.submit(prepare_link, folder, corner, header, netlist, env)
+        early = None if expected is None else pool.submit(word_to_pad, folder / "word_to_pad_chosen", corner,
+                                                          header, netlist, env, found["codes"], expected)
+        link = linked.result()
+        chosen = None if early is None else early.result()
+    if expected is not None and link.setting != expected:
+        unused = folder / f"word_to_pad_pre{expected[0]}_post{expected[1]}_unused"
+        if (folder / "word_to_pad_chosen").exists():
+            (folder / "word_to_pad_chosen").rename(unused)
+        print(f"blocks {corner}: the model chose pre {link.setting[0]} post {link.setting[1]}, not the expected "
+              f"pre {expected[0]} post {expected[1]}, whose run is set aside in {unused}", flush=True)
+        chosen = None
 
-    # Measure the driver while the run at the chosen setting, which gives the eye, goes on beside it
+    # Measure the driver while the run at the chosen setting, if still to be made, goes on beside it
     with ThreadPoolExecutor(max_workers=2) as pool:
         driver = None if model_only else pool.submit(driver_figures, folder / "driver", corner, header, netlist,
                                                      env, link)
-        chosen = pool.submit(word_to_pad, folder / "word_to_pad_chosen", corner, header, netlist, env,
-                             link.codes, link.setting)
-        waves, edges, words = chosen.result()
+        if chosen is None:
+            chosen = pool.submit(word_to_pad, folder / "word_to_pad_chosen", corner, header, netlist, env,
+                                 link.codes, link.setting).result()
+        waves, edges, words = chosen
         if driver is not None:
             driver.result()
     report = model_run(waves, edges, words, link.channel, link.setting, choose=False,

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane, measure, slice_map, spice_env
+from bench import lane, measure, shared_runs, slice_map, spice_env
 from spice.generate import driver as driver_netlist
 
 DRIVER = spice_env.ROOT / "spice" / "driver.sp"
@@ -388,7 +388,7 @@ def bench_nets(selects):
 
 
 def deck_text(title, header, netlist, driver_file, driver_name, setting, load_lines, control_lines, saved,
-              includes=()):
+              includes=(), options=()):
     """A deck with one driver instance, its static inputs, the pad load and the control lines.
 
     setting holds the tap state, the pre and post slice counts and the two codes.
@@ -404,7 +404,7 @@ def deck_text(title, header, netlist, driver_file, driver_name, setting, load_li
     lines += static_inputs(taps, selects, pu_code, pd_code) + [""]
     lines += [f"* {driver_name}", "Xdriver " + " ".join(ports) + f" {driver_name}", ""]
     lines += load_lines + [""]
-    lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    lines += [" ".join([".options klu", *options]), ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
     lines += control_lines + ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -450,6 +450,14 @@ def run_deck(folder, name, text, outputs, env):
     return cpu_seconds
 
 
+# The grouped seed's operating point only starts the full driver's iteration, so it may take a shunt of
+# 100 MOhm from every node to ground, about 7 nA at the supply against the legs' milliamperes. At slow
+# devices and 0 C, at codes 77 and 74 (found at ss_cold), gmin and source stepping both failed on the
+# grouped driver with no shunt, and at data 0 with 10 GOhm; with 100 MOhm both data states took under 4 s.
+# The full driver then solves with no shunt.
+SEED_OPTIONS = ("rshunt=1e8",)
+
+
 def run_state(folder, name, title, header, netlist, env, setting, load_lines, control_lines, saved, outputs,
               driver=(DRIVER, "driver")):
     """Run one static state on the full driver, seeded by the grouped driver. Return the CPU seconds.
@@ -466,7 +474,7 @@ def run_state(folder, name, title, header, netlist, env, setting, load_lines, co
     grouped = folder / f"{name}_grouped.sp"
     grouped.write_text("\n".join(driver_netlist.grouped(pre, post)))
     seed = deck_text(f"{title}, grouped seed", header, netlist, grouped, "driver_grouped", setting, load_lines,
-                     ["op", f"wrnodev {name}_seed.ic"], ["padp", "padn"])
+                     ["op", f"wrnodev {name}_seed.ic"], ["padp", "padn"], options=SEED_OPTIONS)
     cpu_seconds = run_deck(folder, f"{name}_seed", seed, [f"{name}_seed.ic"], env)
 
     # set its voltages on the full driver
@@ -499,13 +507,17 @@ def output_impedance(folder, header, netlist, env, pu_code, pd_code, driver=(DRI
         level = {pin: 0.75 if pin == high_pin[state] else 0.25 for pin in sources}
         load = ["* pins held at their operating points, each source also the AC probe"]
         load += [f"{source} {pin} 0 dc {{{level[pin]}*vdd}} ac 0" for pin, source in sources.items()]
+        load += ["* keep the first sweep's operating point", ".options keepopinfo"]
 
-        # take the operating point, then excite each pin alone
-        control = ["op", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn) i(vhold_p) i(vhold_n)"]
-        outputs = [f"{name}_op.txt"]
-        for pin, source in sources.items():
+        # excite each pin alone, and write the operating point of the first sweep: a separate op
+        # command would cost a third operating point of the full driver
+        control, outputs = [], [f"{name}_op.txt"]
+        for index, (pin, source) in enumerate(sources.items()):
             control += [f"alter @{source}[acmag] = 1", f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
-                        f"wrdata {name}_{pin}.txt v({pin}) i({source})", f"alter @{source}[acmag] = 0"]
+                        f"wrdata {name}_{pin}.txt v({pin}) i({source})"]
+            if index == 0:
+                control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn) i(vhold_p) i(vhold_n)"]
+            control.append(f"alter @{source}[acmag] = 0")
             outputs.append(f"{name}_{pin}.txt")
         cpu_seconds += run_state(folder, name, f"notch-relay driver impedance at {state}, pu_code {pu_code} "
                                  f"pd_code {pd_code}", header, netlist, env,
@@ -636,6 +648,11 @@ def state_settings(chosen=None):
     return settings
 
 
+# What a driver state reads besides the header, the cells, the driver file and the load: the benches,
+# which hold the channel deck's pad, and the driver generator, which writes the grouped seed
+STATE_SOURCES = ("bench", "spice/generate")
+
+
 def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
     """Operating point and pin admittance of every setting with the data held at 1 and at 0.
 
@@ -662,6 +679,17 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
             names.setdefault((pre, post, data), []).append(f"{setting_name}_{data}")
 
     def run(key):
+        """One state, made once for these inputs (bench.shared_runs): a rerun of the same corner and
+        driver, a planted fault elsewhere among them, takes it from the first."""
+        pre, post, data = key
+        texts = (Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"),
+                 Path(driver[0]).read_text(errors="replace"), driver[1], "\n".join(load),
+                 f"pre {pre} post {post} {data} pu_code {pu_code} pd_code {pd_code}")
+        return shared_runs.once(f"driver_state_pre{pre}_post{post}_{data}", texts, folder,
+                                lambda: measure_state(key), report=lambda line: print(f"driver: {line}", flush=True),
+                                sources=STATE_SOURCES)
+
+    def measure_state(key):
         pre, post, data = key
         name = f"state_pre{pre}_post{post}_{data}"
 

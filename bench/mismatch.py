@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ ROW = "zout_mismatch"
 SIGMA_V = 10e-3
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+WORKERS = 2  # seeds run side by side
 
 # Each corner draws its own offsets from its own stream
 CORNER_STREAMS = {"tt": 7301, "ss_hot": 7302, "ss_cold": 7303, "ff_hot": 7304, "ff_cold": 7305}
@@ -665,9 +667,9 @@ def calibration_cells(cells):
     return level, cells.copy("input_swap", "calibration.xswap"), cells.copy("strongarm", "calibration.xcomparator")
 
 
-def run_seed(folder, corner, header, netlist, env, leaf, seed, report):
+def run_seed(folder, corner, header, netlist, env, leaf, seed, report, skew=True):
     """Calibration by the RTL on the seed's replicas and comparator, the driver's impedance at its
-    codes and the seed's tap path."""
+    codes and, with skew, the seed's tap path."""
     folder = Path(folder)
     prefix = f"mismatch {corner} seed {seed}"
     figures, seconds = {}, 0.0
@@ -717,6 +719,8 @@ def run_seed(folder, corner, header, netlist, env, leaf, seed, report):
            f"{impedance['cpu_seconds']:.1f} CPU s")
 
     # tap path
+    if not skew:
+        return figures, None, seconds
     tap = seed_tap_run(folder / "tap", corner, header, netlist, env, SeedCells(corner, seed, leaf))
     seconds += tap["cpu_seconds"]
     figures[f"drive_skew_seed{seed}_ps"] = largest(tap["skews_ps"])
@@ -729,7 +733,8 @@ def run_seed(folder, corner, header, netlist, env, leaf, seed, report):
 # One corner
 
 def corner_figures(seeds, nominal, limits):
-    """Figures of the corner from each seed's figures and skews and the nominal tap run."""
+    """Figures of the corner from each seed's figures and skews and the nominal tap run, or from the
+    seeds' figures alone when nominal is None (a run without the drive skew)."""
     figures = {}
     zout = {seed: values[f"zout_seed{seed}_ohm"] for seed, (values, _) in seeds.items()}
     worst, value = least_margin(zout, *limits)
@@ -741,6 +746,8 @@ def corner_figures(seeds, nominal, limits):
         figures[name] = sigma([values[f"comparator_offset{level}_seed{seed}_mv"] for seed, (values, _) in seeds.items()])
 
     # skew: every slice and edge of every seed against the same slice and edge without offsets
+    if nominal is None:
+        return figures
     deviations = [skews - nominal["skews_ps"] for _, skews in seeds.values()]
     figures["drive_skew_sigma_ps"] = sigma(deviations)
     figures["drive_skew_nominal_ps"] = largest(nominal["skews_ps"])
@@ -751,25 +758,31 @@ def corner_figures(seeds, nominal, limits):
     return figures
 
 
-def run_corner(folder, corner, header, netlist, env, report=print):
-    """Every seed at one corner, then the corner's figures. Prints each seed's figures as they come."""
+def run_corner(folder, corner, header, netlist, env, report=print, skew=True):
+    """Every seed at one corner, then the corner's figures. Prints each seed's figures as they come.
+    Without skew the tap-path runs are left out."""
     folder = Path(folder)
     limits = spec_limits()
     leaf = subcircuits(Path(netlist).read_text(errors="replace"))
 
     # nominal tap path
-    nominal = nominal_tap_run(folder / "nominal", corner, header, netlist, env)
-    report(f"mismatch {corner}: nominal tap path {nominal['cpu_seconds']:.1f} CPU s, skew "
-           f"{largest(nominal['skews_ps']):+.3f} ps, narrowest one-UI pulse {nominal['pulse_ps']:.2f} ps")
+    nominal = None
+    if skew:
+        nominal = nominal_tap_run(folder / "nominal", corner, header, netlist, env)
+        report(f"mismatch {corner}: nominal tap path {nominal['cpu_seconds']:.1f} CPU s, skew "
+               f"{largest(nominal['skews_ps']):+.3f} ps, narrowest one-UI pulse {nominal['pulse_ps']:.2f} ps")
 
-    # seeds
+    # seeds, WORKERS at a time, each ngspice run on one thread; figures printed in the seeds' order
+    def one(seed):
+        return run_seed(folder / f"seed{seed}", corner, header, netlist, env, leaf, seed, report, skew)
+
     seeds = {}
-    for seed in SEEDS:
-        values, skews, seconds = run_seed(folder / f"seed{seed}", corner, header, netlist, env, leaf, seed, report)
-        seeds[seed] = (values, skews)
-        blocks.print_figures(values)
-        report(f"mismatch {corner} seed {seed}: done, {seconds:.1f} CPU s in ngspice, "
-               f"{blocks.cpu_seconds():.0f} CPU s so far")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for seed, (values, skews, seconds) in zip(SEEDS, pool.map(one, SEEDS)):
+            seeds[seed] = (values, skews)
+            blocks.print_figures(values)
+            report(f"mismatch {corner} seed {seed}: done, {seconds:.1f} CPU s in ngspice, "
+                   f"{blocks.cpu_seconds():.0f} CPU s so far")
     return corner_figures(seeds, nominal, limits)
 
 
@@ -800,6 +813,11 @@ def read_figures(path):
     return corner, figures
 
 
+# The command that made a run, by whether it measured the drive skew
+COMMANDS = {True: "python3 -m bench.mismatch at {corner} (make mismatch), with the drive skew",
+            False: "python3 -m bench.mismatch --without-skew at {corner} (the sign-off's command)"}
+
+
 def record(paths, output=RECORD):
     """Write the record file from the output of one finished run at each corner."""
     runs = []
@@ -810,7 +828,7 @@ def record(paths, output=RECORD):
         date = datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
         runs.append((corner, date, figures))
     lines = ["# generated by python3 -m bench.mismatch --record, from the runs named below; do not edit"]
-    lines += [f"# run {corner}: signoff sim signoff/notch_relay.toml mismatch --corner {corner}, {date}, "
+    lines += [f"# run {corner}: {COMMANDS['drive_skew_sigma_ps' in figures].format(corner=corner)}, {date}, "
               f"{figures['cpu_seconds']:.0f} CPU s" for corner, date, figures in runs]
     lines.append("bench,corner,figure,value,source")
     for corner, _, figures in runs:
@@ -827,6 +845,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Calibrate, measure the impedance and the drive skew over fixed "
                                                  "mismatch seeds.")
     parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
+    parser.add_argument("--without-skew", action="store_true",
+                        help="leave out the tap-path runs of the drive skew, as the sign-off does")
     parser.add_argument("--record", nargs="+", type=Path, metavar="LOG",
                         help="write the record file from the output of finished runs, one a corner")
     args = parser.parse_args(argv)
@@ -850,9 +870,10 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_HEADER"):
                 os.environ["SIGNOFF_CORNER"] = corner
             header, netlist, _, env = spice_env.environment(folder)
-            print(f"mismatch {corner}: working in {folder}, seeds {', '.join(map(str, SEEDS))}", flush=True)
+            print(f"mismatch {corner}: working in {folder}, seeds {', '.join(map(str, SEEDS))}, "
+                  f"{'without' if args.without_skew else 'with'} the drive skew", flush=True)
             figures = run_corner(folder, corner, header, netlist, env,
-                                 report=lambda text: print(text, flush=True))
+                                 report=lambda text: print(text, flush=True), skew=not args.without_skew)
         except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
             print(f"mismatch {corner} failed: {failure}", file=sys.stderr, flush=True)
             return 1

@@ -174,7 +174,7 @@ With the cells above, the tap-path testbench (``make tap-path CORNER=all``, tran
 Grouped driver and step control
 -------------------------------
 
-While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the slice of the rebuilt tap path, which still had a separate resistor for each sub-leg's pull-up and pull-down (recorded on commit 31955fd), ``make group-check`` gave 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 under the lane's own step control, and the grouped runs took 0.36 and 0.40 of the full runs' CPU time (97 against 268 s, and 99 against 251 s). The fixed-step form gave 0.000010 and 0.000005 mV on that slice. On the final slice, in which each sub-leg's pull-up and pull-down share one resistor, ``make group-check`` gives 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8 (see the return-loss note below). The CPU times and the fixed-step form were not recorded on the final slice.
+While the tap path was still being rebuilt, the grouped and the 30-slice lane took different time steps at four points over the first 2.5 ns at tt, just before source breakpoints, and the pads then differed by up to 1.10 mV with FFE off and 0.42 mV at pre 4 and post 8, against the 0.01 mV that ``make group-check`` allows. Between 0.75 and 2.0 ns, where both runs took the same points, they agreed within 0.00006 mV, so the circuits matched and the step control did not. The truncation-error tolerance has absolute floors (``abstol``, ``chgtol``) that a ``mult`` instance does not scale, which is the likely reason, although it was not proven. ``python3 -m bench.group_check --fixed-step`` sets the step by the 2.5 ps limit and the breakpoints alone (``trtol=1e6``), so that both runs take the same points, and you can use it when the lane's own step control parts the two runs again. On the slice of the rebuilt tap path, which still had a separate resistor for each sub-leg's pull-up and pull-down (recorded on commit 31955fd), ``make group-check`` gave 0.000010 mV with FFE off and 0.000006 mV at pre 4 and post 8 under the lane's own step control, and the grouped runs took 0.36 and 0.40 of the full runs' CPU time (97 against 268 s, and 99 against 251 s). The fixed-step form gave 0.000010 and 0.000005 mV on that slice. On the slice in which each sub-leg's pull-up and pull-down share one resistor, before the stacked low weights, ``make group-check`` gave 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8 (see the return-loss note below). On the stacked slice with the pin inductor (the final slice), ``make group-check`` gives 0.0189 mV with FFE off and 0.0212 mV at pre 4 and post 8, so it fails its 0.01 mV again under the lane's own step control; the fixed-step form gives 0.000014 and 0.0000085 mV, so the grouped and the 30-slice circuits still match and the step control parts them. The grouped runs took 0.32 and 0.38 of the full runs' CPU time (219 against 676 s, and 261 against 693 s). The miss stands in ``signoff/pending``.
 
 CPU time of the lane
 --------------------
@@ -314,6 +314,8 @@ Mismatch runs needed their own solver settings
 ----------------------------------------------
 
 At ss_cold two seeds' full-driver operating points did not converge through the usual gmin and source stepping, and one sat for over 9 minutes. The mismatch bench's own driver decks skip both stepping methods and start from the grouped driver's node voltages, which converge in about 10 s. The replica tables come from a short transient staircase instead of a DC sweep, which needed gmin stepping at every code (52 s a sweep). Under the trapezoidal rule the staircase's currents rang by a third of a code step at ss_cold, so that run alone uses Gear integration.
+
+On the stacked slice the grouped driver's own operating point, which gives the full driver its starting voltages, failed in turn at ss_cold: at seed 1's codes (77 and 74, which the blocks bench also finds there) gmin stepping, source stepping and the transient operating point all failed, on a singular matrix at the inner drain node of a weight-6 pull-down, and the bench stopped. A 10 GOhm shunt from every node to ground (``rshunt``) carried the data-1 state through in 4 s but not the data-0 state; 100 MOhm carried both in under 4 s (scratch runs of the failing decks). The grouped seed deck alone now has the 100 MOhm shunt: its answer only starts the full driver's Newton iteration, and the full driver then solves with no shunt, so every figure stays the full driver's own. The shunt draws about 7 nA a node at the supply, against the legs' milliamperes.
 
 Planted replica B fault stopped the mismatch bench
 --------------------------------------------------
@@ -498,3 +500,8 @@ violations left. Whether the larger design or the load of other jobs on the mach
 slower was not checked; the blocks bench at tt took 2,354 CPU s in the same hours against 930 s in the
 release run, which points at the load.
 
+
+Model check failed on the doubled-wire lane at ss_hot
+-----------------------------------------------------
+
+In the wire-load rerun on the final slice (``make wireload``, transistor lanes at ss_hot, pre 2 post 8, codes 84 and 79) the plain lane's response reconvolved its run with 2.61 % error, but the lane with the wires doubled gave 4.34 %, above the model's 4 % limit, so that run gives no model figure and the rerun's ss_hot row lacks its doubled lane. The transistor lane itself made no error in 216 bits. The deconvolution's cross-validation chose a regularisation of 0.11 for the doubled run against 0.037 for the plain one, which points at the fit rather than at the circuit, but no run has separated the two. No mend was tried, and the case stands in ``signoff/pending``.

@@ -585,7 +585,10 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
 
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
     settings = driver_bench.state_settings((4, 8))
-    measured = driver_bench.driver_states(tmp_path, "header", "netlist", {}, 49, 47, settings)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    measured = driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, settings)
     assert sorted(ran) == [(0, 0, 0), (0, 0, 1), (4, 8, 0), (4, 8, 1)]
     assert measured["cpu_seconds"] == 4.0
     assert set(measured["states"]) == {f"{name}_{data}" for name in settings for data in ("data1", "data0")}
@@ -599,6 +602,9 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
 
 def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
     print("a state whose second sweep has other frequencies must fail")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt sst_slice a b\n.ends\n")
 
     def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
         write_state(Path(folder), name, pin_state(), (0.53, 0.18))
@@ -609,7 +615,7 @@ def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
 
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
     with pytest.raises(measure.MeasureError, match="other frequencies"):
-        driver_bench.driver_states(tmp_path, "header", "netlist", {}, 49, 47, driver_bench.state_settings())
+        driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, driver_bench.state_settings())
 
 
 def test_core_states_measure_the_driver_without_its_pin_inductors(tmp_path, monkeypatch):
@@ -624,3 +630,27 @@ def test_core_states_measure_the_driver_without_its_pin_inductors(tmp_path, monk
     driver_bench.core_states(tmp_path, "header", "netlist", {}, 49, 47)
     assert seen["folder"] == tmp_path / "driver_side" and seen["settings"] == {"ffe_off": (0, 0)}
     assert seen["name"] == "driver" and "Lpin_" not in seen["text"] and "padp_bus" not in seen["text"].split()
+
+
+def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
+    print("a second measurement of the same states with the same cells takes the first one's; changed cells run again")
+    ran = []
+
+    def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
+        taps, pre, post, _, _ = setting
+        ran.append((pre, post, taps["main"]))
+        write_state(Path(folder), name, pin_state(ohms_p=50.0), (0.53 if taps["main"] else 0.18, 0.18))
+        return 1.0
+
+    monkeypatch.setattr(driver_bench, "run_state", fake_run)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    settings = {"ffe_off": (0, 0)}
+    first = driver_bench.driver_states(tmp_path / "a", header, netlist, {}, 49, 47, settings)
+    second = driver_bench.driver_states(tmp_path / "b", header, netlist, {}, 49, 47, settings)
+    assert len(ran) == 2
+    assert second["states"]["ffe_off_data1"]["point"] == first["states"]["ffe_off_data1"]["point"]
+    netlist.write_text(".subckt sst_slice a c\n.ends\n")
+    driver_bench.driver_states(tmp_path / "c", header, netlist, {}, 49, 47, settings)
+    assert len(ran) == 4

@@ -73,6 +73,7 @@ def test_blocks_bench_exits_non_zero_on_the_echo(signoff_environment, monkeypatc
     from bench import blocks
 
     setting = blocks.Link((49, 47), None, CHANNEL, (0, 0), None)
+    monkeypatch.setattr(blocks, "shared_search", lambda *arguments: {"codes": (49, 47)})
     monkeypatch.setattr(blocks, "prepare_link", lambda *arguments: setting)
     monkeypatch.setattr(blocks, "word_to_pad", lambda *arguments: (run_waves(echo=0.08), EDGES, WORDS))
     assert blocks.main(["--model-only"]) == 1
