@@ -38,9 +38,19 @@ def source_files(root=ROOT, sources=SOURCES):
 
 
 def without_comments(text):
-    """A SPICE text without its comment and blank lines, which each bench's copy words in its own way."""
-    lines = (line.rstrip() for line in text.splitlines())
-    return "\n".join(line for line in lines if line and not line.lstrip().startswith("*"))
+    """A SPICE text in one plain form: without its comment and blank lines, with continuation lines
+    joined, runs of blanks made one and the names after .ends dropped. The sign-off's copy of the cells
+    and the project's own differ only in these, and so do the benches' titles."""
+    lines = []
+    for line in text.splitlines():
+        line = " ".join(line.split())
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(".ends" if line.lower().startswith(".ends") else line)
+    return "\n".join(lines)
 
 
 def key(texts, root=ROOT, sources=SOURCES):

@@ -64,6 +64,7 @@ def header(corner_name):
     pdk = pdk_root()
     lines = [f"* {corner_name}",
              f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]

@@ -86,3 +86,11 @@ def test_the_benches_netlist_titles_keep_the_key():
     faulted = "* The cells of bench lane\n.subckt calibration_select a c\n.ends\n"
     assert shared_runs.key((blocks,)) == shared_runs.key((lane,))
     assert shared_runs.key((faulted,)) != shared_runs.key((lane,))
+
+
+def test_the_signoff_and_the_project_forms_of_one_netlist_share_a_key():
+    signoff = "* The cells of bench blocks\n.subckt leg a b\nR1 a b 1k\n.ends leg\n"
+    project = "** sch_path: xschem/leg.sch\n.subckt leg\n+ a b\nR1  a b   1k\n.ends\n"
+    other = "** sch_path: xschem/leg.sch\n.subckt leg\n+ a b\nR1  a b   2k\n.ends\n"
+    assert shared_runs.key((signoff,)) == shared_runs.key((project,))
+    assert shared_runs.key((other,)) != shared_runs.key((project,))
