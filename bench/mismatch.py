@@ -814,8 +814,8 @@ def read_figures(path):
 
 
 # The command that made a run, by whether it measured the drive skew
-COMMANDS = {True: "python3 -m bench.mismatch at {corner} (make mismatch), with the drive skew",
-            False: "python3 -m bench.mismatch --without-skew at {corner} (the sign-off's command)"}
+COMMANDS = {True: "python3 -m bench.mismatch at {corner}, with the drive skew",
+            False: "python3 -m bench.mismatch --without-skew at {corner}, as the sign-off runs it"}
 
 
 def record(paths, output=RECORD):
