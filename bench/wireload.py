@@ -472,20 +472,26 @@ def print_return_loss(corner, runs, suffix):
 
 
 def corner_list(name):
+    """The corners of a name: one corner, ss, all, or corners with commas between them."""
+    if "," in name:
+        corners = [corner for part in name.split(",") for corner in corner_list(part)]
+        return list(dict.fromkeys(corners))
     if name == "all":
         return list(CORNERS)
     if name == "ss":
         return ["ss_hot", "ss_cold"]
     if name in CORNERS:
         return [name]
-    raise SystemExit(f"unknown corner {name}; choose from {', '.join(CORNERS)}, ss or all")
+    raise SystemExit(f"unknown corner {name}; choose from {', '.join(CORNERS)}, ss or all, "
+                     "or several with commas between them")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Rerun the lane and the tap path with the mux4, tap-line, driver "
                                                  "and pad wires doubled, and report each margin's shift.")
     parser.add_argument("--corner", default="tt",
-                        help="tt, ss_hot, ss_cold, ff_cold, ss for both slow ones, or all")
+                        help="tt, ss_hot, ss_cold, ff_cold, ss for both slow ones, all, or several with "
+                             "commas between them")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2, 3),
                         help="ngspice runs at a time, each on one thread")
     parser.add_argument("--record", action="store_true",

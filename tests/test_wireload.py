@@ -330,3 +330,10 @@ def test_tap_path_deck_takes_another_ffe_mux(tmp_path):
     assert f".include {tap_path.FFE_MUX}" in tap_path.deck_text("tt", "header.spice", "cells.spice", "driver.sp",
                                                                 vectors)
     assert lane.SEGMENT_LINES == wireload.SEGMENT_LINES
+
+
+def test_corner_list_takes_several_corners():
+    assert wireload.corner_list("tt,ss_cold") == ["tt", "ss_cold"]
+    assert wireload.corner_list("ss,ss_hot") == ["ss_hot", "ss_cold"]
+    with pytest.raises(SystemExit):
+        wireload.corner_list("tt,nokit")
