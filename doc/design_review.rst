@@ -225,32 +225,32 @@ The same document reports a review of the landed design by three reviewers, one 
      - Serious
      - At ``cross_ss_hot_rc_low`` the pull-up fell by 0.15 % at every carry into bits 3 to 6, whose weights come to 0.81 of binary there, so the calibration model refused the sweep. The two-fin switch on weight 3 that the design notes proposed moved the fall to the carries into bits 4 to 6, at about 1 %, and made the pull-down fall by 0.7 % as well.
      - Every coded sub-leg keeps the same share of switch in its resistance, and the low weights stack unit switches in series (2, 4 and 8 on weights 2, 1 and 0, which gave rises of 0.78 to 0.89 % at every carry there).
-     - ``make crossed`` holds ``pu_smallest_step_pct`` and ``pd_smallest_step_pct`` above 0 at every crossed corner, and still fails at ``cross_ss_hot_rc_low`` (``signoff/pending``). Not built yet: the mend, and the smallest step of the replica sweep at the locked corners.
+     - ``make crossed`` holds ``pu_smallest_step_pct`` and ``pd_smallest_step_pct`` above 0 at every crossed corner: on the stacked slice the smallest steps are +0.755 and +0.762 % at ``cross_ss_hot_rc_low``, where the calibration now runs (codes 45 and 40), and at least +0.658 % at the others (record ``doc/runs/crossed.csv``). The replica sweep of ``blocks`` prints the smallest step at every locked corner.
    * - V2
      - Serious
      - The driver adds 51 to 57 fF at each pad against the 30 fF budget of M3. Return loss is 8.55 dB at worst with FFE off, 8.42 to 8.50 dB at the lane's FFE settings at ss, and 8.08 dB at ss_cold with doubled wires and FFE off, so the FFE settings and doubled wires together fall under 8 dB. Impedance and return loss were measured with FFE off alone.
      - Return loss and impedance at every driver state that the lane uses, also with doubled wires in ``make wireload``, and the driver's pad capacitance printed and held to 30 fF.
-     - ``return_loss`` and ``zout`` with FFE off at every corner, and ``make wireload`` with FFE off at tt, ss_hot and ss_cold. Not built yet: both rows at the lane's FFE settings, the rerun at ff_cold, and the driver's printed pad capacitance with its bound.
+     - ``return_loss`` and ``zout`` at every driver state that the lane uses at every corner, and ``make wireload`` over the same states at tt, ss_hot, ss_cold and ff_cold. ``blocks`` prints the driver's own capacitance, taken on its side of the pin inductor, at every state; it stays at 55 to 63 fF against 30 fF after three recorded attempts (``signoff/pending``).
    * - V3
      - Serious
      - With 0.5 to 1 mV rms of comparator noise, 3 or 4 of 40 calibrations ended 26 steps weak (64 Ω a pin) with failure code 0. When the two search edges cross by one code, their spacing is computed without its borrow and wraps to 127.
      - The spacing keeps its borrow, the midpoint alone is taken when the edges cross, and the calibration model carries seeded comparator noise.
-     - Not built yet: a logic bench case with comparator noise, restarted at fixed seeds, that prints each restart's distance from balance. ``logic_bench`` holds offsets of each sign without noise.
+     - ``logic_bench``: a case with 1 mV rms of comparator noise at the ss_hot legs, restarted at 20 fixed seeds, prints each restart's distance from balance and holds its 3-sigma band, and a case with the borrow removed ends 26.4 steps weak (design notes). Offsets of ±20 mV are cases of their own.
    * - V4
      - Minor
      - The reconvolution check compares the run with the truncated response, so it reads about 3 % on an exact extraction and 3.6 % with a 5 % echo aliased into the window, and nothing acts on the figure.
      - The untruncated window is checked against a stated limit and fails above it, and the truncation's loss is printed apart.
-     - Not built yet: a model test with an echo outside the window that must fail the check. The model prints ``reconvolution_error_pct`` at every corner with no limit.
+     - The model fails a run whose untruncated window reconvolves it with more than 4 %, a limit set from the transistor runs, and prints ``truncation_loss_pct`` apart; a test with an 8 % echo outside the window fails the check, and a known response passes it. With the wires doubled at ss_hot the wire-load lane reads 4.34 % and gives no model figure (``signoff/pending``).
    * - V5
      - Serious
      - The replica B fault was never caught in a whole run, because the mismatch bench stopped at ss_cold in the release run, and CI did not plant it.
      - The fault is caught by an own command that runs the calibration at tt, so that CI plants all four faults.
-     - The fault's command, ``python3 -m bench.blocks --corner tt --calibration-only``, sweeps the replicas, checks the comparator, runs the logic's search on the model and holds the transistor level to it. On a patched copy it stops with "the transistor calibration disagrees with its model" (2 of 14 judged votes differ), and it passes on a clean copy. Not yet seen in a whole CI run.
+     - The fault's command, ``python3 -m bench.blocks --corner tt --calibration-only``, sweeps the replicas, checks the comparator, runs the logic's search on the model and holds the transistor level to it. On a patched copy it stops with "the transistor calibration disagrees with its model" (2 of 14 judged votes differ), and it passes on a clean copy. CI plants it with the other three faults.
    * - V6
      - Minor
      - The comparator's nominal offset reads 0 by construction, because the ramp's two middle points lie at ±0.1 mV. The comparator and calibration decks take their clocks from ideal sources. The replica's chord is compared with the driver held at the same voltage, so the two agree by construction. ``signoff/pending`` left out the stretch latency and three budgets of the plan that are missed.
      - The systematic offset is printed with its resolution, every bench source has a source resistance, the replica and the driver are compared at their own operating points, and the pending list holds every unmet figure.
-     - ``signoff/pending`` holds the stretch latency, the plan's latency budget, CI's run time and the mismatch bench's run time. Not built yet: the offset's resolution, source resistance on the clocks of the comparator and calibration decks, and the comparison at the operating points.
+     - ``signoff/pending`` holds the stretch latency, the plan's latency budget, CI's run time and the mismatch bench's run time. ``blocks`` prints the offset with the ramp's resolution (0.04 mV) and a planted 3 mV offset that the swapped pair must cancel, every comparator, calibration and latch bench source drives through a source resistance, and the driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
 
 Review of the plan for margins and the export
 ---------------------------------------------
@@ -280,12 +280,12 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Serious
      - A series inductor of 100 to 200 pH makes the pad admittance read 13 to -28 fF, so it meets any capacitance budget, and its 1.6 to 2.4 Ω lie outside the calibration loop, which takes ``zout`` to 55.4 Ω.
      - The driver's capacitance is measured on its side of the inductor, L and R are written as pin parasitics, and the replica legs carry 30 times that resistance.
-     - ``zout`` at every corner. Not built yet: the driver's capacitance measured on its side of the inductor.
+     - ``zout`` at every corner, with the replica legs carrying 47.1 Ohm (30 times the inductor's 1.57 Ohm) in series; ``blocks`` measures the driver's capacitance on its side of the inductor, and ``make crossed`` spreads the inductor by ±10 % (return loss 11.55 to 13.39 dB).
    * - W4
      - Serious
      - At ss_hot a pull-down step is 0.55 mV at the comparator, so 1 mV rms of noise is about two steps (a quarter of noisy calibrations end more than a step off, and 3.3 to 3.7 steps at 3 sigma). The FFE settings move the legs' operating point by about 4 %. With the 6 % budget the total is 12 to 13 % against the 10 % of ``zout``.
      - The comparator's noise is estimated and stated, comparisons are averaged or the comparator quietened until the noise term is under 1 %, and a replica operating point between the FFE-off and FFE-on voltages is considered.
-     - ``zout`` with FFE off at every corner. Not built yet: ``zout`` at every FFE setting, the noise estimate, and the noisy logic case held to its 3-sigma band.
+     - ``zout`` at every driver state that the lane uses, at every corner. ``make comparator-noise`` estimates 0.50 mV rms for the StrongARM at tt and 0.56 to 0.65 mV at ss_hot, and 1.53 to 1.83 mV with its selection and swap gates in front. The logic takes each vote as the majority of 31 comparisons, and its noisy case holds 3 sigma to 0.44 % and 0.97 % of the leg at 1 mV rms; at the measured 1.8 mV that is not shown, and the item stands in ``signoff/pending``.
    * - W5
      - Minor
      - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.

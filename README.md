@@ -122,51 +122,46 @@ The logic bench (bench `logic` in the same run, RTL in Icarus 13 under cocotb ar
 
 ### Mismatch
 
-The `mismatch` bench (`bench/mismatch.py`, in CI at every corner) draws a threshold offset (`delvtrand`, 10 mV sigma) for every FinFET of the calibration path and of the driver from 8 fixed seeds a corner, named in the bench. For each seed it sweeps that seed's replica legs, measures its comparator's offset, runs the RTL's search in Icarus on the model filled from them, and measures the full 30-slice driver, every slice with its own offsets, at the codes found. It also runs one tap-line segment of 15 ungrouped slices through the real retiming latch, mux4 pair and tap buffers with each seed's offsets, and gives the padp to padn drive skew and the narrowest one-UI pulse. The figures come from `signoff sim signoff/notch_relay.toml mismatch` at each corner, outside CI, on the sources of this landing.
+The `mismatch` bench (`bench/mismatch.py`) draws a threshold offset (`delvtrand`, 10 mV sigma) for every FinFET of the calibration path and of the driver from 8 fixed seeds a corner, named in the bench. For each seed it sweeps that seed's replica legs, measures its comparator's offset, runs the RTL's search in Icarus on the model filled from them, and measures the full 30-slice driver, every slice with its own offsets, at the codes found. The sign-off runs this at every corner (`python3 -m bench.mismatch --without-skew`). `make mismatch` also runs one tap-line segment of 15 ungrouped slices through the real retiming latch, mux4 pair and tap buffers with each seed's offsets, and gives the padp to padn drive skew and the narrowest one-UI pulse; it is a longer sweep, kept out of CI, and its record is `doc/runs/mismatch.csv`.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
-|---|---|---|---|---|---|---|
-| `zout_ohm`, the seed with the least margin (Ohm) | 50.38 | 51.25 | 51.44 | 48.37 | 49.20 | 45 to 55 |
-| comparator offset sigma at 3/4 VDD over the 8 seeds (mV) | 4.38 | 2.85 | 4.55 | 6.61 | 6.27 | at most 5 (plan) |
-| drive skew sigma over the seeds (ps) | 1.17 | 1.70 | 1.74 | 0.75 | 0.64 | |
-| narrowest one-UI pulse less the nominal skew and 3 sigma (ps) | 36.07 | 32.89 | 32.95 | 37.19 | 37.34 | at least 34 (plan) |
-| narrowest one-UI pulse of any seed (ps) | 35.68 | 31.93 | 31.40 | | | |
-| CPU time of the bench (s) | 819 | 807 | 980 | 805 | 889 | |
+MISMATCH_TABLE
 
-Every seed calibrates with failure code 0, and the impedance stays well inside its row. Two of the plan's budgets are missed and stand in `signoff/pending`. At both slow corners the one-UI pulse at nominal skew plus 3 sigma is 32.9 ps against 34 ps, because the true and complement chains of a segment carry about 1.7 ps sigma of skew, twice the plan's estimate of 0.8 ps. At the fast corners the comparator's offset sigma is 6.3 to 6.6 mV against 5 mV, which the trim range still absorbs at these seeds. Eight seeds give a sigma to within about a quarter of its value, so these are estimates.
+Every seed calibrates with failure code 0, and the impedance stays well inside its row. Two of the plan's budgets are missed and stand in `signoff/pending`. At ss_cold the one-UI pulse at nominal skew plus 3 sigma is 32.96 ps against 34 ps (`signoff sim` of the bench with the drive skew on the stacked slice, 3,464 CPU s, record `doc/runs/mismatch.csv`), because the true and complement chains of a segment carry 1.74 ps sigma of skew, twice the plan's estimate of 0.8 ps; on the slice before the stacked legs ss_hot gave 32.89 ps, and the skew was not rerun at the other corners on the final slice. The comparator's offset sigma at the fast corners is above the plan's 5 mV, which the trim range still absorbs at these seeds. Eight seeds give a sigma to within about a quarter of its value, so these are estimates.
 
 ### Wire-load rerun
 
-Nothing analog is drawn on ASAP7, so `make wireload` (`bench/wireload.py`) stands in for the extracted layout. At tt and both slow corners it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record is `doc/runs/wireload.csv`, from runs outside CI on the sources of this landing. The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
+Nothing analog is drawn on ASAP7, so `make wireload` (`bench/wireload.py`) stands in for the extracted layout. At tt, ss_hot, ss_cold and ff_cold it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss over every state that the lane uses with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record, `doc/runs/wireload.csv`, holds tt and ss_cold, whose runs all finished, from runs outside CI on the stacked slice with the pin inductor (`python3 -m bench.wireload --record --corner tt,ss_cold`). The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
 
-| Margin, plain and doubled (shift) | tt | ss_hot | ss_cold | Limit |
-|---|---|---|---|---|
-| far-end eye height, noiseless (mVppd) | 143.5, 141.7 (-1.9) | 116.2, 116.0 (-0.2) | 132.1, 126.4 (-5.7) | |
-| pad eye height (mVppd) | 233.0, 233.1 (+0.1) | 176.0, 176.2 (+0.2) | 220.4, 220.5 (+0.2) | |
-| bit errors, bits compared | 0, 0 of 218 | 0, 0 of 217 | 0, 0 of 217 | 0 |
-| latency (UI) | 36.87, 36.98 (+0.10) | 35.96, 36.11 (+0.15) | 36.12, 36.28 (+0.15) | at most 48 at ss |
-| energy (pJ/bit) | 0.398, 0.409 (+0.011) | 0.360, 0.371 (+0.011) | 0.348, 0.360 (+0.012) | at most 0.8 at tt |
-| eye height at 1e-12 (mVppd, model) | 106.8, 105.3 (-1.5) | 89.9, 83.7 (-6.2) | 96.5, 90.0 (-6.5) | at least 30 at ss |
-| return loss (dB) | 8.69, 8.26 (-0.42) | 8.70, 8.20 (-0.51) | 8.58, 8.08 (-0.50) | at least 8 |
-| narrowest one-UI pulse (ps) | 39.24, 38.56 (-0.67) | 37.72, 35.93 (-1.79) | 38.23, 36.76 (-1.47) | at least 34 |
-| worst drive skew (ps) | 0.65, 1.22 (+0.57) | 0.77, 1.40 (+0.63) | 1.08, 1.98 (+0.90) | at most 2 |
-| mux4 window spread (ps) | 0.16, 0.22 (+0.06) | 1.09, 1.99 (+0.90) | 0.52, 1.07 (+0.55) | at most 2 |
+| Margin, plain and doubled (shift) | tt | ss_cold | Limit |
+|---|---|---|---|
+| far-end eye height, noiseless (mVppd) | 145.7, 144.4 (-1.3) | 135.6, 130.9 (-4.7) | |
+| pad eye height (mVppd) | 279.7, 279.9 (+0.1) | 220.8, 221.1 (+0.3) | |
+| bit errors, bits compared | 0, 0 of 218 | 0, 0 of 217 | 0 |
+| latency (UI) | 36.95, 37.05 (+0.10) | 36.20, 36.36 (+0.15) | at most 48 at ss |
+| energy (pJ/bit) | 0.387, 0.397 (+0.011) | 0.347, 0.359 (+0.012) | at most 0.8 at tt |
+| eye height at 1e-12 (mVppd, model) | 109.1, 107.3 (-1.9) | 101.5, 95.7 (-5.8) | at least 30 at ss |
+| return loss, worst state (dB) | 12.74, 12.21 (-0.53) | 12.47, 11.88 (-0.59) | at least 8 |
+| narrowest one-UI pulse (ps) | 39.24, 38.56 (-0.67) | 38.23, 36.76 (-1.47) | at least 34 |
+| worst drive skew (ps) | 0.65, 1.22 (+0.57) | 1.08, 1.98 (+0.90) | at most 2 |
+| mux4 window spread (ps) | 0.16, 0.22 (+0.06) | 0.52, 1.07 (+0.55) | at most 2 |
 
-With the wires doubled every row of the specification still holds, but return loss keeps only 0.08 dB at ss_cold, and the drive skew and window spread reach their 2 ps budgets at ss_cold and ss_hot. A drawn layout must keep the pad bus and the tap lines near the estimates. The ff corners were not rerun.
+The other two corners are not in the record. At ss_hot (codes 84 and 79, pre 2 post 8) the return loss is 12.37 dB plain and 11.79 dB doubled, the tap path gives 37.72 and 35.93 ps of narrowest pulse, 0.77 and 1.40 ps of skew and 1.09 and 1.99 ps of window spread, and the plain lane made no error in 217 bits at 36.03 UI of latency; the doubled lane made no error in 216 bits, but its response reconvolves the run with 4.34 % error, above the model's 4 % limit, so it gives no model figure (design notes, `signoff/pending`). At ff_cold (codes 27 and 26, pre 1 post 8), which had the lowest return loss before the pin inductor, the return loss is 12.80 dB plain and 12.36 dB doubled, and the tap path gives 39.62 and 39.24 ps, 0.36 and 0.75 ps and 0.05 ps; its lanes were not run. Each of these comes from the run's own figures in `build/runs/wireload_CORNER/`, outside the record.
+
+With the wires doubled every row of the specification still holds where it was run, and return loss keeps about 3.8 dB at its worst. The drive skew reaches 1.98 ps of its 2 ps budget and the window spread 1.99 ps at the slow corners, so a drawn layout must keep the tap lines near the estimates.
 
 ### Crossed corners
 
-`make crossed` (`bench/crossed.py`) runs each block's shortest testbench once at five corners that cross the locked ones within the specification's ranges, defined in `bench/crossed_corners.toml`: the calibration with the RTL's search, the full driver at the found codes, the clock buffer, divider, latch and serializer testbenches, and the tap path. The record is `doc/runs/crossed.csv`, from runs outside CI on the sources of this landing.
+`make crossed` (`bench/crossed.py`) runs each block's shortest testbench once at five corners that cross the locked ones within the specification's ranges, defined in `bench/crossed_corners.toml`: the calibration with the RTL's search, the full driver at the found codes over the lane's states (FFE off and pre 4 with post 8, each at data 1 and 0) with the pin inductance also 10 % low and high, the clock buffer, divider, latch and serializer testbenches, and the tap path. The record is `doc/runs/crossed.csv`, transistor runs outside CI on the stacked slice with the pin inductor. The driver steps were rerun on their own after the first crossed run, in which they stopped on a clash between two driver states' seed files, since fixed.
 
-| Corner | Devices, supply, temperature, R and C | Codes | zout (Ohm) | Return loss (dB) | Swing (Vppd) | Boost (dB) | Pulse, skew, spread (ps) |
-|---|---|---|---|---|---|---|---|
-| `cross_ss_cold_rc_low` | ss, 0.665 V, 0 °C, -20 % | 35, 33 | 49.87 | 8.43 | 0.671 | 13.84 | 38.89, 0.70, 0.30 |
-| `cross_ss_hot_rc_low` | ss, 0.665 V, 105 °C, -20 % | 41, 37 (balance) | 50.30 | 8.50 | 0.670 | 13.83 | 38.39, 0.60, 0.67 |
-| `cross_ff_hot_low_supply` | ff, 0.665 V, 105 °C, -20 % | 29, 28 | 49.11 | 8.66 | 0.671 | 13.93 | 39.22, 0.71, 0.10 |
-| `cross_ff_hot_rc_high` | ff, 0.665 V, 105 °C, +20 % | 64, 64 | 50.66 | 8.54 | 0.664 | 13.95 | 38.97, 0.90, 0.18 |
-| `cross_ff_cold_rc_high` | ff, 0.735 V, 0 °C, +20 % | 60, 59 | 50.46 | 8.87 | 0.734 | 13.96 | 39.27, 0.72, 0.10 |
+| Corner | Devices, supply, temperature, R and C | Codes | Smallest step, pull-up and pull-down (%) | zout (Ohm) | Return loss, nominal and with L -10 % and +10 % (dB) | Own capacitance (fF) | Swing (Vppd) | Boost (dB) | Pulse, skew, spread (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| `cross_ss_cold_rc_low` | ss, 0.665 V, 0 °C, -20 % | 38, 35 | 0.810, 0.821 | 53.13 | 12.07, 11.57, 12.59 | 63.1 | 0.673 | 13.66 | 38.90, 0.68, 0.30 |
+| `cross_ss_hot_rc_low` | ss, 0.665 V, 105 °C, -20 % | 45, 40 | 0.755, 0.762 | 53.68 | 12.04, 11.55, 12.56 | 62.4 | 0.674 | 14.66 | 38.34, 0.65, 0.67 |
+| `cross_ff_hot_low_supply` | ff, 0.665 V, 105 °C, -20 % | 32, 31 | 0.887, 0.869 | 48.96 | 12.78, 12.21, 13.39 | 66.8 | 0.669 | 14.78 | 39.33, 0.60, 0.10 |
+| `cross_ff_hot_rc_high` | ff, 0.665 V, 105 °C, +20 % | 69, 68 | 0.658, 0.662 | 51.28 | 12.76, 12.20, 13.36 | 58.9 | 0.663 | 13.94 | 38.92, 0.94, 0.18 |
+| `cross_ff_cold_rc_high` | ff, 0.735 V, 0 °C, +20 % | 65, 64 | 0.702, 0.715 | 50.70 | 12.91, 12.32, 13.55 | 62.5 | 0.735 | 13.95 | 39.23, 0.76, 0.10 |
 
-One block stops working. At `cross_ss_hot_rc_low` the pull-up trim falls by 0.15 % at each carry into bit 3, so the calibration model refuses the sweep and the search is not run, and the driver row there is measured at the sweep's balance codes (design notes). The case is listed in `signoff/pending`. Everywhere else the calibration ends with failure code 0 and no vote differing from the model, the range margins are at least 26.9 % and the largest step at most 1.25 %, and the serializer compares 7 words with no error.
+No block stops working. Every step of both replica legs rises at every crossed corner, and the calibration ends with failure code 0 and no vote differing from the model at each of them, with range margins of at least 28.3 % and a largest step of at most 1.05 %. The serializer compares 7 words with no error at each corner. The driver's own capacitance is above the plan's 30 fF everywhere (`signoff/pending`), and its impedance is taken at the FFE-off and pre 4 post 8 states only, since the crossed bench makes no FFE choice.
 
 ### Code drift
 
