@@ -505,3 +505,20 @@ Model check failed on the doubled-wire lane at ss_hot
 -----------------------------------------------------
 
 In the wire-load rerun on the final slice (``make wireload``, transistor lanes at ss_hot, pre 2 post 8, codes 84 and 79) the plain lane's response reconvolved its run with 2.61 % error, but the lane with the wires doubled gave 4.34 %, above the model's 4 % limit, so that run gives no model figure and the rerun's ss_hot row lacks its doubled lane. The transistor lane itself made no error in 216 bits. The deconvolution's cross-validation chose a regularisation of 0.11 for the doubled run against 0.037 for the plain one, which points at the fit rather than at the circuit, but no run has separated the two. No mend was tried, and the case stands in ``signoff/pending``.
+
+Sign-off past CI's two hours
+----------------------------
+
+The CI run of commit ad1c114 did not finish within CI's 7,200 s. Its ``spec`` check ended after 6,891 s with ``zout_mismatch`` at tt unjudged, because the mismatch bench there had not finished within its 60 minutes, and the faults never ran. Since the commit measured before it (0d39617, 64.8 minutes) the slice had grown from 214 to 282 devices, the driver was measured in three states instead of one, each calibration vote took 31 comparisons, and the flow took 1,603 s on one thread. Runs of single benches at ss_cold on this machine, beside other jobs (``signoff sim``, transistors), showed where the time went:
+
+* The lane bench repeated the blocks bench's calibration search and its FFE-off word-to-pad run (637 CPU s for that run alone) before its own lane.
+* The mismatch bench ran its 8 seeds one after another, 370 to 446 CPU s a seed in ngspice: 200 s for the full driver's impedance, a third of which was an operating point solved once more for a separate ``op`` command, and 162 s for the seed's tap-line segment.
+* In the full driver every operating point starts from about 5,000 node voltages of the grouped driver, set as ``.nodeset`` lines. With them ngspice spent about 2 s on each iteration while they were held, against 0.08 s an iteration without them (on a state deck of ``cross_ss_hot_rc_low``, 19 s for an operating point of 9 iterations against 24 s for 266 iterations from zero; at ss_cold the full driver does not converge from zero).
+
+The benches now do this:
+
+* The blocks and lane benches of one corner share the search, the held level checks and the FFE-off run through ``bench/shared_runs.py``: the first to reach a step runs it, under a key made from the header, the cells and the source files it reads, and the other takes the outcome. A planted fault in any of those files gives a new key.
+* The blocks bench starts the run at the chosen setting beside the FFE-off run, at the setting the model chose at that corner in the wire-load reruns, and makes it again if the model chooses another. The driver's states are kept under the same kind of key, so a fault outside the driver (the post-tap fault in ``ffe_mux``) reuses them.
+* The mismatch bench runs two seeds at a time and takes the driver's operating point from its first AC sweep, which gave the same impedance to the last printed digit in 62 s of analysis against 108 s (seed 1, data 0, ss_cold). The sign-off runs it without the tap-path runs of the drive skew, which ``make mismatch`` keeps and records, as the specification puts longer sweeps in make targets.
+* The flow runs on four threads. Its routing took 495 s instead of about 1,340 s and the whole flow 763 s instead of 1,603 s, with the same 813 violations after the detailed router's first pass and the same slacks, cells and area at the end (a scratch copy of the flow, layout).
+* Each bench's time-out is 110 minutes (90 for the flow), since every run shares the cores with the others.
