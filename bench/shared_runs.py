@@ -53,17 +53,31 @@ def without_comments(text):
     return "\n".join(lines)
 
 
+# The digest of the source files, taken once a process: a bench keys every step on the sources it
+# started from, even if a file is edited while it runs
+SNAPSHOTS = {}
+
+
+def sources_digest(root=ROOT, sources=SOURCES):
+    """A digest of the source files by their paths in the project and their bytes, once a process."""
+    index = (str(Path(root).resolve()), tuple(sources))
+    if index not in SNAPSHOTS:
+        digest = hashlib.sha256()
+        for path in source_files(root, sources):
+            name = str(path.relative_to(root)).encode()
+            data = path.read_bytes()
+            digest.update(len(name).to_bytes(8, "little") + name + len(data).to_bytes(8, "little") + data)
+        SNAPSHOTS[index] = digest.hexdigest()
+    return SNAPSHOTS[index]
+
+
 def key(texts, root=ROOT, sources=SOURCES):
-    """A digest of the given texts, without their comments, and of the source files, by their paths in
-    the project and their bytes."""
+    """A digest of the given texts, without their comments, and of the source files."""
     digest = hashlib.sha256()
     for text in texts:
         data = without_comments(text).encode()
         digest.update(len(data).to_bytes(8, "little") + data)
-    for path in source_files(root, sources):
-        name = str(path.relative_to(root)).encode()
-        data = path.read_bytes()
-        digest.update(len(name).to_bytes(8, "little") + name + len(data).to_bytes(8, "little") + data)
+    digest.update(sources_digest(root, sources).encode())
     return digest.hexdigest()
 
 

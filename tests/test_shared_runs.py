@@ -70,6 +70,9 @@ def test_the_key_reads_every_source_file(tmp_path):
     search = ("bench", "spice/calibration.sp")
     before = [shared_runs.key(("tt",), tmp_path, sources) for sources in (every, search)]
     part.write_text("xmux_post post_lane3 post_b_mux\n")
+    assert [shared_runs.key(("tt",), tmp_path, sources) for sources in (every, search)] == before, \
+        "a process keeps the sources it started from"
+    shared_runs.SNAPSHOTS.clear()
     after = [shared_runs.key(("tt",), tmp_path, sources) for sources in (every, search)]
     assert after[0] != before[0], "a change to a part that the step reads gives a new key"
     assert after[1] == before[1], "a change to a part that the step does not read keeps the key"
