@@ -39,7 +39,7 @@ BENCH_SOURCES = {"logic": "RTL", "flow": "layout"}
 FIGURE_SOURCES = {
     # calibration
     "pu_": "transistors", "pd_": "transistors", "cal_": "transistors", "comparator_": "transistors",
-    "replica_": "transistors",
+    "replica_": "transistors", "planted_": "transistors",
 
     # driver
     "zout_": "transistors", "return_loss_": "transistors", "swing_": "transistors", "boost_": "transistors",

@@ -26,7 +26,7 @@ notch-relay is the transmit half of a board-level retimer. It is a 25 GBd NRZ so
 
 ## Specification
 
-The sign-off run recorded as “signoff run signoff/notch_relay.toml --release on commit 02280e8, clean clone outside CI, 2026-12-20, verdict SIGNOFF FAIL (faults 3 of 4)” ended SIGNOFF FAIL, with 18 of 18 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
+The sign-off run recorded as “make test (.ci/run) on commit a15955c, clean clone outside CI, 2026-12-21, 103.6 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 18 of 18 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
 
 ### Corners
 
@@ -44,23 +44,23 @@ Every transistor run is made at one of these corners. The resistors and capacito
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Single-ended output impedance after calibration, pull-up and pull-down of both pins | transistors | 49.76 | 50.87 | 50.86 | 49.38 | 49.21 | 45 to 55 Ohm | 4.131 Ohm at ss_hot | met |
-| Output impedance after calibration over fixed mismatch seeds, 10 mV sigma threshold offset | transistors | 50.38 | 51.25 | 51.44 | 48.37 | 49.2 | 45 to 55 Ohm | 3.372 Ohm at ff_hot | met |
-| Differential return loss at the pad, worst from 0.1 to 12.5 GHz | transistors | 8.687 | 8.704 | 8.577 | 8.571 | 8.548 | at least 8 dB | 0.5477 dB at ff_cold | met |
-| Differential swing with FFE off into 100 Ohm | transistors |  | 0.6638 | 0.6632 |  |  | at least 0.38 Vppd | 0.2832 Vppd at ss_cold | met |
-| Combined pre- and post-cursor boost | transistors | 13.92 | 13.88 | 13.9 | 13.94 | 13.94 | at least 12 dB | 1.879 dB at ss_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 35.96 | 36.12 |  |  | at most 48 UI | 11.88 UI at ss_cold | met |
-| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3979 |  |  |  |  | at most 0.8 pJ/bit | 0.4021 pJ/bit at tt | met |
-| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 89.75 | 96.05 |  |  | at least 30 mVppd | 59.75 mVppd at ss_hot | met |
-| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 0.5635 | 1.569 | 0.59 | 0.06741 | 0.01075 | at most 20 % | 18.43 % at ss_hot | met |
+| Single-ended output impedance after calibration, pull-up and pull-down of both pins | transistors | 51.52 | 53.19 | 52.75 | 49.15 | 49.42 | 45 to 55 Ohm | 1.807 Ohm at ss_hot | met |
+| Output impedance after calibration over fixed mismatch seeds, 10 mV sigma threshold offset | transistors | 50.51 | 51.27 | 51.13 | 48.69 | 48.91 | 45 to 55 Ohm | 3.691 Ohm at ff_hot | met |
+| Differential return loss at the pad, worst from 0.1 to 12.5 GHz | transistors | 12.74 | 12.36 | 12.47 | 12.89 | 12.8 | at least 8 dB | 4.365 dB at ss_hot | met |
+| Differential swing with FFE off into 100 Ohm | transistors |  | 0.6629 | 0.6633 |  |  | at least 0.38 Vppd | 0.2829 Vppd at ss_hot | met |
+| Combined pre- and post-cursor boost | transistors | 13.91 | 13.87 | 13.88 | 14.84 | 14.96 | at least 12 dB | 1.868 dB at ss_hot | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 36.03 | 36.2 |  |  | at most 48 UI | 11.8 UI at ss_cold | met |
+| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3866 |  |  |  |  | at most 0.8 pJ/bit | 0.4134 pJ/bit at tt | met |
+| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 93.97 | 101 |  |  | at least 30 mVppd | 63.97 mVppd at ss_hot | met |
+| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 3.467 | 2.534 | 0.3588 | 4.463 | 4.95 | at most 20 % | 15.05 % at ff_cold | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | PRBS7 bits compared through pads and channel | transistors | 218 |  |  |  |  | at least 127 | 91 at tt | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 | 0 | 0 | 0 | 0 | at most 0 | 0 at tt | met |
 | PRBS7 bits compared through pads and channel | transistors | 218 | 217 | 217 | 218 | 218 | at least 127 | 90 at ss_hot | met |
 | Failed checks of the self-checking logic bench around the model | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | Output bits unknown after reset in Icarus | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
-| Worst setup slack of the routed logic at the slow and fast corners | layout | 0.0122 |  |  |  |  | at least 0 ns | 0.0122 ns at tt | met |
-| Worst hold slack of the routed logic at the slow and fast corners | layout | 0.0145 |  |  |  |  | at least 0 ns | 0.0145 ns at tt | met |
+| Worst setup slack of the routed logic at the slow and fast corners | layout | 0.0173 |  |  |  |  | at least 0 ns | 0.0173 ns at tt | met |
+| Worst hold slack of the routed logic at the slow and fast corners | layout | 0.0141 |  |  |  |  | at least 0 ns | 0.0141 ns at tt | met |
 | Routing and design-rule violations of the routed logic | layout | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 
 The model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the bits-compared rows give the count of each run.
@@ -71,33 +71,46 @@ Stretch rows are printed by the sign-off and gate nothing.
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Estimated far-end eye width at 1e-12 | model | 0.627 | 0.6145 | 0.6229 | 0.6266 | 0.6257 | at least 0.45 UI | 0.1645 UI at ss_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors | 36.87 | 35.96 | 36.12 | 37.31 | 37.43 | at most 36 UI | -1.426 UI at ff_cold | missed |
+| Estimated far-end eye width at 1e-12 | model | 0.6392 | 0.6094 | 0.6253 | 0.6399 | 0.6405 | at least 0.45 UI | 0.1594 UI at ss_hot | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors | 36.95 | 36.03 | 36.2 | 37.39 | 37.51 | at most 36 UI | -1.512 UI at ff_cold | missed |
+
+### Planted faults
+
+The run planted 4 faults, each in its own copy of the project, and caught 4. A fault is caught when an item that passes without it fails with it. Each caught fault gives the item that it failed and the figure that the item read at its worst corner.
+
+| Fault | Item | Result | Source | Figure or reason |
+|---|---|---|---|---|
+| `swap_vote_not_inverted` | spec:logic_bench | caught | RTL | 78 at tt (at most 0) |
+| `short_detailed_route` | spec:flow_violations | caught | layout | 57 at tt (at most 0) |
+| `post_tap_polarity` | spec:eye_height | caught | model | -201.8 mVppd at ss_hot (at least 30), 2 values from -201.8 to -180.8, 2 outside |
+| `replica_b_pulldown_code` | command | caught | signoff | the command exited with 1 and printed 'the transistor calibration disagrees with its model' |
 
 ### Calibration and lane
 
-These figures give the codes that the logic found, the range of the trim and the eyes of the lane.
+These figures give the codes that the logic found, the range of the trim, and the eyes and CPU time of the lane.
 
-The figures come from the source given in each row, in the run recorded as “signoff run signoff/notch_relay.toml --release on commit 02280e8, clean clone outside CI, 2026-12-20, verdict SIGNOFF FAIL (faults 3 of 4)”.
+The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit a15955c, clean clone outside CI, 2026-12-21, 103.6 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| pull-up code found by the logic | transistors | 49 | 78 | 71 | 27 | 25 |
-| pull-down code found by the logic | transistors | 47 | 74 | 69 | 26 | 24 |
+| pull-up code found by the logic | transistors | 52 | 84 | 77 | 30 | 27 |
+| pull-down code found by the logic | transistors | 50 | 79 | 74 | 29 | 26 |
 | calibration failure code | transistors | 0 | 0 | 0 | 0 | 0 |
-| pull-up range margin at the weak end (% of 1.5 kOhm) | transistors | 40.46 | 51.65 | 50.48 | 26.33 | 25.16 |
-| pull-up range margin at the strong end (%) | transistors | 66.52 | 31.49 | 38.24 | 103.1 | 110.4 |
-| pull-down range margin at the weak end (%) | transistors | 39.65 | 51.13 | 49.81 | 26.18 | 24.28 |
-| pull-down range margin at the strong end (%) | transistors | 70.68 | 36.35 | 41.46 | 107.7 | 114.9 |
-| largest pull-up trim step (% of the leg) | transistors | 0.8577 | 0.695 | 0.72 | 1.048 | 1.101 |
-| largest pull-down trim step (% of the leg) | transistors | 0.9339 | 0.7258 | 0.776 | 1.217 | 1.262 |
-| calibration current with `cal_enable` low (uA) | transistors | 0.1075 | 1.12 | 0.04401 | 2.162 | 0.04137 |
-| pre-cursor slices chosen by the model | model | 2 | 3 | 2 | 2 | 2 |
+| pull-up range margin at the weak end (% of 1.5 kOhm) | transistors | 41.55 | 52.51 | 51.39 | 27.66 | 26.54 |
+| pull-up range margin at the strong end (%) | transistors | 58.25 | 25.12 | 31.4 | 93.11 | 99.93 |
+| pull-down range margin at the weak end (%) | transistors | 40.77 | 52.01 | 50.74 | 27.54 | 25.7 |
+| pull-down range margin at the strong end (%) | transistors | 62.13 | 29.65 | 34.41 | 97.35 | 104.1 |
+| largest pull-up trim step (% of the leg) | transistors | 0.8267 | 0.6627 | 0.6838 | 1.033 | 1.049 |
+| largest pull-down trim step (% of the leg) | transistors | 0.8452 | 0.6726 | 0.6971 | 1.097 | 1.191 |
+| calibration current with `cal_enable` low (uA) | transistors | 0.1072 | 1.124 | 0.04364 | 2.164 | 0.04163 |
+| pre-cursor slices chosen by the model | model | 1 | 2 | 2 | 1 | 1 |
 | post-cursor slices chosen by the model | model | 8 | 8 | 8 | 8 | 8 |
-| latency of the last bit of the word (UI) | transistors | 51.87 | 50.96 | 51.12 | 52.31 | 52.43 |
-| far-end eye height of the lane, noiseless (mVppd) | transistors | 143.5 | 116.2 | 132.1 | 151.1 | 150.9 |
-| pad eye height of the lane (mVppd) | transistors | 233 | 176 | 220.4 | 244.2 | 245 |
-| largest pad crossing offset from the UI grid (ps) | transistors | 1.625 | 1.706 | 1.62 | 1.515 | 1.369 |
+| latency of the last bit of the word (UI) | transistors | 51.95 | 51.03 | 51.2 | 52.39 | 52.51 |
+| far-end eye height of the lane, noiseless (mVppd) | transistors | 145.7 | 129.2 | 135.6 | 155.8 | 155.6 |
+| pad eye height of the lane (mVppd) | transistors | 279.7 | 221.1 | 220.8 | 294.8 | 294.1 |
+| largest pad crossing offset from the UI grid (ps) | transistors | 1.389 | 1.321 | 1.487 | 1.358 | 1.304 |
+| ngspice CPU time of the lane run (s) | transistors | 1425 | 1389 | 1424 | 1474 | 1511 |
+| CPU time of the whole lane bench (s) | transistors | 1428 | 1392 | 1427 | 1477 | 1514 |
 
 ### Plots
 
@@ -117,151 +130,138 @@ The channel plot comes from its AC testbench. The eyes come from the same run as
 
 ## Mismatch
 
-The figures come from transistor-level schematic runs, in the runs that the record names:
+The figures come from transistor-level schematic runs, in the run recorded as “run ss_cold: python3 -m bench.mismatch at ss_cold, with the drive skew, 2026-12-21, 3464 CPU s”.
 
-- run tt: signoff sim signoff/notch_relay.toml mismatch --corner tt, 2026-12-20, 811 CPU s
-- run ss_hot: signoff sim signoff/notch_relay.toml mismatch --corner ss_hot, 2026-12-20, 807 CPU s
-- run ss_cold: signoff sim signoff/notch_relay.toml mismatch --corner ss_cold, 2026-12-20, 980 CPU s
-- run ff_hot: signoff sim signoff/notch_relay.toml mismatch --corner ff_hot, 2026-12-20, 805 CPU s
-- run ff_cold: signoff sim signoff/notch_relay.toml mismatch --corner ff_cold, 2026-12-20, 889 CPU s
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| `comparator_offset_seed1_mv` | 1.625 | 3.624 | -6.127 | 8.625 | 4.125 |
-| `comparator_offset_mid_seed1_mv` | 0.8754 | 0.3763 | -6.127 | 7.874 | 3.374 |
-| `pu_code_seed1` | 48 | 78 | 71 | 27 | 25 |
-| `pd_code_seed1` | 46 | 73 | 68 | 26 | 24 |
-| `cal_failure_code_seed1` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed1_ohm` | 50.36 | 51.05 | 51.08 | 49.38 | 49.2 |
-| `drive_skew_seed1_ps` | -3.136 | 2.787 | -4.592 | -2.418 | 1.294 |
-| `pulse_seed1_ps` | 35.76 | 34.18 | 33.24 | 37.53 | 38.47 |
-| `comparator_offset_seed2_mv` | -0.3763 | 3.623 | 5.125 | -2.375 | -2.375 |
-| `comparator_offset_mid_seed2_mv` | -0.1258 | 4.126 | 4.875 | -0.6255 | -2.875 |
-| `pu_code_seed2` | 48 | 78 | 72 | 27 | 25 |
-| `pd_code_seed2` | 46 | 74 | 70 | 26 | 24 |
-| `cal_failure_code_seed2` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed2_ohm` | 50.38 | 50.9 | 50.6 | 49.37 | 49.22 |
-| `drive_skew_seed2_ps` | 1.662 | -3.898 | -4.013 | 1.477 | -1.388 |
-| `pulse_seed2_ps` | 36.73 | 32.82 | 33.94 | 37.8 | 37.48 |
-| `comparator_offset_seed3_mv` | -3.377 | -5.375 | -4.627 | 12.87 | -4.125 |
-| `comparator_offset_mid_seed3_mv` | -3.377 | -5.375 | -4.627 | 10.37 | -4.375 |
-| `pu_code_seed3` | 49 | 78 | 72 | 27 | 25 |
-| `pd_code_seed3` | 46 | 73 | 69 | 26 | 24 |
-| `cal_failure_code_seed3` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed3_ohm` | 50.21 | 51.01 | 50.65 | 49.38 | 49.2 |
-| `drive_skew_seed3_ps` | -2.009 | -3.037 | 2.954 | 2.008 | -1.896 |
-| `pulse_seed3_ps` | 36.15 | 34.41 | 35.78 | 37.19 | 37.29 |
-| `comparator_offset_seed4_mv` | 8.121 | -0.6249 | 3.371 | -0.1255 | 0.125 |
-| `comparator_offset_mid_seed4_mv` | 4.871 | -0.6254 | 1.121 | 1.125 | -2.625 |
-| `pu_code_seed4` | 48 | 77 | 71 | 27 | 25 |
-| `pd_code_seed4` | 46 | 73 | 68 | 27 | 24 |
-| `cal_failure_code_seed4` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed4_ohm` | 50.37 | 51.25 | 51.06 | 48.86 | 49.2 |
-| `drive_skew_seed4_ps` | -1.867 | 3.96 | -3.892 | 1.573 | -2.805 |
-| `pulse_seed4_ps` | 36.16 | 33.36 | 34.37 | 37.36 | 37.39 |
-| `comparator_offset_seed5_mv` | -4.126 | -0.3753 | -7.127 | -1.875 | -9.125 |
-| `comparator_offset_mid_seed5_mv` | -2.626 | 0.8721 | -6.877 | -2.374 | -6.875 |
-| `pu_code_seed5` | 48 | 77 | 71 | 27 | 25 |
-| `pd_code_seed5` | 46 | 73 | 67 | 27 | 24 |
-| `cal_failure_code_seed5` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed5_ohm` | 50.37 | 51.25 | 51.44 | 48.85 | 49.2 |
-| `drive_skew_seed5_ps` | 2.403 | -5.863 | -3.835 | 1.998 | -1.315 |
-| `pulse_seed5_ps` | 35.68 | 31.93 | 34.42 | 37.15 | 37.84 |
-| `comparator_offset_seed6_mv` | 6.621 | 1.374 | -2.876 | 9.624 | 10.87 |
-| `comparator_offset_mid_seed6_mv` | 3.872 | 2.377 | -2.877 | 5.874 | 9.124 |
-| `pu_code_seed6` | 49 | 77 | 72 | 28 | 25 |
-| `pd_code_seed6` | 47 | 73 | 70 | 28 | 24 |
-| `cal_failure_code_seed6` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed6_ohm` | 49.76 | 51.25 | 50.59 | 48.37 | 49.22 |
-| `drive_skew_seed6_ps` | -2.326 | -2.923 | -4.314 | 1.129 | -1.579 |
-| `pulse_seed6_ps` | 35.83 | 33.06 | 35.43 | 38.01 | 37.03 |
-| `comparator_offset_seed7_mv` | 3.875 | 0.6266 | -1.126 | 5.373 | 2.125 |
-| `comparator_offset_mid_seed7_mv` | 2.875 | 0.6234 | -5.377 | 4.874 | 3.374 |
-| `pu_code_seed7` | 48 | 78 | 71 | 27 | 24 |
-| `pd_code_seed7` | 46 | 73 | 68 | 26 | 23 |
-| `cal_failure_code_seed7` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed7_ohm` | 50.38 | 51.01 | 51.05 | 49.38 | 49.77 |
-| `drive_skew_seed7_ps` | -2.841 | 4.636 | -4.699 | 1.97 | 1.072 |
-| `pulse_seed7_ps` | 35.96 | 33.84 | 31.4 | 36.89 | 37.88 |
-| `comparator_offset_seed8_mv` | 1.372 | 0.6263 | -5.877 | -5.125 | -5.625 |
-| `comparator_offset_mid_seed8_mv` | 0.6221 | 2.626 | -5.377 | -4.125 | -4.375 |
-| `pu_code_seed8` | 48 | 77 | 71 | 27 | 25 |
-| `pd_code_seed8` | 46 | 73 | 68 | 26 | 24 |
-| `cal_failure_code_seed8` | 0 | 0 | 0 | 0 | 0 |
-| `zout_seed8_ohm` | 50.38 | 51.23 | 51.11 | 49.38 | 49.21 |
-| `drive_skew_seed8_ps` | -2.574 | 2.843 | 3.988 | -1.662 | -0.6757 |
-| `pulse_seed8_ps` | 35.71 | 33.51 | 34.09 | 36.67 | 38.58 |
-| `zout_ohm` | 50.38 | 51.25 | 51.44 | 48.37 | 49.2 |
-| `zout_worst_seed` | 7 | 4 | 5 | 6 | 3 |
-| `comparator_offset_sigma_mv` | 4.381 | 2.849 | 4.552 | 6.611 | 6.272 |
-| `comparator_offset_mid_sigma_mv` | 2.936 | 2.854 | 4.098 | 5.156 | 5.389 |
-| `drive_skew_sigma_ps` | 1.172 | 1.698 | 1.74 | 0.7484 | 0.6365 |
-| `drive_skew_nominal_ps` | 0.1188 | 0.3507 | 0.5779 | 0.2278 | 0.335 |
-| `pulse_nominal_ps` | 39.7 | 38.33 | 38.75 | 39.67 | 39.59 |
-| `pulse_min_ps` | 35.68 | 31.93 | 31.4 | 36.67 | 37.03 |
-| `pulse_at_3sigma_ps` | 36.07 | 32.89 | 32.95 | 37.19 | 37.34 |
-| `cpu_seconds` | 810.9 | 807.4 | 979.6 | 805.1 | 889.4 |
+| Figure | ss_cold |
+|---|---|
+| `comparator_offset_seed1_mv` | -6.127 |
+| `comparator_offset_mid_seed1_mv` | -6.127 |
+| `pu_code_seed1` | 77 |
+| `pd_code_seed1` | 74 |
+| `cal_failure_code_seed1` | 0 |
+| `zout_seed1_ohm` | 50.8 |
+| `drive_skew_seed1_ps` | -4.587 |
+| `pulse_seed1_ps` | 33.24 |
+| `comparator_offset_seed2_mv` | 5.12 |
+| `comparator_offset_mid_seed2_mv` | 4.875 |
+| `pu_code_seed2` | 78 |
+| `pd_code_seed2` | 75 |
+| `cal_failure_code_seed2` | 0 |
+| `zout_seed2_ohm` | 50.43 |
+| `drive_skew_seed2_ps` | -4.01 |
+| `pulse_seed2_ps` | 33.94 |
+| `comparator_offset_seed3_mv` | -4.627 |
+| `comparator_offset_mid_seed3_mv` | -4.627 |
+| `pu_code_seed3` | 78 |
+| `pd_code_seed3` | 74 |
+| `cal_failure_code_seed3` | 0 |
+| `zout_seed3_ohm` | 50.79 |
+| `drive_skew_seed3_ps` | 2.966 |
+| `pulse_seed3_ps` | 35.78 |
+| `comparator_offset_seed4_mv` | 3.371 |
+| `comparator_offset_mid_seed4_mv` | 1.121 |
+| `pu_code_seed4` | 77 |
+| `pd_code_seed4` | 74 |
+| `cal_failure_code_seed4` | 0 |
+| `zout_seed4_ohm` | 50.8 |
+| `drive_skew_seed4_ps` | -3.893 |
+| `pulse_seed4_ps` | 34.37 |
+| `comparator_offset_seed5_mv` | -7.127 |
+| `comparator_offset_mid_seed5_mv` | -6.877 |
+| `pu_code_seed5` | 76 |
+| `pd_code_seed5` | 73 |
+| `cal_failure_code_seed5` | 0 |
+| `zout_seed5_ohm` | 51.13 |
+| `drive_skew_seed5_ps` | -3.842 |
+| `pulse_seed5_ps` | 34.43 |
+| `comparator_offset_seed6_mv` | -2.876 |
+| `comparator_offset_mid_seed6_mv` | -2.877 |
+| `pu_code_seed6` | 77 |
+| `pd_code_seed6` | 75 |
+| `cal_failure_code_seed6` | 0 |
+| `zout_seed6_ohm` | 50.73 |
+| `drive_skew_seed6_ps` | -4.298 |
+| `pulse_seed6_ps` | 35.43 |
+| `comparator_offset_seed7_mv` | -1.126 |
+| `comparator_offset_mid_seed7_mv` | -5.377 |
+| `pu_code_seed7` | 76 |
+| `pd_code_seed7` | 73 |
+| `cal_failure_code_seed7` | 0 |
+| `zout_seed7_ohm` | 51.12 |
+| `drive_skew_seed7_ps` | -4.681 |
+| `pulse_seed7_ps` | 31.4 |
+| `comparator_offset_seed8_mv` | -5.877 |
+| `comparator_offset_mid_seed8_mv` | -5.377 |
+| `pu_code_seed8` | 77 |
+| `pd_code_seed8` | 73 |
+| `cal_failure_code_seed8` | 0 |
+| `zout_seed8_ohm` | 51.08 |
+| `drive_skew_seed8_ps` | 3.989 |
+| `pulse_seed8_ps` | 34.09 |
+| `zout_ohm` | 51.13 |
+| `zout_worst_seed` | 5 |
+| `comparator_offset_sigma_mv` | 4.551 |
+| `comparator_offset_mid_sigma_mv` | 4.098 |
+| `drive_skew_sigma_ps` | 1.739 |
+| `drive_skew_nominal_ps` | 0.5772 |
+| `pulse_nominal_ps` | 38.75 |
+| `pulse_min_ps` | 31.4 |
+| `pulse_at_3sigma_ps` | 32.96 |
+| `cpu_seconds` | 3464 |
 
 ## Logic flow
 
-The figures come from the routed layout of the logic, in the run recorded as “signoff sim signoff/notch_relay.toml flow --out build/runs/flow_attempt2, written 2026-12-20 18:40 UTC, 484 s of flow”.
+The figures come from the routed layout of the logic, in the run recorded as “signoff sim signoff/notch_relay.toml flow --out /tmp/ci/build/signoff/notch_relay, written 2026-12-21 10:12 UTC, 791 s of flow”.
 
 | Figure | tt |
 |---|---|
-| `setup_slack_ns` | 0.0122 |
-| `hold_slack_ns` | 0.0145 |
+| `setup_slack_ns` | 0.0173 |
+| `hold_slack_ns` | 0.0141 |
 | `route_violations` | 0 |
 | `drc_violations` | 0 |
 | `antenna_nets` | 0 |
-| `cell_count` | 3109 |
-| `core_area_um2` | 761.4 |
-| `flow_seconds` | 484.2 |
-| `flow_cpu_seconds` | 484.5 |
+| `cell_count` | 3200 |
+| `core_area_um2` | 782.4 |
+| `flow_seconds` | 790.5 |
+| `flow_cpu_seconds` | 1708 |
 
 ## Wire-load shifts
 
 The figures come from the source given in each row, in the runs that the record names:
 
-- run tt link: build/runs/wireload_tt/link, 2026-12-20, 599 CPU s, codes 49 and 47, pre 2 post 8
-- run tt lane_plain: build/runs/wireload_tt/lane_plain, 2026-12-20, 578 CPU s
-- run tt lane_doubled: build/runs/wireload_tt/lane_doubled, 2026-12-20, 580 CPU s
-- run tt tap_plain: build/runs/wireload_tt/tap_plain, 2026-12-20, 301 CPU s
-- run tt tap_doubled: build/runs/wireload_tt/tap_doubled, 2026-12-20, 298 CPU s
-- run tt driver_plain: build/runs/wireload_tt/driver_plain, 2026-12-20, 13 CPU s
-- run tt driver_doubled: build/runs/wireload_tt/driver_doubled, 2026-12-20, 13 CPU s
-- run ss_hot link: build/runs/wireload_ss_hot/link, 2026-12-20, 590 CPU s, codes 78 and 74, pre 3 post 8
-- run ss_hot lane_plain: build/runs/wireload_ss_hot/lane_plain, 2026-12-20, 569 CPU s
-- run ss_hot lane_doubled: build/runs/wireload_ss_hot/lane_doubled, 2026-12-20, 547 CPU s
-- run ss_hot tap_plain: build/runs/wireload_ss_hot/tap_plain, 2026-12-20, 267 CPU s
-- run ss_hot tap_doubled: build/runs/wireload_ss_hot/tap_doubled, 2026-12-20, 283 CPU s
-- run ss_hot driver_plain: build/runs/wireload_ss_hot/driver_plain, 2026-12-20, 14 CPU s
-- run ss_hot driver_doubled: build/runs/wireload_ss_hot/driver_doubled, 2026-12-20, 14 CPU s
-- run ss_cold link: build/runs/wireload_ss_cold/link, 2026-12-20, 668 CPU s, codes 71 and 69, pre 2 post 8
-- run ss_cold lane_plain: build/runs/wireload_ss_cold/lane_plain, 2026-12-20, 584 CPU s
-- run ss_cold lane_doubled: build/runs/wireload_ss_cold/lane_doubled, 2026-12-20, 575 CPU s
-- run ss_cold tap_plain: build/runs/wireload_ss_cold/tap_plain, 2026-12-20, 290 CPU s
-- run ss_cold tap_doubled: build/runs/wireload_ss_cold/tap_doubled, 2026-12-20, 301 CPU s
-- run ss_cold driver_plain: build/runs/wireload_ss_cold/driver_plain, 2026-12-20, 12 CPU s
-- run ss_cold driver_doubled: build/runs/wireload_ss_cold/driver_doubled, 2026-12-20, 13 CPU s
+- run tt link: build/runs/wireload_tt/link, 2026-12-21, 1750 CPU s, codes 52 and 50, pre 1 post 8
+- run tt lane_plain: build/runs/wireload_tt/lane_plain, 2026-12-21, 1453 CPU s
+- run tt lane_doubled: build/runs/wireload_tt/lane_doubled, 2026-12-21, 1419 CPU s
+- run tt tap_plain: build/runs/wireload_tt/tap_plain, 2026-12-21, 625 CPU s
+- run tt tap_doubled: build/runs/wireload_tt/tap_doubled, 2026-12-21, 603 CPU s
+- run tt driver_plain: build/runs/wireload_tt/driver_plain, 2026-12-21, 565 CPU s, return loss lowest at ffe_pre4_post8_data1
+- run tt driver_doubled: build/runs/wireload_tt/driver_doubled, 2026-12-21, 699 CPU s, return loss lowest at ffe_pre4_post8_data1
+- run ss_cold link: build/runs/wireload_ss_cold/link, 2026-12-21, 1590 CPU s, codes 77 and 74, pre 2 post 8
+- run ss_cold lane_plain: build/runs/wireload_ss_cold/lane_plain, 2026-12-21, 1230 CPU s
+- run ss_cold lane_doubled: build/runs/wireload_ss_cold/lane_doubled, 2026-12-21, 1300 CPU s
+- run ss_cold tap_plain: build/runs/wireload_ss_cold/tap_plain, 2026-12-21, 611 CPU s
+- run ss_cold tap_doubled: build/runs/wireload_ss_cold/tap_doubled, 2026-12-21, 654 CPU s
+- run ss_cold driver_plain: build/runs/wireload_ss_cold/driver_plain, 2026-12-21, 425 CPU s, return loss lowest at ffe_pre4_post8_data0
+- run ss_cold driver_doubled: build/runs/wireload_ss_cold/driver_doubled, 2026-12-21, 472 CPU s, return loss lowest at ffe_pre4_post8_data1
 
 Each cell gives the figure with the wire loads doubled and, in parentheses, its shift from the run with the plain wire loads.
 
-| Figure | Source | tt | ss_hot | ss_cold |
-|---|---|---|---|---|
-| `receiver_eye_height_mv` | transistors | 141.7 (-1.847) | 116 (-0.2265) | 126.4 (-5.709) |
-| `pad_eye_height_mv` | transistors | 233.1 (+0.1179) | 176.2 (+0.2282) | 220.5 (+0.1632) |
-| `bit_errors` | transistors | 0 (0) | 0 (0) | 0 (0) |
-| `bits_compared` | transistors | 218 (0) | 217 (0) | 217 (0) |
-| `latency_ui` | transistors | 36.97 (+0.1008) | 36.11 (+0.1517) | 36.28 (+0.1533) |
-| `energy_pj_per_bit` | transistors | 0.4085 (+0.01064) | 0.3705 (+0.01069) | 0.36 (+0.0116) |
-| `estimated_eye_height_mv` | model | 105.3 (-1.495) | 83.71 (-6.204) | 89.99 (-6.474) |
-| `estimated_eye_width_ui` | model | 0.6274 (+0.0007131) | 0.6027 (-0.009887) | 0.6084 (-0.01443) |
-| `tap_pulse_min_ps` | transistors | 38.56 (-0.6739) | 35.93 (-1.785) | 36.76 (-1.469) |
-| `tap_drive_skew_ps` | transistors | 1.221 (+0.5735) | 1.402 (+0.6324) | 1.978 (+0.9006) |
-| `tap_window_spread_ps` | transistors | 0.221 (+0.06151) | 1.988 (+0.8994) | 1.07 (+0.5521) |
-| `tap_retime_setup_slack_ps` | transistors | 52.59 (+0.000118) | 36.92 (+0.0004177) | 42.26 (+4.725e-05) |
-| `tap_retime_hold_slack_ps` | transistors | 23.41 (-6.239e-05) | 32.51 (-0.0004448) | 30.84 (-2.363e-06) |
-| `return_loss_db` | transistors | 8.264 (-0.4229) | 8.195 (-0.5085) | 8.08 (-0.4974) |
+| Figure | Source | tt | ss_cold |
+|---|---|---|---|
+| `receiver_eye_height_mv` | transistors | 144.4 (-1.305) | 130.9 (-4.691) |
+| `pad_eye_height_mv` | transistors | 279.9 (+0.1334) | 221.1 (+0.3018) |
+| `bit_errors` | transistors | 0 (0) | 0 (0) |
+| `bits_compared` | transistors | 218 (0) | 217 (0) |
+| `latency_ui` | transistors | 37.05 (+0.1022) | 36.36 (+0.1537) |
+| `energy_pj_per_bit` | transistors | 0.3972 (+0.01056) | 0.359 (+0.01162) |
+| `estimated_eye_height_mv` | model | 107.3 (-1.853) | 95.66 (-5.799) |
+| `estimated_eye_width_ui` | model | 0.637 (-0.002606) | 0.613 (-0.01207) |
+| `tap_pulse_min_ps` | transistors | 38.56 (-0.6739) | 36.76 (-1.468) |
+| `tap_drive_skew_ps` | transistors | 1.221 (+0.5735) | 1.977 (+0.8996) |
+| `tap_window_spread_ps` | transistors | 0.221 (+0.06151) | 1.07 (+0.5521) |
+| `tap_retime_setup_slack_ps` | transistors | 52.59 (+0.000118) | 42.26 (+2.519e-05) |
+| `tap_retime_hold_slack_ps` | transistors | 23.41 (-6.243e-05) | 30.84 (+6.325e-07) |
+| `return_loss_db` | transistors | 12.21 (-0.5282) | 11.88 (-0.5904) |
 
 ![Shifts with the wire loads doubled](img/datasheet_wireload_shifts.png)
 
@@ -269,109 +269,120 @@ Each cell gives the figure with the wire loads doubled and, in parentheses, its 
 
 The figures come from transistor-level schematic runs, in the runs that the record names:
 
-- run cross_ss_cold_rc_low calibration: build/runs/crossed_ss_cold_rc_low/calibration, 2026-12-20, 283 CPU s
-- run cross_ss_cold_rc_low replica_sweep: build/runs/crossed_ss_cold_rc_low/calibration/replica_sweep, 2026-12-20, 0 CPU s
-- run cross_ss_cold_rc_low driver: build/runs/crossed_ss_cold_rc_low/driver, 2026-12-20, 58 CPU s
-- run cross_ss_cold_rc_low serializer: build/runs/crossed_ss_cold_rc_low/serializer, 2026-12-20, 95 CPU s
-- run cross_ss_cold_rc_low clock_buffer: build/runs/crossed_ss_cold_rc_low/clock_buffer, 2026-12-20, 1 CPU s
-- run cross_ss_cold_rc_low div2: build/runs/crossed_ss_cold_rc_low/div2, 2026-12-20, 2 CPU s
-- run cross_ss_cold_rc_low dlatch: build/runs/crossed_ss_cold_rc_low/dlatch, 2026-12-20, 0 CPU s
-- run cross_ss_cold_rc_low tap_path: build/runs/crossed_ss_cold_rc_low/tap_path, 2026-12-20, 291 CPU s
-- run cross_ss_hot_rc_low calibration: build/runs/crossed_ss_hot_rc_low/calibration, 2026-12-20, 121 CPU s
-- run cross_ss_hot_rc_low replica_sweep: build/runs/crossed_ss_hot_rc_low/calibration/replica_sweep, 2026-12-20, 0 CPU s
-- run cross_ss_hot_rc_low driver: build/runs/crossed_ss_hot_rc_low/driver, 2026-12-20, 50 CPU s
-- run cross_ss_hot_rc_low clock_buffer: build/runs/crossed_ss_hot_rc_low/clock_buffer, 2026-12-20, 1 CPU s
-- run cross_ss_hot_rc_low div2: build/runs/crossed_ss_hot_rc_low/div2, 2026-12-20, 2 CPU s
-- run cross_ss_hot_rc_low dlatch: build/runs/crossed_ss_hot_rc_low/dlatch, 2026-12-20, 0 CPU s
-- run cross_ss_hot_rc_low serializer: build/runs/crossed_ss_hot_rc_low/serializer, 2026-12-20, 105 CPU s
-- run cross_ss_hot_rc_low tap_path: build/runs/crossed_ss_hot_rc_low/tap_path, 2026-12-20, 294 CPU s
-- cross_ss_hot_rc_low: the driver and tap path ran at the replica sweep balance codes, because the calibration failed
-- run cross_ff_hot_low_supply calibration: build/runs/crossed_ff_hot_low_supply/calibration, 2026-12-20, 262 CPU s
-- run cross_ff_hot_low_supply replica_sweep: build/runs/crossed_ff_hot_low_supply/calibration/replica_sweep, 2026-12-20, 0 CPU s
-- run cross_ff_hot_low_supply driver: build/runs/crossed_ff_hot_low_supply/driver, 2026-12-20, 45 CPU s
-- run cross_ff_hot_low_supply serializer: build/runs/crossed_ff_hot_low_supply/serializer, 2026-12-20, 108 CPU s
-- run cross_ff_hot_low_supply clock_buffer: build/runs/crossed_ff_hot_low_supply/clock_buffer, 2026-12-20, 1 CPU s
-- run cross_ff_hot_low_supply div2: build/runs/crossed_ff_hot_low_supply/div2, 2026-12-20, 2 CPU s
-- run cross_ff_hot_low_supply dlatch: build/runs/crossed_ff_hot_low_supply/dlatch, 2026-12-20, 0 CPU s
-- run cross_ff_hot_low_supply tap_path: build/runs/crossed_ff_hot_low_supply/tap_path, 2026-12-20, 293 CPU s
-- run cross_ff_hot_rc_high calibration: build/runs/crossed_ff_hot_rc_high/calibration, 2026-12-20, 323 CPU s
-- run cross_ff_hot_rc_high replica_sweep: build/runs/crossed_ff_hot_rc_high/calibration/replica_sweep, 2026-12-20, 0 CPU s
-- run cross_ff_hot_rc_high driver: build/runs/crossed_ff_hot_rc_high/driver, 2026-12-20, 43 CPU s
-- run cross_ff_hot_rc_high clock_buffer: build/runs/crossed_ff_hot_rc_high/clock_buffer, 2026-12-20, 1 CPU s
-- run cross_ff_hot_rc_high div2: build/runs/crossed_ff_hot_rc_high/div2, 2026-12-20, 2 CPU s
-- run cross_ff_hot_rc_high dlatch: build/runs/crossed_ff_hot_rc_high/dlatch, 2026-12-20, 0 CPU s
-- run cross_ff_hot_rc_high serializer: build/runs/crossed_ff_hot_rc_high/serializer, 2026-12-20, 109 CPU s
-- run cross_ff_hot_rc_high tap_path: build/runs/crossed_ff_hot_rc_high/tap_path, 2026-12-20, 285 CPU s
-- run cross_ff_cold_rc_high calibration: build/runs/crossed_ff_cold_rc_high/calibration, 2026-12-20, 332 CPU s
-- run cross_ff_cold_rc_high replica_sweep: build/runs/crossed_ff_cold_rc_high/calibration/replica_sweep, 2026-12-20, 0 CPU s
-- run cross_ff_cold_rc_high driver: build/runs/crossed_ff_cold_rc_high/driver, 2026-12-20, 46 CPU s
-- run cross_ff_cold_rc_high clock_buffer: build/runs/crossed_ff_cold_rc_high/clock_buffer, 2026-12-20, 1 CPU s
-- run cross_ff_cold_rc_high div2: build/runs/crossed_ff_cold_rc_high/div2, 2026-12-20, 2 CPU s
-- run cross_ff_cold_rc_high dlatch: build/runs/crossed_ff_cold_rc_high/dlatch, 2026-12-20, 0 CPU s
-- run cross_ff_cold_rc_high serializer: build/runs/crossed_ff_cold_rc_high/serializer, 2026-12-20, 96 CPU s
-- run cross_ff_cold_rc_high tap_path: build/runs/crossed_ff_cold_rc_high/tap_path, 2026-12-20, 304 CPU s
+- run cross_ss_cold_rc_low calibration: build/runs/crossed_ss_cold_rc_low/calibration, 2026-12-21, 955 CPU s
+- run cross_ss_cold_rc_low replica_sweep: build/runs/crossed_ss_cold_rc_low/calibration/replica_sweep, 2026-12-21, 0 CPU s
+- run cross_ss_cold_rc_low driver: build/runs/crossed_ss_cold_rc_low/driver, 2026-12-21, 904 CPU s
+- run cross_ss_cold_rc_low clock_buffer: build/runs/crossed_ss_cold_rc_low/clock_buffer, 2026-12-21, 2 CPU s
+- run cross_ss_cold_rc_low div2: build/runs/crossed_ss_cold_rc_low/div2, 2026-12-21, 5 CPU s
+- run cross_ss_cold_rc_low dlatch: build/runs/crossed_ss_cold_rc_low/dlatch, 2026-12-21, 1 CPU s
+- run cross_ss_cold_rc_low serializer: build/runs/crossed_ss_cold_rc_low/serializer, 2026-12-21, 244 CPU s
+- run cross_ss_cold_rc_low tap_path: build/runs/crossed_ss_cold_rc_low/tap_path, 2026-12-21, 589 CPU s
+- run cross_ss_hot_rc_low calibration: build/runs/crossed_ss_hot_rc_low/calibration, 2026-12-21, 1037 CPU s
+- run cross_ss_hot_rc_low replica_sweep: build/runs/crossed_ss_hot_rc_low/calibration/replica_sweep, 2026-12-21, 0 CPU s
+- run cross_ss_hot_rc_low driver: build/runs/crossed_ss_hot_rc_low/driver, 2026-12-21, 954 CPU s
+- run cross_ss_hot_rc_low clock_buffer: build/runs/crossed_ss_hot_rc_low/clock_buffer, 2026-12-21, 4 CPU s
+- run cross_ss_hot_rc_low div2: build/runs/crossed_ss_hot_rc_low/div2, 2026-12-21, 4 CPU s
+- run cross_ss_hot_rc_low dlatch: build/runs/crossed_ss_hot_rc_low/dlatch, 2026-12-21, 1 CPU s
+- run cross_ss_hot_rc_low serializer: build/runs/crossed_ss_hot_rc_low/serializer, 2026-12-21, 223 CPU s
+- run cross_ss_hot_rc_low tap_path: build/runs/crossed_ss_hot_rc_low/tap_path, 2026-12-21, 619 CPU s
+- run cross_ff_hot_low_supply calibration: build/runs/crossed_ff_hot_low_supply/calibration, 2026-12-21, 822 CPU s
+- run cross_ff_hot_low_supply replica_sweep: build/runs/crossed_ff_hot_low_supply/calibration/replica_sweep, 2026-12-21, 0 CPU s
+- run cross_ff_hot_low_supply driver: build/runs/crossed_ff_hot_low_supply/driver, 2026-12-21, 1120 CPU s
+- run cross_ff_hot_low_supply clock_buffer: build/runs/crossed_ff_hot_low_supply/clock_buffer, 2026-12-21, 4 CPU s
+- run cross_ff_hot_low_supply div2: build/runs/crossed_ff_hot_low_supply/div2, 2026-12-21, 6 CPU s
+- run cross_ff_hot_low_supply dlatch: build/runs/crossed_ff_hot_low_supply/dlatch, 2026-12-21, 1 CPU s
+- run cross_ff_hot_low_supply serializer: build/runs/crossed_ff_hot_low_supply/serializer, 2026-12-21, 294 CPU s
+- run cross_ff_hot_low_supply tap_path: build/runs/crossed_ff_hot_low_supply/tap_path, 2026-12-21, 749 CPU s
+- run cross_ff_hot_rc_high calibration: build/runs/crossed_ff_hot_rc_high/calibration, 2026-12-21, 954 CPU s
+- run cross_ff_hot_rc_high replica_sweep: build/runs/crossed_ff_hot_rc_high/calibration/replica_sweep, 2026-12-21, 0 CPU s
+- run cross_ff_hot_rc_high driver: build/runs/crossed_ff_hot_rc_high/driver, 2026-12-21, 970 CPU s
+- run cross_ff_hot_rc_high clock_buffer: build/runs/crossed_ff_hot_rc_high/clock_buffer, 2026-12-21, 4 CPU s
+- run cross_ff_hot_rc_high div2: build/runs/crossed_ff_hot_rc_high/div2, 2026-12-21, 6 CPU s
+- run cross_ff_hot_rc_high dlatch: build/runs/crossed_ff_hot_rc_high/dlatch, 2026-12-21, 1 CPU s
+- run cross_ff_hot_rc_high serializer: build/runs/crossed_ff_hot_rc_high/serializer, 2026-12-21, 287 CPU s
+- run cross_ff_hot_rc_high tap_path: build/runs/crossed_ff_hot_rc_high/tap_path, 2026-12-21, 752 CPU s
+- run cross_ff_cold_rc_high calibration: build/runs/crossed_ff_cold_rc_high/calibration, 2026-12-21, 1174 CPU s
+- run cross_ff_cold_rc_high replica_sweep: build/runs/crossed_ff_cold_rc_high/calibration/replica_sweep, 2026-12-21, 0 CPU s
+- run cross_ff_cold_rc_high driver: build/runs/crossed_ff_cold_rc_high/driver, 2026-12-21, 967 CPU s
+- run cross_ff_cold_rc_high clock_buffer: build/runs/crossed_ff_cold_rc_high/clock_buffer, 2026-12-21, 2 CPU s
+- run cross_ff_cold_rc_high div2: build/runs/crossed_ff_cold_rc_high/div2, 2026-12-21, 7 CPU s
+- run cross_ff_cold_rc_high dlatch: build/runs/crossed_ff_cold_rc_high/dlatch, 2026-12-21, 1 CPU s
+- run cross_ff_cold_rc_high serializer: build/runs/crossed_ff_cold_rc_high/serializer, 2026-12-21, 294 CPU s
+- run cross_ff_cold_rc_high tap_path: build/runs/crossed_ff_cold_rc_high/tap_path, 2026-12-21, 852 CPU s
 
 | Figure | cross_ss_cold_rc_low | cross_ss_hot_rc_low | cross_ff_hot_low_supply | cross_ff_hot_rc_high | cross_ff_cold_rc_high |
 |---|---|---|---|---|---|
-| `calibration.codes_used_pu` | 35 |  | 29 | 64 | 60 |
-| `calibration.codes_used_pd` | 33 |  | 28 | 64 | 59 |
-| `calibration.pu_code` | 35 |  | 29 | 64 | 60 |
-| `calibration.pd_code` | 33 |  | 28 | 64 | 59 |
-| `calibration.cal_failure_code` | 0 |  | 0 | 0 | 0 |
-| `calibration.pu_balance_code` | 34.65 |  | 28.18 | 63.71 | 59.5 |
-| `calibration.pd_balance_code` | 32.3 |  | 27.83 | 63.11 | 58.69 |
-| `calibration.cal_votes_judged` | 16 |  | 10 | 16 | 12 |
-| `calibration.cal_vote_mismatches` | 0 |  | 0 | 0 | 0 |
-| `calibration.pu_weak_margin_pct` | 30.43 |  | 27.06 | 48.66 | 47.91 |
-| `calibration.pu_strong_margin_pct` | 84.81 |  | 99.39 | 46.21 | 52.11 |
-| `calibration.pd_weak_margin_pct` | 29.11 |  | 26.95 | 49.03 | 47.49 |
-| `calibration.pd_strong_margin_pct` | 90.19 |  | 103.8 | 48.62 | 54.5 |
-| `calibration.pu_largest_step_pct` | 1.072 |  | 1.046 | 0.9701 | 1.171 |
-| `calibration.pd_largest_step_pct` | 1.054 |  | 1.21 | 0.9744 | 1.25 |
-| `calibration.pu_nearest_code` | 34 |  | 27 | 65 | 61 |
-| `calibration.pd_nearest_code` | 31 |  | 26 | 64 | 59 |
-| `calibration.comparator_cases` | 16 |  | 16 | 16 | 16 |
-| `calibration.comparator_differ` | 0 |  | 0 | 0 | 0 |
-| `calibration.comparator_resolve_ps` | 58.62 |  | 41.25 | 42.39 | 36.43 |
-| `calibration.comparator_offset_high_mv` | 0 |  | 0 | 0 | 0 |
-| `calibration.comparator_hysteresis_high_mv` | 0 |  | 0 | 0 | 0 |
-| `calibration.comparator_offset_mid_mv` | 0 |  | 0 | 0 | 0 |
-| `calibration.comparator_hysteresis_mid_mv` | 0 |  | 0 | 0 | 0 |
-| `calibration.pu_node_error_mv` | 0.452 |  | 1.056 | 0.3574 | 0.5666 |
-| `calibration.pd_node_error_mv` | -0.6293 |  | -0.1994 | -0.6212 | -0.1918 |
-| `calibration.cal_disabled_current_ua` | 0.03614 |  | 2.023 | 2.04 | 0.05342 |
-| `calibration.replica_pu_ohm` | 49.25 |  | 49.05 | 50.37 | 50.33 |
-| `calibration.replica_pd_ohm` | 49.09 |  | 49.06 | 49.88 | 50.07 |
-| `replica_sweep.codes_used_pu` | 35 | 41 | 28 | 64 | 60 |
-| `replica_sweep.codes_used_pd` | 33 | 37 | 27 | 63 | 58 |
-| `replica_sweep.pu_weak_margin_pct` | 30.43 | 32.94 | 27.06 | 48.66 | 47.91 |
-| `replica_sweep.pu_strong_margin_pct` | 84.81 | 73.12 | 99.39 | 46.21 | 52.11 |
-| `replica_sweep.pu_largest_step_pct` | 1.072 | 1.031 | 1.046 | 0.9701 | 1.171 |
-| `replica_sweep.pu_smallest_step_pct` | 0.1726 | -0.1477 | 0.6965 | 0.6996 | 0.7101 |
-| `replica_sweep.pu_falling_steps` | 0 | 15 | 0 | 0 | 0 |
-| `replica_sweep.pd_weak_margin_pct` | 29.11 | 31.43 | 26.95 | 49.03 | 47.49 |
-| `replica_sweep.pd_strong_margin_pct` | 90.19 | 81.28 | 103.8 | 48.62 | 54.5 |
-| `replica_sweep.pd_largest_step_pct` | 1.054 | 1.06 | 1.21 | 0.9744 | 1.25 |
-| `replica_sweep.pd_smallest_step_pct` | 0.3223 | 0.02199 | 0.6653 | 0.7295 | 0.7239 |
+| `calibration.codes_used_pu` | 38 | 45 | 32 | 69 | 65 |
+| `calibration.codes_used_pd` | 35 | 40 | 31 | 68 | 64 |
+| `calibration.pu_code` | 38 | 45 | 32 | 69 | 65 |
+| `calibration.pd_code` | 35 | 40 | 31 | 68 | 64 |
+| `calibration.cal_failure_code` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.pu_balance_code` | 37.91 | 44.43 | 31 | 68.75 | 64.09 |
+| `calibration.pd_balance_code` | 34.78 | 39.83 | 30.65 | 67.72 | 63.64 |
+| `calibration.cal_votes_judged` | 10 | 12 | 14 | 10 | 10 |
+| `calibration.cal_vote_mismatches` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.pu_weak_margin_pct` | 31.62 | 34.04 | 28.36 | 49.63 | 48.91 |
+| `calibration.pu_strong_margin_pct` | 76.13 | 65.17 | 89.68 | 38.75 | 44.2 |
+| `calibration.pd_weak_margin_pct` | 30.35 | 32.59 | 28.27 | 50 | 48.51 |
+| `calibration.pd_strong_margin_pct` | 81.23 | 72.86 | 93.78 | 40.98 | 46.41 |
+| `calibration.pu_largest_step_pct` | 0.8745 | 0.8186 | 1.012 | 0.7771 | 0.7822 |
+| `calibration.pd_largest_step_pct` | 0.9094 | 0.8645 | 1.047 | 0.7567 | 0.8007 |
+| `calibration.pu_nearest_code` | 37 | 43 | 30 | 70 | 66 |
+| `calibration.pd_nearest_code` | 34 | 39 | 29 | 69 | 64 |
+| `calibration.comparator_cases` | 16 | 16 | 16 | 16 | 16 |
+| `calibration.comparator_differ` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.comparator_resolve_ps` | 58.67 | 57.52 | 41.33 | 42.47 | 36.51 |
+| `calibration.comparator_offset_high_mv` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.comparator_hysteresis_high_mv` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.comparator_offset_mid_mv` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.comparator_hysteresis_mid_mv` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.comparator_offset_resolution_mv` | 0.04 | 0.04 | 0.04 | 0.04 | 0.04 |
+| `calibration.planted_offset_mv` | 3 | 3 | 3 | 3 | 3 |
+| `calibration.planted_unswapped_edge_high_mv` | -2.8 | -3.1 | -3.1 | -3.1 | -3.1 |
+| `calibration.planted_swapped_edge_high_mv` | 2.9 | 3.1 | 3.1 | 3.1 | 3.1 |
+| `calibration.planted_balance_high_mv` | 0.05 | 0 | 0 | 0 | 0 |
+| `calibration.planted_unswapped_edge_mid_mv` | -3.3 | -3.2 | -3.1 | -3.1 | -3.1 |
+| `calibration.planted_swapped_edge_mid_mv` | 3.2 | 3.2 | 3.1 | 3.1 | 3 |
+| `calibration.planted_balance_mid_mv` | -0.05 | 0 | 0 | 0 | -0.05 |
+| `calibration.planted_resolution_mv` | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| `calibration.planted_pairs_not_cancelled` | 0 | 0 | 0 | 0 | 0 |
+| `calibration.pu_node_error_mv` | 0.09961 | 0.5578 | 1.231 | 0.2115 | 0.9255 |
+| `calibration.pd_node_error_mv` | -0.1418 | -0.122 | -0.3598 | -0.1158 | -0.2624 |
+| `calibration.cal_disabled_current_ua` | 0.03376 | 1.098 | 2.022 | 2.05 | 0.05359 |
+| `calibration.replica_pu_ohm` | 49.39 | 49.18 | 48.99 | 50.43 | 50.2 |
+| `calibration.replica_pd_ohm` | 49.49 | 49.4 | 48.9 | 50.25 | 49.92 |
+| `calibration.replica_a_pu_ohm` | 49.39 | 49.17 | 48.98 | 50.43 | 50.2 |
+| `calibration.replica_a_pu_leg_v` | 0.166 | 0.1654 | 0.1649 | 0.1661 | 0.1829 |
+| `calibration.replica_b_pd_ohm` | 49.58 | 49.49 | 48.91 | 50.25 | 49.88 |
+| `calibration.replica_b_pd_leg_v` | 0.1841 | 0.1841 | 0.1828 | 0.1514 | 0.1666 |
+| `replica_sweep.codes_used_pu` | 38 | 44 | 31 | 69 | 64 |
+| `replica_sweep.codes_used_pd` | 35 | 40 | 30 | 67 | 62 |
+| `replica_sweep.pu_weak_margin_pct` | 31.62 | 34.04 | 28.36 | 49.63 | 48.91 |
+| `replica_sweep.pu_strong_margin_pct` | 76.13 | 65.17 | 89.68 | 38.75 | 44.2 |
+| `replica_sweep.pu_largest_step_pct` | 0.8745 | 0.8186 | 1.012 | 0.7771 | 0.7822 |
+| `replica_sweep.pu_smallest_step_pct` | 0.8104 | 0.7551 | 0.8874 | 0.6576 | 0.7022 |
+| `replica_sweep.pu_falling_steps` | 0 | 0 | 0 | 0 | 0 |
+| `replica_sweep.pd_weak_margin_pct` | 30.35 | 32.59 | 28.27 | 50 | 48.51 |
+| `replica_sweep.pd_strong_margin_pct` | 81.23 | 72.86 | 93.78 | 40.98 | 46.41 |
+| `replica_sweep.pd_largest_step_pct` | 0.9094 | 0.8645 | 1.047 | 0.7567 | 0.8007 |
+| `replica_sweep.pd_smallest_step_pct` | 0.8209 | 0.7616 | 0.8686 | 0.6619 | 0.7155 |
 | `replica_sweep.pd_falling_steps` | 0 | 0 | 0 | 0 | 0 |
-| `replica_sweep.pu_balance_code` | 35 | 41 | 28 | 64 | 60 |
-| `replica_sweep.pd_balance_code` | 33 | 37 | 27 | 63 | 58 |
-| `driver.codes_used_pu` | 35 | 41 | 29 | 64 | 60 |
-| `driver.codes_used_pd` | 33 | 37 | 28 | 64 | 59 |
-| `driver.zout_ohm` | 49.87 | 50.3 | 49.11 | 50.66 | 50.46 |
-| `driver.zout_padp_pull_up_ohm` | 49.87 | 50.3 | 49.41 | 50.66 | 50.46 |
-| `driver.zout_chord_padp_pull_up_ohm` | 49.25 | 49.41 | 49.05 | 50.37 | 50.33 |
-| `driver.zout_padn_pull_down_ohm` | 49.92 | 49.88 | 49.11 | 49.89 | 50.21 |
-| `driver.zout_chord_padn_pull_down_ohm` | 49.09 | 49.16 | 49.06 | 49.86 | 50.07 |
-| `driver.zout_padp_pull_down_ohm` | 49.92 | 49.88 | 49.11 | 49.89 | 50.21 |
-| `driver.zout_chord_padp_pull_down_ohm` | 49.09 | 49.16 | 49.06 | 49.86 | 50.07 |
-| `driver.zout_padn_pull_up_ohm` | 49.87 | 50.3 | 49.41 | 50.66 | 50.46 |
-| `driver.zout_chord_padn_pull_up_ohm` | 49.25 | 49.41 | 49.05 | 50.37 | 50.33 |
-| `driver.return_loss_db` | 8.43 | 8.502 | 8.663 | 8.543 | 8.873 |
+| `replica_sweep.pu_balance_code` | 38 | 44 | 31 | 69 | 64 |
+| `replica_sweep.pd_balance_code` | 35 | 40 | 30 | 67 | 62 |
+| `driver.codes_used_pu` | 38 | 45 | 32 | 69 | 65 |
+| `driver.codes_used_pd` | 35 | 40 | 31 | 68 | 64 |
+| `driver.zout_ohm` | 53.13 | 53.68 | 48.96 | 51.28 | 50.7 |
+| `driver.return_loss_db` | 12.07 | 12.04 | 12.78 | 12.76 | 12.91 |
 | `driver.return_loss_frequency_ghz` | 12.5 | 12.5 | 12.5 | 12.5 | 12.5 |
-| `driver.swing_vppd` | 0.6706 | 0.6698 | 0.6714 | 0.6642 | 0.7335 |
-| `driver.boost_db` | 13.84 | 13.83 | 13.93 | 13.95 | 13.96 |
-| `driver.boost_ideal_db` | 13.98 | 13.98 | 13.98 | 13.98 | 13.98 |
+| `driver.pad_capacitance_ff` | 63.06 | 62.4 | 66.85 | 58.92 | 62.54 |
+| `driver.swing_vppd` | 0.673 | 0.6743 | 0.6688 | 0.6627 | 0.7346 |
+| `driver.boost_db` | 13.66 | 14.66 | 14.78 | 13.94 | 13.95 |
+| `driver.return_loss_ffe_off_data1_db` | 12.8 | 12.94 | 13.08 | 12.95 | 13.03 |
+| `driver.return_loss_ffe_off_data0_db` | 12.8 | 12.93 | 13.07 | 12.95 | 13.03 |
+| `driver.return_loss_ffe_pre4_post8_data1_db` | 12.07 | 12.05 | 12.78 | 12.76 | 12.91 |
+| `driver.return_loss_ffe_pre4_post8_data0_db` | 12.07 | 12.04 | 12.78 | 12.76 | 12.91 |
+| `driver.return_loss_inductor_low_db` | 11.57 | 11.55 | 12.21 | 12.2 | 12.32 |
+| `driver.return_loss_inductor_high_db` | 12.59 | 12.56 | 13.39 | 13.36 | 13.55 |
 | `serializer.cb0_edge_ps` | 10.72 | 12.44 | 8.038 | 8.091 | 6.642 |
 | `serializer.cb90_edge_ps` | 11.32 | 13.17 | 8.551 | 8.64 | 7.115 |
 | `serializer.cb180_edge_ps` | 10.72 | 12.44 | 8.039 | 8.091 | 6.642 |
@@ -403,19 +414,19 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 | `div2.reset_q` | 2.511e-07 | 2.995e-05 | 3.714e-05 | 3.714e-05 | 3.515e-07 |
 | `div2.reset_qb` | 0.665 | 0.665 | 0.665 | 0.665 | 0.735 |
 | `div2.divider_power_uw` | 163.5 | 166.4 | 177.6 | 180.4 | 218.1 |
-| `dlatch.clk_to_q_ps` | 18.03 | 18.09 | 13.73 | 14.54 | 12.19 |
-| `tap_path.codes_used_pu` | 35 | 41 | 29 | 64 | 60 |
-| `tap_path.codes_used_pd` | 33 | 37 | 28 | 64 | 59 |
-| `tap_path.window_spread_ps` | 0.3011 | 0.6668 | 0.09985 | 0.1777 | 0.09783 |
-| `tap_path.pulse_main_drive_p_ps` | 38.91 | 38.46 | 39.23 | 38.98 | 39.27 |
-| `tap_path.pulse_main_drive_n_ps` | 38.89 | 38.39 | 39.22 | 38.97 | 39.27 |
-| `tap_path.pulse_pre_drive_p_ps` | 39.4 | 38.76 | 39.71 | 39.46 | 39.75 |
-| `tap_path.pulse_pre_drive_n_ps` | 39.47 | 38.75 | 39.75 | 39.54 | 39.8 |
-| `tap_path.pulse_post_drive_p_ps` | 39.28 | 38.87 | 39.56 | 39.34 | 39.61 |
-| `tap_path.pulse_post_drive_n_ps` | 39.24 | 38.81 | 39.57 | 39.31 | 39.59 |
-| `tap_path.pulse_min_ps` | 38.89 | 38.39 | 39.22 | 38.97 | 39.27 |
-| `tap_path.drive_skew_ps` | 0.7043 | 0.5968 | 0.706 | 0.8966 | 0.7197 |
-| `tap_path.drive_skew_signed_ps` | 0.7043 | -0.5968 | 0.706 | 0.8966 | -0.7197 |
+| `dlatch.clk_to_q_ps` | 18.04 | 19.54 | 13.75 | 14.56 | 12.21 |
+| `tap_path.codes_used_pu` | 38 | 45 | 32 | 69 | 65 |
+| `tap_path.codes_used_pd` | 35 | 40 | 31 | 68 | 64 |
+| `tap_path.window_spread_ps` | 0.3011 | 0.6668 | 0.09992 | 0.1777 | 0.09792 |
+| `tap_path.pulse_main_drive_p_ps` | 38.92 | 38.42 | 39.33 | 38.94 | 39.24 |
+| `tap_path.pulse_main_drive_n_ps` | 38.9 | 38.34 | 39.33 | 38.92 | 39.23 |
+| `tap_path.pulse_pre_drive_p_ps` | 39.42 | 38.81 | 39.71 | 39.41 | 39.71 |
+| `tap_path.pulse_pre_drive_n_ps` | 39.49 | 38.79 | 39.7 | 39.49 | 39.76 |
+| `tap_path.pulse_post_drive_p_ps` | 39.29 | 38.83 | 39.67 | 39.29 | 39.57 |
+| `tap_path.pulse_post_drive_n_ps` | 39.26 | 38.81 | 39.67 | 39.26 | 39.55 |
+| `tap_path.pulse_min_ps` | 38.9 | 38.34 | 39.33 | 38.92 | 39.23 |
+| `tap_path.drive_skew_ps` | 0.6803 | 0.6504 | 0.5982 | 0.9394 | 0.7615 |
+| `tap_path.drive_skew_signed_ps` | 0.6803 | -0.6504 | 0.5982 | 0.9394 | -0.7615 |
 | `tap_path.latch_q_skew_ps` | 2.841 | 4.42 | 2.882 | 3.172 | 2.078 |
 | `tap_path.latch_setup_slack_ps` | 87.52 | 83.62 | 95.36 | 93.08 | 98.26 |
 | `tap_path.latch_hold_slack_ps` | 28.24 | 29.64 | 21.12 | 22.81 | 13.74 |
@@ -426,10 +437,9 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 | `tap_path.lane_arrival_ps` | 121.3 | 127.5 | 102.9 | 105 | 94.39 |
 | `tap_path.clock_power_uw` | 337.7 | 345.9 | 386.9 | 445 | 540.2 |
 | `tap_path.ffe_power_uw` | 979.1 | 1026 | 1190 | 1322 | 1587 |
-| `tap_path.driver_power_uw` | 6283 | 6485 | 7212 | 7294 | 9406 |
+| `tap_path.driver_power_uw` | 6310 | 6475 | 7154 | 7625 | 9028 |
 | `tap_path.lane_arrival_set_ps` | 121.8 | 128.5 | 103.3 | 106.1 | 94.8 |
 | `tap_path.clock_buffer_delay_set_ps` | 18.78 | 20.16 | 14.75 | 14.87 | 12.83 |
-| `calibration.failure` |  | a leg table must hold positive conductances that rise with the code |  |  |  |
 
 ## Code drift
 
@@ -465,11 +475,11 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 
 The figures come from transistor-level schematic runs, in the runs that the record names:
 
-- run tt: build/runs/tap_path_tt, 2026-12-20, 298 s from deck to waveform
-- run ss_hot: build/runs/tap_path_ss_hot, 2026-12-20, 269 s from deck to waveform
-- run ss_cold: build/runs/tap_path_ss_cold, 2026-12-20, 301 s from deck to waveform
-- run ff_hot: build/runs/tap_path_ff_hot, 2026-12-20, 292 s from deck to waveform
-- run ff_cold: build/runs/tap_path_ff_cold, 2026-12-20, 299 s from deck to waveform
+- run tt: build/runs/tap_path_tt, 2026-12-21, 754 s from deck to waveform
+- run ss_hot: build/runs/tap_path_ss_hot, 2026-12-21, 708 s from deck to waveform
+- run ss_cold: build/runs/tap_path_ss_cold, 2026-12-21, 723 s from deck to waveform
+- run ff_hot: build/runs/tap_path_ff_hot, 2026-12-21, 728 s from deck to waveform
+- run ff_cold: build/runs/tap_path_ff_cold, 2026-12-21, 771 s from deck to waveform
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -480,9 +490,9 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 | `pulse_post_drive_p_ps` | 39.59 | 38.26 | 38.68 | 39.84 | 39.86 |
 | `pulse_post_drive_n_ps` | 39.56 | 38.21 | 38.63 | 39.83 | 39.83 |
 | `pulse_min_ps` | 39.24 | 37.72 | 38.23 | 39.5 | 39.62 |
-| `drive_skew_ps` | 0.6474 | 0.77 | 1.077 | 0.4561 | 0.3585 |
-| `drive_skew_signed_ps` | 0.6474 | -0.77 | -1.077 | 0.4561 | 0.3585 |
-| `window_spread_ps` | 0.1595 | 1.089 | 0.5176 | 0.07921 | 0.04478 |
+| `drive_skew_ps` | 0.6474 | 0.7699 | 1.077 | 0.4561 | 0.3584 |
+| `drive_skew_signed_ps` | 0.6474 | -0.7699 | -1.077 | 0.4561 | 0.3584 |
+| `window_spread_ps` | 0.1595 | 1.089 | 0.5176 | 0.07922 | 0.0448 |
 | `latch_setup_slack_ps` | 93.16 | 77.63 | 82.98 | 97.87 | 99.98 |
 | `latch_hold_slack_ps` | 23.41 | 32.51 | 30.84 | 12.48 | 13.76 |
 | `window_setup_slack_ps` | 52.58 | 36.92 | 42.26 | 57.35 | 59.51 |
@@ -493,7 +503,7 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 | `lane_arrival_ps` | 114.7 | 135.1 | 137.2 | 93.08 | 94.28 |
 | `clock_power_uw` | 428.8 | 403.7 | 396.1 | 480.6 | 470.9 |
 | `ffe_power_uw` | 1256 | 1155 | 1107 | 1506 | 1428 |
-| `driver_power_uw` | 7549 | 7103 | 6626 | 8849 | 8464 |
+| `driver_power_uw` | 7465 | 6999 | 6550 | 8748 | 8371 |
 
 At every corner a one-UI pulse must be at least 34 ps wide at the slices' drive nodes, the drive skew between padp and padn must stay within 2 ps and the spread of the four mux4 windows within 2 ps, and the retiming latches need positive setup and hold slack. The plot gives each margin to its budget.
 
