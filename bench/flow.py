@@ -226,7 +226,7 @@ def record(run, path=RECORD):
     shown = log.resolve()
     shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
     if shown.parents[2].name == "spec":
-        shown = f"signoff sim signoff/notch_relay.toml flow --out {shown.parents[3]}"
+        shown = f"the flow bench of the sign-off run {shown.parents[3].name} (spec/flow/tt/{shown.name})"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:

@@ -211,7 +211,7 @@ The figures come from transistor-level schematic runs, in the run recorded as �
 
 ## Logic flow
 
-The figures come from the routed layout of the logic, in the run recorded as “signoff sim signoff/notch_relay.toml flow --out /tmp/ci/build/signoff/notch_relay, written 2026-12-21 10:12 UTC, 791 s of flow”.
+The figures come from the routed layout of the logic, in the run recorded as “the flow bench of the sign-off run notch_relay (spec/flow/tt/command.log), written 2026-12-21 10:12 UTC, 791 s of flow”.
 
 | Figure | tt |
 |---|---|
