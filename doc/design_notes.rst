@@ -522,3 +522,8 @@ The benches now do this:
 * The mismatch bench runs two seeds at a time and takes the driver's operating point from its first AC sweep, which gave the same impedance to the last printed digit in 62 s of analysis against 108 s (seed 1, data 0, ss_cold). The sign-off runs it without the tap-path runs of the drive skew, which ``make mismatch`` keeps and records, as the specification puts longer sweeps in make targets.
 * The flow runs on four threads. Its routing took 495 s instead of about 1,340 s and the whole flow 763 s instead of 1,603 s, with the same 813 violations after the detailed router's first pass and the same slacks, cells and area at the end (a scratch copy of the flow, layout).
 * Each bench's time-out is 110 minutes (90 for the flow), since every run shares the cores with the others.
+
+Full driver's operating point at the fast corners
+-------------------------------------------------
+
+In the CI run on commit a15955c (``blocks``, transistors) the full driver's operating point into its 100 Ohm load at ff_hot and ff_cold is not the mirror of the other data state. The grouped driver that seeds it gives 0.552 and 0.182 V on the pads at ff_cold in both states, mirrored, which is what two 50 Ohm legs into 100 Ohm give, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, and the plain driver of the wire-load rerun at the same codes gave 0.560 and 0.192 V with data 1. The legs' chords therefore read 43.7 to 55.9 Ohm there, and the comparison with the replicas, which agrees within 0.1 % at tt and the slow corners, differs by up to 12.9 %. The small-signal impedance of each pin, which the ``zout`` row takes, stays mirrored between the states within 0.01 Ohm. Two solutions of one state point at a node that the full driver leaves free at the fast corners, but no run has found it. The case stands in ``signoff/pending``.

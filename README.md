@@ -25,32 +25,38 @@ make test              # unit tests, logic lint and the whole sign-off
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/notch_relay.toml --release` on commit 02280e8, in a clean clone outside CI (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`), in which all 18 specification items passed, unless the text names another run. The calibration, driver, model and lane figures are the same as those of the CI runs on commits 98b58f9 and f1beab5, since no circuit has changed since then. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
+Every figure below comes from the clean-clone CI run of `make test` (`.ci/run`) on commit a15955c, which ended SIGNOFF PASS with all 18 specification items met and the four planted faults caught (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`; record `doc/runs/signoff.csv`), unless the text names another run. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
 
 ### Calibration and driver
 
-The calibration is the RTL's own search, run in Icarus on the calibration model filled at each corner from the transistor replica sweep, comparator and level, and then held against the transistor level at both ends of the trim, one code below and at the found codes. The driver figures are measured on the full 30-slice driver at the found codes.
+The calibration is the RTL's own search, run in Icarus on the calibration model filled at each corner from the transistor replica sweep, comparator and level, and then held against the transistor level at both ends of the trim, one code below and at the found codes. The driver figures are measured on the full 30-slice driver at the found codes, in every state that the lane uses: FFE off, the chosen setting and pre 4 with post 8, each with the data at 1 and at 0.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| `pu_code`, `pd_code` found by the logic | 49, 47 | 78, 74 | 71, 69 | 27, 26 | 25, 24 | |
-| balance codes of the model, pull-up and pull-down | 48.08, 46.56 | 77.43, 73.25 | 70.83, 68.09 | 26.83, 25.89 | 24.52, 23.58 | |
+| `pu_code`, `pd_code` found by the logic | 52, 50 | 84, 79 | 77, 74 | 30, 29 | 27, 26 | |
+| balance codes of the model, pull-up and pull-down | 51.91, 49.41 | 83.54, 78.67 | 76.36, 73.80 | 29.52, 28.71 | 26.98, 25.47 | |
 | calibration failure code | 0 | 0 | 0 | 0 | 0 | |
-| level votes judged against the model, differing | 14, 0 | 16, 0 | 14, 0 | 10, 0 | 16, 0 | |
+| level votes judged against the model, differing | 14, 0 | 12, 0 | 10, 0 | 12, 0 | 14, 0 | |
 | comparator cases differing from the behavioural comparator | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 | |
-| comparator offset at 3/4 VDD and VDD/2 (mV, ramp of 0.2 mV steps) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| pull-up range margin, weak and strong end (% of 1.5 kOhm) | 40.5, 66.5 | 51.6, 31.5 | 50.5, 38.2 | 26.3, 103.1 | 25.2, 110.4 | |
-| pull-down range margin, weak and strong end (%) | 39.7, 70.7 | 51.1, 36.4 | 49.8, 41.5 | 26.2, 107.7 | 24.3, 114.9 | |
-| largest trim step, pull-up and pull-down (% of the leg) | 0.86, 0.93 | 0.69, 0.73 | 0.72, 0.78 | 1.05, 1.22 | 1.10, 1.26 | at most 1.5 (plan) |
-| `zout_ohm`, farthest from 50 Ohm of the four | 49.76 | 50.87 | 50.86 | 49.38 | 49.21 | 45 to 55 |
-| driver pull-up and pull-down, small signal (Ohm) | 49.94, 49.76 | 50.87, 50.62 | 50.86, 50.66 | 49.71, 49.38 | 49.44, 49.21 | |
-| replica pull-up and pull-down at the same codes, chord (Ohm) | 49.61, 49.43 | 50.27, 50.09 | 50.43, 50.11 | 49.39, 49.39 | 49.25, 49.00 | |
-| `return_loss_db`, worst from 0.1 to 12.5 GHz | 8.69 | 8.70 | 8.58 | 8.57 | 8.55 | at least 8 |
-| `swing_vppd`, FFE off into 100 Ohm | 0.703 | 0.664 | 0.663 | 0.740 | 0.741 | at least 0.38 at ss |
-| `boost_db`, pre 4 and post 8 | 13.92 | 13.88 | 13.90 | 13.94 | 13.94 | at least 12 |
+| comparator offset at 3/4 VDD and VDD/2 (mV, ramp resolution 0.04 mV) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| planted 3 mV offset left by the swapped pair (levels not cancelled) | 0 | 0 | 0 | 0 | 0 | |
+| pull-up range margin, weak and strong end (% of 1.5 kOhm) | 41.6, 58.3 | 52.5, 25.1 | 51.4, 31.4 | 27.7, 93.1 | 26.5, 99.9 | |
+| pull-down range margin, weak and strong end (%) | 40.8, 62.1 | 52.0, 29.7 | 50.7, 34.4 | 27.5, 97.3 | 25.7, 104.1 | |
+| largest trim step, pull-up and pull-down (% of the leg) | 0.83, 0.85 | 0.66, 0.67 | 0.68, 0.70 | 1.03, 1.10 | 1.05, 1.19 | at most 1.5 (plan) |
+| `zout_ohm`, farthest from 50 Ohm over every state and pin | 51.52 | 53.19 | 52.75 | 49.15 | 49.42 | 45 to 55 |
+| zout with FFE off, at the chosen setting and at pre 4 post 8 (Ohm) | 50.28, 51.40, 51.52 | 50.92, 53.06, 53.19 | 50.76, 52.63, 52.75 | 49.15, 50.22, 50.28 | 49.42, 50.24, 50.30 | |
+| `return_loss_db`, worst state from 0.1 to 12.5 GHz | 12.74 | 12.36 | 12.47 | 12.89 | 12.80 | at least 8 |
+| return loss with FFE off, at the chosen setting and at pre 4 post 8 (dB) | 13.09, 12.78, 12.74 | 12.97, 12.41, 12.36 | 12.98, 12.50, 12.47 | 13.13, 12.92, 12.89 | 12.99, 12.83, 12.80 | |
+| driver's own capacitance at 12.5 GHz, its side of the pin inductor (fF) | 57.5 | 52.9 | 55.6 | 57.4 | 60.1 | at most 30 (plan) |
+| `swing_vppd`, FFE off into 100 Ohm | 0.701 | 0.663 | 0.663 | 0.740 | 0.739 | at least 0.38 at ss |
+| `boost_db`, pre 4 and post 8, and the model's Nyquist-over-DC gain of that setting | 13.91, 13.11 | 13.87, 12.35 | 13.88, 12.64 | 14.84, 13.22 | 14.96, 13.25 | at least 12 |
+| replica A pull-up and replica B pull-down at their own operating points (Ohm) | 49.96, 49.73 | 50.32, 50.26 | 50.28, 50.18 | 49.25, 49.17 | 49.49, 49.25 | |
+| driver chord against replica A and replica B (%) | +0.00, -0.00 | +0.01, +0.08 | +0.01, +0.09 | +5.11, -7.32 | +12.90, -11.31 | |
 | calibration current with `cal_enable` low (uA) | 0.11 | 1.12 | 0.04 | 2.16 | 0.04 | |
 
-Both pins give the same impedance, so the four values are the pull-up and pull-down of either pin. Every return-loss minimum lies at 12.5 GHz. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor.
+The impedance and return loss rows are the worst of every state; each state's figure is printed beside them. Every return-loss minimum lies at 12.5 GHz, at pre 4 and post 8. The boost row's figure is the ratio of the static levels at pre 4 and post 8 (the transition over the steady level), and the model's gain of the same setting from the FFE-off pulse response is given beside it. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor.
+
+At the fast corners the full driver's operating point into its load is not what the grouped driver gives. The grouped driver, which seeds it, puts the pads at 0.552 and 0.182 V in both data states at ff_cold, mirrored, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, so the chords of the legs come out between 43.7 and 55.9 Ohm and differ from the replicas by up to 12.9 %, while the small-signal impedance of each pin, the row's figure, stays mirrored between the data states within 0.01 Ohm. An earlier run of the same state at the same codes (the wire-load rerun's plain driver at ff_cold) settled at 0.560 and 0.192 V with data 1. The cause is not found; the case stands in `signoff/pending`.
 
 ### Model
 
@@ -58,48 +64,47 @@ The model takes each corner's FFE-off word-to-pad run (7 ns, driver grouped, int
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| FFE setting chosen, pre and post | 2, 8 | 3, 8 | 2, 8 | 2, 8 | 2, 8 | |
-| eye height predicted from the FFE-off run (mVppd, model) | 114.1 | 94.9 | 102.8 | 121.7 | 121.8 | |
-| `eye_height_mv` at 1e-12 (mVppd, model) | 106.6 | 89.8 | 96.0 | 113.3 | 112.8 | at least 30 at ss |
-| `eye_width_ui` at 1e-12 (UI, model) | 0.627 | 0.615 | 0.623 | 0.627 | 0.626 | stretch: at least 0.45 |
-| reconvolution error of the response (% of the mean absolute pad voltage) | 2.51 | 3.15 | 2.60 | 2.40 | 2.31 | |
-| model far end against the run's receiver (mV rms) | 3.09 | 3.38 | 2.92 | 3.45 | 3.58 | |
-| noiseless far-end eye, model against the run (%) | -1.6 | +1.0 | -0.9 | -1.9 | -1.7 | |
-
-The response is truncated at 99.9 % of its energy, which drops a slow settling tail and reads the estimated eye about 5 mV high at tt (design notes).
+| FFE setting chosen, pre and post | 1, 8 | 2, 8 | 2, 8 | 1, 8 | 1, 8 | |
+| eye height predicted from the FFE-off run (mVppd, model) | 120.2 | 99.3 | 107.7 | 129.4 | 130.0 | |
+| `eye_height_mv` at 1e-12 (mVppd, model) | 108.9 | 94.0 | 101.0 | 118.0 | 118.6 | at least 30 at ss |
+| `eye_width_ui` at 1e-12 (UI, model) | 0.639 | 0.609 | 0.625 | 0.640 | 0.641 | stretch: at least 0.45 |
+| reconvolution error of the untruncated response, FFE off and chosen (%) | 1.16, 0.98 | 2.56, 2.08 | 1.64, 1.20 | 0.93, 0.88 | 0.93, 0.89 | at most 4 |
+| energy lost by the 99.9 % truncation, chosen run (%) | 2.39 | 2.20 | 2.08 | 2.32 | 2.31 | |
+| model far end against the run's receiver (mV rms) | 3.94 | 3.87 | 3.20 | 4.23 | 4.29 | |
+| noiseless far-end eye, model against the run (%) | +4.5 | -0.1 | -0.3 | +4.2 | +4.3 | |
 
 ![Statistical eye and bathtub of the model at ss_hot](doc/img/signoff_statistical_eye_ss_hot.png)
 
 ### Lane
 
-The lane runs PRBS7 through the pads, the channel and the receiver for 12.9 ns, at the codes that the logic found and the FFE setting that the model chose in the same bench, with the driver grouped by segment and tap.
+The lane runs PRBS7 through the pads, the channel and the receiver for 12.9 ns, at the codes that the logic found and the FFE setting that the model chose at the same corner, with the driver grouped by segment and tap.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | bit errors at the receiver | 0 | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 218 | 217 | 217 | 218 | 218 | at least 127 |
-| FFE setting, pre and post | 2, 8 | 3, 8 | 2, 8 | 2, 8 | 2, 8 | |
-| latency, first bit of the word (UI) | 36.9 | 36.0 | 36.1 | 37.3 | 37.4 | at most 48 at ss, stretch 36 |
-| latency, last bit of the word (UI) | 51.9 | 51.0 | 51.1 | 52.3 | 52.4 | |
-| energy (pJ/bit) | 0.398 | 0.360 | 0.348 | 0.462 | 0.438 | at most 0.8 at tt |
-| far-end eye height, noiseless (mVppd) | 143.5 | 116.2 | 132.1 | 151.1 | 150.9 | |
-| model's noiseless far-end eye over the same bits (mVppd, model) | 142.7 | 118.0 | 131.3 | 151.0 | 150.9 | |
-| `eye_height_error_pct`, size of the difference (%) | 0.56 | 1.57 | 0.59 | 0.07 | 0.01 | at most 20 |
-| pad eye height (mVppd) | 233 | 176 | 220 | 244 | 245 | |
-| largest pad crossing offset from the UI grid (ps) | 1.6 | 1.7 | 1.6 | 1.5 | 1.4 | |
-| ngspice CPU time of the lane run, and CPU time of the whole bench (s) | 599, 1277 | 575, 1228 | 603, 1341 | 574, 1221 | 594, 1266 | |
+| FFE setting, pre and post | 1, 8 | 2, 8 | 2, 8 | 1, 8 | 1, 8 | |
+| latency, first bit of the word (UI) | 36.95 | 36.03 | 36.20 | 37.39 | 37.51 | at most 48 at ss, stretch 36 |
+| latency, last bit of the word (UI) | 51.95 | 51.03 | 51.20 | 52.39 | 52.51 | |
+| energy (pJ/bit) | 0.387 | 0.362 | 0.347 | 0.461 | 0.441 | at most 0.8 at tt |
+| far-end eye height, noiseless (mVppd) | 145.7 | 129.2 | 135.6 | 155.8 | 155.6 | |
+| model's noiseless far-end eye over the same bits (mVppd, model) | 150.7 | 132.5 | 136.1 | 162.8 | 163.3 | |
+| `eye_height_error_pct`, size of the difference (%) | 3.47 | 2.53 | 0.36 | 4.46 | 4.95 | at most 20 |
+| pad eye height (mVppd) | 280 | 221 | 221 | 295 | 294 | |
+| largest pad crossing offset from the UI grid (ps) | 1.4 | 1.3 | 1.5 | 1.4 | 1.3 | |
+| ngspice CPU time of the lane run (s) | 1425 | 1389 | 1424 | 1474 | 1511 | |
 
-Energy counts the transmitter's own supply only, the clock buffers included, at the lane's FFE setting. The stretch latency of 36 UI is met at ss_hot and missed by up to 1.4 UI at the other corners. The stretch eye width is met at every corner.
+Energy counts the transmitter's own supply only, the clock buffers included, at the lane's FFE setting. The stretch latency of 36 UI is missed at every corner, by 0.03 UI at ss_hot and up to 1.5 UI at ff_cold (`signoff/pending`). The stretch eye width is met at every corner. The lane bench took the calibration and the FFE-off run from the `blocks` bench of its corner, so its own CPU time is that of its lane run.
 
 ![Pad and far-end eyes of the transistor lane at tt](doc/img/signoff_lane_eye_tt.png)
 
 ![Pad and far-end eyes of the transistor lane at ss_hot](doc/img/signoff_lane_eye_ss_hot.png)
 
-The eye plots are drawn by `make record` from the release run's folders, the lane eyes from the lane waveforms and the statistical eyes by the model from the `blocks` bench's `word_to_pad_chosen` run.
+The eye plots are drawn by `make record` from the CI run's folders, the lane eyes from the lane waveforms and the statistical eyes by the model from the `blocks` bench's `word_to_pad_chosen` run.
 
 ### Tap path
 
-The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives the real clock buffers, `ffe_mux` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes (the DC sweep's, in `bench/slice_dc_sweep.py`). The figures are transistor-level schematic results from its runs on the final cells, with the shared sub-leg resistors, outside CI. A one-UI pulse is measured at the slice's drive node at VDD/2, the drive skew compares each `drive_p` crossing with the opposite `drive_n` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change.
+The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives the real clock buffers, `ffe_mux` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes (the DC sweep's, in `bench/slice_dc_sweep.py`). The figures are transistor-level schematic results from its runs on the stacked slice with the pin inductor, outside CI (record `doc/runs/tap_path.csv`); they did not move from the slice before. A one-UI pulse is measured at the slice's drive node at VDD/2, the drive skew compares each `drive_p` crossing with the opposite `drive_n` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change.
 
 | Figure (ps) | tt | ss_hot | ss_cold | ff_hot | ff_cold | Budget |
 |---|---|---|---|---|---|---|
@@ -114,17 +119,26 @@ The tap-path testbench (`make tap-path CORNER=all`, `bench/tap_path.py`) drives 
 
 ### Grouped driver
 
-`make group-check` ran the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver, on the final slice with shared sub-leg resistors. The largest difference of `padp - padn` was 0.000014 mV with FFE off and 0.000048 mV at pre 4 and post 8 (limit 0.01 mV). On the slice before that change the grouped runs took 0.36 and 0.40 of the CPU time of the full ones (97 against 268 s, and 99 against 251 s).
+`make group-check` runs the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver. On the stacked slice with the pin inductor the largest difference of `padp - padn` is 0.0189 mV with FFE off and 0.0212 mV at pre 4 and post 8 under the lane's own step control, above the check's 0.01 mV, and 0.000014 and 0.0000085 mV with `python3 -m bench.group_check --fixed-step`, which puts both runs on one time grid. The circuits match, and the two runs' time steps part them (design notes, `signoff/pending`). The grouped runs took 0.32 and 0.38 of the full runs' CPU time.
 
 ### Logic
 
-The logic bench (bench `logic` in the same run, RTL in Icarus 13 under cocotb around the calibration model) made 177 checks with no failure, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
+The logic bench (bench `logic` in the same run, RTL in Icarus 13 under cocotb around the calibration model) made 230 checks with no failure, among them 20 restarts with 1 mV rms of comparator noise at the ss_hot legs and offsets of ±20 mV, and the reset test found no unknown output bit after reset. `make logic` lints the RTL with Verilator and synthesises it with Yosys with no warning.
 
 ### Mismatch
 
 The `mismatch` bench (`bench/mismatch.py`) draws a threshold offset (`delvtrand`, 10 mV sigma) for every FinFET of the calibration path and of the driver from 8 fixed seeds a corner, named in the bench. For each seed it sweeps that seed's replica legs, measures its comparator's offset, runs the RTL's search in Icarus on the model filled from them, and measures the full 30-slice driver, every slice with its own offsets, at the codes found. The sign-off runs this at every corner (`python3 -m bench.mismatch --without-skew`). `make mismatch` also runs one tap-line segment of 15 ungrouped slices through the real retiming latch, mux4 pair and tap buffers with each seed's offsets, and gives the padp to padn drive skew and the narrowest one-UI pulse; it is a longer sweep, kept out of CI, and its record is `doc/runs/mismatch.csv`.
 
-MISMATCH_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| `zout_ohm`, the seed with the least margin (Ohm) | 50.51 | 51.27 | 51.13 | 48.69 | 48.91 | 45 to 55 |
+| comparator offset sigma at 3/4 VDD and VDD/2 over the 8 seeds (mV) | 4.33, 2.94 | 2.86, 2.85 | 4.55, 4.10 | 6.65, 5.16 | 6.27, 5.39 | at most 5 (plan) |
+| CPU time of the bench in the sign-off's form (s) | 1586 | 1425 | 1605 | 2105 | 2115 | |
+| drive skew sigma over the seeds (ps) | | | 1.74 | | | |
+| narrowest one-UI pulse less the nominal skew and 3 sigma (ps) | | | 32.96 | | | at least 34 (plan) |
+| narrowest one-UI pulse of any seed (ps) | | | 31.40 | | | |
+
+The first three rows come from the CI run; the drive skew rows from the bench with the drive skew at ss_cold (`doc/runs/mismatch.csv`, 3,464 CPU s).
 
 Every seed calibrates with failure code 0, and the impedance stays well inside its row. Two of the plan's budgets are missed and stand in `signoff/pending`. At ss_cold the one-UI pulse at nominal skew plus 3 sigma is 32.96 ps against 34 ps (`signoff sim` of the bench with the drive skew on the stacked slice, 3,464 CPU s, record `doc/runs/mismatch.csv`), because the true and complement chains of a segment carry 1.74 ps sigma of skew, twice the plan's estimate of 0.8 ps; on the slice before the stacked legs ss_hot gave 32.89 ps, and the skew was not rerun at the other corners on the final slice. The comparator's offset sigma at the fast corners is above the plan's 5 mV, which the trim range still absorbs at these seeds. Eight seeds give a sigma to within about a quarter of its value, so these are estimates.
 
@@ -165,7 +179,7 @@ No block stops working. Every step of both replica legs rises at every crossed c
 
 ### Code drift
 
-`make drift` (`bench/drift.py`) finds the codes at 0 °C and at 105 °C for each process, at its locked supply and passives, and measures the driver's impedance at the other temperature with them. You should recalibrate (write `START`) after a large change of temperature. Record `doc/runs/drift.csv`, transistor runs outside CI on the sources of this landing.
+`make drift` (`bench/drift.py`) finds the codes at 0 °C and at 105 °C for each process, at its locked supply and passives, and measures the driver's impedance at the other temperature with them. You should recalibrate (write `START`) after a large change of temperature. Record `doc/runs/drift.csv`, transistor runs outside CI on the slice before the stacked low weights and the pin inductor (commit 02280e8); it was not rerun on the final slice, so its codes are those of that slice.
 
 | Process | Codes at 0 °C | Codes at 105 °C | zout at 105 °C on the cold codes (Ohm) | zout at 0 °C on the hot codes (Ohm) |
 |---|---|---|---|---|
@@ -179,26 +193,26 @@ No block stops working. Every step of both replica legs rises at every crossed c
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup slack, slow and fast corner (ns) | 0.0122, 0.2199 | at least 0 |
-| hold slack, slow and fast corner (ns) | 0.0290, 0.0145 | at least 0 |
+| setup slack, slow and fast corner (ns) | 0.0173, 0.2329 | at least 0 |
+| hold slack, slow and fast corner (ns) | 0.0342, 0.0141 | at least 0 |
 | routing and antenna violations | 0 | 0 |
-| standard cells, core area | 3,109, 761 um² | |
-| flow run time on one thread | 484 s | |
+| standard cells, core area | 3,200, 782 um² | |
+| flow run time on four threads | 791 s (1,708 CPU s) | |
 
-These come from `signoff sim signoff/notch_relay.toml flow` (record `doc/runs/flow.csv`), a routed layout of the logic. The register-bus inputs, with their 200 ps input delay, set the worst setup slack.
+These come from the `flow` bench of the CI run (record `doc/runs/flow.csv`), a routed layout of the logic. The register-bus inputs, with their 200 ps input delay, set the worst setup slack.
 
 ### Planted faults
 
 Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
 
-| Patch | Slip | Row that must fail | In the release run on 02280e8 |
+| Patch | Slip | Row or command that must fail | In the CI run on a15955c |
 |---|---|---|---|
-| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | caught: -191.1 and -183.1 mVppd at ss_hot and ss_cold |
-| `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `zout_mismatch` | not counted: 83.0 and 101.9 Ohm at tt and ss_hot, the bench stopped at ss_cold |
-| `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 37 failed checks |
-| `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 53 violations |
+| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | caught: -201.8 and -180.8 mVppd at ss_hot and ss_cold |
+| `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `python3 -m bench.blocks --corner tt --calibration-only` | caught: the command exited with 1 and printed "the transistor calibration disagrees with its model" |
+| `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 78 failed checks |
+| `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 57 violations |
 
-The replica B fault reruns the `mismatch` bench at all five corners, about 4,300 CPU s, which would take CI past an hour. It is planted only by `signoff run signoff/notch_relay.toml --release`, and CI plants the other three. In the release run it was not counted as caught, because the bench stopped at ss_cold (Sign-off below).
+The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the `mismatch` bench at five corners, so CI plants all four faults. Its command ran on a clean copy first and printed no such line, taking the sign-off's own calibration at tt from `build/shared`.
 
 ### Block testbenches
 
@@ -297,7 +311,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
 
-In the clean-clone CI run on commit 0d39617, a whole `make test` took 64.8 minutes on 8 cores and ended SIGNOFF PASS: all 18 specification items passed in 2,880 s, and the three faults that CI plants were caught in 986 s. For its first 30 minutes the machine also ran the fault phase of the release run (two `mismatch` jobs), and later one `mismatch` run of 1,083 CPU s outside CI, so the time alone would be somewhat shorter, but it stays past the specification's aim of 30 minutes and near the 60-minute limit. The lanes set the time of the benches, and the `eye_height` fault, which reruns `blocks` at both slow corners, that of the faults. The word-to-pad runs are the next saving: each costs about 270 CPU s, the `blocks` bench makes two and the lane one.
+In the clean-clone CI run on commit a15955c, a whole `make test` took 103.6 minutes (6,216 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 5,046 s, and the four planted faults were caught in 1,102 s. That is under CI's limit of 120 minutes but past the specification's aim of 30 minutes and the 60 minutes that the plan sets, and it stands in `signoff/pending`. The previous submission, commit ad1c114, ran past the 120 minutes (design notes). The benches' runs start in the order of the specification's rows, eight at a time, so the lanes start after the `blocks` and `mismatch` runs and set the end of the benches; the `eye_height` fault's `blocks` rerun at both slow corners sets that of the faults.
 
 ## Sign-off
 
