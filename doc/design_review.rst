@@ -290,4 +290,4 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Minor
      - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.
      - Shorter word-to-pad runs, a lane bench that runs only what it needs, and the export's transistor runs kept out of CI.
-     - CI's time, recorded in the README (64.8 minutes on commit 0d39617) and in ``signoff/pending``. Not built yet: the shorter word-to-pad runs and lane bench.
+     - CI's time, recorded in the README and in ``signoff/pending``: 103.6 minutes on commit a15955c, after the submission before it ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``), ``blocks`` starts its chosen-setting run beside the FFE-off run, the mismatch bench's drive skew moved to ``make mismatch``, and the flow runs on four threads; the ``eye_height`` fault's rerun now reuses the calibration and the driver's states. The word-to-pad runs were not shortened, and CI stays past its aim.

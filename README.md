@@ -221,9 +221,9 @@ Block figures come from block testbenches, each a transistor-level schematic run
 | Figure | Value | Testbench |
 |---|---|---|
 | channel differential insertion loss at 12.5 GHz | 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz) | `bench/channel_ac_tb.sp` |
-| slice codes nearest 1.5 kOhm, pull-up and pull-down | 48 and 46 at tt, 79 and 74 at ss_hot, 72 and 69 at ss_cold, 26 and 25 at ff_hot, 24 and 22 at ff_cold | `bench/slice_dc_sweep.py`, every corner, on the final slice |
+| slice codes nearest 1.5 kOhm, pull-up and pull-down | 48 and 46 at tt, 79 and 74 at ss_hot, 72 and 69 at ss_cold, 26 and 25 at ff_hot, 24 and 22 at ff_cold | `bench/slice_dc_sweep.py`, every corner, on the stacked slice (runs in `build/runs/slice_dc_tb_CORNER`, outside CI) |
 | slice leg trim range at tt | pull-up 2519 to 901 Ohm (2.80:1), pull-down 2486 to 879 Ohm (2.83:1) | `bench/slice_dc_sweep.py`, tt |
-| largest trim step | 1.23 % of the leg | `bench/slice_dc_sweep.py`, ff_cold |
+| largest trim step | 1.18 % of the leg (pull-down) | `bench/slice_dc_sweep.py`, ff_cold |
 | driver impedance on the tt codes | 50.0 Ohm at tt, 62.8 at ss_hot, 39.7 at ff_cold | `bench/slice_dc_sweep.py` |
 | serializer, lane change after ck0 | 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot, where the check then matched only 1 word because it keyed on the first word clock edge after reset (design notes) | `bench/serializer_tb.sp` with `bench/serializer_check.py`, run on the first lane's cells |
 
