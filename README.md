@@ -56,7 +56,7 @@ The calibration is the RTL's own search, run in Icarus on the calibration model 
 
 The impedance and return loss rows are the worst of every state; each state's figure is printed beside them. Every return-loss minimum lies at 12.5 GHz, at pre 4 and post 8. The boost row's figure is the ratio of the static levels at pre 4 and post 8 (the transition over the steady level), and the model's gain of the same setting from the FFE-off pulse response is given beside it. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor.
 
-At the fast corners the full driver's operating point into its load is not what the grouped driver gives. The grouped driver, which seeds it, puts the pads at 0.552 and 0.182 V in both data states at ff_cold, mirrored, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, so the chords of the legs come out between 43.7 and 55.9 Ohm and differ from the replicas by up to 12.9 %, while the small-signal impedance of each pin, the row's figure, stays mirrored between the data states within 0.01 Ohm. An earlier run of the same state at the same codes (the wire-load rerun's plain driver at ff_cold) settled at 0.560 and 0.192 V with data 1. The cause is not found; the case stands in `signoff/pending`.
+At the fast corners the full driver's operating point into its load is not what the grouped driver gives. The grouped driver, which seeds it, puts the pads at 0.552 and 0.182 V in both data states at ff_cold, mirrored, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, so the chords of the legs come out between 43.7 and 55.9 Ohm and differ from the replicas by up to 12.9 %, while the small-signal impedance of each pin, the row's figure, stays mirrored between the data states within 0.01 Ohm. An earlier run of the same state at the same codes (the wire-load rerun's plain driver at ff_cold) settled at 0.560 and 0.192 V with data 1. That point holds 23.5 mV across a pin inductor at DC, so it is not a solution: the full driver takes the grouped driver's node voltages as `.nodeset` lines, and those on the nodes of the pin inductors leave ngspice at a wrong point. Without them the same state comes to 0.552 and 0.182 V in 10 iterations (design notes). The mend is not applied in this landing, so at ff_hot and ff_cold the chords, the pad levels and the comparison with the replicas in the table are from wrong points, and the impedance and return loss rows, which depend little on the pads' common mode, may be off by a little; the case stands in `signoff/pending`.
 
 ### Model
 
