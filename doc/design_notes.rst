@@ -320,7 +320,7 @@ On the stacked slice the grouped driver's own operating point, which gives the f
 Planted replica B fault stopped the mismatch bench
 --------------------------------------------------
 
-In the release run on commit 02280e8 the planted fault that wires replica B's pull-down to the pull-up code was not counted as caught. Under it, the logic reported a pull-down failure on every seed and left ``pd_code`` at 0, and ``zout_ohm`` read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold the replica staircase of seed 4 stopped on a time step at 0.28 ns (at replica A's pull-up gate node), the bench exited with an error, and signoff counts a crash as no catch. The bench now repeats a staircase that stops on a time step once at a 5 ps maximum step instead of 20 ps, which carried that seed's faulted level through (28 CPU s). With the change, ``signoff sim`` of the mismatch bench at ss_cold on a copy of commit b0bb145 with the fault planted missed ``zout_mismatch`` at 99.94 Ohm, after rerunning seed 4's staircase at 5 ps. No whole release run has been made since, so the fault stands in ``signoff/pending`` until one shows it caught.
+In the release run on commit 02280e8 the planted fault that wires replica B's pull-down to the pull-up code was not counted as caught. Under it, the logic reported a pull-down failure on every seed and left ``pd_code`` at 0, and ``zout_ohm`` read 83.0 Ohm at tt and 101.9 Ohm at ss_hot, but at ss_cold the replica staircase of seed 4 stopped on a time step at 0.28 ns (at replica A's pull-up gate node), the bench exited with an error, and signoff counts a crash as no catch. The bench now repeats a staircase that stops on a time step once at a 5 ps maximum step instead of 20 ps, which carried that seed's faulted level through (28 CPU s). With the change, ``signoff sim`` of the mismatch bench at ss_cold on a copy of commit b0bb145 with the fault planted missed ``zout_mismatch`` at 99.94 Ohm, after rerunning seed 4's staircase at 5 ps. The fault now runs the blocks calibration at tt by its own command, and both the clean-clone CI run and the release run on commit a15955c counted it caught.
 
 Comparator noise
 ----------------

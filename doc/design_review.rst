@@ -245,7 +245,7 @@ The same document reports a review of the landed design by three reviewers, one 
      - Serious
      - The replica B fault was never caught in a whole run, because the mismatch bench stopped at ss_cold in the release run, and CI did not plant it.
      - The fault is caught by an own command that runs the calibration at tt, so that CI plants all four faults.
-     - The fault's command, ``python3 -m bench.blocks --corner tt --calibration-only``, sweeps the replicas, checks the comparator, runs the logic's search on the model and holds the transistor level to it. On a patched copy it stops with "the transistor calibration disagrees with its model" (2 of 14 judged votes differ), and it passes on a clean copy. CI plants it with the other three faults.
+     - The fault's command, ``python3 -m bench.blocks --corner tt --calibration-only``, sweeps the replicas, checks the comparator, runs the logic's search on the model and holds the transistor level to it. On a patched copy it stops with "the transistor calibration disagrees with its model" (2 of 14 judged votes differ), and it passes on a clean copy. CI plants it with the other three faults, and the CI run and the release run on commit a15955c caught it.
    * - V6
      - Minor
      - The comparator's nominal offset reads 0 by construction, because the ramp's two middle points lie at ±0.1 mV. The comparator and calibration decks take their clocks from ideal sources. The replica's chord is compared with the driver held at the same voltage, so the two agree by construction. ``signoff/pending`` left out the stretch latency and three budgets of the plan that are missed.
