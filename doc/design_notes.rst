@@ -523,6 +523,8 @@ The benches now do this:
 * The flow runs on four threads. Its routing took 495 s instead of about 1,340 s and the whole flow 763 s instead of 1,603 s, with the same 813 violations after the detailed router's first pass and the same slacks, cells and area at the end (a scratch copy of the flow, layout).
 * Each bench's time-out is 110 minutes (90 for the flow), since every run shares the cores with the others.
 
+With these, the clean-clone CI run on commit a15955c took 103.6 minutes: the benches 5,046 s and the faults 1,102 s. The runs start in the order of the specification's rows, eight at a time, so the lanes start only after the ``blocks`` and ``mismatch`` runs and set the end of the benches. That is under CI's 120 minutes, but past the 60 minutes of the plan and the specification's 30, and it stands in ``signoff/pending``.
+
 Full driver's operating point at the fast corners
 -------------------------------------------------
 
