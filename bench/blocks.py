@@ -212,21 +212,23 @@ def word_to_pad(folder, corner, header, netlist, env, codes, setting):
 SEARCH_SOURCES = ("bench", "model", "rtl", "spice/calibration.sp")
 
 
-def shared_search(folder, corner, header, netlist, env):
-    """The search, run once for the blocks and lane benches at one corner (bench.shared_runs)."""
+def shared_step(step, folder, corner, header, netlist, compute, sources=shared_runs.SOURCES):
+    """compute() for a step of this corner, made once for the blocks and lane benches (bench.shared_runs)."""
     texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
-    return shared_runs.once(f"search_{corner}", texts, folder, lambda: search(folder, corner, header, netlist, env),
-                            report=lambda line: print(f"blocks {corner}: {line}", flush=True),
-                            sources=SEARCH_SOURCES)
+    return shared_runs.once(f"{step}_{corner}", texts, folder, compute,
+                            report=lambda line: print(f"blocks {corner}: {line}", flush=True), sources=sources)
+
+
+def shared_search(folder, corner, header, netlist, env):
+    """The search, run once a corner."""
+    return shared_step("search", folder, corner, header, netlist,
+                       lambda: search(folder, corner, header, netlist, env), SEARCH_SOURCES)
 
 
 def held_calibration(folder, corner, header, netlist, env, found):
     """calibrate() with the level held to the model, run once a corner like the search it starts from."""
-    texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
-    return shared_runs.once(f"held_{corner}", texts, folder,
-                            lambda: calibrate(folder, corner, header, netlist, env, True, found),
-                            report=lambda line: print(f"blocks {corner}: {line}", flush=True),
-                            sources=SEARCH_SOURCES)
+    return shared_step("held", folder, corner, header, netlist,
+                       lambda: calibrate(folder, corner, header, netlist, env, True, found), SEARCH_SOURCES)
 
 
 def first_run(folder, corner, header, netlist, env):
@@ -250,17 +252,16 @@ def first_run(folder, corner, header, netlist, env):
             "figures": figures}
 
 
-def prepare_link(folder, corner, header, netlist, env, hold_to_model=True):
+def prepare_link(folder, corner, header, netlist, env, hold_to_model=True, found=None):
     """Calibration, the channel fit and the FFE-off word-to-pad run with the model's FFE choice. The
     blocks and lane benches at one corner share the search and the first run (bench.shared_runs);
-    with hold_to_model the level checks are then run here."""
+    with hold_to_model the level checks are then run here. found is the search's outcome, if the
+    caller already has it."""
     folder = Path(folder)
-    texts = (corner, Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"))
 
     def first():
-        return shared_runs.once(f"first_run_{corner}", texts, folder,
-                                lambda: first_run(folder, corner, header, netlist, env),
-                                report=lambda line: print(f"blocks {corner}: {line}", flush=True))
+        return shared_step("first_run", folder, corner, header, netlist,
+                           lambda: first_run(folder, corner, header, netlist, env))
 
     if not hold_to_model:
         run = first()
@@ -268,7 +269,7 @@ def prepare_link(folder, corner, header, netlist, env, hold_to_model=True):
                                              run["found"])
     else:
         # the level checks go on beside the FFE-off run, both from the search's outcome
-        found = shared_search(folder / "calibration", corner, header, netlist, env)
+        found = found or shared_search(folder / "calibration", corner, header, netlist, env)
         with ThreadPoolExecutor(max_workers=2) as pool:
             started = pool.submit(first)
             held = pool.submit(held_calibration, folder / "calibration", corner, header, netlist, env, found)
@@ -321,7 +322,7 @@ def run_corner(folder, corner, header, netlist, env, model_only=False, calibrati
     found = shared_search(folder / "calibration", corner, header, netlist, env)
     expected = EXPECTED_SETTINGS.get(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        linked = pool.submit(prepare_link, folder, corner, header, netlist, env)
+        linked = pool.submit(prepare_link, folder, corner, header, netlist, env, True, found)
         early = None if expected is None else pool.submit(word_to_pad, folder / "word_to_pad_chosen", corner,
                                                           header, netlist, env, found["codes"], expected)
         link = linked.result()

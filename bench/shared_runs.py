@@ -37,7 +37,7 @@ def source_files(root=ROOT, sources=SOURCES):
     return sorted(files)
 
 
-def without_comments(text):
+def plain_form(text):
     """A SPICE text in one plain form: without its comment and blank lines, with continuation lines
     joined, runs of blanks made one and the names after .ends dropped. The sign-off's copy of the cells
     and the project's own differ only in these, and so do the benches' titles."""
@@ -72,10 +72,10 @@ def sources_digest(root=ROOT, sources=SOURCES):
 
 
 def key(texts, root=ROOT, sources=SOURCES):
-    """A digest of the given texts, without their comments, and of the source files."""
+    """A digest of the given texts, each in its plain form, and of the source files."""
     digest = hashlib.sha256()
     for text in texts:
-        data = without_comments(text).encode()
+        data = plain_form(text).encode()
         digest.update(len(data).to_bytes(8, "little") + data)
     digest.update(sources_digest(root, sources).encode())
     return digest.hexdigest()

@@ -569,7 +569,16 @@ def write_state(folder, name, network_state, point):
                                           f" {point[0]} 0.7 0.0 {point[0]} {point[1]}\n")
 
 
-def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
+@pytest.fixture
+def cell_files(tmp_path):
+    """A corner header and a cells netlist that the driver states read into their key."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    return header, netlist
+
+
+def test_driver_states_run_each_setting_once(tmp_path, monkeypatch, cell_files):
     print("a chosen setting of pre 4 post 8 shares its runs, and each state reads back its own files")
     ran = []
 
@@ -585,9 +594,7 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
 
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
     settings = driver_bench.state_settings((4, 8))
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    header, netlist = cell_files
     measured = driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, settings)
     assert sorted(ran) == [(0, 0, 0), (0, 0, 1), (4, 8, 0), (4, 8, 1)]
     assert measured["cpu_seconds"] == 4.0
@@ -600,11 +607,9 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch):
     assert capacitance["pad_capacitance_f"] == pytest.approx(60e-15, rel=1e-6)
 
 
-def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch):
+def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch, cell_files):
     print("a state whose second sweep has other frequencies must fail")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    header, netlist = cell_files
 
     def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
         write_state(Path(folder), name, pin_state(), (0.53, 0.18))
@@ -632,7 +637,7 @@ def test_core_states_measure_the_driver_without_its_pin_inductors(tmp_path, monk
     assert seen["name"] == "driver" and "Lpin_" not in seen["text"] and "padp_bus" not in seen["text"].split()
 
 
-def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
+def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch, cell_files):
     print("a second measurement of the same states with the same cells takes the first one's; changed cells run again")
     ran = []
 
@@ -643,9 +648,7 @@ def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
         return 1.0
 
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt sst_slice a b\n.ends\n")
+    header, netlist = cell_files
     settings = {"ffe_off": (0, 0)}
     first = driver_bench.driver_states(tmp_path / "a", header, netlist, {}, 49, 47, settings)
     second = driver_bench.driver_states(tmp_path / "b", header, netlist, {}, 49, 47, settings)

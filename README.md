@@ -331,7 +331,7 @@ The `lane` bench (`bench/lane.py`) needs only the codes and the FFE setting from
 
 The `mismatch` bench (`python3 -m bench.mismatch --without-skew` in the sign-off) runs at every corner over 8 fixed seeds, two at a time, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The drive skew over the seeds, which needs a tap-line run for every seed, is a longer sweep: `make mismatch` runs it and its figures are recorded in `doc/runs/mismatch.csv`. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder on four threads and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
-`signoff run signoff/notch_relay.toml --release` was run on commit a15955c in a clean clone outside CI, after the CI run above and with nothing else running, and ended SIGNOFF PASS in 91.6 minutes on 8 cores: all 18 specification items passed in 4,615 s, and the four planted faults, the replica B fault among them, were caught in 878 s. It plants no fault that CI leaves out. The release run before it, on commit 02280e8, ended SIGNOFF FAIL, because the replica B fault, then planted only at a release and aimed at the mismatch bench, stopped that bench at ss_cold and was not counted as caught (design notes). After commit a15955c only the record and datasheet writers, the records and the documents changed, and the unit tests pass on the last commit.
+`signoff run signoff/notch_relay.toml --release` was run on commit a15955c in a clean clone outside CI, after the CI run above and with nothing else running, and ended SIGNOFF PASS in 91.6 minutes on 8 cores: all 18 specification items passed in 4,615 s, and the four planted faults, the replica B fault among them, were caught in 878 s. It plants no fault that CI leaves out. The release run before it, on commit 02280e8, ended SIGNOFF FAIL, because the replica B fault, then planted only at a release and aimed at the mismatch bench, stopped that bench at ss_cold and was not counted as caught (design notes). After commit a15955c the record and datasheet writers, the records and the documents changed, and `bench/blocks.py` gained one helper for its shared steps, which keeps their names and keys; no transistor run was made since, and the unit tests pass on the last commit.
 
 The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
