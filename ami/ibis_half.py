@@ -1,0 +1,251 @@
+"""Linear IBIS half and the deconvolution by it"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 40e-12
+STEP = 2.5e-12
+SAMPLES_PER_UI = 16
+
+# FFT grid of the linear responses: 20 MHz steps, which the channel's AC run shares, and a 2.5 ps
+# time step, so the record is 50 ns long
+FREQUENCY_STEP = 20e6
+POINTS = int(round(1 / (FREQUENCY_STEP * STEP)))
+
+# The termination that the IBIS half is linearised into: each pin into 50 Ohm to the bench receiver's
+# preset coupling voltage, VDD/2
+TERMINATION_OHMS = 50.0
+
+# Tikhonov search range, relative to the largest squared singular value
+LAMBDA_RANGE = (1e-10, 1e0)
+LAMBDA_POINTS = 201
+
+
+class HalfError(ValueError):
+    pass
+
+
+@dataclass
+class IbisHalf:
+    """Each pin as a Thevenin source of resistance r whose voltage swings by swing over a linear edge
+    of rise seconds (0 to 100 %), then C_comp at the die, the package's series R and L to the pin and
+    C_pkg at the pin. A symbol s moves padp's source by +s swing / 2 and padn's by -s swing / 2."""
+    r: float
+    swing: float
+    rise: float
+    c_comp: float
+    r_pkg: float
+    l_pkg: float
+    c_pkg: float
+
+    def __post_init__(self):
+        for name in ("r", "swing", "rise", "l_pkg"):
+            if not getattr(self, name) > 0:
+                raise HalfError(f"the IBIS half needs a positive {name}, not {getattr(self, name)!r}")
+        for name in ("c_comp", "r_pkg", "c_pkg"):
+            if not getattr(self, name) >= 0:
+                raise HalfError(f"the IBIS half's {name} must not be negative")
+
+
+def slope_at(voltage, current, at):
+    """dI/dV of a table at a voltage, from its neighbouring points."""
+    index = int(np.clip(np.searchsorted(voltage, at), 1, voltage.size - 1))
+    return (current[index] - current[index - 1]) / (voltage[index] - voltage[index - 1])
+
+
+def operating_point(voltage, current, termination_v, ohms=TERMINATION_OHMS):
+    """Pin voltage and small-signal resistance of one state of the pin into ohms to termination_v.
+
+    current is into the pin against the pin voltage. The point is where the current into the pin
+    equals the termination's current into it, (termination_v - V) / ohms.
+    """
+    voltage, current = np.asarray(voltage, dtype=float), np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 3 or np.any(np.diff(voltage) <= 0):
+        raise HalfError("an I-V sweep needs rising voltages and one current for each")
+    balance = current - (termination_v - voltage) / ohms
+    changes = np.nonzero(np.diff(np.sign(balance)) != 0)[0]
+    if changes.size != 1:
+        raise HalfError(f"the state meets the termination {changes.size} times in the sweep, not once")
+    index = changes[0]
+    fraction = balance[index] / (balance[index] - balance[index + 1])
+    point = voltage[index] + fraction * (voltage[index + 1] - voltage[index])
+    conductance = slope_at(voltage, current, point)
+    if not conductance > 0:
+        raise HalfError(f"the pin's current falls with its voltage at {point:.4f} V")
+    return float(point), float(1 / conductance)
+
+
+def linearise(voltage, pullup, pulldown, vdd, ramp_rise, ramp_fall, c_comp, package, ohms=TERMINATION_OHMS):
+    """The IBIS half of one corner, linearised into the termination.
+
+    r is the mean of the pull-up's and the pull-down's small-signal resistance at their operating points,
+    and the swing is set so that the linear half gives the same pin levels there. The edge takes the
+    20 to 80 % time of the mean [Ramp] over 0.6, as a simulator draws it. package holds r_pkg, l_pkg, c_pkg.
+    """
+    high, r_high = operating_point(voltage, pullup, vdd / 2, ohms)
+    low, r_low = operating_point(voltage, pulldown, vdd / 2, ohms)
+    r = (r_high + r_low) / 2
+    swing = (high - low) * (r + ohms) / ohms
+    rise = np.mean([seconds for _, seconds in (ramp_rise, ramp_fall)]) / 0.6
+    half = IbisHalf(r, swing, float(rise), c_comp, *package)
+    return half, {"high_v": high, "low_v": low, "r_high_ohm": r_high, "r_low_ohm": r_low}
+
+
+def frequencies(points=POINTS, step=FREQUENCY_STEP):
+    return step * np.arange(points // 2 + 1)
+
+
+def load_admittance(count, ohms=TERMINATION_OHMS):
+    """2 x 2 admittance of the two pins each into ohms to AC ground, at count frequencies."""
+    return np.broadcast_to(np.eye(2) / ohms, (count, 2, 2)).astype(complex)
+
+
+def pin_voltages(half, frequency, admittance):
+    """Pin voltages for the differential source (+1/2, -1/2) at each frequency, with the pins loaded by
+    admittance (2 x 2 at each frequency). At 0 Hz the inductor is a short."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    omega = 2 * np.pi * frequency
+    source = np.array([0.5, -0.5])
+    result = np.zeros((frequency.size, 2), dtype=complex)
+    for index, w in enumerate(omega):
+        if w == 0:
+            series = 1 / (half.r + half.r_pkg)
+            matrix = series * np.eye(2) + admittance[index]
+            result[index] = np.linalg.solve(matrix, series * source)
+            continue
+
+        # Solve die and pin nodes: die (0, 1), pin (2, 3)
+        package = 1 / (half.r_pkg + 1j * w * half.l_pkg)
+        matrix = np.zeros((4, 4), dtype=complex)
+        matrix[:2, :2] = (1 / half.r + 1j * w * half.c_comp + package) * np.eye(2)
+        matrix[:2, 2:] = -package * np.eye(2)
+        matrix[2:, :2] = -package * np.eye(2)
+        matrix[2:, 2:] = (package + 1j * w * half.c_pkg) * np.eye(2) + admittance[index]
+        drive = np.concatenate([source / half.r, np.zeros(2)])
+        result[index] = np.linalg.solve(matrix, drive)[2:]
+    return result
+
+
+def edge_spectrum(frequency, rise, step=STEP):
+    """Spectrum of a unit edge of rise seconds, differenced once on the step grid: the response to it
+    is the change of the step response over each sample."""
+    frequency = np.asarray(frequency, dtype=float)
+    ramp = np.sinc(frequency * rise) * np.exp(-1j * np.pi * frequency * rise)
+    sample = step * np.sinc(frequency * step) * np.exp(-1j * np.pi * frequency * step)
+    return ramp * sample
+
+
+def step_increments(transfer, half, step=STEP, points=POINTS):
+    """Increments a[n] - a[n - 1] of the response a to a unit symbol step through transfer (per unit
+    differential source), with the half's swing and edge, on the step grid."""
+    frequency = frequencies(points, 1 / (points * step))
+    spectrum = half.swing * np.asarray(transfer) * edge_spectrum(frequency, half.rise, step)
+    return np.fft.irfft(spectrum, points) * (points / (points * step))
+
+
+def reference_increments(half, ohms=TERMINATION_OHMS, step=STEP, points=POINTS):
+    """Increments of the half's differential pad response into the termination alone."""
+    frequency = frequencies(points, 1 / (points * step))
+    pins = pin_voltages(half, frequency, load_admittance(frequency.size, ohms))
+    return step_increments(pins[:, 0] - pins[:, 1], half, step, points)
+
+
+def channel_increments(half, frequency, scattering, ohms=TERMINATION_OHMS, step=STEP, points=POINTS):
+    """Increments of the far-end differential response through a four-port (padp, padn, chp, chn)
+    whose far ports are terminated in their own reference, which must be ohms.
+
+    scattering is given on frequency, which must be the FFT grid without 0 Hz up to some highest
+    frequency; above it the response is taken as zero, and at 0 Hz the lowest point's real part stands
+    in, the coupling capacitors' corner lying far below the grid step.
+    """
+    grid = frequencies(points, 1 / (points * step))
+    frequency = np.asarray(frequency, dtype=float)
+    count = frequency.size
+    if count < 2 or np.any(np.abs(frequency - grid[1:count + 1]) > 1e-6 * grid[1]):
+        raise HalfError("the four-port's frequencies are not the FFT grid from its first step")
+    scattering = np.asarray(scattering, dtype=complex)
+    if scattering.shape != (count, 4, 4) or not np.all(np.isfinite(scattering)):
+        raise HalfError("the four-port needs a finite 4 x 4 matrix at every frequency")
+
+    # Terminate the far ports in the reference, so they reflect nothing
+    near, far = scattering[:, :2, :2], scattering[:, 2:, :2]
+    identity = np.eye(2)[None, :, :]
+    reflection = np.concatenate([near[:1].real.astype(complex), near])
+    forward = np.concatenate([far[:1].real.astype(complex), far])
+    admittance = np.linalg.solve((identity + reflection).transpose(0, 2, 1),
+                                 (identity - reflection).transpose(0, 2, 1)).transpose(0, 2, 1) / ohms
+    pins = pin_voltages(half, grid[:count + 1], admittance)
+
+    # Far-end voltages: b = S_far a and a = (I + S_near)^-1 V_pin at unit reference
+    incident = np.linalg.solve(identity + reflection, pins[:, :, None])
+    far_end = (forward @ incident)[:, :, 0]
+    transfer = np.zeros(grid.size, dtype=complex)
+    transfer[:count + 1] = far_end[:, 0] - far_end[:, 1]
+    return step_increments(transfer, half, step, points)
+
+
+def hold(values, samples=SAMPLES_PER_UI):
+    """One-UI hold: the sum of the last samples values at each sample."""
+    return np.convolve(np.asarray(values, dtype=float), np.ones(samples))[:len(values)]
+
+
+def toeplitz_lower(column, size):
+    column = np.asarray(column, dtype=float)[:size]
+    column = np.concatenate([column, np.zeros(size - column.size)])
+    index = np.arange(size)[:, None] - np.arange(size)[None, :]
+    return np.where(index >= 0, column[np.clip(index, 0, size - 1)], 0.0)
+
+
+def gcv_lambda(singular, projected, total_power, rows):
+    """lambda minimising generalised cross-validation for a Tikhonov solve through the SVD."""
+    scale = singular.max() ** 2
+    best, chosen = np.inf, None
+    for exponent in np.linspace(*np.log10(LAMBDA_RANGE), LAMBDA_POINTS):
+        lam = scale * 10.0 ** exponent
+        filters = singular ** 2 / (singular ** 2 + lam)
+        residual = total_power - np.sum((2 * filters - filters ** 2) * projected ** 2)
+        score = rows * max(residual, 0.0) / (rows - filters.sum()) ** 2
+        if score < best:
+            best, chosen = score, lam
+    return chosen
+
+
+def deconvolve(pulse, increments, lam=None):
+    """Symbol response s with pulse = increments * s (discrete convolution), both from the same
+    instant, by Tikhonov-regularised least squares, with lambda from generalised cross-validation
+    unless given. Returns s and lambda."""
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 * SAMPLES_PER_UI or not np.all(np.isfinite(pulse)):
+        raise HalfError("the pulse must be a finite row of at least two UI")
+    matrix = toeplitz_lower(increments, pulse.size)
+    left, singular, right = np.linalg.svd(matrix)
+    projected = left.T @ pulse
+    if lam is None:
+        lam = gcv_lambda(singular, projected, float(pulse @ pulse), pulse.size)
+    solution = right.T @ (singular * projected / (singular ** 2 + lam))
+    return solution, float(lam)
+
+
+def normalise(symbol, samples=SAMPLES_PER_UI):
+    """The symbol response scaled so that its step response ends at 1 over its last UI, and the scale."""
+    step = np.array(symbol, dtype=float)
+    for index in range(samples, step.size):
+        step[index] += step[index - samples]
+    settled = float(np.mean(step[-samples:]))
+    if not settled > 0:
+        raise HalfError(f"the step response settles at {settled:g}, not above 0")
+    return np.asarray(symbol, dtype=float) / settled, settled
+
+
+def ffe(symbol, pre, post, slices=30, samples=SAMPLES_PER_UI):
+    """(main s(t - UI) - pre s(t) - post s(t - 2 UI)) / 30 with main = 30 - pre - post."""
+    symbol = np.asarray(symbol, dtype=float)
+    main = slices - pre - post
+    length = symbol.size + 2 * samples
+    shaped = np.zeros(length)
+    shaped[samples:samples + symbol.size] += main * symbol
+    shaped[:symbol.size] -= pre * symbol
+    shaped[2 * samples:] -= post * symbol
+    return shaped / slices
