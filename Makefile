@@ -117,6 +117,16 @@ flow: $(PACKAGES)
 wireload: netlist $(PACKAGES)
 	$(PYTHON) -m bench.wireload --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),all)
 
+# IBIS-AMI export: transistor runs at tt, ss_hot and ff_cold, the IBIS, AMI and table files, then their check
+.PHONY: ami ami-check
+ami: netlist $(PACKAGES)
+	$(PYTHON) -m ami.generate --no-check
+	$(MAKE) ami-check
+
+# export over the channel deck's Touchstone file against the independent transistor runs that make ami kept
+ami-check: $(PACKAGES)
+	$(PYTHON) -m ami.check
+
 # each block's shortest bench at the crossed corners, outside the locked ones
 .PHONY: crossed drift
 crossed: netlist $(PACKAGES)

@@ -13,7 +13,9 @@ FILE_NAME = "notch_tx.ibs"
 MODEL = "notch_tx"
 LIBRARY = "notch_tx.so"
 AMI_FILE = "notch_tx.ami"
-PLATFORM = "Linux_gcc_x86_64"
+# pyibis-ami reads Platform_Compiler_Bits as three fields split at "_", so the platform is not written
+# as Linux_gcc_x86_64, which it can't parse
+PLATFORM = "Linux_gcc_64"
 
 
 class IbisError(ValueError):
@@ -97,12 +99,12 @@ def number(value, unit=""):
     """A value in IBIS notation with an engineering suffix."""
     if not np.isfinite(value):
         raise IbisError(f"{value!r} is not a number")
-    for scale, suffix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")):
-        if abs(value) < 1e-18 or abs(value) >= scale * 0.9999:
-            if abs(value) < 1e-18:
-                return f"0{unit}"
+    if abs(value) < 1e-18:
+        return f"0{unit}"
+    for scale, suffix in ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if abs(value) >= scale * 0.9999:
             return f"{value / scale:.4g}{suffix}{unit}"
-    return f"{value:.4g}{unit}"
+    return f"{value / 1e-15:.4g}f{unit}"
 
 
 def typ_min_max(values, unit=""):

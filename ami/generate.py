@@ -1,0 +1,209 @@
+"""IBIS-AMI export generator"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from ami import check, eyes, ibis_file, ibis_half, runs
+from model import response
+
+ROOT = runs.ROOT
+FOLDER = ROOT / "ami"
+IBIS_PATH = FOLDER / ibis_file.FILE_NAME
+EXPORT = runs.RUNS / "export"
+SAMPLE = 2.5e-12
+COMMAND = "make ami (python3 -m ami.generate)"
+
+# Pin inductor of the driver, which the IBIS package holds: its resistance is in the I-V tables, which
+# are taken at the pin, so R_pkg is 0
+PIN_INDUCTANCE = 200e-12
+PIN_SUBSTRATE = 4e-15
+RECONVOLUTION_LIMIT_PCT = response.RECONVOLUTION_LIMIT_PCT
+
+
+# Transistor runs
+
+def run_corner(corner, slots, pool):
+    """Calibration, then every run of the corner, the longest first."""
+    codes = slots.run(2, partial(runs.calibration, corner))
+    jobs = ((1, partial(runs.independent, corner, codes, eyes.eye_opening)),
+            (1, partial(runs.reference, corner, codes)),
+            (1, partial(runs.ramp, corner, codes)),
+            (1, partial(runs.iv_sweep, corner, codes)),
+            (2, partial(runs.capacitance, corner, codes)))
+    started = [pool.submit(slots.run, weight, job) for weight, job in jobs]
+    return [job.result() for job in started]
+
+
+def run_all(corners):
+    """Every transistor run of the export, at most runs.SLOTS ngspice at a time."""
+    slots = runs.Slots()
+    with ThreadPoolExecutor(max_workers=4 + 6 * len(corners)) as pool:
+        channel = pool.submit(slots.run, 1, runs.channel_ac)
+        per_corner = [pool.submit(run_corner, corner, slots, pool) for corner in corners]
+        failures = []
+        for job in [channel] + per_corner:
+            try:
+                job.result()
+            except Exception as failure:  # every run is waited for before the first failure is raised
+                failures.append(failure)
+    if failures:
+        raise failures[0]
+
+
+# Export from the reduced results
+
+def package_values():
+    """R_pkg, L_pkg and C_pkg as typ, min and max values."""
+    scales = [runs.corner_value(corner, "cap_scale") for corner in ibis_file.CORNERS]
+    capacitance = sorted(PIN_SUBSTRATE * scale for scale in scales)
+    return {"R_pkg": (0.0, 0.0, 0.0), "L_pkg": (PIN_INDUCTANCE,) * 3,
+            "C_pkg": (PIN_SUBSTRATE * scales[0], capacitance[0], capacitance[-1])}
+
+
+def corner_inputs(corner):
+    """The reduced results of one corner's runs."""
+    folder = runs.RUNS / corner
+    return {name: runs.load(folder / f"{name}_result")
+            for name in ("calibration", "iv", "capacitance", "ramp", "reference", "independent")}
+
+
+def ramp_figures(arrays, switch):
+    """Rising and falling (volts, seconds) of the ramp run after the switch."""
+    after = arrays["time"] >= switch - 20e-12
+    time = arrays["time"][after]
+    return (ibis_file.ramp_rate(time, arrays["rising"][after]), ibis_file.ramp_rate(time, arrays["falling"][after]))
+
+
+def deconvolution(corner, half, reference):
+    """The normalised symbol response of the AMI filter from the reference run, with its checks."""
+    arrays, figures = reference
+    pulse = arrays["pulse"]
+    increments = ibis_half.reference_increments(half)
+    symbol, lam = ibis_half.deconvolve(pulse, increments)
+    normalised, settled = ibis_half.normalise(symbol)
+
+    # Reconvolve the run with the export as shipped: the IBIS half into the reference load, then the
+    # normalised filter
+    shipped = np.convolve(increments, normalised)[:pulse.size]
+    exported = response.Pulse(figures["pulse_start_s"], response.STEP, shipped)
+    error = response.reconvolution_error(exported, arrays["bits"], figures["offset_v"], arrays["rows"],
+                                         arrays["observed"])
+    print(f"ami {corner}: filter deconvolved by the IBIS half with lambda {lam:.3g}, DC of the run over the "
+          f"half's {settled:.4f}, the export reconvolves the reference run with {error:.2f} % error "
+          f"(limit {RECONVOLUTION_LIMIT_PCT:g} %), the run's own response {figures['error_pct']:.2f} %", flush=True)
+    response.check_reconvolution(error, RECONVOLUTION_LIMIT_PCT, f"ami {corner} export")
+    return normalised, {"filter_lambda": lam, "dc_ratio": settled, "reconvolution_error_pct": error,
+                        "response_error_pct": figures["error_pct"]}
+
+
+def half_from_tables(voltages, tables, corner, vdd, model, package):
+    """The linear IBIS half of a corner from its columns of the I-V tables, as a simulator reads them."""
+    pulldown = tables["pulldown"][corner]
+    pin = vdd - voltages[::-1]
+    pullup = tables["pullup"][corner][::-1]
+    low = max(voltages[0], pin[0])
+    high = min(voltages[-1], pin[-1])
+    grid = voltages[(voltages >= low) & (voltages <= high)]
+    return ibis_half.linearise(grid, np.interp(grid, pin, pullup), np.interp(grid, voltages, pulldown), vdd,
+                               model["ramp_rise"][corner], model["ramp_fall"][corner], model["c_comp"][corner],
+                               package)
+
+
+def provenance(inputs, channel):
+    lines = [f"generated by {COMMAND}; do not edit",
+             "from the transistor runs below (schematic, ASAP7 predictive models), kept reduced in build/ami_runs"]
+    for corner, items in inputs.items():
+        for name, (_, figures) in items.items():
+            seconds = figures.get("cpu_seconds")
+            cost = "" if seconds is None else f", {seconds:.0f} CPU s"
+            lines.append(f"run {corner} {name}: {figures['folder']}, {figures.get('date', 'date not recorded')}, "
+                         f"commit {figures.get('commit', 'not recorded')}{cost}")
+    lines.append(f"run channel: {channel['folder']}, {channel.get('date', 'date not recorded')}, "
+                 f"commit {channel.get('commit', 'not recorded')}, {channel['cpu_seconds']:.0f} CPU s")
+    return lines
+
+
+def build(corners=ibis_file.CORNERS):
+    """IBIS model, AMI symbol responses and the export's figures from the reduced results."""
+    inputs = {corner: corner_inputs(corner) for corner in corners}
+    _, channel = runs.load(runs.RUNS / "channel_result")
+
+    # IBIS figures of each corner
+    sweeps, supplies, model = {}, {}, {"c_comp": {}, "ramp_rise": {}, "ramp_fall": {}, "vdd": {}, "temperature": {}}
+    for corner, items in inputs.items():
+        arrays, figures = items["iv"]
+        sweeps[corner] = (arrays["voltage"], arrays["pullup_current"], arrays["pulldown_current"])
+        supplies[corner] = figures["vdd"]
+        model["vdd"][corner] = figures["vdd"]
+        model["temperature"][corner] = runs.corner_value(corner, "temp")
+        model["c_comp"][corner] = (items["capacitance"][1]["mean_f"]
+                                   + PIN_SUBSTRATE * runs.corner_value(corner, "cap_scale"))
+        rise, fall = ramp_figures(items["ramp"][0], items["ramp"][1]["switch_s"])
+        model["ramp_rise"][corner], model["ramp_fall"][corner] = rise, fall
+    voltages, tables = ibis_file.iv_tables(sweeps, supplies)
+    package = package_values()
+    model |= {"voltages": voltages, "tables": tables, "package": package, "ramp_load": runs.RAMP_LOAD_OHMS}
+
+    # Linearise each corner's half and deconvolve its reference run by it
+    export = {}
+    for corner, items in inputs.items():
+        column = ibis_file.CORNERS.index(corner)
+        half, points = half_from_tables(voltages, tables, corner, supplies[corner], model,
+                                        [package[name][column] for name in ("R_pkg", "L_pkg", "C_pkg")])
+        print(f"ami {corner}: IBIS half {half.r:.2f} Ohm, Thevenin swing {half.swing * 1e3:.1f} mV a pin, edge "
+              f"{half.rise * 1e12:.1f} ps, C_comp {half.c_comp * 1e15:.2f} fF, pins at {points['high_v']:.4f} and "
+              f"{points['low_v']:.4f} V into the termination", flush=True)
+        symbol, figures = deconvolution(corner, half, items["reference"])
+        export[corner] = {"half": half, "symbol": symbol, "points": points, "figures": figures}
+    return inputs, channel, model, export
+
+
+def write_files(inputs, channel, model, export):
+    """The IBIS file, the AMI file and the response tables."""
+    lines = provenance(inputs, channel)
+    ibis_file.write_ibis(IBIS_PATH, model, lines)
+    symbols = {corner: item["symbol"] for corner, item in export.items()}
+    defaults = {"pre": int(runs.DEFAULT_SETTING[0]), "post": int(runs.DEFAULT_SETTING[1])}
+    EXPORT.mkdir(parents=True, exist_ok=True)
+    np.savez(EXPORT / "symbols.npz", **symbols)
+    try:
+        from ami import ami_file, tables
+    except ImportError as missing:
+        raise RuntimeError(f"the table and AMI file writers are not on this branch ({missing}); the symbol responses "
+                           f"are kept in {EXPORT / 'symbols.npz'}") from None
+    tables.write_tables(FOLDER, symbols, SAMPLE, defaults, lines)
+    ami_file.write_ami(FOLDER / ibis_file.AMI_FILE, defaults, lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the export's transistor runs and write the IBIS-AMI files.")
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the files from the reduced results in build/ami_runs, without new runs")
+    parser.add_argument("--runs-only", action="store_true", help="make the transistor runs and stop")
+    parser.add_argument("--no-check", action="store_true", help="skip the export's check (make ami-check runs it)")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.from_runs:
+            print(f"ami: transistor runs at {', '.join(ibis_file.CORNERS)} in {runs.RUNS}, {runs.SLOTS} ngspice at a "
+                  "time", flush=True)
+            run_all(ibis_file.CORNERS)
+        if args.runs_only:
+            return 0
+        inputs, channel, model, export = build()
+        write_files(inputs, channel, model, export)
+        if not args.no_check:
+            return check.main([])
+    except (RuntimeError, OSError, KeyError, ValueError) as failure:
+        print(f"ami failed: {failure}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
