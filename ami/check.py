@@ -93,7 +93,7 @@ def library_filter(far_increments, corner, pre, post):
                                       sample_interval=c_double(STEP), bit_time=c_double(UI))
     initializer.channel_response = far_increments / STEP
     model.initialize(initializer)
-    message = str(model.msg)
+    message = model.msg.decode(errors="replace") if isinstance(model.msg, bytes) else str(model.msg or "")
     filtered = np.array(model.initOut, dtype=float)[:far_increments.size]
     if filtered.size != far_increments.size or not np.all(np.isfinite(filtered)):
         raise CheckError(f"AMI_Init at {corner} returned no usable impulse: {message}")
@@ -137,16 +137,17 @@ def check_corner(corner, symbol, half, frequency, scattering, use_library):
         print(f"ami-check {corner}: AMI_Init says: {message.strip()}", flush=True)
     else:
         pulse = numpy_filter(far, symbol, pre, post)
-        path = "the same filter in numpy, the library not being built"
+        path = "the same filter in numpy"
     compared = (figures["first_bit"], figures["last_bit"])
     eye = export_eye(pulse, arrays["bits"], compared)
     result = {"corner": corner, "first_bit": compared[0], "last_bit": compared[1],
-              "transistor_height_mv": figures["height_v"] * 1e3, "transistor_width_ps": figures["width_s"] * 1e12,
-              "export_height_mv": eye["height"] * 1e3, "export_width_ps": eye["width"] * 1e12, "ami_path": path}
-    result["height_difference_pct"] = percent(eye["height"], figures["height_v"])
-    result["width_difference_pct"] = percent(eye["width"], figures["width_s"])
+              "transistor_height_mv": figures["height_v"] * 1e3, "export_height_mv": eye["height"] * 1e3,
+              "height_difference_pct": percent(eye["height"], figures["height_v"]),
+              "transistor_width_ps": figures["width_s"] * 1e12, "export_width_ps": eye["width"] * 1e12,
+              "width_difference_pct": percent(eye["width"], figures["width_s"])}
     result["within_limit"] = int(abs(result["height_difference_pct"]) <= LIMIT_PCT
                                  and abs(result["width_difference_pct"]) <= LIMIT_PCT)
+    result["ami_path"] = path
     print(f"ami-check {corner}: far-end eye over bits {compared[0]} to {compared[1]} at pre {pre} post {post}, "
           f"transistors {result['transistor_height_mv']:.2f} mV and {result['transistor_width_ps']:.2f} ps, export "
           f"{result['export_height_mv']:.2f} mV and {result['export_width_ps']:.2f} ps "
@@ -156,7 +157,8 @@ def check_corner(corner, symbol, half, frequency, scattering, use_library):
     return result, curves
 
 
-def plot(curves, path=FIGURE, note=""):
+def plot(curves, path=None, note=""):
+    path = FIGURE if path is None else path
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -181,7 +183,8 @@ def plot(curves, path=FIGURE, note=""):
     plt.close(figure)
 
 
-def write_record(rows, lines, path=RECORD):
+def write_record(rows, lines, path=None):
+    path = RECORD if path is None else path
     path.parent.mkdir(parents=True, exist_ok=True)
     names = list(rows[0])
     with open(path, "w", newline="") as stream:

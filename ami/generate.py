@@ -72,11 +72,9 @@ def corner_inputs(corner):
             for name in ("calibration", "iv", "capacitance", "ramp", "reference", "independent")}
 
 
-def ramp_figures(arrays, switch):
-    """Rising and falling (volts, seconds) of the ramp run after the switch."""
-    after = arrays["time"] >= switch - 20e-12
-    time = arrays["time"][after]
-    return (ibis_file.ramp_rate(time, arrays["rising"][after]), ibis_file.ramp_rate(time, arrays["falling"][after]))
+def ramp_figures(arrays):
+    """Rising and falling (volts, seconds) of the ramp run, which starts and ends settled."""
+    return (ibis_file.ramp_rate(arrays["time"], arrays["rising"]), ibis_file.ramp_rate(arrays["time"], arrays["falling"]))
 
 
 def deconvolution(corner, half, reference):
@@ -143,7 +141,7 @@ def build(corners=ibis_file.CORNERS):
         model["temperature"][corner] = runs.corner_value(corner, "temp")
         model["c_comp"][corner] = (items["capacitance"][1]["mean_f"]
                                    + PIN_SUBSTRATE * runs.corner_value(corner, "cap_scale"))
-        rise, fall = ramp_figures(items["ramp"][0], items["ramp"][1]["switch_s"])
+        rise, fall = ramp_figures(items["ramp"][0])
         model["ramp_rise"][corner], model["ramp_fall"][corner] = rise, fall
     voltages, tables = ibis_file.iv_tables(sweeps, supplies)
     package = package_values()
