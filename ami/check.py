@@ -173,6 +173,8 @@ def plot(curves, path=None, note=""):
         axis.set_title(corner)
         axis.set_xlabel("Sampling delay from the best (UI)")
         axis.set_xlim(-0.6, 0.6)
+        peak = max(float(np.max(opening)) for _, opening in pair.values())
+        axis.set_ylim(-0.3 * peak * 1e3, 1.15 * peak * 1e3)
         axis.grid(True, alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("Noiseless eye opening (mV)")
     np.atleast_1d(axes)[0].legend(fontsize=7, loc="lower center")
@@ -250,8 +252,9 @@ def main(argv=None):
                             "eyes are noiseless far-end eyes at pre 4 post 8 over the same bits: transistors from the "
                             "independent run, export from the IBIS half over the Touchstone channel and the AMI filter"]
                      + lines[1:])
-        plot(curves, note="noiseless far-end eye at pre 4 post 8: transistor runs (build/ami_runs/CORNER/independent) "
-                          "against the export over the channel's Touchstone file")
+        plot(curves, note="Noiseless far-end eye opening at pre 4 post 8 over the same bits: schematic transistor runs "
+                          "(build/ami_runs/CORNER/independent) against the IBIS-AMI export over the channel deck's "
+                          "Touchstone file")
         print(f"ami-check: wrote {FIGURE}", flush=True)
     missed = [row["corner"] for row in rows if not row["within_limit"]]
     if failures or missed:

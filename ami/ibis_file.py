@@ -1,5 +1,6 @@
 """IBIS file of the transmitter"""
 
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,9 @@ AMI_FILE = "notch_tx.ami"
 # pyibis-ami reads Platform_Compiler_Bits as three fields split at "_", so the platform is not written
 # as Linux_gcc_x86_64, which it can't parse
 PLATFORM = "Linux_gcc_64"
+
+# IBIS limits a line to 120 characters
+LINE_LIMIT = 120
 
 
 class IbisError(ValueError):
@@ -126,7 +130,8 @@ def ibis_text(model, provenance):
     c_comp, ramp_rise and ramp_fall as (volts, seconds), and the tables from iv_tables as voltages and
     tables, with the package's r_pkg, l_pkg and c_pkg as typ, min, max values.
     """
-    lines = [f"| {line}" for line in provenance]
+    lines = [f"| {part}" for line in provenance for part in textwrap.wrap(line, LINE_LIMIT - 2,
+                                                                          subsequent_indent="  ")]
     lines += ["|", "[IBIS Ver]      7.0", f"[File Name]     {FILE_NAME}", "[File Rev]      1.0",
               "[Source]        notch-relay transistor runs on ASAP7 predictive models (schematic, pre-layout)",
               "[Notes]         The channel's pad and ESD capacitance are not part of this model.",
@@ -143,7 +148,7 @@ def ibis_text(model, provenance):
               f"padp   padp         {MODEL}", f"padn   padn         {MODEL}",
               "vdd    vdd          POWER", "vss    vss          GND", "",
               "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max",
-              "padp        padn     NA     0ns         NA          NA", "",
+              "padp        padn     0.1V   0ns         NA          NA", "",
               f"[Model]         {MODEL}", "Model_type      Output",
               "| variable       typ          min          max",
               "C_comp      " + typ_min_max(model["c_comp"], "F"), "",
@@ -164,6 +169,9 @@ def ibis_text(model, provenance):
     lines += [f"R_load = {model['ramp_load']:g}", "",
               "[Algorithmic Model]", f"Executable  {PLATFORM}  {LIBRARY}  {AMI_FILE}", "[End Algorithmic Model]",
               "", "[End]"]
+    long = [line for line in lines if len(line) > LINE_LIMIT]
+    if long:
+        raise IbisError(f"{len(long)} lines are longer than {LINE_LIMIT} characters, the first {long[0]!r}")
     return "\n".join(lines) + "\n"
 
 
