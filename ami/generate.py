@@ -55,6 +55,16 @@ def run_all(corners):
         raise failures[0]
 
 
+def reduce_again(corners):
+    """Reduce the word-to-pad runs again from the waves in their folders, keeping their CPU seconds."""
+    for corner in corners:
+        codes = tuple(int(code) for code in runs.load(runs.RUNS / corner / "calibration_result")[0]["codes"])
+        seconds = {name: runs.load(runs.RUNS / corner / f"{name}_result")[1]["cpu_seconds"]
+                   for name in ("reference", "independent")}
+        runs.reference(corner, codes, seconds["reference"])
+        runs.independent(corner, codes, eyes.eye_opening, seconds["independent"])
+
+
 # Export from the reduced results
 
 def package_values():
@@ -183,6 +193,8 @@ def main(argv=None):
     parser.add_argument("--from-runs", action="store_true",
                         help="write the files from the reduced results in build/ami_runs, without new runs")
     parser.add_argument("--runs-only", action="store_true", help="make the transistor runs and stop")
+    parser.add_argument("--reduce", action="store_true",
+                        help="with --from-runs, reduce the word-to-pad runs again from the waves in their folders")
     parser.add_argument("--no-check", action="store_true", help="skip the export's check (make ami-check runs it)")
     args = parser.parse_args(argv)
 
@@ -191,6 +203,8 @@ def main(argv=None):
             print(f"ami: transistor runs at {', '.join(ibis_file.CORNERS)} in {runs.RUNS}, {runs.SLOTS} ngspice at a "
                   "time", flush=True)
             run_all(ibis_file.CORNERS)
+        elif args.reduce:
+            reduce_again(ibis_file.CORNERS)
         if args.runs_only:
             return 0
         inputs, channel, model, export = build()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 # Every import of the benches is kept here, so that a move of their modules touches this file alone
-from bench import blocks, driver_bench, lane, measure, spice_env
+from bench import blocks, driver_bench, lane, measure, prbs, spice_env
 from model import response
 
 ROOT = spice_env.ROOT
@@ -284,52 +284,59 @@ Vthrough_n padn chn 0
 
 
 def word_to_pad(corner, codes, name, setting, stop, parts):
-    """One word-to-pad run of the lane deck at the codes and setting. Returns the waves, the launch
-    edges, the words and the CPU seconds."""
+    """One word-to-pad run of the lane deck at the codes and setting. Returns its CPU seconds."""
     folder = RUNS / corner / name
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist, env = corner_environment(corner, folder)
-    deck, estimates, words = lane.write_deck(folder, corner, header, netlist, *setting, stop_time=stop,
-                                             parts=parts, codes=codes)
+    deck, _, _ = lane.write_deck(folder, corner, header, netlist, *setting, stop_time=stop, parts=parts, codes=codes)
     log(corner, f"{name} word-to-pad run at pre {setting[0]} post {setting[1]}, {stop * 1e9:g} ns, in {folder}")
     _, seconds, _ = lane.run_ngspice(deck, env)
+    log(corner, f"{name} run done, {seconds:.0f} CPU s")
+    return seconds
+
+
+def run_waves(corner, name, stop):
+    """Waves, launch edges and sent bits of a word-to-pad run, from its folder."""
+    folder = RUNS / corner / name
+    estimates = lane.launch_estimates(stop)
+    words = np.asarray(prbs.words(estimates.size))
     waves = lane.read_waves(folder / "lane.dat", stop)
     edges = lane.launch_edges(waves, estimates)
-    log(corner, f"{name} run done, {seconds:.0f} CPU s, {edges.size} words launched")
-    return waves, edges, np.asarray(words), seconds
+    return waves, edges, words[:edges.size].ravel()
 
 
-def reference(corner, codes):
+def reference(corner, codes, seconds=None):
     """Word-to-pad run at FFE off into the reference load, reduced to its deconvolved symbol response
-    and the grid samples that the reconvolution check compares."""
+    and the grid samples that the reconvolution check compares. With seconds given, the run is not
+    made again and its waves are reduced from its folder."""
     channel = RUNS / corner / "reference_channel.sp"
     channel.parent.mkdir(parents=True, exist_ok=True)
     channel.write_text(REFERENCE_CHANNEL)
-    waves, edges, words, seconds = word_to_pad(corner, codes, "reference", (0, 0), REFERENCE_STOP,
-                                               (lane.TRANSMITTER, channel, lane.RECEIVER))
-    bits = words[:edges.size].ravel()
+    if seconds is None:
+        seconds = word_to_pad(corner, codes, "reference", (0, 0), REFERENCE_STOP,
+                              (lane.TRANSMITTER, channel, lane.RECEIVER))
+    waves, edges, bits = run_waves(corner, "reference", REFERENCE_STOP)
     pad = waves["pad_p"] - waves["pad_n"]
     found = response.extract(waves["time"], pad, bits, edges[0], label=f"ami {corner} reference")
-    full = found.full
     _, _, _, _, rows, observed = response.deconvolve(waves["time"], pad, bits, edges[0], latency=found.latency,
                                                      lam=found.lam)
-    arrays = {"pulse": full.values, "bits": bits, "rows": rows, "observed": observed,
-              "common_mode": np.array([float(np.mean(waves["pad_p"] + waves["pad_n"]) / 2)])}
-    figures = {"corner": corner, "cpu_seconds": seconds, "pulse_start_s": full.start, "offset_v": found.offset,
+    arrays = {"pulse": found.full.values, "bits": bits, "rows": rows, "observed": observed}
+    figures = {"corner": corner, "cpu_seconds": seconds, "pulse_start_s": found.full.start, "offset_v": found.offset,
                "lambda": found.lam, "latency_s": found.latency, "error_pct": found.error_pct,
                "truncation_loss_pct": found.truncation_loss_pct, "origin_s": float(edges[0]),
-               "stop_s": REFERENCE_STOP, "folder": str((RUNS / corner / "reference").relative_to(ROOT))}
+               "stop_s": REFERENCE_STOP, "codes": list(codes),
+               "folder": str((RUNS / corner / "reference").relative_to(ROOT))}
     save(RUNS / corner / "reference_result", arrays, figures)
     return figures
 
 
-def independent(corner, codes, eye_function):
+def independent(corner, codes, eye_function, seconds=None):
     """Word-to-pad run into the channel deck at pre 4 post 8, reduced to its far-end eye over the
-    compared bits. eye_function(time, signal, bits, origin, compared) gives the eye's figures and its
-    opening at every phase."""
-    waves, edges, words, seconds = word_to_pad(corner, codes, "independent", INDEPENDENT_SETTING, INDEPENDENT_STOP,
-                                               lane.PARTS)
-    bits = words[:edges.size].ravel()
+    compared bits. eye_function(time, signal, bits, origin, compared, center) gives the eye's figures
+    and its opening at every delay. With seconds given, the run is reduced from its folder."""
+    if seconds is None:
+        seconds = word_to_pad(corner, codes, "independent", INDEPENDENT_SETTING, INDEPENDENT_STOP, lane.PARTS)
+    waves, edges, bits = run_waves(corner, "independent", INDEPENDENT_STOP)
     receiver = waves["receiver_p"] - waves["receiver_n"]
     origin = float(edges[0])
     center = response.estimate_latency(waves["time"], receiver, bits, origin)
@@ -341,7 +348,7 @@ def independent(corner, codes, eye_function):
     figures = {"corner": corner, "cpu_seconds": seconds, "setting": list(INDEPENDENT_SETTING),
                "first_bit": compared[0], "last_bit": compared[1], "height_v": eye["height"],
                "width_s": eye["width"], "delay_s": eye["delay"], "origin_s": origin, "stop_s": INDEPENDENT_STOP,
-               "folder": str((RUNS / corner / "independent").relative_to(ROOT))}
+               "codes": list(codes), "folder": str((RUNS / corner / "independent").relative_to(ROOT))}
     save(RUNS / corner / "independent_result", arrays, figures)
     log(corner, f"independent run: far-end eye {eye['height'] * 1e3:.2f} mV and {eye['width'] * 1e12:.2f} ps over "
                 f"bits {compared[0]} to {compared[1]}")
