@@ -243,7 +243,8 @@ def main(argv=None):
                      "swing_vppd": 2 * (points["high_v"] - points["low_v"]),
                      "ramp_rise_v": rise[0], "ramp_rise_ps": rise[1] * 1e12,
                      "ramp_fall_v": fall[0], "ramp_fall_ps": fall[1] * 1e12, "c_comp_ff": half.c_comp * 1e15,
-                     "dc_ratio": figures["dc_ratio"], "reconvolution_error_pct": figures["reconvolution_error_pct"]}
+                     "dc_ratio": figures["dc_ratio"], "fit_error_pct": figures["fit_error_pct"],
+                     "reconvolution_error_pct": figures["reconvolution_error_pct"]}
                     | {name: value for name, value in result.items() if name != "corner"})
 
     # Record, then fail on what could not be checked or missed the limit

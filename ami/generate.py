@@ -88,25 +88,29 @@ def ramp_figures(arrays):
 
 
 def deconvolution(corner, half, reference):
-    """The normalised symbol response of the AMI filter from the reference run, with its checks."""
+    """The normalised symbol response of the AMI filter, deconvolved from the reference run by the
+    IBIS half, with its checks."""
     arrays, figures = reference
-    pulse = arrays["pulse"]
+    length = arrays["pulse"].size
+    first = int(round(figures["pulse_start_s"] / SAMPLE))
     increments = ibis_half.reference_increments(half)
-    symbol, lam = ibis_half.deconvolve(pulse, increments)
+    symbol, offset, lam, fitted = ibis_half.deconvolve_run(arrays["bits"], arrays["rows"], arrays["observed"], first,
+                                                           increments, length)
     normalised, settled = ibis_half.normalise(symbol)
+    fit_error = response.percent_of(fitted - arrays["observed"], arrays["observed"])
 
     # Reconvolve the run with the export as shipped: the IBIS half into the reference load, then the
     # normalised filter
-    shipped = np.convolve(increments, normalised)[:pulse.size]
+    shipped = np.convolve(increments, normalised)[:length]
     exported = response.Pulse(figures["pulse_start_s"], response.STEP, shipped)
-    error = response.reconvolution_error(exported, arrays["bits"], figures["offset_v"], arrays["rows"],
-                                         arrays["observed"])
+    error = response.reconvolution_error(exported, arrays["bits"], offset, arrays["rows"], arrays["observed"])
     print(f"ami {corner}: filter deconvolved by the IBIS half with lambda {lam:.3g}, DC of the run over the "
-          f"half's {settled:.4f}, the export reconvolves the reference run with {error:.2f} % error "
-          f"(limit {RECONVOLUTION_LIMIT_PCT:g} %), the run's own response {figures['error_pct']:.2f} %", flush=True)
+          f"half's {settled:.4f}, the linear fit reconvolves the reference run with {fit_error:.2f} % error and the "
+          f"export as shipped with {error:.2f} % (limit {RECONVOLUTION_LIMIT_PCT:g} %), the run's own unconstrained "
+          f"response {figures['error_pct']:.2f} %", flush=True)
     response.check_reconvolution(error, RECONVOLUTION_LIMIT_PCT, f"ami {corner} export")
-    return normalised, {"filter_lambda": lam, "dc_ratio": settled, "reconvolution_error_pct": error,
-                        "response_error_pct": figures["error_pct"]}
+    return normalised, {"filter_lambda": lam, "dc_ratio": settled, "fit_error_pct": fit_error,
+                        "reconvolution_error_pct": error, "response_error_pct": figures["error_pct"]}
 
 
 def half_from_tables(voltages, tables, corner, vdd, model, package):

@@ -249,3 +249,55 @@ def ffe(symbol, pre, post, slices=30, samples=SAMPLES_PER_UI):
     shaped[:symbol.size] -= pre * symbol
     shaped[2 * samples:] -= post * symbol
     return shaped / slices
+
+
+def run_matrix(bits, rows, first, taps, samples=SAMPLES_PER_UI):
+    """Rows of the linear model of a run: the grid sample at row r (counted from the launch of bit 0)
+    is c + sum_m p[m] x[r, m], with p the pulse from grid sample first and x the symbols that each of
+    its samples meets."""
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    rows = np.asarray(rows)
+    offset = rows - first
+    if np.any(offset < 0):
+        raise HalfError("a compared row lies before the pulse's first sample")
+    phase, newest = offset % samples, offset // samples
+    matrix = np.zeros((rows.size, taps))
+    for tap in range(taps):
+        lag = tap // samples
+        wanted = (tap % samples) == phase
+        sent = newest - lag
+        if np.any(wanted & ((sent < 0) | (sent >= symbols.size))):
+            raise HalfError("a compared row needs a symbol that was not sent")
+        matrix[wanted, tap] = symbols[np.clip(sent[wanted], 0, symbols.size - 1)]
+    return matrix
+
+
+def phase_sum_constraint(length, samples=SAMPLES_PER_UI):
+    """Rows that hold every sampling phase's sum of a response equal to phase 0's, with a last
+    column of zeros for the offset."""
+    constraint = np.zeros((samples - 1, length + 1))
+    for phase in range(1, samples):
+        constraint[phase - 1, phase:length:samples] = 1.0
+        constraint[phase - 1, 0:length:samples] -= 1.0
+    return constraint
+
+
+def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, samples=SAMPLES_PER_UI):
+    """Symbol response s of the filter behind the IBIS half, straight from a run: the observed grid
+    samples are c + the run's symbols through increments * s, solved by Tikhonov-regularised least
+    squares with lambda from generalised cross-validation unless given. s holds every sampling
+    phase's step response equal, as a linear time-invariant filter must, which the run's own
+    unconstrained solution does not at the edge phases. Returns s, c, lambda and the fitted samples."""
+    from scipy import linalg
+
+    observed = np.asarray(observed, dtype=float)
+    model = run_matrix(bits, rows, first, length, samples) @ toeplitz_lower(increments, length)
+    model = np.column_stack([model, np.ones(observed.size)])
+    basis = linalg.null_space(phase_sum_constraint(length, samples))
+    reduced = model @ basis
+    left, singular, right = np.linalg.svd(reduced, full_matrices=False)
+    projected = left.T @ observed
+    if lam is None:
+        lam = gcv_lambda(singular, projected, float(observed @ observed), observed.size)
+    solution = basis @ (right.T @ (singular * projected / (singular ** 2 + lam)))
+    return solution[:-1], float(solution[-1]), float(lam), model @ solution

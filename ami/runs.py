@@ -162,23 +162,27 @@ def iv_sweep(corner, codes):
     load_lines = ["* both pins held at the sweep voltage, each through its own current probe",
                   "Vsweep sweep 0 dc 0", "Vpin_p padp sweep dc 0", "Vpin_n padn sweep dc 0"]
 
-    # Sweep down and up from 0 V, where the grouped driver's operating point seeds the full one
+    # Sweep down and up from 0 V
     control, outputs = [], []
     for name, stop, step in (("down", SWEEP_LOW, -SWEEP_STEP), ("up", SWEEP_HIGH, SWEEP_STEP)):
         control += [f"dc vsweep 0 {stop:g} {step:g}", f"wrdata iv_{name}.txt i(vpin_p) i(vpin_n)"]
         outputs.append(f"iv_{name}.txt")
-    log(corner, f"I-V sweep of the full driver from {SWEEP_LOW:g} to {SWEEP_HIGH:g} V in {folder}")
-    seconds = driver_bench.run_state(folder, "iv", f"notch-relay driver I-V at pu_code {codes[0]} pd_code {codes[1]}",
-                                     header, netlist, env, (driver_bench.DATA["data1"], 0, 0, *codes), load_lines,
-                                     control, ["sweep", "vpin_p#branch", "vpin_n#branch"], outputs)
 
-    # Join the two sweeps on a rising voltage. The probe's branch current flows from the pin into the
-    # probe, which is the current into the pin.
+    # The full driver solves from zero here: with the grouped driver's nodeset and KLU, ngspice 45 stops
+    # a dc sweep with "doAnalyses: out of memory"
+    log(corner, f"I-V sweep of the full driver from {SWEEP_LOW:g} to {SWEEP_HIGH:g} V in {folder}")
+    text = driver_bench.deck_text(f"notch-relay driver I-V at pu_code {codes[0]} pd_code {codes[1]}", header, netlist,
+                                  driver_bench.DRIVER, "driver", (driver_bench.DATA["data1"], 0, 0, *codes), load_lines,
+                                  control, ["sweep", "vpin_p#branch", "vpin_n#branch"])
+    seconds = driver_bench.run_deck(folder, "iv", text, outputs, env)
+
+    # Join the two sweeps on a rising voltage. The probe's branch current flows from the pin through
+    # the probe, out of the driver, so the current into the pin is its negative.
     pieces = []
     for name in ("down", "up"):
         names, data = driver_bench.read_rows(folder / f"iv_{name}.txt")
-        columns = [0] + [names.index(column) for column in ("i(vpin_p)", "i(vpin_n)")]
-        pieces.append(data[:, columns])
+        columns = [names.index(column) for column in ("i(vpin_p)", "i(vpin_n)")]
+        pieces.append(np.column_stack([data[:, 0], -data[:, columns]]))
     down, up = pieces
     table = np.vstack([down[::-1], up[1:]])
     if np.any(np.diff(table[:, 0]) <= 0):

@@ -202,6 +202,27 @@ def test_deconvolution_recovers_a_known_filter():
     assert np.max(doubled) == pytest.approx(2 * np.max(found), rel=1e-3)
 
 
+def test_run_deconvolution_recovers_a_known_filter():
+    bits = np.random.default_rng(5).integers(0, 2, 120)
+    increments = ibis_half.reference_increments(half())
+    length, first = 160, 40
+    known = ibis_half.hold(np.exp(-np.arange(length) / 10.0) * (np.arange(length) >= 8)) / 10
+    pulse = np.convolve(increments, known)[:length]
+    rows = np.arange(first + length, first + 16 * 100)
+    observed = ibis_half.run_matrix(bits, rows, first, length) @ pulse + 2e-3
+    found, offset, lam, fitted = ibis_half.deconvolve_run(bits, rows, observed, first, increments, length)
+    error = np.max(np.abs(found - known)) / np.max(known)
+    print(f"lambda {lam:.3g}, offset {offset * 1e3:.3f} mV, largest error {100 * error:.3f} % of the peak", flush=True)
+    assert error < 0.01
+    assert offset == pytest.approx(2e-3, abs=1e-5)
+    assert np.allclose(found.reshape(-1, 16).sum(axis=0), found[::16].sum())
+
+
+def test_run_matrix_needs_sent_symbols():
+    with pytest.raises(ibis_half.HalfError):
+        ibis_half.run_matrix(np.ones(10), np.arange(0, 40), 10, 32)
+
+
 def test_normalised_step_ends_at_one():
     symbol = ibis_half.hold(np.r_[np.zeros(20), 0.4 * np.ones(3), np.zeros(200)])
     normalised, settled = ibis_half.normalise(symbol)
