@@ -15,7 +15,7 @@ PACKAGES := build/packages.stamp
 
 .PHONY: all netlist packages test pytest pending signoff lane clean
 
-all: netlist
+all: netlist ami-model
 
 packages: $(PACKAGES)
 
@@ -27,7 +27,7 @@ $(PACKAGES): requirements.txt
 # unit tests, logic lint, then the whole sign-off
 test: netlist pytest logic-lint signoff
 
-pytest: $(PACKAGES)
+pytest: $(PACKAGES) ami-model
 	$(PYTHON) -m pytest -q tests
 
 # grep exits 1 when it prints nothing, which is a list of comments only, and 2 when it can't read the list
@@ -134,6 +134,22 @@ record: $(PACKAGES)
 
 datasheet: $(PACKAGES)
 	$(PYTHON) -m doc.generate.datasheet
+
+# IBIS-AMI model library, with the .ami file and, once it is written, the .ibs file beside it
+AMI_LIBRARY := build/ami/notch_tx.so
+AMI_FILES := build/ami/notch_tx.ami $(if $(wildcard ami/notch_tx.ibs),build/ami/notch_tx.ibs)
+
+.PHONY: ami-model
+ami-model: $(AMI_LIBRARY) $(AMI_FILES)
+
+# never -march=native, which gcc 12 miscompiles on some hosts
+$(AMI_LIBRARY): ami/notch_tx.cpp ami/notch_tx_tables.h
+	@mkdir -p $(@D)
+	g++ -O2 -shared -fPIC -std=c++17 -Wall -Wextra -o $@ $<
+
+$(AMI_FILES): build/ami/%: ami/%
+	@mkdir -p $(@D)
+	cp $< $@
 
 netlist: $(NETLISTS)
 

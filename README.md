@@ -282,11 +282,12 @@ Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an
 
 ## Running it
 
-You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (NumPy, SciPy, scikit-rf and cocotb among them).
+You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. Python 3.11 takes its packages from `requirements.txt` (NumPy, SciPy, scikit-rf, cocotb and pyibis-ami among them), and the IBIS-AMI model needs g++.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell into `build/netlist/` |
+| `make` | netlists every leaf cell into `build/netlist/` and builds the IBIS-AMI model library `build/ami/notch_tx.so` |
+| `make ami-model` | builds `build/ami/notch_tx.so` with g++ from `ami/notch_tx.cpp` and its committed table, and copies `ami/notch_tx.ami` and, once it is written, `ami/notch_tx.ibs` beside it |
 | `make blocks CORNER=tt` | runs the `blocks` bench at one corner; `CORNER=ss` or `ff` runs both corners of that kind |
 | `make model CORNER=ss` | calibrates, then runs the word-to-pad runs and the model alone, here at both slow corners |
 | `make lane CORNER=tt` | runs the `lane` bench at one corner, or at both of a kind |
@@ -309,7 +310,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `python3 -m bench.run_deck bench/NAME_tb.sp --corner tt` | runs one block testbench with the corner header |
 | `python3 -m bench.channel_check` | runs the channel's AC bench and draws `doc/img/channel_loss.png` |
 
-Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
+Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs g++ with apt-get when it is missing and the Python packages, checks the tools and calls `make test`.
 
 In the clean-clone CI run on commit a15955c, a whole `make test` took 103.6 minutes (6,216 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 5,046 s, and the four planted faults were caught in 1,102 s. That is under CI's limit of 120 minutes but past the specification's aim of 30 minutes and the 60 minutes that the plan sets, and it stands in `signoff/pending`. The previous submission, commit ad1c114, ran past the 120 minutes (design notes). The benches' runs start in the order of the specification's rows, eight at a time, so the lanes start after the `blocks` and `mismatch` runs and set the end of the benches; the `eye_height` fault's `blocks` rerun at both slow corners sets that of the faults.
 
