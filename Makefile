@@ -124,7 +124,7 @@ ami: netlist $(PACKAGES)
 	$(MAKE) ami-check
 
 # export over the channel deck's Touchstone file against the independent transistor runs that make ami kept
-ami-check: $(PACKAGES)
+ami-check: $(PACKAGES) ami-model
 	$(PYTHON) -m ami.check
 
 # each block's shortest bench at the crossed corners, outside the locked ones
