@@ -70,7 +70,10 @@ def ami_parameters(pre, post, corner):
 
     ami_path = BUILT_IBIS.parent / ibis_file.AMI_FILE
     config = AMIParamConfigurator(ami_path.read_text())
-    for name, value in (("pre_slices", pre), ("post_slices", post), ("corner", corner)):
+
+    # The corner parameter follows the simulator's IBIS column, as a simulator sends it
+    config.sim_corner = ibis_file.COLUMNS[ibis_file.CORNERS.index(corner)]
+    for name, value in (("pre_slices", pre), ("post_slices", post)):
         config.set_param_val(["Model_Specific", name], value)
     return config
 
@@ -81,7 +84,7 @@ def library_filter(far_increments, corner, pre, post):
     from pyibisami.ami.model import AMIModel, AMIModelInitializer
     from pyibisami.ibis.file import IBISModel
 
-    ibis = IBISModel(str(BUILT_IBIS), True)
+    ibis = IBISModel(str(BUILT_IBIS))
     library = Path(ibis.dll_file)
     if not library.is_absolute():
         library = BUILT_IBIS.parent / library
@@ -97,6 +100,8 @@ def library_filter(far_increments, corner, pre, post):
     filtered = np.array(model.initOut, dtype=float)[:far_increments.size]
     if filtered.size != far_increments.size or not np.all(np.isfinite(filtered)):
         raise CheckError(f"AMI_Init at {corner} returned no usable impulse: {message}")
+    if f"corner {corner}," not in message:
+        raise CheckError(f"AMI_Init was asked for {corner} and answered {message!r}")
     return ibis_half.hold(filtered * STEP), message
 
 

@@ -288,6 +288,8 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 |---|---|
 | `make` | netlists every leaf cell into `build/netlist/` and builds the IBIS-AMI model library `build/ami/notch_tx.so` |
 | `make ami-model` | builds `build/ami/notch_tx.so` with g++ from `ami/notch_tx.cpp` and its committed table, and copies `ami/notch_tx.ami` and, once it is written, `ami/notch_tx.ibs` beside it |
+| `make ami` | runs the export's transistor runs at tt, ss_hot and ff_cold (about 2 CPU hours, four ngspice at a time), writes `ami/notch_tx.ibs`, `ami/notch_tx.ami` and the response tables from them, and then runs `make ami-check`; `python3 -m ami.generate --from-runs` rewrites the files from the runs it kept in `build/ami_runs` |
+| `make ami-check` | checks the export as a simulator runs it, over a Touchstone file of the channel deck, against the independent transistor runs at each corner, and writes `doc/runs/ami.csv` and `doc/img/ami_check_eyes.png` |
 | `make blocks CORNER=tt` | runs the `blocks` bench at one corner; `CORNER=ss` or `ff` runs both corners of that kind |
 | `make model CORNER=ss` | calibrates, then runs the word-to-pad runs and the model alone, here at both slow corners |
 | `make lane CORNER=tt` | runs the `lane` bench at one corner, or at both of a kind |
@@ -345,4 +347,5 @@ The model (`model/`) works from a word-to-pad run. `response.py` solves the pad'
 - `doc/datasheet.md`: the datasheet, written by `make datasheet` from the records of the last runs.
 - `doc/design_review.rst`: the findings of the plan's review, with the fix and the run that covers each.
 - `doc/design_notes.rst`: each design failure met while building, with its cause and fix.
+- `doc/ami_export.rst`: the IBIS-AMI export, how it is made from the transistor runs and how it was checked.
 - `rtl/README.md`: the logic, its ports, registers, bring-up steps and failure codes.
