@@ -1,0 +1,140 @@
+IBIS-AMI export
+===============
+
+The export lets you run the transmitter in your own channel with any IBIS-AMI simulator. It is made of
+three files, all generated from transistor runs of the schematic at tt, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``ami/notch_tx.ibs``
+     - One ``[Component]`` with ``padp`` and ``padn`` as a ``[Diff Pin]`` pair and one ``[Model] notch_tx`` of type
+       Output, with typ, min and max columns from tt, ss_hot and ff_cold
+   * - ``ami/notch_tx.ami``
+     - The AMI parameters
+   * - ``ami/notch_tx_tables.h``
+     - The filter's impulse response at each corner, which ``ami/notch_tx.cpp`` includes
+
+``make`` builds ``build/ami/notch_tx.so`` and copies the ``.ibs`` and ``.ami`` files beside it. Point your
+simulator at ``build/ami/notch_tx.ibs``, and it finds the library and the ``.ami`` file through
+``[Algorithmic Model]``. Give the channel from ``padp`` and ``padn`` onwards, with its pad and ESD capacitance,
+because the model holds only the driver's own.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Type
+     - Range
+     - Default
+   * - ``pre_slices``
+     - Integer
+     - 0 to 4
+     - 1
+   * - ``post_slices``
+     - Integer
+     - 0 to 8
+     - 8
+   * - ``corner``
+     - String, format Corner
+     - ``tt`` (typ), ``ss_hot`` (min), ``ff_cold`` (max)
+     - follows the IBIS column
+
+The defaults are the setting that the link model chooses at tt. The pre-cursor tap leads the main tap by
+one UI and the post-cursor tap lags it by one UI, and the output is (main x(t - UI) - pre x(t) - post
+x(t - 2 UI)) / 30 with main = 30 - pre - post, so the response is delayed by one UI. The corner is of
+format Corner, so the simulator sends the response that matches the IBIS column it runs. Never run one
+corner's response on another column.
+
+IBIS model
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keyword
+     - Source
+   * - ``[Pullup]``, ``[Pulldown]``
+     - Full 30-slice driver at the calibrated codes, FFE off, data 1, both pins swept together by a dc sweep
+       from -0.85 to 1.5 V, current into the pin. ``padp`` gives the pull-up and ``padn`` the pull-down.
+       The tables hold 100 rows from -0.735 to 1.47 V (-VDD to 2 VDD of the highest supply), and the pull-up
+       voltages are taken from VDD.
+   * - ``[Ramp]``
+     - One switch of the full driver's ``main`` lines (10 ps bench edges behind 200 Ohm), rising ``padp`` into
+       50 Ohm to ground and falling ``padn`` into 50 Ohm to VDD, 20 to 80 % on the driver's side of the pin
+       inductors
+   * - ``C_comp``
+     - The driver's own capacitance at 12.5 GHz on its side of the pin inductors, as the driver bench measures
+       it, averaged over both pins and data states, plus the inductor's 4 fF substrate capacitance on that
+       side
+   * - ``[Package]``
+     - ``L_pkg`` is the 200 pH pin inductor and ``C_pkg`` its 4 fF on the pad side. ``R_pkg`` is 0, because the
+       I-V tables are taken at the pin and hold the inductor's resistance.
+
+The ``Executable`` line names the platform ``Linux_gcc_64``. pyibis-ami reads ``Platform_Compiler_Bits`` as
+three fields split at underscores, so ``Linux_gcc_x86_64`` is not found.
+
+How the response is made
+------------------------
+
+A simulator builds the analog channel from the IBIS half (the I-V tables, ``C_comp``, the package and the
+``[Ramp]`` edge) and filters it with the AMI model. The filter must therefore hold what the transistors do
+beyond that half and nothing that the half already has. A word-to-pad run of the lane deck at FFE off
+drives a reference load (the pads straight into the bench receiver's 50 Ohm terminations, without the
+channel deck's 150 fF pads) for 7 ns. The linear IBIS half of the same corner drives the same load: each
+pin is a Thevenin source with the mean small-signal resistance of the pull-up and pull-down tables at
+their operating points into that load, a swing that gives the same pin levels there, and a linear edge
+of the mean 20 to 80 % time over 0.6, then ``C_comp``, the package and the load. The run's pad voltage is
+deconvolved by the half's response and the run's bits at once, by Tikhonov-regularised least squares with
+the regularisation chosen by generalised cross-validation (section II of "IBIS-AMI Modeling of Re-driver
+Circuits via Deconvolution-based Impulse Response Extraction"). Every sampling phase of the solution must
+have the same step response, because a linear time-invariant filter has one. The solution is normalised
+so that its step response settles at 1, and the half carries the level.
+
+The export as shipped (the half into the reference load, then the normalised filter) must reconvolve the
+run within 4 % of its mean absolute pad voltage, the model's own limit, and the generator fails otherwise.
+
+The export's check
+------------------
+
+``make ami-check`` runs the export as a simulator does. The channel deck's AC run (each of ``padp``,
+``padn``, ``chp`` and ``chn`` driven in turn behind 50 Ohm, 20 MHz to 100 GHz in 20 MHz steps) is written as
+the four-port Touchstone file ``build/ami_check/notch_channel.s4p`` against 50 Ohm on every port and read
+back. The linear IBIS half drives it, with the far ports in the bench receiver's 50 Ohm terminations. The
+far-end impulse response goes through ``AMI_Init`` of the built library at pre 4 and post 8 through
+pyibis-ami, and a one-UI hold gives the far-end symbol response. Its noiseless eye over the bits of an
+independent transistor run is compared with that run's own: a word-to-pad run of the lane deck at pre 4
+and post 8 into the channel deck for 8.6 ns, which plays no part in the export. Both eyes are measured the
+same way, as the lowest sample of a 1 less the highest sample of a 0 at each sampling delay in steps of
+UI/320, with the height at the best delay and the width where the opening falls to zero. The aim is
+3 % in height and in width at every corner.
+
+Making the export again
+-----------------------
+
+``make ami`` makes every transistor run again, at most four ngspice at a time, each on one thread in its
+own folder under ``build/ami_runs/CORNER``: the calibration search (the codes that the logic finds on the
+transistor replicas, shared with the blocks bench through ``build/shared``), the I-V sweep, the driver's
+capacitance, the ramp, the reference run, the independent run, and the channel deck's AC run. Each run
+keeps its reduced results (arrays and figures, never waveforms) in ``build/ami_runs``, and the generated
+files name every run with its folder, date, commit and CPU time. Then it writes the files and runs
+``make ami-check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make ami``
+     - All the runs, the files and the check
+   * - ``python3 -m ami.generate --from-runs``
+     - The files and the check from the reduced results, without new runs
+   * - ``python3 -m ami.generate --from-runs --reduce``
+     - The same, after reducing the word-to-pad runs again from the waves left in their folders
+   * - ``make ami-check``
+     - The check alone, on the built library
