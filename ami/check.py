@@ -162,6 +162,14 @@ def check_corner(corner, symbol, half, frequency, scattering, use_library):
     return result, curves
 
 
+def eye_centre(phases, opening):
+    """Midpoint of the open span around the widest opening, or the best delay of a closed eye."""
+    best = int(np.argmax(opening))
+    if opening[best] <= 0:
+        return float(phases[best])
+    return float((eyes.crossing(phases, opening, best, -1) + eyes.crossing(phases, opening, best, 1)) / 2)
+
+
 def plot(curves, path=None, note=""):
     path = FIGURE if path is None else path
     import matplotlib
@@ -172,18 +180,20 @@ def plot(curves, path=None, note=""):
     for axis, (corner, pair) in zip(np.atleast_1d(axes), curves.items()):
         for name, style in (("transistor", "-"), ("export", "--")):
             phases, opening = pair[name]
+            phases = phases - eye_centre(phases, opening)
             axis.plot(phases / UI, opening * 1e3, style, label={"transistor": "transistor run",
                                                                  "export": "IBIS-AMI export"}[name])
         axis.axhline(0, color="grey", linewidth=0.5)
         axis.set_title(corner)
-        axis.set_xlabel("Sampling delay from the best (UI)")
+        axis.set_xlabel("Delay from eye centre (UI)")
+        axis.set_xticks([-0.5, -0.25, 0, 0.25, 0.5])
         axis.set_xlim(-0.6, 0.6)
         peak = max(float(np.max(opening)) for _, opening in pair.values())
         axis.set_ylim(-0.3 * peak * 1e3, 1.15 * peak * 1e3)
         axis.grid(True, alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("Noiseless eye opening (mV)")
     np.atleast_1d(axes)[0].legend(fontsize=7, loc="lower center")
-    figure.suptitle(note, fontsize=7)
+    figure.suptitle(note, fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -248,7 +258,7 @@ def main(argv=None):
                      "swing_vppd": 2 * (points["high_v"] - points["low_v"]),
                      "ramp_rise_v": rise[0], "ramp_rise_ps": rise[1] * 1e12,
                      "ramp_fall_v": fall[0], "ramp_fall_ps": fall[1] * 1e12, "c_comp_ff": half.c_comp * 1e15,
-                     "dc_ratio": figures["dc_ratio"], "fit_error_pct": figures["fit_error_pct"],
+                     "run_level_mv": figures["run_level_mv"], "half_level_mv": figures["half_level_mv"],
                      "reconvolution_error_pct": figures["reconvolution_error_pct"]}
                     | {name: value for name, value in result.items() if name != "corner"})
 
@@ -258,9 +268,8 @@ def main(argv=None):
                             "eyes are noiseless far-end eyes at pre 4 post 8 over the same bits: transistors from the "
                             "independent run, export from the IBIS half over the Touchstone channel and the AMI filter"]
                      + lines[1:])
-        plot(curves, note="Noiseless far-end eye opening at pre 4 post 8 over the same bits: schematic transistor runs "
-                          "(build/ami_runs/CORNER/independent) against the IBIS-AMI export over the channel deck's "
-                          "Touchstone file")
+        plot(curves, note="Noiseless far-end eye at pre 4 post 8 over the same bits: schematic transistor runs\n"
+                          "(build/ami_runs/CORNER/independent) against the IBIS-AMI export over the channel's Touchstone file")
         print(f"ami-check: wrote {FIGURE}", flush=True)
     missed = [row["corner"] for row in rows if not row["within_limit"]]
     if failures or missed:

@@ -282,22 +282,62 @@ def phase_sum_constraint(length, samples=SAMPLES_PER_UI):
     return constraint
 
 
-def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, samples=SAMPLES_PER_UI):
+def difference_penalty(length, order=2):
+    """Rows of the order-th difference of a response, with a last column of zeros for the offset."""
+    rows = np.diff(np.eye(length), n=order, axis=0)
+    return np.column_stack([rows, np.zeros(rows.shape[0])])
+
+
+def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, level=None,
+                   samples=SAMPLES_PER_UI):
     """Symbol response s of the filter behind the IBIS half, straight from a run: the observed grid
     samples are c + the run's symbols through increments * s, solved by Tikhonov-regularised least
     squares with lambda from generalised cross-validation unless given. s holds every sampling
     phase's step response equal, as a linear time-invariant filter must, which the run's own
-    unconstrained solution does not at the edge phases. Returns s, c, lambda and the fitted samples."""
+    unconstrained solution does not at the edge phases. With level given, that step response is held
+    at level. The last UI of s is held at zero, because with equal phases alone the fit puts the
+    phases' differences there, 4 % of the peak at tt. Returns s, c, lambda and the fitted samples.
+
+    The penalty is on the second difference of s. The half's edge passes almost nothing near the
+    grid's Nyquist frequency, so a penalty on s itself leaves a sample-to-sample ripple of a few % in
+    s that the half hides and a simulator on another grid does not.
+    """
     from scipy import linalg
 
     observed = np.asarray(observed, dtype=float)
     model = run_matrix(bits, rows, first, length, samples) @ toeplitz_lower(increments, length)
     model = np.column_stack([model, np.ones(observed.size)])
-    basis = linalg.null_space(phase_sum_constraint(length, samples))
+
+    # Solve on the constraint's null space, from the least-norm point that meets it
+    constraint = np.vstack([phase_sum_constraint(length, samples), np.eye(length + 1)[length - samples:length]])
+    target = np.zeros(constraint.shape[0])
+    if level is not None:
+        row = np.zeros(length + 1)
+        row[0:length:samples] = 1.0
+        constraint, target = np.vstack([constraint, row]), np.append(target, level)
+    start = np.linalg.lstsq(constraint, target, rcond=None)[0]
+    basis = linalg.null_space(constraint)
     reduced = model @ basis
-    left, singular, right = np.linalg.svd(reduced, full_matrices=False)
-    projected = left.T @ observed
+    residual = observed - model @ start
+    penalty = difference_penalty(length)
+    smoothing = (penalty @ basis).T @ (penalty @ basis)
+    pulled = (penalty @ basis).T @ (penalty @ start)
+    normal = reduced.T @ reduced
+    projected = reduced.T @ residual
+
+    def solve(value):
+        return np.linalg.solve(normal + value * smoothing, projected - value * pulled)
+
+    # Choose lambda by generalised cross-validation over a log scan
     if lam is None:
-        lam = gcv_lambda(singular, projected, float(observed @ observed), observed.size)
-    solution = basis @ (right.T @ (singular * projected / (singular ** 2 + lam)))
+        scale = np.trace(normal) / np.trace(smoothing)
+        best = np.inf
+        for exponent in np.linspace(*np.log10(LAMBDA_RANGE), LAMBDA_POINTS // 2):
+            value = scale * 10.0 ** exponent
+            inverse = np.linalg.solve(normal + value * smoothing, normal)
+            error = residual - reduced @ solve(value)
+            score = observed.size * float(error @ error) / (observed.size - np.trace(inverse)) ** 2
+            if score < best:
+                best, lam = score, value
+    solution = start + basis @ solve(lam)
     return solution[:-1], float(solution[-1]), float(lam), model @ solution

@@ -92,9 +92,15 @@ their operating points into that load, a swing that gives the same pin levels th
 of the mean 20 to 80 % time over 0.6, then ``C_comp``, the package and the load. The run's pad voltage is
 deconvolved by the half's response and the run's bits at once, by Tikhonov-regularised least squares with
 the regularisation chosen by generalised cross-validation (section II of "IBIS-AMI Modeling of Re-driver
-Circuits via Deconvolution-based Impulse Response Extraction"). Every sampling phase of the solution must
-have the same step response, because a linear time-invariant filter has one. The solution is normalised
-so that its step response settles at 1, and the half carries the level.
+Circuits via Deconvolution-based Impulse Response Extraction"). Three rules shape the solution:
+
+- Every sampling phase has the same step response, because a linear time-invariant filter has one. The
+  run's own response does not, because its samples on the edges are not linear in the bits.
+- The step response is held at 1, so that the half's I-V tables set the level. Left free, the level
+  followed the edge samples and came out 4.4 % high at ss_hot.
+- The last UI of the response is held at zero, and the penalty is on its second difference. Without
+  them the fit put the phases' differences into the last UI (4 % of the peak at tt) and left a ripple
+  from sample to sample that the half hides but a simulator on another grid does not.
 
 The export as shipped (the half into the reference load, then the normalised filter) must reconvolve the
 run within 4 % of its mean absolute pad voltage, the model's own limit, and the generator fails otherwise.
