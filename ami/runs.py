@@ -100,14 +100,20 @@ def corner_value(corner, name):
     return float(table[name]) if name in table else float(table["params"][name])
 
 
+# The export's generated files, which a commit's state leaves out so that a rewrite doesn't mark itself
+GENERATED = ("ami/notch_tx.ibs", "ami/notch_tx.ami", "ami/notch_tx_tables.h", "ami/notch_tx_symbol.csv",
+             "doc/runs/ami.csv", "doc/img/ami_check_eyes.png")
+
+
 def commit():
-    """Short commit of the worktree, marked when files differ from it."""
+    """Short commit of the worktree, marked when files other than the generated ones differ from it."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
     try:
         head = git("rev-parse", "--short", "HEAD")
-        changed = git("status", "--porcelain", "--untracked-files=no")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                      *(f":(exclude){path}" for path in GENERATED))
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + (" with uncommitted changes" if changed else "")
