@@ -120,6 +120,61 @@ same way, as the lowest sample of a 1 less the highest sample of a 0 at each sam
 UI/320, with the height at the best delay and the width where the opening falls to zero. The aim is
 3 % in height and in width at every corner.
 
+Results
+-------
+
+The export was made and checked from the runs that ``doc/runs/ami.csv`` names (schematic transistors,
+ASAP7 predictive models, 18 runs and the channel's AC run, about 1.8 CPU hours). The library was
+called through pyibis-ami. Every corner is within 3 % in eye height and width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output resistance (Ohm)
+     - C_comp (fF)
+     - Ramp 20 to 80 %, rise and fall (ps)
+     - Export reconvolution error (%)
+     - Eye height, transistors and export (mV)
+     - Eye width, transistors and export (ps)
+     - Differences, height and width (%)
+   * - tt
+     - 50.16
+     - 60.5
+     - 2.73 and 3.35
+     - 0.32
+     - 104.7 and 104.4
+     - 32.44 and 31.99
+     - -0.22 and -1.41
+   * - ss_hot
+     - 50.85
+     - 57.4
+     - 3.61 and 4.95
+     - 2.37
+     - 99.1 and 100.4
+     - 33.00 and 32.72
+     - +1.24 and -0.83
+   * - ff_cold
+     - 49.56
+     - 62.9
+     - 2.40 and 2.80
+     - 0.17
+     - 109.9 and 109.9
+     - 32.52 and 31.96
+     - -0.02 and -1.72
+
+The eyes are noiseless, over bits 16 to about 125 of the independent runs' PRBS7, so they prove no error
+rate. The export's eyes come out a little narrower than the transistors' at every corner (0.8 to 1.7 %).
+
+.. figure:: img/ami_check_eyes.png
+
+   Noiseless far-end eye opening against the sampling delay at pre 4 and post 8: the schematic transistor
+   runs ``build/ami_runs/CORNER/independent`` against the export over the channel deck's Touchstone file.
+
+The driver's own capacitance reads 52.6 to 59.7 fF at the three corners, above its 30 fF budget, which
+stands in ``signoff/pending`` (design notes, "Driver capacitance above its 30 fF budget"). ``C_comp``
+carries the measured figure, not the budget.
+
 Making the export again
 -----------------------
 
