@@ -292,3 +292,33 @@ def test_percent_needs_an_open_transistor_eye():
     assert check.percent(0.97, 1.0) == pytest.approx(-3.0)
     with pytest.raises(check.CheckError):
         check.percent(1.0, 0.0)
+
+
+# ngspice slots
+
+def test_slots_never_run_more_than_their_count():
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ami import runs
+
+    slots = runs.Slots(4)
+    lock = threading.Lock()
+    state = {"busy": 0, "most": 0}
+
+    def work(weight):
+        with lock:
+            state["busy"] += weight
+            state["most"] = max(state["most"], state["busy"])
+        time.sleep(0.02)
+        with lock:
+            state["busy"] -= weight
+        return weight
+
+    weights = [2, 1, 1, 2, 1, 2, 1, 1, 2, 1]
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        done = list(pool.map(lambda weight: slots.run(weight, lambda: work(weight)), weights))
+    print(f"{len(done)} jobs, at most {state['most']} slots busy at once", flush=True)
+    assert done == weights
+    assert state["most"] <= 4 and state["busy"] == 0
