@@ -217,7 +217,7 @@ def write_record(rows, lines, path=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the IBIS-AMI export against the independent transistor runs.")
-    parser.add_argument("--numpy", action="store_true", help="apply the filter in numpy even if the library is built")
+    parser.add_argument("--numpy", action="store_true", help="apply the filter in numpy instead of the built library")
     args = parser.parse_args(argv)
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -237,9 +237,13 @@ def main(argv=None):
     print(f"ami-check: channel deck as {touchstone}, {frequency.size} points to {frequency[-1] / 1e9:g} GHz",
           flush=True)
 
-    use_library = LIBRARY.is_file() and BUILT_IBIS.is_file() and not args.numpy
+    use_library = not args.numpy
+    if use_library and not (LIBRARY.is_file() and BUILT_IBIS.is_file()):
+        print(f"ami-check failed: {LIBRARY} or {BUILT_IBIS} is missing; make ami-model builds them", file=sys.stderr,
+              flush=True)
+        return 1
     if not use_library:
-        print(f"ami-check: {LIBRARY} is not built, so the AMI filter is applied in numpy", flush=True)
+        print("ami-check: the AMI filter is applied in numpy, not through the library", flush=True)
     rows, curves, failures = [], {}, []
     for corner in ibis_file.CORNERS:
         item = export[corner]

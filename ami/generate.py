@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ami import check, eyes, ibis_file, ibis_half, runs
+from ami import ami_file, check, eyes, ibis_file, ibis_half, runs, tables
 from model import response
 
 ROOT = runs.ROOT
@@ -18,10 +18,10 @@ EXPORT = runs.RUNS / "export"
 SAMPLE = 2.5e-12
 COMMAND = "make ami (python3 -m ami.generate)"
 
-# Pin inductor of the driver, which the IBIS package holds: its resistance is in the I-V tables, which
-# are taken at the pin, so R_pkg is 0
-PIN_INDUCTANCE = 200e-12
-PIN_SUBSTRATE = 4e-15
+# The IBIS package holds the pin inductor. Its resistance is in the I-V tables, which are taken at the
+# pin, so R_pkg is 0.
+PIN_INDUCTANCE = runs.PIN_INDUCTANCE
+PIN_SUBSTRATE = runs.PIN_SUBSTRATE
 RECONVOLUTION_LIMIT_PCT = response.RECONVOLUTION_LIMIT_PCT
 
 # The worktree's commit when the generator starts, before it rewrites its own files
@@ -194,11 +194,6 @@ def write_files(inputs, channel, model, export):
     defaults = {"pre": int(runs.DEFAULT_SETTING[0]), "post": int(runs.DEFAULT_SETTING[1])}
     EXPORT.mkdir(parents=True, exist_ok=True)
     np.savez(EXPORT / "symbols.npz", **symbols)
-    try:
-        from ami import ami_file, tables
-    except ImportError as missing:
-        raise RuntimeError(f"the table and AMI file writers are not on this branch ({missing}); the symbol responses "
-                           f"are kept in {EXPORT / 'symbols.npz'}") from None
     tables.write_tables(FOLDER, symbols, SAMPLE, defaults, lines)
     ami_file.write_ami(FOLDER / ibis_file.AMI_FILE, defaults, lines)
 

@@ -52,6 +52,10 @@ AC_POINTS = 5000
 PORT_OHMS = 50
 PORTS = ("padp", "padn", "chp", "chn")
 
+# Pin inductor of the driver, between its pad bus and the pin
+PIN_INDUCTANCE = driver_bench.driver_netlist.PIN_INDUCTANCE
+PIN_SUBSTRATE = driver_bench.driver_netlist.PIN_SUBSTRATE
+
 # ngspice runs at a time, each on one thread
 SLOTS = 4
 
