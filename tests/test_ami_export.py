@@ -262,6 +262,17 @@ def test_touchstone_of_two_delay_lines(tmp_path):
     assert abs(read[10, 3, 1]) == pytest.approx(0.5)
 
 
+def test_differential_loss_of_known_pairs():
+    frequency = np.array([6.25e9, 12.5e9])
+    scattering = np.zeros((2, 4, 4), dtype=complex)
+    scattering[:, 2, 0] = scattering[:, 3, 1] = 0.2
+    assert check.differential_loss_db(frequency, scattering) == pytest.approx(-20 * np.log10(0.2))
+    scattering[:, 3, 1] = 0.1
+    assert check.differential_loss_db(frequency, scattering) == pytest.approx(-20 * np.log10(0.15))
+    with pytest.raises(check.CheckError):
+        check.differential_loss_db(frequency[:1], scattering[:1])
+
+
 def test_touchstone_rejects_a_wrong_shape(tmp_path):
     with pytest.raises(check.CheckError):
         check.write_touchstone(tmp_path / "bad.s4p", np.arange(1, 4) * 1e9, np.zeros((3, 2, 2)))
