@@ -76,6 +76,11 @@ IBIS model
      - ``L_pkg`` is the 200 pH pin inductor and ``C_pkg`` its 4 fF on the pad side. ``R_pkg`` is 0, because the
        I-V tables are taken at the pin and hold the inductor's resistance.
 
+The ``[Ramp]`` is the driver's own edge, about 3 to 5 ps from 20 to 80 %, because the bench drives the tap
+lines with sharp edges. The transmitter's slower edge, set by the serializer and the tap buffers, is held
+in the AMI filter, so a simulation of the IBIS model without its AMI part shows edges faster than the
+transmitter's.
+
 The ``Executable`` line names the platform ``Linux_gcc_64``. pyibis-ami reads ``Platform_Compiler_Bits`` as
 three fields split at underscores, so ``Linux_gcc_x86_64`` is not found.
 
