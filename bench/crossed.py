@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import blocks, calibration, driver_bench, measure, serializer_check, spice_env, tap_path
+from bench import calibration, driver_bench, link_setup, measure, serializer_check, spice_env, tap_path
 from spice.generate import driver as driver_netlist
 
 ROOT = spice_env.ROOT
@@ -201,7 +201,7 @@ def plain(figures):
 
 def calibration_step(folder, corner):
     header, netlist, env = deck_environment(folder, corner)
-    codes, _, figures = blocks.calibrate(folder, corner, header, netlist, env)
+    codes, _, figures = link_setup.calibrate(folder, corner, header, netlist, env)
     return {"figures": plain(figures), "codes": list(codes)}
 
 
@@ -334,14 +334,14 @@ def save(folder, results):
 
 def step(results, name, folder, work, *args):
     """Run one bench, keep its figures or its failure, its CPU seconds and date, and save them."""
-    began = blocks.cpu_seconds()
+    began = link_setup.cpu_seconds()
     print(f"crossed {results['corner']}: {name} in {folder}", flush=True)
     try:
         outcome = work(folder, results["corner"], *args)
     except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
         outcome = {"failure": str(failure)}
         print(f"crossed {results['corner']}: {name} failed: {failure}", flush=True)
-    outcome["cpu_seconds"] = blocks.cpu_seconds() - began
+    outcome["cpu_seconds"] = link_setup.cpu_seconds() - began
     outcome["folder"] = str(Path(folder).relative_to(ROOT))
     outcome["date"] = datetime.date.today().isoformat()
     results["benches"][name] = outcome

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bench import blocks, crossed, driver_bench, measure, spice_env
+from bench import crossed, driver_bench, link_setup, measure, spice_env
 
 ROOT = spice_env.ROOT
 RUNS = ROOT / "build" / "runs"
@@ -73,7 +73,7 @@ def largest_change(rows):
 def calibrate_end(corner):
     folder = folder_of(corner) / "calibration"
     header, netlist, env = crossed.deck_environment(folder, corner)
-    codes, _, figures = blocks.calibrate(folder, corner, header, netlist, env)
+    codes, _, figures = link_setup.calibrate(folder, corner, header, netlist, env)
     return tuple(codes), crossed.plain(figures)
 
 
@@ -93,7 +93,7 @@ def run_process(process, jobs=JOBS):
     settings = check_ends(process)
     ends = ENDS[process]
     crossed.corner_parameters(ends["cold"])
-    began = blocks.cpu_seconds()
+    began = link_setup.cpu_seconds()
 
     # codes at both ends
     print(f"drift {process}: calibrating at {ends['cold']} and {ends['hot']}", flush=True)
@@ -107,7 +107,7 @@ def run_process(process, jobs=JOBS):
     pairs = [(measured, label) for measured in ends for label in ends]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         zout = list(pool.map(lambda pair: impedance(ends[pair[0]], codes[pair[1]], pair[1]), pairs))
-    cpu_seconds = blocks.cpu_seconds() - began
+    cpu_seconds = link_setup.cpu_seconds() - began
 
     # save each end
     date = datetime.date.today().isoformat()

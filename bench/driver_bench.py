@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane, measure, shared_runs, slice_map, spice_env
+from bench import lane_deck, measure, shared_runs, spice_env
+from model import slice_map
 from spice.generate import driver as driver_netlist
 
 DRIVER = spice_env.ROOT / "spice" / "driver.sp"
@@ -376,14 +377,14 @@ def static_inputs(taps, selects, pu_code, pd_code):
     lines += ["", f"* pu_code {pu_code} and pd_code {pd_code}, MSB first"]
     for leg, code in (("pu", pu_code), ("pd", pd_code)):
         lines += [f"R{leg}_code{6 - index} {leg}_code{6 - index} {rails[bit]} {SOURCE_OHMS}"
-                  for index, bit in enumerate(lane.code_bits(code))]
+                  for index, bit in enumerate(lane_deck.code_bits(code))]
     return lines
 
 
 def bench_nets(selects):
     nets = {f"{line}_s{segment}" for line in LINES for segment in range(slice_map.SEGMENTS)}
     nets |= {f"sel{index}_{bit}" for index in range(len(selects)) for bit in (1, 0)}
-    nets |= {f"{leg}_code{bit}" for leg in ("pu", "pd") for bit in range(lane.CODE_BITS)}
+    nets |= {f"{leg}_code{bit}" for leg in ("pu", "pd") for bit in range(lane_deck.CODE_BITS)}
     return nets | {"padp", "padn", "vdd", "vss"}
 
 
@@ -443,7 +444,7 @@ def run_deck(folder, name, text, outputs, env):
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu_seconds, _ = lane.run_ngspice(deck, env, RUN_TIMEOUT)
+    _, cpu_seconds, _ = lane_deck.run_ngspice(deck, env, RUN_TIMEOUT)
     for output in outputs:
         if not (folder / output).is_file():
             raise measure.MeasureError(f"{deck} wrote no {output}")
@@ -649,8 +650,8 @@ def state_settings(chosen=None):
 
 
 # What a driver state reads besides the header, the cells, the driver file and the load: the benches,
-# which hold the channel deck's pad, and the driver generator, which writes the grouped seed
-STATE_SOURCES = ("bench", "spice/generate")
+# which hold the channel deck's pad, the slice map and the driver generator, which writes the grouped seed
+STATE_SOURCES = ("bench", "model/slice_map.py", "spice/generate")
 
 
 def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
@@ -884,8 +885,8 @@ def main(argv=None):
     parser.add_argument("--post", type=int, help="post slices of the chosen FFE setting, with --pre")
     args = parser.parse_args(argv)
     for code in (args.pu_code, args.pd_code):
-        if not 0 <= code < 2 ** lane.CODE_BITS:
-            parser.error(f"code {code} does not fit in {lane.CODE_BITS} bits")
+        if not 0 <= code < 2 ** lane_deck.CODE_BITS:
+            parser.error(f"code {code} does not fit in {lane_deck.CODE_BITS} bits")
     if (args.pre is None) != (args.post is None):
         parser.error("give --pre and --post together")
     chosen = None if args.pre is None else (args.pre, args.post)

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bench import lane, measure, spice_env
+from bench import lane_deck, measure, spice_env
 from bench.slice_dc_sweep import NEAREST_CODES
 
 CORNER = "tt"
@@ -80,8 +80,8 @@ def prepare(setting, grouped, base=FOLDER, options=()):
     netlist = folder / "cells.spice"
     netlist.write_text(spice_env.leaf_netlist())
     spice_env.write_spiceinit(folder)
-    deck, _, _ = lane.write_deck(folder, CORNER, header, netlist, pre, post, grouped, STOP_TIME,
-                                 options=options, codes=NEAREST_CODES[CORNER])
+    deck, _, _ = lane_deck.write_deck(folder, CORNER, header, netlist, pre, post, grouped, STOP_TIME,
+                                      options=options, codes=NEAREST_CODES[CORNER])
     return deck
 
 
@@ -91,7 +91,7 @@ def run(setting, grouped, base=FOLDER, options=()):
     deck = prepare(setting, grouped, base, options)
     print(f"group check: {name} started in {deck.parent}", flush=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(deck.parent))
-    _, cpu_seconds, _ = lane.run_ngspice(deck, env)
+    _, cpu_seconds, _ = lane_deck.run_ngspice(deck, env)
     time, pad = read_pad(deck.parent / "lane.dat")
     print(f"group check: {name} finished, {cpu_seconds:.0f} CPU s, {time.size} time points", flush=True)
     return time, pad, cpu_seconds

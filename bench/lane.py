@@ -1,9 +1,7 @@
 """Transmit lane run"""
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 import time as clock
@@ -11,300 +9,29 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import kit_cells, measure, prbs, slice_map, spice_env
-from spice.generate import driver as driver_netlist
+from bench import lane_deck, link_setup, measure, spice_env
+from model import eye, slice_map
+from model.link import model_run
 
-TRANSMITTER = spice_env.ROOT / "spice" / "transmitter.sp"
-CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
-RECEIVER = spice_env.ROOT / "bench" / "receiver.sp"
-PARTS = (TRANSMITTER, CHANNEL, RECEIVER)
-
-CODE_BITS = 7
-
-UI = measure.UI
-WORD_BITS = prbs.WORD_BITS
-PHASE_PERIOD = 4 * UI
-WORD_PERIOD = WORD_BITS * UI
-CLOCK_START = 160e-12
-EDGE = 10e-12
-SOURCE_OHMS = 50
-DRIVE_OHMS = 200
-
-# The first divider runs on the ck90 phase. Release reset midway between two ck90 rises so that the
-# dividers see equal recovery and removal time.
-DIVIDER_PHASE = 1
-RESET_RELEASE = 0.60e-9
-
-# Estimated delays from the first divider phase rise after reset to the first ck1g5625 rise (clock
-# buffer and two div2), and on through four BUFx2 to the 16 flip-flop clock pins. They were 96 and
-# 90 ps at tt.
-# The data changes half a word clock from the estimate, so the estimate may be off by LAUNCH_MARGIN.
-DIVIDER_DELAY = 95e-12
-TREE_DELAY = 90e-12
-LAUNCH_MARGIN = 200e-12
-TREE_STAGES = 4
-
-# Run 300 UI of PRBS7 after the first launch (about 0.83 ns). The transmitter with 30 slices cost about
-# 230 CPU s a ns at a 2.5 ps step and 340 at 1 ps, so the step is held at 2.5 ps. Edges take 10 ps or
-# more, and the truncation error control still shortens the step on them. Keep the trapezoidal method
-# and this step, because Gear and a 5 ps step each moved the pads by about 400 mV.
-STOP_TIME = 12.9e-9
-MAX_STEP = 2.5e-12
-
-# The transistor lane ran past an hour at tt on one thread, so allow more than the runner's default.
-RUN_TIMEOUT = 4 * 3600
-POLL_SECONDS = 0.5
-
-# This ngspice build counts its "Total analysis time" on the wall clock, so the CPU time is taken from
-# the kernel's accounting of the ngspice process. The report in the log is still required, because
-# ngspice writes it only once the control section has run to its end.
-ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=(.*)$", re.M)
-
-GROUPED_DRIVER = "driver_grouped"
-FULL_DRIVER = "driver"
-
-KIT_FLOP = "DFFHQNx1_ASAP7_75t_R"
-KIT_BUFFER = "BUFx2_ASAP7_75t_R"
-
-WAVES = {"pad_p": "v(padp)", "pad_n": "v(padn)", "receiver_p": "v(rxp)", "receiver_n": "v(rxn)",
-         "clock": "v(ffclk)", "word_clock": "v(ck1g5625)", "supply": "v(vdd_tx)", "current": "i(vtx)"}
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
            "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui",
            "eye_height_error_pct", "model_eye_height_mv", "reconvolution_error_pct", "truncation_loss_pct",
            "far_end_rms_mv", "pu_code", "pd_code", "ffe_pre", "ffe_post", "cpu_seconds", "bench_cpu_seconds")
 
-SEGMENT_LINES = [line for segment in range(slice_map.SEGMENTS)
-                 for line in driver_netlist.segment_lines(segment)]
-
-
-def code_bits(code):
-    """Bits of a 7-bit code, MSB first."""
-    if not 0 <= code < 2 ** CODE_BITS:
-        raise ValueError(f"code {code} does not fit in {CODE_BITS} bits")
-    return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
-
-
-def phase_sources(ohms):
-    """The four 6.25 GHz phases, 10 ps edges, each behind its source resistance."""
-    lines = []
-    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = CLOCK_START + index * UI
-        high = PHASE_PERIOD / 2 - EDGE
-        lines += [f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay * 1e12:.1f}p {EDGE * 1e12:.0f}p "
-                  f"{EDGE * 1e12:.0f}p {high * 1e12:.0f}p {PHASE_PERIOD * 1e12:.0f}p)",
-                  f"R{name} {name}_source {name} {ohms}"]
-    return lines
-
-
-def launch_estimates(stop_time=STOP_TIME):
-    """Estimated rising edges at the flip-flop clock pins, one for each word, to the end of the run."""
-    phase_start = CLOCK_START + DIVIDER_PHASE * UI
-    first_rise = phase_start + math.ceil((RESET_RELEASE - phase_start) / PHASE_PERIOD) * PHASE_PERIOD
-    first_launch = first_rise + EDGE / 2 + DIVIDER_DELAY + TREE_DELAY
-    count = max(int((stop_time - first_launch) // WORD_PERIOD) + 2, 1)
-    return first_launch + WORD_PERIOD * np.arange(count)
-
-
-def data_pwl(bits, estimates):
-    """PWL points of one D input: the inverted bit of each word, changing half a word clock after its edge."""
-    values = ["0" if bit else "{vdd}" for bit in bits]
-    points = [f"0 {values[0]}"]
-    for word in range(1, len(bits)):
-        if values[word] != values[word - 1]:
-            change = estimates[word - 1] + WORD_PERIOD / 2
-            points += [f"{(change - EDGE / 2) * 1e12:.1f}p {values[word - 1]}",
-                       f"{(change + EDGE / 2) * 1e12:.1f}p {values[word]}"]
-    return " ".join(points)
-
-
-def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre=0, post=0,
-              driver=GROUPED_DRIVER, stop_time=STOP_TIME, options=(), codes=None):
-    """Lane deck on the transmitter core and a driver, grouped (from driver_file) or the full 30 slices,
-    at the pull-up and pull-down codes (pu_code, pd_code)."""
-    transmitter, channel, receiver = parts
-    if driver not in (GROUPED_DRIVER, FULL_DRIVER):
-        raise ValueError(f"unknown driver {driver}")
-    if driver == GROUPED_DRIVER and driver_file is None:
-        raise ValueError("the grouped driver needs its netlist file")
-    estimates = launch_estimates(stop_time)
-    words = prbs.words(estimates.size)
-    lines = [f"notch-relay transmit lane at {corner}",
-             f".include {header}", f".include {netlist}", f".include {cells}",
-             f".include {transmitter}", f".include {channel}", f".include {receiver}"]
-    if driver_file is not None:
-        lines.append(f".include {driver_file}")
-    lines.append("")
-
-    # Supplies
-    lines += ["* the IP has its own supply so that its current gives its energy",
-              "Vtx vdd_tx 0 {vdd}", "Vlogic vdd_logic 0 {vdd}", "Vss vss 0 0", ""]
-
-    # Clock phases
-    lines.append("* four 6.25 GHz phases")
-    lines += phase_sources(SOURCE_OHMS) + [""]
-
-    # Reset
-    lines += ["* reset, active high",
-              f"Vreset reset_source 0 pwl(0 {{vdd}} {(RESET_RELEASE - EDGE / 2) * 1e12:.1f}p {{vdd}} "
-              f"{(RESET_RELEASE + EDGE / 2) * 1e12:.1f}p 0)",
-              f"Rreset reset_source reset {DRIVE_OHMS}", ""]
-
-    # Launch clock tree
-    lines.append("* launch clock tree")
-    nodes = ["ck1g5625"] + [f"tree{stage}" for stage in range(1, TREE_STAGES)] + ["ffclk"]
-    for stage in range(TREE_STAGES):
-        lines.append(f"Xtree{stage} vss vdd_logic {nodes[stage]} {nodes[stage + 1]} {KIT_BUFFER}")
-    lines.append("")
-
-    # Word flip-flops
-    lines.append("* word flip-flops; D takes the inverted bit so that QN carries the word bit")
-    for bit in range(WORD_BITS):
-        lines += [f"Vd{bit} d{bit}_source 0 pwl({data_pwl(words[:, bit], estimates)})",
-                  f"Rd{bit} d{bit}_source d{bit} {DRIVE_OHMS}",
-                  f"Xflop{bit} vss vdd_logic ffclk d{bit} word{bit} {KIT_FLOP}"]
-    lines.append("")
-
-    # Transmitter core
-    if codes is None:
-        raise ValueError("the lane needs the pull-up and pull-down codes")
-    ports = ([f"word{bit}" for bit in range(WORD_BITS)]
-             + ["ck0", "ck90", "ck180", "ck270", "reset", "ck1g5625"] + SEGMENT_LINES + ["vdd_tx", "vss"])
-    lines += ["* serializer and tap lines", "Xtx " + " ".join(ports) + " transmitter_core", ""]
-
-    # Driver
-    pu_code, pd_code = codes
-    ties = {0: "vss", 1: "vdd_tx"}
-    selects = [ties[bit] for pair in slice_map.tap_selects(pre, post) for bit in pair]
-    codes = [ties[bit] for bit in code_bits(pu_code) + code_bits(pd_code)]
-    ports = SEGMENT_LINES + selects + codes + ["padp", "padn", "vdd_tx", "vss"]
-    lines += [f"* {driver} at pre {pre} post {post}, pu_code {pu_code}, pd_code {pd_code}",
-              "Xdriver " + " ".join(ports) + f" {driver}", ""]
-
-    # Channel and receiver
-    lines += ["* channel and receiver; the coupling capacitors start at the pad common mode",
-              "Xchannel padp padn chp chn channel",
-              "Xreceiver chp chn rxp rxn vcm receiver vbias={vdd/2}",
-              "Vcm vcm 0 0", ""]
-
-    # Analysis
-    lines += ["* KLU halves the time spent on the kit cells' parasitic networks",
-              " ".join((".options klu",) + tuple(options)), ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              "save padp padn rxp rxn ffclk ck1g5625 vdd_tx vtx#branch",
-              f"tran 1p {stop_time * 1e9:g}n 0 {MAX_STEP * 1e12:g}p uic",
-              "wrdata lane.dat " + " ".join(WAVES.values()),
-              "rusage all",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", estimates, words
-
-
-def write_deck(folder, corner, header, netlist, pre=0, post=0, grouped=True,
-               stop_time=STOP_TIME, parts=PARTS, options=(), codes=None):
-    """Write the kit cells, the grouped driver and the lane deck into folder. Return the deck, the
-    launch estimates and the words."""
-    folder = Path(folder)
-    for part in parts:
-        if not Path(part).is_file():
-            raise FileNotFoundError(f"{part} not found")
-    cells = kit_cells.write_cells(folder, [KIT_FLOP, KIT_BUFFER])
-
-    # Group the slices by segment and tap. Slices of one group have the same inputs, codes and pads, so
-    # one instance with mult set to their count is the same circuit at about a third of the run time.
-    driver_file = None
-    if grouped:
-        driver_file = folder / f"{GROUPED_DRIVER}.sp"
-        driver_file.write_text("\n".join(driver_netlist.grouped(pre, post, GROUPED_DRIVER)))
-
-    # Write the deck
-    text, estimates, words = deck_text(corner, header, netlist, cells, driver_file, parts, pre, post,
-                                       GROUPED_DRIVER if grouped else FULL_DRIVER, stop_time, options, codes)
-    deck = folder / "lane.sp"
-    deck.write_text(text)
-    waveform = folder / "lane.dat"
-    if waveform.exists():
-        waveform.unlink()
-    return deck, estimates, words
-
-
-def run_timed(command, folder, env, log_path, timeout_s=RUN_TIMEOUT):
-    """Run command in folder with its output in log_path. Return its exit code and the CPU seconds
-    (user and system) that the kernel counted for it."""
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-    deadline = clock.monotonic() + timeout_s
-
-    # Reap the process with wait4, which alone returns its own resource usage.
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if clock.monotonic() > deadline:
-            process.kill()
-            os.wait4(process.pid, 0)
-            process.returncode = -9
-            raise subprocess.TimeoutExpired(command, timeout_s)
-        clock.sleep(POLL_SECONDS)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def analysis_seconds(log):
-    """ngspice's own report of its analysis time in a run log."""
-    found = ANALYSIS_TIME.findall(log)
-    if not found:
-        raise measure.MeasureError("ngspice reported no analysis time, so the run did not end")
-    try:
-        seconds = float(found[-1])
-    except ValueError:
-        raise measure.MeasureError(f"unreadable analysis time: {found[-1].strip()!r}") from None
-    if not math.isfinite(seconds) or seconds < 0:
-        raise measure.MeasureError(f"unreadable analysis time: {found[-1].strip()!r}")
-    return seconds
-
-
-def run_ngspice(deck, env, timeout_s=RUN_TIMEOUT):
-    """Run one deck in its own folder. Return the log, ngspice's CPU seconds and its analysis time."""
-    deck = Path(deck)
-    log_path = deck.with_suffix(".log")
-    code, cpu_seconds = run_timed(["ngspice", "-b", deck.name], deck.parent, env, log_path, timeout_s)
-    log = log_path.read_text(errors="replace")
-    if code != 0 or spice_env.ERROR_LINE.search(log):
-        raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {log_path}")
-    return log, cpu_seconds, analysis_seconds(log)
-
-
-def read_waves(path, stop_time=STOP_TIME):
-    waves = measure.read_wrdata(path, list(WAVES.values()))
-    time = waves["time"]
-    if time[-1] < stop_time * (1 - 1e-6):
-        raise measure.MeasureError(f"the run stopped at {time[-1] * 1e9:.3f} ns of {stop_time * 1e9:g} ns")
-    if time.size < 0.9 * stop_time / MAX_STEP:
-        raise measure.MeasureError(f"{time.size} time points are too few for a {MAX_STEP * 1e12:g} ps step")
-    return {key: waves[name] for key, name in WAVES.items()} | {"time": time}
-
-
-def launch_edges(waves, estimates):
-    """Rising edges of the launch clock in a run's waves, matched one to one with their estimates."""
-    threshold = float(np.median(waves["supply"])) / 2
-    return measure.launch_edges(waves["time"], waves["clock"], threshold, estimates, LAUNCH_MARGIN)
-
 
 def measure_run(path, estimates, words):
-    waves = read_waves(path)
+    waves = lane_deck.read_waves(path)
     supply = waves["supply"]
     return measure.measure_lane(
         waves["time"], waves["pad_p"] - waves["pad_n"], waves["receiver_p"] - waves["receiver_n"],
-        waves["clock"], supply * -waves["current"], np.median(supply) / 2, estimates, LAUNCH_MARGIN, words)
+        waves["clock"], supply * -waves["current"], np.median(supply) / 2, estimates, lane_deck.LAUNCH_MARGIN, words)
 
 
 def model_agreement(folder, estimates, words, figures, channel, setting, corner):
     """The model's noiseless far-end eye over the lane's compared bits, from the response that it
     deconvolves from this same run, against the lane's own eye."""
-    from model import eye
-    from model.link import model_run
-
-    waves = read_waves(Path(folder) / "lane.dat")
-    edges = launch_edges(waves, estimates)
+    waves = lane_deck.read_waves(Path(folder) / "lane.dat")
+    edges = lane_deck.launch_edges(waves, estimates)
     report = model_run(waves, edges, words, channel, setting, choose=False, label=f"model {corner} lane")
     bits = np.asarray(words[:edges.size]).ravel()
     height, _ = eye.noiseless_eye(report.receiver_pulse, bits, figures["first_bit"], figures["last_bit"])
@@ -321,33 +48,31 @@ def model_agreement(folder, estimates, words, figures, channel, setting, corner)
             "far_end_rms_mv": report.far_end_rms * 1e3}
 
 
-def run_corner(folder, corner, header, netlist, env, parts=PARTS):
+def run_corner(folder, corner, header, netlist, env, parts=lane_deck.PARTS):
     """Calibrate and choose the FFE setting as the blocks bench does, then write, run and measure the
     lane at those codes and taps. Return its figures."""
-    # blocks runs its word-to-pad runs on this module's deck, so it is imported here
-    from bench import blocks
-
     folder = Path(folder)
     for part in parts:
         if not Path(part).is_file():
             raise FileNotFoundError(f"{part} not found")
-    started = blocks.cpu_seconds()
+    started = link_setup.cpu_seconds()
 
     # Calibrate and choose the taps as blocks does. The level checks and the driver figures are blocks'
     # own and are left out here.
-    link = blocks.prepare_link(folder / "blocks", corner, header, netlist, env, hold_to_model=False)
+    link = link_setup.prepare_link(folder / "blocks", corner, header, netlist, env, hold_to_model=False)
     pre, post = link.setting
 
     # Write the lane at the found codes and the chosen taps
-    deck, estimates, words = write_deck(folder, corner, header, netlist, pre, post, parts=parts, codes=link.codes)
+    deck, estimates, words = lane_deck.write_deck(folder, corner, header, netlist, pre, post, parts=parts,
+                                                  codes=link.codes)
     groups = ", ".join(f"{count} {tap} on segment {segment}" for segment, tap, _, count in slice_map.groups(pre, post))
-    print(f"lane {corner}: deck {deck}, {STOP_TIME * 1e9:g} ns at {MAX_STEP * 1e12:g} ps step, "
+    print(f"lane {corner}: deck {deck}, {lane_deck.STOP_TIME * 1e9:g} ns at {lane_deck.MAX_STEP * 1e12:g} ps step, "
           f"pre {pre} post {post}, codes {link.codes[0]} and {link.codes[1]}", flush=True)
     print(f"lane {corner}: grouped driver with {groups}", flush=True)
 
     # Run ngspice
     start = clock.monotonic()
-    _, cpu_seconds, analysis = run_ngspice(deck, env)
+    _, cpu_seconds, analysis = lane_deck.run_ngspice(deck, env)
     print(f"lane {corner}: ngspice finished in {clock.monotonic() - start:.0f} s, {cpu_seconds:.0f} CPU s "
           f"({analysis:.0f} s of analysis by its own clock)", flush=True)
 
@@ -362,19 +87,9 @@ def run_corner(folder, corner, header, netlist, env, parts=PARTS):
     # Compare the model with the lane
     figures |= model_agreement(folder, estimates, words, figures, link.channel, link.setting, corner)
     figures |= {"pu_code": link.codes[0], "pd_code": link.codes[1], "ffe_pre": pre, "ffe_post": post}
-    figures["bench_cpu_seconds"] = round(blocks.cpu_seconds() - started, 1)
+    figures["bench_cpu_seconds"] = round(link_setup.cpu_seconds() - started, 1)
     return figures | {f"blocks_{name}": value for name, value in link.figures.items()
                       if name not in ("pu_code", "pd_code", "ffe_pre", "ffe_post")}
-
-
-def corner_list(name):
-    known = spice_env.corners()
-    if name in known:
-        return [name]
-    group = [corner for corner in known if corner.startswith(name + "_")]
-    if not group:
-        raise SystemExit(f"unknown corner {name}; choose from {', '.join(known)}, ss or ff")
-    return group
 
 
 def main(argv=None):
@@ -388,7 +103,7 @@ def main(argv=None):
         runs = [(os.environ["SIGNOFF_CORNER"], folder)]
     else:
         runs = [(corner, spice_env.ROOT / "build" / "runs" / f"lane_{corner}")
-                for corner in corner_list(args.corner)]
+                for corner in spice_env.corner_list(args.corner)]
 
     for corner, folder in runs:
         try:

@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from model import sampling
+
 UI = 40e-12
-WORD_BITS = 16
-PHASE_STEP = UI / 80
 ALIGN_BITS = 127
 MAX_DELAY_UI = 120
-END_MARGIN_UI = 1
-FLAT_TOP = 1e-6
 
 
 class MeasureError(RuntimeError):
@@ -152,53 +150,15 @@ def launch_edges(time, clock, threshold, estimates, tolerance):
     return edges
 
 
-def bit_samples(time, signal, origin, bits, delays):
-    """Samples of signal at origin + j UI + delay, a row for each delay and a column for each bit j."""
-    times = origin + np.asarray(bits)[None, :] * UI + np.asarray(delays)[:, None]
-    if times.min() < time[0] or times.max() > time[-1]:
-        raise MeasureError("a bit sample falls outside the waveform")
-    return np.interp(times, time, signal)
-
-
-def eyes(samples, bits):
-    """Eye height of each row of samples against the bits."""
-    ones = bits == 1
-    if not np.any(ones) or np.all(ones):
-        raise MeasureError("the eye needs both ones and zeros")
-    return samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
-
-
-def choose(errors, heights):
-    """Index with the fewest errors and then the tallest eye, in the middle of a flat top so that an
-    ideal eye is sampled at its centre."""
-    fewest = errors == errors.min()
-    tallest = np.nonzero(fewest & (heights >= heights[fewest].max() - FLAT_TOP))[0]
-    return tallest[tallest.size // 2]
-
-
 def arrival(time, signal, sent, origin, first_bit, threshold=0.0):
     """Delay from the launch grid to the sample that best matches the sent bits, then opens the eye most."""
     bits = np.arange(first_bit, first_bit + ALIGN_BITS)
     if bits[-1] >= sent.size:
         raise MeasureError(f"{sent.size} bits sent, too few to align {ALIGN_BITS} bits from bit {first_bit}")
-    delays = np.arange(0, MAX_DELAY_UI * UI, PHASE_STEP)
-    samples = bit_samples(time, signal, origin, bits, delays)
+    delays = np.arange(0, MAX_DELAY_UI * UI, sampling.PHASE_STEP)
+    samples = sampling.bit_samples(time, signal, origin, bits, delays)
     errors = np.count_nonzero((samples > threshold) != (sent[bits] == 1)[None, :], axis=1)
-    return delays[choose(errors, eyes(samples, sent[bits]))]
-
-
-def best_phase(time, signal, sent, origin, bits, center, threshold=0.0):
-    """Delay within half a UI of center that opens the eye over bits most, and that eye.
-
-    Phases with the fewest decision errors are taken first. This is the same choice whenever the eye
-    is open, and it keeps a closed eye from being sampled on an edge, where its height is least negative.
-    """
-    delays = center + np.arange(-UI / 2, UI / 2, PHASE_STEP)
-    samples = bit_samples(time, signal, origin, bits, delays)
-    errors = np.count_nonzero((samples > threshold) != (sent[bits] == 1)[None, :], axis=1)
-    heights = eyes(samples, sent[bits])
-    best = choose(errors, heights)
-    return delays[best], heights[best]
+    return delays[sampling.choose(errors, sampling.eyes(samples, sent[bits]))]
 
 
 def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, tolerance, sent_words,
@@ -215,23 +175,23 @@ def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, 
     origin = edges[0]
 
     # Align both ends and choose the compared bits, which must fit in the run at the later end
-    first_bit = WORD_BITS
+    first_bit = sampling.WORD_BITS
     receiver_center = arrival(time, receiver, sent, origin, first_bit, threshold)
     pad_center = arrival(time, pad, sent, origin, first_bit, threshold)
     latest = max(receiver_center, pad_center)
-    last_time = time[-1] - UI / 2 - END_MARGIN_UI * UI - latest - origin
+    last_time = time[-1] - UI / 2 - sampling.END_MARGIN_UI * UI - latest - origin
     last_bit = min(int(np.floor(last_time / UI)), sent.size - 2)
     bits = np.arange(first_bit, last_bit + 1)
     if bits.size < 2:
         raise MeasureError("no bits left to compare after start-up, latency and flight")
 
     # Receiver eye and errors
-    receiver_delay, lane_eye = best_phase(time, receiver, sent, origin, bits, receiver_center, threshold)
-    decided = bit_samples(time, receiver, origin, bits, [receiver_delay])[0] > threshold
+    receiver_delay, lane_eye = sampling.best_phase(time, receiver, sent, origin, bits, receiver_center, threshold)
+    decided = sampling.bit_samples(time, receiver, origin, bits, [receiver_delay])[0] > threshold
     bit_errors = int(np.count_nonzero(decided != (sent[bits] == 1)))
 
     # Pad eye
-    pad_delay, pad_eye = best_phase(time, pad, sent, origin, bits, pad_center, threshold)
+    pad_delay, pad_eye = sampling.best_phase(time, pad, sent, origin, bits, pad_center, threshold)
 
     # Pad UI grid and bit starts
     span_start = origin + bits[0] * UI + pad_delay - UI
@@ -244,12 +204,12 @@ def measure_lane(time, pad, receiver, clock, power, clock_threshold, estimates, 
         return phase + np.round((sample - UI / 2 - phase) / UI) * UI
 
     # Latency of every word compared whole
-    words = [word for word in range(launched) if word * WORD_BITS >= bits[0]
-             and word * WORD_BITS + WORD_BITS - 1 <= bits[-1]]
+    words = [word for word in range(launched) if word * sampling.WORD_BITS >= bits[0]
+             and (word + 1) * sampling.WORD_BITS - 1 <= bits[-1]]
     if not words:
         raise MeasureError("no whole word among the compared bits")
-    latency = max((bit_start(word * WORD_BITS) - edges[word]) / UI for word in words)
-    latency_last = max((bit_start(word * WORD_BITS + WORD_BITS - 1) - edges[word]) / UI for word in words)
+    latency = max((bit_start(word * sampling.WORD_BITS) - edges[word]) / UI for word in words)
+    latency_last = max((bit_start((word + 1) * sampling.WORD_BITS - 1) - edges[word]) / UI for word in words)
 
     # Energy over the compared bits at the pad
     energy = integrate(time, power, bit_start(bits[0]), bit_start(bits[-1]) + UI)

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import blocks, calibration, driver_bench, lane, measure, slice_map, spice_env, tap_path
+from bench import calibration, driver_bench, lane_deck, link_setup, measure, spice_env, tap_path
 from bench.logic import calibrate as logic_calibration
 from bench.logic import cases
+from model import slice_map
 from model.calibration import CODES, R_MIDDLE, RREF, Replicas
 from spice.generate import driver as driver_netlist
 
@@ -484,7 +485,7 @@ def run_deck(folder, name, text, env):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / name
     deck.write_text(text)
-    code, cpu_seconds = lane.run_timed(["ngspice", "-b", deck.name], folder, env, deck.with_suffix(".log"))
+    code, cpu_seconds = lane_deck.run_timed(["ngspice", "-b", deck.name], folder, env, deck.with_suffix(".log"))
     log = deck.with_suffix(".log").read_text(errors="replace")
     if code != 0 or spice_env.ERROR_LINE.search(log):
         raise RuntimeError(f"ngspice failed on {deck} (exit {code}); see {deck.with_suffix('.log')}")
@@ -541,13 +542,13 @@ def comparator_offsets(folder, header, netlist, env, cells_file, swap_cell, comp
 def fill_model(corner, tables, references, vdd, offsets, pu_code=None):
     """The calibration model on the seed's replicas and comparator. Replica B's pull-up takes its own
     resistance at pu_code through the upper resistor, because the model gives both pull-ups one table."""
-    spread = blocks.corner_parameter(corner, "res_scale")
+    spread = link_setup.corner_parameter(corner, "res_scale")
     pu_table, pu_raised = rising_table(tables["replica_a"])
     pd_table, pd_raised = rising_table(tables["replica_b_down"])
     r_upper = R_MIDDLE
     if pu_code is not None:
         r_upper += (1 / tables["replica_b_up"][pu_code] - 1 / tables["replica_a"][pu_code]) / spread
-    replicas = Replicas(vdd=vdd, rref=RREF * blocks.corner_parameter(corner, "rref_scale"), spread=spread,
+    replicas = Replicas(vdd=vdd, rref=RREF * link_setup.corner_parameter(corner, "rref_scale"), spread=spread,
                         r_upper=r_upper, r_lower=R_MIDDLE, fraction_a=references["ref_high"],
                         fraction_b=references["ref_mid"], offset=offsets["high"] * 1e-3,
                         offset_pulldown=offsets["mid"] * 1e-3, pu_table=pu_table, pd_table=pd_table)
@@ -690,7 +691,7 @@ def run_seed(folder, corner, header, netlist, env, leaf, seed, report, skew=True
     # replica legs through the level
     sampled, references, vdd, spent = replica_staircase(folder / "replicas", header, netlist, env, cells_file, level)
     seconds += spent
-    tables = leg_tables(sampled, vdd, R_MIDDLE * blocks.corner_parameter(corner, "res_scale"))
+    tables = leg_tables(sampled, vdd, R_MIDDLE * link_setup.corner_parameter(corner, "res_scale"))
     report(f"{prefix}: replica staircase {spent:.1f} CPU s; references {references['ref_high']:.5f} and "
            f"{references['ref_mid']:.5f} VDD")
 
@@ -780,9 +781,9 @@ def run_corner(folder, corner, header, netlist, env, report=print, skew=True):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for seed, (values, skews, seconds) in zip(SEEDS, pool.map(one, SEEDS)):
             seeds[seed] = (values, skews)
-            blocks.print_figures(values)
+            link_setup.print_figures(values)
             report(f"mismatch {corner} seed {seed}: done, {seconds:.1f} CPU s in ngspice, "
-                   f"{blocks.cpu_seconds():.0f} CPU s so far")
+                   f"{link_setup.cpu_seconds():.0f} CPU s so far")
     return corner_figures(seeds, nominal, limits)
 
 
@@ -863,7 +864,8 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_HEADER"):
         runs = [(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]))]
     else:
-        runs = [(corner, ROOT / "build" / "runs" / f"mismatch_{corner}") for corner in lane.corner_list(args.corner)]
+        runs = [(corner, ROOT / "build" / "runs" / f"mismatch_{corner}")
+                for corner in spice_env.corner_list(args.corner)]
 
     for corner, folder in runs:
         try:
@@ -877,7 +879,7 @@ def main(argv=None):
         except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
             print(f"mismatch {corner} failed: {failure}", file=sys.stderr, flush=True)
             return 1
-        blocks.print_figures(figures | {"cpu_seconds": blocks.cpu_seconds()})
+        link_setup.print_figures(figures | {"cpu_seconds": link_setup.cpu_seconds()})
     return 0
 
 

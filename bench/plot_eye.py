@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bench import lane, measure, prbs
+from bench import lane, lane_deck, link_setup, measure, prbs
 
 
 def folded(time, signal, center, first_bit, last_bit):
@@ -67,7 +67,7 @@ SETTING = re.compile(r"grouped by segment and tap at pre (\d+) post (\d+)")
 
 def run_setting(folder):
     """FFE setting of a run, from the title of the grouped driver that it ran."""
-    path = Path(folder) / f"{lane.GROUPED_DRIVER}.sp"
+    path = Path(folder) / f"{lane_deck.GROUPED_DRIVER}.sp"
     if not path.is_file():
         raise measure.MeasureError(f"{path} not found")
     found = SETTING.search(path.read_text())
@@ -78,15 +78,14 @@ def run_setting(folder):
 
 def statistical_plot(run, corner, output):
     """Statistical eye and bathtub of a word-to-pad run, through the model."""
-    from bench import blocks
     from model.link import model_run
 
-    stop = blocks.WORD_TO_PAD_STOP
+    stop = link_setup.WORD_TO_PAD_STOP
     setting = run_setting(run)
-    waves = lane.read_waves(run / "lane.dat", stop)
-    estimates = lane.launch_estimates(stop)
-    edges = lane.launch_edges(waves, estimates)
-    channel, _ = blocks.channel_fit(run / "channel_plot")
+    waves = lane_deck.read_waves(run / "lane.dat", stop)
+    estimates = lane_deck.launch_estimates(stop)
+    edges = lane_deck.launch_edges(waves, estimates)
+    channel, _ = link_setup.channel_fit(run / "channel_plot")
     report = model_run(waves, edges, prbs.words(estimates.size), channel, setting, choose=False)
     plot_statistical_eye(report.statistical, output,
                          f"model at {corner}, pre {setting[0]} post {setting[1]}, BER 1e-12")
@@ -106,10 +105,10 @@ def main():
 
     # measure the run again
     waveform = args.run / "lane.dat"
-    estimates = lane.launch_estimates()
+    estimates = lane_deck.launch_estimates()
     words = prbs.words(estimates.size)
     figures = lane.measure_run(waveform, estimates, words)
-    waves = lane.read_waves(waveform)
+    waves = lane_deck.read_waves(waveform)
     time = waves["time"]
     origin = figures["first_launch_ns"] * 1e-9
     first_bit = prbs.WORD_BITS

@@ -382,7 +382,7 @@ def draw_statistical_eye(run, corner, printed, output):
 
     The channel is fitted from the transfer that the run itself saved, so no deck is run again.
     """
-    from bench import blocks, channel_check, lane, plot_eye, prbs
+    from bench import channel_check, lane_deck, link_setup, plot_eye, prbs
     from model import channel as channel_model
     from model.link import model_run
 
@@ -398,10 +398,10 @@ def draw_statistical_eye(run, corner, printed, output):
     data = channel_check.read_table(transfer, 3)
     channel, _, _ = channel_model.fit_and_check(data[:, 0], data[:, 1] + 1j * data[:, 2])
     setting = plot_eye.run_setting(waveform.parent)
-    stop = blocks.WORD_TO_PAD_STOP
-    waves = lane.read_waves(waveform, stop)
-    estimates = lane.launch_estimates(stop)
-    edges = lane.launch_edges(waves, estimates)
+    stop = link_setup.WORD_TO_PAD_STOP
+    waves = lane_deck.read_waves(waveform, stop)
+    estimates = lane_deck.launch_estimates(stop)
+    edges = lane_deck.launch_edges(waves, estimates)
     report = model_run(waves, edges, prbs.words(estimates.size), channel, setting, choose=False,
                        label=f"record {corner}")
 

@@ -27,6 +27,17 @@ def corners():
     return read_corners(LIMITS)
 
 
+def corner_list(name):
+    """A locked corner by name, or every corner of a group (ss, ff)."""
+    known = corners()
+    if name in known:
+        return [name]
+    group = [corner for corner in known if corner.startswith(name + "_")]
+    if not group:
+        raise SystemExit(f"unknown corner {name}; choose from {', '.join(known)}, ss or ff")
+    return group
+
+
 def crossed_corners(path=CROSSED):
     """Corners that are run outside sign-off. A name may neither repeat a locked one nor start like a
     locked group (ss_, ff_), which would slip it into that group."""

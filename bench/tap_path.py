@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import measure, prbs, slice_map, spice_env
-from bench.lane import CLOCK_START, EDGE, code_bits, phase_sources
+from bench import measure, prbs, spice_env
+from bench.lane_deck import CLOCK_START, EDGE, code_bits, phase_sources
 from bench.slice_dc_sweep import NEAREST_CODES as CODES
+from model import slice_map
 from spice.generate import driver as driver_netlist
 
 ROOT = spice_env.ROOT

@@ -13,7 +13,8 @@ import tomllib
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-from bench import blocks, driver_bench, lane, measure, slice_map, spice_env, tap_path
+from bench import driver_bench, lane, lane_deck, link_setup, measure, spice_env, tap_path
+from model import slice_map
 from model.link import model_run
 from spice.generate import driver as driver_netlist
 
@@ -31,7 +32,7 @@ FAILURES = (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessEr
 # The code and select trunks of the driver are static and tied in every bench, so doubling them moves
 # no figure. They are doubled anyway, so that every wire of the driver is.
 MUX_OUTPUTS = [f"{line}_mux" for line in driver_netlist.LINES]
-SEGMENT_LINES = lane.SEGMENT_LINES
+SEGMENT_LINES = lane_deck.SEGMENT_LINES
 PAD_BUSES = ["padp_bus", "padn_bus"]
 DRIVER_STATIC = driver_netlist.codes().split() + [f"sel{index}_{bit}" for index in range(slice_map.SLICES)
                                                   for bit in (1, 0)]
@@ -128,7 +129,7 @@ def write_doubled_ip(folder):
     driver = folder / "driver.sp"
     driver.write_text(double_wires((spice_env.SPICE_DIR / "driver.sp").read_text(), DOUBLED["driver"], "driver"))
     transmitter = folder / "transmitter.sp"
-    text = double_wires(lane.TRANSMITTER.read_text(), DOUBLED["transmitter"], "transmitter")
+    text = double_wires(lane_deck.TRANSMITTER.read_text(), DOUBLED["transmitter"], "transmitter")
     transmitter.write_text(point_includes(text, {"spice/ffe_mux.sp": ffe_mux, "spice/driver.sp": driver}))
     return {"ffe_mux": ffe_mux, "driver": driver, "transmitter": transmitter}
 
@@ -180,12 +181,12 @@ def link_task(corner):
     os.environ["SIGNOFF_CORNER"] = corner
     folder = run_folder(corner, "link")
     header, netlist, _, env = spice_env.environment(folder)
-    started = blocks.cpu_seconds()
+    started = link_setup.cpu_seconds()
     print(f"wireload {corner}: calibration and FFE choice in {folder}", flush=True)
-    link = blocks.prepare_link(folder, corner, header, netlist, env)
+    link = link_setup.prepare_link(folder, corner, header, netlist, env)
     setting = tuple(int(value) for value in link.setting)
     codes = tuple(int(value) for value in link.codes)
-    save(folder, corner, "link", blocks.cpu_seconds() - started, {}, codes=codes, setting=setting)
+    save(folder, corner, "link", link_setup.cpu_seconds() - started, {}, codes=codes, setting=setting)
     print(f"wireload {corner}: codes {codes[0]} and {codes[1]}, pre {setting[0]} post {setting[1]}", flush=True)
     return codes, setting, link.channel
 
@@ -198,24 +199,24 @@ def lane_task(corner, variant, codes, setting, channel):
     pre, post = setting
 
     # Write the deck, and double the wires of its copies
-    parts = lane.PARTS
+    parts = lane_deck.PARTS
     if variant == "doubled":
-        parts = (write_doubled_ip(folder)["transmitter"], lane.CHANNEL, lane.RECEIVER)
-    deck, estimates, words = lane.write_deck(folder, corner, header, netlist, pre, post, parts=parts, codes=codes)
+        parts = (write_doubled_ip(folder)["transmitter"], lane_deck.CHANNEL, lane_deck.RECEIVER)
+    deck, estimates, words = lane_deck.write_deck(folder, corner, header, netlist, pre, post, parts=parts, codes=codes)
     if variant == "doubled":
-        double_file(folder / f"{lane.GROUPED_DRIVER}.sp", DOUBLED["driver"], "grouped driver")
+        double_file(folder / f"{lane_deck.GROUPED_DRIVER}.sp", DOUBLED["driver"], "grouped driver")
     print(f"wireload {corner}: lane {variant}, deck {deck}, pre {pre} post {post}, codes {codes[0]} and {codes[1]}",
           flush=True)
 
     # Run and measure
-    _, cpu_seconds, _ = lane.run_ngspice(deck, env)
+    _, cpu_seconds, _ = lane_deck.run_ngspice(deck, env)
     figures = lane.measure_run(folder / "lane.dat", estimates, words)
     print(f"wireload {corner}: lane {variant} done, {cpu_seconds:.0f} CPU s, {figures['bit_errors']} errors in "
           f"{figures['bits_compared']} bits", flush=True)
 
     # Estimate the eye from the run's own response
-    waves = lane.read_waves(folder / "lane.dat")
-    edges = lane.launch_edges(waves, estimates)
+    waves = lane_deck.read_waves(folder / "lane.dat")
+    edges = lane_deck.launch_edges(waves, estimates)
     report = model_run(waves, edges, words, channel, setting, choose=False, label=f"model {corner} lane {variant}")
     figures["statistical_eye_height_mv"] = report.statistical.height * 1e3
     figures["statistical_eye_width_ui"] = report.statistical.width

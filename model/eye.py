@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from bench import measure
+from model import sampling
 from model.response import UI, ModelError, reconvolve, symbols
 
 BER = 1e-12
@@ -13,7 +13,7 @@ NOISE = 1e-3
 JITTER = 0.5e-12
 CONTOURS = (1e-3, 1e-6, 1e-9, 1e-12)
 PHASES_PER_UI = 128
-FIRST_BIT = measure.WORD_BITS
+FIRST_BIT = sampling.WORD_BITS
 
 # The characteristic function is kept while the noise factor exp(-(sigma w)^2 / 2) is above
 # exp(-40), and the voltage grid resolves the noise with 16 points a sigma.
@@ -158,7 +158,7 @@ def statistical_eye(pulse, ber=BER, noise=NOISE, jitter=JITTER, contours=CONTOUR
     # Pick the best phase within half a UI of the peak, in the middle of a flat top
     near = np.nonzero(np.abs(phases - center) <= ui / 2 + step / 2)[0]
     heights = 2 * inner[ber]
-    tallest = near[heights[near] >= heights[near].max() - measure.FLAT_TOP]
+    tallest = near[heights[near] >= heights[near].max() - sampling.FLAT_TOP]
     best = int(tallest[tallest.size // 2])
     width = eye_width(phases, bathtub, best, ber) / ui
     return StatisticalEye(float(heights[best]), width, float(phases[best]), phases, bathtub, inner, ber,
@@ -199,5 +199,5 @@ def noiseless_eye(pulse, bits, first_bit=FIRST_BIT, last_bit=None, offset=0.0):
     symbols(sent)
     times, waveform = reconvolve(pulse, sent, offset)
     compared = compared_bits(sent.size, first_bit, last_bit)
-    delay, height = measure.best_phase(times, waveform, sent, 0.0, compared, pulse.peak_time)
+    delay, height = sampling.best_phase(times, waveform, sent, 0.0, compared, pulse.peak_time)
     return float(height), float(delay)

@@ -4,8 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bench import slice_map
-from model import eye
+from model import eye, slice_map
 from model.response import UI, ModelError, Pulse, oversampling
 
 # Heights within this of the tallest count as a tie, about the statistical eye's voltage resolution

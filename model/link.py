@@ -5,12 +5,11 @@ from typing import Optional
 
 import numpy as np
 
-from bench import measure
-from model import eye, ffe, response
+from model import eye, ffe, response, sampling
 from model.response import UI, ModelError, Pulse
 
 WAVES = ("time", "pad_p", "pad_n", "receiver_p", "receiver_n")
-WORD_BITS = measure.WORD_BITS
+WORD_BITS = sampling.WORD_BITS
 EDGE_TOLERANCE = UI / 4
 
 
@@ -105,10 +104,10 @@ def far_end(channel, pulse, offset, time, pad, bits, origin):
 def run_eye(time, receiver, bits, origin, center, first_bit=eye.FIRST_BIT):
     """Lane measurement of the run's receiver eye over the bits that fit in the run, as measure_lane
     chooses them, and those bits."""
-    last_time = time[-1] - UI / 2 - measure.END_MARGIN_UI * UI - center - origin
+    last_time = time[-1] - UI / 2 - sampling.END_MARGIN_UI * UI - center - origin
     last_bit = min(int(np.floor(last_time / UI)), bits.size - 2)
     compared = eye.compared_bits(bits.size, first_bit, last_bit)
-    _, height = measure.best_phase(time, receiver, bits, origin, compared, center)
+    _, height = sampling.best_phase(time, receiver, bits, origin, compared, center)
     return float(height), compared
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bench import blocks, calibration, lane, measure
+from bench import blocks, calibration, lane_deck, link_setup, measure
 from model.calibration import CODES, Replicas
 
 VDD = 0.7
@@ -30,7 +30,7 @@ def test_model_filled_from_the_transistor_runs(monkeypatch):
     print("filling the calibration model from a sweep, a comparator check and a level run at ss_hot")
     for name in ("SIGNOFF_RREF_SCALE", "SIGNOFF_RES_SCALE"):
         monkeypatch.delenv(name, raising=False)
-    replicas = blocks.replicas_from("ss_hot", sweep(0.665), check(), level())
+    replicas = link_setup.replicas_from("ss_hot", sweep(0.665), check(), level())
 
     # Offsets averaged over the swap states of each level, references moved by their errors
     assert replicas.offset == pytest.approx(2.0e-3)
@@ -48,19 +48,19 @@ def test_model_filled_from_the_transistor_runs(monkeypatch):
 def test_signoff_parameters_take_precedence(monkeypatch):
     print("reading a corner parameter from signoff's environment before the limits file")
     monkeypatch.setenv("SIGNOFF_RREF_SCALE", "0.99")
-    assert blocks.corner_parameter("tt", "rref_scale") == pytest.approx(0.99)
+    assert link_setup.corner_parameter("tt", "rref_scale") == pytest.approx(0.99)
     monkeypatch.delenv("SIGNOFF_RREF_SCALE")
-    assert blocks.corner_parameter("ff_hot", "rref_scale") == pytest.approx(0.99)
-    assert blocks.corner_parameter("tt", "rref_scale") == pytest.approx(1.0)
+    assert link_setup.corner_parameter("ff_hot", "rref_scale") == pytest.approx(0.99)
+    assert link_setup.corner_parameter("tt", "rref_scale") == pytest.approx(1.0)
     with pytest.raises(KeyError):
-        blocks.corner_parameter("nokit_tt", "rref_scale")
+        link_setup.corner_parameter("nokit_tt", "rref_scale")
 
 
 def test_missing_offset_level_fails():
     print("checking that a comparator check without the VDD/2 level is refused")
     partial = {"offsets": check()["offsets"][:2]}
     with pytest.raises(measure.MeasureError):
-        blocks.replicas_from("tt", sweep(), partial, level())
+        link_setup.replicas_from("tt", sweep(), partial, level())
 
 
 def comparisons(replicas, pu_code, pd_code, flip=None, unsettled=None):
@@ -79,8 +79,8 @@ def comparisons(replicas, pu_code, pd_code, flip=None, unsettled=None):
 def test_vote_check_counts_votes_that_differ(flip):
     print(f"judging transistor votes against the model's at both ends, flipped {flip}")
     replicas = Replicas(offset=0.002)
-    for codes in blocks.END_CODES:
-        assert blocks.vote_check(comparisons(replicas, *codes, flip), replicas) == (4, int(flip is not None), 0)
+    for codes in link_setup.END_CODES:
+        assert link_setup.vote_check(comparisons(replicas, *codes, flip), replicas) == (4, int(flip is not None), 0)
 
 
 def test_vote_check_leaves_out_comparisons_at_balance():
@@ -90,15 +90,15 @@ def test_vote_check_leaves_out_comparisons_at_balance():
     pd_code = round(replicas.balanced_pd_code(pu_code))
     near = Replicas(fraction_a=replicas.nodes(pu_code, pd_code, 0)[0] / replicas.vdd - 0.1e-3 / replicas.vdd,
                     fraction_b=replicas.nodes(pu_code, pd_code, 1)[0] / replicas.vdd + 0.1e-3 / replicas.vdd)
-    assert blocks.vote_check(comparisons(near, pu_code, pd_code, flip=(0, 0)), near) == (0, 0, 0)
-    assert blocks.vote_check(comparisons(near, pu_code, pd_code), near, margin=0.05e-3) == (4, 0, 0)
-    assert blocks.vote_check(comparisons(replicas, 0, 127, unsettled=(1, 0)), replicas) == (3, 0, 1)
+    assert link_setup.vote_check(comparisons(near, pu_code, pd_code, flip=(0, 0)), near) == (0, 0, 0)
+    assert link_setup.vote_check(comparisons(near, pu_code, pd_code), near, margin=0.05e-3) == (4, 0, 0)
+    assert link_setup.vote_check(comparisons(replicas, 0, 127, unsettled=(1, 0)), replicas) == (3, 0, 1)
 
 
 def test_end_codes_lie_far_from_balance():
     print("checking that the end runs put both replicas far from their references")
     replicas = Replicas()
-    for pu_code, pd_code in blocks.END_CODES:
+    for pu_code, pd_code in link_setup.END_CODES:
         for pulldown in (0, 1):
             node, reference = replicas.nodes(pu_code, pd_code, pulldown)
             assert abs(node - reference) > 0.05
@@ -106,14 +106,14 @@ def test_end_codes_lie_far_from_balance():
 
 def test_word_to_pad_runs_leave_room_for_the_response():
     print("checking that a word-to-pad run is shorter than the lane but holds over 100 UI of data")
-    assert blocks.WORD_TO_PAD_STOP < lane.STOP_TIME
-    first_bit_at_pad = lane.launch_estimates()[1] + 37 * measure.UI
-    assert (blocks.WORD_TO_PAD_STOP - first_bit_at_pad) / measure.UI > 100
+    assert link_setup.WORD_TO_PAD_STOP < lane_deck.STOP_TIME
+    first_bit_at_pad = lane_deck.launch_estimates()[1] + 37 * measure.UI
+    assert (link_setup.WORD_TO_PAD_STOP - first_bit_at_pad) / measure.UI > 100
 
 
 def test_figures_print_as_signoff_reads_them(capsys):
     print("printing whole numbers, flags and values")
-    blocks.print_figures({"pu_code": 47, "cal_ok": np.bool_(True), "zout_ohm": 49.912345678})
+    link_setup.print_figures({"pu_code": 47, "cal_ok": np.bool_(True), "zout_ohm": 49.912345678})
     assert capsys.readouterr().out.splitlines()[-3:] == ["pu_code = 47", "cal_ok = 1", "zout_ohm = 49.9123"]
 
 

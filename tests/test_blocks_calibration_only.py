@@ -2,7 +2,7 @@
 
 import pytest
 
-from bench import blocks, measure
+from bench import blocks, link_setup, measure
 
 
 def test_calibration_only_stops_after_the_calibration(signoff_environment, monkeypatch, capsys):
@@ -19,9 +19,9 @@ def test_calibration_only_stops_after_the_calibration(signoff_environment, monke
     def not_reached(*arguments, **keywords):
         raise AssertionError("the word-to-pad runs must not start")
 
-    monkeypatch.setattr(blocks, "shared_search", shared_search)
-    monkeypatch.setattr(blocks, "held_calibration", calibrate)
-    monkeypatch.setattr(blocks, "prepare_link", not_reached)
+    monkeypatch.setattr(link_setup, "shared_search", shared_search)
+    monkeypatch.setattr(link_setup, "held_calibration", calibrate)
+    monkeypatch.setattr(link_setup, "prepare_link", not_reached)
     monkeypatch.setattr(blocks, "driver_figures", not_reached)
     assert blocks.main(["--calibration-only"]) == 0
 
@@ -42,8 +42,8 @@ def test_calibration_only_fails_with_its_message(signoff_environment, monkeypatc
     def calibrate(*arguments, **keywords):
         raise failure
 
-    monkeypatch.setattr(blocks, "shared_search", lambda *arguments: {"codes": (49, 47)})
-    monkeypatch.setattr(blocks, "held_calibration", calibrate)
+    monkeypatch.setattr(link_setup, "shared_search", lambda *arguments: {"codes": (49, 47)})
+    monkeypatch.setattr(link_setup, "held_calibration", calibrate)
     assert blocks.main(["--calibration-only"]) == 1
     output = capsys.readouterr()
     assert " = " not in output.out
@@ -68,10 +68,10 @@ def test_run_at_the_expected_setting_is_kept_only_if_chosen(signoff_environment,
         seen.append(waves)
         raise measure.MeasureError("stop after the model's input")
 
-    link = blocks.Link((49, 47), None, None, chosen, None)
-    monkeypatch.setattr(blocks, "shared_search", lambda *arguments: {"codes": (49, 47)})
-    monkeypatch.setattr(blocks, "prepare_link", lambda *arguments: link)
-    monkeypatch.setattr(blocks, "word_to_pad", word_to_pad)
+    link = link_setup.Link((49, 47), None, None, chosen, None)
+    monkeypatch.setattr(link_setup, "shared_search", lambda *arguments: {"codes": (49, 47)})
+    monkeypatch.setattr(link_setup, "prepare_link", lambda *arguments: link)
+    monkeypatch.setattr(link_setup, "word_to_pad", word_to_pad)
     monkeypatch.setattr(blocks, "model_run", model_run)
     assert blocks.main(["--model-only"]) == 1
     assert seen == [f"waves at {chosen}"]

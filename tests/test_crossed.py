@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from bench import crossed, drift, lane, measure, spice_env, tap_path
+from bench import crossed, drift, measure, spice_env, tap_path
 
 LOCKED = {"tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"}
 PS = 1e-12
@@ -137,11 +137,11 @@ def test_crossed_corners_never_reach_the_locked_list():
     crossed_names = set(spice_env.crossed_corners())
     assert set(spice_env.corners()) == LOCKED
     assert crossed_names.isdisjoint(LOCKED)
-    assert lane.corner_list("ss") == ["ss_hot", "ss_cold"]
-    assert lane.corner_list("ff") == ["ff_hot", "ff_cold"]
+    assert spice_env.corner_list("ss") == ["ss_hot", "ss_cold"]
+    assert spice_env.corner_list("ff") == ["ff_hot", "ff_cold"]
     for name in crossed_names:
         with pytest.raises(SystemExit):
-            lane.corner_list(name)
+            spice_env.corner_list(name)
 
 
 def test_crossed_corners_cross_the_ranges():

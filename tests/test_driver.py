@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from bench import group_check, measure, slice_map
+from bench import group_check, measure
+from model import slice_map
 from spice.generate import driver
 
 SELECTS = {(0, 0): "main", (0, 1): "pre", (1, 0): "post"}

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import driver_bench, measure, slice_map, spice_env
+from bench import driver_bench, measure, spice_env
+from model import slice_map
 
 PAD = 150e-15
 NYQUIST = 12.5e9

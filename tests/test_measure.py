@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import lane, measure, prbs, slice_map, spice_env
+from bench import lane, lane_deck, measure, prbs, spice_env
+from model import sampling, slice_map
 from spice.generate import driver as driver_netlist
 
 UI = measure.UI
@@ -157,8 +158,8 @@ def test_best_phase_finds_the_peak(peak):
     for bit, center in zip(bits, centers):
         signal += (2 * bit - 1.0) * np.clip(1 - np.abs(time - center) / UI, 0, None)
     compared = np.arange(10, 200)
-    delay, height = measure.best_phase(time, signal, bits, 1e-9, compared, UI / 2)
-    assert delay == pytest.approx(peak, abs=measure.PHASE_STEP)
+    delay, height = sampling.best_phase(time, signal, bits, 1e-9, compared, UI / 2)
+    assert delay == pytest.approx(peak, abs=sampling.PHASE_STEP)
     assert height == pytest.approx(2.0, abs=0.05)
 
 
@@ -289,8 +290,8 @@ def deck_lines(text):
 
 def test_lane_deck():
     print("writing a lane deck and checking its core, driver, ties and parts")
-    text, estimates, words = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/run/driver_grouped.sp",
-                                             pre=2, post=8, codes=(47, 47))
+    text, estimates, words = lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/run/driver_grouped.sp",
+                                                 pre=2, post=8, codes=(47, 47))
     core, core_name, driver, driver_name = deck_lines(text)
     lines = driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
 
@@ -302,7 +303,7 @@ def test_lane_deck():
 
     # Driver: the same tap lines, 60 selects, 14 code bits, pads and supplies
     assert driver_name == "driver_grouped"
-    assert len(driver) == 12 + 2 * slice_map.SLICES + 2 * lane.CODE_BITS + 4
+    assert len(driver) == 12 + 2 * slice_map.SLICES + 2 * lane_deck.CODE_BITS + 4
     assert driver[:12] == lines and driver[-4:] == ["padp", "padn", "vdd_tx", "vss"]
 
     # Slices 0 and 1 on pre (01), 2 to 9 on post (10), the rest on main
@@ -314,29 +315,29 @@ def test_lane_deck():
     # Codes, MSB first: 47 is 0101111
     codes = driver[12 + 2 * slice_map.SLICES:-4]
     ties = {0: "vss", 1: "vdd_tx"}
-    assert codes == [ties[bit] for bit in lane.code_bits(47) + lane.code_bits(47)]
-    assert lane.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
-    assert lane.code_bits(47) == [0, 1, 0, 1, 1, 1, 1]
-    assert lane.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
+    assert codes == [ties[bit] for bit in lane_deck.code_bits(47) + lane_deck.code_bits(47)]
+    assert lane_deck.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
+    assert lane_deck.code_bits(47) == [0, 1, 0, 1, 1, 1, 1]
+    assert lane_deck.code_bits(64) == [1, 0, 0, 0, 0, 0, 0]
 
     # Parts included by their absolute paths, the grouped driver last
-    for part in lane.PARTS:
+    for part in lane_deck.PARTS:
         assert f".include {part}" in text
     assert ".include /run/driver_grouped.sp" in text
-    assert lane.TRANSMITTER == spice_env.ROOT / "spice" / "transmitter.sp"
-    assert lane.TRANSMITTER.is_absolute()
+    assert lane_deck.TRANSMITTER == spice_env.ROOT / "spice" / "transmitter.sp"
+    assert lane_deck.TRANSMITTER.is_absolute()
 
     # Method, step and solver
     assert "\n.options klu\n" in text and "method" not in text
-    assert f"tran 1p {lane.STOP_TIME * 1e9:g}n 0 2.5p uic" in text
+    assert f"tran 1p {lane_deck.STOP_TIME * 1e9:g}n 0 2.5p uic" in text
     assert "rusage all" in text
 
 
 @pytest.mark.parametrize("pre, post", [(0, 0), (4, 8), (3, 1), (1, 3)])
 def test_lane_deck_selects_follow_the_slice_map(pre, post):
     print(f"checking the 60 select ties at pre {pre} post {post}")
-    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", pre=pre, post=post,
-                                codes=(47, 47))
+    text, _, _ = lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", pre=pre, post=post,
+                                     codes=(47, 47))
     selects = deck_lines(text)[2][12:12 + 2 * slice_map.SLICES]
     ties = {"vss": 0, "vdd_tx": 1}
     pairs = [(ties[selects[2 * index]], ties[selects[2 * index + 1]]) for index in range(slice_map.SLICES)]
@@ -346,35 +347,35 @@ def test_lane_deck_selects_follow_the_slice_map(pre, post):
 
 def test_lane_deck_with_the_full_driver():
     print("writing the lane deck on the full driver, 2.5 ns long")
-    text, estimates, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", driver="driver",
-                                        stop_time=2.5e-9, codes=(47, 47))
+    text, estimates, _ = lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", driver="driver",
+                                             stop_time=2.5e-9, codes=(47, 47))
     assert deck_lines(text)[3] == "driver"
     assert "driver_grouped" not in text
     assert "tran 1p 2.5n 0 2.5p uic" in text
     assert estimates[-1] > 2.5e-9 and estimates.size == 4
     with pytest.raises(ValueError, match="netlist file"):
-        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", codes=(47, 47))
+        lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", codes=(47, 47))
     with pytest.raises(ValueError, match="unknown driver"):
-        lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", driver="transmitter", codes=(47, 47))
+        lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", driver="transmitter", codes=(47, 47))
 
 
 def test_lane_deck_takes_its_codes():
     print("checking that the deck ties the codes it is given and fails without them")
-    text, _, _ = lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(74, 73))
+    text, _, _ = lane_deck.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(74, 73))
     codes = deck_lines(text)[2][12 + 2 * slice_map.SLICES:-4]
     # 74 is 1001010 and 73 is 1001001
     assert codes[:7] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vdd_tx", "vss"]
     assert codes[7:] == ["vdd_tx", "vss", "vss", "vdd_tx", "vss", "vss", "vdd_tx"]
     with pytest.raises(ValueError, match="codes"):
-        lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
+        lane_deck.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp")
     with pytest.raises(ValueError, match="fit"):
-        lane.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(128, 73))
+        lane_deck.deck_text("ss_hot", "/h.spice", "/n.spice", "/k.spice", "/g.sp", codes=(128, 73))
 
 
 def test_transmitter_levels():
     print("checking the transmitter core and top in spice/transmitter.sp")
     lines = driver_netlist.segment_lines(0) + driver_netlist.segment_lines(1)
-    text = lane.TRANSMITTER.read_text()
+    text = lane_deck.TRANSMITTER.read_text()
     logical = re.sub(r"\n\+", " ", text).splitlines()
     heads = {line.split()[1]: line.split()[2:] for line in logical if line.startswith(".subckt")}
     assert heads["transmitter_core"][22:] == lines + ["vdd", "vss"]
@@ -401,14 +402,14 @@ def test_transmitter_levels():
 
 def test_launch_estimates_and_data():
     print("checking launch estimates and the D input of one flip-flop")
-    estimates = lane.launch_estimates()
+    estimates = lane_deck.launch_estimates()
     # first ck90 rise after the 600 ps release is at 680 ps
-    assert estimates[0] == pytest.approx(680e-12 + 5e-12 + lane.DIVIDER_DELAY + lane.TREE_DELAY)
+    assert estimates[0] == pytest.approx(680e-12 + 5e-12 + lane_deck.DIVIDER_DELAY + lane_deck.TREE_DELAY)
     assert np.allclose(np.diff(estimates), 16 * UI)
-    assert estimates[-1] > lane.STOP_TIME
+    assert estimates[-1] > lane_deck.STOP_TIME
 
     # D carries the inverted bit and changes half a word clock after each estimate
-    points = lane.data_pwl([1, 0, 0, 1], estimates).split()
+    points = lane_deck.data_pwl([1, 0, 0, 1], estimates).split()
     assert points[:2] == ["0", "0"]
     change = (estimates[0] + 8 * UI) * 1e12
     assert points[2:6] == [f"{change - 5:.1f}p", "0", f"{change + 5:.1f}p", "{vdd}"]
@@ -418,15 +419,15 @@ def test_launch_estimates_and_data():
 
 def test_short_run_fails(tmp_path):
     print("reading a run that stopped early")
-    names = " ".join(lane.WAVES.values())
+    names = " ".join(lane_deck.WAVES.values())
     rows = "\n".join(f" {t:.6e} " + " ".join(["0.1"] * 8) for t in np.arange(0, 8e-9, 1e-12))
     path = write(tmp_path / "lane.dat", f" time {names}\n{rows}\n")
     with pytest.raises(measure.MeasureError, match="stopped"):
-        lane.read_waves(path)
-    rows = "\n".join(f" {t:.6e} " + " ".join(["0.1"] * 8) for t in np.linspace(0, lane.STOP_TIME, 200))
+        lane_deck.read_waves(path)
+    rows = "\n".join(f" {t:.6e} " + " ".join(["0.1"] * 8) for t in np.linspace(0, lane_deck.STOP_TIME, 200))
     path = write(tmp_path / "lane.dat", f" time {names}\n{rows}\n")
     with pytest.raises(measure.MeasureError, match="too few"):
-        lane.read_waves(path)
+        lane_deck.read_waves(path)
 
 
 def test_lane_prints_figures(signoff_environment, monkeypatch, capsys):
@@ -471,10 +472,10 @@ def test_missing_part_fails(tmp_path):
 
 def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
     print("writing a lane run folder at pre 4 post 8")
-    monkeypatch.setattr(lane.kit_cells, "write_cells", lambda folder, names: Path(folder) / "kit.spice")
+    monkeypatch.setattr(lane_deck.kit_cells, "write_cells", lambda folder, names: Path(folder) / "kit.spice")
     (tmp_path / "lane.dat").write_text("old")
-    deck, _, _ = lane.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8,
-                                 codes=(47, 47))
+    deck, _, _ = lane_deck.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8,
+                                      codes=(47, 47))
     grouped = (tmp_path / "driver_grouped.sp").read_text()
     assert grouped == "\n".join(driver_netlist.grouped(4, 8))
     assert [line.split()[-1] for line in grouped.splitlines() if line.startswith("x")] == \
@@ -485,7 +486,7 @@ def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
     # The full driver needs no file of its own
     other = tmp_path / "full"
     other.mkdir()
-    deck, _, _ = lane.write_deck(other, "tt", tmp_path / "h", tmp_path / "n", grouped=False, codes=(47, 47))
+    deck, _, _ = lane_deck.write_deck(other, "tt", tmp_path / "h", tmp_path / "n", grouped=False, codes=(47, 47))
     assert not (other / "driver_grouped.sp").exists()
     assert deck_lines(deck.read_text())[3] == "driver"
 
@@ -499,8 +500,8 @@ Total elapsed time (seconds) = 905.402
 
 def test_analysis_seconds_from_a_known_log():
     print("reading ngspice's analysis time from a known log")
-    assert lane.analysis_seconds(NGSPICE_REPORT) == pytest.approx(905.318)
-    assert lane.analysis_seconds("Total analysis time (seconds) = 2.5e+01\n") == pytest.approx(25.0)
+    assert lane_deck.analysis_seconds(NGSPICE_REPORT) == pytest.approx(905.318)
+    assert lane_deck.analysis_seconds("Total analysis time (seconds) = 2.5e+01\n") == pytest.approx(25.0)
 
 
 @pytest.mark.parametrize("log", [
@@ -514,27 +515,27 @@ def test_analysis_seconds_from_a_known_log():
 def test_analysis_seconds_fails_on_a_bad_log(log):
     print(f"reading a log without a readable analysis time: {log[:40]!r}")
     with pytest.raises(measure.MeasureError):
-        lane.analysis_seconds(log)
+        lane_deck.analysis_seconds(log)
 
 
 def test_cpu_seconds_count_work_not_waiting(tmp_path):
     print("timing a child that computes for 0.4 s and one that sleeps for 0.6 s")
     busy = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
-    code, busy_seconds = lane.run_timed([sys.executable, "-c", busy], tmp_path, None, tmp_path / "busy.log")
+    code, busy_seconds = lane_deck.run_timed([sys.executable, "-c", busy], tmp_path, None, tmp_path / "busy.log")
     assert code == 0 and 0.4 <= busy_seconds < 1.0
     sleep = "import time\ntime.sleep(0.6)\n"
-    code, sleep_seconds = lane.run_timed([sys.executable, "-c", sleep], tmp_path, None, tmp_path / "sleep.log")
+    code, sleep_seconds = lane_deck.run_timed([sys.executable, "-c", sleep], tmp_path, None, tmp_path / "sleep.log")
     assert code == 0 and sleep_seconds < 0.3
 
 
 def test_runner_reports_exit_and_time_out(tmp_path):
     print("running a child that fails and one that outlives its time-out")
-    code, _ = lane.run_timed([sys.executable, "-c", "print('error: no'); raise SystemExit(3)"], tmp_path, None,
-                             tmp_path / "fail.log")
+    code, _ = lane_deck.run_timed([sys.executable, "-c", "print('error: no'); raise SystemExit(3)"], tmp_path, None,
+                                  tmp_path / "fail.log")
     assert code == 3 and "error: no" in (tmp_path / "fail.log").read_text()
     with pytest.raises(subprocess.TimeoutExpired):
-        lane.run_timed([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, None,
-                       tmp_path / "slow.log", timeout_s=0.5)
+        lane_deck.run_timed([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, None,
+                            tmp_path / "slow.log", timeout_s=0.5)
 
 
 @pytest.mark.parametrize("log, code, failure", [
@@ -549,9 +550,9 @@ def test_run_without_a_good_report_fails(tmp_path, monkeypatch, log, code, failu
         Path(log_path).write_text(log)
         return code, 1.5
 
-    monkeypatch.setattr(lane, "run_timed", fake_run)
+    monkeypatch.setattr(lane_deck, "run_timed", fake_run)
     with pytest.raises(failure):
-        lane.run_ngspice(tmp_path / "lane.sp", {})
+        lane_deck.run_ngspice(tmp_path / "lane.sp", {})
 
 
 def test_run_with_a_good_report(tmp_path, monkeypatch):
@@ -563,16 +564,16 @@ def test_run_with_a_good_report(tmp_path, monkeypatch):
         Path(log_path).write_text(NGSPICE_REPORT)
         return 0, 897.5
 
-    monkeypatch.setattr(lane, "run_timed", fake_run)
-    _, cpu_seconds, analysis = lane.run_ngspice(tmp_path / "lane.sp", {})
+    monkeypatch.setattr(lane_deck, "run_timed", fake_run)
+    _, cpu_seconds, analysis = lane_deck.run_ngspice(tmp_path / "lane.sp", {})
     assert cpu_seconds == 897.5 and analysis == pytest.approx(905.318)
     assert calls == [(["ngspice", "-b", "lane.sp"], tmp_path)]
 
 
 def test_lane_deck_takes_extra_options():
     print("adding a solver option to the lane deck")
-    text, _, _ = lane.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", options=("trtol=1e6",),
-                                codes=(47, 47))
+    text, _, _ = lane_deck.deck_text("tt", "/h.spice", "/n.spice", "/k.spice", "/g.sp", options=("trtol=1e6",),
+                                     codes=(47, 47))
     assert "\n.options klu trtol=1e6\n" in text
 
 
@@ -582,14 +583,14 @@ def test_model_agreement_is_the_size_of_the_error(monkeypatch, tmp_path, model_m
     print(f"model eye {model_mv} mV against the lane's {lane_mv} mV")
     from types import SimpleNamespace
 
-    from model import eye, link
+    from model import eye
 
     waves = {"supply": np.full(4, 0.7), "time": np.arange(4.0), "clock": np.zeros(4)}
-    monkeypatch.setattr(lane, "read_waves", lambda path: waves)
-    monkeypatch.setattr(lane.measure, "launch_edges", lambda *arguments: np.array([1e-9, 1.64e-9]))
+    monkeypatch.setattr(lane_deck, "read_waves", lambda path: waves)
+    monkeypatch.setattr(measure, "launch_edges", lambda *arguments: np.array([1e-9, 1.64e-9]))
     report = SimpleNamespace(receiver_pulse="pulse", response=SimpleNamespace(error_pct=0.9, truncation_loss_pct=2.8),
                              far_end_rms=3e-3)
-    monkeypatch.setattr(link, "model_run", lambda *arguments, **keywords: report)
+    monkeypatch.setattr(lane, "model_run", lambda *arguments, **keywords: report)
     seen = []
 
     def fake_eye(pulse, bits, first, last):

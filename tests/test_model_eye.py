@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy import special
 
-from bench import measure, prbs
-from model import eye
+from bench import prbs
+from model import eye, sampling
 from model.response import UI, ModelError, Pulse
 
 STEP = UI / 160
@@ -105,7 +105,7 @@ def test_noiseless_eye_agrees_with_the_lane_measurement():
     height, delay = eye.noiseless_eye(pulse, bits, 16, 180)
     times = pulse.start + pulse.step * np.arange(200 * 16 + 160)
     waveform = sum((2.0 * bit - 1) * pulse.at(times - k * UI) for k, bit in enumerate(bits))
-    expected_delay, expected = measure.best_phase(times, waveform, bits, 0.0, np.arange(16, 181), pulse.peak_time)
+    expected_delay, expected = sampling.best_phase(times, waveform, bits, 0.0, np.arange(16, 181), pulse.peak_time)
     assert height == pytest.approx(expected, abs=1e-6)
     assert delay == pytest.approx(expected_delay)
 

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bench import prbs, slice_map
-from model import eye, ffe, response
+from bench import prbs
+from model import eye, ffe, response, slice_map
 from model.response import UI, Pulse
 
 STEP = UI / 16

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bench import prbs
+from bench import blocks, link_setup, prbs
 from model import link
 from model.channel import ChannelFit
 from model.response import RECONVOLUTION_LIMIT_PCT, UI, ModelError
@@ -70,12 +70,10 @@ def test_echo_outside_the_window_fails_the_run():
 
 def test_blocks_bench_exits_non_zero_on_the_echo(signoff_environment, monkeypatch, capsys):
     print("the blocks bench, its transistor runs stood in for by the echo run, must exit 1 and print no figure")
-    from bench import blocks
-
-    setting = blocks.Link((49, 47), None, CHANNEL, (0, 0), None)
-    monkeypatch.setattr(blocks, "shared_search", lambda *arguments: {"codes": (49, 47)})
-    monkeypatch.setattr(blocks, "prepare_link", lambda *arguments: setting)
-    monkeypatch.setattr(blocks, "word_to_pad", lambda *arguments: (run_waves(echo=0.08), EDGES, WORDS))
+    setting = link_setup.Link((49, 47), None, CHANNEL, (0, 0), None)
+    monkeypatch.setattr(link_setup, "shared_search", lambda *arguments: {"codes": (49, 47)})
+    monkeypatch.setattr(link_setup, "prepare_link", lambda *arguments: setting)
+    monkeypatch.setattr(link_setup, "word_to_pad", lambda *arguments: (run_waves(echo=0.08), EDGES, WORDS))
     assert blocks.main(["--model-only"]) == 1
     output = capsys.readouterr()
     assert " = " not in output.out

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from bench import lane, measure, tap_path, wireload
+from bench import lane_deck, measure, tap_path, wireload
 from spice.generate import driver as driver_netlist
 
 SPICE = wireload.spice_env.SPICE_DIR
@@ -329,7 +329,7 @@ def test_tap_path_deck_takes_another_ffe_mux(tmp_path):
     assert f".include {copy}" in text and f".include {tap_path.FFE_MUX}" not in text
     assert f".include {tap_path.FFE_MUX}" in tap_path.deck_text("tt", "header.spice", "cells.spice", "driver.sp",
                                                                 vectors)
-    assert lane.SEGMENT_LINES == wireload.SEGMENT_LINES
+    assert lane_deck.SEGMENT_LINES == wireload.SEGMENT_LINES
 
 
 def test_corner_list_takes_several_corners():

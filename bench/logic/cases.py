@@ -11,8 +11,9 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from bench import prbs, slice_map
+from bench import prbs
 from bench.logic import REPEATS, reference, trace
+from model import slice_map
 from model.calibration import CODES, RREF, Replicas
 
 PERIOD_PS = 640

@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from bench import slice_map  # noqa: E402
+from model import slice_map  # noqa: E402
 
 OUTPUT = ROOT / "spice" / "driver.sp"
 GENERATOR = Path(__file__).resolve().relative_to(ROOT).as_posix()

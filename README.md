@@ -258,7 +258,7 @@ The tap-path, grouped-driver and DC-sweep figures come from runs outside CI, eac
 
 Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (`xschem/asap7/`), which write the junction areas and perimeters from the fin count and a multiplier `m`. Every leaf schematic but `xschem/dlatch.sch` is written by a script in `xschem/generate/` through one schematic writer, so you edit the script, not the `.sch` file. The D latch is drawn by hand. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through `res_scale` and `cap_scale`. The channel (`bench/channel.sp`) and the AC-coupled receiver (`bench/receiver.sp`) belong to the testbench, not to the IP.
 
-Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an `m=` on the X line to the plain resistors and capacitors but not to the OSDI FinFETs. Slices on the same segment and tap are the same circuit on the same nodes, so a transistor run that carries data uses the driver grouped by segment and tap (`grouped` in `spice/generate/driver.py`, from the slice map in `bench/slice_map.py`): two instances of 15 with FFE off, four at pre 4 and post 8. The IP's driver keeps its 30 slices.
+Every element line of `sst_slice` carries `m={mult}`, because ngspice applies an `m=` on the X line to the plain resistors and capacitors but not to the OSDI FinFETs. Slices on the same segment and tap are the same circuit on the same nodes, so a transistor run that carries data uses the driver grouped by segment and tap (`grouped` in `spice/generate/driver.py`, from the slice map in `model/slice_map.py`): two instances of 15 with FFE off, four at pre 4 and post 8. The IP's driver keeps its 30 slices.
 
 ### Transmitter ports
 
@@ -327,7 +327,7 @@ The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's c
 6. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the chosen setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
 7. A second word-to-pad run at the chosen setting gives the response for `eye_height_mv` and `eye_width_ui`. It starts beside the run of step 5, at the setting that the model chose at that corner in the wire-load reruns (`EXPECTED_SETTINGS` in `bench/blocks.py`), and if the model chooses another setting that run is set aside and the chosen one is made beside step 6, so the figures never depend on the guess.
 
-The `lane` bench (`bench/lane.py`) needs only the codes and the FFE setting from steps 1 to 5. The two benches share those steps at a corner (`bench/shared_runs.py`): whichever reaches a step first runs it and keeps its outcome in `build/shared` under a key made from the corner's header, the cells' netlist and the source files that the step reads, and the other waits for it and takes the outcome, naming the folder of its runs in its log. A change to any of those files, a planted fault among them, gives a new key and new runs. The driver's states are kept the same way, so that a fault outside the driver reuses them. The lane bench then runs the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error and truncation loss beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
+The `lane` bench (`bench/lane.py`) needs only the codes and the FFE setting from steps 1 to 5. Those steps are in `bench/link_setup.py`, and the lane deck with its ngspice runner is in `bench/lane_deck.py`, which both benches and the driver bench import. The two benches share the steps at a corner (`bench/shared_runs.py`): whichever reaches a step first runs it and keeps its outcome in `build/shared` under a key made from the corner's header, the cells' netlist and the source files that the step reads, and the other waits for it and takes the outcome, naming the folder of its runs in its log. A change to any of those files, a planted fault among them, gives a new key and new runs. The driver's states are kept the same way, so that a fault outside the driver reuses them. The lane bench then runs the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error and truncation loss beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
 
 The `mismatch` bench (`python3 -m bench.mismatch --without-skew` in the sign-off) runs at every corner over 8 fixed seeds, two at a time, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The drive skew over the seeds, which needs a tap-line run for every seed, is a longer sweep: `make mismatch` runs it and its figures are recorded in `doc/runs/mismatch.csv`. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder on four threads and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
@@ -337,7 +337,7 @@ The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the R
 
 ### The link model
 
-The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, reconvolves the run's bits with the whole deconvolved window to check it, failing the run above 4 % (the mean absolute error as a percentage of the mean absolute pad voltage), and then truncates it to the shortest span that holds 99.9 % of its energy, printing that cut's own loss as `truncation_loss_pct`. `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter.
+The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, reconvolves the run's bits with the whole deconvolved window to check it, failing the run above 4 % (the mean absolute error as a percentage of the mean absolute pad voltage), and then truncates it to the shortest span that holds 99.9 % of its energy, printing that cut's own loss as `truncation_loss_pct`. `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter. `slice_map.py` is the FFE slice map that the model and the driver generator share, and `sampling.py` holds the bit sampling and phase choice that the lane measurement also uses. The model imports nothing from `bench/`, and a unit test holds it to that and keeps `bench/` free of import cycles.
 
 ## Documents
 
