@@ -88,19 +88,11 @@ def vote_check(level, replicas, margin=JUDGE_MARGIN):
 
 
 def search(folder, corner, header, netlist, env):
-    """Replica sweep, comparator check, planted offset, the level at the sweep's balance codes and the
-    logic's search on the model they fill. Returns what the level checks and the figures need."""
+    """Replica sweep, comparator check, the level at the sweep's balance codes and the logic's search on
+    the model they fill. Returns what the level checks and the figures need."""
     folder = Path(folder)
     sweep = calibration.replica_sweep(folder / "replica_sweep", header, netlist, env)
     check = calibration.comparator_check(folder / "comparator", header, netlist, env)
-
-    # Plant an offset in the comparator, which the swapped pair must cancel
-    planted = calibration.planted_figures(calibration.planted_check(folder / "planted", header, netlist, env))
-    if planted["planted_pairs_not_cancelled"]:
-        print_figures(planted)
-        raise measure.MeasureError(f"the swapped pair leaves a {planted['planted_offset_mv']:g} mV planted offset "
-                                   f"at {planted['planted_pairs_not_cancelled']} of "
-                                   f"{len(calibration.INPUT_LEVELS)} levels")
 
     # Take the references from the level at the sweep's balance codes
     balance = (sweep["pu_balance_code"], sweep["pd_balance_code"])
@@ -115,18 +107,18 @@ def search(folder, corner, header, netlist, env):
           f"{result['failure_code']}, after {result['comparisons']} comparisons", flush=True)
     if result["failure_code"] != 0 or min(codes) < 0:
         raise measure.MeasureError(f"the calibration failed with code {result['failure_code']}")
-    return {"sweep": sweep, "check": check, "planted": planted, "balance": balance, "level": level,
-            "replicas": replicas, "result": result, "codes": codes}
+    return {"sweep": sweep, "check": check, "balance": balance, "level": level, "replicas": replicas,
+            "result": result, "codes": codes}
 
 
 def calibrate(folder, corner, header, netlist, env, hold_to_model=True, found=None):
-    """The search (or found, its outcome from another bench), then with hold_to_model the transistor
-    level at both end codes, one code below and at the found codes, held against the model. Returns
-    the found codes, the model and the figures."""
+    """The search (or found, its outcome from another bench), then with hold_to_model the planted
+    offset and the transistor level at both end codes, one code below and at the found codes, held
+    against the model. Returns the found codes, the model and the figures."""
     folder = Path(folder)
     found = found or search(folder, corner, header, netlist, env)
-    sweep, check, planted, balance, level, replicas, result, codes = (
-        found[name] for name in ("sweep", "check", "planted", "balance", "level", "replicas", "result", "codes"))
+    sweep, check, balance, level, replicas, result, codes = (
+        found[name] for name in ("sweep", "check", "balance", "level", "replicas", "result", "codes"))
 
     # Check the transistor level against the model at both ends, at the found codes and one below
     judged = differ = unsettled = 0
@@ -141,8 +133,16 @@ def calibrate(folder, corner, header, netlist, env, hold_to_model=True, found=No
         name, pair = item
         return level if pair == balance else calibration.calibration_at(folder / name, header, netlist, env, *pair)
 
+    # Plant an offset in the comparator, which the swapped pair must cancel, beside the level runs
     with ThreadPoolExecutor(max_workers=calibration.WORKERS) as pool:
+        offset = pool.submit(calibration.planted_check, folder / "planted", header, netlist, env)
         runs = list(pool.map(level_at, checks))
+        planted = calibration.planted_figures(offset.result())
+    if planted["planted_pairs_not_cancelled"]:
+        print_figures(planted)
+        raise measure.MeasureError(f"the swapped pair leaves a {planted['planted_offset_mv']:g} mV planted offset "
+                                   f"at {planted['planted_pairs_not_cancelled']} of "
+                                   f"{len(calibration.INPUT_LEVELS)} levels")
     for (_, pair), run in zip(checks, runs):
         if pair == codes:
             level = run
