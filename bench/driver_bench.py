@@ -226,15 +226,9 @@ def pin_impedances(frequency, admittance, at=IMPEDANCE_FREQUENCY):
     return {pin: small_signal_impedance(1.0, point[index, index]) for index, pin in enumerate(PINS)}
 
 
-def driver_capacitance(frequency, admittance, pad, at=BAND_HIGH):
-    """The driver's own capacitance at each pin: the imaginary part of the pin's admittance over
-    omega at the frequency at, less the pad capacitor that the deck puts on the pin.
-
-    A value below zero means that the admittance was taken beyond a series element, where an
-    inductor cancels part of the capacitance, so it fails rather than meet a budget.
-    """
-    if not 0 < pad < 1e-9:
-        raise measure.MeasureError(f"pad capacitance {pad!r} F is out of range")
+def driver_capacitance(frequency, admittance, at=BAND_HIGH):
+    """The driver's own capacitance at each pin: the imaginary part of the admittance that the driver
+    presents at its side of the pin inductor, over omega at the frequency at."""
     index = sweep_point(frequency, at)
     point = np.asarray(admittance, dtype=complex)[index]
     if not np.all(np.isfinite(point)):
@@ -242,12 +236,30 @@ def driver_capacitance(frequency, admittance, pad, at=BAND_HIGH):
     omega = 2 * math.pi * float(np.asarray(frequency)[index])
     found = {}
     for position, pin in enumerate(PINS):
-        farads = point[position, position].imag / omega - pad
-        if farads < 0:
-            raise measure.MeasureError(f"{pin} reads {farads * 1e15:.1f} fF less than its {pad * 1e15:g} fF pad, "
-                                       "so the admittance was not taken on the driver's side")
+        farads = point[position, position].imag / omega
+        if farads <= 0:
+            raise measure.MeasureError(f"{pin} reads {farads * 1e15:.1f} fF on the driver's side, so the sensed "
+                                       "current's sign or its branch is wrong")
         found[pin] = float(farads)
     return found
+
+
+def own_admittance(bus_voltages, currents):
+    """Admittance matrix of the driver at its pad buses, at each frequency, from the bus voltages and the
+    driver's currents, one pair (padp, padn) for each of the two injections."""
+    voltages = [np.asarray(voltage, dtype=complex) for pair in bus_voltages for voltage in pair]
+    flows = [np.asarray(current, dtype=complex) for pair in currents for current in pair]
+    columns = voltages + flows
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or columns[0].size == 0:
+        raise measure.MeasureError("the bus voltages and driver currents need one shape, a point at least")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise measure.MeasureError("a bus voltage or driver current is not finite")
+    voltage = np.stack([np.stack([voltages[0], voltages[2]], axis=-1), np.stack([voltages[1], voltages[3]], axis=-1)],
+                       axis=-2)
+    current = np.stack([np.stack([flows[0], flows[2]], axis=-1), np.stack([flows[1], flows[3]], axis=-1)], axis=-2)
+    if np.any(np.abs(np.linalg.det(voltage)) == 0):
+        raise measure.MeasureError("the bus voltages are singular")
+    return current @ np.linalg.inv(voltage)
 
 
 def loaded_chords(point, high_pin, load_ohms=LOAD_OHMS):
@@ -654,15 +666,22 @@ def state_settings(chosen=None):
 STATE_SOURCES = ("bench", "model/slice_map.py", "spice/generate")
 
 
+# The driver's own current at each pad bus: the pin inductor's current into the bus less the current
+# of the inductor's substrate capacitor there, which the driver's budget leaves out
+BUS_CURRENT = ("let driver_{pad} = -i(l.xdriver.lpin_{pad}) - j(2*pi*frequency) * "
+               "@c.xdriver.cpin_{pad}_bus[capacitance] * v(xdriver.{pad}_bus)")
+
+
 def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
-    """Operating point and pin admittance of every setting with the data held at 1 and at 0.
+    """Operating point, pin admittance and the driver's own admittance of every setting with the data
+    held at 1 and at 0.
 
     Each state is biased into the 100 Ohm differential load with the channel's pad capacitor on each
     pin. One AC current into each pin in turn gives the pins' impedance matrix from 10 MHz to
     12.5 GHz, and the load's admittance is taken out of its inverse, which is exact for the
-    linearised circuit. The operating point is kept from the first sweep, so that a state costs two
-    operating points. driver holds the file and subcircuit whose pins are measured, and for the
-    driver's own capacitance that must be the level on the driver's side of any series element.
+    linearised circuit. The same sweeps give the voltage of each pad bus and the driver's current
+    there, whose matrices give the admittance on the driver's side of the pin inductors. The
+    operating point is kept from the first sweep, so that a state costs two operating points.
     Settings that repeat one another are run once.
     """
     folder = Path(folder)
@@ -673,6 +692,11 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
             f"Rload padp padn {LOAD_OHMS}", f"Cpad_p padp 0 {capacitance:g}", f"Cpad_n padn 0 {capacitance:g}",
             "* AC current probes", "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0",
             "* keep each sweep's operating point", ".options keepopinfo"]
+    buses = [f"v(xdriver.{pin}_bus)" for pin in PINS]
+    currents = [f"driver_{pin}" for pin in PINS]
+    saved = ["vdd", "vss", "padp", "padn"] + [f"xdriver.{pin}_bus" for pin in PINS]
+    saved += [f"l.xdriver.lpin_{pin}#branch" for pin in PINS]
+
     # each distinct state once, STATE_WORKERS at a time
     names = {}
     for setting_name, (pre, post) in settings.items():
@@ -698,29 +722,33 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
         control, outputs = [], [f"{name}_op.txt"]
         for index, (pin, source) in enumerate(injections.items()):
             control += [f"alter @{source}[acmag] = 1",
-                        f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}",
-                        f"wrdata {name}_{pin}.txt v(padp) v(padn)"]
+                        f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}"]
+            control += [BUS_CURRENT.format(pad=pad) for pad in PINS]
+            control.append(f"wrdata {name}_{pin}.txt v(padp) v(padn) " + " ".join(buses + currents))
             if index == 0:
                 control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
             control.append(f"alter @{source}[acmag] = 0")
             outputs.append(f"{name}_{pin}.txt")
         seconds = run_state(folder, name, f"notch-relay driver at pre {pre} post {post}, {data}, "
                             f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env,
-                            (DATA[data], pre, post, pu_code, pd_code), load, control,
-                            ["vdd", "vss", "padp", "padn"], outputs, driver)
+                            (DATA[data], pre, post, pu_code, pd_code), load, control, saved, outputs, driver)
 
-        # form the pins' admittance from the two sweeps
-        columns, frequency = [], None
+        # form the pins' admittance and the driver's own from the two sweeps
+        columns, bus_columns, current_columns, frequency = [], [], [], None
         for pin in injections:
-            sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", ["v(padp)", "v(padn)"])
+            sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt",
+                                                  ["v(padp)", "v(padn)"] + buses + currents)
             if frequency is None:
                 frequency = sweep_frequency
             elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
                 raise measure.MeasureError(f"the {name} {pin} sweep has other frequencies than the first")
             columns.append((vectors["v(padp)"], vectors["v(padn)"]))
+            bus_columns.append(tuple(vectors[bus] for bus in buses))
+            current_columns.append(tuple(vectors[current] for current in currents))
         point = read_point(folder / f"{name}_op.txt", ["v(vdd)", "v(vss)", "v(padp)", "v(padn)"])
         return seconds, {"setting": (pre, post), "data": data, "point": point, "frequency": frequency,
-                         "admittance": driver_admittance(impedance_matrix(*columns))}
+                         "admittance": driver_admittance(impedance_matrix(*columns)),
+                         "own_admittance": own_admittance(bus_columns, current_columns)}
 
     with ThreadPoolExecutor(max_workers=STATE_WORKERS) as pool:
         results = dict(zip(names, pool.map(run, names)))
@@ -752,30 +780,16 @@ def state_figures(states):
             "return_loss_state": loss_state, "return_loss_by_state": loss}
 
 
-def capacitance_figures(states, pad):
+def capacitance_figures(states):
     """The driver's own capacitance at each pin of every state, and the highest."""
     if not states:
         raise measure.MeasureError("no driver state to measure")
-    capacitance = {state: driver_capacitance(item["frequency"], item["admittance"], pad)
+    capacitance = {state: driver_capacitance(item["frequency"], item["own_admittance"])
                    for state, item in states.items()}
     capacitance_at, capacitance_value = highest({(state, pin): value for state, pins in capacitance.items()
                                                  for pin, value in pins.items()})
     return {"pad_capacitance_f": capacitance_value, "pad_capacitance_at": capacitance_at,
             "pad_capacitance_by_state": capacitance}
-
-
-def core_states(folder, header, netlist, env, pu_code, pd_code):
-    """The FFE-off states of the driver without its pin inductors, its pad buses on the pins.
-
-    The pin inductor parts the driver's capacitance from the pad's, so the pad-side admittance reads
-    less than the pad alone. The driver's own capacitance is taken on the driver's side, where the
-    plan's budget applies, in a folder of its own.
-    """
-    folder = Path(folder) / "driver_side"
-    folder.mkdir(parents=True, exist_ok=True)
-    core = folder / "driver_side.sp"
-    core.write_text(driver_netlist.bus_pads(DRIVER.read_text()))
-    return driver_states(folder, header, netlist, env, pu_code, pd_code, {"ffe_off": (0, 0)}, (core, "driver"))
 
 
 # Command line
@@ -804,10 +818,8 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
     figures = state_figures(states)
     print(f"{prefix}: {len(states)} states done in {measured['cpu_seconds']:.1f} CPU s", flush=True)
 
-    # the driver's side of the pin inductors
-    driver_side = core_states(folder, header, netlist, env, pu_code, pd_code)
-    figures |= capacitance_figures(driver_side["states"], pad)
-    print(f"{prefix}: driver side of the pin inductors done in {driver_side['cpu_seconds']:.1f} CPU s", flush=True)
+    # the driver's side of the pin inductors, at FFE off
+    figures |= capacitance_figures({name: state for name, state in states.items() if name.startswith("ffe_off_")})
 
     # impedance
     state, pin = figures["zout_at"]
@@ -870,7 +882,7 @@ def run_all(folder, corner, header, netlist, env, pu_code, pd_code, chosen=None,
         for name, value in model_gains.items():
             report(name, value)
 
-    cpu_seconds = measured["cpu_seconds"] + driver_side["cpu_seconds"] + result["cpu_seconds"]
+    cpu_seconds = measured["cpu_seconds"] + result["cpu_seconds"]
     return figures | {"chords": chords, "swing_vppd": swing, "boost_db": result["boost_db"],
                       "cpu_seconds": cpu_seconds}
 

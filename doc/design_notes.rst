@@ -200,7 +200,7 @@ The driver's own capacitance at each pad, taken as the imaginary part of the pin
 
 1. Equal switch shares with stacked low weights (the trim mend above) left the capacitance where it was: 60.2 and 55.0 fF at tt (codes 48 and 46) and 62.2 and 63.1 fF at ff_cold (25 and 24), FFE off, with return loss 8.61 and 8.49 dB (scratch runs of the return-loss deck).
 2. Halving every coded switch (4, 2 and 1 fins on weights 6 to 4 and stacks of 2 to 16 below, a 58 % share) brought ff_cold only to 55.3 to 57.4 fF and tt to 55.4 to 57.9 fF, because most of the floating nodes' load is not in the fins. It made the pull-down steps uneven (0.18 to 1.64 % of the leg at ff_cold) and cut the pull-up's strong-end margin at ss_hot to 22 %, so it was not kept.
-3. A pin inductor of 200 pH between the pad bus and each pad, with a Q of 10 at 12.5 GHz (1.57 Ohm, following ``res_scale``) and 4 fF to the substrate at each end, parts the driver's capacitance from the pad's. Every replica leg carries 47.1 Ohm in series, 30 times the inductor's resistance, so calibration trims it out with the legs. On the driver's side of the inductor the capacitance is unchanged (55.5 to 61.8 fF), but return loss rose to 13.0 dB at tt and 12.9 dB at ff_cold with FFE off, and to 12.72 dB at ff_cold in the worst state, pre 4 and post 8 at data 0 (driver bench, ff_cold, codes 27 and 25, chosen setting pre 2 and post 8). The pad's own admittance now reads below the pad, so the driver bench takes the capacitance from a second run of the driver with its inductors taken out and its pad buses on the pins.
+3. A pin inductor of 200 pH between the pad bus and each pad, with a Q of 10 at 12.5 GHz (1.57 Ohm, following ``res_scale``) and 4 fF to the substrate at each end, parts the driver's capacitance from the pad's. Every replica leg carries 47.1 Ohm in series, 30 times the inductor's resistance, so calibration trims it out with the legs. On the driver's side of the inductor the capacitance is unchanged (55.5 to 61.8 fF), but return loss rose to 13.0 dB at tt and 12.9 dB at ff_cold with FFE off, and to 12.72 dB at ff_cold in the worst state, pre 4 and post 8 at data 0 (driver bench, ff_cold, codes 27 and 25, chosen setting pre 2 and post 8). The pad's own admittance now reads below the pad, so the capacitance is taken on the driver's side. A second run of the driver with its inductors taken out and its pad buses on the pins gave it at first. The driver bench now takes it from the sweeps of each state, as the admittance that the driver's currents at its pad buses (the pin inductor's current less that of its substrate capacitor there) give with the bus voltages, so the second run is no longer made.
 
 The capacitance is set by the trim: the leg covers 2.6:1 in conductance, so at the fast corners as much conductance lies switched off as the leg needs, and its nodes float on the pad. The 30 fF budget stays in ``signoff/pending`` with the best figure.
 

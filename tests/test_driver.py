@@ -290,19 +290,3 @@ def test_pin_inductors_sit_between_the_pad_buses_and_the_pads():
         assert resistor and resistor[0][1] == inductor[0][2] and resistor[0][2] == pad
         assert "res_scale" in resistor[0][3]
         assert sorted(words[1] for words in lines if words[0].startswith(f"Cpin_{pad}")) == [pad, f"{pad}_bus"]
-
-
-def test_bus_pads_takes_the_pin_inductors_out():
-    print("taking the pin inductors out of the grouped driver puts the slices and pad buses on the pads")
-    text = driver.bus_pads("\n".join(driver.grouped(4, 8)))
-    assert "Lpin_" not in text and "Rpin_" not in text and "Cpin_" not in text
-    slices = [line for line in text.splitlines() if line.startswith("xs")]
-    assert len(slices) == 4 and all(" padp padn vdd vss sst_slice " in line for line in slices)
-    assert "Cw_padp_bus padp vss" in text
-
-
-def test_bus_pads_refuses_a_driver_without_pin_inductors():
-    print("a driver text with no pin inductors must fail")
-    text = "\n".join(line for line in driver.grouped(0, 0) if "pin_" not in line)
-    with pytest.raises(ValueError):
-        driver.bus_pads(text)

@@ -9,6 +9,7 @@ import pytest
 
 from bench import driver_bench, measure, spice_env
 from model import slice_map
+from spice.generate import driver as driver_netlist
 
 PAD = 150e-15
 NYQUIST = 12.5e9
@@ -413,6 +414,40 @@ def test_a_run_clears_its_old_result(tmp_path):
         driver_bench.run_deck(tmp_path, "quiet", text, ["quiet_op.txt"], run_environment(tmp_path))
 
 
+
+def test_bus_currents_give_the_driver_side_in_ngspice(tmp_path):
+    print("a two-pin stand-in driver of 48 and 52 Ohm with 55 and 58 fF, behind the IP's pin inductors, is read "
+          "back from the sensed currents of one AC run")
+    lines = ["sensed driver", ".param cap_scale=1.2 res_scale=1.0", ".subckt driver padp padn vss"]
+    for pad, ohms, farads in (("padp", 48, 55e-15), ("padn", 52, 58e-15)):
+        lines += [f"Rdrv_{pad} {pad}_bus vss {ohms}", f"Cdrv_{pad} {pad}_bus vss {farads:g}"]
+    lines += ["Ccouple padp_bus padn_bus 3f"] + driver_netlist.pin_inductors() + [".ends driver",
+              "Xdriver padp padn 0 driver", "Rload padp padn 100", "Cpad_p padp 0 150f", "Cpad_n padn 0 150f",
+              "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0", ".control", "set wr_singlescale",
+              "set wr_vecnames", "save padp padn xdriver.padp_bus xdriver.padn_bus l.xdriver.lpin_padp#branch "
+              "l.xdriver.lpin_padn#branch"]
+    names = ["v(xdriver.padp_bus)", "v(xdriver.padn_bus)", "driver_padp", "driver_padn"]
+    for pin, source in (("padp", "iinj_p"), ("padn", "iinj_n")):
+        lines += [f"alter @{source}[acmag] = 1", f"ac lin 3 10meg {driver_bench.BAND_HIGH:g}"]
+        lines += [driver_bench.BUS_CURRENT.format(pad=pad) for pad in ("padp", "padn")]
+        lines += [f"wrdata sensed_{pin}.txt " + " ".join(names), f"alter @{source}[acmag] = 0"]
+    lines += ["rusage all", ".endc", ".end"]
+    driver_bench.run_deck(tmp_path, "sensed", "\n".join(lines) + "\n", ["sensed_padp.txt", "sensed_padn.txt"],
+                          run_environment(tmp_path))
+
+    # the driver's own admittance, without the inductor's 4.8 fF at the bus
+    sweeps = [driver_bench.read_sweep(tmp_path / f"sensed_{pin}.txt", names) for pin in ("padp", "padn")]
+    frequency = sweeps[0][0]
+    own = driver_bench.own_admittance([(vectors[names[0]], vectors[names[1]]) for _, vectors in sweeps],
+                                      [(vectors[names[2]], vectors[names[3]]) for _, vectors in sweeps])
+    omega = 2 * np.pi * frequency
+    assert np.allclose(own[:, 0, 0], 1 / 48 + 1j * omega * 58e-15, rtol=1e-6)
+    assert np.allclose(own[:, 1, 1], 1 / 52 + 1j * omega * 61e-15, rtol=1e-6)
+    assert np.allclose(own[:, 0, 1], -1j * omega * 3e-15, rtol=1e-6)
+    found = driver_bench.driver_capacitance(frequency, own)
+    assert found == {"padp": pytest.approx(58e-15, rel=1e-6), "padn": pytest.approx(61e-15, rel=1e-6)}
+
+
 # driver states
 
 def sweep_frequencies():
@@ -420,12 +455,16 @@ def sweep_frequencies():
 
 
 def pin_state(ohms_p=50.0, ohms_n=50.0, driver_p=60e-15, driver_n=60e-15):
-    """Pin admittance of a driver with the deck's pad on each pin, as driver_states forms it."""
+    """Pin admittance of a driver with the deck's pad on each pin, and the driver's own admittance, as
+    driver_states forms them."""
     frequency = sweep_frequencies()
     admittance = np.zeros((frequency.size, 2, 2), dtype=complex)
     admittance[:, 0, 0] = pin_admittance(ohms_p, PAD + driver_p, frequency)
     admittance[:, 1, 1] = pin_admittance(ohms_n, PAD + driver_n, frequency)
-    return {"frequency": frequency, "admittance": admittance}
+    own = np.zeros_like(admittance)
+    own[:, 0, 0] = pin_admittance(ohms_p, driver_p, frequency)
+    own[:, 1, 1] = pin_admittance(ohms_n, driver_n, frequency)
+    return {"frequency": frequency, "admittance": admittance, "own_admittance": own}
 
 
 def test_sweep_holds_both_ends():
@@ -459,35 +498,58 @@ def test_pin_impedances_need_the_10_mhz_point():
         driver_bench.pin_impedances(state["frequency"] + 90e6, state["admittance"])
 
 
-def test_driver_capacitance_less_the_pad():
-    print("210 fF on padp and 195 fF on padn with a 150 fF pad leave 60 and 45 fF")
+def test_driver_capacitance_on_its_side():
+    print("60 fF on padp and 45 fF on padn on the driver's side of the pin inductors")
     state = pin_state(driver_p=60e-15, driver_n=45e-15)
-    found = driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
+    found = driver_bench.driver_capacitance(state["frequency"], state["own_admittance"])
     assert found["padp"] == pytest.approx(60e-15, rel=1e-9)
     assert found["padn"] == pytest.approx(45e-15, rel=1e-9)
 
 
-def test_driver_capacitance_beyond_a_series_inductor_fails():
-    print("a pin that reads less than its pad was measured beyond an inductor and must fail")
+def test_driver_capacitance_below_zero_fails():
+    print("a driver that reads as an inductance was sensed with the wrong sign or branch and must fail")
     state = pin_state(driver_p=-20e-15)
     with pytest.raises(measure.MeasureError, match="driver's side"):
-        driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
-
-
-@pytest.mark.parametrize("pad", [0.0, -150e-15, float("nan"), 1.0])
-def test_driver_capacitance_rejects_a_bad_pad(pad):
-    print(f"pad {pad} F must fail")
-    state = pin_state()
-    with pytest.raises(measure.MeasureError):
-        driver_bench.driver_capacitance(state["frequency"], state["admittance"], pad)
+        driver_bench.driver_capacitance(state["frequency"], state["own_admittance"])
 
 
 def test_driver_capacitance_rejects_a_garbled_admittance():
     print("a non-finite admittance at 12.5 GHz must fail")
     state = pin_state()
-    state["admittance"][-1, 0, 0] = complex(float("nan"), 0)
+    state["own_admittance"][-1, 0, 0] = complex(float("nan"), 0)
     with pytest.raises(measure.MeasureError):
-        driver_bench.driver_capacitance(state["frequency"], state["admittance"], PAD)
+        driver_bench.driver_capacitance(state["frequency"], state["own_admittance"])
+
+
+def test_own_admittance_of_a_coupled_pair():
+    print("a coupled two-pin driver is recovered from its bus voltages and currents under two injections")
+    frequency = sweep_frequencies()
+    own = np.zeros((frequency.size, 2, 2), dtype=complex)
+    own[:, 0, 0] = pin_admittance(48.0, 55e-15, frequency)
+    own[:, 1, 1] = pin_admittance(52.0, 58e-15, frequency)
+    own[:, 0, 1] = own[:, 1, 0] = -2j * np.pi * frequency * 3e-15
+    voltages = np.stack([np.stack([np.full(frequency.size, 0.9), np.full(frequency.size, 0.2j)], axis=-1),
+                         np.stack([np.full(frequency.size, 0.1), np.full(frequency.size, 1.1 + 0.3j)], axis=-1)],
+                        axis=-2)
+    currents = own @ voltages
+    pairs = [(voltages[:, 0, column], voltages[:, 1, column]) for column in (0, 1)]
+    flows = [(currents[:, 0, column], currents[:, 1, column]) for column in (0, 1)]
+    assert np.allclose(driver_bench.own_admittance(pairs, flows), own, rtol=1e-9, atol=1e-15)
+
+
+@pytest.mark.parametrize("case", ["singular", "nan", "short"])
+def test_own_admittance_rejects_bad_sweeps(case):
+    print(f"bus voltages and currents that are {case} must fail")
+    ones, zeros = np.ones(4, dtype=complex), np.zeros(4, dtype=complex)
+    pairs, flows = [(ones, zeros), (zeros, ones)], [(ones, zeros), (zeros, ones)]
+    if case == "singular":
+        pairs = [(ones, ones), (ones, ones)]
+    elif case == "nan":
+        flows = [(ones, np.full(4, np.nan, dtype=complex)), (zeros, ones)]
+    else:
+        flows = [(ones[:3], zeros), (zeros, ones)]
+    with pytest.raises(measure.MeasureError):
+        driver_bench.own_admittance(pairs, flows)
 
 
 def test_loaded_chords_of_both_legs():
@@ -538,7 +600,7 @@ def test_state_figures_take_the_worst_state(worse):
     assert found["zout_ohm"] == pytest.approx(56.0, abs=1e-3)
     assert found["return_loss_state"] == worse
     assert found["return_loss_frequency_hz"] == pytest.approx(NYQUIST)
-    capacitance = driver_bench.capacitance_figures(states, PAD)
+    capacitance = driver_bench.capacitance_figures(states)
     assert capacitance["pad_capacitance_at"] == (worse, "padn")
     assert capacitance["pad_capacitance_f"] == pytest.approx(80e-15, rel=1e-9)
 
@@ -554,17 +616,23 @@ def test_state_figures_need_a_state():
     with pytest.raises(measure.MeasureError):
         driver_bench.state_figures({})
     with pytest.raises(measure.MeasureError):
-        driver_bench.capacitance_figures({}, PAD)
+        driver_bench.capacitance_figures({})
 
 
 def write_state(folder, name, network_state, point):
-    """The files of one state as its deck writes them, from a driver's pin admittance."""
+    """The files of one state as its deck writes them, from a driver's pin admittance. The pad buses
+    stand on the pins, so the driver's currents are its own admittance times the pin voltages."""
     frequency = network_state["frequency"]
     network = loaded_network(network_state["admittance"][:, 0, 0], network_state["admittance"][:, 1, 1])
+    names = ["v(padp)", "v(padn)", "v(xdriver.padp_bus)", "v(xdriver.padn_bus)", "driver_padp", "driver_padn"]
     for pin, column in zip(("padp", "padn"), network_columns(network)):
-        rows = [" frequency v(padp) v(padp) v(padn) v(padn)"]
-        rows += [f" {f:.10e} {p.real:.12e} {p.imag:.12e} {n.real:.12e} {n.imag:.12e}"
-                 for f, p, n in zip(frequency, *column)]
+        own = network_state["own_admittance"]
+        currents = (own[:, 0, 0] * column[0] + own[:, 0, 1] * column[1],
+                    own[:, 1, 0] * column[0] + own[:, 1, 1] * column[1])
+        vectors = list(column) + list(column) + list(currents)
+        rows = [" frequency " + " ".join(f"{vector} {vector}" for vector in names)]
+        rows += [f" {f:.10e} " + " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
+                 for f, *values in zip(frequency, *vectors)]
         (folder / f"{name}_{pin}.txt").write_text("\n".join(rows) + "\n")
     (folder / f"{name}_op.txt").write_text(" padp v(vdd) v(vss) v(padp) v(padn)\n"
                                           f" {point[0]} 0.7 0.0 {point[0]} {point[1]}\n")
@@ -589,6 +657,9 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch, cell_files):
         assert ".options keepopinfo" in load and "Rload padp padn 100" in load
         assert control.count(f"ac lin {driver_bench.SWEEP_POINTS} 1e+07 1.25e+10") == 2
         assert control.index("setplot op1") < control.index("alter @iinj_n[acmag] = 1")
+        for pad in ("padp", "padn"):
+            assert control.count(driver_bench.BUS_CURRENT.format(pad=pad)) == 2
+            assert f"l.xdriver.lpin_{pad}#branch" in saved and f"xdriver.{pad}_bus" in saved
         high = 0.53 if taps["main"] else 0.18
         write_state(Path(folder), name, pin_state(ohms_p=50.0 + pre), (high, 0.71 - high))
         return 1.0
@@ -604,7 +675,7 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch, cell_files):
     assert measured["states"]["ffe_off_data0"]["point"]["v(padp)"] == pytest.approx(0.18)
     found = driver_bench.state_figures(measured["states"])
     assert found["zout_ohm"] == pytest.approx(54.0, abs=1e-3)
-    capacitance = driver_bench.capacitance_figures(measured["states"], measured["pad_capacitance_f"])
+    capacitance = driver_bench.capacitance_figures(measured["states"])
     assert capacitance["pad_capacitance_f"] == pytest.approx(60e-15, rel=1e-6)
 
 
@@ -622,20 +693,6 @@ def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch, cell_files
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
     with pytest.raises(measure.MeasureError, match="other frequencies"):
         driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, driver_bench.state_settings())
-
-
-def test_core_states_measure_the_driver_without_its_pin_inductors(tmp_path, monkeypatch):
-    print("the driver's own capacitance is taken at FFE off on the driver with its pad buses on the pins")
-    seen = {}
-
-    def fake_states(folder, header, netlist, env, pu_code, pd_code, settings, driver):
-        seen.update(folder=Path(folder), settings=settings, text=Path(driver[0]).read_text(), name=driver[1])
-        return {"states": {}, "pad_capacitance_f": PAD, "cpu_seconds": 0.0}
-
-    monkeypatch.setattr(driver_bench, "driver_states", fake_states)
-    driver_bench.core_states(tmp_path, "header", "netlist", {}, 49, 47)
-    assert seen["folder"] == tmp_path / "driver_side" and seen["settings"] == {"ffe_off": (0, 0)}
-    assert seen["name"] == "driver" and "Lpin_" not in seen["text"] and "padp_bus" not in seen["text"].split()
 
 
 def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch, cell_files):

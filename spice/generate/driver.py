@@ -71,21 +71,6 @@ def pin_inductors(inductance=PIN_INDUCTANCE):
     return lines
 
 
-def bus_pads(text):
-    """A driver without its pin inductors, its pad buses on the pads, for a measure on the driver's side."""
-    buses = {f"{pad}_bus": pad for pad in PADS}
-    lines, dropped = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith(("lpin_", "rpin_", "cpin_")):
-            dropped += 1
-            continue
-        lines.append(line if line.startswith("*") else " ".join(buses.get(word, word) for word in words))
-    if dropped != 4 * len(PADS):
-        raise ValueError(f"the driver text holds {dropped} pin inductor lines, not {4 * len(PADS)}")
-    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
-
-
 def slice_line(name, segment, select_index, mult=None):
     line = (f"{name} " + " ".join(segment_lines(segment)) + f" sel{select_index}_1 sel{select_index}_0 "
             + codes() + " padp_bus padn_bus vdd vss sst_slice")
