@@ -41,6 +41,22 @@ BAND_POINTS = 125
 # ends fall on a point
 SWEEP_POINTS = 126
 
+# S-parameter ports of a driver state: the pins and the driver's pad buses, each behind a capacitor so
+# that the operating point stays the bench's. One sp analysis solves one operating point for all four,
+# where an AC current into each pin in turn took an operating point each.
+PORTS = (("padp", "padp"), ("padn", "padn"), ("bus_p", "xdriver.padp_bus"), ("bus_n", "xdriver.padn_bus"))
+PORT_FARADS = 1e-6
+PORT_OHMS = 50
+PORT_ADMITTANCES = [f"y_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+
+# The impedance bench holds each pin through an inductor, a short at DC and an open at 10 MHz, so that its
+# port sees the pin alone
+HOLD_HENRIES = 1.0
+
+# The capacitance of the pin inductor's substrate capacitor at each bus, as ngspice holds it, written
+# beside the sweep; the driver's budget leaves it out
+BUS_CAPACITANCE = "let cbus_{pad} = 0 * frequency + @c.xdriver.cpin_{pad}_bus[capacitance]"
+
 BOOST_PRE = 4
 BOOST_POST = 8
 
@@ -244,22 +260,48 @@ def driver_capacitance(frequency, admittance, at=BAND_HIGH):
     return found
 
 
-def own_admittance(bus_voltages, currents):
-    """Admittance matrix of the driver at its pad buses, at each frequency, from the bus voltages and the
-    driver's currents, one pair (padp, padn) for each of the two injections."""
-    voltages = [np.asarray(voltage, dtype=complex) for pair in bus_voltages for voltage in pair]
-    flows = [np.asarray(current, dtype=complex) for pair in currents for current in pair]
-    columns = voltages + flows
-    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or columns[0].size == 0:
-        raise measure.MeasureError("the bus voltages and driver currents need one shape, a point at least")
-    if not all(np.all(np.isfinite(column)) for column in columns):
-        raise measure.MeasureError("a bus voltage or driver current is not finite")
-    voltage = np.stack([np.stack([voltages[0], voltages[2]], axis=-1), np.stack([voltages[1], voltages[3]], axis=-1)],
-                       axis=-2)
-    current = np.stack([np.stack([flows[0], flows[2]], axis=-1), np.stack([flows[1], flows[3]], axis=-1)], axis=-2)
-    if np.any(np.abs(np.linalg.det(voltage)) == 0):
-        raise measure.MeasureError("the bus voltages are singular")
-    return current @ np.linalg.inv(voltage)
+def port_networks(frequency, admittance, bus_capacitance, port_farads=PORT_FARADS):
+    """The pins' impedance matrix and the driver's own admittance at its pad buses, at each frequency,
+    from the admittance matrix of the four ports (padp, padn and the two pad buses).
+
+    Each port's series capacitor is taken out of the ports' impedance matrix first, which is exact. With
+    the bus ports open, the pins' impedance matrix is the pad block of what is left. Its admittance
+    matrix holds the pin inductor's admittance off the diagonal between each bus and its pad, and the
+    driver, that inductor and the inductor's substrate capacitor at the bus on the bus diagonal, so the
+    driver's own admittance is the bus block with the other two taken off.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    bus_capacitance = np.asarray(bus_capacitance, dtype=float)
+    if admittance.shape != (frequency.size, 4, 4) or bus_capacitance.shape != (frequency.size, 2):
+        raise measure.MeasureError("the ports need a 4 x 4 admittance and two bus capacitances at every frequency")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.isfinite(bus_capacitance))):
+        raise measure.MeasureError("a port admittance or bus capacitance is not finite")
+    if np.any(np.abs(np.linalg.det(admittance)) == 0):
+        raise measure.MeasureError("the ports' admittance matrix is singular")
+    omega = 2 * math.pi * frequency[:, None, None]
+    network = np.linalg.inv(admittance) - np.eye(4) / (1j * omega * port_farads)
+    inner = np.linalg.inv(network)
+    inductors = np.stack([np.diag(row) for row in inner[:, 2:, :2]])
+    own = inner[:, 2:, 2:] + np.stack([np.diag(row) for row in inductors])
+    own = own - 1j * omega * np.stack([np.diag(row) for row in bus_capacitance])
+    return network[:, :2, :2], own
+
+
+def held_admittance(frequency, ports, hold_henries=HOLD_HENRIES, port_farads=PORT_FARADS):
+    """The driver's admittance matrix at its pins from the two ports' admittance, with each port's
+    series capacitor and each hold inductor taken out, which is exact. A diagonal entry is the current
+    into its pin for 1 V there with the other pin held, as a hold source at AC ground holds it."""
+    ports = np.asarray(ports, dtype=complex)
+    if ports.shape != (2, 2) or not np.all(np.isfinite(ports)) or not frequency > 0:
+        raise measure.MeasureError("the ports need a finite 2 x 2 admittance at a positive frequency")
+    if np.linalg.det(ports) == 0:
+        raise measure.MeasureError("the ports' admittance matrix is singular")
+    omega = 2 * math.pi * frequency
+    network = np.linalg.inv(ports) - np.eye(2) / (1j * omega * port_farads)
+    if np.linalg.det(network) == 0:
+        raise measure.MeasureError("the pins' impedance matrix is singular")
+    return np.linalg.inv(network) - np.eye(2) / (1j * omega * hold_henries)
 
 
 def loaded_chords(point, high_pin, load_ohms=LOAD_OHMS):
@@ -422,15 +464,17 @@ def deck_text(title, header, netlist, driver_file, driver_name, setting, load_li
     return "\n".join(lines) + "\n"
 
 
-def full_nodeset(text, groups):
+def full_nodeset(text, groups, unset=()):
     """Nodeset lines for the full driver from the node voltages of the grouped one.
 
     text holds the .ic lines that wrnodev writes. Every node inside a group's instance is set on each
-    slice of the group, and the other nodes as they are.
+    slice of the group, and the other nodes as they are, but for the bench nodes named in unset.
     """
     slices = {f"xs{segment}_{tap}": range(first, first + count) for segment, tap, first, count in groups}
     lines, seen = [], set()
     for node, value in NODE_VOLTAGE.findall(text):
+        if node.lower() in unset:
+            continue
         try:
             volts = float(value)
         except ValueError:
@@ -472,7 +516,7 @@ SEED_OPTIONS = ("rshunt=1e8",)
 
 
 def run_state(folder, name, title, header, netlist, env, setting, load_lines, control_lines, saved, outputs,
-              driver=(DRIVER, "driver")):
+              driver=(DRIVER, "driver"), unset=()):
     """Run one static state on the full driver, seeded by the grouped driver. Return the CPU seconds.
 
     From zero the full driver's operating point takes about 500 Newton iterations of gmin stepping
@@ -492,7 +536,7 @@ def run_state(folder, name, title, header, netlist, env, setting, load_lines, co
 
     # set its voltages on the full driver
     nodeset = folder / f"{name}_nodeset.sp"
-    lines = full_nodeset((folder / f"{name}_seed.ic").read_text(), slice_map.groups(pre, post))
+    lines = full_nodeset((folder / f"{name}_seed.ic").read_text(), slice_map.groups(pre, post), unset)
     nodeset.write_text("\n".join(["* operating point of the grouped driver on every slice"] + lines) + "\n")
 
     # run the full driver
@@ -518,39 +562,46 @@ def output_impedance(folder, header, netlist, env, pu_code, pd_code, driver=(DRI
     for state, taps in DATA.items():
         name = f"impedance_{state}"
         level = {pin: 0.75 if pin == high_pin[state] else 0.25 for pin in sources}
-        load = ["* pins held at their operating points, each source also the AC probe"]
-        load += [f"{source} {pin} 0 dc {{{level[pin]}*vdd}} ac 0" for pin, source in sources.items()]
-        load += ["* keep the first sweep's operating point", ".options keepopinfo"]
+        load = [f"* pins held at their operating points through {HOLD_HENRIES:g} H, an open circuit at "
+                f"{IMPEDANCE_FREQUENCY / 1e6:g} MHz, each with its S-parameter port behind its capacitor"]
+        for number, (pin, source) in enumerate(sources.items(), start=1):
+            load += [f"{source} hold_{pin} 0 dc {{{level[pin]}*vdd}}", f"Lhold_{pin} hold_{pin} {pin} {HOLD_HENRIES:g}",
+                     f"Cport_{pin} {pin} port_{pin} {PORT_FARADS:g}",
+                     f"Vport_{pin} port_{pin} 0 dc 0 ac 1 portnum {number} z0 {PORT_OHMS}"]
+        load += ["* keep the sweep's operating point", ".options keepopinfo"]
 
-        # excite each pin alone, and write the operating point of the first sweep: a separate op
-        # command would cost a third operating point of the full driver
-        control, outputs = [], [f"{name}_op.txt"]
-        for index, (pin, source) in enumerate(sources.items()):
-            control += [f"alter @{source}[acmag] = 1", f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
-                        f"wrdata {name}_{pin}.txt v({pin}) i({source})"]
-            if index == 0:
-                control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn) i(vhold_p) i(vhold_n)"]
-            control.append(f"alter @{source}[acmag] = 0")
-            outputs.append(f"{name}_{pin}.txt")
+        # Leave the hold inductors' nodes out of the seed's node voltages. KLU holds no diagonal term at
+        # a node between a source and an inductor, where a nodeset stops the run, and a nodeset on an
+        # inductor's node can leave the full driver at a wrong point (design notes). The hold sets the
+        # pins exactly at DC.
+        holds = [f"hold_{pin}" for pin in sources] + list(sources)
+
+        # both ports in one sweep on one operating point, then the operating point
+        admittances = ["y_1_1", "y_1_2", "y_2_1", "y_2_2"]
+        control = [f"sp lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
+                   f"wrdata {name}_sp.txt " + " ".join(admittances), "setplot op1",
+                   f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn) i(vhold_p) i(vhold_n)"]
+        outputs = [f"{name}_sp.txt", f"{name}_op.txt"]
         cpu_seconds += run_state(folder, name, f"notch-relay driver impedance at {state}, pu_code {pu_code} "
                                  f"pd_code {pd_code}", header, netlist, env,
-                                 (taps, 0, 0, pu_code, pd_code), load, control,
-                                 ["vdd", "vss", "padp", "padn", "vhold_p#branch", "vhold_n#branch"], outputs,
-                                 driver)
+                                 (taps, 0, 0, pu_code, pd_code), load, control, ["all"], outputs, driver,
+                                 holds)
 
         # The hold source's branch current flows from the pin into the source, so the current into
         # the pin is its negative.
         point = read_point(folder / f"{name}_op.txt",
                            ["v(vdd)", "v(vss)", "v(padp)", "v(padn)", "i(vhold_p)", "i(vhold_n)"])
         points[state] = point
-        for pin, source in sources.items():
+        frequency, vectors = read_sweep(folder / f"{name}_sp.txt", admittances)
+        if frequency.size != 1 or abs(frequency[0] / IMPEDANCE_FREQUENCY - 1) > 1e-6:
+            raise measure.MeasureError(f"the {state} sweep is not one point at {IMPEDANCE_FREQUENCY:g} Hz")
+        ports = np.array([[vectors[f"y_{row}_{column}"][0] for column in (1, 2)] for row in (1, 2)])
+        held = held_admittance(frequency[0], ports)
+        for index, (pin, source) in enumerate(sources.items()):
             leg = "pull_up" if pin == high_pin[state] else "pull_down"
             rail = point["v(vdd)"] if leg == "pull_up" else point["v(vss)"]
             chord[f"{pin}_{leg}"] = chord_impedance(point[f"v({pin})"], rail, -point[f"i({source})"])
-            frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", [f"v({pin})", f"i({source})"])
-            if frequency.size != 1 or abs(frequency[0] / IMPEDANCE_FREQUENCY - 1) > 1e-6:
-                raise measure.MeasureError(f"the {state} {pin} sweep is not one point at {IMPEDANCE_FREQUENCY:g} Hz")
-            small[f"{pin}_{leg}"] = small_signal_impedance(vectors[f"v({pin})"][0], -vectors[f"i({source})"][0])
+            small[f"{pin}_{leg}"] = small_signal_impedance(1.0, held[index, index])
 
     worst, value = farthest_from(small)
     return {"zout_ohm": value, "worst": worst, "small_signal_ohm": small, "chord_ohm": chord,
@@ -666,36 +717,27 @@ def state_settings(chosen=None):
 STATE_SOURCES = ("bench", "model/slice_map.py", "spice/generate")
 
 
-# The driver's own current at each pad bus: the pin inductor's current into the bus less the current
-# of the inductor's substrate capacitor there, which the driver's budget leaves out
-BUS_CURRENT = ("let driver_{pad} = -i(l.xdriver.lpin_{pad}) - j(2*pi*frequency) * "
-               "@c.xdriver.cpin_{pad}_bus[capacitance] * v(xdriver.{pad}_bus)")
-
-
 def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
     """Operating point, pin admittance and the driver's own admittance of every setting with the data
     held at 1 and at 0.
 
     Each state is biased into the 100 Ohm differential load with the channel's pad capacitor on each
-    pin. One AC current into each pin in turn gives the pins' impedance matrix from 10 MHz to
-    12.5 GHz, and the load's admittance is taken out of its inverse, which is exact for the
-    linearised circuit. The same sweeps give the voltage of each pad bus and the driver's current
-    there, whose matrices give the admittance on the driver's side of the pin inductors. The
-    operating point is kept from the first sweep, so that a state costs two operating points.
-    Settings that repeat one another are run once.
+    pin. One S-parameter sweep from 10 MHz to 12.5 GHz at the pins and the pad buses gives the pins'
+    impedance matrix, and the load's admittance is taken out of its inverse, which is exact for the
+    linearised circuit. The same sweep gives the driver's own admittance on its side of the pin
+    inductors. Settings that repeat one another are run once.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     capacitance = pad_capacitance(CHANNEL.read_text())
-    injections = {"padp": "iinj_p", "padn": "iinj_n"}
     load = [f"* {LOAD_OHMS} Ohm differential load and the channel's near-end pads, which never scale",
             f"Rload padp padn {LOAD_OHMS}", f"Cpad_p padp 0 {capacitance:g}", f"Cpad_n padn 0 {capacitance:g}",
-            "* AC current probes", "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0",
-            "* keep each sweep's operating point", ".options keepopinfo"]
-    buses = [f"v(xdriver.{pin}_bus)" for pin in PINS]
-    currents = [f"driver_{pin}" for pin in PINS]
-    saved = ["vdd", "vss", "padp", "padn"] + [f"xdriver.{pin}_bus" for pin in PINS]
-    saved += [f"l.xdriver.lpin_{pin}#branch" for pin in PINS]
+            "* S-parameter ports, each behind its capacitor"]
+    for number, (port, node) in enumerate(PORTS, start=1):
+        load += [f"Cport_{port} {node} port_{port} {PORT_FARADS:g}",
+                 f"Vport_{port} port_{port} 0 dc 0 ac 1 portnum {number} z0 {PORT_OHMS}"]
+    load += ["* keep the sweep's operating point", ".options keepopinfo"]
+    buses = [f"cbus_{pin}" for pin in PINS]
 
     # each distinct state once, STATE_WORKERS at a time
     names = {}
@@ -718,37 +760,23 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
         pre, post, data = key
         name = f"state_pre{pre}_post{post}_{data}"
 
-        # drive 1 A into each pin in turn, and write the first sweep's operating point
-        control, outputs = [], [f"{name}_op.txt"]
-        for index, (pin, source) in enumerate(injections.items()):
-            control += [f"alter @{source}[acmag] = 1",
-                        f"ac lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}"]
-            control += [BUS_CURRENT.format(pad=pad) for pad in PINS]
-            control.append(f"wrdata {name}_{pin}.txt v(padp) v(padn) " + " ".join(buses + currents))
-            if index == 0:
-                control += ["setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
-            control.append(f"alter @{source}[acmag] = 0")
-            outputs.append(f"{name}_{pin}.txt")
+        # sweep the four ports, then write the operating point
+        control = [f"sp lin {SWEEP_POINTS} {IMPEDANCE_FREQUENCY:g} {BAND_HIGH:g}"]
+        control += [BUS_CAPACITANCE.format(pad=pin) for pin in PINS]
+        control += [f"wrdata {name}_sp.txt " + " ".join(PORT_ADMITTANCES + buses),
+                    "setplot op1", f"wrdata {name}_op.txt v(vdd) v(vss) v(padp) v(padn)"]
+        outputs = [f"{name}_sp.txt", f"{name}_op.txt"]
         seconds = run_state(folder, name, f"notch-relay driver at pre {pre} post {post}, {data}, "
                             f"pu_code {pu_code} pd_code {pd_code}", header, netlist, env,
-                            (DATA[data], pre, post, pu_code, pd_code), load, control, saved, outputs, driver)
+                            (DATA[data], pre, post, pu_code, pd_code), load, control, ["all"], outputs, driver)
 
-        # form the pins' admittance and the driver's own from the two sweeps
-        columns, bus_columns, current_columns, frequency = [], [], [], None
-        for pin in injections:
-            sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt",
-                                                  ["v(padp)", "v(padn)"] + buses + currents)
-            if frequency is None:
-                frequency = sweep_frequency
-            elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
-                raise measure.MeasureError(f"the {name} {pin} sweep has other frequencies than the first")
-            columns.append((vectors["v(padp)"], vectors["v(padn)"]))
-            bus_columns.append(tuple(vectors[bus] for bus in buses))
-            current_columns.append(tuple(vectors[current] for current in currents))
+        # form the pins' admittance and the driver's own from the ports
+        frequency, vectors = read_sweep(folder / f"{name}_sp.txt", PORT_ADMITTANCES + buses)
+        ports = np.stack([vectors[item] for item in PORT_ADMITTANCES], axis=-1).reshape(frequency.size, 4, 4)
+        network, own = port_networks(frequency, ports, np.stack([vectors[bus].real for bus in buses], axis=-1))
         point = read_point(folder / f"{name}_op.txt", ["v(vdd)", "v(vss)", "v(padp)", "v(padn)"])
         return seconds, {"setting": (pre, post), "data": data, "point": point, "frequency": frequency,
-                         "admittance": driver_admittance(impedance_matrix(*columns)),
-                         "own_admittance": own_admittance(bus_columns, current_columns)}
+                         "admittance": driver_admittance(network), "own_admittance": own}
 
     with ThreadPoolExecutor(max_workers=STATE_WORKERS) as pool:
         results = dict(zip(names, pool.map(run, names)))

@@ -415,37 +415,104 @@ def test_a_run_clears_its_old_result(tmp_path):
 
 
 
-def test_bus_currents_give_the_driver_side_in_ngspice(tmp_path):
+def test_ports_give_the_pins_and_the_driver_side_in_ngspice(tmp_path):
     print("a two-pin stand-in driver of 48 and 52 Ohm with 55 and 58 fF, behind the IP's pin inductors, is read "
-          "back from the sensed currents of one AC run")
-    lines = ["sensed driver", ".param cap_scale=1.2 res_scale=1.0", ".subckt driver padp padn vss"]
+          "back from one sp sweep at the pins and pad buses, and the pins match an AC current into each in turn")
+    lines = ["stand-in driver", ".param cap_scale=1.2 res_scale=1.0", ".subckt driver padp padn vss"]
     for pad, ohms, farads in (("padp", 48, 55e-15), ("padn", 52, 58e-15)):
         lines += [f"Rdrv_{pad} {pad}_bus vss {ohms}", f"Cdrv_{pad} {pad}_bus vss {farads:g}"]
     lines += ["Ccouple padp_bus padn_bus 3f"] + driver_netlist.pin_inductors() + [".ends driver",
-              "Xdriver padp padn 0 driver", "Rload padp padn 100", "Cpad_p padp 0 150f", "Cpad_n padn 0 150f",
-              "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0", ".control", "set wr_singlescale",
-              "set wr_vecnames", "save padp padn xdriver.padp_bus xdriver.padn_bus l.xdriver.lpin_padp#branch "
-              "l.xdriver.lpin_padn#branch"]
-    names = ["v(xdriver.padp_bus)", "v(xdriver.padn_bus)", "driver_padp", "driver_padn"]
+              "Xdriver padp padn 0 driver", "Rload padp padn 100", "Cpad_p padp 0 150f", "Cpad_n padn 0 150f"]
+
+    # one sp sweep at the four ports
+    ported = list(lines)
+    for number, (port, node) in enumerate(driver_bench.PORTS, start=1):
+        ported += [f"Cport_{port} {node} port_{port} {driver_bench.PORT_FARADS:g}",
+                   f"Vport_{port} port_{port} 0 dc 0 ac 1 portnum {number} z0 {driver_bench.PORT_OHMS}"]
+    buses = ["cbus_padp", "cbus_padn"]
+    ported += [".control", "set wr_singlescale", "set wr_vecnames", f"sp lin 3 10meg {driver_bench.BAND_HIGH:g}"]
+    ported += [driver_bench.BUS_CAPACITANCE.format(pad=pad) for pad in ("padp", "padn")]
+    ported += ["wrdata ported_sp.txt " + " ".join(driver_bench.PORT_ADMITTANCES + buses), "rusage all", ".endc",
+               ".end"]
+    driver_bench.run_deck(tmp_path, "ported", "\n".join(ported) + "\n", ["ported_sp.txt"], run_environment(tmp_path))
+
+    # an AC current into each pin in turn, as the bench once measured the pins
+    injected = lines + ["Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0", ".control", "set wr_singlescale",
+                        "set wr_vecnames"]
     for pin, source in (("padp", "iinj_p"), ("padn", "iinj_n")):
-        lines += [f"alter @{source}[acmag] = 1", f"ac lin 3 10meg {driver_bench.BAND_HIGH:g}"]
-        lines += [driver_bench.BUS_CURRENT.format(pad=pad) for pad in ("padp", "padn")]
-        lines += [f"wrdata sensed_{pin}.txt " + " ".join(names), f"alter @{source}[acmag] = 0"]
-    lines += ["rusage all", ".endc", ".end"]
-    driver_bench.run_deck(tmp_path, "sensed", "\n".join(lines) + "\n", ["sensed_padp.txt", "sensed_padn.txt"],
-                          run_environment(tmp_path))
+        injected += [f"alter @{source}[acmag] = 1", f"ac lin 3 10meg {driver_bench.BAND_HIGH:g}",
+                     f"wrdata injected_{pin}.txt v(padp) v(padn)", f"alter @{source}[acmag] = 0"]
+    injected += ["rusage all", ".endc", ".end"]
+    driver_bench.run_deck(tmp_path, "injected", "\n".join(injected) + "\n",
+                          ["injected_padp.txt", "injected_padn.txt"], run_environment(tmp_path))
 
     # the driver's own admittance, without the inductor's 4.8 fF at the bus
-    sweeps = [driver_bench.read_sweep(tmp_path / f"sensed_{pin}.txt", names) for pin in ("padp", "padn")]
-    frequency = sweeps[0][0]
-    own = driver_bench.own_admittance([(vectors[names[0]], vectors[names[1]]) for _, vectors in sweeps],
-                                      [(vectors[names[2]], vectors[names[3]]) for _, vectors in sweeps])
+    frequency, vectors = driver_bench.read_sweep(tmp_path / "ported_sp.txt", driver_bench.PORT_ADMITTANCES + buses)
+    ports = np.stack([vectors[name] for name in driver_bench.PORT_ADMITTANCES], axis=-1).reshape(-1, 4, 4)
+    network, own = driver_bench.port_networks(frequency, ports,
+                                              np.stack([vectors[bus].real for bus in buses], axis=-1))
     omega = 2 * np.pi * frequency
     assert np.allclose(own[:, 0, 0], 1 / 48 + 1j * omega * 58e-15, rtol=1e-6)
     assert np.allclose(own[:, 1, 1], 1 / 52 + 1j * omega * 61e-15, rtol=1e-6)
     assert np.allclose(own[:, 0, 1], -1j * omega * 3e-15, rtol=1e-6)
     found = driver_bench.driver_capacitance(frequency, own)
     assert found == {"padp": pytest.approx(58e-15, rel=1e-6), "padn": pytest.approx(61e-15, rel=1e-6)}
+
+    # the pins as the AC currents into each see them
+    columns = []
+    for pin in ("padp", "padn"):
+        _, voltages = driver_bench.read_sweep(tmp_path / f"injected_{pin}.txt", ["v(padp)", "v(padn)"])
+        columns.append((voltages["v(padp)"], voltages["v(padn)"]))
+    assert np.allclose(network, driver_bench.impedance_matrix(*columns), rtol=1e-7)
+
+
+
+def test_held_admittance_of_a_coupled_pair():
+    print("a coupled pair of pins held through 1 H and seen through 1 uF ports reads the driver's own admittance")
+    omega = 2 * np.pi * driver_bench.IMPEDANCE_FREQUENCY
+    own = np.array([[1 / 49.5 + 1j * omega * 60e-15, -1j * omega * 3e-15],
+                    [-1j * omega * 3e-15, 1 / 50.5 + 1j * omega * 58e-15]])
+    pins = own + np.eye(2) / (1j * omega * driver_bench.HOLD_HENRIES)
+    ports = np.linalg.inv(np.linalg.inv(pins) + np.eye(2) / (1j * omega * driver_bench.PORT_FARADS))
+    found = driver_bench.held_admittance(driver_bench.IMPEDANCE_FREQUENCY, ports)
+    assert np.allclose(found, own, rtol=1e-9, atol=1e-15)
+    assert driver_bench.small_signal_impedance(1.0, found[0, 0]) == pytest.approx(49.5, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        driver_bench.held_admittance(driver_bench.IMPEDANCE_FREQUENCY, np.zeros((2, 2)))
+
+
+def test_held_ports_match_the_hold_sources_in_ngspice(tmp_path):
+    print("a stand-in pair of pins read through the held ports of one sp point, and through each hold source "
+          "as the AC probe in turn")
+    lines = ["stand-in pins", "Vdd vdd 0 0.7", "Rup padp vdd 48", "Rdown padn 0 52", "Ccouple padp padn 3f",
+             "Cp padp 0 60f", "Cn padn 0 58f"]
+    ported = list(lines)
+    for number, (pin, level) in enumerate((("padp", 0.525), ("padn", 0.175)), start=1):
+        ported += [f"Vhold_{pin} hold_{pin} 0 dc {level}",
+                   f"Lhold_{pin} hold_{pin} {pin} {driver_bench.HOLD_HENRIES:g}",
+                   f"Cport_{pin} {pin} port_{pin} {driver_bench.PORT_FARADS:g}",
+                   f"Vport_{pin} port_{pin} 0 dc 0 ac 1 portnum {number} z0 {driver_bench.PORT_OHMS}"]
+    frequency = f"{driver_bench.IMPEDANCE_FREQUENCY:g}"
+    ported += [".control", "set wr_singlescale", "set wr_vecnames", f"sp lin 1 {frequency} {frequency}",
+               "wrdata held_sp.txt y_1_1 y_1_2 y_2_1 y_2_2", "rusage all", ".endc", ".end"]
+    driver_bench.run_deck(tmp_path, "held", "\n".join(ported) + "\n", ["held_sp.txt"], run_environment(tmp_path))
+    probed = lines + ["Vhold_padp padp 0 dc 0.525 ac 0", "Vhold_padn padn 0 dc 0.175 ac 0", ".control",
+                      "set wr_singlescale", "set wr_vecnames"]
+    for pin in ("padp", "padn"):
+        probed += [f"alter @vhold_{pin}[acmag] = 1", f"ac lin 1 {frequency} {frequency}",
+                   f"wrdata probed_{pin}.txt v({pin}) i(vhold_{pin})", f"alter @vhold_{pin}[acmag] = 0"]
+    probed += ["rusage all", ".endc", ".end"]
+    driver_bench.run_deck(tmp_path, "probed", "\n".join(probed) + "\n", ["probed_padp.txt", "probed_padn.txt"],
+                          run_environment(tmp_path))
+
+    names = ["y_1_1", "y_1_2", "y_2_1", "y_2_2"]
+    sweep, vectors = driver_bench.read_sweep(tmp_path / "held_sp.txt", names)
+    ports = np.array([[vectors[f"y_{row}_{column}"][0] for column in (1, 2)] for row in (1, 2)])
+    held = driver_bench.held_admittance(sweep[0], ports)
+    for index, pin in enumerate(("padp", "padn")):
+        _, probe = driver_bench.read_sweep(tmp_path / f"probed_{pin}.txt", [f"v({pin})", f"i(vhold_{pin})"])
+        expected = driver_bench.small_signal_impedance(probe[f"v({pin})"][0], -probe[f"i(vhold_{pin})"][0])
+        assert driver_bench.small_signal_impedance(1.0, held[index, index]) == pytest.approx(expected, rel=1e-9)
 
 
 # driver states
@@ -521,35 +588,49 @@ def test_driver_capacitance_rejects_a_garbled_admittance():
         driver_bench.driver_capacitance(state["frequency"], state["own_admittance"])
 
 
-def test_own_admittance_of_a_coupled_pair():
-    print("a coupled two-pin driver is recovered from its bus voltages and currents under two injections")
+def four_port(frequency, own, pads, inductor=1.0 / complex(1.57, 2 * np.pi * 200e-12), bus=4e-15):
+    """Admittance matrix of the four ports (padp, padn, pad buses) behind their capacitors, from the
+    driver's own admittance, the pads' admittance with the load, each pin inductor's admittance and the
+    substrate capacitance at each bus."""
+    omega = 2 * np.pi * np.asarray(frequency)[:, None, None]
+    inductors = np.eye(2) * (np.real(inductor) + 1j * np.imag(inductor) / (omega / (2 * np.pi)))
+    inner = np.zeros((len(frequency), 4, 4), dtype=complex)
+    inner[:, :2, :2] = pads + inductors
+    inner[:, :2, 2:] = inner[:, 2:, :2] = -inductors
+    inner[:, 2:, 2:] = own + inductors + 1j * omega * bus * np.eye(2)
+    ports = np.linalg.inv(inner) + np.eye(4) / (1j * omega * driver_bench.PORT_FARADS)
+    return np.linalg.inv(ports), np.linalg.inv(inner)[:, :2, :2]
+
+
+def test_port_networks_of_a_coupled_pair():
+    print("a coupled two-pin driver behind pin inductors is recovered from the four ports' admittance")
     frequency = sweep_frequencies()
+    omega = 2 * np.pi * frequency
     own = np.zeros((frequency.size, 2, 2), dtype=complex)
     own[:, 0, 0] = pin_admittance(48.0, 55e-15, frequency)
     own[:, 1, 1] = pin_admittance(52.0, 58e-15, frequency)
-    own[:, 0, 1] = own[:, 1, 0] = -2j * np.pi * frequency * 3e-15
-    voltages = np.stack([np.stack([np.full(frequency.size, 0.9), np.full(frequency.size, 0.2j)], axis=-1),
-                         np.stack([np.full(frequency.size, 0.1), np.full(frequency.size, 1.1 + 0.3j)], axis=-1)],
-                        axis=-2)
-    currents = own @ voltages
-    pairs = [(voltages[:, 0, column], voltages[:, 1, column]) for column in (0, 1)]
-    flows = [(currents[:, 0, column], currents[:, 1, column]) for column in (0, 1)]
-    assert np.allclose(driver_bench.own_admittance(pairs, flows), own, rtol=1e-9, atol=1e-15)
+    own[:, 0, 1] = own[:, 1, 0] = -1j * omega * 3e-15
+    pads = np.array([[1, -1], [-1, 1]]) / 100 + 1j * omega[:, None, None] * PAD * np.eye(2)
+    ports, pins = four_port(frequency, own, pads)
+    network, found = driver_bench.port_networks(frequency, ports, np.full((frequency.size, 2), 4e-15))
+    assert np.allclose(found, own, rtol=1e-7, atol=1e-12)
+    assert np.allclose(network, pins, rtol=1e-7, atol=1e-9)
 
 
-@pytest.mark.parametrize("case", ["singular", "nan", "short"])
-def test_own_admittance_rejects_bad_sweeps(case):
-    print(f"bus voltages and currents that are {case} must fail")
-    ones, zeros = np.ones(4, dtype=complex), np.zeros(4, dtype=complex)
-    pairs, flows = [(ones, zeros), (zeros, ones)], [(ones, zeros), (zeros, ones)]
-    if case == "singular":
-        pairs = [(ones, ones), (ones, ones)]
+@pytest.mark.parametrize("case", ["shape", "nan", "singular"])
+def test_port_networks_reject_bad_sweeps(case):
+    print(f"a port sweep that is {case} must fail")
+    frequency = sweep_frequencies()[:4]
+    ports = np.tile(np.eye(4, dtype=complex), (4, 1, 1))
+    bus = np.full((4, 2), 4e-15)
+    if case == "shape":
+        ports = ports[:, :2, :2]
     elif case == "nan":
-        flows = [(ones, np.full(4, np.nan, dtype=complex)), (zeros, ones)]
+        bus[1, 0] = np.nan
     else:
-        flows = [(ones[:3], zeros), (zeros, ones)]
+        ports[2] = 0
     with pytest.raises(measure.MeasureError):
-        driver_bench.own_admittance(pairs, flows)
+        driver_bench.port_networks(frequency, ports, bus)
 
 
 def test_loaded_chords_of_both_legs():
@@ -620,20 +701,18 @@ def test_state_figures_need_a_state():
 
 
 def write_state(folder, name, network_state, point):
-    """The files of one state as its deck writes them, from a driver's pin admittance. The pad buses
-    stand on the pins, so the driver's currents are its own admittance times the pin voltages."""
+    """The files of one state as its deck writes them, from a driver's pin admittance. The pin inductors
+    are near shorts here, so the pins read the driver's own admittance with the pads."""
     frequency = network_state["frequency"]
-    network = loaded_network(network_state["admittance"][:, 0, 0], network_state["admittance"][:, 1, 1])
-    names = ["v(padp)", "v(padn)", "v(xdriver.padp_bus)", "v(xdriver.padn_bus)", "driver_padp", "driver_padn"]
-    for pin, column in zip(("padp", "padn"), network_columns(network)):
-        own = network_state["own_admittance"]
-        currents = (own[:, 0, 0] * column[0] + own[:, 0, 1] * column[1],
-                    own[:, 1, 0] * column[0] + own[:, 1, 1] * column[1])
-        vectors = list(column) + list(column) + list(currents)
-        rows = [" frequency " + " ".join(f"{vector} {vector}" for vector in names)]
-        rows += [f" {f:.10e} " + " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
-                 for f, *values in zip(frequency, *vectors)]
-        (folder / f"{name}_{pin}.txt").write_text("\n".join(rows) + "\n")
+    omega = 2 * np.pi * frequency[:, None, None]
+    pads = np.array([[1, -1], [-1, 1]]) / 100 + 1j * omega * PAD * np.eye(2)
+    ports, _ = four_port(frequency, network_state["own_admittance"], pads, inductor=1e6, bus=0.0)
+    names = driver_bench.PORT_ADMITTANCES + ["cbus_padp", "cbus_padn"]
+    vectors = [ports[:, row, column] for row in range(4) for column in range(4)] + [np.zeros(frequency.size)] * 2
+    rows = [" frequency " + " ".join(f"{vector} {vector}" for vector in names)]
+    rows += [f" {f:.10e} " + " ".join(f"{complex(value).real:.15e} {complex(value).imag:.15e}" for value in values)
+             for f, *values in zip(frequency, *vectors)]
+    (folder / f"{name}_sp.txt").write_text("\n".join(rows) + "\n")
     (folder / f"{name}_op.txt").write_text(" padp v(vdd) v(vss) v(padp) v(padn)\n"
                                           f" {point[0]} 0.7 0.0 {point[0]} {point[1]}\n")
 
@@ -655,11 +734,10 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch, cell_files):
         taps, pre, post, _, _ = setting
         ran.append((pre, post, taps["main"]))
         assert ".options keepopinfo" in load and "Rload padp padn 100" in load
-        assert control.count(f"ac lin {driver_bench.SWEEP_POINTS} 1e+07 1.25e+10") == 2
-        assert control.index("setplot op1") < control.index("alter @iinj_n[acmag] = 1")
-        for pad in ("padp", "padn"):
-            assert control.count(driver_bench.BUS_CURRENT.format(pad=pad)) == 2
-            assert f"l.xdriver.lpin_{pad}#branch" in saved and f"xdriver.{pad}_bus" in saved
+        assert "Vport_bus_n port_bus_n 0 dc 0 ac 1 portnum 4 z0 50" in load
+        assert "Cport_bus_p xdriver.padp_bus port_bus_p 1e-06" in load
+        assert control[0] == f"sp lin {driver_bench.SWEEP_POINTS} 1e+07 1.25e+10"
+        assert control.index("setplot op1") > 0 and saved == ["all"]
         high = 0.53 if taps["main"] else 0.18
         write_state(Path(folder), name, pin_state(ohms_p=50.0 + pre), (high, 0.71 - high))
         return 1.0
@@ -680,18 +758,18 @@ def test_driver_states_run_each_setting_once(tmp_path, monkeypatch, cell_files):
 
 
 def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch, cell_files):
-    print("a state whose second sweep has other frequencies must fail")
+    print("a state whose sweep has a row cut short must fail")
     header, netlist = cell_files
 
     def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
         write_state(Path(folder), name, pin_state(), (0.53, 0.18))
-        path = Path(folder) / f"{name}_padn.txt"
+        path = Path(folder) / f"{name}_sp.txt"
         lines = path.read_text().splitlines()
-        path.write_text("\n".join(lines[:-1]) + "\n")
+        path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 2)[0]]) + "\n")
         return 1.0
 
     monkeypatch.setattr(driver_bench, "run_state", fake_run)
-    with pytest.raises(measure.MeasureError, match="other frequencies"):
+    with pytest.raises(measure.MeasureError, match="garbled|do not match"):
         driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, driver_bench.state_settings())
 
 
