@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from bench import slice_map  # noqa: E402
+from model import slice_map  # noqa: E402
 
 OUTPUT = ROOT / "spice" / "driver.sp"
 GENERATOR = Path(__file__).resolve().relative_to(ROOT).as_posix()
@@ -69,21 +69,6 @@ def pin_inductors(inductance=PIN_INDUCTANCE):
                   f"Cpin_{pad}_bus {pad}_bus vss {{{PIN_SUBSTRATE:g}*cap_scale}}",
                   f"Cpin_{pad} {pad} vss {{{PIN_SUBSTRATE:g}*cap_scale}}"]
     return lines
-
-
-def bus_pads(text):
-    """A driver without its pin inductors, its pad buses on the pads, for a measure on the driver's side."""
-    buses = {f"{pad}_bus": pad for pad in PADS}
-    lines, dropped = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith(("lpin_", "rpin_", "cpin_")):
-            dropped += 1
-            continue
-        lines.append(line if line.startswith("*") else " ".join(buses.get(word, word) for word in words))
-    if dropped != 4 * len(PADS):
-        raise ValueError(f"the driver text holds {dropped} pin inductor lines, not {4 * len(PADS)}")
-    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 def slice_line(name, segment, select_index, mult=None):
