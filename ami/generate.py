@@ -30,26 +30,20 @@ WRITTEN_AT = runs.commit()
 
 # Transistor runs
 
-def run_corner(corner, slots, pool):
-    """Calibration, then every run of the corner, the longest first."""
-    codes = slots.run(2, partial(runs.calibration, corner))
-    jobs = ((1, partial(runs.independent, corner, codes, eyes.eye_opening)),
-            (1, partial(runs.reference, corner, codes)),
-            (1, partial(runs.ramp, corner, codes)),
-            (1, partial(runs.iv_sweep, corner, codes)),
-            (2, partial(runs.capacitance, corner, codes)))
-    started = [pool.submit(slots.run, weight, job) for weight, job in jobs]
-    return [job.result() for job in started]
-
-
 def run_all(corners):
-    """Every transistor run of the export, at most runs.SLOTS ngspice at a time."""
+    """Every transistor run of the export, at most runs.SLOTS ngspice at a time: the calibrations and
+    the channel first, then each kind of run at every corner, the longest kind first."""
     slots = runs.Slots()
-    with ThreadPoolExecutor(max_workers=4 + 6 * len(corners)) as pool:
+    kinds = ((1, lambda corner, codes: runs.independent(corner, codes, eyes.eye_opening)),
+             (1, runs.reference), (1, runs.ramp), (1, runs.iv_sweep), (2, runs.capacitance))
+    with ThreadPoolExecutor(max_workers=2 + len(kinds) * len(corners)) as pool:
         channel = pool.submit(slots.run, 1, runs.channel_ac)
-        per_corner = [pool.submit(run_corner, corner, slots, pool) for corner in corners]
+        found = [pool.submit(slots.run, 2, partial(runs.calibration, corner)) for corner in corners]
+        codes = dict(zip(corners, (job.result() for job in found)))
+        jobs = [channel] + [pool.submit(slots.run, weight, partial(run, corner, codes[corner]))
+                            for weight, run in kinds for corner in corners]
         failures = []
-        for job in [channel] + per_corner:
+        for job in jobs:
             try:
                 job.result()
             except Exception as failure:  # every run is waited for before the first failure is raised

@@ -65,12 +65,15 @@ class Slots:
     side holds two."""
 
     def __init__(self, count=SLOTS):
+        self.count = count
         self.free = count
         self.condition = threading.Condition()
         self.next_ticket = 0
         self.serving = 0
 
     def run(self, weight, work):
+        if not 0 < weight <= self.count:
+            raise ValueError(f"a task of {weight} slots can't run in {self.count}")
         with self.condition:
             ticket = self.next_ticket
             self.next_ticket += 1

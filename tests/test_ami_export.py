@@ -333,3 +333,33 @@ def test_slots_never_run_more_than_their_count():
     print(f"{len(done)} jobs, at most {state['most']} slots busy at once", flush=True)
     assert done == weights
     assert state["most"] <= 4 and state["busy"] == 0
+    with pytest.raises(ValueError):
+        slots.run(5, lambda: None)
+
+
+def test_run_all_orders_the_runs_and_raises_a_failure(monkeypatch):
+    import threading
+
+    from ami import generate, runs
+
+    started, lock = [], threading.Lock()
+
+    def fake(kind, fail=False):
+        def run(corner, *arguments):
+            with lock:
+                started.append((kind, corner))
+            if fail and corner == "ss_hot":
+                raise RuntimeError(f"{kind} {corner} failed")
+            return (52, 50) if kind == "calibration" else {}
+        return run
+
+    for kind in ("calibration", "reference", "ramp", "iv_sweep", "capacitance", "independent"):
+        monkeypatch.setattr(runs, kind, fake(kind, fail=kind == "ramp"))
+    monkeypatch.setattr(runs, "channel_ac", lambda: started.append(("channel", None)))
+    monkeypatch.setattr(runs.Slots.__init__, "__defaults__", (2,))
+    with pytest.raises(RuntimeError, match="ramp ss_hot failed"):
+        generate.run_all(CORNERS)
+    kinds = [kind for kind, _ in started if kind not in ("calibration", "channel")]
+    print(f"runs in the order {kinds}", flush=True)
+    assert kinds[:3] == ["independent"] * 3 and kinds[3:6] == ["reference"] * 3
+    assert len(kinds) == 15
