@@ -126,10 +126,15 @@ def commit():
     return head + (" with uncommitted changes" if changed else "")
 
 
+# The commit that this process started from, taken once, so that a commit made while runs go on does not
+# stand for their code
+STARTED_AT = commit()
+
+
 def save(path, arrays, figures):
     """Reduced results of a run: arrays in an .npz beside a JSON file of its figures, with the date and
-    the commit that the run was made from."""
-    figures = dict(figures, date=datetime.date.today().isoformat(), commit=commit())
+    the commit that the process started from, whose code made the run."""
+    figures = dict(figures, date=datetime.date.today().isoformat(), commit=STARTED_AT)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path.with_suffix(".npz"), **arrays)
