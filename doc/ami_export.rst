@@ -129,8 +129,8 @@ Results
 -------
 
 The export was made by ``make ami`` from the runs that ``doc/runs/ami.csv`` names (schematic
-transistors, ASAP7 predictive models), in 32 minutes with four ngspice at a time. Its ngspice runs took
-5,600 CPU s. The calibration searches and the driver's capacitance states were taken from ``build/shared``,
+transistors, ASAP7 predictive models), in 32 minutes with four ngspice at a time. Its new ngspice runs took
+5,310 CPU s. The calibration searches and the driver's capacitance states were taken from ``build/shared``,
 where runs of the same header, netlist and sources had left them earlier that day (about 960 and
 285 CPU s). The library was called through pyibis-ami. Every corner is within 3 % in eye height and width.
 
