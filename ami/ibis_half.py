@@ -17,9 +17,9 @@ POINTS = int(round(1 / (FREQUENCY_STEP * STEP)))
 # preset coupling voltage, VDD/2
 TERMINATION_OHMS = 50.0
 
-# Tikhonov search range, relative to the largest squared singular value
+# Tikhonov search range, relative to the fit's trace over the penalty's
 LAMBDA_RANGE = (1e-10, 1e0)
-LAMBDA_POINTS = 201
+LAMBDA_POINTS = 100
 
 
 class HalfError(ValueError):
@@ -198,36 +198,6 @@ def toeplitz_lower(column, size):
     return np.where(index >= 0, column[np.clip(index, 0, size - 1)], 0.0)
 
 
-def gcv_lambda(singular, projected, total_power, rows):
-    """lambda minimising generalised cross-validation for a Tikhonov solve through the SVD."""
-    scale = singular.max() ** 2
-    best, chosen = np.inf, None
-    for exponent in np.linspace(*np.log10(LAMBDA_RANGE), LAMBDA_POINTS):
-        lam = scale * 10.0 ** exponent
-        filters = singular ** 2 / (singular ** 2 + lam)
-        residual = total_power - np.sum((2 * filters - filters ** 2) * projected ** 2)
-        score = rows * max(residual, 0.0) / (rows - filters.sum()) ** 2
-        if score < best:
-            best, chosen = score, lam
-    return chosen
-
-
-def deconvolve(pulse, increments, lam=None):
-    """Symbol response s with pulse = increments * s (discrete convolution), both from the same
-    instant, by Tikhonov-regularised least squares, with lambda from generalised cross-validation
-    unless given. Returns s and lambda."""
-    pulse = np.asarray(pulse, dtype=float)
-    if pulse.ndim != 1 or pulse.size < 2 * SAMPLES_PER_UI or not np.all(np.isfinite(pulse)):
-        raise HalfError("the pulse must be a finite row of at least two UI")
-    matrix = toeplitz_lower(increments, pulse.size)
-    left, singular, right = np.linalg.svd(matrix)
-    projected = left.T @ pulse
-    if lam is None:
-        lam = gcv_lambda(singular, projected, float(pulse @ pulse), pulse.size)
-    solution = right.T @ (singular * projected / (singular ** 2 + lam))
-    return solution, float(lam)
-
-
 def normalise(symbol, samples=SAMPLES_PER_UI):
     """The symbol response scaled so that its step response ends at 1 over its last UI, and the scale."""
     step = np.array(symbol, dtype=float)
@@ -332,7 +302,7 @@ def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, le
     if lam is None:
         scale = np.trace(normal) / np.trace(smoothing)
         best = np.inf
-        for exponent in np.linspace(*np.log10(LAMBDA_RANGE), LAMBDA_POINTS // 2):
+        for exponent in np.linspace(*np.log10(LAMBDA_RANGE), LAMBDA_POINTS):
             value = scale * 10.0 ** exponent
             inverse = np.linalg.solve(normal + value * smoothing, normal)
             error = residual - reduced @ solve(value)

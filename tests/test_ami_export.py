@@ -188,20 +188,6 @@ def test_matched_through_gives_the_reference_response():
     assert np.max(np.abs(far - ibis_half.reference_increments(half()))) < 1e-9
 
 
-def test_deconvolution_recovers_a_known_filter():
-    increments = ibis_half.reference_increments(half())
-    known = ibis_half.hold(np.exp(-np.arange(448) / 12.0) * (np.arange(448) >= 40))
-    pulse = np.convolve(increments, known)[:448]
-    found, lam = ibis_half.deconvolve(pulse, increments)
-    error = np.max(np.abs(found - known)) / np.max(known)
-    print(f"lambda {lam:.3g}, largest error {100 * error:.4f} % of the peak", flush=True)
-    assert error < 1e-3
-
-    # A filter twice as strong must come back twice as strong
-    doubled, _ = ibis_half.deconvolve(2 * pulse, increments)
-    assert np.max(doubled) == pytest.approx(2 * np.max(found), rel=1e-3)
-
-
 def test_run_deconvolution_recovers_a_known_filter():
     bits = np.random.default_rng(5).integers(0, 2, 120)
     increments = ibis_half.reference_increments(half())
