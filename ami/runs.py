@@ -15,10 +15,7 @@ from model import response
 
 ROOT = spice_env.ROOT
 RUNS = ROOT / "build" / "ami_runs"
-CORNERS = ("tt", "ss_hot", "ff_cold")
 UI = response.UI
-STEP = response.STEP
-SLICES = blocks.SLICES
 
 # Pin voltages of the I-V sweep. The tables span -VDD to 2 VDD of the highest supply, which needs the
 # pin from -0.85 V (2 VDD below the lowest supply) to 1.5 V.
@@ -89,6 +86,9 @@ class Slots:
                 self.condition.notify_all()
 
 
+ENVIRONMENT_LOCK = threading.Lock()
+
+
 def corner_environment(corner, folder):
     """Header, netlist and ngspice environment of a corner, written into folder."""
     # spice_env writes the header of the corner in SIGNOFF_CORNER; the lock keeps threads apart
@@ -98,8 +98,6 @@ def corner_environment(corner, folder):
     env = dict(env, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     return header, netlist, env
 
-
-ENVIRONMENT_LOCK = threading.Lock()
 
 
 def corner_value(corner, name):
