@@ -1,6 +1,7 @@
 """IBIS-AMI export generator"""
 
 import argparse
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
@@ -217,7 +218,7 @@ def main(argv=None):
         write_files(inputs, channel, model, export, command)
         if not args.no_check:
             return check.main([])
-    except (RuntimeError, OSError, KeyError, ValueError) as failure:
+    except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
         print(f"ami failed: {failure}", file=sys.stderr, flush=True)
         return 1
     return 0
