@@ -15,10 +15,7 @@ from model import response
 
 ROOT = spice_env.ROOT
 RUNS = ROOT / "build" / "ami_runs"
-CORNERS = ("tt", "ss_hot", "ff_cold")
 UI = response.UI
-STEP = response.STEP
-SLICES = blocks.SLICES
 
 # Pin voltages of the I-V sweep. The tables span -VDD to 2 VDD of the highest supply, which needs the
 # pin from -0.85 V (2 VDD below the lowest supply) to 1.5 V.
@@ -65,12 +62,15 @@ class Slots:
     side holds two."""
 
     def __init__(self, count=SLOTS):
+        self.count = count
         self.free = count
         self.condition = threading.Condition()
         self.next_ticket = 0
         self.serving = 0
 
     def run(self, weight, work):
+        if not 0 < weight <= self.count:
+            raise ValueError(f"a task of {weight} slots can't run in {self.count}")
         with self.condition:
             ticket = self.next_ticket
             self.next_ticket += 1
@@ -86,6 +86,9 @@ class Slots:
                 self.condition.notify_all()
 
 
+ENVIRONMENT_LOCK = threading.Lock()
+
+
 def corner_environment(corner, folder):
     """Header, netlist and ngspice environment of a corner, written into folder."""
     # spice_env writes the header of the corner in SIGNOFF_CORNER; the lock keeps threads apart
@@ -95,8 +98,6 @@ def corner_environment(corner, folder):
     env = dict(env, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     return header, netlist, env
 
-
-ENVIRONMENT_LOCK = threading.Lock()
 
 
 def corner_value(corner, name):
@@ -123,10 +124,15 @@ def commit():
     return head + (" with uncommitted changes" if changed else "")
 
 
+# The commit that this process started from, taken once, so that a commit made while runs go on does not
+# stand for their code
+STARTED_AT = commit()
+
+
 def save(path, arrays, figures):
     """Reduced results of a run: arrays in an .npz beside a JSON file of its figures, with the date and
-    the commit that the run was made from."""
-    figures = dict(figures, date=datetime.date.today().isoformat(), commit=commit())
+    the commit that the process started from, whose code made the run."""
+    figures = dict(figures, date=datetime.date.today().isoformat(), commit=STARTED_AT)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path.with_suffix(".npz"), **arrays)
