@@ -151,6 +151,11 @@ $(AMI_FILES): build/ami/%: ami/%
 	@mkdir -p $(@D)
 	cp $< $@
 
+# PRBS31 through the AMI model and the channel fit at each corner, outside CI; records doc/runs/longrun.csv
+.PHONY: longrun
+longrun: ami-model $(PACKAGES)
+	$(PYTHON) -m ami.longrun --corner tt,ss_hot,ff_cold
+
 netlist: $(NETLISTS)
 
 # netlist one leaf cell
