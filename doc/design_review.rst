@@ -255,7 +255,7 @@ The same document reports a review of the landed design by three reviewers, one 
 Review of the plan for margins and the export
 ---------------------------------------------
 
-The same document reports a review, by reading and hand calculation, of the plan's fixes for V1 to V4, the IBIS-AMI export and the run time. It found equal switch shares, the 30 fF budget, the midpoint rule for crossed edges and the calibration fault's own command sound. The export is not built yet, so no part of its cover exists.
+The same document reports a review, by reading and hand calculation, of the plan's fixes for V1 to V4, the IBIS-AMI export and the run time. It found equal switch shares, the 30 fF budget, the midpoint rule for crossed edges and the calibration fault's own command sound.
 
 .. list-table::
    :header-rows: 1
@@ -270,12 +270,12 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Serious
      - The AMI model was to hold the symbol response, which already contains the one-UI hold, so a simulator would apply the hold twice. That is 3.9 dB more loss at 12.5 GHz, and the eye of a rough 14 dB case fell to 45 %.
      - The model stores the impulse response, the first difference of the step response.
-     - Not built yet: a known-answer test in which a one-UI pulse through ``AMI_Init`` and ``AMI_GetWave`` must give the symbol response back within 1 % of its peak.
+     - ``tests/test_ami_model.py`` sends a one-UI pulse through ``AMI_Init`` and, in unequal chunks on a fresh instance, through ``AMI_GetWave`` of the built library through pyibis-ami, at every corner at FFE off, the default setting and pre 4 post 8, and on 1.25 and 5 ps grids. Each must give the symbol response back within 1 % of its peak. CI runs it.
    * - W2
      - Serious
      - A check of the export over the channel fit cannot see the IBIS half. The ``[Ramp]`` edge would be counted twice (1.4 dB at 12.5 GHz for a 12 ps edge), the reference load lacks the pad, and a free corner list lets tt's response run on ss_hot's IBIS column, 13 % high.
      - The reference-load response is deconvolved by the IBIS half alone, the export is checked as a simulator runs it over a Touchstone file of the channel deck, and the corner follows the format's own corner names.
-     - Not built yet: the export's eye against a transistor word-to-pad run at each corner that was not used to build the export.
+     - ``make ami-check`` drives the four-port Touchstone file of the channel deck with the IBIS half and passes the far-end response through ``AMI_Init`` with the corner as the simulator's IBIS column. Against an independent transistor word-to-pad run at pre 4 and post 8 at each corner, the noiseless far-end eye differs by -0.22 to +1.24 % in height and -0.83 to -1.72 % in width (``doc/runs/ami.csv``, schematic transistors against the export).
    * - W3
      - Serious
      - A series inductor of 100 to 200 pH makes the pad admittance read 13 to -28 fF, so it meets any capacitance budget, and its 1.6 to 2.4 Ω lie outside the calibration loop, which takes ``zout`` to 55.4 Ω.
