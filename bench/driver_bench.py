@@ -254,8 +254,8 @@ def driver_capacitance(frequency, admittance, at=BAND_HIGH):
     for position, pin in enumerate(PINS):
         farads = point[position, position].imag / omega
         if farads <= 0:
-            raise measure.MeasureError(f"{pin} reads {farads * 1e15:.1f} fF on the driver's side, so the sensed "
-                                       "current's sign or its branch is wrong")
+            raise measure.MeasureError(f"{pin} reads {farads * 1e15:.1f} fF on the driver's side, so the bus port "
+                                       "or the inductor taken out of it is wrong")
         found[pin] = float(farads)
     return found
 
