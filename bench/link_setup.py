@@ -21,9 +21,10 @@ from model.response import Pulse
 END_CODES = ((0, 127), (127, 0))
 JUDGE_MARGIN = 0.3e-3
 
-# Word-to-pad runs: the lane deck cut short. The first sent bit reaches the pad about 2.4 ns in, so
-# 7 ns leaves about 110 UI of PRBS7 for the deconvolution.
-WORD_TO_PAD_STOP = 7.0e-9
+# Word-to-pad runs: the lane deck cut short. The model's latency search looks 120 UI past a symbol and
+# needs 8 symbols at that lag, which 6 ns leaves at neither slow corner. 6.25 ns leaves 13 there and gave
+# the figures of 7 ns within the spread of the record length (doc/runs/word_to_pad_stop.csv).
+WORD_TO_PAD_STOP = 6.25e-9
 
 
 @dataclass

@@ -200,7 +200,7 @@ The driver's own capacitance at each pad, taken as the imaginary part of the pin
 
 1. Equal switch shares with stacked low weights (the trim mend above) left the capacitance where it was: 60.2 and 55.0 fF at tt (codes 48 and 46) and 62.2 and 63.1 fF at ff_cold (25 and 24), FFE off, with return loss 8.61 and 8.49 dB (scratch runs of the return-loss deck).
 2. Halving every coded switch (4, 2 and 1 fins on weights 6 to 4 and stacks of 2 to 16 below, a 58 % share) brought ff_cold only to 55.3 to 57.4 fF and tt to 55.4 to 57.9 fF, because most of the floating nodes' load is not in the fins. It made the pull-down steps uneven (0.18 to 1.64 % of the leg at ff_cold) and cut the pull-up's strong-end margin at ss_hot to 22 %, so it was not kept.
-3. A pin inductor of 200 pH between the pad bus and each pad, with a Q of 10 at 12.5 GHz (1.57 Ohm, following ``res_scale``) and 4 fF to the substrate at each end, parts the driver's capacitance from the pad's. Every replica leg carries 47.1 Ohm in series, 30 times the inductor's resistance, so calibration trims it out with the legs. On the driver's side of the inductor the capacitance is unchanged (55.5 to 61.8 fF), but return loss rose to 13.0 dB at tt and 12.9 dB at ff_cold with FFE off, and to 12.72 dB at ff_cold in the worst state, pre 4 and post 8 at data 0 (driver bench, ff_cold, codes 27 and 25, chosen setting pre 2 and post 8). The pad's own admittance now reads below the pad, so the capacitance is taken on the driver's side. A second run of the driver with its inductors taken out and its pad buses on the pins gave it at first. The driver bench now takes it from the sweeps of each state, as the admittance that the driver's currents at its pad buses (the pin inductor's current less that of its substrate capacitor there) give with the bus voltages, so the second run is no longer made.
+3. A pin inductor of 200 pH between the pad bus and each pad, with a Q of 10 at 12.5 GHz (1.57 Ohm, following ``res_scale``) and 4 fF to the substrate at each end, parts the driver's capacitance from the pad's. Every replica leg carries 47.1 Ohm in series, 30 times the inductor's resistance, so calibration trims it out with the legs. On the driver's side of the inductor the capacitance is unchanged (55.5 to 61.8 fF), but return loss rose to 13.0 dB at tt and 12.9 dB at ff_cold with FFE off, and to 12.72 dB at ff_cold in the worst state, pre 4 and post 8 at data 0 (driver bench, ff_cold, codes 27 and 25, chosen setting pre 2 and post 8). The pad's own admittance now reads below the pad, so the capacitance is taken on the driver's side. A second run of the driver with its inductors taken out and its pad buses on the pins gave it at first. The driver bench now takes it from the sweep of each state, at ports on the pad buses, so the second run is no longer made ("Run time after the CI run on a15955c" below).
 
 The capacitance is set by the trim: the leg covers 2.6:1 in conductance, so at the fast corners as much conductance lies switched off as the leg needs, and its nodes float on the pad. The 30 fF budget stays in ``signoff/pending`` with the best figure.
 
@@ -529,3 +529,77 @@ Full driver's operating point at the fast corners
 -------------------------------------------------
 
 In the CI run on commit a15955c (``blocks``, transistors) the full driver's operating point into its 100 Ohm load at ff_hot and ff_cold is not the mirror of the other data state. The grouped driver that seeds it gives 0.552 and 0.182 V on the pads at ff_cold in both states, mirrored, which is what two 50 Ohm legs into 100 Ohm give, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, and the plain driver of the wire-load rerun at the same codes gave 0.560 and 0.192 V with data 1. The legs' chords therefore read 43.7 to 55.9 Ohm there, and the comparison with the replicas, which agrees within 0.1 % at tt and the slow corners, differs by up to 12.9 %. The small-signal impedance of each pin, which the ``zout`` row takes, stays mirrored between the states within 0.01 Ohm. The full driver's nodes agree from slice to slice within 0.2 mV, but its operating point holds 23.5 mV across the padp pin inductor, whose voltage must be zero at DC, so the point is not a solution of the circuit. The state's operating point alone, rerun in a scratch folder from the CI run's deck at ff_cold (data 1): with the grouped driver's 4,962 node voltages as ``.nodeset`` lines it came to the same wrong point; from zero, with no node voltages, it took 416 iterations to 0.5520 and 0.1821 V on the pads with no voltage across the inductors; and with the node voltages of every node but the six at the two pin inductors (the pad buses, the coil nodes and the pads) it took 10 iterations to the same right point. A node voltage set on a node of an inductor's branch therefore leaves ngspice with a wrong point here. Leaving those six nodes out of the driver's node voltages is the mend; it was tried on this failing case only and is not applied, because the sign-off run of this landing was already made, so the case stands in ``signoff/pending``.
+
+Run time after the CI run on a15955c
+------------------------------------
+
+In that run every full-driver state solved its operating point twice, once for the AC current into each pin, and ngspice spends nearly all of a state there: 18 Newton iterations from the grouped driver's node voltages. The driver bench now sweeps S-parameters at four ports, the two pins and the two pad buses, each behind 1 uF so that the operating point stays the bench's. One operating point then serves both pins and the driver's own capacitance, and the second run of the driver without its pin inductors is no longer made. The impedance bench that the mismatch seeds use holds each pin through 1 H, a short at DC and an open at 10 MHz, and sweeps both pins at once the same way. Its seed leaves the hold nodes and the pins out of the node voltages, because KLU holds no diagonal term between a source and an inductor and a node voltage on an inductor's branch can leave the full driver at a wrong point (above). The port capacitors and hold inductors are taken out of the port matrices exactly. Unit tests hold both forms to the AC currents they replace on a stand-in driver in ngspice, and at tt the states gave the same impedance, return loss, swing, boost and chords to every printed digit.
+
+The driver's own capacitance now comes from the state's own operating point, behind the pin inductor's 1.57 Ohm, where the driver without its inductors sat a few millivolts away, and it moved by 0.009 fF (57.4782 to 57.4695 fF at tt).
+
+The word-to-pad runs stop at 6.25 ns instead of 7 ns (``doc/runs/word_to_pad_stop.csv``). The record models the CI run's 7 ns waves cut at each shorter stop, since a run stopped earlier is the first part of the longer run but for the time step near its end. The model's latency search looks 120 UI past each symbol and needs 8 symbols at that lag, and at 6 ns both slow corners keep too few, so the model refuses the run there. At 6.25 ns they keep 13. At every corner the reconvolution check then reads at most 2.47 % (ss_hot, FFE off) against its 4 %, the model chooses the setting it chose at 7 ns, and the eye figures move by less than they do with the record's length. At ss_hot the eye at 1e-12 reads 93.97 mV from the 7 ns run, 96.10 mV at 6.25 ns and 96.85 mV from the 12.9 ns lane at the same codes and setting. With the post-tap fault planted, the run at the chosen setting still reaches its eye figure at both slow corners and fails the row (3.07 % and -205.2 mV at ss_hot). A blocks run at tt at 6.25 ns gave the figures of the cut waves to every printed digit.
+
+The lane's shared search no longer runs the planted comparator offset, which only the blocks bench holds, and the blocks bench runs it beside its level checks. The lane bench then runs the replica sweep, the comparator check, the balance level, the logic's search, the channel fit, the FFE-off run and its lane, and a unit test holds it to that list.
+
+Each bench ran once at tt before these changes (commit 42b0f9c) and once after, one at a time, on this machine beside other jobs (``python3 -m bench.blocks --corner tt`` and ``python3 -m bench.mismatch --corner tt --without-skew``, transistors). The decks that did not change took 14 % more CPU time in the blocks run after and 8 % less in the mismatch run after, so the CPU seconds below compare only roughly, and the Newton iterations compare exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs at tt
+     - CPU s before
+     - CPU s after
+     - Iterations before
+     - Iterations after
+   * - calibration decks, unchanged (sweep, comparator, planted offset, five levels)
+     - 936
+     - 1,067
+     -
+     -
+   * - word-to-pad run, FFE off
+     - 540
+     - 490
+     - 14,591
+     - 13,001
+   * - word-to-pad run, pre 1 post 8
+     - 631
+     - 596
+     - 14,682
+     - 13,071
+   * - six full-driver states
+     - 297
+     - 157
+     - 36 a state
+     - 18 a state
+   * - driver without its pin inductors, two states
+     - 141
+     - none
+     -
+     -
+   * - grouped seeds and the boost, unchanged
+     - 75
+     - 82
+     -
+     -
+   * - blocks bench, whole process
+     - 2,757
+     - 2,536
+     -
+     -
+   * - mismatch impedance, 16 full-driver states
+     - 580
+     - 284
+     - 36 a state
+     - 18 a state
+   * - mismatch offset, staircase and seeds, unchanged
+     - 571
+     - 528
+     -
+     -
+   * - mismatch bench, whole process
+     - 1,253
+     - 904
+     -
+     -
+
+Every figure that the mismatch bench printed was the same after. The sign-off as a whole was not rerun, so its time with these changes is not measured.

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bench import blocks, calibration, lane_deck, link_setup, measure
+from model import response
 from model.calibration import CODES, Replicas
 
 VDD = 0.7
@@ -105,10 +106,11 @@ def test_end_codes_lie_far_from_balance():
 
 
 def test_word_to_pad_runs_leave_room_for_the_response():
-    print("checking that a word-to-pad run is shorter than the lane but holds over 100 UI of data")
+    print("checking that a word-to-pad run is shorter than the lane and reaches past the model's latency search "
+          "by 12 symbols from the estimated first launch, 8 and a margin for the slow corners' later launch")
     assert link_setup.WORD_TO_PAD_STOP < lane_deck.STOP_TIME
-    first_bit_at_pad = lane_deck.launch_estimates()[1] + 37 * measure.UI
-    assert (link_setup.WORD_TO_PAD_STOP - first_bit_at_pad) / measure.UI > 100
+    reach = (link_setup.WORD_TO_PAD_STOP - lane_deck.launch_estimates()[0]) / measure.UI
+    assert reach - response.MAX_LATENCY_UI >= 12
 
 
 def test_figures_print_as_signoff_reads_them(capsys):

@@ -60,7 +60,7 @@ At the fast corners the full driver's operating point into its load is not what 
 
 ### Model
 
-The model takes each corner's FFE-off word-to-pad run (7 ns, driver grouped, into the channel deck), chooses the FFE setting, and takes the eye from a second run at that setting. The channel fit is within 0.27 dB of ngspice to 25 GHz, and its UI pulse within 0.02 % at the peak of the IFFT of ngspice's transfer.
+The model takes each corner's FFE-off word-to-pad run (7 ns in this run, driver grouped, into the channel deck), chooses the FFE setting, and takes the eye from a second run at that setting. The channel fit is within 0.27 dB of ngspice to 25 GHz, and its UI pulse within 0.02 % at the peak of the IFFT of ngspice's transfer.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -311,7 +311,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs the Python packages, checks the tools and calls `make test`.
 
-In the clean-clone CI run on commit a15955c, a whole `make test` took 103.6 minutes (6,216 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 5,046 s, and the four planted faults were caught in 1,102 s. That is under CI's limit of 120 minutes but past the specification's aim of 30 minutes and the 60 minutes that the plan sets, and it stands in `signoff/pending`. The previous submission, commit ad1c114, ran past the 120 minutes (design notes). The benches' runs start in the order of the specification's rows, eight at a time, so the lanes start after the `blocks` and `mismatch` runs and set the end of the benches; the `eye_height` fault's `blocks` rerun at both slow corners sets that of the faults.
+In the clean-clone CI run on commit a15955c, a whole `make test` took 103.6 minutes (6,216 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 5,046 s, and the four planted faults were caught in 1,102 s. That is under CI's limit of 120 minutes but past the specification's aim of 30 minutes and the 60 minutes that the plan sets, and it stands in `signoff/pending`. The previous submission, commit ad1c114, ran past the 120 minutes (design notes). The benches' runs start in the order of the specification's rows, eight at a time, so the lanes start after the `blocks` and `mismatch` runs and set the end of the benches; the `eye_height` fault's `blocks` rerun at both slow corners sets that of the faults. Since that run each full-driver state solves one operating point instead of two, the driver's own capacitance comes from the same sweep, and the word-to-pad runs stop at 6.25 ns. At tt the blocks bench took 2,536 CPU s against 2,757 and the mismatch bench 904 against 1,253, with the same figures but for the model's, which follow the shorter runs, and the driver's own capacitance, 0.009 fF lower (design notes, "Run time after the CI run on a15955c"). The whole sign-off was not rerun with these changes.
 
 ## Sign-off
 
@@ -323,8 +323,8 @@ The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's c
 2. The transistor `input_swap` and `strongarm` are clocked in both swap states at 3/4 VDD and VDD/2 with inputs 2 and 5 mV to each side of the reference, and every decision is compared with the behavioural comparator of the logic bench. A slow ramp gives the comparator's systematic offset at each level, with its resolution. A second deck, run in step 4 beside the level checks, plants 3 mV in series with one comparator input, and the swapped pair must cancel it to within the ramp's resolution.
 3. The calibration level runs at the sweep's balance codes, which gives the two references as the comparator sees them.
 4. The calibration model (`model/calibration.py`) is filled with the swept leg conductances, the corner's reference resistor and resistor spread, the references and the offsets, and the RTL runs its bring-up on it in Icarus under cocotb (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, and fails if the calibration fails. The calibration level then runs at both end codes, one code below the found codes and at the found codes, beside the run of step 5, and the bench fails if a transistor vote differs from the model's (`cal_vote_mismatches`).
-5. A word-to-pad run (the lane deck, 7 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. The run fails if the untruncated response reconvolves the run's bits with more than 4 % error.
-6. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the chosen setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off from the same sweeps: the pin inductor's current into the pad bus, less the current of the inductor's 4 fF to the substrate there, gives with the bus voltages the driver's own admittance. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
+5. A word-to-pad run (the lane deck, 6.25 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. The run fails if the untruncated response reconvolves the run's bits with more than 4 % error.
+6. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the chosen setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. Each state is one S-parameter sweep at the pins and the pad buses on one operating point. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off from the same sweep, with the pin inductor and its 4 fF to the substrate at the bus taken out of the bus ports' admittance. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
 7. A second word-to-pad run at the chosen setting gives the response for `eye_height_mv` and `eye_width_ui`. It starts beside the run of step 5, at the setting that the model chose at that corner in the wire-load reruns (`EXPECTED_SETTINGS` in `bench/blocks.py`), and if the model chooses another setting that run is set aside and the chosen one is made beside step 6, so the figures never depend on the guess.
 
 The `lane` bench (`bench/lane.py`) needs only the codes and the FFE setting from steps 1 to 5, so it runs the replica sweep, the comparator check, the balance level, the logic's search, the channel fit and the FFE-off run, and leaves the planted offset, the level checks and the driver to `blocks`. Those steps are in `bench/link_setup.py`, and the lane deck with its ngspice runner is in `bench/lane_deck.py`, which both benches and the driver bench import. The two benches share the steps at a corner (`bench/shared_runs.py`): whichever reaches a step first runs it and keeps its outcome in `build/shared` under a key made from the corner's header, the cells' netlist and the source files that the step reads, and the other waits for it and takes the outcome, naming the folder of its runs in its log. A change to any of those files, a planted fault among them, gives a new key and new runs. The driver's states are kept the same way, so that a fault outside the driver reuses them. The lane bench then runs the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error and truncation loss beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
