@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from ami.tables import CORNERS, check_defaults, check_provenance
-from bench.slice_map import POST_MAX, PRE_MAX
+from model.slice_map import POST_MAX, PRE_MAX
 
 ROOT = "notch_tx"
 AMI_VERSION = "7.0"

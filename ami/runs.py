@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 # Every import of the benches is kept here, so that a move of their modules touches this file alone
-from bench import blocks, driver_bench, lane, measure, prbs, spice_env
-from model import response
+from bench import blocks, driver_bench, lane_deck, link_setup, measure, prbs, spice_env
+from model import response, slice_map
 
 ROOT = spice_env.ROOT
 RUNS = ROOT / "build" / "ami_runs"
@@ -32,10 +32,11 @@ RAMP_EDGE = 10e-12
 RAMP_STOP = 400e-12
 RAMP_STEP = 0.5e-12
 
-# Word-to-pad runs. The reference run has the blocks bench's length. The independent run into the
-# channel deck must hold about 100 compared bits after the first sent bit reaches the receiver, about
-# 3.6 ns in at every corner, so it runs for 8.6 ns.
-REFERENCE_STOP = blocks.WORD_TO_PAD_STOP
+# Word-to-pad runs. The reference run keeps the 7 ns that the export was made from, about 110 UI of
+# PRBS7 after the first bit reaches the pad. The independent run into the channel deck must hold about
+# 100 compared bits after the first sent bit reaches the receiver, about 3.6 ns in at every corner, so it
+# runs for 8.6 ns.
+REFERENCE_STOP = 7.0e-9
 INDEPENDENT_STOP = 8.6e-9
 INDEPENDENT_SETTING = (4, 8)
 
@@ -159,7 +160,7 @@ def calibration(corner):
     """Codes that the logic finds on the transistor replicas at this corner."""
     folder = RUNS / corner / "calibration"
     header, netlist, env = corner_environment(corner, folder)
-    found = blocks.shared_search(folder, corner, header, netlist, env)
+    found = link_setup.shared_search(folder, corner, header, netlist, env)
     codes = tuple(int(code) for code in found["codes"])
     log(corner, f"calibration found pu_code {codes[0]} and pd_code {codes[1]}")
     save(RUNS / corner / "calibration_result", {"codes": np.array(codes)},
@@ -221,12 +222,9 @@ def capacitance(corner, codes):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist, env = corner_environment(corner, folder)
     log(corner, f"driver capacitance on the driver's side of the pin inductors in {folder}")
-    measured = driver_bench.core_states(folder, header, netlist, env, *codes)
-    pad = measured["pad_capacitance_f"]
-    values = {}
-    for state, item in measured["states"].items():
-        for pin, farads in driver_bench.driver_capacitance(item["frequency"], item["admittance"], pad).items():
-            values[f"{state}_{pin}"] = farads
+    measured = driver_bench.driver_states(folder, header, netlist, env, *codes, {"ffe_off": (0, 0)})
+    by_state = driver_bench.capacitance_figures(measured["states"])["pad_capacitance_by_state"]
+    values = {f"{state}_{pin}": farads for state, pins in by_state.items() for pin, farads in pins.items()}
     figures = {"corner": corner, "cpu_seconds": measured["cpu_seconds"], "by_state_f": values,
                "mean_f": float(np.mean(list(values.values()))), "highest_f": float(max(values.values())),
                "folder": str(folder.relative_to(ROOT))}
@@ -265,7 +263,7 @@ def ramp(corner, codes):
                                   options=driver_bench.SEED_OPTIONS)
     seconds = driver_bench.run_deck(folder, f"{name}_seed", seed, [f"{name}_seed.ic"], env)
     nodeset = folder / f"{name}_nodeset.sp"
-    lines = driver_bench.full_nodeset((folder / f"{name}_seed.ic").read_text(), driver_bench.slice_map.groups(0, 0))
+    lines = driver_bench.full_nodeset((folder / f"{name}_seed.ic").read_text(), slice_map.groups(0, 0))
     nodeset.write_text("\n".join(["* operating point of the grouped driver on every slice"] + lines) + "\n")
 
     # Switch the main lines once on the full driver
@@ -308,9 +306,9 @@ def word_to_pad(corner, codes, name, setting, stop, parts):
     folder = RUNS / corner / name
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist, env = corner_environment(corner, folder)
-    deck, _, _ = lane.write_deck(folder, corner, header, netlist, *setting, stop_time=stop, parts=parts, codes=codes)
+    deck, _, _ = lane_deck.write_deck(folder, corner, header, netlist, *setting, stop_time=stop, parts=parts, codes=codes)
     log(corner, f"{name} word-to-pad run at pre {setting[0]} post {setting[1]}, {stop * 1e9:g} ns, in {folder}")
-    _, seconds, _ = lane.run_ngspice(deck, env)
+    _, seconds, _ = lane_deck.run_ngspice(deck, env)
     log(corner, f"{name} run done, {seconds:.0f} CPU s")
     return seconds
 
@@ -318,10 +316,10 @@ def word_to_pad(corner, codes, name, setting, stop, parts):
 def run_waves(corner, name, stop):
     """Waves, launch edges and sent bits of a word-to-pad run, from its folder."""
     folder = RUNS / corner / name
-    estimates = lane.launch_estimates(stop)
+    estimates = lane_deck.launch_estimates(stop)
     words = np.asarray(prbs.words(estimates.size))
-    waves = lane.read_waves(folder / "lane.dat", stop)
-    edges = lane.launch_edges(waves, estimates)
+    waves = lane_deck.read_waves(folder / "lane_deck.dat", stop)
+    edges = lane_deck.launch_edges(waves, estimates)
     return waves, edges, words[:edges.size].ravel()
 
 
@@ -334,7 +332,7 @@ def reference(corner, codes, seconds=None):
     channel.write_text(REFERENCE_CHANNEL)
     if seconds is None:
         seconds = word_to_pad(corner, codes, "reference", (0, 0), REFERENCE_STOP,
-                              (lane.TRANSMITTER, channel, lane.RECEIVER))
+                              (lane_deck.TRANSMITTER, channel, lane_deck.RECEIVER))
     waves, edges, bits = run_waves(corner, "reference", REFERENCE_STOP)
     pad = waves["pad_p"] - waves["pad_n"]
     found = response.extract(waves["time"], pad, bits, edges[0], label=f"ami {corner} reference")
@@ -355,7 +353,7 @@ def independent(corner, codes, eye_function, seconds=None):
     compared bits. eye_function(time, signal, bits, origin, compared, center) gives the eye's figures
     and its opening at every delay. With seconds given, the run is reduced from its folder."""
     if seconds is None:
-        seconds = word_to_pad(corner, codes, "independent", INDEPENDENT_SETTING, INDEPENDENT_STOP, lane.PARTS)
+        seconds = word_to_pad(corner, codes, "independent", INDEPENDENT_SETTING, INDEPENDENT_STOP, lane_deck.PARTS)
     waves, edges, bits = run_waves(corner, "independent", INDEPENDENT_STOP)
     receiver = waves["receiver_p"] - waves["receiver_n"]
     origin = float(edges[0])
@@ -381,7 +379,7 @@ def channel_ac():
     """S-parameters of the channel deck as four single-ended ports against 50 Ohm."""
     folder = RUNS / "channel_ac"
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["notch-relay channel deck as a four-port", f".include {lane.CHANNEL}", ""]
+    lines = ["notch-relay channel deck as a four-port", f".include {lane_deck.CHANNEL}", ""]
     lines += ["* one source behind 50 Ohm on each port"]
     for port in PORTS:
         lines += [f"Vport_{port} source_{port} 0 dc 0 ac 0", f"Rport_{port} source_{port} {port} {PORT_OHMS}"]
@@ -399,7 +397,7 @@ def channel_ac():
     for port in PORTS:
         (folder / f"port_{port}.txt").unlink(missing_ok=True)
     log("channel", f"AC run of the channel deck, each of {len(PORTS)} ports driven in turn, in {folder}")
-    _, seconds, _ = lane.run_ngspice(deck, env)
+    _, seconds, _ = lane_deck.run_ngspice(deck, env)
 
     # Form S from the port voltages: a 1 V source behind the reference gives S_ij = 2 V_i - delta_ij
     frequency, columns = None, []

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.slice_map import POST_MAX, PRE_MAX
+from model.slice_map import POST_MAX, PRE_MAX
 from model.response import UI, oversampling
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
