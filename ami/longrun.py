@@ -44,6 +44,10 @@ SETTLING_BITS = 200
 # Named seeds: PRBS31 starts from the all-ones register as the logic's generator does
 NOISE_SEED = 31_001
 JITTER_SEED = 31_002
+
+# The same count of independent random bits is sent as a control of the statistical bathtub, which
+# takes every bit as independent, where PRBS31 is not
+RANDOM_SEED = 31_003
 NOISE = eye.NOISE
 JITTER = eye.JITTER
 
@@ -52,7 +56,8 @@ PHASES_PER_UI = 64
 BITS_PER_BLOCK = 50_000
 BITS_PER_CALL = 4096
 
-# The counted bathtub is compared where it holds at least this many errors
+# The counted bathtub is compared where it holds at least FLOOR_ERRORS errors, and again where it holds
+# ten times as many, whose count scatters less
 FLOOR_ERRORS = 10
 FLOOR_BER = 1e-5
 
@@ -188,21 +193,20 @@ def widths(phases, ber, floor):
     return eye.eye_width(phases, np.maximum(ber, 1e-300), best, floor)
 
 
-def compare(phases, counted, statistical, compared):
-    """The largest distance in decades between the bathtubs where the count holds FLOOR_ERRORS or more."""
+def compare(phases, counted, statistical, compared, floor=FLOOR_ERRORS):
+    """The largest distance in decades between the bathtubs where the count holds floor errors or more,
+    its phase and the count of phases compared."""
     counted_ber = counted / compared
     stat_ber = np.interp(phases, statistical.phases, statistical.bathtub)
-    judged = counted >= FLOOR_ERRORS
+    judged = counted >= floor
     if not judged.any():
-        raise RuntimeError("no phase holds enough errors to compare the bathtubs")
+        raise RuntimeError(f"no phase holds {floor} errors to compare the bathtubs")
     decades = np.abs(np.log10(counted_ber[judged]) - np.log10(stat_ber[judged]))
     worst = int(np.argmax(decades))
-    return {"largest_difference_decades": float(decades[worst]),
-            "largest_difference_phase_ps": float(phases[judged][worst] * 1e12),
-            "phases_compared": int(judged.sum())}
+    return float(decades[worst]), float(phases[judged][worst]), int(judged.sum())
 
 
-def plot(phases, counted, compared, statistical, corner, path=PLOT):
+def plot(phases, counted, compared, statistical, random_counted, corner, path=PLOT):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -212,7 +216,10 @@ def plot(phases, counted, compared, statistical, corner, path=PLOT):
     axes.semilogy((statistical.phases - statistical.phase) / UI, statistical.bathtub, label="statistical")
     shown = counted > 0
     axes.semilogy((phases[shown] - statistical.phase) / UI, counted[shown] / compared, "o", markersize=3,
-                  label=f"counted, {compared:,} bits")
+                  label=f"counted, {compared:,} bits of PRBS31")
+    shown = random_counted > 0
+    axes.semilogy((phases[shown] - statistical.phase) / UI, random_counted[shown] / compared, "x", markersize=3,
+                  label="counted, as many random bits")
     axes.axhline(FLOOR_BER, color="grey", linewidth=0.6)
     axes.set_ylim(1e-7, 1)
     axes.set_xlim(-0.6, 0.6)
@@ -257,6 +264,13 @@ def run(corner, pre, post, bits_count, folder):
     phases = statistical.phase + (UI / PHASES_PER_UI) * np.arange(-PHASES_PER_UI, PHASES_PER_UI + 1)
     errors, compared = count_errors(waveform, bits, phases, channel.delay, SETTLING_BITS,
                                     np.random.default_rng(NOISE_SEED), np.random.default_rng(JITTER_SEED))
+
+    # Count the control's errors the same way
+    random_bits = np.random.default_rng(RANDOM_SEED).integers(0, 2, total).astype(np.int8)
+    random_errors, random_compared = count_errors(far_end(corner, *setting, channel, amplitude, random_bits),
+                                                  random_bits, phases, channel.delay, SETTLING_BITS,
+                                                  np.random.default_rng(NOISE_SEED),
+                                                  np.random.default_rng(JITTER_SEED))
     counted_ber = errors / compared
     figures = {
         "corner": corner, "pre_slices": setting[0], "post_slices": setting[1],
@@ -267,10 +281,16 @@ def run(corner, pre, post, bits_count, folder):
         "counted_width_ui_at_1e-5": widths(phases, counted_ber, FLOOR_BER) / UI,
         "statistical_width_ui_at_1e-5": statistical.width,
         "statistical_height_mv_at_1e-5": statistical.height * 1e3}
-    figures |= compare(phases, errors, statistical, compared)
+    decades, phase, count = compare(phases, errors, statistical, compared)
+    figures |= {"largest_difference_decades": decades, "largest_difference_phase_ui": (phase - statistical.phase) / UI,
+                "phases_compared": count,
+                "largest_difference_decades_from_1e-4": compare(phases, errors, statistical, compared,
+                                                                10 * FLOOR_ERRORS)[0],
+                "random_bits_largest_difference_decades": compare(phases, random_errors, statistical,
+                                                                  random_compared)[0]}
     for name, value in figures.items():
         print(f"longrun {corner}: {name} = {value}", flush=True)
-    return figures, (phases, errors, compared, statistical)
+    return figures, (phases, errors, compared, statistical, random_errors)
 
 
 def write_record(rows, command, path=RECORD):
@@ -279,7 +299,8 @@ def write_record(rows, command, path=RECORD):
     with open(path, "w", newline="") as handle:
         handle.write(f"# generated by {command}; do not edit\n")
         handle.write(f"# run: {command} on build/ami/notch_tx.so built from the committed tables, PRBS31 from the "
-                     f"all-ones register, noise seed {NOISE_SEED}, jitter seed {JITTER_SEED}; the link model's "
+                     f"all-ones register, noise seed {NOISE_SEED}, jitter seed {JITTER_SEED}, control bits seed "
+                     f"{RANDOM_SEED}; the link model's "
                      "estimate, not a transistor run\n")
         writer = csv.writer(handle)
         writer.writerow(("bench", "corner", "figure", "value", "source"))

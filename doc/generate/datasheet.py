@@ -672,8 +672,12 @@ LONGRUN_FIGURES = (("bits_compared", "PRBS31 bits counted"), ("pad_symbol_mv", "
                    ("statistical_width_ui_at_1e-5", "statistical eye width at 1e-5 (UI)"),
                    ("statistical_height_mv_at_1e-5", "statistical eye height at 1e-5 (mV)"),
                    ("largest_difference_decades", "largest distance between the bathtubs (decades of BER)"),
-                   ("largest_difference_phase_ps", "phase of that distance after the bit's launch (ps)"),
-                   ("phases_compared", "phases with 10 or more counted errors"))
+                   ("largest_difference_phase_ui", "phase of that distance from the eye's centre (UI)"),
+                   ("phases_compared", "phases with 10 or more counted errors"),
+                   ("largest_difference_decades_from_1e-4", "largest distance where 100 or more errors were counted "
+                    "(decades)"),
+                   ("random_bits_largest_difference_decades", "largest distance with independent random bits "
+                    "instead of PRBS31 (decades)"))
 
 
 def read_ami_check(path):
