@@ -201,6 +201,43 @@ No block stops working. Every step of both replica legs rises at every crossed c
 
 These come from the `flow` bench of the CI run (record `doc/runs/flow.csv`), a routed layout of the logic. The register-bus inputs, with their 200 ps input delay, set the worst setup slack.
 
+### IBIS-AMI export
+
+You can run the transmitter in your own channel with an IBIS-AMI simulator. `make` builds `build/ami/notch_tx.so` from the committed `ami/notch_tx.cpp` and its generated table `ami/notch_tx_tables.h`, and copies `ami/notch_tx.ibs` and `ami/notch_tx.ami` beside it. Point your simulator at `build/ami/notch_tx.ibs`: its `[Algorithmic Model]` names the library and the `.ami` file. The IBIS model holds the calibrated 30-slice driver (I-V tables, `[Ramp]` into 50 Ohm, `C_comp`), with typ, min and max from tt, ss_hot and ff_cold. The AMI model holds the rest of the transmitter's response at each corner as an impulse response, with the FFE set by `pre_slices` (0 to 4) and `post_slices` (0 to 8), by default pre 1 and post 8, the model's choice at tt. Its `corner` parameter has format Corner, so the simulator sends the response that matches its IBIS column. Give your channel from the pads onwards, with their pad and ESD capacitance. `doc/ami_export.rst` tells how the files are made from transistor runs (`make ami`, outside CI) and how they were checked. In Python, pyibis-ami loads them like this:
+
+```python
+from ctypes import c_double
+from pyibisami.ami.configurator import AMIParamConfigurator
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+from pyibisami.ibis.file import IBISModel
+
+ibis = IBISModel("build/ami/notch_tx.ibs")                      # finds notch_tx.so and notch_tx.ami
+config = AMIParamConfigurator(open("build/ami/notch_tx.ami").read())
+config.sim_corner = "typ"                                       # typ, min or max: tt, ss_hot or ff_cold
+config.set_param_val(["Model_Specific", "pre_slices"], 4)
+config.set_param_val(["Model_Specific", "post_slices"], 8)
+init = AMIModelInitializer(config.input_ami_params, info_params=config.info_ami_params,
+                           sample_interval=c_double(2.5e-12), bit_time=c_double(40e-12))
+init.channel_response = impulse                                 # your channel's impulse response in V/s
+model = AMIModel("build/ami/notch_tx.so")
+model.initialize(init)                                          # model.initOut is the filtered impulse
+print(model.msg.decode())                                       # AMI_Init reports every refusal here
+```
+
+The export was checked as a simulator runs it (`make ami-check`, record `doc/runs/ami.csv`): the IBIS half drives a four-port Touchstone file of the channel deck, the far-end response goes through `AMI_Init` of the built library through pyibis-ami, and the noiseless far-end eye at pre 4 and post 8 is compared with an independent transistor word-to-pad run into the channel deck over the same bits, which played no part in building the export.
+
+| Corner | Eye height, transistors and export | Eye width, transistors and export | Differences, height and width |
+|---|---|---|---|
+| tt | 104.7 and 104.4 mV | 32.44 and 31.99 ps | -0.22 % and -1.41 % |
+| ss_hot | 99.1 and 100.4 mV | 33.00 and 32.72 ps | +1.24 % and -0.83 % |
+| ff_cold | 109.9 and 109.9 mV | 32.52 and 31.96 ps | -0.02 % and -1.72 % |
+
+Every corner is within the 3 % aim. The eyes are noiseless and cover about 110 bits of PRBS7, so they prove no error rate.
+
+`make longrun` (record `doc/runs/longrun.csv`, the link model's estimate) sends 999,972 counted bits of PRBS31 through `AMI_GetWave` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. At the centre of the eye no error was counted at any corner. The counted eye at 1e-5 is 0.729, 0.741 and 0.727 UI wide at tt, ss_hot and ff_cold, against 0.758, 0.774 and 0.755 UI for the statistical eye of the same response. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 31 equal bits (at bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where independent bits would give about one, and the early edge suffers most after long runs: at 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them.
+
+![Counted and statistical bathtubs of the PRBS31 long run at tt](doc/img/longrun_bathtub.png)
+
 ### Planted faults
 
 Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
