@@ -234,7 +234,7 @@ The export was checked as a simulator runs it (`make ami-check`, record `doc/run
 
 Every corner is within the 3 % aim. The eyes are noiseless and cover about 110 bits of PRBS7, so they prove no error rate.
 
-`make longrun` (record `doc/runs/longrun.csv`, the link model's estimate) sends 999,972 counted bits of PRBS31 through `AMI_GetWave` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. At the centre of the eye no error was counted at any corner. The counted eye at 1e-5 is 0.729, 0.741 and 0.727 UI wide at tt, ss_hot and ff_cold, against 0.758, 0.774 and 0.755 UI for the statistical eye of the same response. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 31 equal bits (at bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where independent bits would give about one, and the early edge suffers most after long runs: at 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them.
+`make longrun` (record `doc/runs/longrun.csv`, the link model's estimate) sends 999,972 counted bits of PRBS31 through `AMI_GetWave` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. At the centre of the eye no error was counted at any corner. The counted eye at 1e-5 is 0.729, 0.741 and 0.727 UI wide at tt, ss_hot and ff_cold, against 0.758, 0.774 and 0.755 UI for the statistical eye of the same response. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 30 equal bits (from bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where as many independent bits would hold one with a chance of about 1.5 %, and the early edge suffers most after long runs: at 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them.
 
 ![Counted and statistical bathtubs of the PRBS31 long run at tt](doc/img/longrun_bathtub.png)
 
