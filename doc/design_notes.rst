@@ -541,7 +541,7 @@ The word-to-pad runs stop at 6.25 ns instead of 7 ns (``doc/runs/word_to_pad_sto
 
 The lane's shared search no longer runs the planted comparator offset, which only the blocks bench holds, and the blocks bench runs it beside its level checks. The lane bench then runs the replica sweep, the comparator check, the balance level, the logic's search, the channel fit, the FFE-off run and its lane, and a unit test holds it to that list.
 
-Each bench ran once at tt before these changes (commit 42b0f9c) and once after, one at a time, on this machine beside other jobs (``python3 -m bench.blocks --corner tt`` and ``python3 -m bench.mismatch --corner tt --without-skew``, transistors). The decks that did not change took 14 % more CPU time in the blocks run after and 8 % less in the mismatch run after, so the CPU seconds below compare only roughly, and the Newton iterations compare exactly.
+Each bench ran once at tt before these changes (commit 42b0f9c) and once after, one at a time, on this machine beside other jobs (``python3 -m bench.blocks --corner tt`` and ``python3 -m bench.mismatch --corner tt --without-skew``, transistors). The decks that did not change took 14 % more CPU time in the blocks run after and 8 % less in the mismatch run after, and the level deck at the balance codes, the same deck each time, took 122, 148 and 184 CPU s in three runs (the third in a lane run at tt after these changes), so the CPU seconds below compare only roughly, and the Newton iterations compare exactly.
 
 .. list-table::
    :header-rows: 1
