@@ -608,55 +608,6 @@ def output_impedance(folder, header, netlist, env, pu_code, pd_code, driver=(DRI
             "operating_points": points, "cpu_seconds": cpu_seconds}
 
 
-def return_loss(folder, header, netlist, env, pu_code, pd_code, driver=(DRIVER, "driver")):
-    """Worst differential return loss at the pad from 0.1 to 12.5 GHz against 100 Ohm, FFE off.
-
-    The driver is biased at data 1 and then data 0 through the 100 Ohm load, with the channel's pad
-    capacitor on each pin. One AC current into each pin in turn gives the pins' impedance matrix.
-    The load's admittance is taken out of its inverse, which is exact for the linearised circuit,
-    and Sdd11 is formed against 50 Ohm on each pin.
-    """
-    folder = Path(folder)
-    capacitance = pad_capacitance(CHANNEL.read_text())
-    injections = {"padp": "iinj_p", "padn": "iinj_n"}
-    load = [f"* {LOAD_OHMS} Ohm differential load and the channel's near-end pads, which never scale",
-            f"Rload padp padn {LOAD_OHMS}", f"Cpad_p padp 0 {capacitance:g}", f"Cpad_n padn 0 {capacitance:g}",
-            "* AC current probes", "Iinj_p 0 padp dc 0 ac 0", "Iinj_n 0 padn dc 0 ac 0"]
-    curves, worst, frequency, cpu_seconds = {}, {}, None, 0.0
-    for state, taps in DATA.items():
-        name = f"return_loss_{state}"
-
-        # drive 1 A into each pin in turn
-        control, outputs = [], []
-        for pin, source in injections.items():
-            control += [f"alter @{source}[acmag] = 1", f"ac lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g}",
-                        f"wrdata {name}_{pin}.txt v(padp) v(padn)", f"alter @{source}[acmag] = 0"]
-            outputs.append(f"{name}_{pin}.txt")
-        cpu_seconds += run_state(folder, name, f"notch-relay driver return loss at {state}, pu_code {pu_code} "
-                                 f"pd_code {pd_code}", header, netlist, env,
-                                 (taps, 0, 0, pu_code, pd_code), load, control, ["padp", "padn"], outputs,
-                                 driver)
-
-        # form Sdd11 from the two sweeps
-        columns = []
-        for pin in injections:
-            sweep_frequency, vectors = read_sweep(folder / f"{name}_{pin}.txt", ["v(padp)", "v(padn)"])
-            if frequency is None:
-                frequency = sweep_frequency
-            elif sweep_frequency.shape != frequency.shape or np.any(sweep_frequency != frequency):
-                raise measure.MeasureError(f"the {state} {pin} sweep has other frequencies than the first")
-            columns.append((vectors["v(padp)"], vectors["v(padn)"]))
-        admittance = driver_admittance(impedance_matrix(*columns))
-        curves[state] = return_loss_db(differential_reflection(admittance))
-        worst[state] = worst_in_band(frequency, curves[state])
-
-    state, _ = lowest({name: value for name, (value, _) in worst.items()})
-    value, at = worst[state]
-    return {"return_loss_db": value, "frequency_hz": at, "state": state, "frequency_hz_curve": frequency,
-            "curve_db": curves[state], "curves_db": curves, "worst_by_state": worst,
-            "pad_capacitance_f": capacitance, "cpu_seconds": cpu_seconds}
-
-
 def loaded_levels(folder, name, title, header, netlist, env, states, pre, post, pu_code, pd_code):
     """padp and padn of each tap state into 100 Ohm differential."""
     load = [f"* {LOAD_OHMS} Ohm differential load", f"Rload padp padn {LOAD_OHMS}"]
@@ -668,15 +619,6 @@ def loaded_levels(folder, name, title, header, netlist, env, states, pre, post, 
                                  ["op", f"wrdata {output} v(padp) v(padn)"], ["padp", "padn"], [output])
         levels[state] = read_point(Path(folder) / output, ["v(padp)", "v(padn)"])
     return levels, cpu_seconds
-
-
-def swing(folder, header, netlist, env, pu_code, pd_code):
-    """Differential swing into 100 Ohm with FFE off, from the data held at 1 and at 0."""
-    levels, cpu_seconds = loaded_levels(folder, "swing", f"notch-relay driver swing, pu_code {pu_code} pd_code "
-                                        f"{pd_code}", header, netlist, env, DATA, 0, 0, pu_code, pd_code)
-    differential = {state: level["v(padp)"] - level["v(padn)"] for state, level in levels.items()}
-    return {"swing_vppd": swing_vppd(differential["data1"], differential["data0"]),
-            "differential_v": differential, "pads_v": levels, "cpu_seconds": cpu_seconds}
 
 
 def boost(folder, header, netlist, env, pu_code, pd_code, pre=BOOST_PRE, post=BOOST_POST, steady_v=None):
