@@ -508,3 +508,53 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 At every corner a one-UI pulse must be at least 34 ps wide at the slices' drive nodes, the drive skew between padp and padn must stay within 2 ps and the spread of the four mux4 windows within 2 ps, and the retiming latches need positive setup and hold slack. The plot gives each margin to its budget.
 
 ![Tap-path margins over corners](img/datasheet_tap_path_margins.png)
+
+## IBIS-AMI model
+
+You can run the transmitter in your own channel with an IBIS-AMI simulator. `make` builds `build/ami/notch_tx.so` from the committed source and table and copies `notch_tx.ibs` and `notch_tx.ami` beside it, so you load `build/ami/notch_tx.ibs`. The IBIS model holds the calibrated 30-slice driver (I-V tables, `[Ramp]` into 50 Ohm and `C_comp`, with typ, min and max from tt, ss_hot and ff_cold), and the AMI model holds the rest of the transmitter's response at each corner as an impulse response, with the FFE. Give your channel from the pads onwards, with the pad and ESD capacitance. `make ami` makes the files again from transistor runs.
+
+| Parameter | Type | Values | Default | Description |
+|---|---|---|---|---|
+| `pre_slices` | Integer, Range | 0 to 4 | 1 | Slices of the 30 that drive the pre-cursor tap |
+| `post_slices` | Integer, Range | 0 to 8 | 8 | Slices of the 30 that drive the post-cursor tap |
+| `corner` | String, Corner | `tt` (typ), `ss_hot` (min), `ff_cold` (max) | the IBIS column | Response corner for the typ, min and max IBIS columns |
+
+The check runs the export as a simulator does, over a Touchstone file of the channel deck, and compares its noiseless far-end eye at pre 4 and post 8 with an independent transistor word-to-pad run into the channel deck, over the same bits. The aim is 3 % in height and width. The figures come from `make ami-check` on the runs that ami.csv names (schematic transistors and the export through pyibis-ami).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| output resistance (Ohm) | 50.16 | 50.85 | 49.56 |
+| C_comp (fF) | 60.49 | 57.39 | 62.91 |
+| ramp 20 to 80 %, rise (ps) | 2.733 | 3.608 | 2.401 |
+| ramp 20 to 80 %, fall (ps) | 3.349 | 4.946 | 2.803 |
+| export's reconvolution of its run (%) | 0.3168 | 2.373 | 0.1712 |
+| eye height, transistors (mV) | 104.7 | 99.14 | 109.9 |
+| eye height, export (mV) | 104.4 | 100.4 | 109.9 |
+| height difference (%) | -0.2154 | 1.244 | -0.01621 |
+| eye width, transistors (ps) | 32.44 | 33 | 32.52 |
+| eye width, export (ps) | 31.99 | 32.72 | 31.96 |
+| width difference (%) | -1.413 | -0.8319 | -1.718 |
+
+![Noiseless far-end eye opening, transistors against the export](img/ami_check_eyes.png)
+
+### PRBS31 long run
+
+`make longrun` sends PRBS31 through `AMI_GetWave` and the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter from fixed seeds, and counts the errors of a 0 V slicer at 129 phases over two UI. The statistical bathtub of the same response is drawn under it. A rate here is the link model's estimate with that noise and jitter.
+
+The figures come from the link model, in the run recorded as “python3 -m ami.longrun --corner tt,ss_hot,ff_cold on build/ami/notch_tx.so built from the committed tables, PRBS31 from the all-ones register, noise seed 31001, jitter seed 31002, control bits seed 31003; the link model's estimate, not a transistor run”.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| PRBS31 bits counted | 999972 | 999972 | 999972 |
+| pad symbol from the IBIS half (mV) | 350.5 | 331.4 | 369.9 |
+| errors at the statistical eye's centre | 0 | 0 | 0 |
+| counted eye width at 1e-5 (UI) | 0.7285 | 0.7414 | 0.727 |
+| statistical eye width at 1e-5 (UI) | 0.7575 | 0.7736 | 0.7546 |
+| statistical eye height at 1e-5 (mV) | 142.1 | 127.2 | 152.7 |
+| largest distance between the bathtubs (decades of BER) | 1.743 | 1.251 | 1.891 |
+| phase of that distance from the eye's centre (UI) | -0.3906 | -0.3906 | -0.3906 |
+| phases with 10 or more counted errors | 83 | 81 | 83 |
+| largest distance where 100 or more errors were counted (decades) | 0.3859 | 0.6335 | 0.4496 |
+| largest distance with independent random bits instead of PRBS31 (decades) | 0.01996 | 0.1693 | 0.08092 |
+
+![Counted and statistical bathtubs of the PRBS31 long run](img/longrun_bathtub.png)
