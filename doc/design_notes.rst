@@ -603,3 +603,13 @@ Each bench ran once at tt before these changes (commit 42b0f9c) and once after, 
      -
 
 Every figure that the mismatch bench printed was the same after. The sign-off as a whole was not rerun, so its time with these changes is not measured.
+
+Export's filter left free of its level
+--------------------------------------
+
+The first export deconvolved each corner's reference run (``make ami``, word-to-pad run into the bench receiver's terminations, transistors) by the IBIS half with the filter's level left free. At ss_hot the level followed the samples on the edges, where the run is not linear in the bits, and came out 4.4 % high, so the export as shipped (the half into the reference load, then the filter) reconvolved its run with 5.49 % error against the model's 4 % limit, and the generator stopped. The filter now has one step response for every sampling phase, and that step response is held at 1, so the I-V tables alone set the level. The export then reconvolves its runs with 0.32, 2.37 and 0.17 % at tt, ss_hot and ff_cold (``doc/runs/ami.csv``).
+
+Steps in the last UI of the export's table
+------------------------------------------
+
+With the level held, every corner was within 3 % of the independent transistor runs in eye height and width, but the fit put the phases' differences into the table's last UI, where the impulse response stepped by 4 % of its peak at tt. The half's edge hid it on the 2.5 ps grid, but the known-answer test that resamples the model onto other grids read 2 % at 1.25 ps and 4 % at 5 ps against its 1 %. The last UI of the response is now held at zero and the penalty is on its second difference, and the test passes on every grid at every corner.
