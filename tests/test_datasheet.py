@@ -257,3 +257,21 @@ def test_ports_come_from_the_readme(tmp_path):
     other.write_text("# notch-relay\n\nNo ports here.\n")
     with pytest.raises(datasheet.DatasheetError, match="Transmitter ports"):
         datasheet.ports(other)
+
+
+def test_ibis_ami_parameters_and_check():
+    print("the IBIS-AMI section reads the .ami parameters and the export check's record")
+    rows = datasheet.ami_parameters()
+    assert [row[0] for row in rows] == ["`pre_slices`", "`post_slices`", "`corner`"]
+    assert rows[0][2] == "0 to 4" and rows[1][2] == "0 to 8"
+    comments, corners = datasheet.read_ami_check(datasheet.RUNS / "ami.csv")
+    assert set(corners) == {"tt", "ss_hot", "ff_cold"}
+    assert comments[0].startswith("generated ")
+
+
+def test_ibis_ami_check_without_generator_fails(tmp_path):
+    print("an export check record that names no generator is refused")
+    path = tmp_path / "ami.csv"
+    path.write_text("corner,r_out_ohm\ntt,50\n")
+    with pytest.raises(datasheet.DatasheetError, match="generator"):
+        datasheet.read_ami_check(path)
