@@ -530,6 +530,8 @@ Full driver's operating point at the fast corners
 
 In the CI run on commit a15955c (``blocks``, transistors) the full driver's operating point into its 100 Ohm load at ff_hot and ff_cold is not the mirror of the other data state. The grouped driver that seeds it gives 0.552 and 0.182 V on the pads at ff_cold in both states, mirrored, which is what two 50 Ohm legs into 100 Ohm give, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, and the plain driver of the wire-load rerun at the same codes gave 0.560 and 0.192 V with data 1. The legs' chords therefore read 43.7 to 55.9 Ohm there, and the comparison with the replicas, which agrees within 0.1 % at tt and the slow corners, differs by up to 12.9 %. The small-signal impedance of each pin, which the ``zout`` row takes, stays mirrored between the states within 0.01 Ohm. The full driver's nodes agree from slice to slice within 0.2 mV, but its operating point holds 23.5 mV across the padp pin inductor, whose voltage must be zero at DC, so the point is not a solution of the circuit. The state's operating point alone, rerun in a scratch folder from the CI run's deck at ff_cold (data 1): with the grouped driver's 4,962 node voltages as ``.nodeset`` lines it came to the same wrong point; from zero, with no node voltages, it took 416 iterations to 0.5520 and 0.1821 V on the pads with no voltage across the inductors; and with the node voltages of every node but the six at the two pin inductors (the pad buses, the coil nodes and the pads) it took 10 iterations to the same right point. A node voltage set on a node of an inductor's branch therefore leaves ngspice with a wrong point here. Leaving those six nodes out of the driver's node voltages is the mend; it was tried on this failing case only and is not applied, because the sign-off run of this landing was already made, so the case stands in ``signoff/pending``.
 
+The mend was not applied in the end. In the CI run on commit 266411b, where each state is one S-parameter sweep with a port behind 1 uF on each pin and each pad bus (below), the full driver's operating point at both fast corners is the grouped driver's, mirrored between the data states: 0.5520 and 0.1821 V on the pads at ff_cold with data 1, 0.5526 and 0.1821 V at ff_hot. The chords read 49.17 to 49.49 Ohm there, the replicas agree with the driver within 0.05 %, and ``boost_db`` at ff_cold reads 13.91 dB where the wrong point gave 14.96 dB. The node voltages still hold the six nodes of the pin inductors, so why the point is now right was not found, and no run has checked whether the wrong point can come back in another deck of the full driver at those corners.
+
 Run time after the CI run on a15955c
 ------------------------------------
 
