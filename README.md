@@ -25,7 +25,7 @@ make test              # unit tests, logic lint and the whole sign-off
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make test` (`.ci/run`) on commit a15955c, which ended SIGNOFF PASS with all 18 specification items met and the four planted faults caught (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`; record `doc/runs/signoff.csv`), unless the text names another run. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
+Every figure below comes from the clean-clone CI run of `make test` (`.ci/run`) on commit a15955c, which ended SIGNOFF PASS with all 18 specification items met and the four planted faults caught (benches `blocks`, `lane`, `mismatch`, `logic` and `flow`; record `doc/runs/signoff.csv`), unless the text names another run. The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin, from the later clean-clone CI run on commit 266411b (SIGNOFF PASS, 18 of 18 items, faults 4 of 4), whose benches stop the word-to-pad runs at 6.25 ns and measure each driver state with one sweep; its figures match the ones below but for the model's, which follow the shorter runs, the fast corners' driver operating point (below) and the driver's own capacitance, 0.009 fF lower at tt. They are transistor-level schematic results (pre-layout, predictive models) except where a row says model. The model's eye figures are estimates from transistor word-to-pad runs, at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a run of a few hundred bits proves no low error rate: each lane figure gives its count of bits.
 
 ### Calibration and driver
 
@@ -56,7 +56,7 @@ The calibration is the RTL's own search, run in Icarus on the calibration model 
 
 The impedance and return loss rows are the worst of every state; each state's figure is printed beside them. Every return-loss minimum lies at 12.5 GHz, at pre 4 and post 8. The boost row's figure is the ratio of the static levels at pre 4 and post 8 (the transition over the steady level), and the model's gain of the same setting from the FFE-off pulse response is given beside it. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor.
 
-At the fast corners the full driver's operating point into its load is not what the grouped driver gives. The grouped driver, which seeds it, puts the pads at 0.552 and 0.182 V in both data states at ff_cold, mirrored, but the full driver settles at 0.529 and 0.161 V with data 1 and at 0.171 and 0.542 V with data 0, so the chords of the legs come out between 43.7 and 55.9 Ohm and differ from the replicas by up to 12.9 %, while the small-signal impedance of each pin, the row's figure, stays mirrored between the data states within 0.01 Ohm. An earlier run of the same state at the same codes (the wire-load rerun's plain driver at ff_cold) settled at 0.560 and 0.192 V with data 1. That point holds 23.5 mV across a pin inductor at DC, so it is not a solution: the full driver takes the grouped driver's node voltages as `.nodeset` lines, and those on the nodes of the pin inductors leave ngspice at a wrong point. Without them the same state comes to 0.552 and 0.182 V in 10 iterations (design notes). The mend is not applied in this landing, so at ff_hot and ff_cold the chords, the pad levels and the comparison with the replicas in the table are from wrong points, and the impedance and return loss rows, which depend little on the pads' common mode, may be off by a little; the case stands in `signoff/pending`.
+In this run the full driver's operating point at the fast corners was not what the grouped driver gives: at ff_cold it settled at 0.529 and 0.161 V on the pads with data 1, where the grouped driver puts them at 0.552 and 0.182 V, so the chords at ff_hot and ff_cold, the comparison with the replicas and the boost there (14.84 and 14.96 dB, above the ideal 13.98 dB) came from points that are not solutions of the circuit, holding 23.5 mV across a pin inductor at DC. In the CI run on commit 266411b, where each driver state is one S-parameter sweep on one operating point (design notes), both fast corners settle at the grouped driver's point, mirrored between the data states (0.552 and 0.182 V at ff_cold). There the chords read 49.17 to 49.49 Ohm, the replicas agree with the driver within 0.05 %, `boost_db` reads 13.86 and 13.91 dB at ff_hot and ff_cold, and `zout_ohm` 49.16 and 49.42 Ohm (record `doc/runs/signoff.csv`, transistors).
 
 ### Model
 
@@ -351,7 +351,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs g++ with apt-get when it is missing and the Python packages, checks the tools and calls `make test`.
 
-In the clean-clone CI run on commit a15955c, a whole `make test` took 103.6 minutes (6,216 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 5,046 s, and the four planted faults were caught in 1,102 s. That is under CI's limit of 120 minutes but past the specification's aim of 30 minutes and the 60 minutes that the plan sets, and it stands in `signoff/pending`. The previous submission, commit ad1c114, ran past the 120 minutes (design notes). The benches' runs start in the order of the specification's rows, eight at a time, so the lanes start after the `blocks` and `mismatch` runs and set the end of the benches; the `eye_height` fault's `blocks` rerun at both slow corners sets that of the faults. Since that run each full-driver state solves one operating point instead of two, the driver's own capacitance comes from the same sweep, and the word-to-pad runs stop at 6.25 ns. At tt the blocks bench took 2,536 CPU s against 2,757 and the mismatch bench 904 against 1,253, with the same figures but for the model's, which follow the shorter runs, and the driver's own capacitance, 0.009 fF lower (design notes, "Run time after the CI run on a15955c"). The whole sign-off was not rerun with these changes.
+In the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to `blocks`, so `blocks` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and `mismatch` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes, and it stands in `signoff/pending`. The benches' runs start in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, start only after the `blocks` and `mismatch` runs, about 45 minutes in, and set the end of the benches. The `replica_b_pulldown_code` fault's calibration at tt and the `eye_height` fault's `blocks` rerun at both slow corners set the end of the faults.
 
 ## Sign-off
 

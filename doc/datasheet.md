@@ -26,7 +26,7 @@ notch-relay is the transmit half of a board-level retimer. It is a 25 GBd NRZ so
 
 ## Specification
 
-The sign-off run recorded as “make test (.ci/run) on commit a15955c, clean clone outside CI, 2026-12-21, 103.6 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 18 of 18 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
+The sign-off run recorded as “make test (.ci/run) on commit 266411b, clean clone outside CI, 2026-12-21, 90.5 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 18 of 18 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
 
 ### Corners
 
@@ -44,14 +44,14 @@ Every transistor run is made at one of these corners. The resistors and capacito
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Single-ended output impedance after calibration, pull-up and pull-down of both pins | transistors | 51.52 | 53.19 | 52.75 | 49.15 | 49.42 | 45 to 55 Ohm | 1.807 Ohm at ss_hot | met |
+| Single-ended output impedance after calibration, pull-up and pull-down of both pins | transistors | 51.52 | 53.19 | 52.75 | 49.16 | 49.42 | 45 to 55 Ohm | 1.807 Ohm at ss_hot | met |
 | Output impedance after calibration over fixed mismatch seeds, 10 mV sigma threshold offset | transistors | 50.51 | 51.27 | 51.13 | 48.69 | 48.91 | 45 to 55 Ohm | 3.691 Ohm at ff_hot | met |
 | Differential return loss at the pad, worst from 0.1 to 12.5 GHz | transistors | 12.74 | 12.36 | 12.47 | 12.89 | 12.8 | at least 8 dB | 4.365 dB at ss_hot | met |
 | Differential swing with FFE off into 100 Ohm | transistors |  | 0.6629 | 0.6633 |  |  | at least 0.38 Vppd | 0.2829 Vppd at ss_hot | met |
-| Combined pre- and post-cursor boost | transistors | 13.91 | 13.87 | 13.88 | 14.84 | 14.96 | at least 12 dB | 1.868 dB at ss_hot | met |
+| Combined pre- and post-cursor boost | transistors | 13.91 | 13.87 | 13.88 | 13.86 | 13.91 | at least 12 dB | 1.863 dB at ff_hot | met |
 | Latency from the 16-bit launch edge to the pad crossing | transistors |  | 36.03 | 36.2 |  |  | at most 48 UI | 11.8 UI at ss_cold | met |
 | Energy per bit with clock buffers, without synthesised logic | transistors | 0.3866 |  |  |  |  | at most 0.8 pJ/bit | 0.4134 pJ/bit at tt | met |
-| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 93.97 | 101 |  |  | at least 30 mVppd | 63.97 mVppd at ss_hot | met |
+| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 96.1 | 101.4 |  |  | at least 30 mVppd | 66.1 mVppd at ss_hot | met |
 | Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 3.467 | 2.534 | 0.3588 | 4.463 | 4.95 | at most 20 % | 15.05 % at ff_cold | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | PRBS7 bits compared through pads and channel | transistors | 218 |  |  |  |  | at least 127 | 91 at tt | met |
@@ -71,7 +71,7 @@ Stretch rows are printed by the sign-off and gate nothing.
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Estimated far-end eye width at 1e-12 | model | 0.6392 | 0.6094 | 0.6253 | 0.6399 | 0.6405 | at least 0.45 UI | 0.1594 UI at ss_hot | met |
+| Estimated far-end eye width at 1e-12 | model | 0.6399 | 0.619 | 0.6258 | 0.6434 | 0.6402 | at least 0.45 UI | 0.169 UI at ss_hot | met |
 | Latency from the 16-bit launch edge to the pad crossing | transistors | 36.95 | 36.03 | 36.2 | 37.39 | 37.51 | at most 36 UI | -1.512 UI at ff_cold | missed |
 
 ### Planted faults
@@ -82,14 +82,14 @@ The run planted 4 faults, each in its own copy of the project, and caught 4. A f
 |---|---|---|---|---|
 | `swap_vote_not_inverted` | spec:logic_bench | caught | RTL | 78 at tt (at most 0) |
 | `short_detailed_route` | spec:flow_violations | caught | layout | 57 at tt (at most 0) |
-| `post_tap_polarity` | spec:eye_height | caught | model | -201.8 mVppd at ss_hot (at least 30), 2 values from -201.8 to -180.8, 2 outside |
+| `post_tap_polarity` | spec:eye_height | caught | model | -205.2 mVppd at ss_hot (at least 30), 2 values from -205.2 to -181.6, 2 outside |
 | `replica_b_pulldown_code` | command | caught | signoff | the command exited with 1 and printed 'the transistor calibration disagrees with its model' |
 
 ### Calibration and lane
 
 These figures give the codes that the logic found, the range of the trim, and the eyes and CPU time of the lane.
 
-The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit a15955c, clean clone outside CI, 2026-12-21, 103.6 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
+The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit 266411b, clean clone outside CI, 2026-12-21, 90.5 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -109,8 +109,8 @@ The figures come from the source given in each row, in the run recorded as “ma
 | far-end eye height of the lane, noiseless (mVppd) | transistors | 145.7 | 129.2 | 135.6 | 155.8 | 155.6 |
 | pad eye height of the lane (mVppd) | transistors | 279.7 | 221.1 | 220.8 | 294.8 | 294.1 |
 | largest pad crossing offset from the UI grid (ps) | transistors | 1.389 | 1.321 | 1.487 | 1.358 | 1.304 |
-| ngspice CPU time of the lane run (s) | transistors | 1425 | 1389 | 1424 | 1474 | 1511 |
-| CPU time of the whole lane bench (s) | transistors | 1428 | 1392 | 1427 | 1477 | 1514 |
+| ngspice CPU time of the lane run (s) | transistors | 1501 | 1455 | 1469 | 1532 | 1566 |
+| CPU time of the whole lane bench (s) | transistors | 1504 | 1459 | 1472 | 1535 | 1570 |
 
 ### Plots
 
