@@ -132,8 +132,9 @@ def open_model(corner, pre, post):
     init.channel_response = np.zeros(64 * SAMPLES_PER_UI)
     model = AMIModel(str(LIBRARY))
     model.initialize(init)
+    # pyibis-ami drops AMI_Init's return code, and the model names its corner only when it accepts
     text = (model.msg or b"").decode()
-    if "error" in text.lower() or "refuse" in text.lower():
+    if not text.startswith("notch_tx: corner "):
         raise RuntimeError(f"AMI_Init refused the setting: {text}")
     return model, setting
 
