@@ -327,6 +327,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `make ami-model` | builds `build/ami/notch_tx.so` with g++ from `ami/notch_tx.cpp` and its committed table, and copies `ami/notch_tx.ami` and, once it is written, `ami/notch_tx.ibs` beside it |
 | `make ami` | runs the export's transistor runs at tt, ss_hot and ff_cold (about 1.8 CPU hours, four ngspice at a time), writes `ami/notch_tx.ibs`, `ami/notch_tx.ami` and the response tables from them, and then runs `make ami-check`; `python3 -m ami.generate --from-runs` rewrites the files from the runs it kept in `build/ami_runs` |
 | `make ami-check` | checks the export as a simulator runs it, over a Touchstone file of the channel deck, against the independent transistor runs at each corner, and writes `doc/runs/ami.csv` and `doc/img/ami_check_eyes.png` |
+| `make longrun` | sends 10^6 bits of PRBS31, and as many random bits, through `AMI_GetWave` and the channel fit at tt, ss_hot and ff_cold with seeded noise and jitter, and writes `doc/runs/longrun.csv` and `doc/img/longrun_bathtub.png` (about 2 minutes) |
 | `make blocks CORNER=tt` | runs the `blocks` bench at one corner; `CORNER=ss` or `ff` runs both corners of that kind |
 | `make model CORNER=ss` | calibrates, then runs the word-to-pad runs and the model alone, here at both slow corners |
 | `make lane CORNER=tt` | runs the `lane` bench at one corner, or at both of a kind |
