@@ -2,7 +2,8 @@
 
 import numpy as np
 
-UI = 40e-12
+from model import sampling
+from model.response import UI
 PHASES_PER_UI = 320
 SPAN_UI = 1.5
 
@@ -14,20 +15,14 @@ class EyeError(ValueError):
 def opening(time, signal, bits, origin, compared, delays):
     """Eye opening at each delay: the lowest sample of a 1 less the highest sample of a 0 over the
     compared bits, each bit sampled at origin + k UI + delay."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     bits = np.asarray(bits)
     first, last = compared
     if not 0 <= first < last < bits.size:
         raise EyeError(f"bits {first} to {last} don't fit in {bits.size} sent bits")
     chosen = np.arange(first, last + 1)
-    ones = bits[chosen] == 1
-    if not np.any(ones) or np.all(ones):
-        raise EyeError("the eye needs both ones and zeros")
-    times = origin + chosen[None, :] * UI + np.asarray(delays)[:, None]
-    if times.min() < time[0] or times.max() > time[-1]:
-        raise EyeError("a bit sample falls outside the waveform")
-    samples = np.interp(times, time, signal)
-    return samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+    samples = sampling.bit_samples(np.asarray(time, dtype=float), np.asarray(signal, dtype=float), origin,
+                                   chosen, delays)
+    return sampling.eyes(samples, bits[chosen])
 
 
 def crossing(delays, values, index, direction):

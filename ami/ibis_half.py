@@ -4,9 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-UI = 40e-12
-STEP = 2.5e-12
-SAMPLES_PER_UI = 16
+from model.response import SAMPLES_PER_UI, STEP, UI
 
 # FFT grid of the linear responses: 20 MHz steps, which the channel's AC run shares, and a 2.5 ps
 # time step, so the record is 50 ns long

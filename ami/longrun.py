@@ -12,11 +12,12 @@ import numpy as np
 from pyibisami.ami.configurator import AMIParamConfigurator
 from pyibisami.ami.model import AMIModel, AMIModelInitializer
 
+from ami import ibis_half
 from bench import channel_check, spice_env
 from bench.logic.reference import prbs31_bits
 from model import channel as channel_model
 from model import eye
-from model.response import UI, Pulse
+from model.response import SAMPLES_PER_UI, STEP, UI, Pulse
 
 ROOT = spice_env.ROOT
 LIBRARY = ROOT / "build" / "ami" / "notch_tx.so"
@@ -26,14 +27,9 @@ RECORD = ROOT / "doc" / "runs" / "longrun.csv"
 PLOT = ROOT / "doc" / "img" / "longrun_bathtub.png"
 FOLDER = ROOT / "build" / "runs" / "longrun"
 
-STEP = 2.5e-12
-SAMPLES_PER_UI = round(UI / STEP)
 SIM_CORNERS = {"tt": "typ", "ss_hot": "min", "ff_cold": "max"}
 COLUMNS = {"tt": 0, "ss_hot": 1, "ff_cold": 2}
 
-# Each pin of the IBIS half into its 50 Ohm half of the receiver's termination, whose midpoint sits at
-# half the supply
-TERMINATION_OHMS = 50.0
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 QUANTITY = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnumk]?)[A-Za-z]*$")
 
@@ -90,22 +86,13 @@ def ibis_tables(path):
     return found["vdd"], np.array(found["pullup"]), np.array(found["pulldown"])
 
 
-def pin_level(voltage, current, termination_v, ohms=TERMINATION_OHMS):
-    """Pin voltage where a ground-referenced table's current into the pin meets the termination's. Both
-    currents rise with the pin voltage, so their sum crosses zero once."""
-    balance = current + (voltage - termination_v) / ohms
-    if np.any(np.diff(balance) <= 0) or not balance[0] < 0 < balance[-1]:
-        raise ValueError(f"the I-V table does not meet the {ohms:g} Ohm load once within its voltages")
-    return float(np.interp(0.0, balance, voltage))
-
-
 def symbol_amplitude(path, corner):
     """Differential pad voltage of one symbol from the IBIS half into the 100 Ohm termination."""
     supplies, pullup, pulldown = ibis_tables(path)
     column = COLUMNS[corner]
     vdd = supplies[column]
-    high = pin_level(vdd - pullup[::-1, 0], pullup[::-1, 1 + column], vdd / 2)
-    low = pin_level(pulldown[:, 0], pulldown[:, 1 + column], vdd / 2)
+    high, _ = ibis_half.operating_point(vdd - pullup[::-1, 0], pullup[::-1, 1 + column], vdd / 2)
+    low, _ = ibis_half.operating_point(pulldown[:, 0], pulldown[:, 1 + column], vdd / 2)
     return high - low
 
 
