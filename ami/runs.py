@@ -318,7 +318,7 @@ def run_waves(corner, name, stop):
     folder = RUNS / corner / name
     estimates = lane_deck.launch_estimates(stop)
     words = np.asarray(prbs.words(estimates.size))
-    waves = lane_deck.read_waves(folder / "lane_deck.dat", stop)
+    waves = lane_deck.read_waves(folder / "lane.dat", stop)
     edges = lane_deck.launch_edges(waves, estimates)
     return waves, edges, words[:edges.size].ravel()
 

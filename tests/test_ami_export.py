@@ -349,3 +349,24 @@ def test_run_all_orders_the_runs_and_raises_a_failure(monkeypatch):
     print(f"runs in the order {kinds}", flush=True)
     assert kinds[:3] == ["independent"] * 3 and kinds[3:6] == ["reference"] * 3
     assert len(kinds) == 15
+
+
+def test_run_waves_reads_the_file_the_lane_deck_writes(tmp_path, monkeypatch):
+    print("the export reduces a word-to-pad run from the file that the lane deck's wrdata writes")
+    from ami import runs
+    from bench import lane_deck
+
+    asked = []
+
+    def read_waves(path, stop):
+        asked.append(path)
+        raise RuntimeError("read no further")
+
+    monkeypatch.setattr(runs, "RUNS", tmp_path)
+    monkeypatch.setattr(runs.lane_deck, "read_waves", read_waves)
+    with pytest.raises(RuntimeError, match="read no further"):
+        runs.run_waves("tt", "reference", runs.REFERENCE_STOP)
+    text, _, _ = lane_deck.deck_text("tt", "header.spice", "cells.spice", "kit.spice", "driver.sp", codes=(64, 64),
+                                     stop_time=1e-9)
+    written = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata ")]
+    assert written == [asked[0].name]
