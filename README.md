@@ -144,22 +144,22 @@ Every seed calibrates with failure code 0, and the impedance stays well inside i
 
 ### Wire-load rerun
 
-Nothing analog is drawn on ASAP7, so `make wireload` (`bench/wireload.py`) stands in for the extracted layout. At tt, ss_hot, ss_cold and ff_cold it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss over every state that the lane uses with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record, `doc/runs/wireload.csv`, holds tt and ss_cold, whose runs all finished, from runs outside CI on the stacked slice with the pin inductor (`python3 -m bench.wireload --record --corner tt,ss_cold`). The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
+Nothing analog is drawn on ASAP7, so `make wireload` (`bench/wireload.py`) stands in for the extracted layout. At tt, ss_hot, ss_cold and ff_cold it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss over every state that the lane uses with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record, `doc/runs/wireload.csv`, holds tt, ss_cold and ff_cold, whose runs all finished, from runs outside CI on the stacked slice with the pin inductor (`python3 -m bench.wireload --record --corner tt,ss_cold,ff_cold`). The tt and ss_cold runs were made before the word-to-pad runs were cut to 6.25 ns; the ff_cold runs were made on commit 8df1920 (`python3 -m bench.wireload --corner ff_cold --jobs 3`), with the FFE-off run at 6.25 ns and each driver state on one sweep. The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
 
-| Margin, plain and doubled (shift) | tt | ss_cold | Limit |
-|---|---|---|---|
-| far-end eye height, noiseless (mVppd) | 145.7, 144.4 (-1.3) | 135.6, 130.9 (-4.7) | |
-| pad eye height (mVppd) | 279.7, 279.9 (+0.1) | 220.8, 221.1 (+0.3) | |
-| bit errors, bits compared | 0, 0 of 218 | 0, 0 of 217 | 0 |
-| latency (UI) | 36.95, 37.05 (+0.10) | 36.20, 36.36 (+0.15) | at most 48 at ss |
-| energy (pJ/bit) | 0.387, 0.397 (+0.011) | 0.347, 0.359 (+0.012) | at most 0.8 at tt |
-| eye height at 1e-12 (mVppd, model) | 109.1, 107.3 (-1.9) | 101.5, 95.7 (-5.8) | at least 30 at ss |
-| return loss, worst state (dB) | 12.74, 12.21 (-0.53) | 12.47, 11.88 (-0.59) | at least 8 |
-| narrowest one-UI pulse (ps) | 39.24, 38.56 (-0.67) | 38.23, 36.76 (-1.47) | at least 34 |
-| worst drive skew (ps) | 0.65, 1.22 (+0.57) | 1.08, 1.98 (+0.90) | at most 2 |
-| mux4 window spread (ps) | 0.16, 0.22 (+0.06) | 0.52, 1.07 (+0.55) | at most 2 |
+| Margin, plain and doubled (shift) | tt | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|
+| far-end eye height, noiseless (mVppd) | 145.7, 144.4 (-1.3) | 135.6, 130.9 (-4.7) | 155.6, 154.8 (-0.8) | |
+| pad eye height (mVppd) | 279.7, 279.9 (+0.1) | 220.8, 221.1 (+0.3) | 294.1, 294.1 (+0.0) | |
+| bit errors, bits compared | 0, 0 of 218 | 0, 0 of 217 | 0, 0 of 218 | 0 |
+| latency (UI) | 36.95, 37.05 (+0.10) | 36.20, 36.36 (+0.15) | 37.51, 37.58 (+0.06) | at most 48 at ss |
+| energy (pJ/bit) | 0.387, 0.397 (+0.011) | 0.347, 0.359 (+0.012) | 0.441, 0.451 (+0.010) | at most 0.8 at tt |
+| eye height at 1e-12 (mVppd, model) | 109.1, 107.3 (-1.9) | 101.5, 95.7 (-5.8) | 119.3, 119.0 (-0.3) | at least 30 at ss |
+| return loss, worst state (dB) | 12.74, 12.21 (-0.53) | 12.47, 11.88 (-0.59) | 12.80, 12.36 (-0.44) | at least 8 |
+| narrowest one-UI pulse (ps) | 39.24, 38.56 (-0.67) | 38.23, 36.76 (-1.47) | 39.62, 39.24 (-0.38) | at least 34 |
+| worst drive skew (ps) | 0.65, 1.22 (+0.57) | 1.08, 1.98 (+0.90) | 0.36, 0.75 (+0.40) | at most 2 |
+| mux4 window spread (ps) | 0.16, 0.22 (+0.06) | 0.52, 1.07 (+0.55) | 0.04, 0.05 (+0.00) | at most 2 |
 
-The other two corners are not in the record. At ss_hot (codes 84 and 79, pre 2 post 8) the return loss is 12.37 dB plain and 11.79 dB doubled, the tap path gives 37.72 and 35.93 ps of narrowest pulse, 0.77 and 1.40 ps of skew and 1.09 and 1.99 ps of window spread, and the plain lane made no error in 217 bits at 36.03 UI of latency; the doubled lane made no error in 216 bits, but its response reconvolves the run with 4.34 % error, above the model's 4 % limit, so it gives no model figure (design notes, `signoff/pending`). At ff_cold (codes 27 and 26, pre 1 post 8), which had the lowest return loss before the pin inductor, the return loss is 12.80 dB plain and 12.36 dB doubled, and the tap path gives 39.62 and 39.24 ps, 0.36 and 0.75 ps and 0.05 ps; its lanes were not run. Each of these comes from the run's own figures in `build/runs/wireload_CORNER/`, outside the record.
+ss_hot is not in the record. At ss_hot (codes 84 and 79, pre 2 post 8) the return loss is 12.37 dB plain and 11.79 dB doubled, the tap path gives 37.72 and 35.93 ps of narrowest pulse, 0.77 and 1.40 ps of skew and 1.09 and 1.99 ps of window spread, and the plain lane made no error in 217 bits at 36.03 UI of latency; the doubled lane made no error in 216 bits, but its response reconvolves the run with 4.34 % error, above the model's 4 % limit, so it gives no model figure (design notes, `signoff/pending`). These come from the runs' own figures in `build/runs/wireload_ss_hot/`, outside the record. At ff_cold (codes 27 and 26, pre 1 post 8), which had the lowest return loss before the pin inductor, both lanes made no error in 218 bits, and each lane's response reconvolves its run with 1.23 and 1.24 % error.
 
 With the wires doubled every row of the specification still holds where it was run, and return loss keeps about 3.8 dB at its worst. The drive skew reaches 1.98 ps of its 2 ps budget and the window spread 1.99 ps at the slow corners, so a drawn layout must keep the tap lines near the estimates.
 

@@ -243,25 +243,32 @@ The figures come from the source given in each row, in the runs that the record 
 - run ss_cold tap_doubled: build/runs/wireload_ss_cold/tap_doubled, 2026-12-21, 654 CPU s
 - run ss_cold driver_plain: build/runs/wireload_ss_cold/driver_plain, 2026-12-21, 425 CPU s, return loss lowest at ffe_pre4_post8_data0
 - run ss_cold driver_doubled: build/runs/wireload_ss_cold/driver_doubled, 2026-12-21, 472 CPU s, return loss lowest at ffe_pre4_post8_data1
+- run ff_cold link: build/runs/wireload_ff_cold/link, 2026-12-21, 1979 CPU s, codes 27 and 26, pre 1 post 8
+- run ff_cold lane_plain: build/runs/wireload_ff_cold/lane_plain, 2026-12-21, 1514 CPU s
+- run ff_cold lane_doubled: build/runs/wireload_ff_cold/lane_doubled, 2026-12-21, 1518 CPU s
+- run ff_cold tap_plain: build/runs/wireload_ff_cold/tap_plain, 2026-12-21, 751 CPU s
+- run ff_cold tap_doubled: build/runs/wireload_ff_cold/tap_doubled, 2026-12-21, 763 CPU s
+- run ff_cold driver_plain: build/runs/wireload_ff_cold/driver_plain, 2026-12-21, 285 CPU s, return loss lowest at ffe_pre4_post8_data1
+- run ff_cold driver_doubled: build/runs/wireload_ff_cold/driver_doubled, 2026-12-21, 261 CPU s, return loss lowest at ffe_pre4_post8_data1
 
 Each cell gives the figure with the wire loads doubled and, in parentheses, its shift from the run with the plain wire loads.
 
-| Figure | Source | tt | ss_cold |
-|---|---|---|---|
-| `receiver_eye_height_mv` | transistors | 144.4 (-1.305) | 130.9 (-4.691) |
-| `pad_eye_height_mv` | transistors | 279.9 (+0.1334) | 221.1 (+0.3018) |
-| `bit_errors` | transistors | 0 (0) | 0 (0) |
-| `bits_compared` | transistors | 218 (0) | 217 (0) |
-| `latency_ui` | transistors | 37.05 (+0.1022) | 36.36 (+0.1537) |
-| `energy_pj_per_bit` | transistors | 0.3972 (+0.01056) | 0.359 (+0.01162) |
-| `estimated_eye_height_mv` | model | 107.3 (-1.853) | 95.66 (-5.799) |
-| `estimated_eye_width_ui` | model | 0.637 (-0.002606) | 0.613 (-0.01207) |
-| `tap_pulse_min_ps` | transistors | 38.56 (-0.6739) | 36.76 (-1.468) |
-| `tap_drive_skew_ps` | transistors | 1.221 (+0.5735) | 1.977 (+0.8996) |
-| `tap_window_spread_ps` | transistors | 0.221 (+0.06151) | 1.07 (+0.5521) |
-| `tap_retime_setup_slack_ps` | transistors | 52.59 (+0.000118) | 42.26 (+2.519e-05) |
-| `tap_retime_hold_slack_ps` | transistors | 23.41 (-6.243e-05) | 30.84 (+6.325e-07) |
-| `return_loss_db` | transistors | 12.21 (-0.5282) | 11.88 (-0.5904) |
+| Figure | Source | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `receiver_eye_height_mv` | transistors | 144.4 (-1.305) | 130.9 (-4.691) | 154.8 (-0.7965) |
+| `pad_eye_height_mv` | transistors | 279.9 (+0.1334) | 221.1 (+0.3018) | 294.1 (+0.04948) |
+| `bit_errors` | transistors | 0 (0) | 0 (0) | 0 (0) |
+| `bits_compared` | transistors | 218 (0) | 217 (0) | 218 (0) |
+| `latency_ui` | transistors | 37.05 (+0.1022) | 36.36 (+0.1537) | 37.58 (+0.06311) |
+| `energy_pj_per_bit` | transistors | 0.3972 (+0.01056) | 0.359 (+0.01162) | 0.4511 (+0.01036) |
+| `estimated_eye_height_mv` | model | 107.3 (-1.853) | 95.66 (-5.799) | 119 (-0.3144) |
+| `estimated_eye_width_ui` | model | 0.637 (-0.002606) | 0.613 (-0.01207) | 0.6409 (-0.000901) |
+| `tap_pulse_min_ps` | transistors | 38.56 (-0.6739) | 36.76 (-1.468) | 39.24 (-0.3804) |
+| `tap_drive_skew_ps` | transistors | 1.221 (+0.5735) | 1.977 (+0.8996) | 0.7539 (+0.3955) |
+| `tap_window_spread_ps` | transistors | 0.221 (+0.06151) | 1.07 (+0.5521) | 0.04738 (+0.002581) |
+| `tap_retime_setup_slack_ps` | transistors | 52.59 (+0.000118) | 42.26 (+2.519e-05) | 59.51 (+6.215e-05) |
+| `tap_retime_hold_slack_ps` | transistors | 23.41 (-6.243e-05) | 30.84 (+6.325e-07) | 13.76 (-2.502e-06) |
+| `return_loss_db` | transistors | 12.21 (-0.5282) | 11.88 (-0.5904) | 12.36 (-0.4403) |
 
 ![Shifts with the wire loads doubled](img/datasheet_wireload_shifts.png)
 
