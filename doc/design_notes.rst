@@ -604,7 +604,7 @@ Each bench ran once at tt before these changes (commit 42b0f9c) and once after, 
      -
      -
 
-Every figure that the mismatch bench printed was the same after. The sign-off as a whole was not rerun, so its time with these changes is not measured.
+Every figure that the mismatch bench printed was the same after. The sign-off as a whole was not rerun for this comparison; the clean-clone CI run on commit 266411b, which has these changes, took 90.5 minutes (below).
 
 Export's filter left free of its level
 --------------------------------------
@@ -615,3 +615,16 @@ Steps in the last UI of the export's table
 ------------------------------------------
 
 With the level held, every corner was within 3 % of the independent transistor runs in eye height and width, but the fit put the phases' differences into the table's last UI, where the impulse response stepped by 4 % of its peak at tt. The half's edge hid it on the 2.5 ps grid, but the known-answer test that resamples the model onto other grids read 2 % at 1.25 ps and 4 % at 5 ps against its 1 %. The last UI of the response is now held at zero and the penalty is on its second difference, and the test passes on every grid at every corner.
+
+Run time: cuts tried after the CI run on 266411b
+------------------------------------------------
+
+The clean-clone CI run on commit 266411b took 90.5 minutes, twice the 45 minutes set for this stage. Its bench logs show where the time went: the sign-off starts its runs in the order of the specification's rows, eight at a time, so the five ``blocks`` runs and three ``mismatch`` runs start together, the lanes only as those end, and the logic and the flow last; more runs than cores go on until the flow ends, 12 minutes before the last lane (about 28,100 CPU s reported by the transistor benches and 1,811 s by the flow, in 73 minutes), so the benches' time follows their total work far more than their order. Of that work the five lanes (300 UI at a 2.5 ps step) take about 7,500 CPU s, the FFE-off runs about 2,900 and the runs at the chosen setting about 3,250. The cuts below were tried on scratch copies of that run's decks at tt, on this machine, sometimes beside other runs (transistors); none was kept.
+
+* Level decks at a 40 ps maximum step instead of 10 ps. The deck at the found codes (pu 52, pd 50) took 70 to 79 CPU s against 132, with the same votes and each node's distance from its reference within 0.008 mV of that at 10 ps. The supply current while disabled read -0.055 uA against 0.107 uA, since a coarse trapezoidal step leaves the window's capacitor currents ringing, and 0.105 uA with a point every 10 ps on the enable source from 2.4 to 3.8 ns (90 CPU s). With that form, the calibration at tt, ss_hot and ff_cold (``python3 -m bench.blocks --calibration-only``) passed at ss_hot, but two level decks at tt (71.9 and 126.9 ns) and two at ff_cold (1.17 ns) stopped on ``timestep too small`` at node ``cal_enable``. The 10 ps step stays.
+* Other calibration decks at a longer step. The comparator check at 40 ps ended at 5.79 ns of its 72.96 ns. The planted-offset deck at 40 ps took 94 CPU s against 108 and moved one edge by 0.1 mV. The replica sweep at 100 ps took 44 CPU s against 77, but the pull-down's largest step read 2.34 % against 0.85 % and neither leg stayed monotonic; at 40 ps it read 1.25 %. The mismatch staircase took 40 CPU s at 100 ps against 50, and its figures were not compared.
+* Saving only the written vectors in the level and comparator decks left their time unchanged (226 against 227 CPU s, three runs side by side).
+* Fewer node voltages in the full driver's operating point. With all 4,966 of the grouped driver's node voltages the state at FFE off, data 1, took 18 iterations and 30 CPU s; with none, 606 iterations and 73 s; with only the 1,236 or the 636 nodes away from the rails, 517 and 510 iterations and 388 and 226 s; without KLU, 208 s. Its operating point alone took 18 iterations and 12.5 s of matrix loading from the grouped driver's node voltages, and 4 iterations and 11.6 s from the full driver's own solution, so the first iterations, while the node voltages are held, set that time and a closer start would not shorten it.
+* The blocks bench's run at the chosen setting taken from the lane. At tt its 6.25 ns waves are the first 3,488 time points of the lane's 12.9 ns run at the same codes and setting, to the last digit, so ``blocks`` could read the lane's run cut at 6.25 ns and save about 650 CPU s a corner. But the post-tap fault reruns ``blocks`` alone at both slow corners, which would then make the 12.9 ns run itself, about 1,500 CPU s after the calibration. By the CI run's times the benches would gain about 7 minutes (3,250 CPU s on eight cores) and the faults would end about 15 minutes later, an estimate that no run has checked. It was not built.
+
+Eight copies of the replica sweep side by side took 76 to 83 CPU s each against 83 s alone, so this machine gives its eight cores to such runs, while the full driver's states took 93 to 101 s of analysis each in the CI run against 30 s alone. At 45 minutes the benches and the faults would have less than half the work they have now, and the lanes with the word-to-pad runs alone come to about 13,600 CPU s, 28 minutes of eight cores, before the calibration, the driver, the mismatch seeds, the flow and the faults. The run time stands in ``signoff/pending`` with the 90.5 minutes of commit 266411b as its best figure and its three recorded runs (a15955c, 266411b, and these cuts).

@@ -290,4 +290,4 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Minor
      - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.
      - Shorter word-to-pad runs, a lane bench that runs only what it needs, and the export's transistor runs kept out of CI.
-     - CI's time, recorded in the README and in ``signoff/pending``: 90.5 minutes on commit 266411b (benches 4,357 s, faults 1,002 s), after 103.6 minutes on a15955c and a submission before that which ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``) and runs nothing else of it, ``blocks`` starts its chosen-setting run beside the FFE-off run, the word-to-pad runs stop at 6.25 ns (``doc/runs/word_to_pad_stop.csv``), each driver state is one sweep on one operating point, the mismatch bench's drive skew moved to ``make mismatch``, the flow runs on four threads, and the export's transistor runs stay in ``make ami``. CI stays past its 45 and 30 minutes.
+     - CI's time, recorded in the README and in ``signoff/pending``: 90.5 minutes on commit 266411b (benches 4,357 s, faults 1,002 s), after 103.6 minutes on a15955c and a submission before that which ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``) and runs nothing else of it, ``blocks`` starts its chosen-setting run beside the FFE-off run, the word-to-pad runs stop at 6.25 ns (``doc/runs/word_to_pad_stop.csv``), each driver state is one sweep on one operating point, the mismatch bench's drive skew moved to ``make mismatch``, the flow runs on four threads, and the export's transistor runs stay in ``make ami``. CI stays past its 45 and 30 minutes: the cuts tried after 266411b (design notes) were not kept, and the lanes with the word-to-pad runs alone take about 28 minutes of the eight cores.
