@@ -627,4 +627,4 @@ The clean-clone CI run on commit 266411b took 90.5 minutes, twice the 45 minutes
 * Fewer node voltages in the full driver's operating point. With all 4,966 of the grouped driver's node voltages the state at FFE off, data 1, took 18 iterations and 30 CPU s; with none, 606 iterations and 73 s; with only the 1,236 or the 636 nodes away from the rails, 517 and 510 iterations and 388 and 226 s; without KLU, 208 s. Its operating point alone took 18 iterations and 12.5 s of matrix loading from the grouped driver's node voltages, and 4 iterations and 11.6 s from the full driver's own solution, so the first iterations, while the node voltages are held, set that time and a closer start would not shorten it.
 * The blocks bench's run at the chosen setting taken from the lane. At tt its 6.25 ns waves are the first 3,488 time points of the lane's 12.9 ns run at the same codes and setting, to the last digit, so ``blocks`` could read the lane's run cut at 6.25 ns and save about 650 CPU s a corner. But the post-tap fault reruns ``blocks`` alone at both slow corners, which would then make the 12.9 ns run itself, about 1,500 CPU s after the calibration. By the CI run's times the benches would gain about 7 minutes (3,250 CPU s on eight cores) and the faults would end about 15 minutes later, an estimate that no run has checked. It was not built.
 
-Eight copies of the replica sweep side by side took 76 to 83 CPU s each against 83 s alone, so this machine gives its eight cores to such runs, while the full driver's states took 93 to 101 s of analysis each in the CI run against 30 s alone. At 45 minutes the benches and the faults would have less than half the work they have now, and the lanes with the word-to-pad runs alone come to about 13,600 CPU s, 28 minutes of eight cores, before the calibration, the driver, the mismatch seeds, the flow and the faults. The run time stands in ``signoff/pending`` with the 90.5 minutes of commit 266411b as its best figure and its three recorded runs (a15955c, 266411b, and these cuts).
+Eight copies of the replica sweep side by side took 76 to 83 CPU s each against 83 s alone, so this machine gives its eight cores to such runs, while the full driver's states took 69 to 101 s of analysis each in the CI run, and the one at FFE off with data 1, 93 s there, took 30 CPU s alone. At 45 minutes the benches and the faults would have less than half the work they have now, and the lanes with the word-to-pad runs alone come to about 13,600 CPU s, 28 minutes of eight cores, before the calibration, the driver, the mismatch seeds, the flow and the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (6,221 s: benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with 18 of 18 items and all four faults caught; its transistor benches reported about 30,100 CPU s (blocks 2,877 to 3,310 a corner, lane 1,522 to 1,873, mismatch 1,074 to 1,466), 5 to 15 % more than on 266411b for the same decks, so runs on this machine spread by about that much. The run time stands in ``signoff/pending`` with the 90.5 minutes of commit 266411b as its best figure and its three recorded runs (a15955c, 266411b, and these cuts).
