@@ -352,7 +352,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs g++ with apt-get when it is missing and the Python packages, checks the tools and calls `make test`.
 
-In the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to `blocks`, so `blocks` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and `mismatch` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes, and it stands in `signoff/pending`. The benches' runs start in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, start only after the `blocks` and `mismatch` runs, about 45 minutes in, and set the end of the benches. The `replica_b_pulldown_code` fault's calibration at tt and the `eye_height` fault's `blocks` rerun at both slow corners set the end of the faults. The cuts tried after that run, a longer time step in the calibration's level decks among them, are in the design notes; none was kept, so the run time stands unmet with 90.5 minutes as its best figure of three recorded attempts. The lanes at 300 UI and the word-to-pad runs alone take about 13,600 CPU s, 28 minutes of the eight cores, so 45 minutes would need less than half of the benches' work. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (6,221 s: benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with 18 of 18 items and all four faults caught; its transistor benches reported about 30,100 CPU s (blocks 2,877 to 3,310 a corner, lane 1,522 to 1,873, mismatch 1,074 to 1,466), 5 to 15 % more than on 266411b for the same decks, so runs on this machine spread by about that much.
+In the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to `blocks`, so `blocks` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and `mismatch` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes, and it stands in `signoff/pending`. The benches' runs start in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, start only after the `blocks` and `mismatch` runs, about 45 minutes in, and set the end of the benches. The `replica_b_pulldown_code` fault's calibration at tt and the `eye_height` fault's `blocks` rerun at both slow corners set the end of the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with all four faults caught. The cuts tried after 266411b, none kept, and why 45 minutes is out of reach are in the design notes (Run time: cuts tried after the CI run on 266411b); the run time stands unmet with 90.5 minutes as its best figure.
 
 ## Sign-off
 
