@@ -24,8 +24,13 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
-# unit tests, logic lint, then the whole sign-off
-test: netlist pytest logic-lint signoff
+# unit tests, logic lint, then the whole sign-off, and the CPU and wall time of its benches and faults
+test:
+	@started=$$(date +%s); \
+	$(MAKE) --no-print-directory netlist pytest logic-lint signoff; status=$$?; \
+	echo "run cost of the sign-off (bench.run_cost):"; \
+	$(PYTHON) -m bench.run_cost build/signoff/notch_relay --since $$started || status=1; \
+	exit $$status
 
 pytest: $(PACKAGES) ami-model
 	$(PYTHON) -m pytest -q tests

@@ -273,7 +273,8 @@ def main(argv=None):
                      "ramp_rise_v": rise[0], "ramp_rise_ps": rise[1] * 1e12,
                      "ramp_fall_v": fall[0], "ramp_fall_ps": fall[1] * 1e12, "c_comp_ff": half.c_comp * 1e15,
                      "run_level_mv": figures["run_level_mv"], "half_level_mv": figures["half_level_mv"],
-                     "reconvolution_error_pct": figures["reconvolution_error_pct"]}
+                     "reconvolution_error_pct": figures["reconvolution_error_pct"],
+                     "ui_ripple_pct": figures["ui_ripple_pct"], "gain_rise": figures["gain_rise"]}
                     | {name: value for name, value in result.items() if name != "corner"})
 
     # Record, then fail on what could not be checked or missed the limit

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ami import ami_file, check, eyes, ibis_file, ibis_half, runs, tables
+from ami import ami_file, check, eyes, ibis_file, ibis_half, ripple, runs, tables
 from model import response
 
 ROOT = runs.ROOT
@@ -31,10 +31,11 @@ WRITTEN_AT = runs.commit()
 
 # Transistor runs
 
-def run_all(corners):
-    """Every transistor run of the export, at most runs.SLOTS ngspice at a time: the calibrations and
-    the channel first, then each kind of run at every corner, the longest kind first."""
-    slots = runs.Slots()
+def run_all(corners, count=None):
+    """Every transistor run of the export, at most count ngspice at a time (runs.SLOTS unless given):
+    the calibrations and the channel first, then each kind of run at every corner, the longest kind
+    first."""
+    slots = runs.Slots() if count is None else runs.Slots(count)
     kinds = ((1, lambda corner, codes: runs.independent(corner, codes, eyes.eye_opening)),
              (1, runs.reference), (1, runs.ramp), (1, runs.iv_sweep), (2, runs.capacitance))
     with ThreadPoolExecutor(max_workers=2 + len(kinds) * len(corners)) as pool:
@@ -97,8 +98,10 @@ def deconvolution(corner, half, reference):
     length = arrays["pulse"].size
     first = int(round(figures["pulse_start_s"] / SAMPLE))
     increments = ibis_half.reference_increments(half)
+    window = ibis_half.edge_window(ibis_half.edge_middle(arrays["pulse"]))
+    spans = ibis_half.straight_spans(length, window)
     symbol, offset, lam, fitted = ibis_half.deconvolve_run(arrays["bits"], arrays["rows"], arrays["observed"], first,
-                                                           increments, length, level=1.0)
+                                                           increments, length, level=1.0, spans=spans)
     normalised, _ = ibis_half.normalise(symbol)
 
     # Compare the levels: the run's own response at its median sampling phase against the half's
@@ -115,8 +118,19 @@ def deconvolution(corner, half, reference):
           f"run with {error:.2f} % error (limit {RECONVOLUTION_LIMIT_PCT:g} %), the run's own unconstrained response "
           f"with {figures['error_pct']:.2f} %", flush=True)
     response.check_reconvolution(error, RECONVOLUTION_LIMIT_PCT, f"ami {corner} export")
+
+    # Check the filter as the tables will hold it
+    found = ripple.check(f"ami {corner}", tables.impulse_response(normalised, SAMPLE), SAMPLE)
+    edge_ps = tuple(sample * SAMPLE * 1e12 for sample in window)
+    print(f"ami {corner}: the step response is held straight between UI points outside {edge_ps[0]:.1f} to "
+          f"{edge_ps[1]:.1f} ps and between {ibis_half.EDGE_KNOT * SAMPLE * 1e12:g} ps points inside; it "
+          f"ripples by {found['ripple'] * 100:.3f} % within the UI (limit {ripple.RIPPLE_LIMIT * 100:g} %); the "
+          f"highest gain from 25 GHz up, at {found['highest_hz'] / 1e9:.2f} GHz, is {found['gain_rise']:.3f} times "
+          f"the lowest just below, at {found['lowest_below_hz'] / 1e9:.2f} GHz", flush=True)
     return normalised, {"filter_lambda": lam, "run_level_mv": run_level * 1e3, "half_level_mv": half_level * 1e3,
-                        "reconvolution_error_pct": error, "response_error_pct": figures["error_pct"]}
+                        "reconvolution_error_pct": error, "response_error_pct": figures["error_pct"],
+                        "edge_window_ps": edge_ps, "ui_ripple_pct": found["ripple"] * 100,
+                        "gain_rise": found["gain_rise"]}
 
 
 def half_from_tables(voltages, tables, corner, vdd, model, package):
@@ -201,20 +215,26 @@ def main(argv=None):
     parser.add_argument("--reduce", action="store_true",
                         help="with --from-runs, reduce the word-to-pad runs again from the waves in their folders")
     parser.add_argument("--no-check", action="store_true", help="skip the export's check (make ami-check runs it)")
+    parser.add_argument("--slots", type=int, default=runs.SLOTS,
+                        help=f"ngspice runs at a time, each on one thread (default {runs.SLOTS})")
     args = parser.parse_args(argv)
+    if args.slots < 2:
+        parser.error("--slots needs at least 2, because a calibration runs two decks side by side")
 
     try:
         if not args.from_runs:
-            print(f"ami: transistor runs at {', '.join(ibis_file.CORNERS)} in {runs.RUNS}, {runs.SLOTS} ngspice at a "
-                  "time", flush=True)
-            run_all(ibis_file.CORNERS)
+            print(f"ami: transistor runs at {', '.join(ibis_file.CORNERS)} in {runs.RUNS.relative_to(ROOT)}, "
+                  f"{args.slots} ngspice at a time", flush=True)
+            run_all(ibis_file.CORNERS, args.slots)
         elif args.reduce:
             reduce_again(ibis_file.CORNERS)
         if args.runs_only:
             return 0
         inputs, channel, model, export = build()
-        command = COMMAND if not args.from_runs else (
-            "python3 -m ami.generate --from-runs" + (" --reduce" if args.reduce else "") + ", from the runs of make ami")
+        command = COMMAND if args.slots == runs.SLOTS else f"python3 -m ami.generate --slots {args.slots}"
+        if args.from_runs:
+            command = ("python3 -m ami.generate --from-runs" + (" --reduce" if args.reduce else "")
+                       + ", from earlier runs of python3 -m ami.generate")
         write_files(inputs, channel, model, export, command)
         if not args.no_check:
             return check.main([])

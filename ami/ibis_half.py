@@ -15,6 +15,12 @@ POINTS = int(round(1 / (FREQUENCY_STEP * STEP)))
 # preset coupling voltage, VDD/2
 TERMINATION_OHMS = 50.0
 
+# Window around the run's edge in which the filter may move faster than the UI, held straight between
+# 5 ps points, from 1 UI before the run's step response crosses half its final value to 1.5 UI after
+EDGE_BEFORE_UI = 1.0
+EDGE_AFTER_UI = 1.5
+EDGE_KNOT = 2
+
 # Tikhonov search range, relative to the fit's trace over the penalty's
 LAMBDA_RANGE = (1e-10, 1e0)
 LAMBDA_POINTS = 100
@@ -256,8 +262,52 @@ def difference_penalty(length, order=2):
     return np.column_stack([rows, np.zeros(rows.shape[0])])
 
 
+def step_matrix(length, samples=SAMPLES_PER_UI):
+    """The step response u[n] = sum over k >= 0 of s[n - samples k] as a matrix on s."""
+    lag = np.arange(length)[:, None] - np.arange(length)[None, :]
+    return ((lag >= 0) & (lag % samples == 0)).astype(float)
+
+
+def edge_middle(pulse, samples=SAMPLES_PER_UI):
+    """First sample at which the step response of a pulse reaches half its final value."""
+    step = step_matrix(len(pulse), samples) @ np.asarray(pulse, dtype=float)
+    final = float(np.mean(step[-samples:]))
+    if not final > 0:
+        raise HalfError(f"the run's step response settles at {final:g}, not above 0")
+    return int(np.nonzero(step >= final / 2)[0][0])
+
+
+def edge_window(middle, samples=SAMPLES_PER_UI):
+    """First and last sample of the window from EDGE_BEFORE_UI before middle to EDGE_AFTER_UI after it."""
+    return middle - int(round(EDGE_BEFORE_UI * samples)), middle + int(round(EDGE_AFTER_UI * samples))
+
+
+def straight_spans(length, window, samples=SAMPLES_PER_UI):
+    """Spans (start, stop, knot spacing) that hold a step response straight between UI points outside
+    the window and between EDGE_KNOT samples inside it."""
+    low, high = window
+    if low < 0 or high > length - 2 * samples:
+        raise HalfError(f"the edge window from sample {low} to {high} does not fit in {length} samples")
+    first = low % samples
+    spans = [(first, low, samples), (low, high, EDGE_KNOT), (high, length, samples)]
+    return ([(0, first, first)] if first > 1 else []) + spans
+
+
+def straight_step_constraint(length, start, stop, spacing, samples=SAMPLES_PER_UI):
+    """Rows that hold the step response of s to straight lines between knots spacing samples apart,
+    from sample start up to sample stop, with a last column of zeros for the offset."""
+    step = step_matrix(length, samples)
+    rows = []
+    for knot in range(start, min(stop, length - 1) - spacing + 1, spacing):
+        for offset in range(1, spacing):
+            weight = offset / spacing
+            rows.append(step[knot + offset] - (1 - weight) * step[knot] - weight * step[knot + spacing])
+    rows = np.array(rows).reshape(-1, length)
+    return np.column_stack([rows, np.zeros(rows.shape[0])])
+
+
 def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, level=None,
-                   samples=SAMPLES_PER_UI):
+                   samples=SAMPLES_PER_UI, spans=()):
     """Symbol response s of the filter behind the IBIS half, straight from a run: the observed grid
     samples are c + the run's symbols through increments * s, solved by Tikhonov-regularised least
     squares with lambda from generalised cross-validation unless given. s holds every sampling
@@ -269,6 +319,12 @@ def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, le
     The penalty is on the second difference of s. The half's edge passes almost nothing near the
     grid's Nyquist frequency, so a penalty on s itself leaves a sample-to-sample ripple of a few % in
     s that the half hides and a simulator on another grid does not.
+
+    With spans given (start, stop, knot spacing), the step response of s is held to straight lines
+    between the knots of each span. The run's data leaves the multiples of the bit rate free up to the
+    grid's Nyquist frequency, because the UI's hold passes nothing there, and the fit fills them with
+    the edges' nonlinearity: a ripple at the UI that lasts to the end of the response, 5.8 % of the
+    step at ss_hot, and a gain that rises near 200 GHz at ff_cold.
     """
     from scipy import linalg
 
@@ -278,6 +334,8 @@ def deconvolve_run(bits, rows, observed, first, increments, length, lam=None, le
 
     # Solve on the constraint's null space, from the least-norm point that meets it
     constraint = np.vstack([phase_sum_constraint(length, samples), np.eye(length + 1)[length - samples:length]])
+    for span in spans:
+        constraint = np.vstack([constraint, straight_step_constraint(length, *span, samples=samples)])
     target = np.zeros(constraint.shape[0])
     if level is not None:
         row = np.zeros(length + 1)

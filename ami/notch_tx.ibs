@@ -1,24 +1,30 @@
-| generated at commit e433f77 by python3 -m ami.generate --from-runs, from the runs of make ami; do not edit
+| generated at commit 04b3e99 with uncommitted changes by python3 -m ami.generate --from-runs, from earlier runs of
+|   python3 -m ami.generate; do not edit
 | from the transistor runs below (schematic, ASAP7 predictive models), kept reduced in build/ami_runs
-| run tt calibration: build/ami_runs/tt/calibration, 2026-12-21, commit 81c97b0
-| run tt iv: build/ami_runs/tt/iv, 2026-12-21, commit 81c97b0, 144 CPU s
-| run tt capacitance: build/ami_runs/tt/capacitance, 2026-12-21, commit 81c97b0, 71 CPU s
-| run tt ramp: build/ami_runs/tt/ramp, 2026-12-21, commit 81c97b0, 184 CPU s
-| run tt reference: build/ami_runs/tt/reference, 2026-12-21, commit 81c97b0, 541 CPU s
-| run tt independent: build/ami_runs/tt/independent, 2026-12-21, commit 81c97b0, 847 CPU s
-| run ss_hot calibration: build/ami_runs/ss_hot/calibration, 2026-12-21, commit 81c97b0
-| run ss_hot iv: build/ami_runs/ss_hot/iv, 2026-12-21, commit 81c97b0, 196 CPU s
-| run ss_hot capacitance: build/ami_runs/ss_hot/capacitance, 2026-12-21, commit 81c97b0, 96 CPU s
-| run ss_hot ramp: build/ami_runs/ss_hot/ramp, 2026-12-21, commit 81c97b0, 184 CPU s
-| run ss_hot reference: build/ami_runs/ss_hot/reference, 2026-12-21, commit 81c97b0, 511 CPU s
-| run ss_hot independent: build/ami_runs/ss_hot/independent, 2026-12-21, commit 81c97b0, 811 CPU s
-| run ff_cold calibration: build/ami_runs/ff_cold/calibration, 2026-12-21, commit 81c97b0
-| run ff_cold iv: build/ami_runs/ff_cold/iv, 2026-12-21, commit 81c97b0, 168 CPU s
-| run ff_cold capacitance: build/ami_runs/ff_cold/capacitance, 2026-12-21, commit 81c97b0, 118 CPU s
-| run ff_cold ramp: build/ami_runs/ff_cold/ramp, 2026-12-21, commit 81c97b0, 198 CPU s
-| run ff_cold reference: build/ami_runs/ff_cold/reference, 2026-12-21, commit 81c97b0, 609 CPU s
-| run ff_cold independent: build/ami_runs/ff_cold/independent, 2026-12-21, commit 81c97b0, 880 CPU s
-| run channel: build/ami_runs/channel_ac, 2026-12-21, commit 81c97b0, 37 CPU s
+| run tt calibration: build/ami_runs/tt/calibration, 2026-12-22, commit 04b3e99 with uncommitted changes
+| run tt iv: build/ami_runs/tt/iv, 2026-12-22, commit 04b3e99 with uncommitted changes, 163 CPU s
+| run tt capacitance: build/ami_runs/tt/capacitance, 2026-12-22, commit 04b3e99 with uncommitted changes, 84 CPU s
+| run tt ramp: build/ami_runs/tt/ramp, 2026-12-22, commit 04b3e99 with uncommitted changes, 205 CPU s
+| run tt reference: build/ami_runs/tt/reference, 2026-12-22, commit 04b3e99 with uncommitted changes, 398 CPU s
+| run tt independent: build/ami_runs/tt/independent, 2026-12-22, commit 04b3e99 with uncommitted changes, 589 CPU s
+| run ss_hot calibration: build/ami_runs/ss_hot/calibration, 2026-12-22, commit 04b3e99 with uncommitted changes
+| run ss_hot iv: build/ami_runs/ss_hot/iv, 2026-12-22, commit 04b3e99 with uncommitted changes, 190 CPU s
+| run ss_hot capacitance: build/ami_runs/ss_hot/capacitance, 2026-12-22, commit 04b3e99 with uncommitted changes, 81 CPU
+|   s
+| run ss_hot ramp: build/ami_runs/ss_hot/ramp, 2026-12-22, commit 04b3e99 with uncommitted changes, 193 CPU s
+| run ss_hot reference: build/ami_runs/ss_hot/reference, 2026-12-22, commit 04b3e99 with uncommitted changes, 383 CPU s
+| run ss_hot independent: build/ami_runs/ss_hot/independent, 2026-12-22, commit 04b3e99 with uncommitted changes, 573
+|   CPU s
+| run ff_cold calibration: build/ami_runs/ff_cold/calibration, 2026-12-22, commit 04b3e99 with uncommitted changes
+| run ff_cold iv: build/ami_runs/ff_cold/iv, 2026-12-22, commit 04b3e99 with uncommitted changes, 161 CPU s
+| run ff_cold capacitance: build/ami_runs/ff_cold/capacitance, 2026-12-22, commit 04b3e99 with uncommitted changes, 53
+|   CPU s
+| run ff_cold ramp: build/ami_runs/ff_cold/ramp, 2026-12-22, commit 04b3e99 with uncommitted changes, 209 CPU s
+| run ff_cold reference: build/ami_runs/ff_cold/reference, 2026-12-22, commit 04b3e99 with uncommitted changes, 437 CPU
+|   s
+| run ff_cold independent: build/ami_runs/ff_cold/independent, 2026-12-22, commit 04b3e99 with uncommitted changes, 632
+|   CPU s
+| run channel: build/ami_runs/channel_ac, 2026-12-22, commit 04b3e99 with uncommitted changes, 51 CPU s
 |
 [IBIS Ver]      7.0
 [File Name]     notch_tx.ibs
@@ -48,7 +54,7 @@ padp        padn     0.1V   0ns         NA          NA
 [Model]         notch_tx
 Model_type      Output
 | variable       typ          min          max
-C_comp          60.49fF      57.39fF      62.91fF
+C_comp          60.48fF      57.36fF      62.91fF
 
 [Temperature Range]  25  105  0
 [Voltage Range]      0.7V  0.665V  0.735V

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 # Every import of the benches is kept here, so that a move of their modules touches this file alone
-from bench import blocks, driver_bench, lane_deck, link_setup, measure, prbs, spice_env
-from model import response, slice_map
+from bench import driver_bench, lane, lane_deck, link_setup, measure, prbs, spice_env
+from model import response, sampling, slice_map
 
 ROOT = spice_env.ROOT
 RUNS = ROOT / "build" / "ami_runs"
@@ -41,7 +41,7 @@ INDEPENDENT_STOP = 8.6e-9
 INDEPENDENT_SETTING = (4, 8)
 
 # The model's FFE choice at tt on the current design, the AMI parameters' default
-DEFAULT_SETTING = blocks.EXPECTED_SETTINGS["tt"]
+DEFAULT_SETTING = lane.SETTINGS["tt"]
 
 # Channel deck's AC run for the Touchstone file: 20 MHz steps to 100 GHz, each port in turn driven by
 # 1 V behind 50 Ohm with the others terminated in 50 Ohm.
@@ -160,7 +160,7 @@ def calibration(corner):
     """Codes that the logic finds on the transistor replicas at this corner."""
     folder = RUNS / corner / "calibration"
     header, netlist, env = corner_environment(corner, folder)
-    found = link_setup.shared_search(folder, corner, header, netlist, env)
+    found = link_setup.search(folder, corner, header, netlist, env)
     codes = tuple(int(code) for code in found["codes"])
     log(corner, f"calibration found pu_code {codes[0]} and pd_code {codes[1]}")
     save(RUNS / corner / "calibration_result", {"codes": np.array(codes)},
@@ -358,9 +358,9 @@ def independent(corner, codes, eye_function, seconds=None):
     receiver = waves["receiver_p"] - waves["receiver_n"]
     origin = float(edges[0])
     center = response.estimate_latency(waves["time"], receiver, bits, origin)
-    last_time = waves["time"][-1] - UI / 2 - measure.END_MARGIN_UI * UI - center - origin
+    last_time = waves["time"][-1] - UI / 2 - sampling.END_MARGIN_UI * UI - center - origin
     last_bit = min(int(np.floor(last_time / UI)), bits.size - 2)
-    compared = (measure.WORD_BITS, last_bit)
+    compared = (sampling.WORD_BITS, last_bit)
     eye = eye_function(waves["time"], receiver, bits, origin, compared, center)
     arrays = {"bits": bits, "phases": eye["phases"], "opening": eye["opening"]}
     figures = {"corner": corner, "cpu_seconds": seconds, "setting": list(INDEPENDENT_SETTING),

@@ -1,9 +1,11 @@
 """AMI response tables"""
 
+import re
 from pathlib import Path
 
 import numpy as np
 
+from ami import ripple
 from model.slice_map import POST_MAX, PRE_MAX
 from model.response import UI, oversampling
 
@@ -140,6 +142,10 @@ def write_tables(folder, symbols, sample, defaults, provenance):
     # Check and difference each corner
     checked = {corner: check_symbol(corner, symbols[corner], sample) for corner in CORNERS}
     impulses = {corner: impulse_response(checked[corner], sample) for corner in CORNERS}
+    for corner in CORNERS:
+        found = ripple.check(corner, impulses[corner], sample)
+        print(f"tables {corner}: step response ripples by {found['ripple'] * 100:.3f} % within the UI, highest gain "
+              f"from the bit rate up {found['gain_rise']:.3f} times the lowest just below it", flush=True)
 
     # Write both files
     folder = Path(folder)
@@ -162,3 +168,31 @@ def read_symbols(path):
         raise ValueError(f"{path} has columns {names}, not time_s and {', '.join(CORNERS)}")
     data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
     return data[:, 0], {corner: data[:, 1 + index] for index, corner in enumerate(CORNERS)}
+
+
+def read_impulses(path):
+    """Sample interval and the impulse response of each corner from a header written by write_tables."""
+    text = Path(path).read_text()
+    interval = re.search(r"^constexpr double sample_interval = ([^;]*);$", text, re.M)
+    if not interval:
+        raise ValueError(f"{path} holds no sample interval")
+    try:
+        sample = float(interval[1])
+    except ValueError:
+        raise ValueError(f"{path} has the sample interval {interval[1]!r}") from None
+    impulses = {}
+    for corner in CORNERS:
+        row = re.search(rf"^constexpr double impulse_{corner}\[\] = \{{\n(.*?)\n\}};$", text, re.M | re.S)
+        size = re.search(rf'^    \{{"{corner}", impulse_{corner}, (\d+)\}},$', text, re.M)
+        if not (row and size):
+            raise ValueError(f"{path} holds no {corner} impulse response")
+        try:
+            values = np.array([float(value) for value in row[1].replace("\n", " ").split(",")])
+        except ValueError:
+            raise ValueError(f"{path} has a {corner} impulse value that is not a number") from None
+        if values.size != int(size[1]):
+            raise ValueError(f"{path} holds {values.size} {corner} samples and names {size[1]}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{path} has a {corner} impulse value that is not finite")
+        impulses[corner] = values
+    return sample, impulses

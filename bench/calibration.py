@@ -69,15 +69,25 @@ PLANTED_MV = 3.0
 PLANTED_STEP_MV = 0.1
 PLANTED_POINTS = 8
 
-# Whole level: the logic compares the end codes first, so the references settle for 64 cycles here.
-# The SR latch can sit balanced at the operating point, which draws 20 uA, so the comparator is
-# clocked once while disabled and the current is read after that.
+# Whole level at the found codes. The run starts from the operating point with the pull-up selected,
+# because the references have settled for hundreds of cycles by the time the logic reaches its found
+# codes. The pull-down is selected 64 cycles ahead of its comparisons, where the logic compares its end
+# codes, which lets the kick of the select change on the references settle.
+# The supply current with cal_enable low comes from a run of its own that stops where the logic would
+# enable the level. The SR latch can sit balanced at the operating point, which draws 20 uA, so the
+# comparator is clocked once while disabled and the current is read after that.
 DISABLED_CLOCK = 0.5e-9
 DISABLED_WINDOW = (2.5e-9, 3.8e-9)
 ENABLE_TIME = 4e-9
 LEAD_CYCLES = 64
 SEQUENCE = ((0, 0), (0, 1), (1, 0), (1, 1))
 DISABLED_LIMIT_A = 1e-6
+
+# Operating points of the level: enabled, clock low, solved at each code pair in each state of SEQUENCE.
+# Every solution is written to one file, appended in order.
+POINTS_FILE = "level_points.dat"
+POINT_VECTORS = ("v(vdd)", "v(rref)", "v(xcal.node_b)", "v(xcal.ref_high)", "v(xcal.ref_mid)", "v(xcal.a)",
+                 "v(xcal.b)", "v(xcal.inp)", "v(xcal.inn)", "v(xcal.b_top)", "v(xcal.b_bottom)")
 
 # Levels that count as a logic 0 or 1, as fractions of VDD
 LOW_LEVEL = 0.25
@@ -208,6 +218,60 @@ def planted_verdict(unswapped_edge_mv, swapped_edge_mv, resolution_mv, planted_m
     return faults
 
 
+def level_offsets(check):
+    """Comparator offset in V at each leg's input level, averaged over the check's entries there: the
+    pull-up's (0) at 3/4 VDD and the pull-down's (1) at VDD/2."""
+    found = {}
+    for item in check["offsets"]:
+        found.setdefault(item["fraction"], []).append(item["offset_mv"] * 1e-3)
+    if set(found) != set(INPUT_LEVELS):
+        raise measure.MeasureError("the comparator check gave no offset at one of its levels")
+    offsets = {0: float(np.mean(found[FRACTION_HIGH])), 1: float(np.mean(found[FRACTION_MID]))}
+    if not all(np.isfinite(value) for value in offsets.values()):
+        raise measure.MeasureError(f"a comparator offset is not finite: {offsets}")
+    return offsets
+
+
+def level_result(pu_code, pd_code, vdd, volts, comparisons):
+    """Figures of the level at one code pair from its node voltages at each comparison of SEQUENCE
+    (rref, node_b, ref_high, ref_mid, b_top and b_bottom) and the comparisons themselves. Each leg's
+    figures are averaged over its two comparisons."""
+    node_a, node_b, high, mid, top, bottom = (np.asarray(volts[name], dtype=float) for name in (
+        "rref", "node_b", "ref_high", "ref_mid", "b_top", "b_bottom"))
+    up = [index for index, (pulldown, _) in enumerate(SEQUENCE) if not pulldown]
+    down = [index for index, (pulldown, _) in enumerate(SEQUENCE) if pulldown]
+    return {"pu_code": pu_code, "pd_code": pd_code, "vdd": vdd,
+            "comparisons": comparisons, "votes": leg_votes(comparisons),
+            "node_error_mv": {"pull_up": float(np.mean(node_a[up] - high[up]) * 1e3),
+                              "pull_down": float(np.mean(node_b[down] - mid[down]) * 1e3)},
+            "reference_error_mv": {"high": float(np.mean(high[up] - FRACTION_HIGH * vdd) * 1e3),
+                                   "mid": float(np.mean(mid[down] - FRACTION_MID * vdd) * 1e3)},
+            "leg_voltage_fraction": {"replica_a": float(np.mean(vdd - node_a[up]) / vdd),
+                                     "replica_b_up": float(np.mean(vdd - top[down]) / vdd),
+                                     "replica_b_down": float(np.mean(bottom[down]) / vdd)},
+            "replica_volts": {"rref": float(np.mean(node_a[up])), "b_top": float(np.mean(top[down])),
+                              "b_bottom": float(np.mean(bottom[down]))}}
+
+
+def settling_mv(transient, operating):
+    """Largest difference, over the comparisons of one code pair, between a replica node's distance from
+    its reference just before the transient's clock and at the operating point, in mV. It holds the
+    kickback left from earlier decisions and whatever has not settled."""
+    def distances(level):
+        found = {(item["pulldown"], item["swap"]): item["node"] - item["reference"] for item in level["comparisons"]}
+        if set(found) != set(SEQUENCE) or len(level["comparisons"]) != len(SEQUENCE):
+            raise measure.MeasureError(f"a level run holds the comparisons {sorted(found)}, not {list(SEQUENCE)}")
+        return found
+
+    if (transient["pu_code"], transient["pd_code"]) != (operating["pu_code"], operating["pd_code"]):
+        raise measure.MeasureError("the transient and the operating point are at different codes")
+    ran, solved = distances(transient), distances(operating)
+    difference = max(abs(ran[state] - solved[state]) for state in SEQUENCE) * 1e3
+    if not np.isfinite(difference):
+        raise measure.MeasureError("a replica node or reference is not finite")
+    return float(difference)
+
+
 def replica_chords(level, rref_ohm, middle_ohm):
     """Chord resistance of replica A's pull-up and replica B's pull-down, one leg each, with the voltage
     across each, from a level run's node voltages.
@@ -286,6 +350,44 @@ def read_run(path, names, stop_time):
     if columns["time"][-1] < stop_time * (1 - 1e-6):
         raise measure.MeasureError(f"{path} stops at {columns['time'][-1] * 1e9:.3f} ns of {stop_time * 1e9:g} ns")
     return columns
+
+
+def read_points(path, names, count):
+    """Vectors of each operating point in a file that wrdata appends to, a header and one row a point."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"operating point file {path} not found")
+    rows, header = [], None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            float(words[0])
+        except ValueError:
+            header = [word.lower() for word in words]
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise measure.MeasureError(f"operating point file {path} is garbled: {line[:80]}") from None
+        if header is None or len(values) != len(header):
+            raise measure.MeasureError(f"operating point file {path} has a row that fits no header: {line[:80]}")
+        rows.append(dict(zip(header, values)))
+
+    # every point, with every vector
+    if len(rows) != count:
+        raise measure.MeasureError(f"operating point file {path} holds {len(rows)} points, not {count}")
+    points = []
+    for index, row in enumerate(rows):
+        missing = [name for name in names if name.lower() not in row]
+        if missing:
+            raise measure.MeasureError(f"point {index} of {path} lacks {', '.join(missing)}")
+        point = {name: row[name.lower()] for name in names}
+        if not all(np.isfinite(value) for value in point.values()):
+            raise measure.MeasureError(f"point {index} of {path} holds a value that is not finite")
+        points.append(point)
+    return points
 
 
 # Decks
@@ -464,9 +566,9 @@ def comparator_deck(header, netlist, schedule, planted_mv=0.0, name="comparator_
 def level_timing():
     """Start of each comparison of SEQUENCE, the times at which each leg is selected, and the stop time.
 
-    Each leg is selected LEAD_CYCLES before its first comparison, where the logic compares its end codes.
+    The first leg is selected from the start, and each later leg LEAD_CYCLES before its first comparison.
     """
-    starts, selects, time, leg = [], [], ENABLE_TIME, None
+    starts, selects, time, leg = [], [(0.0, SEQUENCE[0][0])], 0.0, SEQUENCE[0][0]
     for pulldown, _ in SEQUENCE:
         if pulldown != leg:
             selects.append((time, pulldown))
@@ -477,22 +579,17 @@ def level_timing():
     return np.array(starts), selects, time
 
 
-def level_deck(header, netlist, pu_code, pd_code):
-    starts, selects, stop = level_timing()
-    lines = deck_head(f"calibration level at pu_code {pu_code} and pd_code {pd_code}", header, netlist)
+def level_lines(title, header, netlist, pu_code, pd_code, controls, comment):
+    """A deck's lines up to its analysis: the level at the given codes, with controls holding the source
+    value of cal_enable, cal_pulldown, cmp_swap and cmp_clk, which comment describes."""
+    lines = deck_head(title, header, netlist)
 
     # logic outputs
-    high = "{vdd}"
-    swaps = [(start, high if swap else "0") for start, (_, swap) in zip(starts, SEQUENCE)]
-    pulldowns = [(time, high if pulldown else "0") for time, pulldown in selects]
-    clocks = ([(0.0, "0")] + clock([DISABLED_CLOCK], CYCLE)
-              + clock(starts + SETTLE_CYCLES * CYCLE, CLOCK_CYCLES * CYCLE))
-    lines += [f"* logic outputs: one clock while disabled, enable, each leg selected {LEAD_CYCLES} cycles ahead "
-              "of its comparisons, unswapped and swapped"]
-    lines += driven("enable", "cal_enable", pwl(steps([(ENABLE_TIME, high)], "0")))
-    lines += driven("pulldown", "cal_pulldown", pwl(steps(pulldowns[1:], pulldowns[0][1])))
-    lines += driven("swap", "cmp_swap", pwl(steps(swaps[1:], swaps[0][1])))
-    lines += driven("clk", "cmp_clk", pwl(clocks)) + [""]
+    lines.append(f"* logic outputs: {comment}")
+    for name, net in (("enable", "cal_enable"), ("pulldown", "cal_pulldown"), ("swap", "cmp_swap"),
+                      ("clk", "cmp_clk")):
+        lines += driven(name, net, controls[net])
+    lines.append("")
 
     # codes, each bit through its own source resistance
     lines += ["* codes, MSB first",
@@ -509,15 +606,81 @@ def level_deck(header, netlist, pu_code, pd_code):
               "* calibration level",
               "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(bits) + " vdd vss calibration",
               ""]
+    return lines
+
+
+def level_deck(header, netlist, pu_code, pd_code):
+    starts, selects, stop = level_timing()
+    high = "{vdd}"
+    swaps = [(start, high if swap else "0") for start, (_, swap) in zip(starts, SEQUENCE)]
+    pulldowns = [(time, high if pulldown else "0") for time, pulldown in selects]
+    clocks = [(0.0, "0")] + clock(starts + SETTLE_CYCLES * CYCLE, CLOCK_CYCLES * CYCLE)
+    controls = {"cal_enable": high, "cal_pulldown": pwl(steps(pulldowns[1:], pulldowns[0][1])),
+                "cmp_swap": pwl(steps(swaps[1:], swaps[0][1])), "cmp_clk": pwl(clocks)}
+    lines = level_lines(f"calibration level at pu_code {pu_code} and pd_code {pd_code}", header, netlist,
+                        pu_code, pd_code, controls,
+                        f"enabled, the pull-up selected from the start and the pull-down {LEAD_CYCLES} cycles "
+                        "ahead of its comparisons, each leg unswapped and swapped")
 
     # analysis
-    vectors = ["v(vdd)", "i(vdd)", "v(cmp_out)", "v(rref)", "v(xcal.node_b)", "v(xcal.ref_high)", "v(xcal.ref_mid)",
+    vectors = ["v(vdd)", "v(cmp_out)", "v(rref)", "v(xcal.node_b)", "v(xcal.ref_high)", "v(xcal.ref_mid)",
                "v(xcal.a)", "v(xcal.b)", "v(xcal.b_top)", "v(xcal.b_bottom)",
                "v(xcal.xcomparator.out_p)", "v(xcal.xcomparator.out_n)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop * 1e9:.4f}n 0 10p", "wrdata calibration_at.dat " + " ".join(vectors),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, vectors, starts
+
+
+def disabled_deck(header, netlist, pu_code, pd_code):
+    """The level at the given codes with cal_enable low and its comparator clocked once, up to the time at
+    which the logic would enable it."""
+    controls = {"cal_enable": "0", "cal_pulldown": "0", "cmp_swap": "0",
+                "cmp_clk": pwl([(0.0, "0")] + clock([DISABLED_CLOCK], CYCLE))}
+    lines = level_lines(f"calibration level disabled at pu_code {pu_code} and pd_code {pd_code}", header, netlist,
+                        pu_code, pd_code, controls, "cal_enable low, one clock")
+    vectors = ["v(vdd)", "i(vdd)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {ENABLE_TIME * 1e9:.4f}n 0 10p", "wrdata disabled.dat " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", ENABLE_TIME, vectors
+
+
+def points_deck(header, netlist, pairs):
+    """The level enabled with its clock low, solved at each code pair in each state of SEQUENCE. Each code
+    bit, the select and the swap come from a source whose gain from VDD is altered between solutions."""
+    lines = deck_head(f"calibration level operating points at {len(pairs)} code pairs", header, netlist)
+
+    # logic outputs
+    bits = [f"{leg}_code{CODE_BITS - 1 - index}" for leg in ("pu", "pd") for index in range(CODE_BITS)]
+    controls = ["cal_pulldown", "cmp_swap"] + bits
+    lines += ["* logic outputs: enabled and clock low, the select, swap and codes set before each solution"]
+    lines += driven("enable", "cal_enable", "{vdd}") + driven("clk", "cmp_clk", "0")
+    for net in controls:
+        lines += [f"E{net} {net}_source 0 vdd 0 0", f"R{net} {net}_source {net} {DRIVE_OHM:g}"]
+    lines.append("")
+
+    # level and off-chip resistor
+    lines += ["* off-chip reference resistor and the logic's synchronizer input",
+              f"Rref rref 0 {{{RREF_OHM:g}*rref_scale}}", "Csync cmp_out 0 {0.5f*cap_scale}", "",
+              "* calibration level",
+              "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(bits) + " vdd vss calibration",
+              ""]
+
+    # one solution for each state
+    lines += ["* The direct Newton iteration fails at every solution of this level and gmin stepping converges,",
+              "* so each solution starts with gmin stepping.",
+              ".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    gains = dict.fromkeys(controls, 0)
+    for pu_code, pd_code in pairs:
+        levels = dict(zip(bits, code_bits(pu_code) + code_bits(pd_code)))
+        for pulldown, swap in SEQUENCE:
+            wanted = levels | {"cal_pulldown": pulldown, "cmp_swap": swap}
+            lines += [f"alter e{net} gain = {wanted[net]}" for net in controls if wanted[net] != gains[net]]
+            lines += ["op", f"wrdata {POINTS_FILE} " + " ".join(POINT_VECTORS)]
+            gains = wanted
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", list(POINT_VECTORS)
 
 
 def run_deck(folder, name, text, env):
@@ -650,21 +813,29 @@ def planted_figures(planted):
     return values
 
 
-def calibration_at(folder, header, netlist, env, pu_code, pd_code):
-    """The whole level at the given codes, each leg compared unswapped and swapped as the logic does."""
-    text, stop, vectors, starts = level_deck(header, netlist, pu_code, pd_code)
-    print(f"calibration level: running pu_code {pu_code}, pd_code {pd_code} in {folder}", flush=True)
-    run_deck(folder, "calibration_at.sp", text, env)
-    columns = read_run(Path(folder) / "calibration_at.dat", vectors, stop)
-    time = columns["time"]
-    vdd = float(np.median(columns["v(vdd)"]))
-
-    # supply current while disabled
-    disabled = -mean_between(time, columns["i(vdd)"], *DISABLED_WINDOW)
+def disabled_current(folder, header, netlist, env, pu_code, pd_code):
+    """Supply current of the level with cal_enable low, in A."""
+    text, stop, vectors = disabled_deck(header, netlist, pu_code, pd_code)
+    run_deck(folder, "disabled.sp", text, env)
+    columns = read_run(Path(folder) / "disabled.dat", vectors, stop)
+    disabled = -mean_between(columns["time"], columns["i(vdd)"], *DISABLED_WINDOW)
     if disabled >= DISABLED_LIMIT_A:
         print(f"calibration level: {disabled * 1e6:.2f} uA with cal_enable low, above the "
               f"{DISABLED_LIMIT_A * 1e6:g} uA aim; at the hot corners this is the off replica legs' leakage",
               flush=True)
+    return disabled
+
+
+def calibration_at(folder, header, netlist, env, pu_code, pd_code):
+    """The whole level at the given codes, each leg compared unswapped and swapped as the logic does, and
+    its supply current while disabled."""
+    print(f"calibration level: running pu_code {pu_code}, pd_code {pd_code} in {folder}", flush=True)
+    disabled = disabled_current(folder, header, netlist, env, pu_code, pd_code)
+    text, stop, vectors, starts = level_deck(header, netlist, pu_code, pd_code)
+    run_deck(folder, "calibration_at.sp", text, env)
+    columns = read_run(Path(folder) / "calibration_at.dat", vectors, stop)
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"]))
 
     # sample each comparison
     rises = starts + SETTLE_CYCLES * CYCLE
@@ -678,32 +849,58 @@ def calibration_at(folder, header, netlist, env, pu_code, pd_code):
     def at(name):
         return np.interp(settle, time, columns[name])
 
-    node_a, node_b, high, mid = at("v(rref)"), at("v(xcal.node_b)"), at("v(xcal.ref_high)"), at("v(xcal.ref_mid)")
-    a, b, top, bottom = at("v(xcal.a)"), at("v(xcal.b)"), at("v(xcal.b_top)"), at("v(xcal.b_bottom)")
+    volts = {name: at(f"v(xcal.{name})") for name in ("node_b", "ref_high", "ref_mid", "b_top", "b_bottom")}
+    volts["rref"] = at("v(rref)")
+    a, b = at("v(xcal.a)"), at("v(xcal.b)")
     comparisons = []
     for index, (pulldown, swap) in enumerate(SEQUENCE):
-        node, reference = (node_b[index], mid[index]) if pulldown else (node_a[index], high[index])
-        comparisons.append({"pulldown": pulldown, "swap": swap, "node": float(node), "reference": float(reference),
-                            "a": float(a[index]), "b": float(b[index]), "decision": int(decided[index]),
-                            "held": bool(decided[index] == held[index]), "resolve_ps": float(delays[index] * 1e12),
+        node, reference = ((volts["node_b"], volts["ref_mid"]) if pulldown else (volts["rref"], volts["ref_high"]))
+        comparisons.append({"pulldown": pulldown, "swap": swap, "node": float(node[index]),
+                            "reference": float(reference[index]), "a": float(a[index]), "b": float(b[index]),
+                            "decision": int(decided[index]), "held": bool(decided[index] == held[index]),
+                            "resolve_ps": float(delays[index] * 1e12),
                             "resolved": bool(delays[index] < CYCLE - SAMPLE_LEAD),
                             "vote": model.too_strong(int(decided[index]), swap, pulldown)})
+    return level_result(pu_code, pd_code, vdd, volts, comparisons) | {
+        "analysis": "transient", "disabled_current_a": disabled, "disabled_within_limit": disabled < DISABLED_LIMIT_A}
 
-    # figures of each leg, averaged over its two comparisons
-    up = [index for index, (pulldown, _) in enumerate(SEQUENCE) if not pulldown]
-    down = [index for index, (pulldown, _) in enumerate(SEQUENCE) if pulldown]
-    return {"pu_code": pu_code, "pd_code": pd_code, "vdd": vdd, "disabled_current_a": disabled,
-            "disabled_within_limit": disabled < DISABLED_LIMIT_A,
-            "comparisons": comparisons, "votes": leg_votes(comparisons),
-            "node_error_mv": {"pull_up": float(np.mean(node_a[up] - high[up]) * 1e3),
-                              "pull_down": float(np.mean(node_b[down] - mid[down]) * 1e3)},
-            "reference_error_mv": {"high": float(np.mean(high[up] - FRACTION_HIGH * vdd) * 1e3),
-                                   "mid": float(np.mean(mid[down] - FRACTION_MID * vdd) * 1e3)},
-            "leg_voltage_fraction": {"replica_a": float(np.mean(vdd - node_a[up]) / vdd),
-                                     "replica_b_up": float(np.mean(vdd - top[down]) / vdd),
-                                     "replica_b_down": float(np.mean(bottom[down]) / vdd)},
-            "replica_volts": {"rref": float(np.mean(node_a[up])), "b_top": float(np.mean(top[down])),
-                              "b_bottom": float(np.mean(bottom[down]))}}
+
+def level_points(folder, header, netlist, env, pairs, check):
+    """The level's operating points at each code pair. Each comparison's decision is taken from the
+    comparator's inputs there and the offset that the comparator check measured at that leg's input
+    level. Returns the results by (pu_code, pd_code), as calibration_at gives them but for the
+    supply current and the latch's timing."""
+    offsets = level_offsets(check)
+    pairs = list(dict.fromkeys(tuple(pair) for pair in pairs))
+    text, vectors = points_deck(header, netlist, pairs)
+    folder = Path(folder)
+    print(f"calibration level: solving {len(pairs)} code pairs at their operating points in {folder}", flush=True)
+
+    # Remove an earlier file first, because the deck appends to it
+    (folder / POINTS_FILE).unlink(missing_ok=True)
+    run_deck(folder, "level_points.sp", text, env)
+    points = read_points(folder / POINTS_FILE, vectors, len(pairs) * len(SEQUENCE))
+
+    # decide each comparison as the comparator would
+    results = {}
+    for index, (pu_code, pd_code) in enumerate(pairs):
+        states = points[index * len(SEQUENCE):(index + 1) * len(SEQUENCE)]
+        vdd = float(np.median([point["v(vdd)"] for point in states]))
+        volts = {name: np.array([point[f"v(xcal.{name})"] for point in states])
+                 for name in ("node_b", "ref_high", "ref_mid", "b_top", "b_bottom")}
+        volts["rref"] = np.array([point["v(rref)"] for point in states])
+        comparisons = []
+        for point, (pulldown, swap) in zip(states, SEQUENCE):
+            node, reference = ((point["v(xcal.node_b)"], point["v(xcal.ref_mid)"]) if pulldown
+                               else (point["v(rref)"], point["v(xcal.ref_high)"]))
+            decision = model.comparator(point["v(xcal.inp)"], point["v(xcal.inn)"], offsets[pulldown])
+            comparisons.append({"pulldown": pulldown, "swap": swap, "node": node, "reference": reference,
+                                "a": point["v(xcal.a)"], "b": point["v(xcal.b)"], "inp": point["v(xcal.inp)"],
+                                "inn": point["v(xcal.inn)"], "offset_mv": offsets[pulldown] * 1e3,
+                                "decision": decision, "vote": model.too_strong(decision, swap, pulldown)})
+        results[(pu_code, pd_code)] = level_result(pu_code, pd_code, vdd, volts, comparisons) | {
+            "analysis": "operating point"}
+    return results
 
 
 def calibration_around(base, corner, header, netlist, env, pu_code, pd_code, workers=WORKERS):

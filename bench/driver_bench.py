@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane_deck, measure, shared_runs, spice_env
+from bench import lane_deck, measure, spice_env
 from model import slice_map
 from spice.generate import driver as driver_netlist
 
@@ -19,7 +19,7 @@ DRIVER = spice_env.ROOT / "spice" / "driver.sp"
 CHANNEL = spice_env.ROOT / "bench" / "channel.sp"
 
 LINES = ("pre", "pre_b", "main", "main_b", "post", "post_b")
-STATE_WORKERS = 2  # full-driver states run side by side, each ngspice on one thread
+STATE_WORKERS = 1  # one state at a time, beside the blocks bench's training run
 PINS = ("padp", "padn")
 SOURCE_OHMS = 200  # bench source of every static input, as the lane drives its data
 LOAD_OHMS = 100  # differential load of the specification's swing and return loss
@@ -654,11 +654,6 @@ def state_settings(chosen=None):
     return settings
 
 
-# What a driver state reads besides the header, the cells, the driver file and the load: the benches,
-# which hold the channel deck's pad, the slice map and the driver generator, which writes the grouped seed
-STATE_SOURCES = ("bench", "model/slice_map.py", "spice/generate")
-
-
 def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driver=(DRIVER, "driver")):
     """Operating point, pin admittance and the driver's own admittance of every setting with the data
     held at 1 and at 0.
@@ -687,17 +682,6 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
         for data in DATA:
             names.setdefault((pre, post, data), []).append(f"{setting_name}_{data}")
 
-    def run(key):
-        """One state, made once for these inputs (bench.shared_runs): a rerun of the same corner and
-        driver, a planted fault elsewhere among them, takes it from the first."""
-        pre, post, data = key
-        texts = (Path(header).read_text(errors="replace"), Path(netlist).read_text(errors="replace"),
-                 Path(driver[0]).read_text(errors="replace"), driver[1], "\n".join(load),
-                 f"pre {pre} post {post} {data} pu_code {pu_code} pd_code {pd_code}")
-        return shared_runs.once(f"driver_state_pre{pre}_post{post}_{data}", texts, folder,
-                                lambda: measure_state(key), report=lambda line: print(f"driver: {line}", flush=True),
-                                sources=STATE_SOURCES)
-
     def measure_state(key):
         pre, post, data = key
         name = f"state_pre{pre}_post{post}_{data}"
@@ -721,7 +705,7 @@ def driver_states(folder, header, netlist, env, pu_code, pd_code, settings, driv
                          "admittance": driver_admittance(network), "own_admittance": own}
 
     with ThreadPoolExecutor(max_workers=STATE_WORKERS) as pool:
-        results = dict(zip(names, pool.map(run, names)))
+        results = dict(zip(names, pool.map(measure_state, names)))
     states = {state: results[key][1] for key, labels in names.items() for state in labels}
     cpu_seconds = sum(seconds for seconds, _ in results.values())
     return {"states": states, "pad_capacitance_f": capacitance, "cpu_seconds": cpu_seconds}

@@ -9,9 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane_deck, link_setup, measure, spice_env
+from bench import lane_deck, link_setup, measure, run_cost, spice_env
 from model import eye, slice_map
 from model.link import model_run
+
+# FFE setting held for each corner, pre and post slices. The blocks bench trains at the same setting and
+# holds its model's own choice to it (row ffe_choice), so a change that moves the choice shows there.
+SETTINGS = {"tt": (2, 8), "ss_hot": (3, 8), "ss_cold": (2, 8), "ff_hot": (2, 8), "ff_cold": (2, 8)}
 
 FIGURES = ("bit_errors", "bits_compared", "latency_ui", "latency_last_ui", "energy_pj_per_bit",
            "lane_eye_height_mv", "pad_eye_height_mv", "pad_crossing_offset_ps", "simulated_ui",
@@ -49,25 +53,28 @@ def model_agreement(folder, estimates, words, figures, channel, setting, corner)
 
 
 def run_corner(folder, corner, header, netlist, env, parts=lane_deck.PARTS):
-    """Calibrate and choose the FFE setting as the blocks bench does, then write, run and measure the
-    lane at those codes and taps. Return its figures."""
+    """Calibrate, then write, run and measure the lane at the found codes and the corner's held FFE
+    setting. Return its figures."""
     folder = Path(folder)
     for part in parts:
         if not Path(part).is_file():
             raise FileNotFoundError(f"{part} not found")
+    if corner not in SETTINGS:
+        raise KeyError(f"the lane holds no FFE setting for corner {corner}")
     started = link_setup.cpu_seconds()
+    pre, post = SETTINGS[corner]
 
-    # Calibrate and choose the taps as blocks does. The level checks and the driver figures are blocks'
-    # own and are left out here.
-    link = link_setup.prepare_link(folder / "blocks", corner, header, netlist, env, hold_to_model=False)
-    pre, post = link.setting
+    # Calibrate on the transistor replicas; the level checks are the blocks bench's own
+    found = link_setup.search(folder / "calibration", corner, header, netlist, env)
+    codes, _, calibration = link_setup.calibrate(folder / "calibration", corner, header, netlist, env, False, found)
+    channel, channel_figures = link_setup.channel_fit(folder / "channel")
 
-    # Write the lane at the found codes and the chosen taps
+    # Write the lane at the found codes and the held taps
     deck, estimates, words = lane_deck.write_deck(folder, corner, header, netlist, pre, post, parts=parts,
-                                                  codes=link.codes)
+                                                  codes=codes)
     groups = ", ".join(f"{count} {tap} on segment {segment}" for segment, tap, _, count in slice_map.groups(pre, post))
     print(f"lane {corner}: deck {deck}, {lane_deck.STOP_TIME * 1e9:g} ns at {lane_deck.MAX_STEP * 1e12:g} ps step, "
-          f"pre {pre} post {post}, codes {link.codes[0]} and {link.codes[1]}", flush=True)
+          f"pre {pre} post {post}, codes {codes[0]} and {codes[1]}", flush=True)
     print(f"lane {corner}: grouped driver with {groups}", flush=True)
 
     # Run ngspice
@@ -85,11 +92,11 @@ def run_corner(folder, corner, header, netlist, env, parts=lane_deck.PARTS):
           f"{figures['receiver_delay_ui']:.2f} UI at the receiver", flush=True)
 
     # Compare the model with the lane
-    figures |= model_agreement(folder, estimates, words, figures, link.channel, link.setting, corner)
-    figures |= {"pu_code": link.codes[0], "pd_code": link.codes[1], "ffe_pre": pre, "ffe_post": post}
+    figures |= model_agreement(folder, estimates, words, figures, channel, (pre, post), corner)
+    figures |= {"pu_code": codes[0], "pd_code": codes[1], "ffe_pre": pre, "ffe_post": post}
     figures["bench_cpu_seconds"] = round(link_setup.cpu_seconds() - started, 1)
-    return figures | {f"blocks_{name}": value for name, value in link.figures.items()
-                      if name not in ("pu_code", "pd_code", "ffe_pre", "ffe_post")}
+    return figures | {f"blocks_{name}": value for name, value in (calibration | channel_figures).items()
+                      if name not in ("pu_code", "pd_code")}
 
 
 def main(argv=None):
@@ -106,14 +113,15 @@ def main(argv=None):
                 for corner in spice_env.corner_list(args.corner)]
 
     for corner, folder in runs:
-        try:
-            if not os.environ.get("SIGNOFF_HEADER"):
-                os.environ["SIGNOFF_CORNER"] = corner
-            header, netlist, _, env = spice_env.environment(folder)
-            figures = run_corner(folder, corner, header, netlist, env)
-        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
-            print(f"lane {corner} failed: {failure}", file=sys.stderr, flush=True)
-            return 1
+        with run_cost.metered("lane", corner):
+            try:
+                if not os.environ.get("SIGNOFF_HEADER"):
+                    os.environ["SIGNOFF_CORNER"] = corner
+                header, netlist, _, env = spice_env.environment(folder)
+                figures = run_corner(folder, corner, header, netlist, env)
+            except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+                print(f"lane {corner} failed: {failure}", file=sys.stderr, flush=True)
+                return 1
         if len(runs) > 1:
             print(f"lane {corner}: figures", flush=True)
         names = list(FIGURES) + sorted(name for name in figures if name.startswith("blocks_"))

@@ -43,11 +43,15 @@ TREE_DELAY = 90e-12
 LAUNCH_MARGIN = 200e-12
 TREE_STAGES = 4
 
-# Run 300 UI of PRBS7 after the first launch (about 0.83 ns). The transmitter with 30 slices cost about
-# 230 CPU s a ns at a 2.5 ps step and 340 at 1 ps, so the step is held at 2.5 ps. Edges take 10 ps or
-# more, and the truncation error control still shortens the step on them. Keep the trapezoidal method
-# and this step, because Gear and a 5 ps step each moved the pads by about 400 mV.
-STOP_TIME = 12.9e-9
+# Stop once measure_lane can align and compare its bits. It aligns bits 16 to 142 over delays of up to
+# 80 UI from the first launch, which may come LAUNCH_MARGIN after its estimate, so the run needs
+# 0.87 + 0.2 ns + 222 UI = 9.95 ns. The receiver samples bit 0 at most 37.5 + 1 + 28.7 = 67.2 UI after
+# the launch (the latest corner's latency, the pad sample within a UI of the bit start, and the channel's
+# flight in the transistor lane at tt), which leaves floor(228.25 - 1.5 - 67.2) - 15 = 144 bits to
+# compare at a 10 ns stop with the launch where it is estimated, 17 more than the 127 required.
+# Keep the trapezoidal method and the 2.5 ps step, because Gear and a 5 ps step each moved the pads by
+# about 400 mV. Edges take 10 ps or more, and the truncation error control still shortens the step on them.
+STOP_TIME = 10.0e-9
 MAX_STEP = 2.5e-12
 
 # The transistor lane ran past an hour at tt on one thread, so allow more than the runner's default.
@@ -181,7 +185,7 @@ def deck_text(corner, header, netlist, cells, driver_file=None, parts=PARTS, pre
               "Vcm vcm 0 0", ""]
 
     # Analysis
-    lines += ["* KLU halves the time spent on the kit cells' parasitic networks",
+    lines += ["* KLU, because the default solver took 1.6 times as long",
               " ".join((".options klu",) + tuple(options)), ".control",
               "set wr_singlescale", "set wr_vecnames",
               "save padp padn rxp rxn ffclk ck1g5625 vdd_tx vtx#branch",
@@ -200,7 +204,11 @@ def write_deck(folder, corner, header, netlist, pre=0, post=0, grouped=True,
     for part in parts:
         if not Path(part).is_file():
             raise FileNotFoundError(f"{part} not found")
-    cells = kit_cells.write_cells(folder, [KIT_FLOP, KIT_BUFFER])
+
+    # Copy the launch cells with their parasitic networks reduced to the device terminals. In transistor
+    # runs at tt that took the deck from 21,486 to 15,754 equations and moved the launch and word edges
+    # by 0.22 ps or less.
+    cells = kit_cells.write_reduced_cells(folder, [KIT_FLOP, KIT_BUFFER])
 
     # Group the slices by segment and tap. Slices of one group have the same inputs, codes and pads, so
     # one instance with mult set to their count is the same circuit at about a third of the run time.

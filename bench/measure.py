@@ -9,7 +9,11 @@ from model import sampling
 
 UI = 40e-12
 ALIGN_BITS = 127
-MAX_DELAY_UI = 120
+
+# Delay search of the alignment: the receiver samples bit 0 at most 67.2 UI after the launch at the latest
+# corner (latency 37.5 UI, a UI to the bit's sample, 28.7 UI of channel flight), so 80 UI covers it with
+# 12.8 UI to spare and lets the lane stop 1.6 ns sooner than a 120 UI search would.
+MAX_DELAY_UI = 80
 
 
 class MeasureError(RuntimeError):

@@ -8,13 +8,15 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
-from bench import calibration, driver_bench, lane_deck, link_setup, measure, spice_env, tap_path
+from bench import calibration, driver_bench, lane_deck, link_setup, measure, run_cost, spice_env, tap_path
+from bench.logic import REPEATS, reference
 from bench.logic import calibrate as logic_calibration
-from bench.logic import cases
 from model import slice_map
 from model.calibration import CODES, R_MIDDLE, RREF, Replicas
 from spice.generate import driver as driver_netlist
@@ -45,12 +47,28 @@ UPDATE_WINDOW = (0.6, 0.75)
 SUM_FARADS = 1e-12
 SUM_AMPS_PER_VOLT = 1e-3
 
+# The clock carries 1 ps points through the latch's regeneration after each rise, because the run stops
+# on a time step at the edge without them, and a 2 ps grid flipped a decision near the threshold for
+# three of eight seeds at ff_cold. The latch resolves within 83 ps of the rise at every corner, so the
+# points stop at 100 ps rather than the level's 150 ps.
+OFFSET_FINE_WINDOW = 100e-12
+
 # Replica staircase through the level, each code held 0.25 ns and read 10 ps before the next code's
 # edge begins. The run starts from the operating point, so the references hold their DC values
-# throughout, and are read over the last 4 ns.
+# throughout, and are read over the last 4 ns of the first run.
 CODE_HOLD = 0.25e-9
 CODE_SAMPLE = 0.94
+CODE_EDGE = 10e-12
 REFERENCE_WINDOW = 4e-9
+
+# Codes of the staircase. The first run holds both ends and every code that the search tries in its
+# first four steps (8k + 7), which places each edge within eight codes. From the first run's legs,
+# filled in between, the search in Python predicts its edges, and the second run holds every code that
+# a search can try when each edge lies within EDGE_MARGIN codes of its prediction, with the pull-up
+# codes within EDGE_MARGIN of the predicted pull-up code. A seed whose search then reads a code that
+# neither run held fails.
+FIRST_RUN_CODES = (0,) + tuple(range(7, CODES, 8))
+EDGE_MARGIN = 4
 
 # Maximum steps of the staircase. A run that stops on a time step is repeated once at the finer step,
 # which carried a broken level (replica B's pull-down on the pull-up code) through at ss_cold.
@@ -72,16 +90,14 @@ SKEW_MAX_STEP = 2.5e-12
 LEAST_EDGES = 2
 LEAST_PULSES = 2
 
-# Failure codes after which the logic has found its pull-up code
-PULL_DOWN_REACHED = (0, cases.PD_LOW, cases.PD_HIGH, cases.PD_STUCK, cases.PD_ENDS)
-
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 DEVICE = re.compile(r"^\s*n", re.I)
 INSTANCE = re.compile(r"^\s*x", re.I)
 DELVTRAND = re.compile(r"\bdelvtrand\s*=", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-CORNER_LINE = re.compile(r"^mismatch (\S+): working in ")
+UNKNOWN_COMMIT = "unknown"
+CORNER_LINE = re.compile(r"^mismatch (\S+): (python3 -m bench\.mismatch\b.*?) at commit (\S+) in (\S+), seeds ")
 
 
 class MismatchError(measure.MeasureError):
@@ -324,42 +340,135 @@ def narrowest_one_ui(time, values, level, start, stop, least=LEAST_PULSES):
     return float(found[:, 1].min())
 
 
-def rising_table(values):
-    """A leg's conductance at every code, with each code that does not rise above the one below set
-    one part in 1e9 above it. Returns the table and the number of codes set.
+def rising_values(values):
+    """A leg's conductances in code order, with each that does not rise above the one below set one
+    part in 1e9 above it. Returns the values and the number set.
 
     The model takes only rising tables. A leg that ignores its code then reaches the logic as the
     flat leg it is, and the logic reports its failure.
     """
     values = np.asarray(values, dtype=float)
-    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MismatchError(f"a leg table needs {CODES} positive conductances")
-    table, raised = values.copy(), 0
-    for code in range(1, CODES):
-        if table[code] <= table[code - 1]:
-            table[code] = table[code - 1] * (1 + 1e-9)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MismatchError("a leg needs two positive conductances at least")
+    rising, raised = values.copy(), 0
+    for index in range(1, rising.size):
+        if rising[index] <= rising[index - 1]:
+            rising[index] = rising[index - 1] * (1 + 1e-9)
             raised += 1
-    return table, raised
+    return rising, raised
 
 
-def leg_tables(columns, vdd, r_middle):
+def leg_conductances(columns, vdd, r_middle):
     """Chord conductance of replica A's pull-up, replica B's pull-up and replica B's pull-down at
-    every code, each with a quarter supply across it.
+    every step of a staircase, each with a quarter supply across it.
 
     Replica B's current is split between its held node and its 1.5 kOhm resistor, whose current
-    comes from the held node and the midpoint. The pull-down code counts down while the pull-up
-    code counts up, so its table is read backwards.
+    comes from the held node and the midpoint.
     """
     quarter = 0.25 * vdd
     upper = (columns["v(xcal.b_top)"] - columns["v(xcal.node_b)"]) / r_middle
     lower = (columns["v(xcal.node_b)"] - columns["v(xcal.b_bottom)"]) / r_middle
-    tables = {"replica_a": columns["i(vhold_a)"] / quarter,
-              "replica_b_up": (columns["i(vhold_top)"] + upper) / quarter,
-              "replica_b_down": ((lower - columns["i(vhold_bottom)"]) / quarter)[::-1]}
-    for name, table in tables.items():
-        if table.shape != (CODES,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+    legs = {"replica_a": columns["i(vhold_a)"] / quarter,
+            "replica_b_up": (columns["i(vhold_top)"] + upper) / quarter,
+            "replica_b_down": (lower - columns["i(vhold_bottom)"]) / quarter}
+    for name, values in legs.items():
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise MismatchError(f"{name} holds a conductance that is not positive")
-    return tables
+    return legs
+
+
+# Codes of the staircase
+
+def search_trials(edge):
+    """Codes that the search tries, in order, when the lowest code that reaches is edge."""
+    low, high, trials = 0, CODES - 1, []
+    while high - low > 1:
+        trial = (low + high) // 2
+        trials.append(trial)
+        if trial >= edge:
+            high = trial
+        else:
+            low = trial
+    return trials
+
+
+def around(code, margin=EDGE_MARGIN):
+    return range(max(code - margin, 0), min(code + margin, CODES - 1) + 1)
+
+
+def reachable_codes(edges, found=None, margin=EDGE_MARGIN):
+    """Codes of one leg that the search reads when each edge lies within margin of edges: both ends,
+    every code tried on the way, and the codes within margin of the found code."""
+    codes = {0, CODES - 1}
+    for edge in edges:
+        for shifted in around(edge, margin):
+            codes.update(search_trials(shifted))
+    if found is not None:
+        codes.update(around(found, margin))
+    return codes
+
+
+def padded(codes, count, centre, taken=()):
+    """codes with the codes nearest centre added, but for those taken, until it holds count."""
+    codes = set(codes)
+    spare = sorted(set(range(CODES)) - codes - set(taken), key=lambda code: (abs(code - centre), code))
+    if len(codes) > count or len(codes) + len(spare) < count:
+        raise MismatchError(f"{len(codes)} codes can't be filled to {count}")
+    return codes | set(spare[:count - len(codes)])
+
+
+def step_codes(pull_up, pull_down, centres, taken=FIRST_RUN_CODES):
+    """Codes of each step of a staircase run: the pull-up codes rising and the pull-down codes
+    falling, the shorter list filled with the nearest codes to its centre that are not taken."""
+    count = max(len(pull_up), len(pull_down))
+    pull_up = sorted(padded(pull_up, count, centres[0], taken))
+    pull_down = sorted(padded(pull_down, count, centres[1], taken), reverse=True)
+    return pull_up, pull_down
+
+
+def measured_legs(legs, pu_codes, pd_codes):
+    """Each leg's conductance by code from one run's steps: both pull-ups at the pull-up codes, the
+    pull-down at the pull-down codes."""
+    for name, values in legs.items():
+        if len(values) != len(pu_codes) or len(pd_codes) != len(pu_codes):
+            raise MismatchError(f"{name} has {len(values)} steps for {len(pu_codes)} and {len(pd_codes)} codes")
+    return {name: dict(zip(pd_codes if name == "replica_b_down" else pu_codes, map(float, values)))
+            for name, values in legs.items()}
+
+
+def merged(*runs):
+    """Legs measured over several runs, each code once."""
+    legs = {}
+    for run in runs:
+        for name, values in run.items():
+            both = set(legs.setdefault(name, {})) & set(values)
+            if both:
+                raise MismatchError(f"{name} code {min(both)} was held in two runs")
+            legs[name].update(values)
+    return legs
+
+
+def filled_tables(legs):
+    """Tables of every code from the codes held, linear in between, and the number of held codes of
+    each leg that do not rise above the held code below, which are set one part in 1e9 above it.
+
+    Codes between the held ones only fill the model's tables, and the search must never read them.
+    """
+    tables, raised = {}, {}
+    for name, values in legs.items():
+        codes = sorted(values)
+        if not codes or codes[0] != 0 or codes[-1] != CODES - 1:
+            raise MismatchError(f"{name} lacks an end code")
+        held = [values[code] for code in codes]
+
+        # replica B's pull-up is read at the pull-up code alone, as it was measured
+        if name == "replica_b_up":
+            if not np.all(np.isfinite(held)) or min(held) <= 0:
+                raise MismatchError(f"{name} holds a conductance that is not positive")
+        else:
+            held, raised[name] = rising_values(held)
+        tables[name] = np.interp(np.arange(CODES), codes, held)
+    return tables, raised
 
 
 def corner_vdd(corner):
@@ -377,19 +486,33 @@ def spec_limits(row=ROW):
 
 # Decks
 
-def staircase_deck(header, netlist, cells_file, level, max_step=STAIRCASE_STEPS[0]):
+def code_source(leg, bit, codes):
+    """Bench source of one code bit, codes[k] from k CODE_HOLD, each change a CODE_EDGE ramp centred
+    on the step."""
+    levels = ["{vdd}" if (code >> bit) & 1 else "0" for code in codes]
+    points = [(0.0, levels[0])]
+    for step in range(1, len(levels)):
+        if levels[step] != levels[step - 1]:
+            edge = step * CODE_HOLD
+            points += [(edge - CODE_EDGE / 2, levels[step - 1]), (edge + CODE_EDGE / 2, levels[step])]
+    value = levels[0] if len(points) == 1 else calibration.pwl(points)
+    return calibration.driven(f"{leg}{bit}", f"{leg}{bit}", value)
+
+
+def staircase_deck(header, netlist, cells_file, level, pu_codes, pd_codes, max_step=STAIRCASE_STEPS[0]):
     """The seed's calibration level with every replica's out held a quarter supply from its rail,
-    the pull-up code counting up and the pull-down code counting down, one code each CODE_HOLD."""
-    lines = ["calibration level replicas over all codes", f".include {header}", f".include {netlist}",
-             f".include {cells_file}", "", "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+    pu_codes[k] and pd_codes[k] set from k CODE_HOLD."""
+    if len(pu_codes) != len(pd_codes) or not pu_codes:
+        raise MismatchError(f"{len(pu_codes)} pull-up and {len(pd_codes)} pull-down codes make no staircase")
+    if not all(0 <= code < CODES for code in [*pu_codes, *pd_codes]):
+        raise MismatchError(f"a code lies outside 0 to {CODES - 1}")
+    lines = [f"calibration level replicas over {len(pu_codes)} codes", f".include {header}",
+             f".include {netlist}", f".include {cells_file}", "", "* supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
     # code staircases
-    lines.append("* pull-up code up, pull-down code down")
+    lines.append(f"* pull-up and pull-down codes, a step each {CODE_HOLD * 1e9:g} ns")
     for bit in reversed(range(calibration.CODE_BITS)):
-        half = CODE_HOLD * 2 ** bit * 1e12
-        timing = f"{half - 5:g}p 10p 10p {half - 10:g}p {2 * half:g}p"
-        lines += calibration.driven(f"pu{bit}", f"pu{bit}", f"pulse(0 {{vdd}} {timing})")
-        lines += calibration.driven(f"pd{bit}", f"pd{bit}", f"pulse({{vdd}} 0 {timing})")
+        lines += code_source("pu", bit, pu_codes) + code_source("pd", bit, pd_codes)
     bits = list(reversed(range(calibration.CODE_BITS)))
     codes = " ".join([f"pu{bit}" for bit in bits] + [f"pd{bit}" for bit in bits])
     lines.append("")
@@ -404,7 +527,7 @@ def staircase_deck(header, netlist, cells_file, level, max_step=STAIRCASE_STEPS[
               "Vhold_bottom xcal.b_bottom 0 {0.25*vdd}", ""]
 
     # analysis
-    stop = CODES * CODE_HOLD
+    stop = len(pu_codes) * CODE_HOLD
     vectors = ["v(vdd)", "i(vhold_a)", "i(vhold_top)", "i(vhold_bottom)", "v(xcal.b_top)", "v(xcal.node_b)",
                "v(xcal.b_bottom)", "v(xcal.ref_high)", "v(xcal.ref_mid)"]
     lines += ["* The held sources' currents ring under the trapezoidal rule after each code edge, by a third",
@@ -420,6 +543,18 @@ def offset_times():
     return rises, rises[-1] + OFFSET_PERIOD
 
 
+def offset_clock(rises):
+    """PWL points of the comparator clock, high for half a period, with 1 ps points through
+    OFFSET_FINE_WINDOW after each rise."""
+    edge, step = calibration.EDGE, calibration.FINE_STEP
+    points = [(0.0, "0")]
+    for rise in rises:
+        points += [(rise - edge / 2, "0"), (rise + edge / 2, "{vdd}")]
+        points += [(time, "{vdd}") for time in np.arange(rise + edge / 2 + step, rise + OFFSET_FINE_WINDOW, step)]
+        points += [(rise + OFFSET_PERIOD / 2 - edge / 2, "{vdd}"), (rise + OFFSET_PERIOD / 2 + edge / 2, "0")]
+    return points
+
+
 def offset_deck(header, netlist, cells_file, swap_cell, comparator_cell):
     """The seed's input_swap and strongarm at both input levels, a - b set by successive approximation."""
     rises, stop = offset_times()
@@ -429,7 +564,7 @@ def offset_deck(header, netlist, cells_file, swap_cell, comparator_cell):
 
     # clock and step rate
     lines += ["* comparator clock, high for half a period, and the swap held low"]
-    clock = calibration.pwl([(0.0, "0")] + calibration.clock(rises, OFFSET_PERIOD / 2))
+    clock = calibration.pwl(offset_clock(rises))
     lines += calibration.driven("clk", "clk", clock)
     lines += calibration.driven("swap", "swap", "0")
     points = [(0.0, "0")]
@@ -492,11 +627,11 @@ def run_deck(folder, name, text, env):
     return cpu_seconds
 
 
-def replica_staircase(folder, header, netlist, env, cells_file, level):
-    """Every replica leg of the seed's level at every code, and the references at the end."""
+def replica_staircase(folder, header, netlist, env, cells_file, level, pu_codes, pd_codes):
+    """The seed's level at each step's codes, and the references at the end."""
     seconds = 0.0
     for max_step in STAIRCASE_STEPS:
-        text, stop, vectors = staircase_deck(header, netlist, cells_file, level, max_step)
+        text, stop, vectors = staircase_deck(header, netlist, cells_file, level, pu_codes, pd_codes, max_step)
         try:
             seconds += run_deck(folder, "staircase.sp", text, env)
             break
@@ -508,7 +643,8 @@ def replica_staircase(folder, header, netlist, env, cells_file, level):
                   f"{max_step * 1e12:g} ps step, retrying at {STAIRCASE_STEPS[-1] * 1e12:g} ps", flush=True)
     columns = calibration.read_run(Path(folder) / "staircase.dat", vectors, stop)
     time = columns["time"]
-    sampled = {name: calibration.staircase(time, columns[name], hold=CODE_HOLD, at=CODE_SAMPLE) for name in vectors}
+    sampled = {name: calibration.staircase(time, columns[name], count=len(pu_codes), hold=CODE_HOLD, at=CODE_SAMPLE)
+               for name in vectors}
     vdd = float(np.median(columns["v(vdd)"]))
     tail = (stop - REFERENCE_WINDOW, stop)
     references = {name: calibration.mean_between(time, columns[f"v(xcal.{name})"], *tail) / vdd
@@ -543,16 +679,70 @@ def fill_model(corner, tables, references, vdd, offsets, pu_code=None):
     """The calibration model on the seed's replicas and comparator. Replica B's pull-up takes its own
     resistance at pu_code through the upper resistor, because the model gives both pull-ups one table."""
     spread = link_setup.corner_parameter(corner, "res_scale")
-    pu_table, pu_raised = rising_table(tables["replica_a"])
-    pd_table, pd_raised = rising_table(tables["replica_b_down"])
     r_upper = R_MIDDLE
     if pu_code is not None:
         r_upper += (1 / tables["replica_b_up"][pu_code] - 1 / tables["replica_a"][pu_code]) / spread
-    replicas = Replicas(vdd=vdd, rref=RREF * link_setup.corner_parameter(corner, "rref_scale"), spread=spread,
-                        r_upper=r_upper, r_lower=R_MIDDLE, fraction_a=references["ref_high"],
-                        fraction_b=references["ref_mid"], offset=offsets["high"] * 1e-3,
-                        offset_pulldown=offsets["mid"] * 1e-3, pu_table=pu_table, pd_table=pd_table)
-    return replicas, pu_raised, pd_raised
+    return Replicas(vdd=vdd, rref=RREF * link_setup.corner_parameter(corner, "rref_scale"), spread=spread,
+                    r_upper=r_upper, r_lower=R_MIDDLE, fraction_a=references["ref_high"],
+                    fraction_b=references["ref_mid"], offset=offsets["high"] * 1e-3,
+                    offset_pulldown=offsets["mid"] * 1e-3, pu_table=tables["replica_a"],
+                    pd_table=tables["replica_b_down"])
+
+
+class SweptReplicas(Replicas):
+    """Replicas whose legs may be read only at the codes that the staircase held."""
+
+    def hold(self, held):
+        self.held = {leg: frozenset(codes) for leg, codes in held.items()}
+        return self
+
+    def read(self, leg, code):
+        missing = sorted(set(np.atleast_1d(code).astype(int).tolist()) - self.held[leg])
+        if missing:
+            raise MismatchError(f"the search read {leg} code {missing[0]}, which the staircase did not hold")
+
+    def pu_conductance(self, code):
+        self.read("pull_up", code)
+        return super().pu_conductance(code)
+
+    def pd_conductance(self, code):
+        self.read("pull_down", code)
+        return super().pd_conductance(code)
+
+
+def search(corner, tables, references, vdd, offsets, held=None):
+    """The logic's search in Python (the logic bench's reference) on the seed's model.
+
+    Returns the model that the logic must run on and what the search found: codes, failure code and
+    each leg's edges. The pull-up search does not depend on replica B, and the model then takes
+    replica B's pull-up at the code found. With held, a read at any other code of a leg fails.
+    """
+    def guarded(replicas):
+        return replicas if held is None else SweptReplicas(**asdict(replicas)).hold(held)
+
+    # pull-up, then the pull-down against the pull-up code found
+    replicas = fill_model(corner, tables, references, vdd, offsets)
+    pu_code, failure, pu_edges = reference.leg_search(guarded(replicas), 0, None, REPEATS)
+    if failure:
+        return replicas, {"codes": None, "failure": failure, "edges": (None, None)}
+    if held is not None and pu_code not in held["pull_up"]:
+        raise MismatchError(f"the search found pu_code {pu_code}, which the staircase did not hold")
+    replicas = fill_model(corner, tables, references, vdd, offsets, pu_code)
+    pd_code, failure, pd_edges = reference.leg_search(guarded(replicas), 1, pu_code, REPEATS)
+    return replicas, {"codes": (pu_code, pd_code), "failure": failure, "edges": (pu_edges, pd_edges)}
+
+
+def second_run_codes(found):
+    """Codes of each leg that the second staircase run must hold, from what the search found on the
+    first run's legs, and a centre for each leg to fill its list around."""
+    if found["codes"] is None:
+        return set(), set(), (CODES // 2, CODES // 2)
+    pu_code, pd_code = found["codes"]
+    pu_edges, pd_edges = found["edges"]
+    pull_up = reachable_codes(pu_edges, pu_code)
+    pull_down = reachable_codes(pd_edges) if pd_edges is not None else set()
+    first = set(FIRST_RUN_CODES)
+    return pull_up - first, pull_down - first, (pu_code, pu_code if pd_code is None else pd_code)
 
 
 def logic_codes(folder, replicas):
@@ -562,6 +752,15 @@ def logic_codes(folder, replicas):
     if min(pins) < 0 or max(pins) >= CODES:
         raise MismatchError(f"the logic left unknown codes on its pins: {pins}")
     return result, pins
+
+
+def check_logic(pins, failure, expected):
+    """The logic must end as the search in Python did: the same failure code, and the codes on its
+    pins that the search found."""
+    found = [(pin, code) for pin, code in zip(pins, expected["codes"] or ()) if code is not None]
+    if failure != expected["failure"] or any(pin != code for pin, code in found):
+        raise MismatchError(f"the logic left pu_code {pins[0]} and pd_code {pins[1]}, failure code {failure}, where "
+                            f"the search in Python found {expected['codes']}, failure code {expected['failure']}")
 
 
 def tap_driver_lines(cells, name):
@@ -668,6 +867,36 @@ def calibration_cells(cells):
     return level, cells.copy("input_swap", "calibration.xswap"), cells.copy("strongarm", "calibration.xcomparator")
 
 
+def seed_legs(folder, corner, header, netlist, env, cells_file, level, offsets):
+    """The seed's replica legs in two staircase runs: the first over FIRST_RUN_CODES, the second over
+    the codes that the search can read by the first run's legs. Returns the tables, the references
+    and supply of the first run, the codes held of each leg, each run's code count and the CPU seconds."""
+    folder = Path(folder)
+    r_middle = R_MIDDLE * link_setup.corner_parameter(corner, "res_scale")
+
+    # first run, and the search's prediction on its legs
+    first_up, first_down = list(FIRST_RUN_CODES), list(reversed(FIRST_RUN_CODES))
+    sampled, references, vdd, seconds = replica_staircase(folder / "first", header, netlist, env, cells_file, level,
+                                                          first_up, first_down)
+    legs = measured_legs(leg_conductances(sampled, vdd, r_middle), first_up, first_down)
+    tables, _ = filled_tables(legs)
+    _, predicted = search(corner, tables, references, vdd, offsets)
+
+    # second run over the codes that the search can reach
+    pull_up, pull_down, centres = second_run_codes(predicted)
+    counts = [len(FIRST_RUN_CODES)]
+    if pull_up or pull_down:
+        second_up, second_down = step_codes(pull_up, pull_down, centres)
+        sampled, _, second_vdd, spent = replica_staircase(folder / "second", header, netlist, env, cells_file, level,
+                                                          second_up, second_down)
+        seconds += spent
+        legs = merged(legs, measured_legs(leg_conductances(sampled, second_vdd, r_middle), second_up, second_down))
+        counts.append(len(second_up))
+    held = {"pull_up": set(legs["replica_a"]), "pull_down": set(legs["replica_b_down"])}
+    tables, raised = filled_tables(legs)
+    return tables, references, vdd, held, raised, counts, seconds
+
+
 def run_seed(folder, corner, header, netlist, env, leaf, seed, report, skew=True):
     """Calibration by the RTL on the seed's replicas and comparator, the driver's impedance at its
     codes and, with skew, the seed's tap path."""
@@ -689,26 +918,24 @@ def run_seed(folder, corner, header, netlist, env, leaf, seed, report, skew=True
            f"{spent:.1f} CPU s")
 
     # replica legs through the level
-    sampled, references, vdd, spent = replica_staircase(folder / "replicas", header, netlist, env, cells_file, level)
+    tables, references, vdd, held, raised, counts, spent = seed_legs(folder / "replicas", corner, header, netlist, env,
+                                                                     cells_file, level, offsets)
     seconds += spent
-    tables = leg_tables(sampled, vdd, R_MIDDLE * link_setup.corner_parameter(corner, "res_scale"))
-    report(f"{prefix}: replica staircase {spent:.1f} CPU s; references {references['ref_high']:.5f} and "
-           f"{references['ref_mid']:.5f} VDD")
+    report(f"{prefix}: replica staircase over {' and '.join(map(str, counts))} codes, {spent:.1f} CPU s; "
+           f"references {references['ref_high']:.5f} and {references['ref_mid']:.5f} VDD")
+    if raised["replica_a"] or raised["replica_b_down"]:
+        report(f"{prefix}: {raised['replica_a']} pull-up and {raised['replica_b_down']} pull-down codes held did "
+               "not rise above the code below")
 
-    # pull-up search, then both searches with replica B's pull-up at the found code
-    replicas, raised, _ = fill_model(corner, tables, references, vdd, offsets)
-    result, pins = logic_codes(folder / "logic_pull_up", replicas)
-    if result["failure_code"] in PULL_DOWN_REACHED:
-        pu_code = pins[0]
-        replicas, raised, falls = fill_model(corner, tables, references, vdd, offsets, pu_code)
-        result, pins = logic_codes(folder / "logic", replicas)
-        if pins[0] != pu_code:
-            raise MismatchError(f"the pull-up code moved from {pu_code} to {pins[0]} with replica B's pull-up")
-        if raised or falls:
-            report(f"{prefix}: {raised} pull-up and {falls} pull-down codes did not rise above the code below")
-    report(f"{prefix}: the logic left pu_code {pins[0]} and pd_code {pins[1]}, failure code {result['failure_code']}")
-    figures |= {f"pu_code_seed{seed}": pins[0], f"pd_code_seed{seed}": pins[1],
-                f"cal_failure_code_seed{seed}": int(result["failure_code"])}
+    # search in Python on the held codes alone, then the logic on the same model
+    replicas, expected = search(corner, tables, references, vdd, offsets, held)
+    started = monotonic()
+    result, pins = logic_codes(folder / "logic", replicas)
+    failure = int(result["failure_code"])
+    check_logic(pins, failure, expected)
+    report(f"{prefix}: the logic left pu_code {pins[0]} and pd_code {pins[1]}, failure code {failure}, as the "
+           f"search in Python on the held codes did, {monotonic() - started:.1f} s")
+    figures |= {f"pu_code_seed{seed}": pins[0], f"pd_code_seed{seed}": pins[1], f"cal_failure_code_seed{seed}": failure}
 
     # driver impedance at the codes
     cells = SeedCells(corner, seed, leaf)
@@ -790,14 +1017,16 @@ def run_corner(folder, corner, header, netlist, env, report=print, skew=True):
 # Record
 
 def read_figures(path):
-    """Corner and printed figures of one run's output."""
-    corner, figures = None, {}
+    """Corner, run and printed figures of one run's output. The run holds the command, the commit
+    and the folder."""
+    corner, run, figures = None, None, {}
     for line in Path(path).read_text(errors="replace").splitlines():
         start = CORNER_LINE.match(line.strip())
         if start:
             if corner is not None and start.group(1) != corner:
                 raise MismatchError(f"{path} holds the corners {corner} and {start.group(1)}")
             corner = start.group(1)
+            run = {"command": start.group(2), "commit": start.group(3), "folder": start.group(4)}
         found = FIGURE.match(line.strip())
         if found:
             try:
@@ -808,36 +1037,53 @@ def read_figures(path):
                 raise MismatchError(f"{path} prints {found.group(1)} twice")
             figures[found.group(1)] = value
     if corner is None:
-        raise MismatchError(f"{path} names no corner")
+        raise MismatchError(f"{path} names no corner, command, commit and folder")
+    if run["commit"] == UNKNOWN_COMMIT:
+        raise MismatchError(f"{path} names no commit")
+    if Path(run["folder"]).is_absolute():
+        raise MismatchError(f"{path} ran in {run['folder']}, outside the project")
     if "zout_ohm" not in figures or "cpu_seconds" not in figures:
         raise MismatchError(f"{path} holds no finished run")
-    return corner, figures
-
-
-# The command that made a run, by whether it measured the drive skew
-COMMANDS = {True: "python3 -m bench.mismatch at {corner}, with the drive skew",
-            False: "python3 -m bench.mismatch --without-skew at {corner}, as the sign-off runs it"}
+    return corner, run, figures
 
 
 def record(paths, output=RECORD):
     """Write the record file from the output of one finished run at each corner."""
     runs = []
     for path in paths:
-        corner, figures = read_figures(path)
-        if any(corner == other for other, _, _ in runs):
+        corner, run, figures = read_figures(path)
+        if any(corner == other for other, _, _, _ in runs):
             raise MismatchError(f"two runs at {corner}")
         date = datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
-        runs.append((corner, date, figures))
+        runs.append((corner, run, date, figures))
     lines = ["# generated by python3 -m bench.mismatch --record, from the runs named below; do not edit"]
-    lines += [f"# run {corner}: {COMMANDS['drive_skew_sigma_ps' in figures].format(corner=corner)}, {date}, "
-              f"{figures['cpu_seconds']:.0f} CPU s" for corner, date, figures in runs]
+    lines += [f"# run {corner}: {run['command']} at commit {run['commit']} in {run['folder']}, "
+              f"{'with' if 'drive_skew_sigma_ps' in figures else 'without'} the drive skew, {date}, "
+              f"{figures['cpu_seconds']:.0f} CPU s" for corner, run, date, figures in runs]
     lines.append("bench,corner,figure,value,source")
-    for corner, _, figures in runs:
+    for corner, _, _, figures in runs:
         lines += [f"mismatch,{corner},{name},{value:.6g},transistors" for name, value in figures.items()]
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
     return output
+
+
+def commit():
+    """The work tree's commit, marked -dirty when files differ from it."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError):
+        return UNKNOWN_COMMIT
+    words = done.stdout.split()
+    return words[0] if done.returncode == 0 and len(words) == 1 else UNKNOWN_COMMIT
+
+
+def project_path(folder):
+    """folder relative to the project, or as it is when it lies outside."""
+    folder = Path(folder).resolve()
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
 # Command line
@@ -851,6 +1097,7 @@ def main(argv=None):
     parser.add_argument("--record", nargs="+", type=Path, metavar="LOG",
                         help="write the record file from the output of finished runs, one a corner")
     args = parser.parse_args(argv)
+    command = " ".join(["python3 -m bench.mismatch", *(sys.argv[1:] if argv is None else argv)])
     if args.record:
         try:
             path = record(args.record)
@@ -868,18 +1115,20 @@ def main(argv=None):
                 for corner in spice_env.corner_list(args.corner)]
 
     for corner, folder in runs:
-        try:
-            if not os.environ.get("SIGNOFF_HEADER"):
-                os.environ["SIGNOFF_CORNER"] = corner
-            header, netlist, _, env = spice_env.environment(folder)
-            print(f"mismatch {corner}: working in {folder}, seeds {', '.join(map(str, SEEDS))}, "
-                  f"{'without' if args.without_skew else 'with'} the drive skew", flush=True)
-            figures = run_corner(folder, corner, header, netlist, env,
-                                 report=lambda text: print(text, flush=True), skew=not args.without_skew)
-        except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
-            print(f"mismatch {corner} failed: {failure}", file=sys.stderr, flush=True)
-            return 1
-        link_setup.print_figures(figures | {"cpu_seconds": link_setup.cpu_seconds()})
+        with run_cost.metered("mismatch", corner):
+            try:
+                if not os.environ.get("SIGNOFF_HEADER"):
+                    os.environ["SIGNOFF_CORNER"] = corner
+                header, netlist, _, env = spice_env.environment(folder)
+                print(f"mismatch {corner}: {command} at commit {commit()} in {project_path(folder)}, seeds "
+                      f"{', '.join(map(str, SEEDS))}, {'without' if args.without_skew else 'with'} the drive skew",
+                      flush=True)
+                figures = run_corner(folder, corner, header, netlist, env,
+                                     report=lambda text: print(text, flush=True), skew=not args.without_skew)
+            except (RuntimeError, OSError, KeyError, ValueError, subprocess.SubprocessError) as failure:
+                print(f"mismatch {corner} failed: {failure}", file=sys.stderr, flush=True)
+                return 1
+            link_setup.print_figures(figures | {"cpu_seconds": link_setup.cpu_seconds()})
     return 0
 
 

@@ -378,7 +378,7 @@ def draw_lane_eye(run, corner, output):
 
 
 def draw_statistical_eye(run, corner, printed, output):
-    """The model's statistical eye and bathtub from the blocks word-to-pad run at the chosen setting.
+    """The model's statistical eye and bathtub from the blocks training run at the lane's setting.
 
     The channel is fitted from the transfer that the run itself saved, so no deck is run again.
     """
@@ -387,7 +387,7 @@ def draw_statistical_eye(run, corner, printed, output):
     from model.link import model_run
 
     folder = Path(run) / "spec" / "blocks" / corner
-    waveform = require(folder / "word_to_pad_chosen" / "lane.dat", f"word-to-pad waveforms at {corner}")
+    waveform = require(folder / "word_to_pad" / "lane.dat", f"word-to-pad waveforms at {corner}")
     transfer = require(folder / "channel" / "channel_transfer.txt", f"channel transfer at {corner}")
     for name in ("eye_height_mv", "eye_width_ui"):
         if name not in printed:

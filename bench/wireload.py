@@ -177,18 +177,20 @@ def child_seconds():
 
 
 def link_task(corner):
-    """Calibrate and choose the FFE setting, which both lanes of the corner then share."""
+    """Calibrate and fit the channel; both lanes of the corner then share the codes and the lane's held
+    FFE setting."""
     os.environ["SIGNOFF_CORNER"] = corner
     folder = run_folder(corner, "link")
     header, netlist, _, env = spice_env.environment(folder)
     started = link_setup.cpu_seconds()
-    print(f"wireload {corner}: calibration and FFE choice in {folder}", flush=True)
-    link = link_setup.prepare_link(folder, corner, header, netlist, env)
-    setting = tuple(int(value) for value in link.setting)
-    codes = tuple(int(value) for value in link.codes)
+    print(f"wireload {corner}: calibration and channel fit in {folder}", flush=True)
+    found = link_setup.search(folder / "calibration", corner, header, netlist, env)
+    channel, _ = link_setup.channel_fit(folder / "channel")
+    setting = tuple(int(value) for value in lane.SETTINGS[corner])
+    codes = tuple(int(value) for value in found["codes"])
     save(folder, corner, "link", link_setup.cpu_seconds() - started, {}, codes=codes, setting=setting)
     print(f"wireload {corner}: codes {codes[0]} and {codes[1]}, pre {setting[0]} post {setting[1]}", flush=True)
-    return codes, setting, link.channel
+    return codes, setting, channel
 
 
 def lane_task(corner, variant, codes, setting, channel):

@@ -35,7 +35,7 @@ Parameters
    * - ``pre_slices``
      - Integer
      - 0 to 4
-     - 1
+     - 2
    * - ``post_slices``
      - Integer
      - 0 to 8
@@ -97,7 +97,7 @@ their operating points into that load, a swing that gives the same pin levels th
 of the mean 20 to 80 % time over 0.6, then ``C_comp``, the package and the load. The run's pad voltage is
 deconvolved by the half's response and the run's bits at once, by Tikhonov-regularised least squares with
 the regularisation chosen by generalised cross-validation (section II of "IBIS-AMI Modeling of Re-driver
-Circuits via Deconvolution-based Impulse Response Extraction"). Three rules shape the solution:
+Circuits via Deconvolution-based Impulse Response Extraction"). Four rules shape the solution:
 
 - Every sampling phase has the same step response, because a linear time-invariant filter has one. The
   run's own response does not, because its samples on the edges are not linear in the bits.
@@ -106,9 +106,29 @@ Circuits via Deconvolution-based Impulse Response Extraction"). Three rules shap
 - The last UI of the response is held at zero, and the penalty is on its second difference. Without
   them the fit put the phases' differences into the last UI (4 % of the peak at tt) and left a ripple
   from sample to sample that the half hides but a simulator on another grid does not.
+- The step response is held to straight lines between UI points, except in a window around the edge
+  from 1 UI before the run's step response crosses half its final value to 1.5 UI after, where it is
+  held straight between 5 ps points.
+
+The last rule is needed because a one-UI hold passes nothing at multiples of the bit rate, so the run's
+data leaves the filter free at 25, 50, ... 200 GHz, and the division by the half raises whatever the fit
+puts there. Left free, the fit filled those frequencies with the edges' nonlinearity, and the step
+response rippled at the UI to the end of the response (see Results). Lines between UI points carry
+nothing at the bit rate or above, and the edge window is too short to hold a narrow peak, so the free
+frequencies follow their neighbours. The 5 ps points inside the window hold the grid's 200 GHz, where
+the fit otherwise raised the gain at ff_cold.
 
 The export as shipped (the half into the reference load, then the normalised filter) must reconvolve the
-run within 4 % of its mean absolute pad voltage, the model's own limit, and the generator fails otherwise.
+run within 4 % of its mean absolute pad voltage, the model's own limit. The filter, read from the
+impulse table as the model integrates it, must also meet two limits at every corner:
+
+- Its step response ripples by less than 0.5 % of its final value within the UI. The ripple is half the
+  peak-to-peak in each whole UI, from 2 UI after the step first reaches 99 % of its final value.
+- Its highest gain from 25 GHz to 200 GHz is at or under its lowest gain from 22.5 to 25 GHz, both read
+  in 25 MHz steps.
+
+The generator fails when any of these is missed, and the export's tests read the committed table the
+same way.
 
 The export's check
 ------------------
@@ -128,11 +148,12 @@ UI/320, with the height at the best delay and the width where the opening falls 
 Results
 -------
 
-The export was made by ``make ami`` from the runs that ``doc/runs/ami.csv`` names (schematic
-transistors, ASAP7 predictive models), in 32 minutes with four ngspice at a time. Its new ngspice runs took
-5,310 CPU s. The calibration searches and the driver's capacitance states were taken from ``build/shared``,
-where runs of the same header, netlist and sources had left them earlier that day (about 960 and
-285 CPU s). The library was called through pyibis-ami. Every corner is within 3 % in eye height and width.
+The export was written by ``python3 -m ami.generate --from-runs`` from the runs that ``doc/runs/ami.csv``
+names (schematic transistors, ASAP7 predictive models) and checked by ``make ami-check``. The runs were
+made by ``python3 -m ami.generate --slots 3``, the generator that ``make ami`` calls, with three ngspice
+at a time, in 51 minutes. The runs other than the calibration searches took 4,402 CPU s. The three
+searches record no CPU time and ran for about 6 minutes each, with at most two ngspice. The library was
+called through pyibis-ami. Every corner is within 3 % in eye height and width.
 
 .. list-table::
    :header-rows: 1
@@ -149,29 +170,57 @@ where runs of the same header, netlist and sources had left them earlier that da
      - 50.16
      - 60.5
      - 2.73 and 3.35
-     - 0.32
-     - 104.7 and 104.4
-     - 32.44 and 31.99
-     - -0.22 and -1.41
+     - 0.60
+     - 103.3 and 104.4
+     - 32.53 and 32.00
+     - +1.06 and -1.62
    * - ss_hot
      - 50.85
      - 57.4
      - 3.61 and 4.95
-     - 2.37
-     - 99.1 and 100.4
-     - 33.00 and 32.72
-     - +1.24 and -0.83
+     - 3.11
+     - 99.1 and 100.2
+     - 33.10 and 32.74
+     - +1.11 and -1.09
    * - ff_cold
      - 49.56
      - 62.9
      - 2.40 and 2.80
-     - 0.17
-     - 109.9 and 109.9
-     - 32.52 and 31.96
-     - -0.02 and -1.72
+     - 0.53
+     - 109.5 and 109.9
+     - 32.60 and 31.97
+     - +0.39 and -1.91
 
 The eyes are noiseless, over bits 16 to about 125 of the independent runs' PRBS7, so they prove no error
-rate. The export's eyes come out a little narrower than the transistors' at every corner (0.8 to 1.7 %).
+rate. The export's eyes come out a little narrower than the transistors' at every corner (1.1 to 1.9 %).
+
+The filter's ripple at the UI and its gain ratio (the highest gain from 25 to 200 GHz over the lowest from
+22.5 to 25 GHz) are read from the impulse tables. The previous export was deconvolved without the straight
+lines from runs at commit 81c97b0. The same deconvolution of the runs above gives the middle figures,
+and the shipped export the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple at the UI, previous, without lines and shipped (%)
+     - Gain ratio, previous, without lines and shipped
+   * - tt
+     - 0.89, 0.77 and 0.035
+     - 1.26, 1.25 and 0.9997
+   * - ss_hot
+     - 5.66, 5.77 and 0.17
+     - 63.7, 62.2 and 0.9991
+   * - ff_cold
+     - 0.86, 1.04 and 0.020
+     - 1.22, 1.88 and 0.9998
+
+At ss_hot the previous filter had a notch of 0.03 at 24.25 GHz beside a gain of 1.53 at 25 GHz and 2.0
+at 50.3 GHz, and at ff_cold the filter without lines peaked at 200 GHz. The shipped filters fall
+steadily through 25 GHz (0.88, 0.81 and 0.90 there at tt, ss_hot and ff_cold). The straight lines cost
+reconvolution accuracy at every corner (0.31, 2.36 and 0.18 % without them) and moved the eye check by
+no more than 0.2 points (the filter without lines applied in numpy), because a noiseless eye at exactly
+25 GBd does not see a ripple at the UI.
 
 .. figure:: img/ami_check_eyes.png
 
@@ -187,8 +236,8 @@ Making the export again
 
 ``make ami`` makes every transistor run again, at most four ngspice at a time, each on one thread in its
 own folder under ``build/ami_runs/CORNER``: the calibration search (the codes that the logic finds on the
-transistor replicas, shared with the blocks bench through ``build/shared``), the I-V sweep, the driver's
-capacitance, the ramp, the reference run, the independent run, and the channel deck's AC run. Each run
+transistor replicas), the I-V sweep, the driver's capacitance, the ramp, the reference run, the
+independent run, and the channel deck's AC run. Each run
 keeps its reduced results (arrays and figures, never waveforms) in ``build/ami_runs``, and the generated
 files name every run with its folder, date, commit and CPU time. Then it writes the files and runs
 ``make ami-check``.
@@ -200,6 +249,8 @@ files name every run with its folder, date, commit and CPU time. Then it writes 
      - What it does
    * - ``make ami``
      - All the runs, the files and the check
+   * - ``python3 -m ami.generate --slots 3 --no-check``
+     - All the runs and the files, with three ngspice at a time instead of four, without the check
    * - ``python3 -m ami.generate --from-runs``
      - The files and the check from the reduced results, without new runs
    * - ``python3 -m ami.generate --from-runs --reduce``

@@ -628,3 +628,32 @@ The clean-clone CI run on commit 266411b took 90.5 minutes, twice the 45 minutes
 * The blocks bench's run at the chosen setting taken from the lane. At tt its 6.25 ns waves are the first 3,488 time points of the lane's 12.9 ns run at the same codes and setting, to the last digit, so ``blocks`` could read the lane's run cut at 6.25 ns and save about 650 CPU s a corner. But the post-tap fault reruns ``blocks`` alone at both slow corners, which would then make the 12.9 ns run itself, about 1,500 CPU s after the calibration. By the CI run's times the benches would gain about 7 minutes (3,250 CPU s on eight cores) and the faults would end about 15 minutes later, an estimate that no run has checked. It was not built.
 
 Eight copies of the replica sweep side by side took 76 to 83 CPU s each against 83 s alone, so this machine gives its eight cores to such runs, while the full driver's states took 69 to 101 s of analysis each in the CI run, and the one at FFE off with data 1, 93 s there, took 30 CPU s alone. At 45 minutes the benches and the faults would have less than half the work they have now, and the lanes with the word-to-pad runs alone come to about 13,600 CPU s, 28 minutes of eight cores, before the calibration, the driver, the mismatch seeds, the flow and the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (6,221 s: benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with 18 of 18 items and all four faults caught; its transistor benches reported about 30,100 CPU s (blocks 2,877 to 3,310 a corner, lane 1,522 to 1,873, mismatch 1,074 to 1,466), 5 to 15 % more than on 266411b for the same decks, so runs on this machine spread by about that much. The run time stands in ``signoff/pending`` with the 90.5 minutes of commit 266411b as its best figure and its three recorded runs (a15955c, 266411b, and these cuts).
+
+Benches with no shared results
+------------------------------
+
+The ``blocks`` and ``lane`` benches of one corner used to share the calibration search, the held level checks and the FFE-off word-to-pad run through ``build/shared``, and the driver bench kept its states there under a key of their inputs. Signoff runs the benches side by side in emptied folders and reruns one alone under a planted fault, so a bench that takes another's outcome signs off what its own sources may not make, and a fault's copy took clean results wherever the key missed a file that the step read. ``bench/shared_runs.py`` and every cache are gone. Each bench now runs its own calibration search in its own folder, and the driver's states run in every measurement. The work that the sharing saved is cut by design instead (Run cost of the sign-off, below).
+
+Training at the lane's setting
+------------------------------
+
+The ``blocks`` bench made two word-to-pad runs a corner, one with FFE off for the model's choice and one at the chosen setting for the eye. It now makes one, at the setting that the lane holds for the corner, and judges the eye there from that run's own response. The model takes the FFE-off pulse out of the run's taps by least squares, chooses a setting by superposition over pre 0 to 4 and post 0 to 8, and prints ``ffe_choice_differs``, which row ``ffe_choice`` holds at 0. The eye now comes from the untruncated window, because the 99.9 % truncation drops a tail whose level is part of the eye. In the training runs below the truncated response read the eye 4.7 to 6.0 mV high at ss_hot and both fast corners (90.2 against 94.9 mV at ss_hot, pre 3 post 8) and 1.4 to 2.7 mV low at tt and ss_cold, and the bench prints it beside the row's figure as ``truncated_eye_height_mv``.
+
+With the chooser on the untruncated window the choice moved at four corners. Training runs at the CI run's codes (scratch runs on the working tree with the extracted launch flops, transistors for the runs and the model for the figures) gave, by superposition, pre 2 post 8 at tt (114.3 mV against 112.4 mV at pre 1 post 8), pre 3 post 8 at ss_hot (90.9 against 90.6 mV at pre 2 post 8), pre 2 post 8 at ss_cold (104.0 against 99.4 mV at pre 1 post 8), and pre 2 post 8 at ff_hot and ff_cold (117.1 and 116.9 mV against 113.8 and 114.0 mV at pre 1 post 8). The lane's settings were changed to these. Trained again at the new setting, ss_hot chose pre 3 post 8 by 0.57 mV over pre 2 post 8, and ff_hot and tt chose pre 2 post 8, so each choice holds at the setting it is trained at. The ss_hot choice has the least margin of the five.
+
+A flipped tap does not show in the reconvolution, because least squares returns a short filter p·C'/C that reconvolves the run exactly. The level of the pulse taken out of the run, its sum over 30 slices, moves by C'(1)/C(1): a flipped post reads 2.6 times at pre 2 post 8 and 3.0 times at pre 3 post 8, and a flipped pre 1.4 and 1.75 times (``tests/test_model_ffe.py``, with the window padded as a deconvolved window is; over a 3 UI pulse with no quiet samples least squares gives 1.72 instead of 2.6). Row ``pulse_level`` holds that level over the full driver's static FFE-off swing, which passes through no tap, to 0.85 to 1.3. The training runs above read 1.03 at tt (0.722 against 0.701 Vppd), 1.14 at ss_hot, 1.05 at ss_cold and 1.08 at both fast corners, the pulse's level into the channel deck within its 24 UI window lying above the static swing into 100 Ohm by up to 14 %.
+
+Launch flops without their parasitic networks
+---------------------------------------------
+
+The kit's launch flops and clock buffers carried their extracted parasitic networks into every lane and word-to-pad run, 7,512 of the lane deck's 21,486 equations. The kit's CDL netlist of the same cells lists its ports in another order (``CLK D QN VDD VSS`` against ``VSS VDD CLK D QN`` for the flop), so taken with the deck's instance lines as written it put a flop output on ``ffclk`` and the clock on a buffer's ground pin. That is why an earlier try changed pad bits. With the ports put right, the CDL cells launched 39 ps early at the clock pins and their words 69.5 to 72 ps early, because they lack the networks' 2.46 fF of wiring a flop, and with each network shorted to one node a net the words came 1.1 ps early. The lane deck now reduces each network to one node for each pin and device terminal, tied to a hub by the network's effective resistance, with all of its capacitance moved to the nearest kept node (``kit_cells.write_reduced_cells``). In 4.5 ns runs at tt side by side (transistors) the deck fell from 21,486 to 15,754 equations and from 436 to 407 CPU s, with the same Newton iterations, launch edges within 0.021 ps, word edges within 0.21 ps and the pad bits within 0.01 mV. Device evaluation costs the same, so the saving is about 7 %, not the sixth that the equations suggested.
+
+Lane stop after its compared bits
+---------------------------------
+
+The lane ran 12.9 ns for 218 compared bits. Its stop is now set by what ``measure_lane`` needs: it aligns 127 bits from bit 16 over a delay search, and the search ran to 120 UI although the receiver samples bit 0 at most 67.2 UI after the launch at the latest corner (latency 37.5 UI, a UI to the sample, 28.7 UI of channel flight). With the search cut to 80 UI the lane stops at 10.0 ns and compares 144 bits at the latest corner. A whole lane at tt at 11.6 ns with the reduced launch (codes 52 and 50, pre 1 post 8, transistors) compared 185 bits with no error, 36.95 UI of latency, 145.69 mVppd of lane eye and 279.73 mVppd of pad eye, the same as the extracted launch at 11.6 ns to 0.01 mV, in 913 CPU s against 978.
+
+Mismatch bench on the codes its search reads
+--------------------------------------------
+
+The mismatch bench swept each seed's replicas over all 128 codes and ran the logic twice a seed. It now holds code 0, code 127 and the 15 codes of the search's first four steps in one short staircase, predicts each leg's edges from those codes by the logic's reference search on the linearly filled legs, and holds in a second staircase every code that a search can try with each edge within 4 codes of its prediction: 28 to 42 codes a seed. The last search runs on a model that raises on any code that was not held, and the logic's one Icarus run must end on the same codes and failure code, so a search that reads an unheld code stops the bench. The comparator offset deck's 1 ps points after each clock rise end at 100 ps instead of 150 ps, since the latch resolves within 83 ps at every corner. At tt and ff_cold (``python3 -m bench.mismatch --without-skew``, transistors) every printed figure was the same as before but one offset, which moved by 1e-6 mV, and the legs agreed with the whole staircase within 0.0007 of a step at every code that the search reads. A seed took 59.5 CPU s of ngspice at tt against 96.6 s, and a corner 512 CPU s against 855; ``signoff sim`` of the bench at ss_cold met ``zout_mismatch`` at 51.13 Ohm in 512 CPU s. Tried and dropped: a 0.125 ns hold (20 % saved, tables moved by up to 0.025 of a step), a 40 ps step (16 % saved), one operating point a code (191 against 28 CPU s), a 2 ps grid in the offset deck (moved 3 of 8 offsets at ff_cold by a 0.25 mV step). About 60 % of what remains is the full driver's impedance: each state spends about 10 of its 13 s of analysis in ngspice's handling of its 4,962 ``.nodeset`` lines during the first iterations of the operating point, and thinning them did not converge.

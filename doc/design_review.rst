@@ -47,7 +47,7 @@ Serious findings
    * - R8
      - The lane was too short to compare 127 bits, and the CPU time was counted for the lane alone.
      - The lane runs at least 300 UI, and every bench is budgeted.
-     - The ``lane`` bench runs 300 UI of PRBS7 after the first launch (12.9 ns in all) and prints ``bits_compared`` (rows ``prbs_bits_typical`` and ``prbs_bits``).
+     - The ``lane`` bench runs PRBS7 until 10.0 ns, which leaves 144 compared bits at the latest corner, and prints ``bits_compared`` (rows ``prbs_bits_typical`` and ``prbs_bits``).
 
 Minor findings
 --------------
@@ -275,7 +275,7 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Serious
      - A check of the export over the channel fit cannot see the IBIS half. The ``[Ramp]`` edge would be counted twice (1.4 dB at 12.5 GHz for a 12 ps edge), the reference load lacks the pad, and a free corner list lets tt's response run on ss_hot's IBIS column, 13 % high.
      - The reference-load response is deconvolved by the IBIS half alone, the export is checked as a simulator runs it over a Touchstone file of the channel deck, and the corner follows the format's own corner names.
-     - ``make ami-check`` drives the four-port Touchstone file of the channel deck with the IBIS half and passes the far-end response through ``AMI_Init`` with the corner as the simulator's IBIS column. Against an independent transistor word-to-pad run at pre 4 and post 8 at each corner, the noiseless far-end eye differs by -0.22 to +1.24 % in height and -0.83 to -1.72 % in width (``doc/runs/ami.csv``, schematic transistors against the export).
+     - ``make ami-check`` drives the four-port Touchstone file of the channel deck with the IBIS half and passes the far-end response through ``AMI_Init`` with the corner as the simulator's IBIS column. Against an independent transistor word-to-pad run at pre 4 and post 8 at each corner, the noiseless far-end eye differs by +0.39 to +1.11 % in height and -1.09 to -1.91 % in width (``doc/runs/ami.csv``, schematic transistors against the export).
    * - W3
      - Serious
      - A series inductor of 100 to 200 pH makes the pad admittance read 13 to -28 fF, so it meets any capacitance budget, and its 1.6 to 2.4 Ω lie outside the calibration loop, which takes ``zout`` to 55.4 Ω.
@@ -291,3 +291,93 @@ The same document reports a review, by reading and hand calculation, of the plan
      - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.
      - Shorter word-to-pad runs, a lane bench that runs only what it needs, and the export's transistor runs kept out of CI.
      - CI's time, recorded in the README and in ``signoff/pending``: 90.5 minutes on commit 266411b (benches 4,357 s, faults 1,002 s), after 103.6 minutes on a15955c and a submission before that which ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``) and runs nothing else of it, ``blocks`` starts its chosen-setting run beside the FFE-off run, the word-to-pad runs stop at 6.25 ns (``doc/runs/word_to_pad_stop.csv``), each driver state is one sweep on one operating point, the mismatch bench's drive skew moved to ``make mismatch``, the flow runs on four threads, and the export's transistor runs stay in ``make ami``. CI stays past its 45 and 30 minutes: the cuts tried after 266411b (design notes) were not kept, and the lanes with the word-to-pad runs alone take about 28 minutes of the eight cores.
+
+Review after the margins and the export
+---------------------------------------
+
+The same document reports a review of the landed design after the margins, the export and the run-time work, made by reading the leaf netlists, the SPICE levels, the RTL, the benches and the records, with short runs in copies: the transmitter core with split supplies at tt, ss_hot and ff_cold for stage times and energy, the full driver at ss_hot on ss_cold's codes, the logic's reference search at the measured comparator noise, the lane deck in 3 ns windows with counts of equations, iterations and instructions, and the exported library through pyibis-ami and PyBERT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - Serious
+     - Latency is fixed against ``clk_word``, but the rank 2 lanes reach the cb0 sampler only 16 to 21 ps after it closes at ff_cold. A slip there moves all four lanes by exactly 4 UI with no bit error, which the 48 UI row would not see. Every lane releases reset at one offset, and the dividers start on whichever cb90 rise follows the asynchronous reset.
+     - Margin of 20 ps at every rank and retiming handoff, and the reset retimed onto a clock phase inside the IP.
+     - Not built. ``signoff/pending`` lists ``latency.reset_phase`` and ``latency.handoff_hold``.
+   * - X2
+     - Minor
+     - About 29 of the 36 to 37.5 UI of latency is waiting, for rank 1's capture, in rank 1's flip-flop and half-cycle latch, and at rank 2.
+     - Latch muxes that take one input from the master latch and send the other through one latch.
+     - Not built. ``signoff/pending`` lists ``latency.waiting``.
+   * - X3
+     - Serious
+     - Calibrated at ss_cold and run at ss_hot, the full driver reads 55.18 Ω at pre 2 post 8 and 55.27 Ω at pre 4 post 8, out of the ``zout`` row, and a restart stops data for about 27 µs.
+     - Background calibration, with each driver code moved one step at a time at a word boundary.
+     - Not built. ``signoff/pending`` lists ``drift.ffe_states``.
+   * - X4
+     - Serious
+     - The comparator path measures 1.71 to 1.83 mV rms at ss_hot, but the logic's noise case assumes 1 mV. At 1.83 mV the search's 3-sigma error is 0.93 % of the leg on the pull-up and 1.14 % on the pull-down.
+     - The measured noise in the logic's case, and a quieter comparator path or longer votes.
+     - Not built. ``signoff/pending`` lists ``calibration.comparator_noise`` with these figures.
+   * - X5
+     - Minor
+     - The clock buffer is sized and benched for 15 fF, but each phase drives 228 mux4 gate fins, 7 latch clocks and 9 fF of wire, with 21 ps edges at ss_hot.
+     - The divider and serializer benches load the buffer with its real phase load.
+     - Not built. ``signoff/pending`` lists ``clock_buffer.real_load``.
+   * - X6
+     - Minor
+     - The export's step response ripples at the UI by 0.89 % at tt, 5.66 % at ss_hot and 0.86 % at ff_cold, and its gain above 25 GHz is up to 2.2 times the gain just below, because PRBS data leaves the bit rate's multiples free in the deconvolution.
+     - The free frequencies are held, or the response is taken from a run that excites them.
+     - ``tests/test_ami_export.py`` holds, at every corner, the exported filter's gain above 25 GHz at or under its gain just below, and the step response's ripple at the UI under 0.5 % of its final value (IBIS-AMI export).
+   * - X7
+     - Serious
+     - The ``blocks`` and ``lane`` benches shared their calibration and FFE-off runs through ``build/shared``, and a fault's copy took clean results wherever the key missed a file that the step read.
+     - No result passes between benches or runs, and the work is cut by design instead.
+     - ``bench/shared_runs.py`` and every cache are removed. Each bench runs its own calibration search in its own folder, and the driver's states run in every measurement (``tests/test_driver_bench.py``). The clean-clone CI run has no ``build/shared``.
+   * - X8
+     - Minor
+     - CI ran 20 to 28 ngspice processes on 8 cores and took 90 to 104 minutes, with about half the lane's work in the serializer, clock and tap path, a third in the grouped driver and a sixth in the kit launch flops with their parasitic networks.
+     - A work budget for CI, launch flops without parasitic networks, a lane as short as its 127 bits allow and one word-to-pad run in ``blocks``.
+     - ``make test`` ends by printing every bench's and fault's CPU seconds and wall time, the total and the longest chain (``bench/run_cost.py``), and the README records them for the clean-clone CI run.
+
+Review of the changed plan after X1 to X8
+-----------------------------------------
+
+The plan's changes for the CI budget, the training run, the latency, the background mode and the export were reviewed by reading and hand arithmetic. Superposition of one slice's pulse was found good enough (boost 13.87 to 13.91 dB against an ideal 13.98 dB), and the latency arithmetic right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y1
+     - Minor
+     - The budget's shares exceeded its total, the calibration decks alone took 936 to 1,067 CPU s a corner, and a ``blocks`` run with the post-tap fault's rerun behind it made a chain of about 60 minutes.
+     - A total of 14,400 CPU s with shares from measured step costs, a serial chain of at most 12 minutes a bench, and a lane that runs at the setting held in its source, with a ``blocks`` row holding the model's choice to it.
+     - Row ``ffe_choice`` (``blocks.ffe_choice_differs``) at every corner; the lane's settings in ``bench/lane.py``; CI's printed totals and chains.
+   * - Y2
+     - Serious
+     - One training run with all taps on hides a tap's polarity, since least squares returns a short filter that reconvolves the run exactly, and an eye judged at another setting than the one trained can then read normal.
+     - Train at the lane's setting and judge the eye there from the run's own response, and hold the pulse's level to the full driver's static FFE-off level, which passes through no tap.
+     - Row ``pulse_level`` (``blocks.pulse_level_ratio``) at every corner, the post-tap fault caught by ``eye_height`` on the ``blocks`` chain, and ``tests/test_model_ffe.py``, where a flipped post or pre tap reads 1.4 to 2.6 times the level.
+   * - Y3
+     - Serious
+     - The replicas and the slices share one code bus, so a background search would drive the pins from about 25 to 75 Ω mid-data, a one-step change at a binary carry can pass through code 0 or 127, and ngspice holds the temperature through an analysis.
+     - Own search codes for the replicas, the driver's codes retimed onto one clock edge, and the drift walk on the calibration model filled at both temperatures.
+     - Not built. ``signoff/pending`` lists ``drift.ffe_states``.
+   * - Y4
+     - Serious
+     - The 20 ps handoff rule already fails at three handoffs, which the latch-mux change does not move, ``make wireload`` doubles no serializer net and skips ff_hot, and a reset sweep read from ``clk_word`` cannot fail.
+     - Move a retiming stage by a phase where a hold is short, run the handoff deck at both fast corners with the serializer's wires doubled, and read the reset sweep from the phase of ``ck1g5625`` against ck0 and the latency from the launch edge.
+     - Not built. ``signoff/pending`` lists ``latency.handoff_hold`` and ``latency.reset_phase``.

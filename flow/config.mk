@@ -38,3 +38,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Slack of each corner for the flow bench
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+# Skip the final report's IR drop analysis, which the bench does not read
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -68,11 +68,16 @@ def level_distribution(cursors, main, noise):
         raise ModelError("the voltage grid is too coarse for the noise")
     omega = 2 * np.pi * np.arange(count) / span
 
-    # Build the characteristic function one cursor at a time
+    # Build the characteristic function one cursor at a time, the real product of cosines first
     others = np.delete(cursors, main, axis=1)
-    function = np.exp(1j * omega[None, :] * cursors[:, main, None]) * np.exp(-(noise * omega) ** 2 / 2)[None, :]
+    product = np.ones((cursors.shape[0], count))
+    factor = np.empty_like(product)
     for column in others.T:
-        function *= np.cos(omega[None, :] * column[:, None])
+        np.multiply(column[:, None], omega[None, :], out=factor)
+        np.cos(factor, out=factor)
+        product *= factor
+    function = (np.exp(1j * omega[None, :] * cursors[:, main, None]) * np.exp(-(noise * omega) ** 2 / 2)[None, :]
+                * product)
 
     # Invert on the grid v_m = -L/2 + m L / M, so the bin mass is irfft of conj(E) (-1)^k
     alternating = np.where(np.arange(count) % 2, -1.0, 1.0)

@@ -39,6 +39,41 @@ def ffe_pulse(pulse, pre, post, ui=UI):
     return Pulse(pulse.start - ui, pulse.step, values)
 
 
+def off_pulse(pulse, pre, post, ui=UI):
+    """The FFE-off pulse h whose ffe_pulse at pre and post is the given pulse, by least squares.
+
+    The setting's taps are a filter main - pre z - post / z at UI spacing. Its zeros lie off the unit
+    circle whenever main exceeds pre + post, which every setting does, so the inverse is well posed.
+    Returns h, which starts one UI later and ends one UI earlier than the given pulse, and the
+    residual of its refit in percent of the given pulse's energy.
+    """
+    slice_map.check_setting(pre, post)
+    ratio = oversampling(pulse.step, ui)
+    length = pulse.values.size - 2 * ratio
+    if length < ratio:
+        raise ModelError(f"a pulse of {pulse.values.size} samples is too short to take the taps out of")
+
+    # Build the taps' matrix column by column, one sample of h each
+    main = slice_map.SLICES - pre - post
+    matrix = np.zeros((pulse.values.size, length))
+    columns = np.arange(length)
+    matrix[columns + ratio, columns] = main / slice_map.SLICES
+    matrix[columns, columns] -= pre / slice_map.SLICES
+    matrix[columns + 2 * ratio, columns] -= post / slice_map.SLICES
+    values, *_ = np.linalg.lstsq(matrix, pulse.values, rcond=None)
+    residual = pulse.values - matrix @ values
+    energy = float(np.sum(pulse.values ** 2))
+    if not energy > 0:
+        raise ModelError("the pulse has no energy to take the taps out of")
+    return Pulse(pulse.start + ui, pulse.step, values), float(100 * np.sqrt(np.sum(residual ** 2) / energy))
+
+
+def level_vppd(pulse, ui=UI):
+    """Peak-to-peak differential level of a long run of equal bits, from the pulse's sum over one UI
+    per sample phase, averaged over the phases."""
+    return float(2 * np.sum(pulse.values) / oversampling(pulse.step, ui))
+
+
 def nyquist_gain_db(pulse, pre=0, post=0, ui=UI):
     """Nyquist-over-DC gain of a setting's response, built from the FFE-off pulse.
 

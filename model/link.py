@@ -30,7 +30,11 @@ class LinkReport:
     run_eye: Optional[float] = None
     eye_error_pct: Optional[float] = None
     statistical: Optional[eye.StatisticalEye] = None
+    truncated_statistical: Optional[eye.StatisticalEye] = None
     choice: Optional[ffe.Choice] = None
+    off_pulse: Optional[Pulse] = None
+    off_residual_pct: Optional[float] = None
+    off_level_vppd: Optional[float] = None
 
     def figures(self):
         """Named figures in mV, UI and percent, as a bench prints them."""
@@ -52,7 +56,9 @@ class LinkReport:
             found |= {"ffe_pre": self.choice.pre,
                       "ffe_post": self.choice.post,
                       "ffe_eye_height_mv": self.choice.height * 1e3,
-                      "ffe_eye_width_ui": self.choice.width}
+                      "ffe_eye_width_ui": self.choice.width,
+                      "off_pulse_residual_pct": self.off_residual_pct,
+                      "off_pulse_level_vppd": self.off_level_vppd}
         return found
 
 
@@ -111,13 +117,13 @@ def run_eye(time, receiver, bits, origin, center, first_bit=eye.FIRST_BIT):
     return float(height), compared
 
 
-def model_run(waves, edges, words, channel=None, setting=(0, 0), choose=True, ber=eye.BER,
+def model_run(waves, edges, words, channel=None, setting=(0, 0), choose=False, ber=eye.BER,
               noise=eye.NOISE, jitter=eye.JITTER, label="model"):
     """Response, far end, eyes and FFE choice from one word-to-pad run.
 
     waves holds time, pad_p, pad_n, receiver_p and receiver_n (the keys of the lane's WAVES),
-    edges the launch edges and words the 16-bit words sent, one row for each edge. The FFE choice
-    is made when the run has FFE off and choose is set.
+    edges the launch edges and words the 16-bit words sent, one row for each edge. With choose set,
+    the FFE-off pulse is taken out of the run's own setting and the FFE setting chosen from it.
     """
     time, waveforms, edges, bits = check_inputs(waves, edges, words)
     origin = edges[0]
@@ -155,13 +161,23 @@ def model_run(waves, edges, words, channel=None, setting=(0, 0), choose=True, be
           f"{report.model_eye * 1e3:.1f} mV, run {report.run_eye * 1e3:.1f} mV "
           f"({report.eye_error_pct:+.1f} %)", flush=True)
 
-    # Compute the statistical eye
-    report.statistical = eye.statistical_eye(report.receiver_pulse, ber, noise, jitter)
+    # Compute the statistical eye from the untruncated window, whose tail level the truncation drops
+    report.statistical = eye.statistical_eye(channel.cascade(found.full), ber, noise, jitter)
+    report.truncated_statistical = eye.statistical_eye(report.receiver_pulse, ber, noise, jitter)
     print(f"{label}: statistical eye at BER {ber:g} with {noise * 1e3:g} mV rms noise and "
           f"{jitter * 1e12:g} ps rms jitter, {report.statistical.height * 1e3:.1f} mV and "
-          f"{report.statistical.width:.3f} UI", flush=True)
+          f"{report.statistical.width:.3f} UI ({report.truncated_statistical.height * 1e3:.1f} mV from the "
+          f"truncated response)", flush=True)
 
-    # Choose the FFE setting
-    if choose and tuple(setting) == (0, 0):
-        report.choice = ffe.choose(report.receiver_pulse, ber, noise, jitter, label=f"{label} ffe")
+    # Take the FFE-off pulse out of the run's taps and choose the FFE setting by superposition
+    if choose:
+        pre, post = setting
+        if (pre, post) == (0, 0):
+            report.off_pulse, report.off_residual_pct = found.full, 0.0
+        else:
+            report.off_pulse, report.off_residual_pct = ffe.off_pulse(found.full, pre, post)
+        report.off_level_vppd = ffe.level_vppd(report.off_pulse)
+        print(f"{label}: FFE-off pulse taken out of pre {pre} post {post}, refit residual "
+              f"{report.off_residual_pct:.3f} %, level {report.off_level_vppd * 1e3:.1f} mVppd", flush=True)
+        report.choice = ffe.choose(channel.cascade(report.off_pulse), ber, noise, jitter, label=f"{label} ffe")
     return report

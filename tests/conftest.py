@@ -14,10 +14,3 @@ def signoff_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     return tmp_path
 
-
-@pytest.fixture(autouse=True)
-def shared_runs_store(tmp_path_factory, monkeypatch):
-    """Every test keeps the outcomes of shared runs in a folder of its own, never in build/shared."""
-    from bench import shared_runs
-
-    monkeypatch.setattr(shared_runs, "FOLDER", tmp_path_factory.mktemp("shared"))

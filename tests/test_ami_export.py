@@ -5,11 +5,12 @@ import re
 import numpy as np
 import pytest
 
-from ami import check, eyes, ibis_file, ibis_half
+from ami import check, eyes, ibis_file, ibis_half, ripple, tables
 from ami.ibis_file import CORNERS, IbisError
 
 ROOT = check.ROOT
 COMMITTED_IBIS = ROOT / "ami" / ibis_file.FILE_NAME
+COMMITTED_TABLES = ROOT / "ami" / tables.HEADER
 SUPPLIES = {"tt": 0.70, "ss_hot": 0.665, "ff_cold": 0.735}
 LEG_OHMS = {"tt": 50.0, "ss_hot": 56.0, "ff_cold": 44.0}
 UI = ibis_half.UI
@@ -204,6 +205,94 @@ def test_run_deconvolution_recovers_a_known_filter():
     assert np.allclose(found.reshape(-1, 16).sum(axis=0), found[::16].sum())
 
 
+def nonlinear_run(edge_mv):
+    """A run of a known filter whose every transition, rising or falling, adds the same pattern over
+    the UI three UIs after it, as edges that are not linear in the bits do."""
+    increments = ibis_half.reference_increments(half())
+    length, first = 448, 40
+    step = 0.5 * (1 + np.tanh((np.arange(length) - 56) / 3.0))
+    known = ibis_half.hold(np.diff(step, prepend=0.0))
+    pulse = np.convolve(increments, known)[:length]
+    bits = np.random.default_rng(5).integers(0, 2, 150)
+    rows = np.arange(first + length, first + 16 * 140)
+    observed = ibis_half.run_matrix(bits, rows, first, length) @ pulse
+    symbols = 2.0 * bits - 1
+    transitions = np.abs(np.diff(symbols, prepend=symbols[0])) / 2
+    offset = rows - first
+    observed += 1e-3 * edge_mv * transitions[offset // 16 - 3] * np.sin(2 * np.pi * (offset % 16) / 16 + 0.7)
+    return bits, rows, observed, first, increments, pulse
+
+
+def exported_figures(symbol):
+    normalised, _ = ibis_half.normalise(symbol)
+    return ripple.figures(tables.impulse_response(normalised, STEP), STEP)
+
+
+def test_nonlinear_edges_ripple_a_free_deconvolution():
+    bits, rows, observed, first, increments, pulse = nonlinear_run(4.0)
+    symbol, _, lam, _ = ibis_half.deconvolve_run(bits, rows, observed, first, increments, pulse.size, level=1.0)
+    found = exported_figures(symbol)
+    print(f"4 mV edge pattern, step left free: ripple {found['ripple'] * 100:.3f} %, gain rise "
+          f"{found['gain_rise']:.3f}", flush=True)
+    assert found["ripple"] > ripple.RIPPLE_LIMIT
+    assert found["gain_rise"] > 1
+
+
+@pytest.mark.parametrize("edge_mv", [0.0, 4.0, 10.0])
+def test_straight_step_holds_the_ui_harmonics(edge_mv):
+    bits, rows, observed, first, increments, pulse = nonlinear_run(edge_mv)
+    window = ibis_half.edge_window(ibis_half.edge_middle(pulse))
+    spans = ibis_half.straight_spans(pulse.size, window)
+    symbol, _, lam, _ = ibis_half.deconvolve_run(bits, rows, observed, first, increments, pulse.size, level=1.0,
+                                                 spans=spans)
+    found = exported_figures(symbol)
+    print(f"{edge_mv:g} mV edge pattern, edge window {window}: ripple {found['ripple'] * 100:.4f} %, gain rise "
+          f"{found['gain_rise']:.4f}", flush=True)
+    assert window == (ibis_half.edge_middle(pulse) - 16, ibis_half.edge_middle(pulse) + 24)
+    assert found["ripple"] < ripple.RIPPLE_LIMIT / 5
+    assert found["gain_rise"] <= 1
+    for span in spans:
+        assert np.all(np.abs(ibis_half.straight_step_constraint(pulse.size, *span)[:, :-1] @ symbol) < 1e-12)
+    assert (ibis_half.step_matrix(pulse.size) @ symbol)[-1] == pytest.approx(1.0)
+
+
+def test_edge_middle_of_a_ramp():
+    edge = np.clip((np.arange(160) - 40) / 21.0, 0.0, 1.0)
+    pulse = ibis_half.hold(np.diff(edge, prepend=0.0))
+    assert ibis_half.edge_middle(pulse) == 51
+    assert ibis_half.edge_middle(3 * pulse) == 51
+    with pytest.raises(ibis_half.HalfError, match="not above 0"):
+        ibis_half.edge_middle(-pulse)
+
+
+def test_straight_spans_cover_the_response():
+    spans = ibis_half.straight_spans(448, (37, 77))
+    print(f"spans {spans}", flush=True)
+    assert spans == [(0, 5, 5), (5, 37, 16), (37, 77, 2), (77, 448, 16)]
+    assert ibis_half.straight_spans(448, (33, 73))[0] == (1, 33, 16)
+    with pytest.raises(ibis_half.HalfError, match="does not fit"):
+        ibis_half.straight_spans(448, (-3, 37))
+    with pytest.raises(ibis_half.HalfError, match="does not fit"):
+        ibis_half.straight_spans(448, (380, 420))
+
+
+def test_straight_step_constraint_finds_a_ripple():
+    length, start = 160, 48
+    step = np.clip((np.arange(length) - 20) / 8.0, 0.0, 1.0) + 0.002 * np.arange(length) / length
+    symbol = step - np.r_[np.zeros(16), step[:-16]]
+    rows = ibis_half.straight_step_constraint(length, start, length, 16)
+    assert rows.shape == ((length - 1 - start) // 16 * 15, length + 1)
+    assert np.max(np.abs(rows[:, :-1] @ symbol)) < 1e-12
+    rippled = step + 0.01 * np.sin(2 * np.pi * np.arange(length) / 16) * (np.arange(length) >= 64)
+    symbol = rippled - np.r_[np.zeros(16), rippled[:-16]]
+    assert np.max(np.abs(rows[:, :-1] @ symbol)) == pytest.approx(0.01, rel=1e-6)
+    alternating = step + 0.01 * (-1.0) ** np.arange(length)
+    symbol = alternating - np.r_[np.zeros(16), alternating[:-16]]
+    rows = ibis_half.straight_step_constraint(length, 20, 40, 2)
+    assert rows.shape == (10, length + 1)
+    assert np.max(np.abs(rows[:, :-1] @ symbol)) == pytest.approx(0.02, rel=1e-6)
+
+
 def test_run_matrix_needs_sent_symbols():
     with pytest.raises(ibis_half.HalfError):
         ibis_half.run_matrix(np.ones(10), np.arange(0, 40), 10, 32)
@@ -226,6 +315,135 @@ def test_ffe_signs_and_delays():
     assert shaped[16] == pytest.approx(18 / 30)
     assert shaped[32] == pytest.approx(-8 / 30)
     assert np.count_nonzero(shaped) == 3
+
+
+# Ripple and gain of the exported filter
+
+def lowpass_impulse(tau=6e-12, delay=20, length=448):
+    """A one-pole filter behind a delay, and its pole."""
+    pole = np.exp(-STEP / tau)
+    impulse = np.zeros(length)
+    impulse[delay:] = (1 - pole) * pole ** np.arange(length - delay) / STEP
+    return impulse, pole
+
+
+def lowpass_gain(frequency, pole):
+    return (1 - pole) / np.abs(1 - pole * np.exp(-2j * np.pi * np.asarray(frequency) * STEP))
+
+
+def with_tone(impulse, amplitude, period=16, first_ui=10, count=10):
+    """The impulse whose step response carries a tone of period samples over count whole UIs."""
+    index = np.arange(impulse.size)
+    window = (index >= first_ui * 16) & (index < (first_ui + count) * 16)
+    step = ripple.step(impulse, STEP) + amplitude * np.sin(2 * np.pi * index / period) * window
+    return np.diff(step, prepend=0.0) / STEP
+
+
+def test_clean_filter_passes():
+    impulse, pole = lowpass_impulse()
+    frequency = np.array([1e9, 10e9, 25e9, 50e9, 150e9])
+    assert np.allclose(ripple.gain(impulse, STEP, frequency), lowpass_gain(frequency, pole), rtol=1e-9)
+    found = ripple.check("one-pole", impulse, STEP)
+    expected = lowpass_gain(ripple.BIT_RATE, pole) / lowpass_gain(ripple.BIT_RATE - ripple.GAIN_STEP, pole)
+    print(f"one-pole filter: ripple {found['ripple'] * 100:.2e} %, gain rise {found['gain_rise']:.5f} "
+          f"(expected {expected:.5f})", flush=True)
+    assert found["ripple"] < 1e-6
+    assert found["gain_rise"] == pytest.approx(expected, rel=1e-9)
+    assert found["highest_hz"] == pytest.approx(ripple.BIT_RATE)
+
+
+@pytest.mark.parametrize("amplitude, period", [(0.01, 16), (-0.01, 16), (0.02, 16), (0.006, 16), (0.01, 8)])
+def test_planted_ripple_fails(amplitude, period):
+    clean, _ = lowpass_impulse()
+    impulse = with_tone(clean, amplitude, period)
+    found = ripple.figures(impulse, STEP)
+    print(f"tone of {amplitude * 100:g} % every {period} samples: ripple {found['ripple'] * 100:.4f} %, gain rise "
+          f"{found['gain_rise']:.3f} at {found['highest_hz'] / 1e9:.2f} GHz", flush=True)
+    assert found["ripple"] == pytest.approx(abs(amplitude), rel=1e-6)
+    assert 10 * UI <= found["ripple_at_s"] <= 19 * UI
+    assert found["gain_rise"] > 1
+    with pytest.raises(ripple.FilterError, match=f"ripples by {abs(amplitude) * 100:.2f} %"):
+        ripple.check("planted", impulse, STEP)
+
+
+def test_planted_tone_has_its_gain():
+    clean, _ = lowpass_impulse()
+    amplitude, period, count = 0.01, 8, 10
+    tone = with_tone(clean, amplitude, period, count=count) - clean
+    frequency = 1 / (period * STEP)
+    expected = 2 * np.sin(np.pi * frequency * STEP) * amplitude * count * 16 / 2
+    assert ripple.gain(tone, STEP, frequency)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_gain_rise_alone_fails():
+    impulse, pole = lowpass_impulse()
+    impulse = impulse.copy()
+    impulse[100:] += 0.05 * np.cos(2 * np.pi * 60e9 * STEP * np.arange(348)) * np.exp(-np.arange(348) / 4.0) / STEP
+    with pytest.raises(ripple.FilterError, match="times its gain"):
+        ripple.check("peaked", impulse, STEP)
+
+
+def written_tables(folder):
+    impulse, _ = lowpass_impulse()
+    symbol = ibis_half.hold(impulse) * STEP
+    return tables.write_tables(folder, {corner: symbol for corner in CORNERS}, STEP, {"pre": 1, "post": 8},
+                               ["made by a test"])[0]
+
+
+def test_tables_read_back(tmp_path):
+    header = written_tables(tmp_path)
+    sample, impulses = tables.read_impulses(header)
+    impulse, _ = lowpass_impulse()
+    assert sample == STEP
+    for corner in CORNERS:
+        assert np.allclose(impulses[corner], impulse, rtol=1e-9, atol=1e-3)
+
+
+@pytest.mark.parametrize("change, error", [
+    (lambda text: text.replace("constexpr double impulse_ss_hot[]", "constexpr double impulse_other[]"),
+     "no ss_hot impulse"),
+    (lambda text: text.replace("impulse_tt, 448", "impulse_tt, 447"), "names 447"),
+    (lambda text: re.sub(r"(impulse_ff_cold\[\] = \{\n    )[^,]*", r"\g<1>1.5e+", text), "not a number"),
+    (lambda text: re.sub(r"(impulse_tt\[\] = \{\n    )[^,]*", r"\g<1>nan", text), "not finite"),
+    (lambda text: text.replace("sample_interval = 2.5e-12", "sample_interval = 2.5e-12ps"), "sample interval"),
+    (lambda text: text.replace("sample_interval", "interval"), "no sample interval"),
+])
+def test_garbled_tables_fail(tmp_path, change, error):
+    header = written_tables(tmp_path)
+    header.write_text(change(header.read_text()))
+    with pytest.raises(ValueError, match=error):
+        tables.read_impulses(header)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tables.read_impulses(tmp_path / tables.HEADER)
+
+
+@pytest.mark.parametrize("change, sample, error", [
+    (lambda impulse: -impulse, STEP, "settles at"),
+    (lambda impulse: np.where(np.arange(impulse.size) == 30, np.inf, impulse), STEP, "not finite"),
+    (lambda impulse: impulse[:40], STEP, "no whole UI"),
+    (lambda impulse: impulse[:0], STEP, "non-empty"),
+    (lambda impulse: impulse, 3e-12, "does not divide"),
+    (lambda impulse: impulse, 40e-12, "nothing above the bit rate"),
+])
+def test_garbled_filter_fails(change, sample, error):
+    impulse, _ = lowpass_impulse()
+    with pytest.raises(ValueError, match=error):
+        ripple.check("garbled", change(impulse), sample)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_filter_has_no_ripple_at_the_ui(corner):
+    sample, impulses = tables.read_impulses(COMMITTED_TABLES)
+    found = ripple.figures(impulses[corner], sample)
+    print(f"{corner}: step response ripples by {found['ripple'] * 100:.3f} % within the UI at "
+          f"{found['ripple_at_s'] * 1e12:.1f} ps; highest gain from 25 GHz up, at {found['highest_hz'] / 1e9:.2f} GHz, "
+          f"is {found['gain_rise']:.3f} times the lowest just below, at {found['lowest_below_hz'] / 1e9:.2f} GHz",
+          flush=True)
+    assert found["ripple"] < ripple.RIPPLE_LIMIT
+    assert found["gain_rise"] <= 1
 
 
 # Touchstone writer
@@ -349,6 +567,38 @@ def test_run_all_orders_the_runs_and_raises_a_failure(monkeypatch):
     print(f"runs in the order {kinds}", flush=True)
     assert kinds[:3] == ["independent"] * 3 and kinds[3:6] == ["reference"] * 3
     assert len(kinds) == 15
+
+
+def test_generator_needs_two_slots(capsys):
+    from ami import generate
+
+    with pytest.raises(SystemExit):
+        generate.main(["--slots", "1", "--from-runs"])
+    assert "at least 2" in capsys.readouterr().err
+
+
+def test_independent_run_is_reduced_to_its_eye(tmp_path, monkeypatch):
+    print("the independent run's waves are reduced to the far-end eye over the compared bits")
+    from ami import runs
+
+    bits = np.random.default_rng(6).integers(0, 2, 208)
+    origin, delay = 200e-12, 3.5 * UI
+    time = np.arange(0.0, runs.INDEPENDENT_STOP, 0.5e-12)
+    launches = origin + delay + np.arange(bits.size) * UI
+    level = np.interp(time, np.repeat(launches, 2) + np.tile([0.0, 8e-12], bits.size),
+                      np.repeat(0.05 * (2.0 * bits - 1), 2))
+    waves = {"time": time, "receiver_p": level / 2, "receiver_n": -level / 2}
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(runs, "run_waves", lambda corner, name, stop: (waves, np.array([origin]), bits))
+    figures = runs.independent("tt", (52, 50), eyes.eye_opening, seconds=1.0)
+    print(f"bits {figures['first_bit']} to {figures['last_bit']}, eye {figures['height_v'] * 1e3:.2f} mV and "
+          f"{figures['width_s'] * 1e12:.2f} ps", flush=True)
+    assert figures["first_bit"] == 16 and 180 < figures["last_bit"] < 207
+    assert figures["height_v"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["width_s"] == pytest.approx(UI, rel=0.02)
+    _, saved = runs.load(tmp_path / "runs" / "tt" / "independent_result")
+    assert saved["folder"] == "runs/tt/independent" and saved["cpu_seconds"] == 1.0
 
 
 def test_run_waves_reads_the_file_the_lane_deck_writes(tmp_path, monkeypatch):

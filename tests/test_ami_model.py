@@ -344,6 +344,14 @@ def smooth_symbol(width=6e-12, length=128):
     return edges[0] - edges[1]
 
 
+def rippled_symbol(symbol, amplitude=0.01):
+    """The symbol response whose step carries a tone at the bit rate over UIs 5 and 6."""
+    step = tables.step_response(symbol, 16)
+    index = np.arange(step.size)
+    step = step + amplitude * np.sin(2 * np.pi * index / 16) * ((index >= 80) & (index < 112))
+    return step - np.r_[np.zeros(16), step[:-16]]
+
+
 def test_write_tables_round_trip(tmp_path):
     print("write_tables: the CSV holds the symbol responses and the header's impulses hold back to them")
     symbols = {corner: smooth_symbol(width) for corner, width in zip(tables.CORNERS, (5e-12, 7e-12, 4e-12))}
@@ -380,6 +388,7 @@ def test_write_tables_round_trip(tmp_path):
     (lambda symbols: symbols.update(ff_cold=0.5 * symbols["ff_cold"]), "ff_cold step response ends 50.00 %"),
     (lambda symbols: symbols.update(tt=symbols["tt"][:40]), "tt step response ends"),
     (lambda symbols: symbols.update(tt=np.full(128, np.nan)), "not finite"),
+    (lambda symbols: symbols.update(ss_hot=rippled_symbol(symbols["ss_hot"])), "ss_hot step response ripples by 1.00 %"),
 ])
 def test_write_tables_refuses(tmp_path, change, error):
     symbols = {corner: smooth_symbol() for corner in tables.CORNERS}

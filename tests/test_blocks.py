@@ -64,24 +64,39 @@ def test_missing_offset_level_fails():
         link_setup.replicas_from("tt", sweep(), partial, level())
 
 
-def comparisons(replicas, pu_code, pd_code, flip=None, unsettled=None):
+def comparisons(replicas, pu_code, pd_code, flip=None, unsettled=None, analysis="transient"):
     found = []
     for pulldown, swap in calibration.SEQUENCE:
         decision = replicas.decision(pu_code, pd_code, pulldown, swap)
         vote = decision ^ swap ^ pulldown
         if (pulldown, swap) == flip:
             vote ^= 1
-        settled = (pulldown, swap) != unsettled
-        found.append({"pulldown": pulldown, "swap": swap, "vote": vote, "held": settled, "resolved": True})
-    return {"pu_code": pu_code, "pd_code": pd_code, "comparisons": found}
+        item = {"pulldown": pulldown, "swap": swap, "vote": vote}
+        if analysis == "transient":
+            item |= {"held": (pulldown, swap) != unsettled, "resolved": True}
+        found.append(item)
+    return {"pu_code": pu_code, "pd_code": pd_code, "analysis": analysis, "comparisons": found}
 
 
+@pytest.mark.parametrize("analysis", ["transient", "operating point"])
 @pytest.mark.parametrize("flip", [None, (0, 0), (0, 1), (1, 0), (1, 1)])
-def test_vote_check_counts_votes_that_differ(flip):
-    print(f"judging transistor votes against the model's at both ends, flipped {flip}")
+def test_vote_check_counts_votes_that_differ(flip, analysis):
+    print(f"judging {analysis} votes against the model's at both ends, flipped {flip}")
     replicas = Replicas(offset=0.002)
     for codes in link_setup.END_CODES:
-        assert link_setup.vote_check(comparisons(replicas, *codes, flip), replicas) == (4, int(flip is not None), 0)
+        level = comparisons(replicas, *codes, flip, analysis=analysis)
+        assert link_setup.vote_check(level, replicas) == (4, int(flip is not None), 0)
+
+
+def test_vote_check_refuses_a_level_of_unknown_analysis():
+    print("a level run that does not say whether it is a transient or an operating point must fail")
+    replicas = Replicas()
+    level = comparisons(replicas, 0, 127)
+    with pytest.raises(measure.MeasureError):
+        link_setup.vote_check(level | {"analysis": "ac"}, replicas)
+    del level["analysis"]
+    with pytest.raises(KeyError):
+        link_setup.vote_check(level, replicas)
 
 
 def test_vote_check_leaves_out_comparisons_at_balance():
@@ -94,6 +109,11 @@ def test_vote_check_leaves_out_comparisons_at_balance():
     assert link_setup.vote_check(comparisons(near, pu_code, pd_code, flip=(0, 0)), near) == (0, 0, 0)
     assert link_setup.vote_check(comparisons(near, pu_code, pd_code), near, margin=0.05e-3) == (4, 0, 0)
     assert link_setup.vote_check(comparisons(replicas, 0, 127, unsettled=(1, 0)), replicas) == (3, 0, 1)
+    print("an operating point has no unsettled comparison, and a transient comparison without its timing fails")
+    assert link_setup.vote_check(comparisons(replicas, 0, 127, analysis="operating point"), replicas) == (4, 0, 0)
+    with pytest.raises(KeyError):
+        link_setup.vote_check(comparisons(replicas, 0, 127, analysis="operating point") | {"analysis": "transient"},
+                              replicas)
 
 
 def test_end_codes_lie_far_from_balance():

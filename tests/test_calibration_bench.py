@@ -1,9 +1,14 @@
 """Calibration testbench tests"""
 
+import time
+from pathlib import Path
+from threading import Lock
+
 import numpy as np
 import pytest
 
-from bench import calibration, measure
+from bench import calibration, link_setup, measure
+from bench.logic import calibrate as logic_calibration
 from deck_text import undriven
 from model import calibration as model
 
@@ -389,18 +394,74 @@ def test_check_schedule_covers_every_case_and_both_ramps():
     assert all(schedule[clock][0] == 0 for clock in up + down)
 
 
-def test_level_timing_leads_each_leg():
-    print("each leg is selected 64 cycles ahead of its first comparison")
+def test_level_timing_leads_the_pull_down():
+    print("the pull-up is compared from the start, the pull-down selected 64 cycles ahead of its first comparison")
     starts, selects, stop = calibration.level_timing()
     lead = calibration.LEAD_CYCLES * calibration.CYCLE
     comparison = (calibration.COMPARISON_CYCLES + calibration.VOTE_CYCLES) * calibration.CYCLE
     assert comparison == pytest.approx(22 * 640e-12)
-    assert [pulldown for _, pulldown in selects] == [0, 1]
-    assert starts[0] == pytest.approx(selects[0][0] + lead)
+    assert selects[0] == (0.0, 0) and [pulldown for _, pulldown in selects] == [0, 1]
+    assert starts[0] == 0.0
     assert starts[1] - starts[0] == pytest.approx(comparison)
     assert starts[2] == pytest.approx(selects[1][0] + lead)
     assert selects[1][0] == pytest.approx(starts[1] + comparison)
     assert stop == pytest.approx(starts[-1] + comparison)
+
+
+def pwl_points(text, source):
+    """(time, value) pairs of a driven PWL source in a deck."""
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"V{source} "))
+    body = lines[index].split("pwl(", 1)[1]
+    while not body.rstrip().endswith(")"):
+        index += 1
+        body += " " + lines[index].lstrip("+ ")
+    words = body.rstrip()[:-1].split()
+    return [(float(words[item][:-1]) * 1e-12, words[item + 1]) for item in range(0, len(words), 2)]
+
+
+def test_level_deck_starts_enabled_and_clocks_each_comparison():
+    print("the level is enabled from its operating point and clocked 16 cycles into each comparison, and "
+          "never while disabled")
+    text, stop, _, starts = calibration.level_deck("header.spice", "cells.spice", 47, 46)
+    assert "Venable cal_enable_source 0 {vdd}" in text
+    clock = pwl_points(text, "clk")
+    rises = [time + calibration.EDGE / 2 for (time, value), (_, after) in zip(clock, clock[1:])
+             if value == "0" and after != "0"]
+    assert rises == pytest.approx(list(starts + calibration.SETTLE_CYCLES * calibration.CYCLE))
+    assert stop == pytest.approx(starts[-1] + 22 * calibration.CYCLE)
+    assert "tran 1p" in text and "i(vdd)" not in text
+
+
+def test_disabled_deck_clocks_once_and_stops_before_the_enable():
+    print("the disabled run holds cal_enable low, clocks once before its current window and reads i(vdd)")
+    text, stop, vectors = calibration.disabled_deck("header.spice", "cells.spice", 47, 46)
+    assert "Venable cal_enable_source 0 0" in text and stop == calibration.ENABLE_TIME
+    clock = pwl_points(text, "clk")
+    high = [time for time, value in clock if value != "0"]
+    assert calibration.DISABLED_CLOCK < high[0] and high[-1] < calibration.DISABLED_WINDOW[0]
+    assert calibration.DISABLED_WINDOW[1] < stop and vectors == ["v(vdd)", "i(vdd)"]
+    for bit, level in zip(range(6, -1, -1), calibration.code_bits(46)):
+        assert f"Rpd_code{bit} pd_code{bit} {'vcode' if level else 'vss'}" in text
+
+
+def test_disabled_current_from_its_window(tmp_path, monkeypatch):
+    print("a supply drawing 0.2 uA over the window after a clock of 1 mA reads 0.2 uA; a run that stops "
+          "early must fail")
+
+    def run_deck(folder, name, text, env, stop=calibration.ENABLE_TIME):
+        time = np.linspace(0, stop, 401)
+        current = np.where(time < 1.5e-9, -1e-3, -2e-7)
+        rows = "\n".join(f"{t:.8e} {0.7:.8e} {c:.8e}" for t, c in zip(time, current))
+        (folder / "disabled.dat").write_text("time v(vdd) i(vdd)\n" + rows + "\n")
+        assert name == "disabled.sp"
+
+    monkeypatch.setattr(calibration, "run_deck", run_deck)
+    assert calibration.disabled_current(tmp_path, "header", "cells", {}, 47, 46) == pytest.approx(2e-7)
+    monkeypatch.setattr(calibration, "run_deck", lambda folder, name, text, env: run_deck(folder, name, text, env,
+                                                                                         3e-9))
+    with pytest.raises(measure.MeasureError):
+        calibration.disabled_current(tmp_path, "header", "cells", {}, 47, 46)
 
 
 def test_clock_holds_the_fine_step_after_each_rise():
@@ -438,6 +499,8 @@ def test_level_and_sweep_decks_drive_every_control_and_code_through_a_resistance
     assert undriven(text, ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"] + codes) == []
     for bit, level in zip(range(6, -1, -1), calibration.code_bits(47)):
         assert f"Rpu_code{bit} pu_code{bit} {'vcode' if level else 'vss'}" in text
+    text, _, _ = calibration.disabled_deck("header.spice", "cells.spice", 47, 46)
+    assert undriven(text, ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"] + codes) == []
     text, _ = calibration.sweep_deck("header.spice", "cells.spice")
     assert undriven(text, [f"c{bit}" for bit in range(calibration.CODE_BITS)] + ["on"]) == []
 
@@ -525,3 +588,301 @@ def test_replica_chords_refuse_garbled_levels(level, rref_ohm, middle_ohm):
     print(f"level {level} with {rref_ohm} and {middle_ohm} Ohm must fail")
     with pytest.raises(measure.MeasureError):
         calibration.replica_chords(level, rref_ohm, middle_ohm)
+
+
+# offsets of each leg's input level
+
+def test_level_offsets_average_each_level_and_keep_the_sign():
+    print("1 and 3 mV at 3/4 VDD and -2 and -4 mV at VDD/2: the pull-up takes 2 mV, the pull-down -3 mV")
+    check = {"offsets": [{"fraction": calibration.FRACTION_HIGH, "offset_mv": 1.0},
+                         {"fraction": calibration.FRACTION_MID, "offset_mv": -2.0},
+                         {"fraction": calibration.FRACTION_HIGH, "offset_mv": 3.0},
+                         {"fraction": calibration.FRACTION_MID, "offset_mv": -4.0}]}
+    assert calibration.level_offsets(check) == {0: pytest.approx(2e-3), 1: pytest.approx(-3e-3)}
+
+
+@pytest.mark.parametrize("offsets", [[{"fraction": calibration.FRACTION_HIGH, "offset_mv": 0.1}],
+                                     [{"fraction": calibration.FRACTION_HIGH, "offset_mv": 0.1},
+                                      {"fraction": calibration.FRACTION_MID, "offset_mv": float("nan")}]])
+def test_level_offsets_refuse_a_missing_or_unfinished_level(offsets):
+    print(f"offsets {offsets} must fail")
+    with pytest.raises(measure.MeasureError):
+        calibration.level_offsets({"offsets": offsets})
+
+
+# operating points
+
+POINT_HEADER = " vdd  v(vdd)  v(rref)  v(xcal.inp)\n"
+
+
+def test_read_points_takes_one_row_after_each_header(tmp_path):
+    print("two solutions appended to one file, each under its own header")
+    path = tmp_path / "level_points.dat"
+    path.write_text(POINT_HEADER + " 7.0e-01 7.0e-01 5.25e-01 5.0e-01\n"
+                    + POINT_HEADER + " 7.0e-01 7.0e-01 5.26e-01 3.5e-01\n")
+    points = calibration.read_points(path, ["v(rref)", "v(xcal.inp)"], 2)
+    assert points == [{"v(rref)": 0.525, "v(xcal.inp)": 0.5}, {"v(rref)": 0.526, "v(xcal.inp)": 0.35}]
+
+
+@pytest.mark.parametrize("text, count", [
+    (POINT_HEADER + " 7.0e-01 7.0e-01 5.25e-01 5.0e-01\n", 2),
+    (POINT_HEADER + " 7.0e-01 7.0e-01 5.25e-01\n", 1),
+    (POINT_HEADER + " 7.0e-01 7.0e-01 oops 5.0e-01\n", 1),
+    (POINT_HEADER + " 7.0e-01 7.0e-01 nan 5.0e-01\n", 1),
+    (" vdd  v(vdd)  v(xcal.inp)\n 7.0e-01 7.0e-01 5.0e-01\n", 1),
+    (" 7.0e-01 7.0e-01 5.25e-01 5.0e-01\n", 1),
+    ("", 1),
+])
+def test_read_points_refuses_a_short_or_garbled_file(tmp_path, text, count):
+    print(f"{text!r} read for {count} points must fail")
+    path = tmp_path / "level_points.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        calibration.read_points(path, ["v(rref)", "v(xcal.inp)"], count)
+    with pytest.raises(measure.MeasureError):
+        calibration.read_points(tmp_path / "missing.dat", ["v(rref)"], 1)
+
+
+def solved_states(text):
+    """The gain of every source at each op of a points deck, by following its alter lines."""
+    gains = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("E") and not line.startswith("*"):
+            gains[words[0].lower()] = float(words[-1])
+    states = []
+    for line in text.split(".control")[1].splitlines():
+        words = line.split()
+        if words[:1] == ["alter"]:
+            assert words[1] in gains and words[2:4] == ["gain", "="]
+            gains[words[1]] = float(words[4])
+        elif words == ["op"]:
+            states.append(dict(gains))
+    return states
+
+
+def test_points_deck_solves_each_pair_in_each_state():
+    print("two code pairs, each solved in the four states of the sequence with its own codes")
+    pairs = [(0, 127), (47, 46)]
+    text, vectors = calibration.points_deck("header.spice", "cells.spice", pairs)
+    states = solved_states(text)
+    assert len(states) == len(pairs) * len(calibration.SEQUENCE)
+    assert text.count(f"wrdata {calibration.POINTS_FILE} ") == len(states)
+    for index, state in enumerate(states):
+        pu_code, pd_code = pairs[index // len(calibration.SEQUENCE)]
+        pulldown, swap = calibration.SEQUENCE[index % len(calibration.SEQUENCE)]
+        assert (state["ecal_pulldown"], state["ecmp_swap"]) == (pulldown, swap)
+        bits = [state[f"epu_code{bit}"] for bit in reversed(range(calibration.CODE_BITS))]
+        assert bits == calibration.code_bits(pu_code)
+        bits = [state[f"epd_code{bit}"] for bit in reversed(range(calibration.CODE_BITS))]
+        assert bits == calibration.code_bits(pd_code)
+    assert "v(xcal.inp)" in vectors and "v(xcal.inn)" in vectors
+
+
+def test_points_deck_drives_every_control_and_code_through_a_resistance():
+    print("the enable, clock, select, swap and 14 code bits of the operating points come through 200 Ohm")
+    text, _ = calibration.points_deck("header.spice", "cells.spice", [(47, 46)])
+    codes = [f"{leg}_code{bit}" for leg in ("pu", "pd") for bit in range(calibration.CODE_BITS)]
+    assert undriven(text, ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"] + codes) == []
+    assert "Vclk cmp_clk_source 0 0" in text and "Venable cal_enable_source 0 {vdd}" in text
+
+
+def point_rows(distances_mv, reference=(0.525, 0.35), vdd=VDD):
+    """One solution per state of SEQUENCE, each replica node the given distance from its reference."""
+    rows = []
+    for (pulldown, swap), distance in zip(calibration.SEQUENCE, distances_mv):
+        high, mid = reference
+        node = (mid if pulldown else high) + distance * 1e-3
+        inp, inn = model.input_swap(node, mid if pulldown else high, swap)
+        values = {"v(vdd)": vdd, "v(rref)": high + (0.0 if pulldown else distance * 1e-3), "v(xcal.node_b)":
+                  mid + (distance * 1e-3 if pulldown else 0.0), "v(xcal.ref_high)": high, "v(xcal.ref_mid)": mid,
+                  "v(xcal.a)": node, "v(xcal.b)": mid if pulldown else high, "v(xcal.inp)": inp,
+                  "v(xcal.inn)": inn, "v(xcal.b_top)": 0.525, "v(xcal.b_bottom)": 0.175}
+        rows.append(values)
+    return rows
+
+
+def stand_in_points(monkeypatch, rows):
+    def run_deck(folder, name, text, env):
+        assert name == "level_points.sp"
+        lines = []
+        for values in rows:
+            lines += [" vdd " + " ".join(calibration.POINT_VECTORS),
+                      f" {VDD:.8e} " + " ".join(f"{values[name]:.8e}" for name in calibration.POINT_VECTORS)]
+        with open(folder / calibration.POINTS_FILE, "a") as handle:
+            handle.write("\n".join(lines) + "\n")
+    monkeypatch.setattr(calibration, "run_deck", run_deck)
+
+
+def offsets_check(high_mv, mid_mv):
+    return {"offsets": [{"fraction": calibration.FRACTION_HIGH, "offset_mv": high_mv},
+                        {"fraction": calibration.FRACTION_MID, "offset_mv": mid_mv}]}
+
+
+@pytest.mark.parametrize("offset_mv, decisions, votes", [(0.0, [0, 1, 0, 1], {"pull_up": 0, "pull_down": 2}),
+                                                          (0.5, [1, 1, 1, 1], {"pull_up": 1, "pull_down": 1}),
+                                                          (-0.5, [0, 0, 0, 0], {"pull_up": 1, "pull_down": 1})])
+def test_level_points_decide_with_the_measured_offset(tmp_path, monkeypatch, offset_mv, decisions, votes):
+    print(f"replica A 0.2 mV under 3/4 VDD and replica B 0.2 mV under VDD/2, with {offset_mv} mV of offset")
+    stand_in_points(monkeypatch, point_rows([-0.2, -0.2, -0.2, -0.2]))
+    folder = tmp_path / "points"
+    folder.mkdir()
+    stale = point_rows([9.0] * 4)[0]
+    (folder / calibration.POINTS_FILE).write_text(" vdd " + " ".join(calibration.POINT_VECTORS) + "\n 0.7 "
+                                                  + " ".join(str(stale[name]) for name in calibration.POINT_VECTORS))
+    result = calibration.level_points(folder, "header", "cells", {}, [(47, 46)], offsets_check(offset_mv, offset_mv))
+    level = result[(47, 46)]
+    assert level["analysis"] == "operating point" and level["votes"] == votes
+    assert [item["decision"] for item in level["comparisons"]] == decisions
+    assert level["node_error_mv"] == {"pull_up": pytest.approx(-0.2), "pull_down": pytest.approx(-0.2)}
+    assert level["reference_error_mv"] == {"high": pytest.approx(0.0, abs=1e-9), "mid": pytest.approx(0.0, abs=1e-9)}
+    assert [item["offset_mv"] for item in level["comparisons"]] == [pytest.approx(offset_mv)] * 4
+
+
+def test_level_points_split_the_file_by_pair_and_read_the_references(tmp_path, monkeypatch):
+    print("two pairs: the first far above balance, the second with references 0.1 mV and 0.2 mV high")
+    rows = point_rows([50.0] * 4) + point_rows([-0.5] * 4, reference=(0.5251, 0.3502))
+    stand_in_points(monkeypatch, rows)
+    result = calibration.level_points(tmp_path, "header", "cells", {}, [(127, 0), (40, 40)], offsets_check(0.0, 0.0))
+    assert result[(127, 0)]["votes"] == {"pull_up": 2, "pull_down": 0}
+    assert result[(40, 40)]["votes"] == {"pull_up": 0, "pull_down": 2}
+    assert result[(40, 40)]["reference_error_mv"] == {"high": pytest.approx(0.1), "mid": pytest.approx(0.2)}
+
+
+def test_level_points_fail_without_their_file_or_an_offset(tmp_path, monkeypatch):
+    print("a deck that wrote nothing, or a check without the VDD/2 offset, must fail")
+    monkeypatch.setattr(calibration, "run_deck", lambda *arguments: None)
+    with pytest.raises(measure.MeasureError):
+        calibration.level_points(tmp_path, "header", "cells", {}, [(47, 46)], offsets_check(0.0, 0.0))
+    stand_in_points(monkeypatch, point_rows([1.0] * 4))
+    with pytest.raises(measure.MeasureError):
+        calibration.level_points(tmp_path, "header", "cells", {}, [(47, 46)],
+                                 {"offsets": offsets_check(0.0, 0.0)["offsets"][:1]})
+
+
+def level_distances(distances_mv, codes=(52, 50)):
+    return {"pu_code": codes[0], "pd_code": codes[1],
+            "comparisons": [{"pulldown": pulldown, "swap": swap, "node": 0.35 + distance * 1e-3, "reference": 0.35}
+                            for (pulldown, swap), distance in zip(calibration.SEQUENCE, distances_mv)]}
+
+
+def test_settling_known_answer():
+    print("a transient 0.02 mV above and 0.03 mV below the operating point gives 0.03 mV")
+    operating = level_distances([0.1, 0.1, -0.4, -0.4])
+    transient = level_distances([0.12, 0.08, -0.43, -0.41])
+    assert calibration.settling_mv(transient, operating) == pytest.approx(0.03)
+    assert calibration.settling_mv(operating, transient) == pytest.approx(0.03)
+
+
+def test_settling_refuses_other_codes_or_a_missing_comparison():
+    print("runs at different codes, or a transient short of one comparison, must fail")
+    operating = level_distances([0.1, 0.1, -0.4, -0.4])
+    with pytest.raises(measure.MeasureError):
+        calibration.settling_mv(level_distances([0.1] * 4, codes=(51, 50)), operating)
+    short = level_distances([0.1, 0.1, -0.4, -0.4])
+    short["comparisons"].pop()
+    with pytest.raises(measure.MeasureError):
+        calibration.settling_mv(short, operating)
+
+
+# search and held calibration, every deck stood in for
+
+def transient_level(replicas, codes, flip=None):
+    comparisons = []
+    for pulldown, swap in calibration.SEQUENCE:
+        decision = replicas.decision(*codes, pulldown, swap)
+        vote = model.too_strong(decision, swap, pulldown) ^ int((pulldown, swap) == flip)
+        node, reference = replicas.nodes(*codes, pulldown)
+        comparisons.append({"pulldown": pulldown, "swap": swap, "node": node, "reference": reference,
+                            "decision": decision, "vote": vote, "held": True, "resolved": True})
+    return {"pu_code": codes[0], "pd_code": codes[1], "analysis": "transient", "comparisons": comparisons,
+            "node_error_mv": {"pull_up": 0.09, "pull_down": -0.42}, "disabled_current_a": 1e-7,
+            "reference_error_mv": {"high": 0.0, "mid": 0.0}, "vdd": VDD,
+            "replica_volts": {"rref": 0.525, "b_top": 0.525, "b_bottom": 0.175}}
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    """The calibration's decks and the logic's search stood in for, on a linear model at tt; ran lists each
+    deck with its folder and the largest number of decks that ran at once."""
+    replicas = model.Replicas(pu_table=linear_leg(0.6, 1.7), pd_table=linear_leg(0.55, 1.6))
+    ran = {"decks": [], "running": 0, "most": 0, "flip": None, "flip_at": None}
+    lock = Lock()
+
+    def deck(name, outcome):
+        def run(folder, *arguments):
+            with lock:
+                ran["decks"].append((name, Path(folder).name, arguments[3:]))
+                ran["running"] += 1
+                ran["most"] = max(ran["most"], ran["running"])
+            time.sleep(0.05)
+            with lock:
+                ran["running"] -= 1
+            return outcome(*arguments[3:])
+        return run
+
+    def points(pairs, check):
+        return {tuple(pair): transient_level(replicas, pair, ran["flip"] if tuple(pair) == ran["flip_at"] else None)
+                | {"analysis": "operating point"} for pair in pairs}
+
+    sweep = {"vdd": VDD, "pu_conductance": list(linear_leg(0.6, 1.7)), "pd_conductance": list(linear_leg(0.55, 1.6)),
+             "pu_balance_code": 46, "pd_balance_code": 47}
+    check = {"differ": 0, "offsets": [{"fraction": calibration.FRACTION_HIGH, "offset_mv": 0.0},
+                                      {"fraction": calibration.FRACTION_MID, "offset_mv": 0.0}]}
+    monkeypatch.setattr(calibration, "replica_sweep", deck("sweep", lambda: sweep))
+    monkeypatch.setattr(calibration, "comparator_check", deck("comparator", lambda: check))
+    monkeypatch.setattr(calibration, "level_points", deck("points", points))
+    monkeypatch.setattr(calibration, "calibration_at", deck("transient", lambda *codes: transient_level(
+        replicas, codes, ran["flip"] if ran["flip_at"] is None else None)))
+    monkeypatch.setattr(calibration, "planted_check", deck("planted", lambda: {"planted_mv": 3.0, "levels": []}))
+    monkeypatch.setattr(calibration, "planted_figures", lambda planted: {"planted_pairs_not_cancelled": 0})
+    monkeypatch.setattr(calibration, "sweep_figures", lambda sweep: {"pu_weak_margin_pct": 40.0})
+    monkeypatch.setattr(calibration, "comparator_figures", lambda check: {"comparator_differ": 0})
+    monkeypatch.setattr(link_setup, "replicas_from", lambda *arguments: replicas)
+    monkeypatch.setattr(link_setup, "corner_parameter", lambda corner, name: 1.0)
+    monkeypatch.setattr(logic_calibration, "run", deck("logic", lambda: {
+        "pu_code": 46, "pd_code": 47, "failure_code": 0, "comparisons": 1984, "pu_balance": 46.2, "pd_balance": 46.9}))
+    return ran
+
+
+def test_search_solves_the_level_at_the_balance_codes_alone(tmp_path, stand_ins):
+    print("the search: sweep, comparator check, the level's operating point at the balance codes, the logic")
+    found = link_setup.search(tmp_path, "tt", "header", "cells", {})
+    assert [(name, folder) for name, folder, _ in stand_ins["decks"]] == [
+        ("sweep", "replica_sweep"), ("comparator", "comparator"), ("points", "level_balance"), ("logic", "logic")]
+    assert stand_ins["decks"][2][2][0] == [(46, 47)]
+    assert set(found) == {"sweep", "check", "balance", "level", "replicas", "result", "codes"}
+    assert found["codes"] == (46, 47) and found["level"]["analysis"] == "operating point"
+    stand_ins["decks"].clear()
+    codes, _, figures = link_setup.calibrate(tmp_path, "tt", "header", "cells", {}, False, found)
+    assert stand_ins["decks"] == [] and codes == (46, 47) and "cal_votes_judged" not in figures
+
+
+def test_held_calibration_solves_three_pairs_and_runs_the_found_codes(tmp_path, stand_ins):
+    print("the held calibration: the planted offset and the found codes in transients, no more than two at once, "
+          "and the operating points at both ends, one code below and the found codes")
+    found = link_setup.search(tmp_path, "tt", "header", "cells", {})
+    stand_ins["decks"].clear()
+    codes, _, figures = link_setup.calibrate(tmp_path, "tt", "header", "cells", {}, True, found)
+    decks = {(name, folder): arguments for name, folder, arguments in stand_ins["decks"]}
+    assert sorted(decks) == [("planted", "planted"), ("points", "level_points"), ("transient", "level_found")]
+    assert list(decks[("points", "level_points")][0]) == [(0, 127), (127, 0), (45, 46), (46, 47)]
+    assert decks[("transient", "level_found")] == (46, 47)
+    assert stand_ins["most"] <= calibration.WORKERS
+    assert figures["cal_votes_judged"] >= 8 and figures["cal_vote_mismatches"] == 0
+    assert figures["cal_found_settling_mv"] == pytest.approx(0.0)
+    assert figures["cal_disabled_current_ua"] == pytest.approx(0.1)
+    assert figures["pu_node_error_mv"] == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("flip_at", [None, (127, 0), (0, 127)])
+def test_held_calibration_stops_on_a_vote_that_differs(tmp_path, stand_ins, flip_at):
+    where = "the transient at the found codes" if flip_at is None else f"the operating point at {flip_at}"
+    print(f"a pull-down vote of {where} that differs from the model's ends the calibration")
+    found = link_setup.search(tmp_path, "tt", "header", "cells", {})
+    codes = flip_at or found["codes"]
+    far = next(state for state in calibration.SEQUENCE[::-1]
+               if abs(np.subtract(*found["replicas"].nodes(*codes, state[0]))) > link_setup.JUDGE_MARGIN)
+    stand_ins["flip"], stand_ins["flip_at"] = far, flip_at
+    with pytest.raises(measure.MeasureError, match=r"the transistor calibration disagrees with its model \(1 votes"):
+        link_setup.calibrate(tmp_path, "tt", "header", "cells", {}, True, found)

@@ -773,13 +773,13 @@ def test_driver_states_fail_on_a_garbled_sweep(tmp_path, monkeypatch, cell_files
         driver_bench.driver_states(tmp_path, header, netlist, {}, 49, 47, driver_bench.state_settings())
 
 
-def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch, cell_files):
-    print("a second measurement of the same states with the same cells takes the first one's; changed cells run again")
+def test_driver_states_run_in_every_measurement(tmp_path, monkeypatch, cell_files):
+    print("a second measurement of the same states with the same cells runs its own states, in its own folder")
     ran = []
 
     def fake_run(folder, name, title, header, netlist, env, setting, load, control, saved, outputs, driver):
         taps, pre, post, _, _ = setting
-        ran.append((pre, post, taps["main"]))
+        ran.append((Path(folder).name, pre, post, taps["main"]))
         write_state(Path(folder), name, pin_state(ohms_p=50.0), (0.53 if taps["main"] else 0.18, 0.18))
         return 1.0
 
@@ -788,8 +788,5 @@ def test_driver_states_are_made_once_for_the_same_inputs(tmp_path, monkeypatch, 
     settings = {"ffe_off": (0, 0)}
     first = driver_bench.driver_states(tmp_path / "a", header, netlist, {}, 49, 47, settings)
     second = driver_bench.driver_states(tmp_path / "b", header, netlist, {}, 49, 47, settings)
-    assert len(ran) == 2
+    assert sorted(ran) == [("a", 0, 0, 0), ("a", 0, 0, 1), ("b", 0, 0, 0), ("b", 0, 0, 1)]
     assert second["states"]["ffe_off_data1"]["point"] == first["states"]["ffe_off_data1"]["point"]
-    netlist.write_text(".subckt sst_slice a c\n.ends\n")
-    driver_bench.driver_states(tmp_path / "c", header, netlist, {}, 49, 47, settings)
-    assert len(ran) == 4

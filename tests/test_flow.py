@@ -95,6 +95,32 @@ def test_empty_drc_report_counts_zero():
     assert flow.count_drc("", "empty report") == 0
 
 
+def fake_flow(monkeypatch, folder, body):
+    """Put a stand-in flow script in the place of the real one."""
+    script = folder / "run_flow.sh"
+    script.write_text("#!/usr/bin/env bash\n" + body + "\n")
+    monkeypatch.setattr(flow, "ROOT", folder)
+    monkeypatch.setattr(flow, "FLOW_SCRIPT", script)
+
+
+def test_flow_runs_on_two_threads(tmp_path, monkeypatch):
+    print("running a stand-in flow script and reading the thread count it was given")
+    fake_flow(monkeypatch, tmp_path, 'echo "$NUM_CORES" > "$1/threads"')
+    work = tmp_path / "work"
+    work.mkdir()
+    seconds, cpu = flow.run_flow(work)
+    assert (work / "threads").read_text().split() == ["2"]
+    assert seconds > 0
+    assert cpu >= 0
+
+
+def test_failed_flow_raises(tmp_path, monkeypatch):
+    print("refusing a flow script that exits with an error")
+    fake_flow(monkeypatch, tmp_path, "exit 3")
+    with pytest.raises(flow.FlowError, match="exited with 3"):
+        flow.run_flow(tmp_path)
+
+
 def test_record_from_log(tmp_path):
     print("writing the record from a bench log")
     output = tmp_path / "flow.csv"

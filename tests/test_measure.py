@@ -472,7 +472,7 @@ def test_missing_part_fails(tmp_path):
 
 def test_write_deck_puts_the_grouped_driver_in_the_run(tmp_path, monkeypatch):
     print("writing a lane run folder at pre 4 post 8")
-    monkeypatch.setattr(lane_deck.kit_cells, "write_cells", lambda folder, names: Path(folder) / "kit.spice")
+    monkeypatch.setattr(lane_deck.kit_cells, "write_reduced_cells", lambda folder, names: Path(folder) / "kit.spice")
     (tmp_path / "lane.dat").write_text("old")
     deck, _, _ = lane_deck.write_deck(tmp_path, "tt", tmp_path / "h", tmp_path / "n", pre=4, post=8,
                                       codes=(47, 47))

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import measure, mismatch, tap_path
+from bench import calibration, measure, mismatch, tap_path
 from deck_text import undriven
-from model.calibration import CODES
+from bench.logic import reference
+from model.calibration import BASE, CODES, LSB
 
 UI = tap_path.UI
 PS = 1e-12
@@ -259,52 +260,95 @@ def test_narrowest_one_ui_needs_both_polarities():
 
 # calibration tables
 
-def test_rising_table_raises_flat_and_falling_codes():
+def test_rising_values_raise_flat_and_falling_codes():
     print("a leg that falls at code 64 and is flat from code 100 on")
     values = np.linspace(4e-4, 1.1e-3, CODES)
     values[64] = values[63] * 0.99
     values[100:] = values[100]
-    table, raised = mismatch.rising_table(values)
+    table, raised = mismatch.rising_values(values)
     assert raised == 1 + (CODES - 101)
     assert np.all(np.diff(table) > 0)
     assert table[65] == values[65]
     assert table[64] == pytest.approx(values[63], rel=1e-8)
 
 
-@pytest.mark.parametrize("values", [np.ones(CODES - 1), np.full(CODES, -1.0), np.full(CODES, np.nan)])
-def test_rising_table_refuses_a_garbled_leg(values):
-    print("a short, negative or unfinished leg must fail")
+@pytest.mark.parametrize("values", [[1e-3], np.full(CODES, -1.0), np.full(CODES, np.nan), np.ones((2, 2))])
+def test_rising_values_refuse_a_garbled_leg(values):
+    print("a single, negative, unfinished or two-dimensional leg must fail")
     with pytest.raises(measure.MeasureError):
-        mismatch.rising_table(values)
+        mismatch.rising_values(values)
 
 
 def staircase_columns(pull_up_ohm, bottom_ohm, vdd=VDD, r_middle=1500.0):
     """Currents of the held sources for legs of the given resistances, node_b at half the supply."""
     quarter = 0.25 * vdd
     resistor = 0.25 * vdd / r_middle
+    count = np.size(pull_up_ohm)
     return {"i(vhold_a)": quarter / pull_up_ohm,
             "i(vhold_top)": quarter / pull_up_ohm * 1.02 - resistor,
             "i(vhold_bottom)": resistor - quarter / bottom_ohm,
-            "v(xcal.b_top)": np.full(CODES, 0.75 * vdd), "v(xcal.node_b)": np.full(CODES, 0.5 * vdd),
-            "v(xcal.b_bottom)": np.full(CODES, 0.25 * vdd)}
+            "v(xcal.b_top)": np.full(count, 0.75 * vdd), "v(xcal.node_b)": np.full(count, 0.5 * vdd),
+            "v(xcal.b_bottom)": np.full(count, 0.25 * vdd)}
 
 
-def test_leg_tables_known_answer():
-    print("legs of 2500 down to 900 Ohm; replica B's pull-up 2 % stronger; its pull-down read backwards")
-    resistance = np.linspace(2500.0, 900.0, CODES)
-    tables = mismatch.leg_tables(staircase_columns(resistance, resistance[::-1] * 0.5), VDD, 1500.0)
-    assert tables["replica_a"] == pytest.approx(1 / resistance)
-    assert tables["replica_b_up"] == pytest.approx(1.02 / resistance)
-    assert tables["replica_b_down"] == pytest.approx(2 / resistance)
+def test_leg_conductances_known_answer():
+    print("legs of 2500 down to 900 Ohm; replica B's pull-up 2 % stronger; its pull-down half the resistance")
+    resistance = np.linspace(2500.0, 900.0, 9)
+    legs = mismatch.leg_conductances(staircase_columns(resistance, resistance * 0.5), VDD, 1500.0)
+    assert legs["replica_a"] == pytest.approx(1 / resistance)
+    assert legs["replica_b_up"] == pytest.approx(1.02 / resistance)
+    assert legs["replica_b_down"] == pytest.approx(2 / resistance)
 
 
-def test_leg_tables_refuse_a_current_of_the_wrong_sign():
+def test_leg_conductances_refuse_a_current_of_the_wrong_sign():
     print("a pull-down that delivers current must fail")
-    resistance = np.linspace(2500.0, 900.0, CODES)
+    resistance = np.linspace(2500.0, 900.0, 9)
     columns = staircase_columns(resistance, resistance)
     columns["i(vhold_bottom)"] = columns["i(vhold_bottom)"] + 1e-3
     with pytest.raises(measure.MeasureError):
-        mismatch.leg_tables(columns, VDD, 1500.0)
+        mismatch.leg_conductances(columns, VDD, 1500.0)
+
+
+def test_measured_legs_take_the_pull_down_at_its_own_codes():
+    print("steps at pull-up codes 0, 5, 127 and pull-down codes 127, 60, 0")
+    legs = {"replica_a": np.array([1.0, 2.0, 3.0]), "replica_b_up": np.array([4.0, 5.0, 6.0]),
+            "replica_b_down": np.array([7.0, 8.0, 9.0])}
+    found = mismatch.measured_legs(legs, [0, 5, 127], [127, 60, 0])
+    assert found["replica_a"] == {0: 1.0, 5: 2.0, 127: 3.0}
+    assert found["replica_b_up"] == {0: 4.0, 5: 5.0, 127: 6.0}
+    assert found["replica_b_down"] == {127: 7.0, 60: 8.0, 0: 9.0}
+    print("a step without codes must fail")
+    with pytest.raises(measure.MeasureError):
+        mismatch.measured_legs(legs, [0, 5], [127, 60])
+
+
+def test_filled_tables_known_answer():
+    print("held codes 0, 10 and 127 fill every code in between; a falling held code is raised")
+    legs = {"replica_a": {0: 1.0, 10: 2.0, 127: 4.0}, "replica_b_up": {0: 3.0, 10: 2.0, 127: 5.0},
+            "replica_b_down": {0: 2.0, 10: 1.0, 127: 3.0}}
+    tables, raised = mismatch.filled_tables(legs)
+    assert tables["replica_a"][5] == pytest.approx(1.5)
+    assert tables["replica_a"][10] == 2.0 and tables["replica_a"][127] == 4.0
+    assert tables["replica_a"][68] == pytest.approx(2.0 + 2.0 * 58 / 117)
+    assert raised == {"replica_a": 0, "replica_b_down": 1}
+    assert tables["replica_b_down"][10] == pytest.approx(2.0, rel=1e-8) and np.all(np.diff(tables["replica_b_down"]) > 0)
+    print("replica B's pull-up stays as it was measured")
+    assert tables["replica_b_up"][10] == 2.0
+
+
+def test_filled_tables_refuse_a_leg_without_its_ends():
+    print("a leg without code 127 must fail")
+    legs = {"replica_a": {0: 1.0, 64: 2.0}, "replica_b_up": {0: 1.0, 127: 2.0}, "replica_b_down": {0: 1.0, 127: 2.0}}
+    with pytest.raises(measure.MeasureError):
+        mismatch.filled_tables(legs)
+
+
+def test_merged_refuses_a_code_held_twice():
+    print("two runs holding code 47 of the pull-down must fail")
+    first = {"replica_b_down": {0: 1.0, 47: 2.0}}
+    assert mismatch.merged(first, {"replica_b_down": {48: 3.0}})["replica_b_down"] == {0: 1.0, 47: 2.0, 48: 3.0}
+    with pytest.raises(measure.MeasureError):
+        mismatch.merged(first, {"replica_b_down": {47: 3.0}})
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
@@ -317,7 +361,7 @@ def test_fill_model_gives_replica_b_its_own_pull_up(monkeypatch, corner):
     tables = {"replica_a": leg, "replica_b_up": leg * 1.03, "replica_b_down": leg * 0.98}
     references = {"ref_high": 0.7501, "ref_mid": 0.4999}
     offsets = {"high": 1.5, "mid": -0.5}
-    replicas, _, _ = mismatch.fill_model(corner, tables, references, VDD, offsets, pu_code=60)
+    replicas = mismatch.fill_model(corner, tables, references, VDD, offsets, pu_code=60)
     r_pu, r_middle = 1 / (leg[60] * 1.03), 1500.0 * spread
     for pd_code in (0, 55, 127):
         r_pd = 1 / (leg[pd_code] * 0.98)
@@ -326,7 +370,7 @@ def test_fill_model_gives_replica_b_its_own_pull_up(monkeypatch, corner):
     assert replicas.nodes(60, 0, 1)[1] == pytest.approx(0.4999 * VDD)
     assert replicas.offset == pytest.approx(1.5e-3) and replicas.offset_pulldown == pytest.approx(-0.5e-3)
     print("without a pull-up code both replicas share replica A's table")
-    replicas, _, _ = mismatch.fill_model(corner, tables, references, VDD, offsets)
+    replicas = mismatch.fill_model(corner, tables, references, VDD, offsets)
     assert replicas.r_upper == 1500.0
 
 
@@ -434,29 +478,249 @@ def test_seeds_are_fixed_and_enough():
     assert set(mismatch.CORNER_STREAMS) == set(mismatch.spice_env.corners())
 
 
+# codes of the staircase
+
+class Threshold:
+    """Comparator stand-in whose leg votes too strong from code edge on, recording the codes read."""
+
+    def __init__(self, edge, pulldown):
+        self.edge, self.pulldown, self.read = edge, pulldown, []
+
+    def decision(self, pu_code, pd_code, pulldown, swap):
+        code = pd_code if pulldown else pu_code
+        self.read.append(code)
+        return int(code >= self.edge) ^ swap ^ pulldown
+
+
+@pytest.mark.parametrize("pulldown", [0, 1])
+def test_search_trials_are_the_codes_the_search_reads(pulldown):
+    print("for every edge, the codes tried are those the logic bench's reference search reads between the ends")
+    for edge in range(1, CODES):
+        comparator = Threshold(edge, pulldown)
+        code, failure, edges = reference.leg_search(comparator, pulldown, 60, 1)
+        assert failure == 0 and edges == (edge, edge)
+        tried = comparator.read[4:]
+        assert tried[:len(tried) // 2] == tried[len(tried) // 2:] == [trial for trial in mismatch.search_trials(edge)
+                                                                        for _ in (0, 1)]
+
+
+def test_search_trials_known_answer():
+    print("an edge at 52 is found through 63, 31, 47, 55, 51, 53 and 52")
+    assert mismatch.search_trials(52) == [63, 31, 47, 55, 51, 53, 52]
+    assert mismatch.search_trials(127) == [63, 95, 111, 119, 123, 125, 126]
+
+
+def test_first_run_holds_the_ends_and_the_first_four_steps():
+    print("the first run holds 0, 127 and every code of the first four steps, and lasts the reference window")
+    first_steps = {trial for edge in range(CODES) for trial in mismatch.search_trials(edge)[:4]}
+    assert set(mismatch.FIRST_RUN_CODES) == first_steps | {0, CODES - 1}
+    assert len(mismatch.FIRST_RUN_CODES) == 17
+    assert len(mismatch.FIRST_RUN_CODES) * mismatch.CODE_HOLD >= mismatch.REFERENCE_WINDOW
+
+
+def test_reachable_codes_cover_every_edge_within_the_margin():
+    print("edges 45 and 60 and found code 52, margin 4")
+    codes = mismatch.reachable_codes((45, 60), 52, 4)
+    assert {0, CODES - 1} <= codes and set(range(48, 57)) <= codes
+    for edge in list(range(41, 50)) + list(range(56, 65)):
+        assert set(mismatch.search_trials(edge)) <= codes
+    print("an edge 5 away can try a code outside")
+    assert not set(mismatch.search_trials(39)) <= mismatch.reachable_codes((44,), None, 4)
+    assert len(codes) < 40
+
+
+def test_step_codes_pair_rising_pull_up_with_falling_pull_down():
+    print("pull-up codes 50 to 54 and pull-down codes 48 and 49, filled around 48 with codes not taken")
+    pull_up, pull_down = mismatch.step_codes(set(range(50, 55)), {48, 49}, (52, 48))
+    assert pull_up == [50, 51, 52, 53, 54]
+    assert pull_down == [50, 49, 48, 46, 45]
+    assert not set(pull_down) & set(mismatch.FIRST_RUN_CODES)
+
+
+def test_padded_refuses_too_many_codes():
+    print("six codes can't fill a list of five")
+    with pytest.raises(measure.MeasureError):
+        mismatch.padded(set(range(6)), 5, 3)
+
+
+def linear_tables(spread):
+    """Each leg of the model's linear trim at the corner's spread, held at every code."""
+    leg = (BASE + np.arange(CODES) * LSB) / spread
+    return {"replica_a": leg, "replica_b_up": leg * 1.01, "replica_b_down": leg * 0.99}
+
+
+OFFSETS = {"high": 6.0, "mid": -4.0}
+REFERENCES = {"ref_high": 0.75, "ref_mid": 0.5}
+
+
+def test_search_in_python_known_answer():
+    print("tt legs of the linear trim with 6 mV and -4 mV offsets: the search's codes straddle the balance")
+    tables = linear_tables(1.0)
+    replicas, found = mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS)
+    pu_code, pd_code = found["codes"]
+    assert found["failure"] == 0
+    assert abs(pu_code - replicas.balanced_pu_code()) < 1.5
+    assert abs(pd_code - replicas.balanced_pd_code(pu_code)) < 1.5
+    (first, second), _ = found["edges"]
+    print(f"pull-up edges {first} and {second} around {replicas.balanced_pu_code():.2f}")
+    assert first < replicas.balanced_pu_code() < second and second - first > 6
+    assert replicas.r_upper != 1500.0
+
+
+def test_search_in_python_fails_on_a_code_not_held():
+    print("the search may read the held codes, and fails on any other")
+    tables = linear_tables(1.0)
+    _, found = mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS)
+    pu_edges, pd_edges = found["edges"]
+    held = {"pull_up": mismatch.reachable_codes(pu_edges, found["codes"][0], 0),
+            "pull_down": mismatch.reachable_codes(pd_edges, None, 0)}
+    assert mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS, held)[1] == found
+    for leg in ("pull_up", "pull_down"):
+        for code in (pu_edges if leg == "pull_up" else pd_edges):
+            fewer = {name: codes - {code} if name == leg else codes for name, codes in held.items()}
+            with pytest.raises(measure.MeasureError, match="did not hold"):
+                mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS, fewer)
+
+
+def test_second_run_holds_what_the_search_can_read():
+    print("the second run holds every code the search reads, less the first run's")
+    tables = linear_tables(1.0)
+    _, found = mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS)
+    pull_up, pull_down, centres = mismatch.second_run_codes(found)
+    held = {"pull_up": pull_up | set(mismatch.FIRST_RUN_CODES), "pull_down": pull_down | set(mismatch.FIRST_RUN_CODES)}
+    assert mismatch.search("tt", tables, REFERENCES, VDD, OFFSETS, held)[1] == found
+    assert not (pull_up | pull_down) & set(mismatch.FIRST_RUN_CODES)
+    assert centres == found["codes"]
+    print("a pull-up that fails its end check needs no second run")
+    assert mismatch.second_run_codes({"codes": None, "failure": 5, "edges": (None, None)})[:2] == (set(), set())
+
+
+def fake_staircase(runs, shift=0.0):
+    """A replica_staircase stand-in over the linear trim at tt, the pull-up legs shifted by shift
+    codes, that notes each run's codes."""
+    def run(folder, header, netlist, env, cells_file, level, pu_codes, pd_codes):
+        runs.append((list(pu_codes), list(pd_codes)))
+        pull_up = 1 / (BASE + (np.array(pu_codes) + shift) * LSB)
+        pull_down = 1 / ((BASE + np.array(pd_codes) * LSB) * 0.99)
+        columns = staircase_columns(pull_up, pull_down)
+        columns["i(vhold_top)"] = 0.25 * VDD / pull_up * 1.01 - 0.25 * VDD / 1500.0
+        columns["v(vdd)"] = np.full(len(pu_codes), VDD)
+        return columns, REFERENCES, VDD, 1.0
+    return run
+
+
+def test_seed_legs_hold_every_code_the_search_reads(monkeypatch, tmp_path):
+    print("two runs: the first over its 17 codes, the second over what the search can reach")
+    runs = []
+    monkeypatch.setattr(mismatch, "replica_staircase", fake_staircase(runs))
+    monkeypatch.setattr(mismatch.link_setup, "corner_parameter", lambda corner, name: 1.0)
+    tables, references, vdd, held, raised, counts, seconds = mismatch.seed_legs(
+        tmp_path, "tt", "header", "netlist", {}, "cells", "level", OFFSETS)
+    assert runs[0] == (list(mismatch.FIRST_RUN_CODES), list(reversed(mismatch.FIRST_RUN_CODES)))
+    assert counts == [17, len(runs[1][0])] and seconds == 2.0 and len(runs) == 2
+    assert runs[1][0] == sorted(runs[1][0]) and runs[1][1] == sorted(runs[1][1], reverse=True)
+    _, found = mismatch.search("tt", tables, references, vdd, OFFSETS, held)
+    _, full = mismatch.search("tt", linear_tables(1.0) | {"replica_b_up": linear_tables(1.0)["replica_a"] * 1.01},
+                              REFERENCES, VDD, OFFSETS)
+    assert found["codes"] == full["codes"] and raised == {"replica_a": 0, "replica_b_down": 0}
+
+
+def test_seed_legs_fail_when_the_legs_move_between_runs(monkeypatch, tmp_path):
+    print("a pull-up that moves by 12 codes after the first run leaves the search outside the held codes")
+    runs = []
+    first = fake_staircase(runs)
+    moved = fake_staircase(runs, shift=-12.0)
+    monkeypatch.setattr(mismatch, "replica_staircase", lambda *args: (first if not runs else moved)(*args))
+    monkeypatch.setattr(mismatch.link_setup, "corner_parameter", lambda corner, name: 1.0)
+    tables, references, vdd, held, _, _, _ = mismatch.seed_legs(tmp_path, "tt", "header", "netlist", {}, "cells",
+                                                                "level", OFFSETS)
+    with pytest.raises(measure.MeasureError, match="did not hold"):
+        mismatch.search("tt", tables, references, vdd, OFFSETS, held)
+
+
+def test_check_logic_holds_the_logic_to_the_search():
+    print("the logic must end with the search's codes and failure code")
+    mismatch.check_logic((52, 50), 0, {"codes": (52, 50), "failure": 0})
+    mismatch.check_logic((52, 0), 9, {"codes": (52, None), "failure": 9})
+    mismatch.check_logic((3, 0), 5, {"codes": None, "failure": 5})
+    for pins, failure in (((52, 51), 0), ((51, 50), 0), ((52, 50), 9), ((53, 0), 9)):
+        with pytest.raises(measure.MeasureError):
+            mismatch.check_logic(pins, failure, {"codes": (52, 50) if failure == 0 else (52, None),
+                                                 "failure": 0 if failure else 9})
+
+
 # decks
 
-def test_staircase_counts_the_pull_up_up_and_the_pull_down_down():
-    print("each pull-up bit rises first, each pull-down bit falls first, with the same timing")
-    text, stop, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1")
-    for bit in range(7):
-        pull_up = re.search(rf"^Vpu{bit} pu{bit}_source 0 pulse\(0 \{{vdd\}} (.*)\)$", text, re.M)
-        pull_down = re.search(rf"^Vpd{bit} pd{bit}_source 0 pulse\(\{{vdd\}} 0 (.*)\)$", text, re.M)
-        assert f"Rpu{bit} pu{bit}_source pu{bit} " in text and f"Rpd{bit} pd{bit}_source pd{bit} " in text
-        assert pull_up and pull_down and pull_up.group(1) == pull_down.group(1)
-        assert pull_up.group(1).split()[-1] == f"{2 * mismatch.CODE_HOLD * 2 ** bit * 1e12:g}p"
-    assert stop == pytest.approx(CODES * mismatch.CODE_HOLD)
+def source_volts(text, name, times, vdd=VDD):
+    """Value of a DC or PWL bench source at each time, {vdd} read as vdd."""
+    found = re.search(rf"^V{name} \S+ 0 (pwl\((.*?)\)|\S+)$", text, re.M | re.S)
+    assert found, f"no source V{name}"
+    level = lambda word: vdd if word == "{vdd}" else float(word)
+    if found.group(2) is None:
+        return np.full(len(times), level(found.group(1)))
+    words = found.group(2).replace("\n+", " ").split()
+    knots = [float(word.rstrip("p")) * 1e-12 for word in words[0::2]]
+    return np.interp(times, knots, [level(word) for word in words[1::2]])
+
+
+STEP_CODES = ([0, 5, 6, 64, 127], [127, 90, 3, 2, 0])
+
+
+def test_staircase_sets_each_step_code():
+    print(f"steps at pull-up codes {STEP_CODES[0]} and pull-down codes {STEP_CODES[1]}")
+    text, stop, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1", *STEP_CODES)
+    samples = (np.arange(5) + mismatch.CODE_SAMPLE) * mismatch.CODE_HOLD
+    for leg, codes in zip(("pu", "pd"), STEP_CODES):
+        read = sum((source_volts(text, f"{leg}{bit}", samples) > VDD / 2).astype(int) << bit for bit in range(7))
+        assert list(read) == codes
+    assert stop == pytest.approx(5 * mismatch.CODE_HOLD)
+    assert re.search(r"^tran 10p 1.25n 0 20p$", text, re.M)
+
+
+def test_staircase_edges_are_centred_on_the_steps():
+    print("pu0 changes from code 5 to 6 in a 10 ps ramp centred on 0.5 ns")
+    text, _, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1", *STEP_CODES)
+    edge = 2 * mismatch.CODE_HOLD
+    volts = source_volts(text, "pu0", [edge - 5.5e-12, edge, edge + 5.5e-12])
+    assert volts == pytest.approx([VDD, VDD / 2, 0.0])
+    print("a bit that never changes is a DC source")
+    assert re.search(r"^Vpd6 pd6_source 0 0$", "\n".join(
+        mismatch.code_source("pd", 6, [3, 5, 1])), re.M)
+
+
+@pytest.mark.parametrize("codes", [([1, 2], [3]), ([], []), ([0, 128], [5, 4]), ([-1, 3], [5, 4])])
+def test_staircase_refuses_unpaired_or_impossible_codes(codes):
+    print(f"codes {codes} must fail")
+    with pytest.raises(measure.MeasureError):
+        mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1", *codes)
 
 
 def test_seed_decks_drive_codes_controls_and_clock_through_a_resistance():
     print("no code, control or clock of the staircase or offset deck comes straight from its source")
-    text, _, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1")
+    text, _, _ = mismatch.staircase_deck("header.spice", "cells.spice", "seed.sp", "calibration_seed1", *STEP_CODES)
     nets = [f"{leg}{bit}" for leg in ("pu", "pd") for bit in range(7)]
     assert undriven(text, nets + ["cal_enable", "cal_pulldown", "cmp_swap", "cmp_clk"]) == []
     assert re.search(r"^Xcal held_a cal_enable cal_pulldown cmp_swap cmp_clk cmp_out ", text, re.M)
     text, _, _ = mismatch.offset_deck("header.spice", "cells.spice", "seed.sp", "swap_copy", "comparator_copy")
     assert undriven(text, ["clk", "swap"]) == []
     assert "Xswap0 a0 b0 swap inp0 inn0 vdd vss swap_copy" in text
+
+
+def test_offset_clock_takes_fine_points_only_after_each_rise():
+    print(f"1 ps points for {mismatch.OFFSET_FINE_WINDOW * 1e12:g} ps after each of two rises, high for half a period")
+    rises = np.array([1.0, 2.0]) * mismatch.OFFSET_PERIOD
+    points = mismatch.offset_clock(rises)
+    times = np.array([time for time, _ in points])
+    assert np.all(np.diff(times) > 0)
+    for rise in rises:
+        fine = times[(times > rise + calibration.EDGE / 2) & (times < rise + mismatch.OFFSET_PERIOD / 4)]
+        expected = round((mismatch.OFFSET_FINE_WINDOW - calibration.EDGE / 2) / calibration.FINE_STEP)
+        assert fine.size in (expected - 1, expected)
+        assert fine.max() < rise + mismatch.OFFSET_FINE_WINDOW + calibration.FINE_STEP / 2
+        assert np.allclose(np.diff(fine), calibration.FINE_STEP)
+    volts = np.interp(rises + mismatch.OFFSET_PERIOD * np.array([[0.25], [0.75]]), times,
+                      [VDD if value == "{vdd}" else 0.0 for _, value in points])
+    assert np.all(volts[0] == VDD) and np.all(volts[1] == 0.0)
 
 
 def test_offset_steps_halve():
@@ -483,7 +747,8 @@ def test_skew_bits_hold_isolated_pulses_of_both_polarities():
 
 # record
 
-RUN = """mismatch tt: working in /tmp/run, seeds 1, 2
+RUN = """mismatch tt: python3 -m bench.mismatch --corner tt at commit 04b3e99 in build/runs/mismatch_tt, seeds 1, 2, \
+with the drive skew
 mismatch tt seed 1: comparator offset +1.625 mV
 zout_seed1_ohm = 50.36
 zout_ohm = 50.36
@@ -492,26 +757,50 @@ cpu_seconds = 812.5
 """
 
 
-def test_record_writes_every_figure(tmp_path):
-    print("a finished run at tt becomes rows of the record")
+def test_record_names_the_command_commit_and_folder(tmp_path):
+    print("a finished run at tt becomes rows of the record, named by command, commit and folder")
     log = tmp_path / "tt.log"
     log.write_text(RUN)
     output = mismatch.record([log], tmp_path / "mismatch.csv")
     lines = output.read_text().splitlines()
     assert lines[0] == "# generated by python3 -m bench.mismatch --record, from the runs named below; do not edit"
-    assert lines[1].startswith("# run tt: python3 -m bench.mismatch at tt, with the drive skew, ")
+    assert lines[1].startswith("# run tt: python3 -m bench.mismatch --corner tt at commit 04b3e99 in "
+                               "build/runs/mismatch_tt, with the drive skew, ")
     assert lines[1].endswith(", 812 CPU s")
+    assert str(tmp_path) not in output.read_text()
     assert lines[2] == "bench,corner,figure,value,source"
     assert "mismatch,tt,zout_ohm,50.36,transistors" in lines
     assert len(lines) == 3 + 4
 
 
 def test_record_names_a_run_without_the_skew(tmp_path):
-    print("a run without the drive skew is recorded as the sign-off's form")
+    print("a sign-off run without the drive skew keeps its own command")
     log = tmp_path / "tt.log"
-    log.write_text(RUN.replace("drive_skew_sigma_ps = 0.41\n", ""))
+    log.write_text(RUN.replace("drive_skew_sigma_ps = 0.41\n", "").replace("--corner tt", "--without-skew")
+                   .replace("build/runs/mismatch_tt", "build/signoff/notch_relay/mismatch/tt"))
     lines = mismatch.record([log], tmp_path / "mismatch.csv").read_text().splitlines()
-    assert lines[1].startswith("# run tt: python3 -m bench.mismatch --without-skew at tt, as the sign-off runs it, ")
+    assert lines[1].startswith("# run tt: python3 -m bench.mismatch --without-skew at commit 04b3e99 in "
+                               "build/signoff/notch_relay/mismatch/tt, without the drive skew, ")
+
+
+@pytest.mark.parametrize("text", [RUN.replace("at commit 04b3e99", "at commit unknown"),
+                                  RUN.replace("in build/runs/mismatch_tt", "in /work/main/build/runs/mismatch_tt"),
+                                  RUN.replace(" at commit 04b3e99", "")])
+def test_record_refuses_a_run_it_can_not_name(tmp_path, text):
+    print("a run without its commit, outside the project or with a garbled first line must fail")
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        mismatch.record([log], tmp_path / "mismatch.csv")
+
+
+def test_project_path_and_commit():
+    print("a folder in the project is named from its root, one outside as it is")
+    assert str(mismatch.project_path(mismatch.ROOT / "build" / "runs" / "mismatch_tt")) == "build/runs/mismatch_tt"
+    assert mismatch.project_path("/tmp/elsewhere") == Path("/tmp/elsewhere").resolve()
+    found = mismatch.commit()
+    print(f"the work tree is at {found}")
+    assert re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?|unknown", found)
 
 
 def test_corner_figures_without_the_skew():
@@ -523,10 +812,10 @@ def test_corner_figures_without_the_skew():
     assert not any("skew" in name or "pulse" in name for name in figures)
 
 
-@pytest.mark.parametrize("text", [RUN.replace("mismatch tt: working", "mismatch: working"),
+@pytest.mark.parametrize("text", [RUN.replace("mismatch tt: python3", "mismatch: python3"),
                                   RUN.replace("cpu_seconds = 812.5\n", ""),
                                   RUN.replace("= 0.41", "= fast"),
-                                  RUN + "mismatch ss_hot: working in /tmp/other\n"])
+                                  RUN + RUN.splitlines()[0].replace("tt", "ss_hot") + "\n"])
 def test_record_refuses_an_unfinished_or_garbled_run(tmp_path, text):
     print("no corner, no CPU time, a word for a number or two corners in one log must fail")
     log = tmp_path / "run.log"
@@ -567,7 +856,7 @@ def test_staircase_that_stops_on_a_time_step_is_rerun_at_the_finer_step(tmp_path
         raise LookupError("read")
     monkeypatch.setattr(mismatch.calibration, "read_run", reached_read)
     with pytest.raises(LookupError, match="read"):
-        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level", [0, 127], [127, 0])
     assert seen == ["20p", "5p"]
 
 
@@ -576,7 +865,7 @@ def test_staircase_that_fails_at_both_steps_raises(tmp_path, monkeypatch):
     run, seen = failing_then_passing(tmp_path, 2)
     monkeypatch.setattr(mismatch, "run_deck", run)
     with pytest.raises(RuntimeError):
-        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level", [0, 127], [127, 0])
     assert seen == ["20p", "5p"]
 
 
@@ -590,5 +879,5 @@ def test_staircase_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
         raise RuntimeError("ngspice failed")
     monkeypatch.setattr(mismatch, "run_deck", run)
     with pytest.raises(RuntimeError):
-        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level")
+        mismatch.replica_staircase(tmp_path, "header", "netlist", {}, "cells", "level", [0, 127], [127, 0])
     assert seen == ["staircase.sp"]

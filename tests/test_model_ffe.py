@@ -110,3 +110,55 @@ def test_nyquist_gain_without_a_dc_level_fails():
         ffe.nyquist_gain_db(Pulse(0.0, STEP, np.concatenate((np.ones(16), -np.ones(16)))))
     with pytest.raises(response.ModelError):
         ffe.nyquist_gain_db(Pulse(0.0, UI / 7.5, np.ones(8)))
+
+
+def smooth_pulse(start=10 * UI, quiet_ui=10):
+    """A pulse of about 2.5 UI with a slow tail, unequal on every sample, with quiet_ui of zeros on each
+    side as a deconvolved window has."""
+    times = np.arange(48) * STEP
+    values = 0.02 * np.sin(np.pi * np.clip(times / (2.5 * UI), 0, 1)) + 1e-3 * np.exp(-times / UI)
+    quiet = np.zeros(16 * quiet_ui)
+    return Pulse(start, STEP, np.concatenate((quiet, values, quiet)))
+
+
+@pytest.mark.parametrize("pre, post", [(1, 8), (2, 8), (4, 8), (0, 3)])
+def test_off_pulse_gives_the_ffe_off_pulse_back(pre, post):
+    print(f"the FFE-off pulse taken out of pre {pre} post {post} must be the one the setting was built from")
+    off = smooth_pulse()
+    found, residual = ffe.off_pulse(ffe.ffe_pulse(off, pre, post), pre, post)
+    assert found.start == pytest.approx(off.start)
+    assert found.values == pytest.approx(off.values, abs=1e-12)
+    assert residual < 1e-9
+
+
+@pytest.mark.parametrize("pre, post, flipped, ratio", [(2, 8, "post", 26 / 10), (1, 8, "post", 28 / 12),
+                                                        (4, 8, "pre", 14 / 6), (2, 8, "pre", 14 / 10)])
+def test_a_flipped_tap_moves_the_level(pre, post, flipped, ratio):
+    print(f"pre {pre} post {post} with the {flipped} tap flipped: the pulse taken out with the right taps must "
+          f"read {ratio:.2f} times the FFE-off level")
+    off = smooth_pulse()
+    silent = np.zeros(16)
+    early = np.concatenate((off.values, silent, silent))
+    unshifted = np.concatenate((silent, off.values, silent))
+    late = np.concatenate((silent, silent, off.values))
+    sign_pre, sign_post = (1, -1) if flipped == "pre" else (-1, 1)
+    main = 30 - pre - post
+    shaped = Pulse(off.start - UI, STEP, (main * unshifted + sign_pre * pre * early + sign_post * post * late) / 30)
+    found, _ = ffe.off_pulse(shaped, pre, post)
+    assert ffe.level_vppd(found) / ffe.level_vppd(off) == pytest.approx(ratio, rel=1e-3)
+
+
+def test_level_of_a_flat_pulse():
+    print("a flat 1 V pulse of one UI is a 2 Vppd level; two UI of it, 4 Vppd")
+    assert ffe.level_vppd(one_ui()) == pytest.approx(2.0)
+    assert ffe.level_vppd(Pulse(0.0, STEP, np.ones(32))) == pytest.approx(4.0)
+    assert ffe.level_vppd(Pulse(0.0, STEP, -np.ones(16))) == pytest.approx(-2.0)
+
+
+def test_off_pulse_of_a_short_pulse_fails():
+    with pytest.raises(ffe.ModelError, match="too short"):
+        ffe.off_pulse(Pulse(0.0, STEP, np.ones(40)), 2, 8)
+    with pytest.raises(ffe.ModelError, match="no energy"):
+        ffe.off_pulse(Pulse(0.0, STEP, np.zeros(80)), 2, 8)
+    with pytest.raises(ValueError, match="out of range"):
+        ffe.off_pulse(smooth_pulse(), 5, 8)

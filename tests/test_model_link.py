@@ -70,9 +70,9 @@ def test_echo_outside_the_window_fails_the_run():
 
 def test_blocks_bench_exits_non_zero_on_the_echo(signoff_environment, monkeypatch, capsys):
     print("the blocks bench, its transistor runs stood in for by the echo run, must exit 1 and print no figure")
-    setting = link_setup.Link((49, 47), None, CHANNEL, (0, 0), None)
-    monkeypatch.setattr(link_setup, "shared_search", lambda *arguments: {"codes": (49, 47)})
-    monkeypatch.setattr(link_setup, "prepare_link", lambda *arguments: setting)
+    monkeypatch.setattr(link_setup, "search", lambda *arguments: {"codes": (49, 47)})
+    monkeypatch.setattr(link_setup, "calibrate", lambda *arguments: ((49, 47), None, {"pu_code": 49, "pd_code": 47}))
+    monkeypatch.setattr(link_setup, "channel_fit", lambda folder: (CHANNEL, {}))
     monkeypatch.setattr(link_setup, "word_to_pad", lambda *arguments: (run_waves(echo=0.08), EDGES, WORDS))
     assert blocks.main(["--model-only"]) == 1
     output = capsys.readouterr()

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench import run_cost
 from bench.logic import RESET_BENCH, ROOT, RTL_FILES, TOP, results, trace
 
 CASES_MODULE = "bench.logic.cases"
@@ -130,4 +131,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    with run_cost.metered("logic", "tt"):
+        status = main()
+    sys.exit(status)

@@ -203,7 +203,7 @@ These come from the `flow` bench of the CI run (record `doc/runs/flow.csv`), a r
 
 ### IBIS-AMI export
 
-You can run the transmitter in your own channel with an IBIS-AMI simulator. `make` builds `build/ami/notch_tx.so` from the committed `ami/notch_tx.cpp` and its generated table `ami/notch_tx_tables.h`, and copies `ami/notch_tx.ibs` and `ami/notch_tx.ami` beside it. Point your simulator at `build/ami/notch_tx.ibs`: its `[Algorithmic Model]` names the library and the `.ami` file. The IBIS model holds the calibrated 30-slice driver (I-V tables, `[Ramp]` into 50 Ohm, `C_comp`), with typ, min and max from tt, ss_hot and ff_cold. The AMI model holds the rest of the transmitter's response at each corner as an impulse response, with the FFE set by `pre_slices` (0 to 4) and `post_slices` (0 to 8), by default pre 1 and post 8, the model's choice at tt. Its `corner` parameter has format Corner, so the simulator sends the response that matches its IBIS column. Give your channel from the pads onwards, with their pad and ESD capacitance. `doc/ami_export.rst` tells how the files are made from transistor runs (`make ami`, outside CI) and how they were checked. In Python, pyibis-ami loads them like this:
+You can run the transmitter in your own channel with an IBIS-AMI simulator. `make` builds `build/ami/notch_tx.so` from the committed `ami/notch_tx.cpp` and its generated table `ami/notch_tx_tables.h`, and copies `ami/notch_tx.ibs` and `ami/notch_tx.ami` beside it. Point your simulator at `build/ami/notch_tx.ibs`: its `[Algorithmic Model]` names the library and the `.ami` file. The IBIS model holds the calibrated 30-slice driver (I-V tables, `[Ramp]` into 50 Ohm, `C_comp`), with typ, min and max from tt, ss_hot and ff_cold. The AMI model holds the rest of the transmitter's response at each corner as an impulse response, with the FFE set by `pre_slices` (0 to 4) and `post_slices` (0 to 8), by default pre 2 and post 8, the lane's setting at tt. Its `corner` parameter has format Corner, so the simulator sends the response that matches its IBIS column. Give your channel from the pads onwards, with their pad and ESD capacitance. `doc/ami_export.rst` tells how the files are made from transistor runs (`make ami`, outside CI) and how they were checked. In Python, pyibis-ami loads them like this:
 
 ```python
 from ctypes import c_double
@@ -228,13 +228,13 @@ The export was checked as a simulator runs it (`make ami-check`, record `doc/run
 
 | Corner | Eye height, transistors and export | Eye width, transistors and export | Differences, height and width |
 |---|---|---|---|
-| tt | 104.7 and 104.4 mV | 32.44 and 31.99 ps | -0.22 % and -1.41 % |
-| ss_hot | 99.1 and 100.4 mV | 33.00 and 32.72 ps | +1.24 % and -0.83 % |
-| ff_cold | 109.9 and 109.9 mV | 32.52 and 31.96 ps | -0.02 % and -1.72 % |
+| tt | 103.3 and 104.4 mV | 32.53 and 32.00 ps | +1.06 % and -1.62 % |
+| ss_hot | 99.1 and 100.2 mV | 33.10 and 32.74 ps | +1.11 % and -1.09 % |
+| ff_cold | 109.5 and 109.9 mV | 32.60 and 31.97 ps | +0.39 % and -1.91 % |
 
-Every corner is within the 3 % aim. The eyes are noiseless and cover about 110 bits of PRBS7, so they prove no error rate.
+Every corner is within the 3 % aim. The exported filter's gain above 25 GHz stays at or under its gain just below (0.9991 to 0.9998 of it), and its step response ripples at the UI by 0.035, 0.17 and 0.020 % of its final value at tt, ss_hot and ff_cold, under the 0.5 % that `tests/test_ami_export.py` holds (the export before read 0.89, 5.66 and 0.86 %). The export's transistor runs were made with the kit's extracted launch flops, which the lane deck has since replaced by their netlist without parasitics; the launch is stimulus, and the export's response is taken from the measured launch edges. The eyes are noiseless and cover about 110 bits of PRBS7, so they prove no error rate.
 
-`make longrun` (record `doc/runs/longrun.csv`, the link model's estimate) sends 999,972 counted bits of PRBS31 through `AMI_GetWave` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. At the centre of the eye no error was counted at any corner. The counted eye at 1e-5 is 0.729, 0.741 and 0.727 UI wide at tt, ss_hot and ff_cold, against 0.758, 0.774 and 0.755 UI for the statistical eye of the same response. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 30 equal bits (from bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where as many independent bits would hold one with a chance of about 1.5 %, and the early edge suffers most after long runs: at 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them.
+`make longrun` (record `doc/runs/longrun.csv`, the link model's estimate) sends 999,972 counted bits of PRBS31 through `AMI_GetWave` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. At the centre of the eye no error was counted at any corner. The counted eye at 1e-5 is 0.729, 0.741 and 0.727 UI wide at tt, ss_hot and ff_cold, against 0.758, 0.774 and 0.755 UI for the statistical eye of the same response. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 30 equal bits (from bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where as many independent bits would hold one with a chance of about 1.5 %, and the early edge suffers most after long runs: at 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them. This record was made from the export before its ripple repair, at that export's default of pre 1 and post 8, and `make longrun` was not rerun on the repaired export.
 
 ![Counted and statistical bathtubs of the PRBS31 long run at tt](doc/img/longrun_bathtub.png)
 
@@ -249,7 +249,7 @@ Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip i
 | `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 78 failed checks |
 | `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 57 violations |
 
-The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the `mismatch` bench at five corners, so CI plants all four faults. Its command ran on a clean copy first and printed no such line, taking the sign-off's own calibration at tt from `build/shared`.
+The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the `mismatch` bench at five corners, so CI plants all four faults. Signoff runs its command on a clean copy first, where it must not print that line.
 
 ### Block testbenches
 
@@ -358,17 +358,16 @@ In the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minut
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
+No result passes from one bench or run to another. Signoff runs the benches side by side in emptied folders and reruns one alone under a planted fault, so every bench computes what its rows need from its own runs in its own folder, and a fault's copy reruns all that its row needs. The work is kept small by design instead: each bench runs only what its rows need, and CI's budget is given under Run cost below.
+
 The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's corner header and leaf netlist and the SPICE levels, in this order:
 
-1. The replica legs are swept over all 128 codes with VDD/4 across each, and replica A's node is read against the off-chip resistor. The bench prints the margin of each leg's range at both ends, its largest step and its smallest, which must be positive.
-2. The transistor `input_swap` and `strongarm` are clocked in both swap states at 3/4 VDD and VDD/2 with inputs 2 and 5 mV to each side of the reference, and every decision is compared with the behavioural comparator of the logic bench. A slow ramp gives the comparator's systematic offset at each level, with its resolution. A second deck, run in step 4 beside the level checks, plants 3 mV in series with one comparator input, and the swapped pair must cancel it to within the ramp's resolution.
-3. The calibration level runs at the sweep's balance codes, which gives the two references as the comparator sees them.
-4. The calibration model (`model/calibration.py`) is filled with the swept leg conductances, the corner's reference resistor and resistor spread, the references and the offsets, and the RTL runs its bring-up on it in Icarus under cocotb (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, and fails if the calibration fails. The calibration level then runs at both end codes, one code below the found codes and at the found codes, beside the run of step 5, and the bench fails if a transistor vote differs from the model's (`cal_vote_mismatches`).
-5. A word-to-pad run (the lane deck, 6.25 ns, driver grouped, into the channel deck) at FFE off gives the model its response, from which it chooses the FFE setting. The run fails if the untruncated response reconvolves the run's bits with more than 4 % error.
-6. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the chosen setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. Each state is one S-parameter sweep at the pins and the pad buses on one operating point. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off from the same sweep, with the pin inductor and its 4 fF to the substrate at the bus taken out of the bus ports' admittance. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
-7. A second word-to-pad run at the chosen setting gives the response for `eye_height_mv` and `eye_width_ui`. It starts beside the run of step 5, at the setting that the model chose at that corner in the wire-load reruns (`EXPECTED_SETTINGS` in `bench/blocks.py`), and if the model chooses another setting that run is set aside and the chosen one is made beside step 6, so the figures never depend on the guess.
+1. The calibration search (`link_setup.search`): the replica legs are swept over their codes with VDD/4 across each, the transistor `input_swap` and `strongarm` are clocked in both swap states against the behavioural comparator of the logic bench, which gives each level's offset, the calibration level gives the references as the comparator sees them, and the RTL runs its bring-up in Icarus under cocotb on the calibration model filled from these (`bench/logic/calibrate.py`). The bench prints `pu_code`, `pd_code` and `cal_failure_code`, the range margins and the largest step, and fails if the calibration fails.
+2. The held calibration (`link_setup.calibrate`): the transistor calibration level against the model at both end codes, one code below and at the found codes, and a planted 3 mV comparator offset that the swapped pair must cancel. The bench fails if a transistor vote differs from the model's (`cal_vote_mismatches`).
+3. One training run, beside steps 2 and 4: a word-to-pad run (the lane deck, 6.25 ns, driver grouped, into the channel deck) at the FFE setting that the lane holds for the corner (`SETTINGS` in `bench/lane.py`). The model deconvolves the run's response (the run fails if the untruncated window reconvolves the bits with more than 4 % error) and gives `eye_height_mv` and `eye_width_ui` at that setting from the untruncated window, so the truncated tail's level stays in the eye; the eye from the truncated response is printed beside it. The model then takes one FFE-off pulse out of the run's taps by least squares, chooses a setting by superposition over pre 0 to 4 and post 0 to 8, and prints `ffe_choice_differs`, 1 when its choice is not the lane's setting (row `ffe_choice`). The level of that pulse over the full driver's static FFE-off swing is `pulse_level_ratio` (row `pulse_level`). A flipped tap hides from the reconvolution, because least squares folds it into a short filter, but it moves this level: a flipped post reads 2.6 and 3.0 times at the slow corners' settings, and a flipped pre 1.4 and 1.75 times.
+4. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the lane's setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives `zout_ohm` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and `return_loss_db` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. Each state is one S-parameter sweep at the pins and the pad buses on one operating point. `pad_capacitance_ff` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off from the same sweep. `swing_vppd` comes from the FFE-off states, and `boost_db`, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
 
-The `lane` bench (`bench/lane.py`) needs only the codes and the FFE setting from steps 1 to 5, so it runs the replica sweep, the comparator check, the balance level, the logic's search, the channel fit and the FFE-off run, and leaves the planted offset, the level checks and the driver to `blocks`. Those steps are in `bench/link_setup.py`, and the lane deck with its ngspice runner is in `bench/lane_deck.py`, which both benches and the driver bench import. The two benches share the steps at a corner (`bench/shared_runs.py`): whichever reaches a step first runs it and keeps its outcome in `build/shared` under a key made from the corner's header, the cells' netlist and the source files that the step reads, and the other waits for it and takes the outcome, naming the folder of its runs in its log. A change to any of those files, a planted fault among them, gives a new key and new runs. The driver's states are kept the same way, so that a fault outside the driver reuses them. The lane bench then runs the lane for 12.9 ns at the found codes and the chosen setting. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own, with the response's reconvolution error and truncation loss beside it. The lane prints the CPU seconds of its ngspice run and of the whole bench.
+The `lane` bench (`bench/lane.py`) runs its own calibration search (step 1) and channel fit, and no training run: it runs at the FFE setting that it holds for the corner, the setting that `blocks` trains at and holds its model's choice to, so a change that moves the choice fails `ffe_choice` at once and the setting is then updated in `bench/lane.py`. Kit flip-flops clocked by the returned `ck1g5625` through four kit buffers launch PRBS7 words into `transmitter_core`, whose tap lines drive the grouped driver, the pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints `eye_height_error_pct`, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own. The calibration and training steps are in `bench/link_setup.py`, and the lane deck with its ngspice runner is in `bench/lane_deck.py`, which both benches and the driver bench import.
 
 The `mismatch` bench (`python3 -m bench.mismatch --without-skew` in the sign-off) runs at every corner over 8 fixed seeds, two at a time, as the Mismatch results above describe, and prints `zout_ohm` for the row `zout_mismatch` with each seed's figures beside it. The drive skew over the seeds, which needs a tap-line run for every seed, is a longer sweep: `make mismatch` runs it and its figures are recorded in `doc/runs/mismatch.csv`. The `flow` bench (`bench/flow.py`, no corners) runs `flow/run_flow.sh` in its own folder on four threads and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the flow's reports. The four planted faults are applied by signoff to copies of the project, and each must fail its row.
 
