@@ -669,8 +669,10 @@ def points_deck(header, netlist, pairs):
 
     # one solution for each state
     lines += ["* The direct Newton iteration fails at every solution of this level and gmin stepping converges,",
-              "* so each solution starts with gmin stepping.",
-              ".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+              "* so each solution starts with gmin stepping. Its steps of 100 instead of 10 took 45 CPU s",
+              "* instead of 106 for 16 solutions at ss_cold and 25 instead of 55 at ff_cold, within 25 nV.",
+              ".options noopiter gminfactor=100", ".control", "set wr_singlescale", "set wr_vecnames",
+              "set appendwrite"]
     gains = dict.fromkeys(controls, 0)
     for pu_code, pd_code in pairs:
         levels = dict(zip(bits, code_bits(pu_code) + code_bits(pd_code)))

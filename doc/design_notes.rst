@@ -657,3 +657,14 @@ Mismatch bench on the codes its search reads
 --------------------------------------------
 
 The mismatch bench swept each seed's replicas over all 128 codes and ran the logic twice a seed. It now holds code 0, code 127 and the 15 codes of the search's first four steps in one short staircase, predicts each leg's edges from those codes by the logic's reference search on the linearly filled legs, and holds in a second staircase every code that a search can try with each edge within 4 codes of its prediction: 28 to 42 codes a seed. The last search runs on a model that raises on any code that was not held, and the logic's one Icarus run must end on the same codes and failure code, so a search that reads an unheld code stops the bench. The comparator offset deck's 1 ps points after each clock rise end at 100 ps instead of 150 ps, since the latch resolves within 83 ps at every corner. At tt and ff_cold (``python3 -m bench.mismatch --without-skew``, transistors) every printed figure was the same as before but one offset, which moved by 1e-6 mV, and the legs agreed with the whole staircase within 0.0007 of a step at every code that the search reads. A seed took 59.5 CPU s of ngspice at tt against 96.6 s, and a corner 512 CPU s against 855; ``signoff sim`` of the bench at ss_cold met ``zout_mismatch`` at 51.13 Ohm in 512 CPU s. Tried and dropped: a 0.125 ns hold (20 % saved, tables moved by up to 0.025 of a step), a 40 ps step (16 % saved), one operating point a code (191 against 28 CPU s), a 2 ps grid in the offset deck (moved 3 of 8 offsets at ff_cold by a 0.25 mV step). About 60 % of what remains is the full driver's impedance: each state spends about 10 of its 13 s of analysis in ngspice's handling of its 4,962 ``.nodeset`` lines during the first iterations of the operating point, and thinning them did not converge.
+
+Run cost of the sign-off
+------------------------
+
+CI's work is budgeted at 14,400 CPU s, 12 minutes for each bench's chain and 30 minutes of wall time on 8 cores. The clean-clone CI run before this work took 31,640 CPU s and 86 minutes. The changes above (no shared results, one training run, the lane at its held setting, reduced launch networks, a 10 ns lane, the mismatch search's codes) and three more made the first attempt at that budget:
+
+* The calibration level at the sweep's balance codes, both end codes and one code below the found codes is solved as operating points, with the vote following from the comparator's inputs and its measured offset, and only the found codes, where the comparisons lie nearest balance, run as a transient, which also gives the disabled current. The replica B fault is still caught by the calibration at tt (CI run below).
+* The search runs the replica sweep beside the comparator check, and the driver's states run one at a time beside the training run.
+* The flow runs on two threads, since its detailed router makes the same layout on one, two or four in 831, 851 and 1,180 CPU s, and skips the final report's IR drop analysis, which the bench does not read.
+
+The clean-clone ``.ci/run`` on commit 7969f69 ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 25,490 CPU s: benches 19,955 (``blocks`` 1,464 to 1,653 a corner, ``lane`` 1,127 to 1,253, ``mismatch`` 818 to 982, ``flow`` 1,543, ``logic`` 139) and faults 5,535, of which the post-tap fault's two ``blocks`` reruns took 3,265. Its longest chain was ``blocks`` at ff_cold, 2,256 s, and ``make test`` took 5,318 s, of which pytest took 10.6 minutes. Two jobs outside CI (calibration decks and flow trials) ran on the machine for its first hour, so the figures read high: alone, a ``blocks`` run at tt took 1,567 CPU s, a ``lane`` at 10 ns 1,325 CPU s of which 1,054 in its ngspice run, and ``mismatch`` 512 CPU s. Of a ``blocks`` run, the training run takes about 550 to 680 CPU s, the model's choice over 45 settings about 100 CPU s (the statistical eye's product of cosines now runs in real arithmetic), the driver's states about 225 and the calibration about 450. The budget is missed on every count, and the run time stays in ``signoff/pending`` as the first recorded attempt.

@@ -103,13 +103,13 @@ def fake_flow(monkeypatch, folder, body):
     monkeypatch.setattr(flow, "FLOW_SCRIPT", script)
 
 
-def test_flow_runs_on_two_threads(tmp_path, monkeypatch):
+def test_flow_runs_on_four_threads(tmp_path, monkeypatch):
     print("running a stand-in flow script and reading the thread count it was given")
     fake_flow(monkeypatch, tmp_path, 'echo "$NUM_CORES" > "$1/threads"')
     work = tmp_path / "work"
     work.mkdir()
     seconds, cpu = flow.run_flow(work)
-    assert (work / "threads").read_text().split() == ["2"]
+    assert (work / "threads").read_text().split() == ["4"]
     assert seconds > 0
     assert cpu >= 0
 

@@ -375,6 +375,22 @@ The `mismatch` bench (`python3 -m bench.mismatch --without-skew` in the sign-off
 
 The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints `checks` and `failures`. A plain Icarus run of `tx_logic` then lists every output bit after reset and prints `unknown_outputs`, the count of bits that are x or z.
 
+### Run cost
+
+`make test` ends by printing what each bench and each planted fault cost at each corner, as the benches report it on their `run cost:` line (CPU seconds of the bench and every ngspice, Icarus or OpenROAD run under it, and its wall time), the total, the longest chain and the wall time of `make test` (`bench/run_cost.py`). CI's budget is 14,400 CPU s, 12 minutes for each bench's chain and 30 minutes of wall time on 8 cores.
+
+| Clean-clone `.ci/run` on commit 7969f69 | CPU s | Wall s |
+|---|---|---|
+| `blocks`, a corner | 1,464 to 1,653 | 2,065 to 2,256 |
+| `lane`, a corner | 1,127 to 1,253 | 1,322 to 1,552 |
+| `mismatch`, a corner | 818 to 982 | 744 to 1,469 |
+| `flow` | 1,543 | 1,069 |
+| `logic` | 139 | 316 |
+| faults (post-tap fault's two `blocks` reruns, flow fault, replica B command and its clean run, logic fault) | 5,535 | |
+| total | 25,490 | 5,318 (88.6 minutes) |
+
+That run ended SIGNOFF PASS with 20 of 20 items and the four faults caught. It misses the budget on all three counts, and the run time stands in `signoff/pending`. Two other jobs ran beside it on the machine for its first hour, so its figures read high. The CI run before these changes took 31,640 CPU s and 86 to 104 minutes. The design notes give each change with its cost.
+
 ### The link model
 
 The model (`model/`) works from a word-to-pad run. `response.py` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation, reconvolves the run's bits with the whole deconvolved window to check it, failing the run above 4 % (the mean absolute error as a percentage of the mean absolute pad voltage), and then truncates it to the shortest span that holds 99.9 % of its energy, printing that cut's own loss as `truncation_loss_pct`. `channel.py` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. `ffe.py` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. `eye.py` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter. `slice_map.py` is the FFE slice map that the model and the driver generator share, and `sampling.py` holds the bit sampling and phase choice that the lane measurement also uses. The model imports nothing from `bench/`, and a unit test holds it to that and keeps `bench/` free of import cycles.
