@@ -668,3 +668,8 @@ CI's work is budgeted at 14,400 CPU s, 12 minutes for each bench's chain and 30 
 * The flow runs on two threads, since its detailed router makes the same layout on one, two or four in 831, 851 and 1,180 CPU s, and skips the final report's IR drop analysis, which the bench does not read.
 
 The clean-clone ``.ci/run`` on commit 7969f69 ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 25,490 CPU s: benches 19,955 (``blocks`` 1,464 to 1,653 a corner, ``lane`` 1,127 to 1,253, ``mismatch`` 818 to 982, ``flow`` 1,543, ``logic`` 139) and faults 5,535, of which the post-tap fault's two ``blocks`` reruns took 3,265. Its longest chain was ``blocks`` at ff_cold, 2,256 s, and ``make test`` took 5,318 s, of which pytest took 10.6 minutes. Two jobs outside CI (calibration decks and flow trials) ran on the machine for its first hour, so the figures read high: alone, a ``blocks`` run at tt took 1,567 CPU s, a ``lane`` at 10 ns 1,325 CPU s of which 1,054 in its ngspice run, and ``mismatch`` 512 CPU s. Of a ``blocks`` run, the training run takes about 550 to 680 CPU s, the model's choice over 45 settings about 100 CPU s (the statistical eye's product of cosines now runs in real arithmetic), the driver's states about 225 and the calibration about 450. The budget is missed on every count, and the run time stays in ``signoff/pending`` as the first recorded attempt.
+
+Calibration levels at their operating points
+--------------------------------------------
+
+The level checks at both end codes and one code below the found codes, and the level at the sweep's balance codes that fills the model, are now operating points of the calibration level in its four select and swap states, solved in one deck; each vote follows from the comparator's inputs there and the offset that the comparator check measured at that level. One transient stays at the found codes, where the comparisons lie nearest balance and kickback matters, now started from the enabled operating point, and a separate 4 ns deck gives the current with ``cal_enable`` low (the same as before to every printed digit). ``cal_found_settling_mv``, the largest gap between that transient and the operating point at the same codes, reads 0.038, 0.056 and 0.015 mV at tt, ss_hot and ff_cold. Side by side on the same loaded machine, one ngspice at a time (transistors), the held calibration fell from 1,311, 937 and 1,242 CPU s to 537, 454 and 528 at tt, ss_hot and ff_cold, and the search alone from 456, 373 and 408 to 254, 227 and 226. Every sweep, comparator and planted figure, the found codes and the judged votes stayed the same; the balance codes moved by at most 0.057 of a code, because the transient's references carried 0.016 to 0.03 mV of kickback from the previous decision that the operating point does not. With the replica B fault planted at tt the calibration stopped with 2 votes differing at code pair (127, 0), where replica B's node sits 1.65 mV below its reference and the model puts it 86 mV above. The large inputs at the end codes are no longer decided by the transistor comparator in the level, so a fault that shows only there in the level would not be seen. Tried and not kept: the replica sweep as a DC sweep (123 against 59 CPU s, every code needing gmin stepping), 0.5 ns a code (the pull-down's largest step read 1.11 % against 0.85 %), KLU in the operating-point deck (one solution failed at ff_cold). Larger gmin steps (``gminfactor=100``) brought the cold corners' operating points from 125 to 45 CPU s at ss_cold.
