@@ -665,7 +665,7 @@ CI's work is budgeted at 14,400 CPU s, 12 minutes for each bench's chain and 30 
 
 * The calibration level at the sweep's balance codes, both end codes and one code below the found codes is solved as operating points, with the vote following from the comparator's inputs and its measured offset, and only the found codes, where the comparisons lie nearest balance, run as a transient, which also gives the disabled current. The replica B fault is still caught by the calibration at tt (CI run below).
 * The search runs the replica sweep beside the comparator check, and the driver's states run one at a time beside the training run.
-* The flow runs on two threads, since its detailed router makes the same layout on one, two or four in 831, 851 and 1,180 CPU s, and skips the final report's IR drop analysis, which the bench does not read.
+* The flow skips the final report's IR drop analysis, which the bench does not read (about 3 CPU s). The CI run on 7969f69 ran the flow on two threads; it is back on four after it, because two save work only on a quiet machine (detailed route 851 against 1,180 CPU s) and cost wall time under load (608 against 387 s). The flow cannot reach 900 CPU s without changing the layout: the planted fault stops the router after two passes and must still leave violations, so the clean run always pays pin access and two full passes (661 CPU s on one thread) and about 1,000 CPU s in all.
 
 The clean-clone ``.ci/run`` on commit 7969f69 ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 25,490 CPU s: benches 19,955 (``blocks`` 1,464 to 1,653 a corner, ``lane`` 1,127 to 1,253, ``mismatch`` 818 to 982, ``flow`` 1,543, ``logic`` 139) and faults 5,535, of which the post-tap fault's two ``blocks`` reruns took 3,265. Its longest chain was ``blocks`` at ff_cold, 2,256 s, and ``make test`` took 5,318 s, of which pytest took 10.6 minutes. Two jobs outside CI (calibration decks and flow trials) ran on the machine for its first hour, so the figures read high: alone, a ``blocks`` run at tt took 1,567 CPU s, a ``lane`` at 10 ns 1,325 CPU s of which 1,054 in its ngspice run, and ``mismatch`` 512 CPU s. Of a ``blocks`` run, the training run takes about 550 to 680 CPU s, the model's choice over 45 settings about 100 CPU s (the statistical eye's product of cosines now runs in real arithmetic), the driver's states about 225 and the calibration about 450. The budget is missed on every count, and the run time stays in ``signoff/pending`` as the first recorded attempt.
 

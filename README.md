@@ -384,7 +384,7 @@ The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the R
 | `blocks`, a corner | 1,464 to 1,653 | 2,065 to 2,256 |
 | `lane`, a corner | 1,127 to 1,253 | 1,322 to 1,552 |
 | `mismatch`, a corner | 818 to 982 | 744 to 1,469 |
-| `flow` | 1,543 | 1,069 |
+| `flow` (two threads in that run, four since) | 1,543 | 1,069 |
 | `logic` | 139 | 316 |
 | faults (post-tap fault's two `blocks` reruns, flow fault, replica B command and its clean run, logic fault) | 5,535 | |
 | total | 25,490 | 5,318 (88.6 minutes) |
