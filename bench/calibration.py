@@ -579,6 +579,19 @@ def level_timing():
     return np.array(starts), selects, time
 
 
+# Code nets of the level, MSB first, pull-up then pull-down
+CODE_NETS = [f"{leg}_code{CODE_BITS - 1 - index}" for leg in ("pu", "pd") for index in range(CODE_BITS)]
+
+
+def level_instance():
+    """The calibration level with the off-chip reference resistor and the synchronizer's input load."""
+    return ["* off-chip reference resistor and the logic's synchronizer input",
+            f"Rref rref 0 {{{RREF_OHM:g}*rref_scale}}", "Csync cmp_out 0 {0.5f*cap_scale}", "",
+            "* calibration level",
+            "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(CODE_NETS) + " vdd vss calibration",
+            ""]
+
+
 def level_lines(title, header, netlist, pu_code, pd_code, controls, comment):
     """A deck's lines up to its analysis: the level at the given codes, with controls holding the source
     value of cal_enable, cal_pulldown, cmp_swap and cmp_clk, which comment describes."""
@@ -595,17 +608,13 @@ def level_lines(title, header, netlist, pu_code, pd_code, controls, comment):
     lines += ["* codes, MSB first",
               "* Code ones come from a source apart from VDD, so the supply current holds only the level's.",
               "Vcode vcode 0 {vdd}"]
-    bits = [f"{leg}_code{CODE_BITS - 1 - index}" for leg in ("pu", "pd") for index in range(CODE_BITS)]
+    bits = CODE_NETS
     levels = code_bits(pu_code) + code_bits(pd_code)
     lines += [f"R{bit} {bit} {'vcode' if level else 'vss'} {DRIVE_OHM:g}" for bit, level in zip(bits, levels)]
     lines.append("")
 
     # level and off-chip resistor
-    lines += ["* off-chip reference resistor and the logic's synchronizer input",
-              f"Rref rref 0 {{{RREF_OHM:g}*rref_scale}}", "Csync cmp_out 0 {0.5f*cap_scale}", "",
-              "* calibration level",
-              "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(bits) + " vdd vss calibration",
-              ""]
+    lines += level_instance()
     return lines
 
 
@@ -652,7 +661,7 @@ def points_deck(header, netlist, pairs):
     lines = deck_head(f"calibration level operating points at {len(pairs)} code pairs", header, netlist)
 
     # logic outputs
-    bits = [f"{leg}_code{CODE_BITS - 1 - index}" for leg in ("pu", "pd") for index in range(CODE_BITS)]
+    bits = CODE_NETS
     controls = ["cal_pulldown", "cmp_swap"] + bits
     lines += ["* logic outputs: enabled and clock low, the select, swap and codes set before each solution"]
     lines += driven("enable", "cal_enable", "{vdd}") + driven("clk", "cmp_clk", "0")
@@ -661,11 +670,7 @@ def points_deck(header, netlist, pairs):
     lines.append("")
 
     # level and off-chip resistor
-    lines += ["* off-chip reference resistor and the logic's synchronizer input",
-              f"Rref rref 0 {{{RREF_OHM:g}*rref_scale}}", "Csync cmp_out 0 {0.5f*cap_scale}", "",
-              "* calibration level",
-              "Xcal rref cal_enable cal_pulldown cmp_swap cmp_clk cmp_out " + " ".join(bits) + " vdd vss calibration",
-              ""]
+    lines += level_instance()
 
     # one solution for each state
     lines += ["* The direct Newton iteration fails at every solution of this level and gmin stepping converges,",
