@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from bench import run_cost
+from bench import cores, run_cost
 from bench.measure import finite_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,12 +178,14 @@ def measure(work):
 
 
 def run_flow(work, threads=THREADS):
-    """Run the flow script in the work folder on the given threads. Returns wall and CPU seconds."""
+    """Run the flow script in the work folder on the given threads, once as many cores are free. Returns
+    wall and CPU seconds."""
     print(f"flow: running {FLOW_SCRIPT.relative_to(ROOT)} in {work} on {threads} threads", flush=True)
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["bash", str(FLOW_SCRIPT), str(work)], cwd=ROOT,
-                          env=dict(os.environ, NUM_CORES=str(threads)))
+    with cores.held(threads):
+        done = subprocess.run(["bash", str(FLOW_SCRIPT), str(work)], cwd=ROOT,
+                              env=dict(os.environ, NUM_CORES=str(threads)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = time.monotonic() - start
     if done.returncode != 0:

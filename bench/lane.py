@@ -33,7 +33,8 @@ def measure_run(path, estimates, words):
 
 def model_agreement(folder, estimates, words, figures, channel, setting, corner):
     """The model's noiseless far-end eye over the lane's compared bits, from the response that it
-    deconvolves from this same run, against the lane's own eye."""
+    deconvolves from this same run, against the lane's own eye. A closed lane eye leaves the agreement
+    unmeasured, so its row fails, while the lane's bit errors are still printed."""
     waves = lane_deck.read_waves(Path(folder) / "lane.dat")
     edges = lane_deck.launch_edges(waves, estimates)
     report = model_run(waves, edges, words, channel, setting, choose=False, label=f"model {corner} lane")
@@ -41,8 +42,13 @@ def model_agreement(folder, estimates, words, figures, channel, setting, corner)
     height, _ = eye.noiseless_eye(report.receiver_pulse, bits, figures["first_bit"], figures["last_bit"])
     lane_height = figures["lane_eye_height_mv"] * 1e-3
     if lane_height <= 0:
-        raise measure.MeasureError(f"the lane's far-end eye is closed ({lane_height * 1e3:.1f} mV), so the "
-                                   "model has no eye to agree with")
+        print(f"lane {corner}: the far-end eye is closed ({lane_height * 1e3:.1f} mV) and the model's is "
+              f"{height * 1e3:.1f} mV, so the model has no eye to agree with: eye_height_error_pct is not "
+              "measured", flush=True)
+        return {"model_eye_height_mv": height * 1e3,
+                "reconvolution_error_pct": report.response.error_pct,
+                "truncation_loss_pct": report.response.truncation_loss_pct,
+                "far_end_rms_mv": report.far_end_rms * 1e3}
     print(f"lane {corner}: noiseless far-end eye over bits {figures['first_bit']} to {figures['last_bit']}, "
           f"model {height * 1e3:.1f} mV, lane {lane_height * 1e3:.1f} mV", flush=True)
     return {"model_eye_height_mv": height * 1e3,
@@ -126,6 +132,9 @@ def main(argv=None):
             print(f"lane {corner}: figures", flush=True)
         names = list(FIGURES) + sorted(name for name in figures if name.startswith("blocks_"))
         for name in names:
+            if name not in figures:
+                print(f"lane {corner}: {name} not measured", flush=True)
+                continue
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
     return 0

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import kit_cells, measure, prbs, spice_env
+from bench import cores, kit_cells, measure, prbs, spice_env
 from model import slice_map
 from spice.generate import driver as driver_netlist
 
@@ -229,8 +229,13 @@ def write_deck(folder, corner, header, netlist, pre=0, post=0, grouped=True,
 
 
 def run_timed(command, folder, env, log_path, timeout_s=RUN_TIMEOUT):
-    """Run command in folder with its output in log_path. Return its exit code and the CPU seconds
-    (user and system) that the kernel counted for it."""
+    """Run command in folder with its output in log_path, once a core is free. Return its exit code and
+    the CPU seconds (user and system) that the kernel counted for it."""
+    with cores.held():
+        return _run_held(command, folder, env, log_path, timeout_s)
+
+
+def _run_held(command, folder, env, log_path, timeout_s):
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
     deadline = clock.monotonic() + timeout_s

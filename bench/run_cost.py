@@ -8,8 +8,11 @@ import time as clock
 from contextlib import contextmanager
 from pathlib import Path
 
+from bench import cores
+
 MARK = "run cost:"
-LINE = re.compile(r"^run cost: (?P<bench>\S+) (?P<corner>\S+) (?P<cpu>[0-9.]+) CPU s (?P<wall>[0-9.]+) s wall\s*$", re.M)
+LINE = re.compile(r"^run cost: (?P<bench>\S+) (?P<corner>\S+) (?P<cpu>[0-9.]+) CPU s (?P<wall>[0-9.]+) s wall"
+                  r"(?:, (?P<waiting>[0-9.]+) s waiting for a core)?\s*$", re.M)
 
 # CI's work budget: 30 minutes of the 8 cores in all, and each bench's serial chain at most 12 minutes
 BUDGET_CPU_SECONDS = 14400
@@ -28,24 +31,26 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def line(bench, corner, cpu, wall):
-    return f"{MARK} {bench} {corner} {cpu:.1f} CPU s {wall:.1f} s wall"
+def line(bench, corner, cpu, wall, waiting=0.0):
+    return f"{MARK} {bench} {corner} {cpu:.1f} CPU s {wall:.1f} s wall, {waiting:.1f} s waiting for a core"
 
 
 @contextmanager
 def metered(bench, corner):
-    """Print the bench's CPU seconds, its children's included, and its wall time when it ends, failed or not."""
-    started, cpu = clock.monotonic(), cpu_seconds()
+    """Print the bench's CPU seconds, its children's included, its wall time and the part of it in which
+    the bench waited for a core with none held (bench.cores) when it ends, failed or not."""
+    started, cpu, waiting = clock.monotonic(), cpu_seconds(), cores.stalled_seconds()
     try:
         yield
     finally:
-        print(line(bench, corner, cpu_seconds() - cpu, clock.monotonic() - started), flush=True)
+        print(line(bench, corner, cpu_seconds() - cpu, clock.monotonic() - started,
+                   cores.stalled_seconds() - waiting), flush=True)
 
 
 def read_costs(text):
-    """Every cost line of a log, as (bench, corner, cpu, wall)."""
-    return [(found["bench"], found["corner"], float(found["cpu"]), float(found["wall"]))
-            for found in LINE.finditer(text)]
+    """Every cost line of a log, as (bench, corner, cpu, wall, waiting for a core)."""
+    return [(found["bench"], found["corner"], float(found["cpu"]), float(found["wall"]),
+             float(found["waiting"] or 0.0)) for found in LINE.finditer(text)]
 
 
 def phase_of(path, run):
@@ -57,33 +62,36 @@ def phase_of(path, run):
 
 
 def collect(run):
-    """(phase, bench, corner, cpu, wall) of every cost line in the logs of a sign-off run folder."""
+    """(phase, bench, corner, cpu, wall, waiting) of every cost line in the logs of a sign-off run folder."""
     run = Path(run)
     if not run.is_dir():
         raise CostError(f"{run} is not a sign-off run folder")
     rows = []
     for path in sorted(run.rglob("*.log")):
-        for bench, corner, cpu, wall in read_costs(path.read_text(errors="replace")):
-            rows.append((phase_of(path, run), bench, corner, cpu, wall))
+        for cost in read_costs(path.read_text(errors="replace")):
+            rows.append((phase_of(path, run), *cost))
     if not any(phase == "benches" for phase, *_ in rows):
         raise CostError(f"no bench of {run} printed its run cost")
     return rows
 
 
 def summary(rows, wall=None):
-    """Lines of the cost table, with each phase's total, the whole total and the longest chain."""
-    lines = [f"{'phase':<32} {'bench':<10} {'corner':<8} {'CPU s':>9} {'wall s':>8}"]
+    """Lines of the cost table, with each phase's total, the whole total and the longest chain. A bench's
+    chain is its wall time less the time in which it waited for a core with none held."""
+    lines = [f"{'phase':<32} {'bench':<10} {'corner':<8} {'CPU s':>9} {'wall s':>8} {'waiting s':>10} {'chain s':>8}"]
     totals = {}
-    for phase, bench, corner, cpu, seconds in rows:
-        lines.append(f"{phase:<32} {bench:<10} {corner:<8} {cpu:>9.0f} {seconds:>8.0f}")
+    for phase, bench, corner, cpu, seconds, waiting in rows:
+        lines.append(f"{phase:<32} {bench:<10} {corner:<8} {cpu:>9.0f} {seconds:>8.0f} {waiting:>10.0f} "
+                     f"{seconds - waiting:>8.0f}")
         totals[phase] = totals.get(phase, 0.0) + cpu
     for phase, cpu in totals.items():
         lines.append(f"total of {phase}: {cpu:.0f} CPU s")
     total = sum(totals.values())
-    longest = max(rows, key=lambda row: row[4])
+    longest = max(rows, key=lambda row: row[4] - row[5])
     lines.append(f"total: {total:.0f} CPU s against a budget of {BUDGET_CPU_SECONDS}")
-    lines.append(f"longest chain: {longest[1]} {longest[2]} ({longest[0]}), {longest[4]:.0f} s against "
-                 f"{BUDGET_CHAIN_SECONDS}")
+    lines.append(f"longest chain: {longest[1]} {longest[2]} ({longest[0]}), {longest[4] - longest[5]:.0f} s "
+                 f"against {BUDGET_CHAIN_SECONDS} ({longest[4]:.0f} s of wall time, {longest[5]:.0f} s of it "
+                 "waiting for a core)")
     if wall is not None:
         lines.append(f"wall time of make test: {wall:.0f} s against {BUDGET_WALL_SECONDS}")
     return lines

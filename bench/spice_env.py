@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from bench import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "notch_relay.limits.toml"
 CROSSED = ROOT / "bench" / "crossed_corners.toml"
@@ -123,10 +125,10 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 
 
 def run_ngspice(deck_path, env, timeout_s=3600):
-    """Run one deck in its own folder. Raise on an error line or an analysis that never finished."""
+    """Run one deck in its own folder, once a core is free. Raise on an error line or an analysis that never finished."""
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as log:
+    with cores.held(), open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=env,
                               stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
     text = log_path.read_text(errors="replace")

@@ -606,6 +606,7 @@ def test_model_agreement_is_the_size_of_the_error(monkeypatch, tmp_path, model_m
     assert (found["reconvolution_error_pct"], found["truncation_loss_pct"]) == (0.9, 2.8)
     assert seen == [("pulse", 32, 16, 30)]
 
-    # A closed lane eye leaves nothing to agree with
-    with pytest.raises(measure.MeasureError):
-        lane.model_agreement(tmp_path, None, words, figures | {"lane_eye_height_mv": -5.0}, None, (2, 8), "tt")
+    # A closed lane eye leaves nothing to agree with: the agreement is not measured, so its row fails
+    closed = lane.model_agreement(tmp_path, None, words, figures | {"lane_eye_height_mv": -5.0}, None, (2, 8), "tt")
+    assert "eye_height_error_pct" not in closed
+    assert closed["model_eye_height_mv"] == pytest.approx(model_mv)

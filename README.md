@@ -244,12 +244,12 @@ Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip i
 
 | Patch | Slip | Row or command that must fail | In the CI run on a15955c |
 |---|---|---|---|
-| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `eye_height` (model) | caught: -201.8 and -180.8 mVppd at ss_hot and ss_cold |
+| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `prbs_typical` (transistor lane at tt) | not yet run in CI: caught in `signoff sim` of the patched copy (bench `lane`, tt, schematic), 18 bit errors in 145 compared bits, the far-end eye closed at -106.5 mV; in the CI run on a15955c, with row `eye_height`, -201.8 and -180.8 mVppd (model) |
 | `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `python3 -m bench.blocks --corner tt --calibration-only` | caught: the command exited with 1 and printed "the transistor calibration disagrees with its model" |
 | `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 78 failed checks |
 | `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 57 violations |
 
-The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the `mismatch` bench at five corners, so CI plants all four faults. Signoff runs its command on a clean copy first, where it must not print that line.
+The post-tap fault is caught by the transistor lane at tt, one run, rather than by rerunning the `blocks` bench at both slow corners for `eye_height`; the lane then prints its bit errors and leaves the model's agreement unmeasured, since a closed eye has nothing to agree with. The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the `mismatch` bench at five corners, so CI plants all four faults. Signoff runs its command on a clean copy first, where it must not print that line.
 
 ### Block testbenches
 
