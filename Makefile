@@ -40,8 +40,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v -E "^\s*(#|$$)" signoff/pending || { [ $$? -eq 1 ] && echo "  none"; }
 
+# Every bench and corner starts at once (17 runs: blocks, lane and mismatch at five corners, logic and
+# flow), and bench.cores holds their simulators and the flow's threads to the machine's cores, with the
+# lane's runs first, so that the longest chain does not wait for a slot behind shorter runs.
+SIGNOFF_JOBS ?= 17
+
 signoff: netlist $(PACKAGES) pending
-	signoff run signoff/notch_relay.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/notch_relay.toml
 
 # CORNER=ss runs both slow corners, CORNER=ff both fast ones
 ifeq ($(CORNER),ss)

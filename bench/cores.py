@@ -1,12 +1,14 @@
 """Cores for simulator runs
 
-signoff runs up to one bench a core side by side, and a bench may start runs of its own side by side, so
-more simulators ran than the machine has cores. On the 8-core machine one full-driver operating-point deck
-took 9.9 CPU s a run with 8 copies at once, 13.8 with 16 and 19.7 with 24, and the 16 copies took 25.8 s
-and the 24 took 56.3 s of wall time, against 10.0 s for 8 (design notes, Run cost of the sign-off). So every ngspice run first takes a
-core: one of as many lock files as the machine has cores, in the system's temporary folder, held with
-flock while the run lasts and freed by the kernel when its holder ends, however it ends. A lock file is
-empty and carries nothing from one run to another; it only makes a run wait while every core is taken.
+A bench may start runs of its own side by side while signoff runs the benches side by side, so more
+simulators ran than the machine has cores. On the 8-core machine one full-driver operating-point deck took
+9.9 CPU s a run with 8 copies at once, 13.8 with 16 and 19.7 with 24, and the 16 copies took 25.8 s and the
+24 took 56.3 s of wall time, against 10.0 s for 8 (design notes, Run cost of the sign-off). So every ngspice
+run, and the flow on its threads, first takes its cores: lock files, as many as the machine has cores, in
+the system's temporary folder, held with flock while the run lasts and freed by the kernel when its holder
+ends, however it ends. A lock file is empty and carries nothing from one run to another; it only makes a
+run wait while the cores are taken. A bench may be urgent: its waiting runs hold a shared lock on one more
+file, and the runs of other benches take no core while it is held.
 """
 
 import fcntl
@@ -21,7 +23,7 @@ from pathlib import Path
 POLL_SECONDS = 0.2
 
 _lock = threading.Lock()
-_state = {"holding": 0, "waiting": 0, "since": None, "stalled": 0.0}
+_state = {"holding": 0, "waiting": 0, "since": None, "stalled": 0.0, "urgent": False}
 
 
 def count():
@@ -66,30 +68,68 @@ def _update(holding=0, waiting=0):
             _state["since"] = now
 
 
+def _try_take_all(paths, wanted):
+    """Descriptors of wanted free lock files, or None, holding none, when fewer are free. A run of
+    several threads takes its cores together, so that it holds none idle while it waits for the rest."""
+    descriptors = []
+    while len(descriptors) < wanted:
+        # a file that this process already holds refuses a second descriptor's lock, so it is passed over
+        descriptor = _try_take(paths)
+        if descriptor is None:
+            for taken in descriptors:
+                os.close(taken)
+            return None
+        descriptors.append(descriptor)
+    return descriptors
+
+
+def _urgent_waiting(path):
+    """Whether a run of an urgent bench waits for a core: it holds the urgent file shared while it waits."""
+    descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o600)
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        os.close(descriptor)
+    return False
+
+
+def set_urgent(value=True):
+    """Give every later run of this process a core before the waiting runs of benches that are not urgent.
+    The bench whose chain is the longest takes this, so that it does not queue behind shorter work."""
+    _state["urgent"] = bool(value)
+
+
 @contextmanager
-def held(cores=1):
+def held(cores=1, urgent=None):
     """Hold cores (one, or as many as a run's threads, at most the machine's) while the body runs, taking
-    each as soon as it is free."""
+    them together once they are free and, unless the run is urgent (by default as set_urgent left this
+    process), after every waiting run of an urgent bench."""
     paths = [folder() / f"core{index}" for index in range(count())]
     wanted = min(max(int(cores), 1), len(paths))
-    descriptors = []
+    urgent_path = folder() / "urgent"
+    urgent = _state["urgent"] if urgent is None else urgent
+    marker = None
+    _update(waiting=1)
     try:
-        _update(waiting=1)
-        try:
-            while len(descriptors) < wanted:
-                descriptor = _try_take(paths)
-                if descriptor is None:
-                    clock.sleep(POLL_SECONDS)
-                else:
-                    descriptors.append(descriptor)
-        finally:
-            _update(waiting=-1)
-        _update(holding=1)
-        try:
-            yield
-        finally:
-            _update(holding=-1)
+        if urgent:
+            marker = os.open(urgent_path, os.O_RDWR | os.O_CREAT, 0o600)
+            fcntl.flock(marker, fcntl.LOCK_SH)
+        while True:
+            descriptors = None if not urgent and _urgent_waiting(urgent_path) else _try_take_all(paths, wanted)
+            if descriptors is not None:
+                break
+            clock.sleep(POLL_SECONDS)
     finally:
+        if marker is not None:
+            os.close(marker)
+        _update(waiting=-1)
+    _update(holding=1)
+    try:
+        yield
+    finally:
+        _update(holding=-1)
         for descriptor in descriptors:
             os.close(descriptor)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane_deck, link_setup, measure, run_cost, spice_env
+from bench import cores, lane_deck, link_setup, measure, run_cost, spice_env
 from model import eye, slice_map
 from model.link import model_run
 
@@ -109,6 +109,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the transmit lane through the channel and measure it.")
     parser.add_argument("--corner", default="tt", help="corner name, or ss or ff for both of a kind")
     args = parser.parse_args(argv)
+
+    # The lane's chain is the longest of the benches, so its runs take a core before the others' do
+    cores.set_urgent()
 
     # Under signoff the corner, header, netlist and folder come from the environment.
     if os.environ.get("SIGNOFF_HEADER"):

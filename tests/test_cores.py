@@ -92,3 +92,61 @@ def test_a_run_of_several_threads_holds_as_many_cores(tmp_path, monkeypatch):
     print("a run that asks for more cores than the machine has takes them all")
     with cores.held(9):
         assert free() == 0
+
+
+def hold_foreign(folder, name):
+    """Another holder of a lock file, as another process would hold it."""
+    import fcntl
+    import os
+    descriptor = os.open(folder / name, os.O_RDWR | os.O_CREAT)
+    fcntl.flock(descriptor, fcntl.LOCK_EX)
+    return descriptor
+
+
+def test_an_urgent_run_takes_the_core_first(one_core):
+    import os
+    descriptor = hold_foreign(one_core, "core0")
+    order = []
+
+    def take(name, urgent):
+        with cores.held(urgent=urgent):
+            order.append(name)
+            clock.sleep(0.05)
+
+    plain = threading.Thread(target=take, args=("plain", False))
+    plain.start()
+    clock.sleep(0.1)
+    urgent = threading.Thread(target=take, args=("urgent", True))
+    urgent.start()
+    clock.sleep(0.1)
+    print("the plain run waited first, but the urgent run takes the freed core before it")
+    os.close(descriptor)
+    plain.join(5)
+    urgent.join(5)
+    assert order == ["urgent", "plain"]
+
+
+def test_several_cores_are_taken_together(tmp_path, monkeypatch):
+    import os
+    monkeypatch.setattr(cores, "folder", lambda: tmp_path)
+    monkeypatch.setattr(cores, "count", lambda: 2)
+    monkeypatch.setattr(cores, "POLL_SECONDS", 0.01)
+    descriptor = hold_foreign(tmp_path, "core0")
+    done, release = [], threading.Event()
+
+    def flow():
+        with cores.held(2):
+            done.append("flow")
+            release.wait(5)
+
+    waiting = threading.Thread(target=flow)
+    waiting.start()
+    clock.sleep(0.1)
+    print("a two-core run waits while one core is taken, and leaves the free one to a one-core run meanwhile")
+    with cores.held(1):
+        assert done == []
+    os.close(descriptor)
+    clock.sleep(0.2)
+    assert done == ["flow"]
+    release.set()
+    waiting.join(5)
