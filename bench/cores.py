@@ -3,7 +3,7 @@
 A bench may start runs of its own side by side while signoff runs the benches side by side, so more
 simulators ran than the machine has cores. On the 8-core machine one full-driver operating-point deck took
 9.9 CPU s a run with 8 copies at once, 13.8 with 16 and 19.7 with 24, and the 16 copies took 25.8 s and the
-24 took 56.3 s of wall time, against 10.0 s for 8 (design notes, Run cost of the sign-off). So every ngspice
+24 took 56.3 s of wall time, against 10.0 s for 8 (design notes, More simulators than cores). So every ngspice
 run, and the flow on its threads, first takes its cores: lock files, as many as the machine has cores, in
 the system's temporary folder, held with flock while the run lasts and freed by the kernel when its holder
 ends, however it ends. A lock file is empty and carries nothing from one run to another; it only makes a

@@ -667,9 +667,22 @@ CI's work is budgeted at 14,400 CPU s, 12 minutes for each bench's chain and 30 
 * The search runs the replica sweep beside the comparator check, and the driver's states run one at a time beside the training run.
 * The flow skips the final report's IR drop analysis, which the bench does not read (about 3 CPU s). The CI run on 7969f69 ran the flow on two threads; it is back on four after it, because two save work only on a quiet machine (detailed route 851 against 1,180 CPU s) and cost wall time under load (608 against 387 s). The flow cannot reach 900 CPU s without changing the layout: the planted fault stops the router after two passes and must still leave violations, so the clean run always pays pin access and two full passes (661 CPU s on one thread) and about 1,000 CPU s in all.
 
-The clean-clone ``.ci/run`` on commit 7969f69 ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 25,490 CPU s: benches 19,955 (``blocks`` 1,464 to 1,653 a corner, ``lane`` 1,127 to 1,253, ``mismatch`` 818 to 982, ``flow`` 1,543, ``logic`` 139) and faults 5,535, of which the post-tap fault's two ``blocks`` reruns took 3,265. Its longest chain was ``blocks`` at ff_cold, 2,256 s, and ``make test`` took 5,318 s, of which pytest took 10.6 minutes. Two jobs outside CI (calibration decks and flow trials) ran on the machine for its first hour, so the figures read high: alone, a ``blocks`` run at tt took 1,567 CPU s, a ``lane`` at 10 ns 1,325 CPU s of which 1,054 in its ngspice run, and ``mismatch`` 512 CPU s. Of a ``blocks`` run, the training run takes about 550 to 680 CPU s, the model's choice over 45 settings about 100 CPU s (the statistical eye's product of cosines now runs in real arithmetic), the driver's states about 225 and the calibration about 450. The budget is missed on every count, and the run time stays in ``signoff/pending`` as the first recorded attempt.
+The clean-clone ``.ci/run`` on commit 7969f69 ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 25,490 CPU s: benches 19,955 (``blocks`` 1,464 to 1,653 a corner, ``lane`` 1,127 to 1,253, ``mismatch`` 818 to 982, ``flow`` 1,543, ``logic`` 139) and faults 5,535, of which the post-tap fault's two ``blocks`` reruns took 3,265. Its longest chain was ``blocks`` at ff_cold, 2,256 s, and ``make test`` took 5,318 s, of which pytest took 10.6 minutes. Two jobs outside CI (calibration decks and flow trials) ran on the machine for its first hour, so the figures read high: alone, a ``blocks`` run at tt took 1,567 CPU s, a ``lane`` at 10 ns 1,325 CPU s of which 1,054 in its ngspice run, and ``mismatch`` 512 CPU s. Of a ``blocks`` run, the training run takes about 550 to 680 CPU s, the model's choice over 45 settings about 100 CPU s (the statistical eye's product of cosines now runs in real arithmetic), the driver's states about 225 and the calibration about 450. The budget is missed on every count; this was the first recorded attempt, and the third met it (More simulators than cores, below).
 
 Calibration levels at their operating points
 --------------------------------------------
 
 The level checks at both end codes and one code below the found codes, and the level at the sweep's balance codes that fills the model, are now operating points of the calibration level in its four select and swap states, solved in one deck; each vote follows from the comparator's inputs there and the offset that the comparator check measured at that level. One transient stays at the found codes, where the comparisons lie nearest balance and kickback matters, now started from the enabled operating point, and a separate 4 ns deck gives the current with ``cal_enable`` low (the same as before to every printed digit). ``cal_found_settling_mv``, the largest gap between that transient and the operating point at the same codes, reads 0.038, 0.056 and 0.015 mV at tt, ss_hot and ff_cold. Side by side on the same loaded machine, one ngspice at a time (transistors), the held calibration fell from 1,311, 937 and 1,242 CPU s to 537, 454 and 528 at tt, ss_hot and ff_cold, and the search alone from 456, 373 and 408 to 254, 227 and 226. Every sweep, comparator and planted figure, the found codes and the judged votes stayed the same; the balance codes moved by at most 0.057 of a code, because the transient's references carried 0.016 to 0.03 mV of kickback from the previous decision that the operating point does not. With the replica B fault planted at tt the calibration stopped with 2 votes differing at code pair (127, 0), where replica B's node sits 1.65 mV below its reference and the model puts it 86 mV above. The large inputs at the end codes are no longer decided by the transistor comparator in the level, so a fault that shows only there in the level would not be seen. Tried and not kept: the replica sweep as a DC sweep (123 against 59 CPU s, every code needing gmin stepping), 0.5 ns a code (the pull-down's largest step read 1.11 % against 0.85 %), KLU in the operating-point deck (one solution failed at ff_cold). Larger gmin steps (``gminfactor=100``) brought the cold corners' operating points from 125 to 45 CPU s at ss_cold.
+
+More simulators than cores
+--------------------------
+
+The CPU seconds of the first attempt at the budget read two to two and a half times what the same runs cost on a quiet machine. On this 8-core machine, with nothing else running, ``signoff sim`` of ``blocks`` at tt took 603 CPU s (its training run 277, the driver's states 81), a ``lane`` at tt 547 CPU s (446 in its ngspice run) and ``mismatch`` at tt 230 CPU s; the 1,567, 1,325 and 512 CPU s given above for runs alone do not repeat on a quiet machine, and which other runs shared the machine when they were taken was not recorded. Copies of one full-driver operating-point deck (``state_pre0_post0_data0``, 22,000 equations) run side by side took 8.7, 8.3, 9.3, 8.8 and 9.9 CPU s a copy with 1, 2, 4, 7 and 8 copies at once, 13.8 with 16 and 19.7 with 24, and the 16 copies took 25.8 s and the 24 took 56.3 s of wall time against 10.0 s for 8: past the number of cores, each run costs more and the machine does less. Signoff ran eight benches at once and each bench started its own runs side by side (the search's sweep beside its comparator check, the training run beside the calibration, two mismatch seeds, the flow on four threads), so 16 to 28 simulators shared the 8 cores.
+
+Every ngspice run now takes a core first (``bench/cores.py``): one of eight lock files in the system's temporary folder, held with ``flock`` for the run and freed by the kernel however the run ends; the flow takes four together for its four threads, so that it holds none idle while it waits for the rest. The files are empty and pass nothing from one run to another, so no bench reads what another wrote, and a bench rerun alone under a fault simply finds every core free. A bench's ``run cost`` line now gives the time in which it waited for a core while it held none, and ``make test`` takes a bench's chain as its wall time less that wait.
+
+The post-tap fault was caught by ``eye_height``, which reran ``blocks`` at both slow corners (3,265 CPU s in the CI run on 7969f69). The flipped post tap closes the transistor lane's far-end eye as well, and the lane at tt, one run, now catches it by ``prbs_typical``. The lane stopped on a closed eye, because the model's agreement has no eye to divide by, so its bit errors were never printed; it now prints every lane figure and leaves ``eye_height_error_pct`` unmeasured, which fails ``model_agreement``. ``signoff sim`` of the lane at tt on a patched copy (schematic) counted 18 bit errors in 145 compared bits with the far-end eye at -106.5 mV against the model's -88.0 mV, in 547 CPU s.
+
+The clean-clone ``.ci/run`` on commit 49d92fe, with the core tokens and the fault on the lane, ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 9,086 CPU s: benches 7,618 (``blocks`` 579 to 635 a corner, ``lane`` 519 to 579, ``mismatch`` 207 to 263, ``flow`` 606, ``logic`` 46) and faults 1,468 (the post-tap fault's lane at tt 538, the flow fault 536, the replica B command 198 and its clean run 190, the logic fault 5). The longest chain was the lane at tt, 568 s, and ``make test`` took 1,911 s against 1,800, pytest 37 s of it. It was the second recorded attempt: CPU and chains within the budget, the wall time 111 s over it. Signoff started ``blocks`` at five corners and ``mismatch`` at three first and the lanes only 7 to 9 minutes in, and the lane at ff_cold then waited 243 s for a core, so the benches ended 22.5 minutes in with three lanes alone on the machine for their last minutes, and the faults took 8.6 minutes more, the lane's fault run 513 s of it.
+
+The third attempt starts every bench and corner at once (``signoff run -j 17``, 17 bench runs) and lets the tokens hold them to the cores, with the lane's runs first: while a lane's run waits for a core, it holds a shared lock on one more file, and the runs of other benches take no core while that lock is held. The clean-clone ``.ci/run`` on commit d6b1c97 ended SIGNOFF PASS (20 of 20 items in 1,038 s, faults 4 of 4 in 521 s) and printed 8,851 CPU s: benches 7,271 (``blocks`` 553 to 602 a corner, ``lane`` 491 to 533, ``mismatch`` 212 to 263, ``flow`` 599, ``logic`` 46) and faults 1,580 (the post-tap fault's lane at tt 544 with 18 bit errors, the flow fault 596 with 57 violations, the replica B command 220 and its clean run 216, the logic fault 5 with 78 failed checks). The longest chain was the lane at ff_cold, 539 s (606 s of wall time, 68 s of it waiting for a core), and ``make test`` and the whole ``.ci/run`` took 1,602 s. The flow took its four cores first and ran at once; the lanes waited 23 to 172 s, the ``blocks`` runs 299 to 608 s and the ``mismatch`` runs 724 to 753 s, which they spent behind the lanes. That meets the budget on all three counts: 8,851 of 14,400 CPU s, 539 of 720 s for the longest chain and 26.7 of 30 minutes. The wall time has the least margin, 198 s; the lane's fault run (518 s), which starts only when the benches end, is the most of the faults' 521 s.

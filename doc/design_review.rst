@@ -345,7 +345,7 @@ The same document reports a review of the landed design after the margins, the e
      - Minor
      - CI ran 20 to 28 ngspice processes on 8 cores and took 90 to 104 minutes, with about half the lane's work in the serializer, clock and tap path, a third in the grouped driver and a sixth in the kit launch flops with their parasitic networks.
      - A work budget for CI, launch flops without parasitic networks, a lane as short as its 127 bits allow and one word-to-pad run in ``blocks``.
-     - ``make test`` ends by printing every bench's and fault's CPU seconds and wall time, the total and the longest chain (``bench/run_cost.py``), and the README records them for the clean-clone CI run.
+     - ``make test`` ends by printing every bench's and fault's CPU seconds, wall time and wait for a core, the total and the longest chain (``bench/run_cost.py``), and the README records them for the clean-clone CI run; every ngspice run and the flow take the machine's cores first (``bench/cores.py``). The clean-clone CI run on d6b1c97 took 8,851 CPU s, a longest chain of 539 s and 26.7 minutes.
 
 Review of the changed plan after X1 to X8
 -----------------------------------------

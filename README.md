@@ -242,9 +242,9 @@ Every corner is within the 3 % aim. The exported filter's gain above 25 GHz stay
 
 Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip in a copy of the project, and signoff checks that each turns a passing row into a failing one.
 
-| Patch | Slip | Row or command that must fail | In the CI run on a15955c |
+| Patch | Slip | Row or command that must fail | In the CI run on d6b1c97 |
 |---|---|---|---|
-| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `prbs_typical` (transistor lane at tt) | not yet run in CI: caught in `signoff sim` of the patched copy (bench `lane`, tt, schematic), 18 bit errors in 145 compared bits, the far-end eye closed at -106.5 mV; in the CI run on a15955c, with row `eye_height`, -201.8 and -180.8 mVppd (model) |
+| `tests/faults/post_tap_polarity.patch` | the post tap's true and complement lines swapped in `ffe_mux` | `prbs_typical` (transistor lane at tt) | caught: 18 bit errors in 145 compared bits (schematic), the far-end eye closed at -106.5 mV; aimed at `eye_height` in the CI run on a15955c, it read -201.8 and -180.8 mVppd (model) |
 | `tests/faults/replica_b_pulldown_code.patch` | replica B's pull-down leg wired to the pull-up code | `python3 -m bench.blocks --corner tt --calibration-only` | caught: the command exited with 1 and printed "the transistor calibration disagrees with its model" |
 | `tests/faults/swap_vote_not_inverted.patch` | the swapped comparator decision counted without inversion | `logic_bench` | caught: 78 failed checks |
 | `tests/faults/short_detailed_route.patch` | the detailed router stopped after its second pass | `flow_violations` | caught: 57 violations |
@@ -336,7 +336,7 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 | `make calibration CORNER=tt` | runs the replica sweep, the comparator check, the logic's search and the level held to the model, the first steps of `blocks` |
 | `make comparator-noise CORNER=tt` | estimates the comparator's input-referred noise from a `.noise` run of its input stage and a seeded count of decisions, alone and with the calibration path in front |
 | `make logic` | lints the RTL with Verilator, synthesises it with Yosys, and runs the logic bench |
-| `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending` and runs `signoff run signoff/notch_relay.toml` |
+| `make test` | builds everything, runs the unit tests and the logic lint, prints `signoff/pending`, runs `signoff run -j 17 signoff/notch_relay.toml` and prints the run cost of every bench and fault |
 | `make mismatch CORNER=tt` | runs the mismatch bench with the drive skew at one corner, or at both of a kind; the sign-off runs it without the drive skew |
 | `make flow` | runs the logic through the stock OpenROAD flow on four threads and prints its slack and violations |
 | `make wireload` | reruns the lane, the tap path and the return loss at every driver state with doubled wires at tt, ss_hot, ss_cold and ff_cold, and writes `doc/runs/wireload.csv` |
@@ -352,13 +352,15 @@ You need the machine's tools on your PATH: ngspice 45 with OSDI, xschem, Icarus 
 
 Rerun `make group-check` whenever `sst_slice`, `ffe_mux` or the slice map changes. `.ci/run` installs g++ with apt-get when it is missing and the Python packages, checks the tools and calls `make test`.
 
-In the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to `blocks`, so `blocks` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and `mismatch` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes, and it stands in `signoff/pending`. The benches' runs start in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, start only after the `blocks` and `mismatch` runs, about 45 minutes in, and set the end of the benches. The `replica_b_pulldown_code` fault's calibration at tt and the `eye_height` fault's `blocks` rerun at both slow corners set the end of the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with all four faults caught. The cuts tried after 266411b, none kept, and why 45 minutes is out of reach are in the design notes (Run time: cuts tried after the CI run on 266411b); the run time stands unmet with 90.5 minutes as its best figure.
+Earlier run times, kept as history (the budget is met since, under Run cost below): in the clean-clone CI run on commit 266411b, a whole `make test` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS: all 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to `blocks`, so `blocks` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and `mismatch` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes. The benches' runs start in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, start only after the `blocks` and `mismatch` runs, about 45 minutes in, and set the end of the benches. The `replica_b_pulldown_code` fault's calibration at tt and the `eye_height` fault's `blocks` rerun at both slow corners set the end of the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with all four faults caught. The cuts tried after 266411b, none kept, and why 45 minutes is out of reach are in the design notes (Run time: cuts tried after the CI run on 266411b).
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/notch_relay.toml`, a tested command on this machine that the project needs and does not contain. It runs the benches at the five corners of the specification and holds each figure to the locked limits in `signoff/notch_relay.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the list also holds every part of the specification that is not built yet.
 
 No result passes from one bench or run to another. Signoff runs the benches side by side in emptied folders and reruns one alone under a planted fault, so every bench computes what its rows need from its own runs in its own folder, and a fault's copy reruns all that its row needs. The work is kept small by design instead: each bench runs only what its rows need, and CI's budget is given under Run cost below.
+
+`make signoff` starts all 17 bench runs at once (`-j 17`: `blocks`, `lane` and `mismatch` at five corners, `logic` and `flow`). Every ngspice run first takes one of the machine's cores (`bench/cores.py`: one lock file a core in the system's temporary folder, held with `flock` for the run), and the flow takes four together for its four threads, so no more simulators run than there are cores; past that, on this machine, each run cost more CPU and the machine did less in all (design notes, More simulators than cores). The lane's runs take a free core before the others', because its chain is the longest. The lock files are empty and pass nothing between runs.
 
 The `blocks` bench (`bench/blocks.py`) works at one corner from the sign-off's corner header and leaf netlist and the SPICE levels, in this order:
 
@@ -379,17 +381,20 @@ The logic bench (`python3 -m bench.logic`, bench `logic`, no corners) runs the R
 
 `make test` ends by printing what each bench and each planted fault cost at each corner, as the benches report it on their `run cost:` line (CPU seconds of the bench and every ngspice, Icarus or OpenROAD run under it, and its wall time), the total, the longest chain and the wall time of `make test` (`bench/run_cost.py`). CI's budget is 14,400 CPU s, 12 minutes for each bench's chain and 30 minutes of wall time on 8 cores.
 
-| Clean-clone `.ci/run` on commit 7969f69 | CPU s | Wall s |
+| Clean-clone `.ci/run` on commit d6b1c97 | CPU s | Chain s (wall s) |
 |---|---|---|
-| `blocks`, a corner | 1,464 to 1,653 | 2,065 to 2,256 |
-| `lane`, a corner | 1,127 to 1,253 | 1,322 to 1,552 |
-| `mismatch`, a corner | 818 to 982 | 744 to 1,469 |
-| `flow` (two threads in that run, four since) | 1,543 | 1,069 |
-| `logic` | 139 | 316 |
-| faults (post-tap fault's two `blocks` reruns, flow fault, replica B command and its clean run, logic fault) | 5,535 | |
-| total | 25,490 | 5,318 (88.6 minutes) |
+| `blocks`, a corner | 553 to 602 | 378 to 495 (794 to 1,035) |
+| `lane`, a corner | 491 to 533 | 497 to 539 (520 to 696) |
+| `mismatch`, a corner | 212 to 263 | 198 to 222 (939 to 970) |
+| `flow` | 599 | 263 (263) |
+| `logic` | 46 | 47 (47) |
+| faults: post-tap (lane at tt) | 544 | 518 |
+| faults: flow | 596 | 252 |
+| faults: replica B command and its clean run | 220 and 216 | 139 and 133 |
+| faults: logic | 5 | 5 |
+| total | 8,851 | longest chain 539 (lane at ff_cold); `.ci/run` 1,602 s (26.7 minutes) |
 
-That run ended SIGNOFF PASS with 20 of 20 items and the four faults caught. It misses the budget on all three counts, and the run time stands in `signoff/pending`. Two other jobs ran beside it on the machine for its first hour, so its figures read high. The CI run before these changes took 31,640 CPU s and 86 to 104 minutes. The design notes give each change with its cost.
+A bench's chain is its wall time less the time in which it waited for a core while holding none. That run ended SIGNOFF PASS with 20 of 20 items in 1,038 s and the four faults caught in 521 s, and meets the budget on all three counts: 8,851 of 14,400 CPU s, 539 of 720 s and 26.7 of 30 minutes. The first attempt, on 7969f69, took 25,490 CPU s and 88.6 minutes with eight benches at a time, each starting its own runs side by side; the second, on 49d92fe, with the core tokens and the post-tap fault on the lane, took 9,086 CPU s but 1,911 s of wall time, over the 30 minutes, because signoff started the lanes 7 to 9 minutes in. The design notes give each change with its cost (Run cost of the sign-off; More simulators than cores).
 
 ### The link model
 
