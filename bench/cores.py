@@ -1,15 +1,4 @@
-"""Cores for simulator runs
-
-A bench may start runs of its own side by side while signoff runs the benches side by side, so more
-simulators ran than the machine has cores. On the 8-core machine one full-driver operating-point deck took
-9.9 CPU s a run with 8 copies at once, 13.8 with 16 and 19.7 with 24, and the 16 copies took 25.8 s and the
-24 took 56.3 s of wall time, against 10.0 s for 8 (design notes, More simulators than cores). So every ngspice
-run, and the flow on its threads, first takes its cores: lock files, as many as the machine has cores, in
-the system's temporary folder, held with flock while the run lasts and freed by the kernel when its holder
-ends, however it ends. A lock file is empty and carries nothing from one run to another; it only makes a
-run wait while the cores are taken. A bench may be urgent: its waiting runs hold a shared lock on one more
-file, and the runs of other benches take no core while it is held.
-"""
+"""Cores for simulator runs"""
 
 import fcntl
 import os
@@ -101,6 +90,8 @@ def set_urgent(value=True):
     _state["urgent"] = bool(value)
 
 
+# Take a core before each run, because past one simulator a core each run cost more CPU and the
+# machine did less (design notes, More simulators than cores). A lock file carries no data.
 @contextmanager
 def held(cores=1, urgent=None):
     """Hold cores (one, or as many as a run's threads, at most the machine's) while the body runs, taking
