@@ -353,3 +353,19 @@ def test_garbled_trace_raises(tmp_path, text):
 def test_missing_trace_raises(tmp_path):
     with pytest.raises(record.RecordError, match="calibration trace"):
         record.read_trace(tmp_path / trace.FILE)
+
+
+def test_the_configuration_adds_its_own_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "ffe_choice"\nfigure = "blocks.ffe_choice_differs"\nmax = 0\n')
+    print("a row of the configuration is read beside the locked rows")
+    _, rows = record.read_limits(limits, config)
+    assert rows["ffe_choice"]["figure"] == "blocks.ffe_choice_differs"
+    assert "eye_width" in rows
+
+    print("a row in both files is refused")
+    config.write_text('[[spec]]\nname = "eye_width"\nfigure = "blocks.eye_width_ui"\nmin = 0.45\n')
+    with pytest.raises(record.RecordError, match="also in"):
+        record.read_limits(limits, config)

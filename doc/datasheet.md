@@ -26,7 +26,7 @@ notch-relay is the transmit half of a board-level retimer. It is a 25 GBd NRZ so
 
 ## Specification
 
-The sign-off run recorded as “make test (.ci/run) on commit 266411b, clean clone outside CI, 2026-12-21, 90.5 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 18 of 18 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
+The sign-off run recorded as “make test (.ci/run) on commit d6b1c97, clean clone, 2026-12-22, 26.7 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 20 of 20 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
 
 ### Corners
 
@@ -49,19 +49,21 @@ Every transistor run is made at one of these corners. The resistors and capacito
 | Differential return loss at the pad, worst from 0.1 to 12.5 GHz | transistors | 12.74 | 12.36 | 12.47 | 12.89 | 12.8 | at least 8 dB | 4.365 dB at ss_hot | met |
 | Differential swing with FFE off into 100 Ohm | transistors |  | 0.6629 | 0.6633 |  |  | at least 0.38 Vppd | 0.2829 Vppd at ss_hot | met |
 | Combined pre- and post-cursor boost | transistors | 13.91 | 13.87 | 13.88 | 13.86 | 13.91 | at least 12 dB | 1.863 dB at ff_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 36.03 | 36.2 |  |  | at most 48 UI | 11.8 UI at ss_cold | met |
-| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3866 |  |  |  |  | at most 0.8 pJ/bit | 0.4134 pJ/bit at tt | met |
-| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 96.1 | 101.4 |  |  | at least 30 mVppd | 66.1 mVppd at ss_hot | met |
-| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 3.467 | 2.534 | 0.3588 | 4.463 | 4.95 | at most 20 % | 15.05 % at ff_cold | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 36.04 | 36.2 |  |  | at most 48 UI | 11.8 UI at ss_cold | met |
+| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3829 |  |  |  |  | at most 0.8 pJ/bit | 0.4171 pJ/bit at tt | met |
+| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 90.22 | 104.2 |  |  | at least 30 mVppd | 60.22 mVppd at ss_hot | met |
+| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 1.754 | 1.76 | 0.423 | 4.499 | 4.52 | at most 20 % | 15.48 % at ff_cold | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 |  |  |  |  | at most 0 | 0 at tt | met |
-| PRBS7 bits compared through pads and channel | transistors | 218 |  |  |  |  | at least 127 | 91 at tt | met |
+| PRBS7 bits compared through pads and channel | transistors | 145 |  |  |  |  | at least 127 | 18 at tt | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 | 0 | 0 | 0 | 0 | at most 0 | 0 at tt | met |
-| PRBS7 bits compared through pads and channel | transistors | 218 | 217 | 217 | 218 | 218 | at least 127 | 90 at ss_hot | met |
+| PRBS7 bits compared through pads and channel | transistors | 145 | 144 | 144 | 145 | 146 | at least 127 | 17 at ss_hot | met |
 | Failed checks of the self-checking logic bench around the model | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | Output bits unknown after reset in Icarus | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | Worst setup slack of the routed logic at the slow and fast corners | layout | 0.0173 |  |  |  |  | at least 0 ns | 0.0173 ns at tt | met |
 | Worst hold slack of the routed logic at the slow and fast corners | layout | 0.0141 |  |  |  |  | at least 0 ns | 0.0141 ns at tt | met |
 | Routing and design-rule violations of the routed logic | layout | 0 |  |  |  |  | at most 0 | 0 at tt | met |
+| The model's FFE choice by superposition differs from the lane's held setting (1) or not (0) | model | 0 | 0 | 0 | 0 | 0 | at most 0 | 0 at tt | met |
+| Level of the slices' pulse from the training run over the full driver's static FFE-off swing (model, transistors) | model | 1.031 | 1.142 | 1.051 | 1.076 | 1.075 | 0.85 to 1.3 | 0.1585 at ss_hot | met |
 
 The model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the bits-compared rows give the count of each run.
 
@@ -71,8 +73,8 @@ Stretch rows are printed by the sign-off and gate nothing.
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Estimated far-end eye width at 1e-12 | model | 0.6399 | 0.619 | 0.6258 | 0.6434 | 0.6402 | at least 0.45 UI | 0.169 UI at ss_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors | 36.95 | 36.03 | 36.2 | 37.39 | 37.51 | at most 36 UI | -1.512 UI at ff_cold | missed |
+| Estimated far-end eye width at 1e-12 | model | 0.6233 | 0.5921 | 0.6224 | 0.6047 | 0.6047 | at least 0.45 UI | 0.1421 UI at ss_hot | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors | 36.95 | 36.04 | 36.2 | 37.39 | 37.51 | at most 36 UI | -1.514 UI at ff_cold | missed |
 
 ### Planted faults
 
@@ -82,14 +84,14 @@ The run planted 4 faults, each in its own copy of the project, and caught 4. A f
 |---|---|---|---|---|
 | `swap_vote_not_inverted` | spec:logic_bench | caught | RTL | 78 at tt (at most 0) |
 | `short_detailed_route` | spec:flow_violations | caught | layout | 57 at tt (at most 0) |
-| `post_tap_polarity` | spec:eye_height | caught | model | -205.2 mVppd at ss_hot (at least 30), 2 values from -205.2 to -181.6, 2 outside |
 | `replica_b_pulldown_code` | command | caught | signoff | the command exited with 1 and printed 'the transistor calibration disagrees with its model' |
+| `post_tap_polarity` | spec:prbs_typical | caught | transistors | 18 at tt (at most 0) |
 
 ### Calibration and lane
 
 These figures give the codes that the logic found, the range of the trim, and the eyes and CPU time of the lane.
 
-The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit 266411b, clean clone outside CI, 2026-12-21, 90.5 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
+The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit d6b1c97, clean clone, 2026-12-22, 26.7 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -103,14 +105,14 @@ The figures come from the source given in each row, in the run recorded as “ma
 | largest pull-up trim step (% of the leg) | transistors | 0.8267 | 0.6627 | 0.6838 | 1.033 | 1.049 |
 | largest pull-down trim step (% of the leg) | transistors | 0.8452 | 0.6726 | 0.6971 | 1.097 | 1.191 |
 | calibration current with `cal_enable` low (uA) | transistors | 0.1072 | 1.124 | 0.04364 | 2.164 | 0.04163 |
-| pre-cursor slices chosen by the model | model | 1 | 2 | 2 | 1 | 1 |
+| pre-cursor slices chosen by the model | model | 2 | 3 | 2 | 2 | 2 |
 | post-cursor slices chosen by the model | model | 8 | 8 | 8 | 8 | 8 |
-| latency of the last bit of the word (UI) | transistors | 51.95 | 51.03 | 51.2 | 52.39 | 52.51 |
-| far-end eye height of the lane, noiseless (mVppd) | transistors | 145.7 | 129.2 | 135.6 | 155.8 | 155.6 |
-| pad eye height of the lane (mVppd) | transistors | 279.7 | 221.1 | 220.8 | 294.8 | 294.1 |
-| largest pad crossing offset from the UI grid (ps) | transistors | 1.389 | 1.321 | 1.487 | 1.358 | 1.304 |
-| ngspice CPU time of the lane run (s) | transistors | 1501 | 1455 | 1469 | 1532 | 1566 |
-| CPU time of the whole lane bench (s) | transistors | 1504 | 1459 | 1472 | 1535 | 1570 |
+| latency of the last bit of the word (UI) | transistors | 51.95 | 51.04 | 51.2 | 52.39 | 52.51 |
+| far-end eye height of the lane, noiseless (mVppd) | transistors | 145.9 | 116.4 | 135.6 | 152.7 | 152.4 |
+| pad eye height of the lane (mVppd) | transistors | 232.6 | 177.4 | 222.7 | 245 | 244.3 |
+| largest pad crossing offset from the UI grid (ps) | transistors | 1.397 | 1.362 | 1.378 | 1.366 | 1.346 |
+| ngspice CPU time of the lane run (s) | transistors | 415.6 | 396.8 | 409.4 | 422.7 | 437.1 |
+| CPU time of the whole lane bench (s) | transistors | 511.1 | 491.4 | 511.6 | 512.7 | 532.9 |
 
 ### Plots
 
@@ -530,7 +532,7 @@ You can run the transmitter in your own channel with an IBIS-AMI simulator. `mak
 
 | Parameter | Type | Values | Default | Description |
 |---|---|---|---|---|
-| `pre_slices` | Integer, Range | 0 to 4 | 1 | Slices of the 30 that drive the pre-cursor tap |
+| `pre_slices` | Integer, Range | 0 to 4 | 2 | Slices of the 30 that drive the pre-cursor tap |
 | `post_slices` | Integer, Range | 0 to 8 | 8 | Slices of the 30 that drive the post-cursor tap |
 | `corner` | String, Corner | `tt` (typ), `ss_hot` (min), `ff_cold` (max) | the IBIS column | Response corner for the typ, min and max IBIS columns |
 
@@ -539,16 +541,16 @@ The check runs the export as a simulator does, over a Touchstone file of the cha
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | output resistance (Ohm) | 50.16 | 50.85 | 49.56 |
-| C_comp (fF) | 60.49 | 57.39 | 62.91 |
+| C_comp (fF) | 60.48 | 57.36 | 62.91 |
 | ramp 20 to 80 %, rise (ps) | 2.733 | 3.608 | 2.401 |
 | ramp 20 to 80 %, fall (ps) | 3.349 | 4.946 | 2.803 |
-| export's reconvolution of its run (%) | 0.3168 | 2.373 | 0.1712 |
-| eye height, transistors (mV) | 104.7 | 99.14 | 109.9 |
-| eye height, export (mV) | 104.4 | 100.4 | 109.9 |
-| height difference (%) | -0.2154 | 1.244 | -0.01621 |
-| eye width, transistors (ps) | 32.44 | 33 | 32.52 |
-| eye width, export (ps) | 31.99 | 32.72 | 31.96 |
-| width difference (%) | -1.413 | -0.8319 | -1.718 |
+| export's reconvolution of its run (%) | 0.5992 | 3.109 | 0.5288 |
+| eye height, transistors (mV) | 103.3 | 99.12 | 109.5 |
+| eye height, export (mV) | 104.4 | 100.2 | 109.9 |
+| height difference (%) | 1.061 | 1.111 | 0.3941 |
+| eye width, transistors (ps) | 32.53 | 33.1 | 32.6 |
+| eye width, export (ps) | 32 | 32.74 | 31.97 |
+| width difference (%) | -1.619 | -1.088 | -1.913 |
 
 ![Noiseless far-end eye opening, transistors against the export](img/ami_check_eyes.png)
 
