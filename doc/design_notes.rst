@@ -1,7 +1,476 @@
 Design notes
 ============
 
-Each entry is a failure met while building notch-relay, with its cause and its fix.
+These notes describe the blocks of notch-relay and how each bench works, with the figures that the datasheet does not hold, and then give each failure met while building, with its cause and its fix.
+
+Benches and method
+------------------
+
+The datasheet (Specification) gives the binding rows from the clean-clone CI run on commit d6b1c97, and its later sections give the records of the characterisation runs made outside CI. The figures here are those that the datasheet does not hold, each with the run that made it.
+
+Blocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Level
+     - Source
+     - Function
+   * - clock_buffer
+     - leaf
+     - ``xschem/clock_buffer.sch``
+     - non-inverting buffer for one 6.25 GHz phase
+   * - div2
+     - leaf
+     - ``xschem/div2.sch``
+     - static divide-by-two with asynchronous reset
+   * - dlatch
+     - leaf
+     - ``xschem/dlatch.sch``
+     - clocked CMOS D latch, transparent while ``ck`` is high
+   * - mux2
+     - leaf
+     - ``xschem/mux2.sch``
+     - clocked 2:1 selector
+   * - retime_latch
+     - leaf
+     - ``xschem/retime_latch.sch``
+     - lvt D latch with ``q`` and ``qb``, its complement clock made inside, transparent while ``ck`` is high
+   * - mux4
+     - leaf
+     - ``xschem/mux4.sch``
+     - quarter-rate 4:1 selector, each 1-UI window a NAND3 and a NOR3 of the data and two adjacent phases onto one shared output stage
+   * - tap_buffer
+     - leaf
+     - ``xschem/tap_buffer.sch``
+     - two-inverter buffer from a mux4 onto one 15-slice segment of a tap line
+   * - sst_slice
+     - leaf
+     - ``xschem/sst_slice.sch``
+     - identical tap selectors on both pins, predriver, trimmed legs in which each sub-leg is a pull-up and a pull-down switch into one resistor, every switch 30 % of its coded sub-leg, with one-fin devices stacked below weight 3; ``mult`` sets the number of parallel slices
+   * - replica_leg
+     - leaf
+     - ``xschem/replica_leg.sch``
+     - one slice's pull-up and pull-down legs, the same sub-legs and predriver gates, each leg enabled on its own, in series with 30 times the pin inductor's resistance
+   * - input_swap
+     - leaf
+     - ``xschem/input_swap.sch``
+     - transmission-gate swap of the comparator inputs
+   * - strongarm
+     - leaf
+     - ``xschem/strongarm.sch``
+     - StrongARM latch with an SR latch on its output, each input device 16 parallel 2-fin units
+   * - calibration_select
+     - leaf
+     - ``xschem/calibration_select.sch``
+     - selects replica A and 3/4 VDD or replica B and VDD/2 onto the comparator, and switches off the reference string
+   * - mux2_latch
+     - SPICE
+     - ``spice/mux2_latch.sp``
+     - flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2
+   * - serializer
+     - SPICE
+     - ``spice/serializer.sp``
+     - clock buffers, dividers, ranks 1 and 2
+   * - ffe_mux
+     - SPICE
+     - ``spice/ffe_mux.sp``
+     - retiming latch chains, a true and a complement mux4 for each tap, twelve segment tap buffers
+   * - driver
+     - SPICE
+     - ``spice/driver.sp``
+     - 30 sst_slice on the two pad buses, 15 on each tap-line segment, and a 200 pH pin inductor from each bus to its pad
+   * - transmitter_core
+     - SPICE
+     - ``spice/transmitter.sp``
+     - serializer and ffe_mux, out to the twelve segment lines
+   * - calibration
+     - SPICE
+     - ``spice/calibration.sp``
+     - replica A against the off-chip reference, replica B (a pull-up over two 1.5 kOhm resistors over a pull-down), the 3/4 VDD and VDD/2 reference string, the selection, swap and comparator
+   * - transmitter
+     - SPICE
+     - ``spice/transmitter.sp``
+     - the IP top: transmitter_core, driver and calibration
+   * - logic
+     - SystemVerilog
+     - ``rtl/``
+     - word mux, PRBS7 and PRBS31, impedance calibration, bring-up sequencer, FFE taps, registers (top ``tx_logic``, described in the Transmitter logic README)
+
+Leaf cells are xschem schematics drawn with the project's own ASAP7 device symbols (``xschem/asap7/``), which write the junction areas and perimeters from the fin count and a multiplier ``m``. Every leaf schematic but ``xschem/dlatch.sch`` is written by a script in ``xschem/generate/`` through one schematic writer, so you edit the script, not the ``.sch`` file. The D latch is drawn by hand. Every local net carries 0.15 fF, and every level above the leaf cells carries one estimated wire capacitor on each net between cells. Resistors and capacitors are ideal and follow the corner through ``res_scale`` and ``cap_scale``. The channel (``bench/channel.sp``) and the AC-coupled receiver (``bench/receiver.sp``) belong to the testbench, not to the IP.
+
+Every element line of ``sst_slice`` carries ``m={mult}``, because ngspice applies an ``m=`` on the X line to the plain resistors and capacitors but not to the OSDI FinFETs. Slices on the same segment and tap are the same circuit on the same nodes, so a transistor run that carries data uses the driver grouped by segment and tap (``grouped`` in ``spice/generate/driver.py``, from the slice map in ``model/slice_map.py``). That is two instances of 15 with FFE off and four at pre 4 and post 8. The IP's driver keeps its 30 slices.
+
+The blocks bench
+~~~~~~~~~~~~~~~~
+
+The ``blocks`` bench (``bench/blocks.py``) works at one corner from the sign-off's corner header and leaf netlist and the SPICE levels, in this order:
+
+1. The calibration search (``link_setup.search``). The replica legs are swept over their codes with VDD/4 across each, and the transistor ``input_swap`` and ``strongarm`` are clocked in both swap states against the behavioural comparator of the logic bench, which gives each level's offset. The calibration level gives the references as the comparator sees them, and the RTL runs its bring-up in Icarus under cocotb on the calibration model filled from these (``bench/logic/calibrate.py``). The bench prints ``pu_code``, ``pd_code`` and ``cal_failure_code``, the range margins and the largest step, and fails if the calibration fails.
+2. The held calibration (``link_setup.calibrate``). The transistor calibration level is held against the model at both end codes, one code below and at the found codes, and a planted 3 mV comparator offset must be cancelled by the swapped pair. The bench fails if a transistor vote differs from the model's (``cal_vote_mismatches``).
+3. One training run, beside steps 2 and 4. This is a word-to-pad run (the lane deck, 6.25 ns, driver grouped, into the channel deck) at the FFE setting that the lane holds for the corner (``SETTINGS`` in ``bench/lane.py``). The model deconvolves the run's response (the run fails if the untruncated window reconvolves the bits with more than 4 % error) and gives ``eye_height_mv`` and ``eye_width_ui`` at that setting from the untruncated window, so the truncated tail's level stays in the eye. The eye from the truncated response is printed beside it. The model then takes one FFE-off pulse out of the run's taps by least squares, chooses a setting by superposition over pre 0 to 4 and post 0 to 8, and prints ``ffe_choice_differs``, which is 1 when its choice is not the lane's setting (row ``ffe_choice``). The level of that pulse over the full driver's static FFE-off swing is ``pulse_level_ratio`` (row ``pulse_level``). A flipped tap hides from the reconvolution, because least squares folds it into a short filter, but it moves this level. A flipped post reads 2.6 and 3.0 times at the slow corners' settings, and a flipped pre 1.4 and 1.75 times.
+4. The full 30-slice driver at the found codes is biased into its 100 Ohm load at FFE off, at the lane's setting and at pre 4 with post 8, each with the data at 1 and at 0. Each state gives ``zout_ohm`` (the small-signal impedance of each pin at 10 MHz, farthest from 50 Ohm over every state) and ``return_loss_db`` (the lowest differential return loss against 100 Ohm from 0.1 to 12.5 GHz, with the channel deck's 150 fF pad on each pin), each with every state's figure beside it. Each state is one S-parameter sweep at the pins and the pad buses on one operating point. ``pad_capacitance_ff`` is the driver's own capacitance at 12.5 GHz, taken on the driver's side of the pin inductors at FFE off from the same sweep. ``swing_vppd`` comes from the FFE-off states, and ``boost_db``, the transition level over the steady level at pre 4 and post 8, has the model's Nyquist-over-DC gain of the same setting beside it. The driver's chords under its load are compared with replica A into the reference resistor and replica B at its own midpoint.
+
+The calibration is thus the RTL's own search, run in Icarus on the calibration model filled at each corner from the transistor replica sweep, comparator and level, and then held against the transistor level at both ends of the trim, one code below and at the found codes. The driver figures are measured on the full 30-slice driver at the found codes, in every state that the lane uses.
+
+The lane bench
+~~~~~~~~~~~~~~
+
+The ``lane`` bench (``bench/lane.py``) runs its own calibration search (step 1 above) and channel fit, and no training run. It runs at the FFE setting that it holds for the corner, the setting that ``blocks`` trains at and holds its model's choice to, so a change that moves the choice fails ``ffe_choice`` at once and the setting is then updated in ``bench/lane.py``. Kit flip-flops clocked by the returned ``ck1g5625`` through four kit buffers launch PRBS7 words into ``transmitter_core``, whose tap lines drive the grouped driver. The pads drive the channel, and the receiver's differential voltage is sampled and compared with the bits sent. The model then deconvolves the lane's own run and prints ``eye_height_error_pct``, the size of the difference between its noiseless far-end eye over the lane's compared bits and the lane's own. The calibration and training steps are in ``bench/link_setup.py``, and the lane deck with its ngspice runner is in ``bench/lane_deck.py``, which both benches and the driver bench import.
+
+The lane's energy counts the transmitter's own supply only, the clock buffers included, at the lane's FFE setting.
+
+The link model
+~~~~~~~~~~~~~~
+
+The model (``model/``) works from a word-to-pad run. ``response.py`` solves the pad's symbol response by Tikhonov-regularised least-squares deconvolution on a 2.5 ps grid, with the regularisation chosen by generalised cross-validation. It reconvolves the run's bits with the whole deconvolved window to check it, failing the run above 4 % (the mean absolute error as a percentage of the mean absolute pad voltage), and then truncates it to the shortest span that holds 99.9 % of its energy, printing that cut's own loss as ``truncation_loss_pct``. ``channel.py`` fits the channel from the pad voltage to the receiver voltage, from the channel deck's AC run, with scikit-rf's vector fit after the bulk delay is taken out, and checks the fit within 0.5 dB of ngspice to 25 GHz and its UI pulse against the IFFT of the data. ``ffe.py`` builds the response of any setting from the FFE-off one by superposition of slices and chooses the setting with the tallest statistical eye. ``eye.py`` gives the statistical eye at 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, its bathtub, and the noiseless eye over a given bit sequence. Rates from the model are estimates under that noise and jitter. ``slice_map.py`` is the FFE slice map that the model and the driver generator share, and ``sampling.py`` holds the bit sampling and phase choice that the lane measurement also uses. The model imports nothing from ``bench/``, and a unit test holds it to that and keeps ``bench/`` free of import cycles.
+
+The logic bench
+~~~~~~~~~~~~~~~
+
+The logic bench (``python3 -m bench.logic``, bench ``logic``, no corners) runs the RTL in Icarus under cocotb and closes the calibration loop around the Python model of the replica legs and the comparator, which it gives its own parameters for each case. It counts every check and prints ``checks`` and ``failures``. A plain Icarus run of ``tx_logic`` then lists every output bit after reset and prints ``unknown_outputs``, the count of bits that are x or z.
+
+In the clean-clone CI run on commit a15955c (RTL in Icarus 13 under cocotb around the calibration model) the logic bench made 230 checks with no failure, among them 20 restarts with 1 mV rms of comparator noise at the ss_hot legs and offsets of ±20 mV, and the reset test found no unknown output bit after reset. ``make logic`` lints the RTL with Verilator and synthesises it with Yosys with no warning.
+
+The mismatch bench
+~~~~~~~~~~~~~~~~~~
+
+The ``mismatch`` bench (``bench/mismatch.py``) draws a threshold offset (``delvtrand``, 10 mV sigma) for every FinFET of the calibration path and of the driver from 8 fixed seeds a corner, named in the bench. For each seed it sweeps that seed's replica legs, measures its comparator's offset, runs the RTL's search in Icarus on the model filled from them, and measures the full 30-slice driver, every slice with its own offsets, at the codes found. The sign-off runs this at every corner, two seeds at a time (``python3 -m bench.mismatch --without-skew``), and prints ``zout_ohm`` for the row ``zout_mismatch`` with each seed's figures beside it. ``make mismatch`` also runs one tap-line segment of 15 ungrouped slices through the real retiming latch, mux4 pair and tap buffers with each seed's offsets, and gives the padp to padn drive skew and the narrowest one-UI pulse. That sweep needs a tap-line run for every seed, so it is kept out of CI, and its record is ``doc/runs/mismatch.csv``.
+
+In the clean-clone CI run on commit a15955c (transistors) every seed calibrated with failure code 0, and the impedance stayed well inside its row. The comparator's offset sigma and the bench's CPU time were as follows. The plan's budget for the offset sigma is 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - comparator offset sigma at 3/4 VDD and VDD/2 over the 8 seeds (mV)
+     - 4.33, 2.94
+     - 2.86, 2.85
+     - 4.55, 4.10
+     - 6.65, 5.16
+     - 6.27, 5.39
+   * - CPU time of the bench in the sign-off's form (s)
+     - 1586
+     - 1425
+     - 1605
+     - 2105
+     - 2115
+
+Two of the plan's budgets are missed and stand in ``signoff/pending``. At ss_cold the one-UI pulse at nominal skew plus 3 sigma is 32.96 ps against 34 ps (``signoff sim`` of the bench with the drive skew on the stacked slice, 3,464 CPU s, record ``doc/runs/mismatch.csv``, transistors), because the true and complement chains of a segment carry 1.74 ps sigma of skew, twice the plan's estimate of 0.8 ps. On the slice before the stacked legs ss_hot gave 32.89 ps, and the skew was not rerun at the other corners on the final slice. The comparator's offset sigma at the fast corners is above the plan's 5 mV, which the trim range still absorbs at these seeds. Eight seeds give a sigma to within about a quarter of its value, so these are estimates.
+
+The logic flow
+~~~~~~~~~~~~~~
+
+``make flow`` (``bench/flow.py``, bench ``flow`` in CI, no corners) runs the kit's stock OpenROAD flow on the logic with ``flow/config.mk`` and ``flow/constraint.sdc`` in its own folder on four threads. It synthesises at the slow Liberty corner with ``clk_word`` at 640 ps, times at the slow and fast corners with a 5 % derate, and makes the repair after the clock tree that the flow's notes advise. The bench reads the flow's own reports, prints ``setup_slack_ns``, ``hold_slack_ns`` and ``route_violations``, and fails when one of the reports or a section is missing.
+
+The record ``doc/runs/flow.csv`` comes from the flow bench of the sign-off run written 2026-12-21 10:12 UTC (791 s of flow, a routed layout of the logic), and the datasheet (Logic flow) gives its worst slacks, cells, area and run time. The same run's slacks at each corner were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - setup slack (ns)
+     - 0.0173
+     - 0.2329
+     - at least 0
+   * - hold slack (ns)
+     - 0.0342
+     - 0.0141
+     - at least 0
+
+The register-bus inputs, with their 200 ps input delay, set the worst setup slack.
+
+Tap-path testbench
+~~~~~~~~~~~~~~~~~~
+
+The tap-path testbench (``make tap-path CORNER=all``, ``bench/tap_path.py``) drives the real clock buffers, ``ffe_mux`` and the grouped driver at pre 4 and post 8 with PRBS7 on the four lanes for 160 UI, at each corner's own slice codes (the DC sweep's, in ``bench/slice_dc_sweep.py``). A one-UI pulse is measured at the slice's drive node at VDD/2. The drive skew compares each ``drive_p`` crossing with the opposite ``drive_n`` crossing in the same slice, and the window spread is the largest less the smallest mean one-UI pulse of the four mux4 windows, over the six mux4 outputs and the twelve tap lines. Setup slack of a retiming latch runs from the last change of its input to its closing edge, and window slack from the last change of its outputs to the opening of the mux4 window that selects them. Hold slack runs from the closing edge or window to the next change. The datasheet (Tap path) gives the figures of the record ``doc/runs/tap_path.csv``, transistor-level schematic runs outside CI on the stacked slice with the pin inductor. They did not move from the slice before.
+
+Grouped driver check
+~~~~~~~~~~~~~~~~~~~~
+
+``make group-check`` runs the lane deck over its first 2.5 ns at tt with the 30-slice and with the grouped driver. On the stacked slice with the pin inductor the largest difference of ``padp - padn`` is 0.0189 mV with FFE off and 0.0212 mV at pre 4 and post 8 under the lane's own step control, above the check's 0.01 mV. With ``python3 -m bench.group_check --fixed-step``, which puts both runs on one time grid, it is 0.000014 and 0.0000085 mV. The circuits match, and the two runs' time steps part them (Grouped driver and step control, below, and ``signoff/pending``). The grouped runs took 0.32 and 0.38 of the full runs' CPU time. These are transistor runs outside CI.
+
+Wire-load rerun
+~~~~~~~~~~~~~~~
+
+Nothing analog is drawn on ASAP7, so ``make wireload`` (``bench/wireload.py``) stands in for the extracted layout. At tt, ss_hot, ss_cold and ff_cold it calibrates and chooses the FFE setting once, then reruns the transistor lane, the tap-path testbench and the full driver's return loss over every state that the lane uses with the wire capacitors of the six mux4 outputs, the tap-line segments, the driver's nets and the pads doubled, and prints each margin's shift against the plain run of the same corner. The record, ``doc/runs/wireload.csv``, holds tt, ss_cold and ff_cold, whose runs all finished, from runs outside CI on the stacked slice with the pin inductor (``python3 -m bench.wireload --record --corner tt,ss_cold,ff_cold``), and the datasheet (Wire-load shifts) gives its figures. The tt and ss_cold runs were made before the word-to-pad runs were cut to 6.25 ns. The ff_cold runs were made on commit 8df1920 (``python3 -m bench.wireload --corner ff_cold --jobs 3``), with the FFE-off run at 6.25 ns and each driver state on one sweep. The two eye estimates at 1e-12 come from the model, which deconvolves each lane run, and every other figure from the transistor runs.
+
+ss_hot is not in the record. At ss_hot (codes 84 and 79, pre 2 post 8) the return loss is 12.37 dB plain and 11.79 dB doubled, the tap path gives 37.72 and 35.93 ps of narrowest pulse, 0.77 and 1.40 ps of skew and 1.09 and 1.99 ps of window spread, and the plain lane made no error in 217 bits at 36.03 UI of latency. The doubled lane made no error in 216 bits, but its response reconvolves the run with 4.34 % error, above the model's 4 % limit, so it gives no model figure (Model check failed on the doubled-wire lane at ss_hot, below, and ``signoff/pending``). These come from the runs' own figures in ``build/runs/wireload_ss_hot/``, outside the record, and are transistor figures. At ff_cold (codes 27 and 26, pre 1 post 8), which had the lowest return loss before the pin inductor, both lanes made no error in 218 bits, and each lane's response reconvolves its run with 1.23 and 1.24 % error.
+
+With the wires doubled every row of the specification still holds where it was run, and return loss keeps about 3.8 dB at its worst. The drive skew reaches 1.98 ps of its 2 ps budget and the window spread 1.99 ps at the slow corners, so a drawn layout must keep the tap lines near the estimates.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed`` (``bench/crossed.py``) runs each block's shortest testbench once at five corners that cross the locked ones within the specification's ranges, defined in ``bench/crossed_corners.toml``. These are the calibration with the RTL's search, the full driver at the found codes over the lane's states (FFE off and pre 4 with post 8, each at data 1 and 0) with the pin inductance also 10 % low and high, the clock buffer, divider, latch and serializer testbenches, and the tap path. The record is ``doc/runs/crossed.csv``, transistor runs outside CI on the stacked slice with the pin inductor, and the datasheet (Crossed corners) gives its figures. The driver steps were rerun on their own after the first crossed run, in which they stopped on a clash between two driver states' seed files, since fixed.
+
+No block stops working. Every step of both replica legs rises at every crossed corner, and the calibration ends with failure code 0 and no vote differing from the model at each of them, with range margins of at least 28.3 % and a largest step of at most 1.05 %. The serializer compares 7 words with no error at each corner. The driver's own capacitance is above the plan's 30 fF everywhere (``signoff/pending``), and its impedance is taken at the FFE-off and pre 4 post 8 states only, since the crossed bench makes no FFE choice.
+
+Code drift
+~~~~~~~~~~
+
+``make drift`` (``bench/drift.py``) finds the codes at 0 °C and at 105 °C for each process, at its locked supply and passives, and measures the driver's impedance at the other temperature with them. You should recalibrate (write ``START``) after a large change of temperature. The record ``doc/runs/drift.csv`` holds transistor runs outside CI on the slice before the stacked low weights and the pin inductor (commit 02280e8), and the datasheet (Code drift) gives its figures. It was not rerun on the final slice, so its codes are those of that slice.
+
+Block testbenches
+~~~~~~~~~~~~~~~~~
+
+Block figures come from block testbenches, each a transistor-level schematic run except the channel, which is a passive deck and the same at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Testbench
+   * - channel differential insertion loss at 12.5 GHz
+     - 14.01 dB (3.01 dB at 1 GHz, 23.2 dB at 25 GHz)
+     - ``bench/channel_ac_tb.sp``
+   * - slice codes nearest 1.5 kOhm, pull-up and pull-down
+     - 48 and 46 at tt, 79 and 74 at ss_hot, 72 and 69 at ss_cold, 26 and 25 at ff_hot, 24 and 22 at ff_cold
+     - ``bench/slice_dc_sweep.py``, every corner, on the stacked slice (runs in ``build/runs/slice_dc_tb_CORNER``, outside CI)
+   * - slice leg trim range at tt
+     - pull-up 2519 to 901 Ohm (2.80:1), pull-down 2486 to 879 Ohm (2.83:1)
+     - ``bench/slice_dc_sweep.py``, tt
+   * - largest trim step
+     - 1.18 % of the leg (pull-down)
+     - ``bench/slice_dc_sweep.py``, ff_cold
+   * - driver impedance on the tt codes
+     - 50.0 Ohm at tt, 62.8 at ss_hot, 39.7 at ff_cold
+     - ``bench/slice_dc_sweep.py``
+   * - serializer, lane change after ck0
+     - 123 ps at tt (7 words, 0 errors), 153 ps at ss_hot, where the check then matched only 1 word because it keyed on the first word clock edge after reset (Serializer check lost the first word clock edge, below)
+     - ``bench/serializer_tb.sp`` with ``bench/serializer_check.py``, run on the first lane's cells
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The post-tap fault is caught by the transistor lane at tt, one run, rather than by rerunning the ``blocks`` bench at both slow corners for ``eye_height``. The lane then prints its bit errors and leaves the model's agreement unmeasured, since a closed eye has nothing to agree with. The replica B fault is caught by the calibration at tt, which holds the transistor level to the model, rather than by rerunning the ``mismatch`` bench at five corners, so CI plants all four faults. Signoff runs that fault's command on a clean copy first, where it must not print the fault's line.
+
+Using the IBIS-AMI export
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make`` builds ``build/ami/notch_tx.so`` from the committed ``ami/notch_tx.cpp`` and its generated table ``ami/notch_tx_tables.h``, and copies ``ami/notch_tx.ibs`` and ``ami/notch_tx.ami`` beside it. Point your simulator at ``build/ami/notch_tx.ibs``, whose ``[Algorithmic Model]`` names the library and the ``.ami`` file. The AMI model's FFE is set by ``pre_slices`` (0 to 4) and ``post_slices`` (0 to 8), by default pre 2 and post 8, the lane's setting at tt. Its ``corner`` parameter has format Corner, so the simulator sends the response that matches its IBIS column. In Python, pyibis-ami loads the files like this:
+
+.. code-block:: python
+
+   from ctypes import c_double
+   from pyibisami.ami.configurator import AMIParamConfigurator
+   from pyibisami.ami.model import AMIModel, AMIModelInitializer
+   from pyibisami.ibis.file import IBISModel
+
+   ibis = IBISModel("build/ami/notch_tx.ibs")                      # finds notch_tx.so and notch_tx.ami
+   config = AMIParamConfigurator(open("build/ami/notch_tx.ami").read())
+   config.sim_corner = "typ"                                       # typ, min or max: tt, ss_hot or ff_cold
+   config.set_param_val(["Model_Specific", "pre_slices"], 4)
+   config.set_param_val(["Model_Specific", "post_slices"], 8)
+   init = AMIModelInitializer(config.input_ami_params, info_params=config.info_ami_params,
+                              sample_interval=c_double(2.5e-12), bit_time=c_double(40e-12))
+   init.channel_response = impulse                                 # your channel's impulse response in V/s
+   model = AMIModel("build/ami/notch_tx.so")
+   model.initialize(init)                                          # model.initOut is the filtered impulse
+   print(model.msg.decode())                                       # AMI_Init reports every refusal here
+
+The export's transistor runs were made with the kit's extracted launch flops, which the lane deck has since replaced by their netlist without parasitics. The launch is stimulus, and the export's response is taken from the measured launch edges.
+
+PRBS31 long run
+~~~~~~~~~~~~~~~
+
+``make longrun`` (record ``doc/runs/longrun.csv``, the link model's estimate) sends 999,972 counted bits of PRBS31 through ``AMI_GetWave`` at pre 1 and post 8 and through the model's channel fit, with 1 mV rms of Gaussian noise and 0.5 ps rms of sampling jitter (seeds 31001 and 31002), and counts the errors of a 0 V slicer at 129 phases over two UI. The datasheet (PRBS31 long run) gives its figures. The bathtubs agree closely down to about 1e-3, and on the early edge of the eye the count then runs above the statistical bathtub, by up to 1.3 to 1.9 decades at 1e-5 and 0.4 to 0.6 decades where 100 or more errors were counted. The same count of independent random bits (seed 31003) stays within 0.02 to 0.17 decades of the statistical bathtub, so the difference comes from PRBS31 and not from the model. Within its first 10^6 bits from the all-ones register, PRBS31 holds nine runs of 26 to 30 equal bits (from bits 31, 2,047, 262,143, 262,174, 264,190, 524,286, 524,317, 526,333 and 786,429), where as many independent bits would hold one with a chance of about 1.5 %. The early edge suffers most after long runs. At 0.39 UI before the centre at tt, 12 of the 15 errors of a recount fall within 3,000 bits after one of them. This record was made from the export before its ripple repair, at that export's default of pre 1 and post 8, and ``make longrun`` was not rerun on the repaired export.
+
+Results of the CI run on a15955c
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of ``make test`` (``.ci/run``) on commit a15955c ended SIGNOFF PASS with all 18 specification items met and the four planted faults caught (benches ``blocks``, ``lane``, ``mismatch``, ``logic`` and ``flow``). The figures below are those of that run that the datasheet does not give, with the FFE setting and the lane's own eye beside them for reference. They are transistor-level schematic results except where a row names the model. In that run the word-to-pad runs were 7 ns long, the lane ran 12.9 ns, and the lane bench took the calibration and the FFE-off run from the ``blocks`` bench of its corner, so its own CPU time was that of its lane run. The benches no longer share results (Benches with no shared results, below).
+
+The calibration and driver figures follow. The impedance and return loss are given in every state. Every return-loss minimum lay at 12.5 GHz, at pre 4 and post 8. The model's Nyquist-over-DC gain of pre 4 and post 8 was taken from the FFE-off pulse response. The disabled current at the hot corners is the leakage of replica A's pull-up switches into the reference resistor. The plan allows a largest trim step of 1.5 % of the leg and a driver capacitance of 30 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - balance codes of the model, pull-up and pull-down
+     - 51.91, 49.41
+     - 83.54, 78.67
+     - 76.36, 73.80
+     - 29.52, 28.71
+     - 26.98, 25.47
+   * - level votes judged against the model, differing
+     - 14, 0
+     - 12, 0
+     - 10, 0
+     - 12, 0
+     - 14, 0
+   * - comparator cases differing from the behavioural comparator
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+     - 0 of 16
+   * - comparator offset at 3/4 VDD and VDD/2 (mV, ramp resolution 0.04 mV)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - planted 3 mV offset left by the swapped pair (levels not cancelled)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - zout with FFE off, at the chosen setting and at pre 4 post 8 (Ohm)
+     - 50.28, 51.40, 51.52
+     - 50.92, 53.06, 53.19
+     - 50.76, 52.63, 52.75
+     - 49.15, 50.22, 50.28
+     - 49.42, 50.24, 50.30
+   * - return loss with FFE off, at the chosen setting and at pre 4 post 8 (dB)
+     - 13.09, 12.78, 12.74
+     - 12.97, 12.41, 12.36
+     - 12.98, 12.50, 12.47
+     - 13.13, 12.92, 12.89
+     - 12.99, 12.83, 12.80
+   * - driver's own capacitance at 12.5 GHz, its side of the pin inductor (fF)
+     - 57.5
+     - 52.9
+     - 55.6
+     - 57.4
+     - 60.1
+   * - ``swing_vppd``, FFE off into 100 Ohm
+     - 0.701
+     - 0.663
+     - 0.663
+     - 0.740
+     - 0.739
+   * - model's Nyquist-over-DC gain at pre 4 and post 8 (dB, model)
+     - 13.11
+     - 12.35
+     - 12.64
+     - 13.22
+     - 13.25
+   * - replica A pull-up and replica B pull-down at their own operating points (Ohm)
+     - 49.96, 49.73
+     - 50.32, 50.26
+     - 50.28, 50.18
+     - 49.25, 49.17
+     - 49.49, 49.25
+   * - driver chord against replica A and replica B (%)
+     - +0.00, -0.00
+     - +0.01, +0.08
+     - +0.01, +0.09
+     - +5.11, -7.32
+     - +12.90, -11.31
+
+In this run the full driver's operating point at the fast corners was not what the grouped driver gives. At ff_cold it settled at 0.529 and 0.161 V on the pads with data 1, where the grouped driver puts them at 0.552 and 0.182 V, so the chords at ff_hot and ff_cold, the comparison with the replicas and the boost there (14.84 and 14.96 dB, above the ideal 13.98 dB) came from points that are not solutions of the circuit, holding 23.5 mV across a pin inductor at DC. In the CI run on commit 266411b, where each driver state is one S-parameter sweep on one operating point, both fast corners settle at the grouped driver's point, mirrored between the data states (0.552 and 0.182 V at ff_cold). There the chords read 49.17 to 49.49 Ohm, the replicas agree with the driver within 0.05 %, ``boost_db`` reads 13.86 and 13.91 dB at ff_hot and ff_cold, and ``zout_ohm`` 49.16 and 49.42 Ohm (transistors). Full driver's operating point at the fast corners, below, gives the whole case.
+
+The model took each corner's FFE-off word-to-pad run (7 ns, driver grouped, into the channel deck), chose the FFE setting, and took the eye from a second run at that setting. The channel fit was within 0.27 dB of ngspice to 25 GHz, and its UI pulse within 0.02 % at the peak of the IFFT of ngspice's transfer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - FFE setting chosen, pre and post
+     - 1, 8
+     - 2, 8
+     - 2, 8
+     - 1, 8
+     - 1, 8
+   * - eye height predicted from the FFE-off run (mVppd)
+     - 120.2
+     - 99.3
+     - 107.7
+     - 129.4
+     - 130.0
+   * - ``eye_height_mv`` at 1e-12 (mVppd)
+     - 108.9
+     - 94.0
+     - 101.0
+     - 118.0
+     - 118.6
+   * - reconvolution error of the untruncated response, FFE off and chosen (%)
+     - 1.16, 0.98
+     - 2.56, 2.08
+     - 1.64, 1.20
+     - 0.93, 0.88
+     - 0.93, 0.89
+   * - energy lost by the 99.9 % truncation, chosen run (%)
+     - 2.39
+     - 2.20
+     - 2.08
+     - 2.32
+     - 2.31
+   * - model far end against the run's receiver (mV rms)
+     - 3.94
+     - 3.87
+     - 3.20
+     - 4.23
+     - 4.29
+   * - noiseless far-end eye, model against the run (%)
+     - +4.5
+     - -0.1
+     - -0.3
+     - +4.2
+     - +4.3
+
+The lane ran PRBS7 through the pads, the channel and the receiver for 12.9 ns, at the codes that the logic found and the FFE setting that the model chose at the same corner, with the driver grouped by segment and tap. It made no bit error in 217 or 218 compared bits at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - energy (pJ/bit)
+     - 0.387
+     - 0.362
+     - 0.347
+     - 0.461
+     - 0.441
+   * - far-end eye height, noiseless (mVppd)
+     - 145.7
+     - 129.2
+     - 135.6
+     - 155.8
+     - 155.6
+   * - model's noiseless far-end eye over the same bits (mVppd, model)
+     - 150.7
+     - 132.5
+     - 136.1
+     - 162.8
+     - 163.3
+
+Release run on a15955c
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/notch_relay.toml --release`` was run on commit a15955c in a clean clone outside CI, after the CI run on that commit and with nothing else running, and ended SIGNOFF PASS in 91.6 minutes on 8 cores. All 18 specification items passed in 4,615 s, and the four planted faults, the replica B fault among them, were caught in 878 s. It plants no fault that CI leaves out. The release run before it, on commit 02280e8, ended SIGNOFF FAIL, because the replica B fault, then planted only at a release and aimed at the mismatch bench, stopped that bench at ss_cold and was not counted as caught (Planted replica B fault stopped the mismatch bench, below). After commit a15955c the record and datasheet writers, the records and the documents changed, and ``bench/blocks.py`` gained one helper for its shared steps, which keeps their names and keys. When this run was recorded, no transistor run had been made since those changes, and the unit tests passed on the last commit.
+
+Earlier run times
+~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run on commit 266411b, a whole ``make test`` took 90.5 minutes (5,429 s) on 8 cores with nothing else running and ended SIGNOFF PASS. All 18 specification items passed in 4,357 s, and the four planted faults were caught in 1,002 s. The run before, on a15955c, took 103.6 minutes (5,046 s and 1,102 s). Against it, each full-driver state solves one operating point instead of two and gives the driver's own capacitance from the same sweep, the mismatch impedance sweeps both pins at once, the word-to-pad runs stop at 6.25 ns, and the lane bench leaves the planted offset to ``blocks``. So ``blocks`` took 2,724 to 3,163 CPU s a corner (3,378 to 3,908 before) and ``mismatch`` 955 to 1,465 (1,425 to 2,115). That is under CI's limit of 120 minutes but twice the 45 minutes set for this stage and three times the specification's aim of 30 minutes. The benches' runs started in the order of the specification's rows, eight at a time, so the five lanes, about 1,460 to 1,570 CPU s each, started only after the ``blocks`` and ``mismatch`` runs, about 45 minutes in, and set the end of the benches. The ``replica_b_pulldown_code`` fault's calibration at tt and the ``eye_height`` fault's ``blocks`` rerun at both slow corners set the end of the faults. A second clean-clone CI run of the same benches, on commit 750cc92, took 103.7 minutes (benches 4,884 s, faults 1,270 s) and ended SIGNOFF PASS with all four faults caught. The cuts tried after 266411b, none kept, and why 45 minutes was out of reach are given in Run time: cuts tried after the CI run on 266411b, below. The budget has been met since, in the clean-clone CI run on d6b1c97 (notch-relay README, Run cost, and Run cost of the sign-off, below).
 
 Device symbols lost their junction areas
 ----------------------------------------

@@ -165,7 +165,7 @@ Review of the changed plan
      - Minor
      - The run-time budget was low by half, because ``lane`` repeated the word-to-pad runs of ``blocks``.
      - The ``lane`` bench deconvolves its own run, and the budget counts faults, flow and logic.
-     - CI's run time, recorded in the README at every landing. The ``lane`` bench deconvolves its own run and prints ``bench_cpu_seconds``.
+     - CI's run time, recorded in the README's Run cost section at every landing. The ``lane`` bench deconvolves its own run and prints ``bench_cpu_seconds``.
 
 Review of the calibration and the driver's pad
 ----------------------------------------------
@@ -200,7 +200,7 @@ The calibration cells and level, the shared-resistor slice, and the ``blocks`` a
      - Minor
      - The lane repeats the full driver's impedance, return loss, swing and boost, which no lane row reads, and the sweep and comparator check run one after the other; with ten transistor jobs of 14 to 20 minutes on 8 cores CI takes at least 28 minutes before mismatch, faults and flow.
      - Kept: the lane repeats the whole ``blocks`` bench but its second word-to-pad run, and the driver steps cost about 40 CPU s of about 1,150.
-     - ``bench_cpu_seconds`` of the lane and CI's time in the README.
+     - ``bench_cpu_seconds`` of the lane and CI's time in the README's Run cost section.
    * - C5
      - Serious
      - The comparator's offset ramp spans only 1.5 mV each side, while the design's offset is about 4 mV sigma, so most mismatch seeds would find no decision change.
@@ -290,7 +290,7 @@ The same document reports a review, by reading and hand calculation, of the plan
      - Minor
      - The faults run after the benches, so the longest lane bench and the ``eye_height`` fault's ``blocks`` rerun make a critical path of 39 minutes on any number of cores, and the export's runs would add about 10 minutes.
      - Shorter word-to-pad runs, a lane bench that runs only what it needs, and the export's transistor runs kept out of CI.
-     - CI's time, recorded in the README and in ``signoff/pending``: 90.5 minutes on commit 266411b (benches 4,357 s, faults 1,002 s), after 103.6 minutes on a15955c and a submission before that which ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``) and runs nothing else of it, ``blocks`` starts its chosen-setting run beside the FFE-off run, the word-to-pad runs stop at 6.25 ns (``doc/runs/word_to_pad_stop.csv``), each driver state is one sweep on one operating point, the mismatch bench's drive skew moved to ``make mismatch``, the flow runs on four threads, and the export's transistor runs stay in ``make ami``. CI stays past its 45 and 30 minutes: the cuts tried after 266411b (design notes) were not kept, and the lanes with the word-to-pad runs alone take about 28 minutes of the eight cores.
+     - CI's time, recorded at the time in the README and in ``signoff/pending`` and now in the design notes (Earlier run times): 90.5 minutes on commit 266411b (benches 4,357 s, faults 1,002 s), after 103.6 minutes on a15955c and a submission before that which ran past 120 minutes. The lane bench takes the calibration and the FFE-off run from ``blocks`` (``bench/shared_runs.py``) and runs nothing else of it, ``blocks`` starts its chosen-setting run beside the FFE-off run, the word-to-pad runs stop at 6.25 ns (``doc/runs/word_to_pad_stop.csv``), each driver state is one sweep on one operating point, the mismatch bench's drive skew moved to ``make mismatch``, the flow runs on four threads, and the export's transistor runs stay in ``make ami``. CI stayed past its 45 and 30 minutes then: the cuts tried after 266411b (design notes) were not kept. ``bench/shared_runs.py`` is gone since (X7), and the clean-clone CI run on d6b1c97 took 26.7 minutes (README, Run cost).
 
 Review after the margins and the export
 ---------------------------------------
