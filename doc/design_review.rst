@@ -330,7 +330,7 @@ The same document reports a review of the landed design after the margins, the e
      - Minor
      - The clock buffer is sized and benched for 15 fF, but each phase drives 228 mux4 gate fins, 7 latch clocks and 9 fF of wire, with 21 ps edges at ss_hot.
      - The divider and serializer benches load the buffer with its real phase load.
-     - Not built. ``signoff/pending`` lists ``clock_buffer.real_load``.
+     - ``bench/div2_tb.sp`` and ``bench/serializer_tb.sp`` load each phase with six ``mux4``, its latch clocks and 9 fF of wire; the edges read 10.0 to 20.7 ps (transistors). The buffer is not resized, and ``signoff/pending`` keeps ``clock_buffer.real_load`` open with the figures.
    * - X6
      - Minor
      - The export's step response ripples at the UI by 0.89 % at tt, 5.66 % at ss_hot and 0.86 % at ff_cold, and its gain above 25 GHz is up to 2.2 times the gain just below, because PRBS data leaves the bit rate's multiples free in the deconvolution.

@@ -15,6 +15,11 @@ SUPPLIES_AND_CLOCKS = """* supplies
 vdd vdd 0 pwl(0 0 40p {vdd})
 vss vss 0 0
 
+* phase loads on their own supply
+* The mux4 and latch loads draw from vddload, so that serializer_power_uw keeps to the serializer and
+* the buffers that charge the phases.
+vddload vddload 0 pwl(0 0 40p {vdd})
+
 * word launch
 * A short first pass finds the first rising ck1g5625 edge (tfirst). Every word then
 * moves tlaunch after a rising edge, as the logic launches it.
@@ -35,19 +40,22 @@ vrst rstsrc 0 pwl(0 0 40p {vdd} 400p {vdd} 409p 0)
 rrst rstsrc reset 100
 """
 
-LOADS_AND_CONTROL = """
-* loads: three retiming latch inputs per lane, the 4:1 mux clock pins per phase,
-* and the logic clock tree root on ck1g5625
+LANE_LOADS = """
+* loads: three retiming latch inputs per lane and the logic clock tree root on ck1g5625
 clane0 lane0 0 2f
 clane1 lane1 0 2f
 clane2 lane2 0 2f
 clane3 lane3 0 2f
-ccb0 cb0 0 15f
-ccb90 cb90 0 15f
-ccb180 cb180 0 15f
-ccb270 cb270 0 15f
 cck1g5625 ck1g5625 0 2f
+"""
 
+# Retiming latch clocks of ffe_mux on each phase; the serializer's divider is the seventh on cb90
+PHASE_LATCHES = {"cb0": 7, "cb90": 6, "cb180": 7, "cb270": 7}
+
+# The 30 um spine in ffe_mux and the 30 um run in the transmitter, 4.5 fF each
+PHASE_WIRE = "9f"
+
+CONTROL = """
 .control
 * find the first rising ck1g5625 edge so the words launch on the real edges
 tran 1p 1000p
@@ -92,6 +100,26 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+def phase_loads():
+    lines = ["* phase loads of ffe_mux: six mux4, the retiming latch clocks and the wire",
+             "* The mux4 data are held, three muxes low and three high, as each tap's true and complement muxes are."]
+    phases = " ".join(PHASE_LATCHES)
+
+    # hold the true muxes low and the complement muxes high
+    for polarity, level in (("true", "vss"), ("comp", "vddload")):
+        for index in range(3):
+            lines.append(f"xmux_{polarity}{index} {level} {level} {level} {level} {phases} "
+                         f"mux_{polarity}{index} vddload vss mux4")
+
+    # add the latch clocks and the wire of each phase
+    for phase, count in PHASE_LATCHES.items():
+        for index in range(count):
+            lines.append(f"xlatch_{phase}_{index} vss {phase} latch_{phase}_q{index} latch_{phase}_qb{index} "
+                         f"vddload vss retime_latch")
+        lines.append(f"cwire_{phase} {phase} 0 {{{PHASE_WIRE}*cap_scale}}")
+    return lines
+
+
 def build(words):
     # add the title and the supplies and clocks
     lines = ["serializer testbench",
@@ -123,8 +151,12 @@ def build(words):
     lines.append("+ cb0 cb90 cb180 cb270 ck1g5625 vdd vss serializer")
     lines.append(".include spice/serializer.sp")
 
-    # add the loads and the control block
-    lines.append(LOADS_AND_CONTROL.replace("{probes}", " ".join(PROBES)))
+    # add the lane loads and the phase loads
+    lines.append(LANE_LOADS)
+    lines += phase_loads()
+
+    # add the control block
+    lines.append(CONTROL.replace("{probes}", " ".join(PROBES)))
     return lines
 
 

@@ -16,7 +16,8 @@ SLAVE_INPUT_P, SLAVE_INPUT_N = 5, 3
 
 def clock_buffer(sizes):
     return buffer_chain(sizes, ": small load on the phase source, fanout about four into the driver",
-                        ": 15 fF phase load plus the divider with 20-80 % edges under 15 ps at ss")
+                        ": a phase's six mux4 and seven latch clocks (312 gate fins) and 9 fF of wire, "
+                        "with 20-80 % edges from 10.0 ps at ff_cold to 20.7 ps at ss_hot")
 
 
 def div2():
