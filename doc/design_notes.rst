@@ -69,7 +69,7 @@ Blocks
    * - mux2_latch
      - SPICE
      - ``spice/mux2_latch.sp``
-     - flip-flop on one input, flip-flop and half-cycle latch on the other, then mux2
+     - one latch on one input, two latches on the other, then mux2
    * - serializer
      - SPICE
      - ``spice/serializer.sp``
@@ -1155,3 +1155,18 @@ The post-tap fault was caught by ``eye_height``, which reran ``blocks`` at both 
 The clean-clone ``.ci/run`` on commit 49d92fe, with the core tokens and the fault on the lane, ended SIGNOFF PASS (20 of 20 items, faults 4 of 4) and printed 9,086 CPU s: benches 7,618 (``blocks`` 579 to 635 a corner, ``lane`` 519 to 579, ``mismatch`` 207 to 263, ``flow`` 606, ``logic`` 46) and faults 1,468 (the post-tap fault's lane at tt 538, the flow fault 536, the replica B command 198 and its clean run 190, the logic fault 5). The longest chain was the lane at tt, 568 s, and ``make test`` took 1,911 s against 1,800, pytest 37 s of it. It was the second recorded attempt: CPU and chains within the budget, the wall time 111 s over it. Signoff started ``blocks`` at five corners and ``mismatch`` at three first and the lanes only 7 to 9 minutes in, and the lane at ff_cold then waited 243 s for a core, so the benches ended 22.5 minutes in with three lanes alone on the machine for their last minutes, and the faults took 8.6 minutes more, the lane's fault run 513 s of it.
 
 The third attempt starts every bench and corner at once (``signoff run -j 17``, 17 bench runs) and lets the tokens hold them to the cores, with the lane's runs first: while a lane's run waits for a core, it holds a shared lock on one more file, and the runs of other benches take no core while that lock is held. The clean-clone ``.ci/run`` on commit d6b1c97 ended SIGNOFF PASS (20 of 20 items in 1,038 s, faults 4 of 4 in 521 s) and printed 8,851 CPU s: benches 7,271 (``blocks`` 553 to 602 a corner, ``lane`` 491 to 533, ``mismatch`` 212 to 263, ``flow`` 599, ``logic`` 46) and faults 1,580 (the post-tap fault's lane at tt 544 with 18 bit errors, the flow fault 596 with 57 violations, the replica B command 220 and its clean run 216, the logic fault 5 with 78 failed checks). The longest chain was the lane at ff_cold, 539 s (606 s of wall time, 68 s of it waiting for a core), and ``make test`` and the whole ``.ci/run`` took 1,602 s. The flow took its four cores first and ran at once; the lanes waited 23 to 172 s, the ``blocks`` runs 299 to 608 s and the ``mismatch`` runs 724 to 753 s, which they spent behind the lanes. That meets the budget on all three counts: 8,851 of 14,400 CPU s, 539 of 720 s for the longest chain and 26.7 of 30 minutes. The wall time has the least margin, 198 s; the lane's fault run (518 s), which starts only when the benches end, is the most of the faults' 521 s.
+
+Waiting in the serializer
+-------------------------
+
+The lane's latency was 36.0 to 37.5 UI, of which about 29 UI was waiting: each rank's 2:1 mux took both bits into flip-flops and sent the second through a half-cycle latch, so a bit left half a cycle after its capture at both ranks, and rank 1 waited most of a word clock for the rising edge after the logic's launch. ``mux2_latch`` now holds d0 in one latch and d1 in two, the classic latch mux, so each bit leaves as its latch closes (about 8 UI less at rank 1 and 4 UI at rank 2).
+
+Rank 1 was also tried closing on the falling edge of ``ck1g5625``, which sent every word 8 UI sooner: ``signoff sim`` of the lane at each corner (transistors, outside CI) measured 17.00, 16.09, 16.26, 17.44 and 17.55 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold with no bit error in 164 to 166 bits. It halves the time the logic has to deliver a word, and the lane's kit flops launch earlier than the routed logic does. With the word outputs given 480 ps of output delay instead of 160 ps, so that a word settles 160 ps before the falling edge as it settled 160 ps before the rising edge, ``make flow`` missed setup by 6.94 ps at the slow corner on ``word[4]``: 149 ps of clock tree, 92 ps from the flop's clock to its output, 19 ps of inverter and 35 ps of output buffer against 289 ps required. Rank 1 therefore closes on the rising edge, as before.
+
+With the latch muxes the tap path's handoffs were measured again, and three held less than the 20 ps that every handoff keeps:
+
+* The rank 2 lanes changed 93 to 95 ps after the cb0 rise, just after the cb0 sampler closed (13.8 ps of hold at ff_cold). A cb270 capture latch now sits ahead of each cb0 sampler and closes 200 ps after the cb0 rise.
+* On lanes 1 to 3 the cb0 sampler fed cb180 latches, and lane 3's cb180 latch fed cb0, so each later latch closed as the earlier one opened and held one clock-to-q delay (12.5 ps at ff_hot in the earlier record). Every lane now steps one phase a latch, which adds six latches.
+* Lane 2's pre, main and post latches ran one phase early, so their outputs changed as their mux4 windows closed (18.1 ps at ff_cold). They now run on cb270, cb0 and cb90.
+
+None of these moves a mux4 window, so they cost no latency. The dummy clock loads are rebalanced to eight latch clocks on every phase, the divider counted on cb90. ``make tap-path CORNER=all`` (record ``doc/runs/tap_path.csv``, transistors) gives at least 52.1 ps of hold and 32.0 ps of setup at every handoff and corner, the narrowest one-UI pulse at 37.75 ps or more, the drive skew at 1.13 ps or less and the window spread at 1.10 ps or less. The window setup at ss_hot fell from 36.9 to 32.0 ps, which the eighth latch clock on each phase may explain. With rank 1 closing on the rising edge, ``signoff sim`` of the lane (transistors, outside CI, on the working tree of this change) measured 24.99, 24.09 and 25.55 UI at tt, ss_hot and ff_cold with no bit error in 157, 156 and 158 bits, and 0.388, 0.364 and 0.442 pJ/bit, against 36.95, 36.03 and 37.51 UI and 0.383 pJ/bit at tt before. That misses the plan's 24 UI by up to 1.55 UI, and ``signoff/pending`` keeps the aim open. The serializer testbench at tt (``bench/serializer_tb.sp`` with the clock buffers' real load, transistors) gives rank 1 515.8 ps of setup and 123.8 ps of hold, rank 2 89.6 and 205.1 ps, and 787.7 ps from ``ck1g5625`` to the first lane bit against 1,267 ps before, with no error in 7 words.

@@ -20,9 +20,11 @@ xbuf270 ck270 cb270 vdd vss clock_buffer
 xdiv3g125 cb90 reset ck3g125 ck3g125b vdd vss div2
 xdiv1g5625 ck3g125 reset ck1g5625 ck1g5625b vdd vss div2
 
-* rank 1, capture on rising ck1g5625
+* rank 1, latches close on rising ck1g5625
 * The logic launches a word about 100 ps after a rising edge, so the word is
-* taken on the next edge with most of the 640 ps as setup.
+* taken on the next edge with most of the 640 ps as setup. Closing on the falling
+* edge would send it 8 UI sooner, but the routed logic's word outputs settle about
+* 296 ps after its clock at the slow corner, too late for half a period.
 xrank1_0 word0 word8 ck1g5625 ck1g5625b r1lane0 vdd vss mux2_latch
 xrank1_1 word1 word9 ck1g5625 ck1g5625b r1lane1 vdd vss mux2_latch
 xrank1_2 word2 word10 ck1g5625 ck1g5625b r1lane2 vdd vss mux2_latch
@@ -33,13 +35,14 @@ xrank1_6 word6 word14 ck1g5625 ck1g5625b r1lane6 vdd vss mux2_latch
 xrank1_7 word7 word15 ck1g5625 ck1g5625b r1lane7 vdd vss mux2_latch
 
 * rank 2 clock buffers
-* Rank 1 lanes move one divider and one mux delay after a rising ck3g125 edge.
-* Buffering the rank 2 clock cancels part of that delay at every corner and keeps
-* the falling capture edge near the middle of the 320 ps rank 1 bit.
+* Rank 1 lanes move one divider and one mux delay after a rising ck3g125 edge,
+* at either ck1g5625 edge. Buffering the rank 2 clock cancels part of that delay at
+* every corner and keeps the falling closing edge near the middle of the 320 ps
+* rank 1 bit.
 xbufrank2 ck3g125 ck3g125r vdd vss clock_buffer
 xbufrank2b ck3g125b ck3g125br vdd vss clock_buffer
 
-* rank 2, capture on falling ck3g125r
+* rank 2, latches close on falling ck3g125r, when the lane takes d0
 xrank2_0 r1lane0 r1lane4 ck3g125br ck3g125r lane0 vdd vss mux2_latch
 xrank2_1 r1lane1 r1lane5 ck3g125br ck3g125r lane1 vdd vss mux2_latch
 xrank2_2 r1lane2 r1lane6 ck3g125br ck3g125r lane2 vdd vss mux2_latch

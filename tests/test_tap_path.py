@@ -211,7 +211,7 @@ def test_align_finds_inverted_bits_and_one_error():
 def test_ffe_structure_of_the_block():
     print("reading the latches and mux4s of spice/ffe_mux.sp")
     latches, muxes = tap_path.ffe_structure(tap_path.FFE_MUX.read_text())
-    assert len(latches) == 17 and len(muxes) == 6
+    assert len(latches) == 26 and len(muxes) == 6
     names = {name: (inputs, y) for name, inputs, y in muxes}
     assert names["xmux_pre_b"][0] == ["pre_lane1_b", "pre_lane2_b", "pre_lane3_b", "pre_lane0_b"]
     assert names["xmux_post"][0] == ["post_lane3", "post_lane0", "post_lane1", "post_lane2"]

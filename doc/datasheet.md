@@ -484,35 +484,35 @@ The figures come from transistor-level schematic runs, in the runs that the reco
 
 The figures come from transistor-level schematic runs, in the runs that the record names:
 
-- run tt: build/runs/tap_path_tt, 2026-12-21, 754 s from deck to waveform
-- run ss_hot: build/runs/tap_path_ss_hot, 2026-12-21, 708 s from deck to waveform
-- run ss_cold: build/runs/tap_path_ss_cold, 2026-12-21, 723 s from deck to waveform
-- run ff_hot: build/runs/tap_path_ff_hot, 2026-12-21, 728 s from deck to waveform
-- run ff_cold: build/runs/tap_path_ff_cold, 2026-12-21, 771 s from deck to waveform
+- run tt: build/runs/tap_path_tt, 2026-12-22, 415 s from deck to waveform
+- run ss_hot: build/runs/tap_path_ss_hot, 2026-12-22, 758 s from deck to waveform
+- run ss_cold: build/runs/tap_path_ss_cold, 2026-12-22, 408 s from deck to waveform
+- run ff_hot: build/runs/tap_path_ff_hot, 2026-12-22, 784 s from deck to waveform
+- run ff_cold: build/runs/tap_path_ff_cold, 2026-12-22, 798 s from deck to waveform
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| `pulse_main_drive_p_ps` | 39.25 | 37.75 | 38.27 | 39.52 | 39.62 |
-| `pulse_main_drive_n_ps` | 39.24 | 37.72 | 38.23 | 39.5 | 39.62 |
-| `pulse_pre_drive_p_ps` | 39.71 | 38.3 | 38.83 | 39.69 | 39.67 |
-| `pulse_pre_drive_n_ps` | 39.76 | 38.35 | 38.92 | 39.67 | 39.66 |
-| `pulse_post_drive_p_ps` | 39.59 | 38.26 | 38.68 | 39.84 | 39.86 |
-| `pulse_post_drive_n_ps` | 39.56 | 38.21 | 38.63 | 39.83 | 39.83 |
-| `pulse_min_ps` | 39.24 | 37.72 | 38.23 | 39.5 | 39.62 |
-| `drive_skew_ps` | 0.6474 | 0.7699 | 1.077 | 0.4561 | 0.3584 |
-| `drive_skew_signed_ps` | 0.6474 | -0.7699 | -1.077 | 0.4561 | 0.3584 |
-| `window_spread_ps` | 0.1595 | 1.089 | 0.5176 | 0.07922 | 0.0448 |
-| `latch_setup_slack_ps` | 93.16 | 77.63 | 82.98 | 97.87 | 99.98 |
-| `latch_hold_slack_ps` | 23.41 | 32.51 | 30.84 | 12.48 | 13.76 |
-| `window_setup_slack_ps` | 52.58 | 36.92 | 42.26 | 57.35 | 59.51 |
-| `window_hold_slack_ps` | 23.91 | 33.21 | 31.73 | 19.18 | 18.11 |
-| `retime_setup_slack_ps` | 52.58 | 36.92 | 42.26 | 57.35 | 59.51 |
-| `retime_hold_slack_ps` | 23.41 | 32.51 | 30.84 | 12.48 | 13.76 |
-| `latch_q_skew_ps` | 2.696 | 4.949 | 3.633 | 2.8 | 1.829 |
-| `lane_arrival_ps` | 114.7 | 135.1 | 137.2 | 93.08 | 94.28 |
-| `clock_power_uw` | 428.8 | 403.7 | 396.1 | 480.6 | 470.9 |
-| `ffe_power_uw` | 1256 | 1155 | 1107 | 1506 | 1428 |
-| `driver_power_uw` | 7465 | 6999 | 6550 | 8748 | 8371 |
+| `pulse_main_drive_p_ps` | 39.22 | 37.77 | 38.2 | 39.49 | 39.6 |
+| `pulse_main_drive_n_ps` | 39.2 | 37.75 | 38.19 | 39.47 | 39.59 |
+| `pulse_pre_drive_p_ps` | 39.69 | 38.23 | 38.71 | 39.69 | 39.72 |
+| `pulse_pre_drive_n_ps` | 39.73 | 38.29 | 38.86 | 39.7 | 39.72 |
+| `pulse_post_drive_p_ps` | 39.56 | 38.26 | 38.63 | 39.82 | 39.9 |
+| `pulse_post_drive_n_ps` | 39.54 | 38.17 | 38.54 | 39.82 | 39.89 |
+| `pulse_min_ps` | 39.2 | 37.75 | 38.19 | 39.47 | 39.59 |
+| `drive_skew_ps` | 0.692 | 0.7211 | 1.126 | 0.4958 | 0.4142 |
+| `drive_skew_signed_ps` | 0.692 | 0.7211 | -1.126 | 0.4958 | 0.4142 |
+| `window_spread_ps` | 0.1817 | 1.103 | 0.5531 | 0.09263 | 0.05826 |
+| `latch_setup_slack_ps` | 86.24 | 66 | 63.84 | 97.82 | 99.93 |
+| `latch_hold_slack_ps` | 63.54 | 75.39 | 71.67 | 52.15 | 53.47 |
+| `window_setup_slack_ps` | 52.41 | 31.99 | 39.77 | 57.24 | 59.42 |
+| `window_hold_slack_ps` | 63.96 | 76.63 | 72.47 | 59.2 | 58.13 |
+| `retime_setup_slack_ps` | 52.41 | 31.99 | 39.77 | 57.24 | 59.42 |
+| `retime_hold_slack_ps` | 63.54 | 75.39 | 71.67 | 52.15 | 53.47 |
+| `latch_q_skew_ps` | 2.644 | 3.752 | 4.006 | 2.754 | 1.864 |
+| `lane_arrival_ps` | 114.3 | 134.6 | 136.9 | 92.78 | 94.03 |
+| `clock_power_uw` | 445.9 | 418.5 | 410.9 | 499.6 | 489.4 |
+| `ffe_power_uw` | 1335 | 1235 | 1177 | 1607 | 1518 |
+| `driver_power_uw` | 7466 | 6998 | 6551 | 8748 | 8374 |
 
 At every corner a one-UI pulse must be at least 34 ps wide at the slices' drive nodes, the drive skew between padp and padn must stay within 2 ps and the spread of the four mux4 windows within 2 ps, and the retiming latches need positive setup and hold slack. The plot gives each margin to its budget.
 
