@@ -1170,3 +1170,5 @@ With the latch muxes the tap path's handoffs were measured again, and three held
 * Lane 2's pre, main and post latches ran one phase early, so their outputs changed as their mux4 windows closed (18.1 ps at ff_cold). They now run on cb270, cb0 and cb90.
 
 None of these moves a mux4 window, so they cost no latency. The dummy clock loads are rebalanced to eight latch clocks on every phase, the divider counted on cb90. ``make tap-path CORNER=all`` (record ``doc/runs/tap_path.csv``, transistors) gives at least 52.1 ps of hold and 32.0 ps of setup at every handoff and corner, the narrowest one-UI pulse at 37.75 ps or more, the drive skew at 1.13 ps or less and the window spread at 1.10 ps or less. The window setup at ss_hot fell from 36.9 to 32.0 ps, which the eighth latch clock on each phase may explain. With rank 1 closing on the rising edge, ``signoff sim`` of the lane (transistors, outside CI, on the working tree of this change) measured 24.99, 24.09 and 25.55 UI at tt, ss_hot and ff_cold with no bit error in 157, 156 and 158 bits, and 0.388, 0.364 and 0.442 pJ/bit, against 36.95, 36.03 and 37.51 UI and 0.383 pJ/bit at tt before. That misses the plan's 24 UI by up to 1.55 UI, and ``signoff/pending`` keeps the aim open. The serializer testbench at tt (``bench/serializer_tb.sp`` with the clock buffers' real load, transistors) gives rank 1 515.8 ps of setup and 123.8 ps of hold, rank 2 89.6 and 205.1 ps, and 787.7 ps from ``ck1g5625`` to the first lane bit against 1,267 ps before, with no error in 7 words.
+
+The clean-clone CI run on bbb7cfa measured 24.99, 24.09, 24.25, 25.43 and 25.55 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold with no bit error in 156 to 158 bits, and the post-tap fault still closed the lane's eye at tt (19 bit errors). That run took 11,448 CPU s, a longest chain of 724 s (the lane at ff_hot) and 2,053 s, past the budget's 720 s and 30 minutes. Every bench cost 20 to 40 % more than on d6b1c97, ``mismatch`` among them, whose circuits did not change, and the lanes took 644 to 704 CPU s against 491 to 533, so the machine's share and the latch muxes' share are not yet told apart. The run time stands in ``signoff/pending``.

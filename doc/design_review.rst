@@ -310,12 +310,12 @@ The same document reports a review of the landed design after the margins, the e
      - Serious
      - Latency is fixed against ``clk_word``, but the rank 2 lanes reach the cb0 sampler only 16 to 21 ps after it closes at ff_cold. A slip there moves all four lanes by exactly 4 UI with no bit error, which the 48 UI row would not see. Every lane releases reset at one offset, and the dividers start on whichever cb90 rise follows the asynchronous reset.
      - Margin of 20 ps at every rank and retiming handoff, and the reset retimed onto a clock phase inside the IP.
-     - Not built. ``signoff/pending`` lists ``latency.reset_phase`` and ``latency.handoff_hold``.
+     - The handoffs: a cb270 latch ahead of each cb0 sampler, one phase a latch on lanes 1 to 3 and lane 2's tap latches a phase later give every handoff at least 52.1 ps of hold and 32.0 ps of setup at the five corners (``make tap-path``, record ``doc/runs/tap_path.csv``); the doubled serializer wires at both fast corners are not run, and ``signoff/pending`` keeps ``latency.handoff_hold``. The reset is not retimed in the product, and ``signoff/pending`` keeps ``latency.reset_phase``.
    * - X2
      - Minor
      - About 29 of the 36 to 37.5 UI of latency is waiting, for rank 1's capture, in rank 1's flip-flop and half-cycle latch, and at rank 2.
      - Latch muxes that take one input from the master latch and send the other through one latch.
-     - Not built. ``signoff/pending`` lists ``latency.waiting``.
+     - ``mux2_latch`` is a latch mux at both ranks, and the lane measures 24.09 to 25.55 UI at tt, ss_hot and ff_cold (design notes, Waiting in the serializer). Rank 1 on the falling edge would give about 17 UI but leaves the routed logic 6.94 ps short at the slow corner. ``signoff/pending`` keeps ``latency.aim_24ui``.
    * - X3
      - Serious
      - Calibrated at ss_cold and run at ss_hot, the full driver reads 55.18 Ω at pre 2 post 8 and 55.27 Ω at pre 4 post 8, out of the ``zout`` row, and a restart stops data for about 27 µs.

@@ -49,7 +49,7 @@ make test              # unit tests, logic lint and the whole sign-off
 
 ## Results
 
-The figures below come from the clean-clone CI run of `make test` (`.ci/run`) on commit d6b1c97, which ended SIGNOFF PASS with all 20 binding rows of the specification met and the four planted faults caught (record `doc/runs/signoff.csv`). Each row gives its limit, the corner at which its margin is least, the figure there and that margin, which is positive inside the limit. Transistor figures are schematic results on the kit's predictive models, and the model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the rows of bits compared give the count of each run.
+The figures below come from the clean-clone CI run of `make test` (`.ci/run`) on commit bbb7cfa, which ended SIGNOFF PASS with all 20 binding rows of the specification met and the four planted faults caught (record `doc/runs/signoff.csv`). Each row gives its limit, the corner at which its margin is least, the figure there and that margin, which is positive inside the limit. Transistor figures are schematic results on the kit's predictive models, and the model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the rows of bits compared give the count of each run.
 
 | Row | Limit | Worst corner | Figure there | Margin | Source |
 |---|---|---|---|---|---|
@@ -58,23 +58,23 @@ The figures below come from the clean-clone CI run of `make test` (`.ci/run`) on
 | `return_loss`, differential return loss at the pad, worst from 0.1 to 12.5 GHz | at least 8 dB | ss_hot | 12.36 dB | 4.365 dB | transistors |
 | `swing`, differential swing with FFE off into 100 Ohm (slow corners) | at least 0.38 Vppd | ss_hot | 0.6629 Vppd | 0.2829 Vppd | transistors |
 | `boost`, combined pre- and post-cursor boost | at least 12 dB | ff_hot | 13.86 dB | 1.863 dB | transistors |
-| `latency`, 16-bit launch edge to the pad crossing (slow corners) | at most 48 UI | ss_cold | 36.2 UI | 11.8 UI | transistors |
-| `energy`, energy per bit with clock buffers, without synthesised logic (tt) | at most 0.8 pJ/bit | tt | 0.3829 pJ/bit | 0.4171 pJ/bit | transistors |
-| `eye_height`, estimated far-end eye height at 1e-12 (slow corners) | at least 30 mVppd | ss_hot | 90.22 mVppd | 60.22 mVppd | model |
-| `model_agreement`, noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | at most 20 % | ff_cold | 4.52 % | 15.48 % | model |
+| `latency`, 16-bit launch edge to the pad crossing (slow corners) | at most 48 UI | ss_cold | 24.25 UI | 23.75 UI | transistors |
+| `energy`, energy per bit with clock buffers, without synthesised logic (tt) | at most 0.8 pJ/bit | tt | 0.3877 pJ/bit | 0.4123 pJ/bit | transistors |
+| `eye_height`, estimated far-end eye height at 1e-12 (slow corners) | at least 30 mVppd | ss_hot | 87.85 mVppd | 57.85 mVppd | model |
+| `model_agreement`, noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | at most 20 % | ff_cold | 4.396 % | 15.6 % | model |
 | `prbs_typical`, PRBS7 bit errors through pads and channel (tt) | at most 0 | tt | 0 | 0 | transistors |
-| `prbs_bits_typical`, PRBS7 bits compared (tt) | at least 127 | tt | 145 | 18 | transistors |
+| `prbs_bits_typical`, PRBS7 bits compared (tt) | at least 127 | tt | 157 | 30 | transistors |
 | `prbs`, PRBS7 bit errors through pads and channel | at most 0 | tt | 0 | 0 | transistors |
-| `prbs_bits`, PRBS7 bits compared | at least 127 | ss_hot | 144 | 17 | transistors |
+| `prbs_bits`, PRBS7 bits compared | at least 127 | ss_hot | 156 | 29 | transistors |
 | `logic_bench`, failed checks of the self-checking logic bench around the model | at most 0 | tt | 0 | 0 | RTL |
 | `logic_reset`, output bits unknown after reset in Icarus | at most 0 | tt | 0 | 0 | RTL |
 | `flow_setup_slack`, worst setup slack of the routed logic at the slow and fast corners | at least 0 ns | tt | 0.0173 ns | 0.0173 ns | layout |
 | `flow_hold_slack`, worst hold slack of the routed logic at the slow and fast corners | at least 0 ns | tt | 0.0141 ns | 0.0141 ns | layout |
 | `flow_violations`, routing and design-rule violations of the routed logic | at most 0 | tt | 0 | 0 | layout |
 | `ffe_choice`, the model's FFE choice by superposition differs from the lane's held setting (1) or not (0) | at most 0 | tt | 0 | 0 | model |
-| `pulse_level`, level of the slices' pulse from the training run over the full driver's static FFE-off swing | 0.85 to 1.3 | ss_hot | 1.142 | 0.1585 | model |
+| `pulse_level`, level of the slices' pulse from the training run over the full driver's static FFE-off swing | 0.85 to 1.3 | ss_hot | 1.169 | 0.1311 | model |
 
-Of the two stretch rows, which gate nothing, the far-end eye width at 1e-12 is met at every corner with 0.1421 UI of margin at ss_hot (model), and the latency of 36 UI is missed at every corner, by up to 1.514 UI at ff_cold (transistors). The datasheet (Specification) gives every row at every corner, with the records of the characterisation runs made outside CI.
+Of the two stretch rows, which gate nothing, the far-end eye width at 1e-12 is met at every corner with 0.1327 UI of margin at ss_hot (model), and the latency of 36 UI is met at every corner with 10.45 UI of margin at ff_cold (transistors). The datasheet (Specification) gives every row at every corner, with the records of the characterisation runs made outside CI.
 
 ## Running it
 
@@ -143,6 +143,8 @@ Four `[[fault]]` entries in `signoff/notch_relay.toml` plant a designer's slip i
 | total | 8,851 | longest chain 539 (lane at ff_cold); `.ci/run` 1,602 s (26.7 minutes) |
 
 A bench's chain is its wall time less the time in which it waited for a core while holding none. That run ended SIGNOFF PASS with 20 of 20 items in 1,038 s and the four faults caught in 521 s, and meets the budget on all three counts: 8,851 of 14,400 CPU s, 539 of 720 s and 26.7 of 30 minutes. The first attempt, on 7969f69, took 25,490 CPU s and 88.6 minutes with eight benches at a time, each starting its own runs side by side; the second, on 49d92fe, with the core tokens and the post-tap fault on the lane, took 9,086 CPU s but 1,911 s of wall time, over the 30 minutes, because signoff started the lanes 7 to 9 minutes in. The design notes give each change with its cost (Run cost of the sign-off; More simulators than cores).
+
+The clean-clone CI run on commit bbb7cfa, after the serializer's latch muxes, ended SIGNOFF PASS with 20 of 20 items in 1,346 s and the four faults caught in 654 s, but took 11,448 CPU s, a longest chain of 724 s (the lane at ff_hot, 979 s of wall time with 255 s of it waiting for a core) and 2,053 s, past the 720 s and 30 minutes of the budget. Every bench cost more than on d6b1c97, `mismatch`, whose circuits did not change, 268 to 366 CPU s against 212 to 263, and the lanes 644 to 704 CPU s against 491 to 533. The run time stands in `signoff/pending`.
 
 ## Documents
 

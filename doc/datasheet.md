@@ -26,7 +26,7 @@ notch-relay is the transmit half of a board-level retimer. It is a 25 GBd NRZ so
 
 ## Specification
 
-The sign-off run recorded as “make test (.ci/run) on commit d6b1c97, clean clone, 2026-12-22, 26.7 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 20 of 20 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
+The sign-off run recorded as “make test (.ci/run) on commit bbb7cfa, clean clone, 2026-12-22, 34.2 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)” ended SIGNOFF PASS, with 20 of 20 binding rows met. Each row gives its figure at every corner at which the specification judges it, its limit and its margin at the worst corner, which is positive inside the limit.
 
 ### Corners
 
@@ -49,21 +49,21 @@ Every transistor run is made at one of these corners. The resistors and capacito
 | Differential return loss at the pad, worst from 0.1 to 12.5 GHz | transistors | 12.74 | 12.36 | 12.47 | 12.89 | 12.8 | at least 8 dB | 4.365 dB at ss_hot | met |
 | Differential swing with FFE off into 100 Ohm | transistors |  | 0.6629 | 0.6633 |  |  | at least 0.38 Vppd | 0.2829 Vppd at ss_hot | met |
 | Combined pre- and post-cursor boost | transistors | 13.91 | 13.87 | 13.88 | 13.86 | 13.91 | at least 12 dB | 1.863 dB at ff_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 36.04 | 36.2 |  |  | at most 48 UI | 11.8 UI at ss_cold | met |
-| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3829 |  |  |  |  | at most 0.8 pJ/bit | 0.4171 pJ/bit at tt | met |
-| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 90.22 | 104.2 |  |  | at least 30 mVppd | 60.22 mVppd at ss_hot | met |
-| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 1.754 | 1.76 | 0.423 | 4.499 | 4.52 | at most 20 % | 15.48 % at ff_cold | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors |  | 24.09 | 24.25 |  |  | at most 48 UI | 23.75 UI at ss_cold | met |
+| Energy per bit with clock buffers, without synthesised logic | transistors | 0.3877 |  |  |  |  | at most 0.8 pJ/bit | 0.4123 pJ/bit at tt | met |
+| Estimated far-end eye height at 1e-12 with 1 mV rms noise and 0.5 ps rms jitter | model |  | 87.85 | 94.08 |  |  | at least 30 mVppd | 57.85 mVppd at ss_hot | met |
+| Noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | model | 1.579 | 1.347 | 1.276 | 4.302 | 4.396 | at most 20 % | 15.6 % at ff_cold | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 |  |  |  |  | at most 0 | 0 at tt | met |
-| PRBS7 bits compared through pads and channel | transistors | 145 |  |  |  |  | at least 127 | 18 at tt | met |
+| PRBS7 bits compared through pads and channel | transistors | 157 |  |  |  |  | at least 127 | 30 at tt | met |
 | PRBS7 bit errors through pads and channel | transistors | 0 | 0 | 0 | 0 | 0 | at most 0 | 0 at tt | met |
-| PRBS7 bits compared through pads and channel | transistors | 145 | 144 | 144 | 145 | 146 | at least 127 | 17 at ss_hot | met |
+| PRBS7 bits compared through pads and channel | transistors | 157 | 156 | 156 | 157 | 158 | at least 127 | 29 at ss_hot | met |
 | Failed checks of the self-checking logic bench around the model | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | Output bits unknown after reset in Icarus | RTL | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | Worst setup slack of the routed logic at the slow and fast corners | layout | 0.0173 |  |  |  |  | at least 0 ns | 0.0173 ns at tt | met |
 | Worst hold slack of the routed logic at the slow and fast corners | layout | 0.0141 |  |  |  |  | at least 0 ns | 0.0141 ns at tt | met |
 | Routing and design-rule violations of the routed logic | layout | 0 |  |  |  |  | at most 0 | 0 at tt | met |
 | The model's FFE choice by superposition differs from the lane's held setting (1) or not (0) | model | 0 | 0 | 0 | 0 | 0 | at most 0 | 0 at tt | met |
-| Level of the slices' pulse from the training run over the full driver's static FFE-off swing (model, transistors) | model | 1.031 | 1.142 | 1.051 | 1.076 | 1.075 | 0.85 to 1.3 | 0.1585 at ss_hot | met |
+| Level of the slices' pulse from the training run over the full driver's static FFE-off swing (model, transistors) | model | 1.111 | 1.169 | 1.132 | 1.104 | 1.1 | 0.85 to 1.3 | 0.1311 at ss_hot | met |
 
 The model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the bits-compared rows give the count of each run.
 
@@ -73,8 +73,8 @@ Stretch rows are printed by the sign-off and gate nothing.
 
 | Row | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Worst margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Estimated far-end eye width at 1e-12 | model | 0.6233 | 0.5921 | 0.6224 | 0.6047 | 0.6047 | at least 0.45 UI | 0.1421 UI at ss_hot | met |
-| Latency from the 16-bit launch edge to the pad crossing | transistors | 36.95 | 36.04 | 36.2 | 37.39 | 37.51 | at most 36 UI | -1.514 UI at ff_cold | missed |
+| Estimated far-end eye width at 1e-12 | model | 0.5893 | 0.5827 | 0.5866 | 0.5902 | 0.5915 | at least 0.45 UI | 0.1327 UI at ss_hot | met |
+| Latency from the 16-bit launch edge to the pad crossing | transistors | 24.99 | 24.09 | 24.25 | 25.43 | 25.55 | at most 36 UI | 10.45 UI at ff_cold | met |
 
 ### Planted faults
 
@@ -85,13 +85,13 @@ The run planted 4 faults, each in its own copy of the project, and caught 4. A f
 | `swap_vote_not_inverted` | spec:logic_bench | caught | RTL | 78 at tt (at most 0) |
 | `short_detailed_route` | spec:flow_violations | caught | layout | 57 at tt (at most 0) |
 | `replica_b_pulldown_code` | command | caught | signoff | the command exited with 1 and printed 'the transistor calibration disagrees with its model' |
-| `post_tap_polarity` | spec:prbs_typical | caught | transistors | 18 at tt (at most 0) |
+| `post_tap_polarity` | spec:prbs_typical | caught | transistors | 19 at tt (at most 0) |
 
 ### Calibration and lane
 
 These figures give the codes that the logic found, the range of the trim, and the eyes and CPU time of the lane.
 
-The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit d6b1c97, clean clone, 2026-12-22, 26.7 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
+The figures come from the source given in each row, in the run recorded as “make test (.ci/run) on commit bbb7cfa, clean clone, 2026-12-22, 34.2 minutes on 8 cores, verdict SIGNOFF PASS (faults 4 of 4)”.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -107,12 +107,12 @@ The figures come from the source given in each row, in the run recorded as “ma
 | calibration current with `cal_enable` low (uA) | transistors | 0.1072 | 1.124 | 0.04364 | 2.164 | 0.04163 |
 | pre-cursor slices chosen by the model | model | 2 | 3 | 2 | 2 | 2 |
 | post-cursor slices chosen by the model | model | 8 | 8 | 8 | 8 | 8 |
-| latency of the last bit of the word (UI) | transistors | 51.95 | 51.04 | 51.2 | 52.39 | 52.51 |
-| far-end eye height of the lane, noiseless (mVppd) | transistors | 145.9 | 116.4 | 135.6 | 152.7 | 152.4 |
-| pad eye height of the lane (mVppd) | transistors | 232.6 | 177.4 | 222.7 | 245 | 244.3 |
-| largest pad crossing offset from the UI grid (ps) | transistors | 1.397 | 1.362 | 1.378 | 1.366 | 1.346 |
-| ngspice CPU time of the lane run (s) | transistors | 415.6 | 396.8 | 409.4 | 422.7 | 437.1 |
-| CPU time of the whole lane bench (s) | transistors | 511.1 | 491.4 | 511.6 | 512.7 | 532.9 |
+| latency of the last bit of the word (UI) | transistors | 39.99 | 39.09 | 39.25 | 40.43 | 40.55 |
+| far-end eye height of the lane, noiseless (mVppd) | transistors | 145.5 | 117 | 135.5 | 153.5 | 153.2 |
+| pad eye height of the lane (mVppd) | transistors | 232.4 | 176.3 | 220.8 | 245 | 244.3 |
+| largest pad crossing offset from the UI grid (ps) | transistors | 1.489 | 1.565 | 1.495 | 1.387 | 1.322 |
+| ngspice CPU time of the lane run (s) | transistors | 535 | 518.3 | 532.6 | 588.6 | 576.7 |
+| CPU time of the whole lane bench (s) | transistors | 659.4 | 643.5 | 663.7 | 704.4 | 694.4 |
 
 ### Plots
 
