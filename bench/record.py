@@ -125,22 +125,22 @@ def read_limits(path=LIMITS, config=CONFIG):
     if not limits.get("corner") or not limits.get("spec"):
         raise RecordError(f"{path} has no [[corner]] or no [[spec]] section")
     corners = {corner["name"]: corner for corner in limits["corner"]}
-    rows = {}
-    for row in limits["spec"]:
-        if "figure" not in row or "." not in row["figure"]:
-            raise RecordError(f"{path}: spec row {row.get('name')} names no bench.figure")
-        rows[row["name"]] = row
+    sources = [(path, limits["spec"])]
 
     # add the project's own rows
     if config is not None:
         config = Path(config)
         if not config.is_file():
             raise RecordError(f"{config} not found")
-        for row in tomllib.loads(config.read_text()).get("spec", []):
+        sources.append((config, tomllib.loads(config.read_text()).get("spec", [])))
+
+    rows = {}
+    for source, spec in sources:
+        for row in spec:
             if "figure" not in row or "." not in row["figure"]:
-                raise RecordError(f"{config}: spec row {row.get('name')} names no bench.figure")
+                raise RecordError(f"{source}: spec row {row.get('name')} names no bench.figure")
             if row["name"] in rows:
-                raise RecordError(f"{config}: spec row {row['name']} is also in {path}")
+                raise RecordError(f"{source}: spec row {row['name']} is also in {path}")
             rows[row["name"]] = row
     return corners, rows
 
