@@ -235,7 +235,7 @@ The same document reports a review of the landed design by three reviewers, one 
      - Serious
      - With 0.5 to 1 mV rms of comparator noise, 3 or 4 of 40 calibrations ended 26 steps weak (64 Ω a pin) with failure code 0. When the two search edges cross by one code, their spacing is computed without its borrow and wraps to 127.
      - The spacing keeps its borrow, the midpoint alone is taken when the edges cross, and the calibration model carries seeded comparator noise.
-     - ``logic_bench``: a case with 1 mV rms of comparator noise at the ss_hot legs, restarted at 20 fixed seeds, prints each restart's distance from balance and holds its 3-sigma band, and a case with the borrow removed ends 26.4 steps weak (design notes). Offsets of ±20 mV are cases of their own.
+     - ``logic_bench``: a case with 1 mV rms of comparator noise at the ss_hot legs, restarted at 20 fixed seeds, prints each restart's distance from balance and holds its 3-sigma band, and a case with the borrow removed ends 26.4 steps weak (design notes). Offsets of ±20 mV are cases of their own, on the nominal legs.
    * - V4
      - Minor
      - The reconvolution check compares the run with the truncated response, so it reads about 3 % on an exact extraction and 3.6 % with a 5 % echo aliased into the window, and nothing acts on the figure.

@@ -148,6 +148,14 @@ def test_datasheet_from_every_record(tmp_path):
         assert 0 < path.stat().st_size < 80_000
 
 
+def test_latency_rows_name_their_edge_once(tmp_path):
+    print("checking that the latency rows' reference edge is printed once, in the Specification section")
+    text = generate(tmp_path, ["signoff"])
+    assert text.count(datasheet.LATENCY_EDGE) == 1
+    section = text.split("## Specification\n", 1)[1].split("\n## ", 1)[0]
+    assert datasheet.LATENCY_EDGE in section
+
+
 def test_lane_cpu_and_mismatch_cpu_come_from_their_records(tmp_path):
     print("the lane's CPU rows from the sign-off record, the mismatch CPU at tt from the mismatch record")
     folder = runs_folder(tmp_path, ["signoff", "mismatch"])

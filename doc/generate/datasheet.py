@@ -70,6 +70,14 @@ ESTIMATES = (
     "0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred "
     "bits proves no low error rate, and the bits-compared rows give the count of each run.")
 
+# Where the latency rows take their edge, printed once beside them
+LATENCY_ROWS = ("latency", "latency_stretch")
+LATENCY_EDGE = (
+    "The latency rows and the latency of the last bit of the word are measured from the rising edge at the "
+    "clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through four kit buffers. From "
+    "the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, about 90 ps "
+    "(2.25 UI) at tt in the lane's transistor runs.")
+
 # Figures of the sign-off run beside the rows
 CHARACTERIZATION = (
     ("blocks", "pu_code", "pull-up code found by the logic"),
@@ -377,6 +385,8 @@ def specification(record):
             f"The rows {', '.join(missed[:-1])} and {missed[-1]} are"
         text += [f"{subject} missed in this run.", ""]
     text += [ESTIMATES, ""]
+    if any(row.name in LATENCY_ROWS for row in rows):
+        text += [LATENCY_EDGE, ""]
     if stretch:
         text += ["### Stretch rows", "",
                  "Stretch rows are printed by the sign-off and gate nothing.", "",

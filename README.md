@@ -58,7 +58,7 @@ The figures below come from the clean-clone CI run of `make test` (`.ci/run`) on
 | `return_loss`, differential return loss at the pad, worst from 0.1 to 12.5 GHz | at least 8 dB | ss_hot | 12.36 dB | 4.365 dB | transistors |
 | `swing`, differential swing with FFE off into 100 Ohm (slow corners) | at least 0.38 Vppd | ss_hot | 0.6629 Vppd | 0.2829 Vppd | transistors |
 | `boost`, combined pre- and post-cursor boost | at least 12 dB | ff_hot | 13.86 dB | 1.863 dB | transistors |
-| `latency`, 16-bit launch edge to the pad crossing (slow corners) | at most 48 UI | ss_cold | 24.25 UI | 23.75 UI | transistors |
+| `latency`, 16-bit launch edge to the pad crossing (slow corners), measured from the rising edge at the clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through four kit buffers; from the rising edge of `ck1g5625` at the port it is longer by that chain's delay, about 90 ps (2.25 UI) at tt | at most 48 UI | ss_cold | 24.25 UI | 23.75 UI | transistors |
 | `energy`, energy per bit with clock buffers, without synthesised logic (tt) | at most 0.8 pJ/bit | tt | 0.3877 pJ/bit | 0.4123 pJ/bit | transistors |
 | `eye_height`, estimated far-end eye height at 1e-12 (slow corners) | at least 30 mVppd | ss_hot | 87.85 mVppd | 57.85 mVppd | model |
 | `model_agreement`, noiseless far-end eye height over the lane's PRBS7 bits, model against transistor lane | at most 20 % | ff_cold | 4.396 % | 15.6 % | model |

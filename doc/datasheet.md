@@ -67,6 +67,8 @@ Every transistor run is made at one of these corners. The resistors and capacito
 
 The model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the bits-compared rows give the count of each run.
 
+The latency rows and the latency of the last bit of the word are measured from the rising edge at the clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through four kit buffers. From the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, about 90 ps (2.25 UI) at tt in the lane's transistor runs.
+
 ### Stretch rows
 
 Stretch rows are printed by the sign-off and gate nothing.

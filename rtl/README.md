@@ -88,7 +88,7 @@ A tap request with pre above 4 or post above 8 is refused. The setting and the s
 
 The replica node is placed on comparator input a and the reference on b. Unswapped, a goes to `inp`, and the comparator output is high when `inp` is above `inn`. A stronger pull-up raises replica A's node, while a stronger pull-down lowers replica B's midpoint, so the leg is too strong when `cmp_out ^ cmp_swap ^ cal_pulldown` is 1. Each code is compared 31 times unswapped and then 31 times swapped. The majority of each swap state is one vote, and the two votes are added.
 
-The search checks code 0 (votes must be 0) and code 127 (votes must be 2) first. It then finds by binary search the lowest code whose votes reach 1 and the lowest whose votes reach 2, seven codes for each, and sets the code halfway between them, rounded down, less a curvature term. Both replica nodes bend with the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes, where d is the edge spacing in codes. The search subtracts that term, rounded. This keeps a comparator offset of ±20 mV, which is 3 sigma of the 6.6 mV measured at ff_hot, within 0.2 step of the balance in the logic bench, while the plain midpoint landed 1.2 steps off on the pull-up and 3 steps off on the pull-down at 15 mV. The pull-up is trimmed first against replica A. The pull-down follows against replica B, with the pull-up held at its new code.
+The search checks code 0 (votes must be 0) and code 127 (votes must be 2) first. It then finds by binary search the lowest code whose votes reach 1 and the lowest whose votes reach 2, seven codes for each, and sets the code halfway between them, rounded down, less a curvature term. Both replica nodes bend with the leg's conductance, so the midpoint of the two edges lies above the balance by about d²/624 codes, where d is the edge spacing in codes. The search subtracts that term, rounded; without it, the plain midpoint landed 1.2 steps off on the pull-up and 3 steps off on the pull-down at 15 mV of comparator offset. With it, an offset of ±20 mV, 3 sigma of the 6.6 mV measured at ff_hot, stays within 0.2 step of the balance on the logic bench's nominal legs. At ss_hot an offset of 20 mV of either sign fails the calibration with failure 12, because replica B's midpoint at the strongest pull-down code, 127, lies only about 19 mV below VDD/2 there (transistor node voltages of the calibration block), and the end check needs both swap states to vote strong at that code. The offset sigma at VDD/2 at ss_hot is 2.85 mV (transistors, the mismatch bench of the sign-off run on commit bbb7cfa), so that margin is over 6 sigma. The pull-up is trimmed first against replica A. The pull-down follows against replica B, with the pull-up held at its new code.
 
 Comparator noise can put the second edge a code or more below the first. The search then takes the plain midpoint of the two edges, with no curvature term. The first logic subtracted the term of a spacing that had wrapped to 127, which set the code 26 steps weak (64 Ohm a pin) and reported no failure.
 
