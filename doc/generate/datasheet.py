@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from bench import measure  # noqa: E402
+from bench import lane_deck, measure  # noqa: E402
 
 RUNS = ROOT / "doc" / "runs"
 IMAGES = ROOT / "doc" / "img"
@@ -70,13 +70,14 @@ ESTIMATES = (
     "0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred "
     "bits proves no low error rate, and the bits-compared rows give the count of each run.")
 
-# Where the latency rows take their edge, printed once beside them
+# Where the latency rows take their edge: the lane deck's launch clock tree and its delay at tt
 LATENCY_ROWS = ("latency", "latency_stretch")
 LATENCY_EDGE = (
     "The latency rows and the latency of the last bit of the word are measured from the rising edge at the "
-    "clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through four kit buffers. From "
-    "the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, about 90 ps "
-    "(2.25 UI) at tt in the lane's transistor runs.")
+    f"clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through {lane_deck.TREE_STAGES} "
+    "kit buffers. From the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, "
+    f"about {lane_deck.TREE_DELAY * 1e12:.0f} ps ({lane_deck.TREE_DELAY / measure.UI:.2f} UI) at tt in the "
+    "lane's transistor runs.")
 
 # Figures of the sign-off run beside the rows
 CHARACTERIZATION = (
@@ -385,12 +386,12 @@ def specification(record):
             f"The rows {', '.join(missed[:-1])} and {missed[-1]} are"
         text += [f"{subject} missed in this run.", ""]
     text += [ESTIMATES, ""]
-    if any(row.name in LATENCY_ROWS for row in rows):
-        text += [LATENCY_EDGE, ""]
     if stretch:
         text += ["### Stretch rows", "",
                  "Stretch rows are printed by the sign-off and gate nothing.", "",
                  spec_table(stretch, corners), ""]
+    if any(row.name in LATENCY_ROWS for row in rows):
+        text += [LATENCY_EDGE, ""]
     return text + planted_faults(record)
 
 

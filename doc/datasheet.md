@@ -67,8 +67,6 @@ Every transistor run is made at one of these corners. The resistors and capacito
 
 The model's eye figures are estimates at a bit error ratio of 1e-12 with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. ngspice's devices are silent in transient, so a lane run of a few hundred bits proves no low error rate, and the bits-compared rows give the count of each run.
 
-The latency rows and the latency of the last bit of the word are measured from the rising edge at the clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through four kit buffers. From the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, about 90 ps (2.25 UI) at tt in the lane's transistor runs.
-
 ### Stretch rows
 
 Stretch rows are printed by the sign-off and gate nothing.
@@ -77,6 +75,8 @@ Stretch rows are printed by the sign-off and gate nothing.
 |---|---|---|---|---|---|---|---|---|---|
 | Estimated far-end eye width at 1e-12 | model | 0.5893 | 0.5827 | 0.5866 | 0.5902 | 0.5915 | at least 0.45 UI | 0.1327 UI at ss_hot | met |
 | Latency from the 16-bit launch edge to the pad crossing | transistors | 24.99 | 24.09 | 24.25 | 25.43 | 25.55 | at most 36 UI | 10.45 UI at ff_cold | met |
+
+The latency rows and the latency of the last bit of the word are measured from the rising edge at the clock pins of the word flip-flops, which the lane clocks from `ck1g5625` through 4 kit buffers. From the rising edge of `ck1g5625` at the port the latency is longer by that chain's delay, about 90 ps (2.25 UI) at tt in the lane's transistor runs.
 
 ### Planted faults
 
